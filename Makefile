@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG := signoff/strake.toml
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: sim check test signoff deps plot clean
+
+# TRANSISTOR LOOP AT TYPICAL
+sim: deps
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/strake.sim.loop/spec/loop/tt doc/lock_typical.png
+
+# TESTS, THEN THE WHOLE SIGN-OFF
+check: test signoff
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+.subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out
+
+* BIAS
+xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
+
+* PHASE DETECTOR AND PUMP
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
+xlpf vctrl vss lpf
+
+* OSCILLATOR
+xvtoi vdd vss vctrl ibase_n vbp vbn vtoi
+xring vdd vss vbp vbn band2 band1 band0 osc ring
+xoutbuf vdd vss osc clk_out outbuf
+
+* DIVIDER
+xprescaler vdd vss osc div2 prescaler
+xcounter vdd vss div2 mode1 mode0 fb counter
+
+* WIRE LOADS
+* Estimates for a compact macro of about 250 x 300 um: 0.2 fF/um of minimum-width metal.
+cw_osc osc vss 12f
+cw_div2 div2 vss 6f
+cw_fb fb vss 10f
+cw_up up vss 5f
+cw_upb upb vss 5f
+cw_dn dn vss 5f
+cw_dnb dnb vss 5f
+cw_vctrl vctrl vss 30f
+cw_vbp vbp vss 15f
+cw_vbn vbn vss 15f
+cw_ilsb ilsb_p vss 30f
+cw_ibase ibase_n vss 30f
+cw_vcasp vcasp vss 30f
+cw_vcasn vcasn vss 30f
+cw_vmid vmid vss 20f
+
+.ends pll

@@ -1,0 +1,84 @@
+* output buffer edges, duty and power into 150 fF
+.param freq=1.0G
+.param edge=50p
+
+* SUPPLY
+* The buffer has its own supply source so that its power excludes the driving inverter.
+Vdd vdd 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vss vss 0 0
+
+* TAP INVERTER STAND-IN
+Vclk clk_source 0 PULSE(0 {vdd} 0.2n {edge} {edge} {0.5/freq-edge} {1/freq})
+Xtapn in clk_source vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtapp in clk_source vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cin_wire in vss 12f
+
+* DEVICE UNDER TEST
+Xbuf vdd_buf vss in out outbuf
+Cload out vss 150f
+
+.option method=trap
+
+.control
+set freqs = ( 1.0G 1.05G )
+set tags = ( "" _1g05 )
+set k = 1
+foreach tag $tags
+  alterparam freq = $freqs[$k]
+  reset
+  tran 1p 13n 0 5p
+  let vsupply = v(vdd)[0]
+  let period = 1/$freqs[$k]
+  let lo = 0.1*vsupply
+  let hi = 0.9*vsupply
+  let half = 0.5*vsupply
+
+* one full period after 10 cycles of settling, edges found from the midpoint crossings
+  let start = 10n
+  let c1 = -1
+  let c2 = -1
+  let c3 = -1
+  let r1 = -1
+  let r2 = -1
+  let f1 = -1
+  let f2 = -1
+  meas tran c1 when v(out)=$&half rise=1 from=$&start
+  meas tran c2 when v(out)=$&half fall=1 from=$&c1
+  meas tran c3 when v(out)=$&half rise=1 from=$&c2
+  let rise_from = c1 - period/4
+  let fall_from = c2 - period/4
+  meas tran r1 when v(out)=$&lo rise=1 from=$&rise_from
+  meas tran r2 when v(out)=$&hi rise=1 from=$&rise_from
+  meas tran f1 when v(out)=$&hi fall=1 from=$&fall_from
+  meas tran f2 when v(out)=$&lo fall=1 from=$&fall_from
+  let valid = c1 gt 0 & c2 gt c1 & c3 gt c2 & r1 gt 0 & r2 gt r1 & f1 gt 0 & f2 gt f1
+  if valid
+    let high_at = (c1 + c2)/2
+    let low_at = (c2 + c3)/2
+    meas tran out_high find v(out) at=$&high_at
+    meas tran out_low find v(out) at=$&low_at
+    meas tran supply_current avg i(vbuf) from=$&c1 to=$&c3
+    let power_mw = -supply_current*vsupply*1e3
+    let swing_pct = 100*(out_high - out_low)/vsupply
+    let rise_ps = (r2 - r1)*1e12
+    let fall_ps = (f2 - f1)*1e12
+    let duty_pct = 100*(c2 - c1)/(c3 - c1)
+  else
+    echo "outbuf: an output crossing is missing at $freqs[$k]Hz"
+    let rise_ps = 1e6
+    let fall_ps = 1e6
+    let duty_pct = -1
+    let power_mw = 1e6
+    let swing_pct = -1
+  end
+  echo "rise_ps$tag = $&rise_ps"
+  echo "fall_ps$tag = $&fall_ps"
+  echo "duty_pct$tag = $&duty_pct"
+  echo "swing_pct$tag = $&swing_pct"
+  echo "power_mw$tag = $&power_mw"
+  let next = $k + 1
+  set k = "$&next"
+end
+.endc
+.end

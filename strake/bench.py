@@ -1,0 +1,110 @@
+"""Corner settings and oscillator runs shared by the command benches."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from strake import measure, spice
+from strake.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_HZ = 50e6
+BAND_BITS = ("band2", "band1", "band0")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """The corner that the sign-off tool hands a command bench through SIGNOFF_* variables."""
+    missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(key)]
+    if missing:
+        raise MeasureError(f"not run by the sign-off tool: {', '.join(missing)} unset")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise MeasureError(f"unreadable corner setting: {error}") from None
+    corner = Corner(os.environ["SIGNOFF_CORNER"], vdd, temp, Path(os.environ["SIGNOFF_HEADER"]),
+                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path} does not exist")
+    return corner
+
+
+def bits(value, names):
+    """Sources that hold a bus at a code, MSB first."""
+    width = len(names)
+    if not 0 <= value < 2 ** width:
+        raise MeasureError(f"code {value} does not fit {width} bits")
+    return [f"v{name} {name} 0 {{vdd*{(value >> (width - 1 - index)) & 1}}}" for index, name in enumerate(names)]
+
+
+OSCILLATOR = """
+.option method=trap
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+{control}
+{bands}
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xvtoi vdd 0 {control_node} ibase_n vbp vbn vtoi
+xring vdd 0 vbp vbn band2 band1 band0 osc ring
+
+* NEXT STAGES
+xprescaler vdd 0 osc div2 prescaler
+xoutbuf vdd 0 osc clk_out outbuf
+cwire osc 0 12f
+cload clk_out 0 150f
+
+.ic v(xring.n1)=0
+.tran 5p {stop}n 0 10p
+.control
+run
+wrdata {data} v(osc) v(vmid)
+.endc
+"""
+
+
+def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
+    """Frequency of the biased ring at one band and control voltage (None: at vmid, as during the band search),
+    with the prescaler and output buffer as load. Returns (frequency in Hz, vmid in V)."""
+    data = corner.folder / f"{name}.txt"
+    stop = settle_ns + cycles * 2.2
+    control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
+    body = OSCILLATOR.format(control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+                             stop=f"{stop:.1f}", data=data)
+    where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
+                   corner.folder, name)
+    wave = measure.read_wrdata(data, ["osc", "vmid"])
+    frequency = measure.frequency(wave["time"], wave["osc"], corner.vdd / 2, t_start=settle_ns * 1e-9)
+    return frequency, float(wave["vmid"][-1])
+
+
+class BandsAtVmid:
+    """Frequency of each band at vmid, simulated only for the bands that a search asks for."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.frequencies = {}
+        self.vmid = None
+
+    def __len__(self):
+        return 8
+
+    def __getitem__(self, band):
+        if not 0 <= band < 8:
+            raise IndexError(band)
+        if band not in self.frequencies:
+            self.frequencies[band], self.vmid = oscillator(self.corner, band, None, f"search_band{band}")
+        return self.frequencies[band]

@@ -1,0 +1,329 @@
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the given input."""
+
+
+# INPUT CHECKS
+
+def _array(name, data, minimum=1):
+    try:
+        array = np.asarray(data, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _increasing(name, array):
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise MeasureError(f"{name} does not increase at index {index} ({array[index - 1]!r} then {array[index]!r})")
+
+
+def _waveform(time, value):
+    time = _array("time", time, 2)
+    value = _array("value", value, 2)
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} samples but value has {value.size}")
+    _increasing("time", time)
+    return time, value
+
+
+def _after(time, value, t_start):
+    t_start = _number("t_start", t_start)
+    inside = time >= t_start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples at or after t_start = {t_start:g} s (data ends at {time[-1]:g} s)")
+    return time[inside], value[inside], t_start
+
+
+# FILE READING
+
+def _locate_fault(path, width):
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if fields and len(fields) != width:
+                return f"line {number} has {len(fields)} fields where the first row has {width}"
+            for field in fields:
+                try:
+                    float(field)
+                except ValueError:
+                    hint = " (a wr_vecnames header is not supported)" if number == 1 else ""
+                    return f"line {number}: {field!r} is not a number{hint}"
+    return None
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors into {'time': ..., name: ...}."""
+    names = list(names)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise MeasureError(f"names must be distinct, non-empty and exclude 'time': {names!r}")
+    if not os.path.isfile(path):
+        raise MeasureError(f"wrdata file {path} does not exist")
+
+    with open(path) as handle:
+        first = next((line for line in handle if line.strip()), None)
+    if first is None:
+        raise MeasureError(f"wrdata file {path} holds no rows")
+    width = len(first.split())
+    if width != 2 * len(names):
+        raise MeasureError(f"{path}: {width} columns, expected {2 * len(names)} (a time and a value column for each of {names})")
+
+    try:
+        table = np.loadtxt(path, dtype=float, comments=None, ndmin=2)
+    except ValueError as error:
+        fault = _locate_fault(path, width) or str(error)
+        raise MeasureError(f"{path}: {fault}") from None
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[0]} row, at least 2 needed")
+    if not np.all(np.isfinite(table)):
+        row = int(np.argmax(~np.all(np.isfinite(table), axis=1))) + 1
+        raise MeasureError(f"{path}: data row {row} holds NaN or infinite values")
+
+    time = table[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(table[:, column], time):
+            raise MeasureError(f"{path}: time column {column + 1} differs from column 1, vectors from different plots?")
+    try:
+        _increasing("time", time)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    result = {"time": time}
+    for index, name in enumerate(names):
+        result[name] = table[:, 2 * index + 1]
+    return result
+
+
+# EDGES AND PERIODS
+
+def crossings(time, value, level, edge):
+    """Linearly interpolated times at which value crosses level on a 'rise' or 'fall' edge (may be empty)."""
+    time, value = _waveform(time, value)
+    level = _number("level", level)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+
+    # a sample exactly at level counts as above it, so each crossing is found once
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _rising_in_window(time, value, level, t_start, t_stop):
+    edges = crossings(time, value, level, "rise")
+    low = -math.inf if t_start is None else _number("t_start", t_start)
+    high = math.inf if t_stop is None else _number("t_stop", t_stop)
+    if high <= low:
+        raise MeasureError(f"t_stop ({high:g} s) must be after t_start ({low:g} s)")
+    edges = edges[(edges >= low) & (edges <= high)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings of {level:g} in the window, at least 3 needed")
+    return edges
+
+
+def periods(time, value, level, t_start=None, t_stop=None):
+    """Intervals between successive rising crossings of level inside [t_start, t_stop]."""
+    return np.diff(_rising_in_window(time, value, level, t_start, t_stop))
+
+
+def frequency(time, value, level, t_start=None, t_stop=None):
+    """Mean frequency in Hz from the first to the last rising crossing inside [t_start, t_stop]."""
+    edges = _rising_in_window(time, value, level, t_start, t_stop)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_offset_series(ref_edges, fb_edges):
+    """Paired ref edge times and signed fb - ref times for ref edges with an fb edge within half a ref period."""
+    ref = _array("ref_edges", ref_edges, 2)
+    fb = _array("fb_edges", fb_edges, 1)
+    _increasing("ref_edges", ref)
+    _increasing("fb_edges", fb)
+
+    half = 0.5 * float(np.median(np.diff(ref)))
+    position = np.searchsorted(fb, ref)
+    after = np.minimum(position, fb.size - 1)
+    before = np.maximum(position - 1, 0)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), fb[before], fb[after])
+    offsets = nearest - ref
+    paired = np.abs(offsets) < half
+    if np.count_nonzero(paired) < 2:
+        raise MeasureError(f"{np.count_nonzero(paired)} ref edges have an fb edge within half a ref period ({half:g} s), at least 2 needed")
+    return ref[paired], offsets[paired]
+
+
+def edge_offsets(ref_edges, fb_edges):
+    """Signed fb - ref times (positive when fb is late) for ref edges with an fb edge within half a ref period."""
+    return edge_offset_series(ref_edges, fb_edges)[1]
+
+
+# STEP RESPONSE
+
+def settling_time(time, value, final, tolerance, t_start):
+    """Time from t_start until value enters final +- tolerance for the last time and stays inside."""
+    time, value = _waveform(time, value)
+    time, value, t_start = _after(time, value, t_start)
+    final = _number("final", final)
+    tolerance = _number("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance!r}")
+
+    outside = np.abs(value - final) > tolerance
+    if np.all(outside):
+        raise MeasureError(f"value never enters {final:g} +- {tolerance:g} after t_start = {t_start:g} s")
+    if outside[-1]:
+        raise MeasureError(f"value is still outside {final:g} +- {tolerance:g} at the last sample ({time[-1]:g} s)")
+    if not np.any(outside):
+        raise MeasureError(f"value stays inside {final:g} +- {tolerance:g} from t_start = {t_start:g} s on, so no step is seen")
+
+    last = int(np.nonzero(outside)[0][-1])
+    bound = final + math.copysign(tolerance, value[last] - final)
+    fraction = (bound - value[last]) / (value[last + 1] - value[last])
+    return time[last] + fraction * (time[last + 1] - time[last]) - t_start
+
+
+def overshoot(time, value, initial, final, t_start):
+    """Peak excursion beyond final in the step direction as a fraction of |final - initial| (0 if none)."""
+    time, value = _waveform(time, value)
+    time, value, t_start = _after(time, value, t_start)
+    initial = _number("initial", initial)
+    final = _number("final", final)
+    if final == initial:
+        raise MeasureError(f"initial and final are both {final:g}, so there is no step")
+
+    step = final - initial
+    excess = float(np.max(math.copysign(1.0, step) * (value - final)))
+    return max(excess, 0.0) / abs(step)
+
+
+# POWER
+
+def average_power(time, supply_current, vdd, t_start, t_stop):
+    """Mean of -vdd*i in W over [t_start, t_stop], i being ngspice's source current (negative when delivering)."""
+    time, current = _waveform(time, supply_current)
+    vdd = _number("vdd", vdd)
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd!r}")
+    if t_stop <= t_start:
+        raise MeasureError(f"t_stop ({t_stop:g} s) must be after t_start ({t_start:g} s)")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is outside the data ({time[0]:g} to {time[-1]:g} s)")
+
+    inner = (time > t_start) & (time < t_stop)
+    edges = np.interp([t_start, t_stop], time, current)
+    window_time = np.concatenate(([t_start], time[inner], [t_stop]))
+    window_current = np.concatenate(([edges[0]], current[inner], [edges[1]]))
+    charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
+    return -vdd * charge / (t_stop - t_start)
+
+
+# BANDS
+
+def band_overlap_pct(lows, highs):
+    """Least overlap of adjacent bands (band 0 fastest) in percent of the wider span, negative for a gap."""
+    lows = _array("lows", lows, 2)
+    highs = _array("highs", highs, 2)
+    if lows.size != highs.size:
+        raise MeasureError(f"{lows.size} lows but {highs.size} highs")
+    if np.any(highs <= lows):
+        band = int(np.argmax(highs <= lows))
+        raise MeasureError(f"band {band} has high {highs[band]:g} <= low {lows[band]:g}")
+    if np.any(np.diff(lows) >= 0) or np.any(np.diff(highs) >= 0):
+        raise MeasureError("bands must get slower with the band number (lows and highs both decreasing)")
+
+    spans = highs - lows
+    overlap = highs[1:] - lows[:-1]
+    wider = np.maximum(spans[1:], spans[:-1])
+    return float(np.min(100.0 * overlap / wider))
+
+
+def search_band(freq_at_vmid, target_hz, keep_count=61, window=64):
+    """Band chosen by the controller's 3-step binary search (band 7 slowest) from the frequency of each band at vmid."""
+    try:
+        size = len(freq_at_vmid)
+    except TypeError:
+        raise MeasureError(f"freq_at_vmid is not a sequence: {freq_at_vmid!r}") from None
+    if size != 8:
+        raise MeasureError(f"freq_at_vmid needs 8 bands, got {size}")
+    target_hz = _number("target_hz", target_hz)
+    if target_hz <= 0:
+        raise MeasureError(f"target_hz must be positive, got {target_hz!r}")
+
+    # read only the three bands tried, since a lazy sequence may simulate each one on demand
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        freq = _number(f"freq_at_vmid[{trial}]", freq_at_vmid[trial])
+        if freq <= 0:
+            raise MeasureError(f"freq_at_vmid[{trial}] is {freq:g} Hz, must be positive")
+        ratio = window * freq / target_hz
+        # count an exact integer ratio as that integer despite float rounding
+        count = math.floor(ratio * (1.0 + 1e-12))
+        if count >= keep_count:
+            band = trial
+    return band
+
+
+# LOCK
+
+def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offset_ps=200.0, max_spread_ps=50.0, period_tolerance=1e-3):
+    """Judge lock of the closed loop from its last reference cycles and return (locked, details).
+
+    min_cycles: both offsets_ps and fb_periods_s must hold at least this many cycles.
+    max_offset_ps: every fb - ref edge offset must be within +- this many ps.
+    max_spread_ps: the largest minus the smallest offset must be at most this many ps.
+    period_tolerance: the mean fb period must be within this fraction of ref_period_s.
+    """
+    offsets = _array("offsets_ps", offsets_ps, 1)
+    fb_periods = _array("fb_periods_s", fb_periods_s, 1)
+    ref_period = _number("ref_period_s", ref_period_s)
+    if ref_period <= 0 or np.any(fb_periods <= 0):
+        raise MeasureError("periods must be positive")
+    if min(offsets.size, fb_periods.size) < min_cycles:
+        raise MeasureError(f"{offsets.size} offsets and {fb_periods.size} fb periods, at least {min_cycles} cycles needed to judge lock")
+
+    worst = float(np.max(np.abs(offsets)))
+    spread = float(np.max(offsets) - np.min(offsets))
+    period_error = float(np.mean(fb_periods) / ref_period - 1.0)
+    checks = {
+        "offset_ok": worst <= max_offset_ps,
+        "spread_ok": spread <= max_spread_ps,
+        "period_ok": abs(period_error) <= period_tolerance,
+    }
+    details = {
+        "cycles": int(min(offsets.size, fb_periods.size)),
+        "max_abs_offset_ps": worst,
+        "mean_offset_ps": float(np.mean(offsets)),
+        "spread_ps": spread,
+        "period_error": period_error,
+        **checks,
+    }
+    return all(checks.values()), details

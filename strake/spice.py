@@ -1,0 +1,69 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from strake.measure import MeasureError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#]*(?:\([\w.#,]+\))?)\s*=\s*(\S*)")
+ERROR_MARKERS = re.compile(r"\bError\b|\bERROR\b|error:|Timestep too small|simulation\(s\) aborted|no such command|Fatal")
+
+
+def values(text):
+    """Figures from "name = number" lines of ngspice output, taking the first number after the equals sign."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number}: figure {name} has no valid number: {line.strip()!r}")
+        if name in figures and figures[name] != value:
+            raise MeasureError(f"line {number}: figure {name} = {value:g} repeats with a different value ({figures[name]:g})")
+        figures[name] = value
+    return figures
+
+
+def deck(header_path, netlist_path, body, includes=(), title="* strake bench"):
+    """Deck text: title, .include of the header, the netlist and any further files, then body and .end."""
+    if not title.startswith("*"):
+        title = "* " + title
+    lines = [title]
+    for path in (header_path, netlist_path, *includes):
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise MeasureError(f"include file {path} does not exist")
+        lines.append(f".include {path}")
+    lines.append(body.rstrip("\n"))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck_text, folder, name, timeout_s=3600):
+    """Run folder/name.sp in ngspice batch mode, log to folder/name.log, and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck_text)
+
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"ngspice on {deck_path} timed out after {timeout_s} s, see {log_path}") from None
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on the PATH") from None
+    text = log_path.read_text(errors="replace")
+
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice on {deck_path} exited with code {result.returncode}, see {log_path}")
+    for line in text.splitlines():
+        if ERROR_MARKERS.search(line) or ("failed!" in line and "meas" in line.lower()):
+            raise MeasureError(f"ngspice on {deck_path} reported: {line.strip()} (see {log_path})")
+    return text

@@ -1,0 +1,96 @@
+# Design failures
+
+Each note gives a failure as it was met, its cause and the fix. Every figure is from a schematic simulation
+of the block named, at the corner named.
+
+## Bias
+
+- The first start-up, a diode from the PMOS gate line to the NMOS gate line, switched off before the PMOS
+  mirror turned on, so the core took about 700 ns to start. A kick node that is high only in the zero-current
+  state now pulls the PMOS gate down, and the core starts in about 50 ns.
+- The first output filters (4 to 8 pF) were slew-limited by the 1.5 to 10 uA reference currents and took
+  microseconds to charge from the rails. Capacitors of 0.35 to 2 pF with larger resistors keep the corners
+  below 150 kHz and settle within the bias wait.
+- A PMOS-only bypass switch is off at gate-line voltages of 0.5 to 0.6 V, because the PMOS threshold is near
+  0.95 V. The bypasses are transmission gates.
+- A start-up deck whose settling measure used `.meas ... when` aborted the run when no crossing was found.
+  The settling time is computed with vector operations instead.
+
+## Charge pump
+
+- The dummy buffer could source only 20 uA, because a w=30 PMOS copied a w=1 diode and the PDK's models are
+  binned by finger width. Multi-finger copies at the diode's finger width fixed it.
+- A w=1 l=0.15 up switch dropped 170 mV at ss_hot with vctrl at 1.2 V and pushed the cascode out of
+  saturation. The switch was widened.
+- The hold buffer's single off output switch leaked 12.8 nA into vctrl at 125 C. The output device's gate is
+  now switched too, so two off devices are stacked, and the leakage is 0.28 nA.
+- The dummy buffer's offset had a sigma of 12 mV. A larger input pair (w=16 l=2) and longer loads (l=4) fixed it.
+- Minimum-length steering switches acted as followers, so their threshold mismatch moved the switched nodes at
+  every switching, a random offset sigma of 12.6 to 17.9 ps. lvt up switches at l=0.35 and down switches at
+  l=0.3 brought it to 4.9 ps (8 mismatch samples at ss_hot).
+- The hold deck started from all nodes at 0 V because of `uic`, so nothing ran. It now uses `.ic` on the filter
+  capacitors without `uic`.
+
+## Oscillator
+
+- A standard-threshold PMOS mirror diode (threshold near 1 V) pulled vbp down to 0.2 to 0.6 V and pushed the
+  V-to-I into triode, so the ring barely tuned. The mirror diodes and starving devices are lvt.
+- Inverters at L=0.3 made the ring inverter-limited, with band 0 at only 0.7 to 0.88 GHz. The inverters are at
+  minimum length and only the starving devices are long.
+- The first bank units were too large for the stage capacitance, so band 0 ran 2.7 times band 7. Smaller units
+  and wider inverters give a ratio of 1.87.
+- The first cascode clamp let band 7 at ff_cold run 1.10 times faster at vdd than at 1.2 V. A lower cascode
+  gate from wider stack diodes gives 1.075.
+- Without `.ic` on the first stage the ring started late and its frequency read 1.6% low. Every deck presets
+  the first stage's output.
+
+## Divider
+
+- A plain Johnson counter with mode-selected feedback had parasitic loops (period 3 in mode 01, period 2 in
+  mode 10, a wrong 8-cycle loop in mode 00). The second flip-flop's next state q1(q0 + q2) removes them, and
+  every unused state now falls into the count within 12 clocks.
+- A TSPC output held high across a clock edge dipped to 1.19 V at ss_hot. A wider stage-2 NMOS (1.5 um) and a
+  narrower stage-3 NMOS (0.84 um) raised the low point to 1.345 V.
+- The speed deck's stop time was nine times too long, and the unused-state deck captured too few output edges
+  to judge mode 00 from state 5. Both decks were corrected.
+
+## PFD
+
+- True and complement outputs crossed 14 ps apart because the pass gate sat after the large driver. The pass
+  gate now comes first, so both paths end in identical drivers.
+- The true output's falling edge was 15 ps late because of a weak first pull-up, widened to 1.4 um.
+- The up minus down width depended on which input sat on top of the reset NAND stack. Two stacks in opposite
+  order balance it.
+- The transfer curve had a 5 ps kink near lock because the reset NAND slowed whichever flip-flop output came
+  second. The outputs are driven from a separate inverter, which leaves about 2 ps.
+
+## Closed loop
+
+- 100 ns of the whole transistor loop took 50 s of CPU at tt (448 devices, with five other simulations on
+  the machine), about 10 ms a time point. At that rate the 3.2 us settling run would have taken 27 minutes,
+  past the 25-minute budget of a corner. The pump's parallel unit pairs were then merged into multi-finger
+  devices whose fingers are the unit (233 devices down to 133, with equal currents in its DC deck), and
+  100 ns now takes 28 s on a lightly loaded machine (42 s for the unmerged pump under the same load).
+- At ff_cold Newton failed on the whole loop's operating point from every gmin and source step, and the
+  transient op that ngspice then starts hung for over 11 minutes on the oscillating ring. The cause was the
+  `.ic` that forces the ring's first stage to 0 V, far from the stage's own drive. The loop bench now solves
+  the operating point at 25 C with ref held low, seeds every node from it, and forces the first stage only
+  0.3 V below its seed. The operating point then converges at all three corners and the ring starts within
+  3 ns.
+- The loop bench's first lock verdict took 10 fb edges for the last 10 cycles, so it had 9 periods and stopped
+  with an error. It now takes 11 edges.
+- Temperature drift of the frozen band (R-11 of the design review). With the bias's beta-multiplier current
+  feeding the ring's base, tt at 1.8 V, a search at -40 C picks band 0 (0.986 GHz at vmid), and at 125 C
+  that band spans 1.538 to 1.881 GHz, so 1.0 GHz is out of reach. A search at 125 C picks band 6, which spans
+  0.440 to 0.725 GHz at -40 C. With an ideal 10 uA in place of the bias the ring alone still drifts by 18%
+  from -40 to 125 C at band 2 and 0.85 V.
+
+  Attempt 1 (a scratch copy, not merged): a second current core, Vsg/R of an lvt PMOS on an n-diffusion
+  resistor, supplied about 6 uA of the 10 uA base current, with the beta multiplier's share cut to 4 uA. The
+  base current became flat (9.97, 10.04 and 9.99 uA at -40, 25 and 125 C, tt) and the ring's drift fell to
+  about 8% either side of 25 C. Two of eight crossings still failed at 1.0 GHz (tt searched at -40 C, ss
+  searched at 125 C), and band 0 at 1.2 V at ss_hot kept only 0.5% above the 1.26 GHz headroom target. A flat
+  ring at tt needs about 11.5, 10 and 8.8 uA at -40, 25 and 125 C, while the ss_hot band-0 headroom needs at
+  least 8.7 uA at ss and 125 C. Every reference available here drops at the high-resistance corner, so the
+  compensation left no margin there. The case stays open.
+
