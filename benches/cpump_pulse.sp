@@ -68,12 +68,14 @@ meas tran ng_lo min v(xdut.ngate) from=141n to=161n
 let qnet_fc = q_b * 1e15
 let qdrift_fc = (q_b - q_a) * 1e15
 let offset_ps = q_b / 24e-6 * 1e12
+let offset_abs_ps = abs(offset_ps)
 let ripple_mv = (v_hi - v_lo) * 1000
 let dummy_pp_mv = (d_hi - d_lo) * 1000
 let ngate_pp_mv = (ng_hi - ng_lo) * 1000
 echo "qnet_fc = $&qnet_fc"
 echo "qdrift_fc = $&qdrift_fc"
 echo "pulse_offset_ps = $&offset_ps"
+echo "pulse_offset_abs_ps = $&offset_abs_ps"
 echo "vctrl_ripple_mv = $&ripple_mv"
 echo "dummy_pp_mv = $&dummy_pp_mv"
 echo "ngate_pp_mv = $&ngate_pp_mv"
