@@ -18,6 +18,7 @@ REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
+PRESET = ("xpll.vctrl", "xpll.xlpf.nz", RING_START)
 
 LOOP = """
 .option method=trap
@@ -95,8 +96,7 @@ def seed(corner, band):
 def transient(corner, band, vctrl, reference, stop, seeds, name):
     """A closed-loop run from the preset vctrl, every other node seeded, and the ring kicked."""
     data = corner.folder / f"{name}.txt"
-    preset = ("xpll.vctrl", "xpll.xlpf.nz", RING_START)
-    free = [node for node in seeds if node not in preset and not node.startswith("xpll.xpfd.")
+    free = [node for node in seeds if node not in PRESET and not node.startswith("xpll.xpfd.")
             and node not in ("xpll.up", "xpll.upb", "xpll.dn", "xpll.dnb")]
     pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
     lines = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
@@ -157,15 +157,18 @@ def judge(wave, corner, start):
     final = float(np.mean(offsets[last]))
     print(f"spe_ps = {abs(final) * 1e12:.2f}")
     print(f"spe_signed_ps = {final * 1e12:.2f}")
-    settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
-    print(f"settling_ns = {settle * 1e9:.1f}")
-    print(f"overshoot_pct = {100 * measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start):.2f}")
-
     window = (edge_times[-LOCK_CYCLES - 1], edge_times[-1])
     inside = (t >= window[0]) & (t <= window[1])
     print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
     print(f"vctrl_lock_v = {float(np.mean(wave['vctrl'][inside])):.4f}")
     np.savetxt(corner.folder / "offsets.txt", np.column_stack([edge_times, offsets]), header="ref_edge_s fb_minus_ref_s")
+
+    # STEP RESPONSE
+    # A loop that has not locked has no final value to settle to, so it prints no step figures.
+    if locked:
+        settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
+        print(f"settling_ns = {settle * 1e9:.1f}")
+        print(f"overshoot_pct = {100 * measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start):.2f}")
 
 
 def _simulator_seconds():

@@ -1,0 +1,68 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+from strake.bench import Corner  # noqa: E402
+from strake.measure import MeasureError  # noqa: E402
+
+PERIOD = 20e-9
+STEP_AT = 30e-9
+
+
+def square(time, edges, width=5e-9, ramp=50e-12):
+    """Pulses with linear 50 ps edges whose mid-swing crossings are exactly at edges."""
+    corners = np.concatenate([[edge - ramp / 2, edge + ramp / 2, edge + width - ramp / 2, edge + width + ramp / 2]
+                              for edge in edges])
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], len(edges))
+    return np.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def wave(offset_of, cycles=120, fb_period=PERIOD):
+    """ref and fb edges on a 5 ps grid, fb displaced from ref by offset_of(time after the step)."""
+    ref_edges = STEP_AT + PERIOD * np.arange(cycles)
+    fb_edges = STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))
+    time = np.arange(0, STEP_AT + PERIOD * cycles, 5e-12)
+    return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
+            "vctrl": np.full_like(time, 0.8), "isupply": np.full_like(time, -2e-3)}
+
+
+def figures(capsys, data, tmp_path):
+    loop.judge(data, Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path), STEP_AT)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def settling(after):
+    return -2e-9 * np.exp(-after / 300e-9) * np.cos(2 * np.pi * after / 1.2e-6) + 10e-12
+
+
+def test_settled_loop(capsys, tmp_path):
+    result = figures(capsys, wave(settling), tmp_path)
+    assert result["locked"] == 1
+    assert result["spe_ps"] == pytest.approx(10, abs=1)
+    assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert result["settling_ns"] == pytest.approx(767, rel=0.03)
+    assert result["overshoot_pct"] == pytest.approx(16.4, rel=0.03)
+
+
+def test_early_fb_gives_a_negative_signed_error(capsys, tmp_path):
+    result = figures(capsys, wave(lambda after: settling(after) - 40e-12), tmp_path)
+    assert result["spe_signed_ps"] == pytest.approx(-30, abs=1)
+    assert result["spe_ps"] == pytest.approx(30, abs=1)
+
+
+def test_slow_fb_is_not_locked(capsys, tmp_path):
+    result = figures(capsys, wave(lambda after: 0.0 * after, fb_period=PERIOD * 1.0005), tmp_path)
+    assert result["locked"] == 0
+    assert "settling_ns" not in result
+
+
+def test_dead_fb_fails(capsys, tmp_path):
+    data = wave(settling)
+    data["fb"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        figures(capsys, data, tmp_path)
