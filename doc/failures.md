@@ -77,6 +77,10 @@ of the block named, at the corner named.
   the operating point at 25 C with ref held low, seeds every node from it, and forces the first stage only
   0.3 V below its seed. The operating point then converges at all three corners and the ring starts within
   3 ns.
+- With every node seeded from that operating point, the PFD's flip-flops started in whatever state Newton
+  found (up and dn both high at tt, dn alone at ss_hot), so the pump ran before the first edge. At ff_cold the
+  phase error swung from -2 ns to +9 ns and the overshoot read 451%. Both flip-flops are now forced to their
+  reset state at the start, and the three corners settle with 30 to 38% overshoot.
 - The loop bench's first lock verdict took 10 fb edges for the last 10 cycles, so it had 9 periods and stopped
   with an error. It now takes 11 edges.
 - Temperature drift of the frozen band (R-11 of the design review). With the bias's beta-multiplier current
