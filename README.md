@@ -22,9 +22,9 @@ current holds bandwidth and damping as the oscillator's gain moves with band, N 
 
 Every figure below comes from a schematic simulation in ngspice, with wire loads estimated in analog/pll.spice.
 None comes from the model or from an extracted layout yet, because neither exists. The loop rows are from
-bench loop and the band rows from bench ring, both run through `signoff sim` at the three corners and again by the whole `signoff run` of .ci/run on a
-fresh clone, which gave the same figures (tt: 1.8 V,
-25 °C; ss_hot: ss, 1.71 V, 125 °C, high R and C; ff_cold: ff, 1.89 V, −40 °C, low R and C).
+bench loop and the band rows from bench ring. Both were run through `signoff sim` at the three corners, and
+again by the whole `signoff run` of .ci/run on a fresh clone, which gave the same figures. The corners are
+tt (1.8 V, 25 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold (ff, 1.89 V, −40 °C, low R and C).
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
