@@ -18,7 +18,6 @@ REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
-PRESET = ("xpll.vctrl", "xpll.xlpf.nz", RING_START)
 
 LOOP = """
 .option method=trap
@@ -40,7 +39,7 @@ cload clk_out 0 150f
 
 TRANSIENT = """
 {nodesets}
-.ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.nz)={vctrl:.4f} v({ring})={kick:.4f} v(xpll.xpfd.ref_q)=0 v(xpll.xpfd.fb_q)=0
+.ic {forced}
 .save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply)
 .tran 10p {stop:.4g} 0 20p
 .control
@@ -96,11 +95,13 @@ def seed(corner, band):
 def transient(corner, band, vctrl, reference, stop, seeds, name):
     """A closed-loop run from the preset vctrl, every other node seeded, and the ring kicked."""
     data = corner.folder / f"{name}.txt"
-    free = [node for node in seeds if node not in PRESET and not node.startswith("xpll.xpfd.")
+    forced = {"xpll.vctrl": f"{vctrl:.4f}", "xpll.xlpf.nz": f"{vctrl:.4f}", RING_START: f"{seeds[RING_START] - RING_KICK:.4f}",
+              "xpll.xpfd.ref_q": "0", "xpll.xpfd.fb_q": "0"}
+    free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")
             and node not in ("xpll.up", "xpll.upb", "xpll.dn", "xpll.dnb")]
     pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
     lines = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-    analysis = TRANSIENT.format(nodesets=lines, vctrl=vctrl, ring=RING_START, kick=seeds[RING_START] - RING_KICK,
+    analysis = TRANSIENT.format(nodesets=lines, forced=" ".join(f"v({node})={value}" for node, value in forced.items()),
                                 stop=stop, data=data)
     spice.run_deck(loop_deck(corner, band, reference, analysis), corner.folder, name)
     return measure.read_wrdata(data, ["ref", "fb", "vctrl", "isupply"])

@@ -22,7 +22,7 @@ def square(time, edges, width=5e-9, ramp=50e-12):
 
 
 def wave(offset_of, cycles=120, fb_period=PERIOD):
-    """ref and fb edges on a 5 ps grid, fb displaced from ref by offset_of(time after the step)."""
+    """ref and fb sampled every 5 ps, fb displaced from ref by offset_of(time after the step)."""
     ref_edges = STEP_AT + PERIOD * np.arange(cycles)
     fb_edges = STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))
     time = np.arange(0, STEP_AT + PERIOD * cycles, 5e-12)
