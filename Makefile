@@ -6,8 +6,7 @@ export PYTHONPATH := $(CURDIR)
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/strake.sim.loop/spec/loop/tt doc/lock_typical.png
+	$(PYTHON) tools/sim.py
 
 # TESTS, THEN THE WHOLE SIGN-OFF
 check: test signoff
