@@ -1,7 +1,8 @@
 """Corner settings and oscillator runs shared by the command benches."""
 
 import os
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from strake import measure, spice
@@ -40,6 +41,20 @@ def corner_from_environment():
     return corner
 
 
+def at_temperature(corner, temp):
+    """The same corner at another temperature, through a copy of its header whose one .temp line is replaced."""
+    temp = float(temp)
+    lines = corner.header.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise MeasureError(f"{corner.header} has {len(found)} .temp lines, exactly 1 expected")
+    lines[found[0]] = f".temp {temp:g}"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    header = corner.folder / f"header_{temp:g}C.spice".replace("-", "m")
+    header.write_text("\n".join(lines) + "\n")
+    return replace(corner, temp=temp, header=header)
+
+
 def bits(value, names):
     """Sources that hold a bus at a code, MSB first."""
     width = len(names)
@@ -56,6 +71,10 @@ vfast fast 0 0
 {control}
 {bands}
 
+* the simulator's own temperature, read back to check the header
+btemp temperature 0 v=temper
+rtemp temperature 0 1meg
+
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xvtoi vdd 0 {control_node} ibase_n vbp vbn vtoi
 xring vdd 0 vbp vbn band2 band1 band0 osc ring
@@ -70,7 +89,7 @@ cload clk_out 0 150f
 .tran 5p {stop}n 0 10p
 .control
 run
-wrdata {data} v(osc) v(vmid)
+wrdata {data} v(osc) v(vmid) v(temperature)
 .endc
 """
 
@@ -86,7 +105,10 @@ def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
                    corner.folder, name)
-    wave = measure.read_wrdata(data, ["osc", "vmid"])
+    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
+    simulated = float(wave["temperature"][0])
+    if abs(simulated - corner.temp) > 0.01:
+        raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
     frequency = measure.frequency(wave["time"], wave["osc"], corner.vdd / 2, t_start=settle_ns * 1e-9)
     return frequency, float(wave["vmid"][-1])
 
@@ -94,8 +116,10 @@ def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
 class BandsAtVmid:
     """Frequency of each band at vmid, simulated only for the bands that a search asks for."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, prefix="search_band", **run):
         self.corner = corner
+        self.prefix = prefix
+        self.run = run
         self.frequencies = {}
         self.vmid = None
 
@@ -106,5 +130,5 @@ class BandsAtVmid:
         if not 0 <= band < 8:
             raise IndexError(band)
         if band not in self.frequencies:
-            self.frequencies[band], self.vmid = oscillator(self.corner, band, None, f"search_band{band}")
+            self.frequencies[band], self.vmid = oscillator(self.corner, band, None, f"{self.prefix}{band}", **self.run)
         return self.frequencies[band]

@@ -292,6 +292,86 @@ def search_band(freq_at_vmid, target_hz, keep_count=61, window=64):
     return band
 
 
+def search_band_candidates(freq_at_vmid, target_hz, keep_count=61, window=64, slack=1):
+    """Every band that the 3-step search could end on when a count within slack of keep_count may read either way.
+
+    A count of keep_count - slack to keep_count + slack keeps or drops its bit, so both branches are followed.
+    Only the bands tried on some branch are read. Returns the bands in increasing order.
+    """
+    try:
+        size = len(freq_at_vmid)
+    except TypeError:
+        raise MeasureError(f"freq_at_vmid is not a sequence: {freq_at_vmid!r}") from None
+    if size != 8:
+        raise MeasureError(f"freq_at_vmid needs 8 bands, got {size}")
+    target_hz = _number("target_hz", target_hz)
+    if target_hz <= 0:
+        raise MeasureError(f"target_hz must be positive, got {target_hz!r}")
+    if slack < 0:
+        raise MeasureError(f"slack must not be negative, got {slack!r}")
+
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            freq = _number(f"freq_at_vmid[{band}]", freq_at_vmid[band])
+            if freq <= 0:
+                raise MeasureError(f"freq_at_vmid[{band}] is {freq:g} Hz, must be positive")
+            counts[band] = math.floor(window * freq / target_hz * (1.0 + 1e-12))
+        return counts[band]
+
+    ends = set()
+
+    def walk(band, bit):
+        if bit == 0:
+            ends.add(band)
+            return
+        trial = band | bit
+        found = count(trial)
+        if abs(found - keep_count) <= slack:
+            walk(trial, bit >> 1)
+            walk(band, bit >> 1)
+        else:
+            walk(trial if found >= keep_count else band, bit >> 1)
+
+    walk(0, 4)
+    return sorted(ends)
+
+
+def reach_margin(low_hz, high_hz, target_hz):
+    """Fraction by which a band spanning low_hz to high_hz reaches past target_hz on its nearer side.
+
+    Positive when the target lies inside the span, negative by the shortfall when it does not.
+    """
+    low_hz = _number("low_hz", low_hz)
+    high_hz = _number("high_hz", high_hz)
+    target_hz = _number("target_hz", target_hz)
+    if low_hz <= 0 or target_hz <= 0:
+        raise MeasureError(f"frequencies must be positive, got low {low_hz:g} and target {target_hz:g} Hz")
+    if high_hz <= low_hz:
+        raise MeasureError(f"high_hz ({high_hz:g}) must be above low_hz ({low_hz:g})")
+    return min(high_hz / target_hz - 1.0, 1.0 - low_hz / target_hz)
+
+
+
+# DIVIDER
+
+def cycles_per_period(edges, input_period, skip=2, periods=4):
+    """Whole input cycles in each output period, from the rising output edges that follow the first skip.
+
+    Returns at most periods counts, fewer when the output stops early, so a missed edge shows as a short list
+    or a wrong count.
+    """
+    edges = _array("edges", edges, 0) if np.size(edges) else np.zeros(0)
+    input_period = _number("input_period", input_period)
+    if input_period <= 0:
+        raise MeasureError(f"input_period must be positive, got {input_period!r}")
+    if edges.size > 1:
+        _increasing("edges", edges)
+    used = edges[skip:skip + periods + 1]
+    return [int(math.floor(step / input_period + 0.5)) for step in np.diff(used)]
+
+
 # LOCK
 
 def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offset_ps=200.0, max_spread_ps=50.0, period_tolerance=1e-3):

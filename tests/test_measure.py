@@ -9,14 +9,17 @@ from strake.measure import (
     average_power,
     band_overlap_pct,
     crossings,
+    cycles_per_period,
     edge_offset_series,
     edge_offsets,
     frequency,
     lock_verdict,
     overshoot,
     periods,
+    reach_margin,
     read_wrdata,
     search_band,
+    search_band_candidates,
     settling_time,
 )
 
@@ -368,6 +371,82 @@ def test_search_band_reads_only_tried_bands():
     bands = CountingBands(np.array([1.30, 1.20, 1.10, 1.00, 0.97, 0.95, 0.90, 0.85]) * 1e9)
     assert search_band(bands, 1e9) == 4
     assert bands.read == [4, 6, 5]
+
+
+
+def test_search_band_candidates_follow_counts_near_the_threshold():
+    freq = np.array([1.30, 1.20, 1.10, 1.00, 0.97, 0.95, 0.90, 0.85]) * 1e9
+    # band 4 counts 62 and band 5 counts 60, so each may go either way, while band 2 (70) and band 3 (64) may not
+    assert search_band_candidates(freq, 1e9) == [3, 4, 5]
+    assert search_band_candidates(freq, 1e9, slack=0) == [search_band(freq, 1e9)]
+
+
+def test_search_band_candidates_far_from_the_threshold():
+    freq = np.array([1.40, 1.30, 1.20, 1.10, 1.04, 0.90, 0.80, 0.70]) * 1e9
+    assert search_band_candidates(freq, 1e9) == [search_band(freq, 1e9)] == [4]
+
+
+def test_search_band_candidates_read_only_tried_bands():
+    bands = CountingBands(np.array([1.30, 1.20, 1.10, 1.00, 0.97, 0.95, 0.90, 0.85]) * 1e9)
+    search_band_candidates(bands, 1e9)
+    assert sorted(set(bands.read)) == [2, 3, 4, 5, 6]
+
+
+def test_search_band_candidates_bad_input():
+    with pytest.raises(MeasureError, match=r"needs 8 bands, got 7"):
+        search_band_candidates(np.full(7, 1e9), 1e9)
+    with pytest.raises(MeasureError, match=r"target_hz must be positive"):
+        search_band_candidates(np.full(8, 1e9), -1e9)
+    with pytest.raises(MeasureError, match=r"freq_at_vmid\[4\] is not a number"):
+        search_band_candidates([1e9] * 4 + [None] + [1e9] * 3, 1e9)
+    with pytest.raises(MeasureError, match=r"slack must not be negative"):
+        search_band_candidates(np.full(8, 1e9), 1e9, slack=-1)
+
+
+def test_reach_margin_inside_and_outside():
+    assert reach_margin(0.8e9, 1.2e9, 1.0e9) == pytest.approx(0.2)
+    # the nearer side counts, from either end
+    assert reach_margin(0.95e9, 1.5e9, 1.0e9) == pytest.approx(0.05)
+    assert reach_margin(0.5e9, 1.03e9, 1.0e9) == pytest.approx(0.03)
+    # a band wholly below or above the target is short by the gap
+    assert reach_margin(0.5e9, 0.9e9, 1.0e9) == pytest.approx(-0.1)
+    assert reach_margin(1.2e9, 2.0e9, 1.0e9) == pytest.approx(-0.2)
+
+
+def test_reach_margin_bad_input():
+    with pytest.raises(MeasureError, match=r"must be above low_hz"):
+        reach_margin(1.2e9, 0.8e9, 1.0e9)
+    with pytest.raises(MeasureError, match=r"frequencies must be positive"):
+        reach_margin(0.8e9, 1.2e9, 0.0)
+    with pytest.raises(MeasureError, match=r"high_hz is not a number"):
+        reach_margin(0.8e9, "fast", 1.0e9)
+
+
+# DIVIDER
+
+def test_cycles_per_period_known_ratio():
+    period = 0.5e-9
+    edges = 0.13e-9 + np.arange(9) * 16 * period
+    assert cycles_per_period(edges, period) == [16, 16, 16, 16]
+    # an input period twice as long halves the count
+    assert cycles_per_period(edges, 2 * period) == [8, 8, 8, 8]
+
+
+def test_cycles_per_period_missed_edge_and_early_stop():
+    period = 0.5e-9
+    edges = np.arange(9) * 20 * period
+    assert cycles_per_period(np.delete(edges, 4), period) == [20, 40, 20, 20]
+    assert cycles_per_period(edges[:5], period) == [20, 20]
+    assert cycles_per_period(np.zeros(0), period) == []
+
+
+def test_cycles_per_period_bad_input():
+    with pytest.raises(MeasureError, match=r"edges does not increase"):
+        cycles_per_period([3e-9, 2e-9, 4e-9], 1e-9)
+    with pytest.raises(MeasureError, match=r"input_period must be positive"):
+        cycles_per_period([1e-9, 2e-9], 0)
+    with pytest.raises(MeasureError, match=r"edges is not numeric"):
+        cycles_per_period(["a", "b"], 1e-9)
 
 
 # LOCK
