@@ -16,6 +16,25 @@ of the block named, at the corner named.
 - A start-up deck whose settling measure used `.meas ... when` aborted the run when no crossing was found.
   The settling time is computed with vector operations instead.
 
+- Attempt 2's Vgs/R core first had a start-up pull-down of w=1 l=0.5 on the PMOS gate line. At ss and
+  -40 C the DC solution held core_p down at core_a (0.39 V), with 151 uA through the start-up and kick
+  still high, a second stuck state. The pull-down is now w=0.42 l=4, so it only nudges the gate line.
+- A 3-finger lvt PMOS copy of a 20-finger diode carried 2.02 uA instead of 1.36 uA. ngspice picks the
+  model bin by total width, so copies of another total width use another bin (for the lvt PMOS 0.51,
+  0.73 and 1.12 uA/um at equal bias), and totals of 6 and 7 fingers stop the run. Ratioed mirrors are
+  now repeated devices of one size.
+- With en low the bias drew 317 nA at ff_hot (limit 100 nA). The vmid divider's l=0.15 disable switch
+  leaked 224 nA at 125 C and the lvt mirror units most of the rest. The switch is now l=0.5 and the lvt
+  units sit behind a header switch, which leaves 27 nA.
+- I_LSB fell by 19% from -40 to 125 C at ff, because its short off switch leaked into the 4.8 MOhm
+  filter resistor and moved the gate line. The off switches are now l=1, and I_LSB is flat within 1%.
+  The earlier bias had the same switches, so its 125 C figures carried the same error.
+- bias_settle_fast_ramp read 4.1 us at ss_cold with the new core, past the 1.28 us wait. The core was up
+  in 50 ns, but the bypass gate across the base-current filter was nearly off at 0.75 V (a standard
+  NMOS with its threshold raised by body effect at -40 C, and a PMOS far below its threshold), so the
+  line was still 8 mV short when fast fell. lvt NMOS bypass switches on the two mid-rail lines settle it
+  in 347 ns.
+
 ## Charge pump
 
 - The dummy buffer could source only 20 uA, because a w=30 PMOS copied a w=1 diode and the PDK's models are
@@ -43,6 +62,22 @@ of the block named, at the corner named.
   gate from wider stack diodes gives 1.075.
 - Without `.ic` on the first stage the ring started late and its frequency read 1.6% low. Every deck presets
   the first stage's output.
+
+- The old ring's frequency at a fixed current rose from -40 to 125 C by 21% at ss and by 5% at ff (band
+  0, 200 uA per stage mirror, ideal current source). The standard PMOS inverter, with its threshold near
+  1 V, sets how far each node must swing. With lvt inverters the change is -5 to -14%, the same at every
+  process, and it can be cancelled by the bias and the V-to-I.
+- Starving devices at L=1 (PMOS 256/1, NMOS 96/0.6) made band 0 run at 2.4 GHz and tune by only 4% over
+  the control range. The starving drains held their nodes as stiff virtual rails and the stages swung
+  only 1.06 V. They stay at L=0.5 and 0.3.
+- An NMOS inverter at L=0.3 (w=30) cost a quarter of band 0's frequency at equal current. With 18% more
+  current and no fixed load, band 0 at ss still reached only 1.18 GHz at 1.2 V against 1.26 needed,
+  while band 7 at ff was at 0.71 GHz against 0.75 allowed. It stays at L=0.15.
+- The V-to-I's old cascode gate, two stacked diodes, fell with temperature and brought the clamp down to
+  about 1.25 V at 125 C, which cut the gain at the top of the control range. The gate is now one base
+  unit's current in an xhigh_po resistor (about 1.35 V at every corner).
+- The old R_vi (high_po) rose 8.8% from -40 to 125 C, which turned the tuning curve about vmid. R_vi is
+  now xhigh_po, which moves by less than 0.4%.
 
 ## Divider
 
