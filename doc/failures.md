@@ -131,5 +131,16 @@ of the block named, at the corner named.
   searched at 125 C), and band 0 at 1.2 V at ss_hot kept only 0.5% above the 1.26 GHz headroom target. A flat
   ring at tt needs about 11.5, 10 and 8.8 uA at -40, 25 and 125 C, while the ss_hot band-0 headroom needs at
   least 8.7 uA at ss and 125 C. Every reference available here drops at the high-resistance corner, so the
-  compensation left no margin there. The case stays open.
+  compensation left no margin there.
+
+  Attempt 2 (merged): the ring's inverters are lvt, so its drift at a fixed current no longer depends on
+  the process, and the bias is a single Vgs/R core on xhigh_po whose base current is flat (8.98, 8.94 and
+  8.93 uA at -40, 25 and 125 C, tt). The V-to-I's falling threshold adds current when hot and cancels the
+  ring's own slowing, and R_vi is xhigh_po. The ring and V-to-I now draw 3.5 mW at tt (power at tt in
+  bench loop 4.76 mW, was 3.37). From -40 to 125 C at vmid (oscillator deck, schematic) band 0 moves by
+  -6.6, -1.6 and -4.3% at tt, ss and ff, band 3 by -1.5, +3.8 and -0.3%, and band 7 by +1.9, +7.3 and
+  +2.1%. The bands a corner locks in move least. Band 0 at 1.2 V at ss is 1.366 GHz at -40 C and 1.298
+  GHz at 125 C (bench ring). The retention bench, searching at one end and running at the other in both
+  directions, keeps every case with a least margin of 14.1% at tt, 6.8% at ss (1.71 V) and 10.7% at ff
+  (1.89 V). The case is closed on the schematic.
 
