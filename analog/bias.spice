@@ -13,8 +13,8 @@ xinv_fast_n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad
 xm1 core_b core_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=2 as=0.32 ad=0.32 ps=2.78 pd=2.78 ; 6 uA, close to the zero-drift density
 xm2 core_p core_b core_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt keeps core_b 0.2 V below vdd at ss and 1.71 V
 xrcore core_a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=41 ; about 123 kOhm, 6 uA at 0.74 V
-* The PMOS mirrors are 1.5 uA units of one size, repeated, because the PDK's models pick their bin by
-* total width and a multi-finger copy does not scale.
+* The PMOS mirrors are 1.5 uA units of one size, repeated. Copies with 1 um fingers fell into other
+* model bins as the finger count changed, so their currents did not scale.
 xm3_0 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt, so core_p leaves xm2 0.25 V of drain headroom
 xm3_1 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm3_2 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -1,8 +1,7 @@
 .subckt vtoi vdd vss vctrl ibase_n vbp vbn
 
 * BASE CURRENT
-* 21 copies of the bias's ibase_n unit, about 190 uA into vbp at typical. Separate devices, because
-* the PDK's models pick their bin by total width.
+* 21 copies of the bias's ibase_n unit, about 190 uA into vbp at typical
 xbase0 vbp ibase_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbase1 vbp ibase_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbase2 vbp ibase_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

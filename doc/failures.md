@@ -19,10 +19,10 @@ of the block named, at the corner named.
 - Attempt 2's Vgs/R core first had a start-up pull-down of w=1 l=0.5 on the PMOS gate line. At ss and
   -40 C the DC solution held core_p down at core_a (0.39 V), with 151 uA through the start-up and kick
   still high, a second stuck state. The pull-down is now w=0.42 l=4, so it only nudges the gate line.
-- A 3-finger lvt PMOS copy of a 20-finger diode carried 2.02 uA instead of 1.36 uA. ngspice picks the
-  model bin by total width, so copies of another total width use another bin (for the lvt PMOS 0.51,
-  0.73 and 1.12 uA/um at equal bias), and totals of 6 and 7 fingers stop the run. Ratioed mirrors are
-  now repeated devices of one size.
+- A 3-finger lvt PMOS copy of a 20-finger diode carried 2.02 uA instead of 1.36 uA. With fingers of
+  exactly 1 um the model bin that ngspice picks changes with the finger count (0.51, 0.73 and 1.12 uA/um
+  at equal bias for 20, 3 and 4 fingers), and 6 or 7 fingers stop the run. At 2 um fingers the count
+  made no difference. Ratioed mirrors are now repeated single devices of one size.
 - With en low the bias drew 317 nA at ff_hot (limit 100 nA). The vmid divider's l=0.15 disable switch
   leaked 224 nA at 125 C and the lvt mirror units most of the rest. The switch is now l=0.5 and the lvt
   units sit behind a header switch, which leaves 27 nA.
