@@ -1,0 +1,341 @@
+import heapq
+import json
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in ("strake_sync.sv", "strake_fb_counter.sv", "strake_ctrl.sv")]
+TRIM_TABLE = ROOT / "rtl" / "trim_table.mem"
+TOP = "strake_ctrl"
+
+DIVIDE_OF_MODE = {0: 16, 1: 18, 2: 20}
+MODE_OF_DIVIDE = {divide: mode for mode, divide in DIVIDE_OF_MODE.items()}
+
+# REGISTER MAP
+ADDR_MODE = 0
+ADDR_CONTROL = 1
+ADDR_MANUAL = 2
+ADDR_STATUS = 3
+ADDR_CODES = 4
+ADDR_COUNT = 5
+
+STATUS_LOCK = 0x1
+STATUS_LOSS = 0x2
+STATUS_DONE = 0x4
+STATUS_FAIL = 0x8
+
+# PHASES OF THE SEQUENCER
+PHASE_OFF, PHASE_BIAS, PHASE_SEARCH, PHASE_TRACK = range(4)
+
+FB_PULSE_PS = 2000
+
+# Controller outputs and inner state sampled after every reference edge
+TRACED = ("en", "fast", "hold", "band", "trim", "mode", "lock", "cal_fail", "phase")
+
+
+class SimulationError(RuntimeError):
+    """The RTL simulation could not be built or run, or left no result."""
+
+
+# BUILD AND RUN
+
+def build(folder, trim_file=TRIM_TABLE):
+    """Compile the RTL for cocotb in folder/build and return the runner."""
+    from cocotb_tools.runner import get_runner
+
+    trim_file = Path(trim_file).resolve()
+    if not trim_file.is_file():
+        raise SimulationError(f"trim table {trim_file} is missing")
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=Path(folder) / "build", always=True,
+                     parameters={"TRIM_FILE": f'"{trim_file}"'}, timescale=("1ns", "1ps"),
+                     log_file=Path(folder) / "build.log")
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise SimulationError(f"Icarus could not compile the RTL, see {folder}/build.log: {error}") from None
+    return runner
+
+
+def run(runner, folder, module, path, environment=None, log_name="sim.log"):
+    """Run the cocotb test module (found on path) and return {test name: passed} from its results file.
+
+    A test that left no result is absent, so callers compare against the names they expect."""
+    folder = Path(folder).resolve()
+    results = folder / "results.xml"
+
+    # The runner hands this process's sys.path to the simulator's Python.
+    for entry in [str(ROOT), *map(str, path)]:
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    try:
+        runner.test(hdl_toplevel=TOP, test_module=module, test_dir=folder, results_xml=str(results),
+                    extra_env=environment or {}, log_file=folder / log_name)
+    except SystemExit as error:
+        if not results.exists():
+            raise SimulationError(f"the simulation of {module} stopped with code {error.code}, see {folder / log_name}") from None
+    return read_results(results)
+
+
+def read_results(path):
+    """{test name: passed} from a cocotb results file."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise SimulationError(f"unreadable results file {path}: {error}") from None
+    outcome = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise SimulationError(f"{path} holds a test case without a name")
+        failed = any(child.tag in ("failure", "error", "skipped") for child in case)
+        outcome[name] = not failed and outcome.get(name, True)
+    return outcome
+
+
+# HARNESS
+
+class Harness:
+    """Drives strake_ctrl from cocotb with ref and with fb edges from the loop model.
+
+    Reference rises come every reference period from the start of the test, and inputs change at the falling
+    edges. Outputs are sampled just after each rise and held for the loop over the following period. A loop is
+    created whenever the divide mode on the controller's output changes, with its time origin at that edge."""
+
+    def __init__(self, dut, params, loop_class=None):
+        if loop_class is None:
+            from strake.model import Loop as loop_class
+        from strake.model import Controls
+        self.dut = dut
+        self.params = params
+        self.loop_class = loop_class
+        self.controls_class = Controls
+        self.period_ps = round(1e12 / params.ref_hz)
+        self.cycle = 0
+        self.time_ps = 0
+        self.loop = None
+        self.loop_origin = 0
+        self.loop_mode = None
+        self.fb_events = []
+        self.last_fb_ps = None
+        self.fb_cut = False
+        self.fb_delay = None
+        self.writes = []
+        self.read_addr = ADDR_STATUS
+        self.reset_level = 1
+        self.reset_driven = 0
+        self.release_ps = None
+        self.lock_ps = None
+        self.previous_en = 0
+        self.outputs = {}
+        self.trace = []
+        self.en_without_fast = []
+        self.windows = []
+
+    # DRIVING
+
+    async def start(self, reset_cycles=4):
+        """Drive idle inputs with reset asserted from time 0, release reset at a falling edge, and return once
+        the controller's reset synchroniser has let go, so that the next write is taken."""
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.fb.value = 0
+        dut.we.value = 0
+        dut.addr.value = self.read_addr
+        dut.wdata.value = 0
+        dut.rst_n.value = 0
+        self.reset_level = 0
+        await Timer(1, "ps")
+        self.time_ps = 1
+        await ReadOnly()
+        self._sample()
+        await self.run(reset_cycles)
+        self.reset_level = 1
+        await self.run(2)
+
+    async def run(self, cycles, until=None):
+        """Run up to cycles reference cycles. Returns True as soon as until(self) holds after an edge."""
+        for _ in range(cycles):
+            await self._step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def write(self, addr, value):
+        self.writes.append((addr, value))
+        await self.run(1)
+
+    async def read(self, addr):
+        """Register value just after the next reference edge, which the address is set up for."""
+        self.read_addr = addr
+        await self.run(1)
+        return int(self.dut.rdata.value)
+
+    def assert_reset(self):
+        self.reset_level = 0
+
+    def release_reset(self):
+        self.reset_level = 1
+
+    # ONE REFERENCE CYCLE
+
+    def _sample(self):
+        dut = self.dut
+        values = {name: int(getattr(dut, name).value) for name in TRACED}
+        if values["en"] and not self.previous_en and not values["fast"]:
+            self.en_without_fast.append(self.cycle)
+        self.previous_en = values["en"]
+        if int(dut.read_done.value):
+            self.windows.append((self.cycle, values["phase"], int(dut.count.value)))
+        if values["lock"] and self.lock_ps is None and self.reset_driven:
+            self.lock_ps = self.time_ps
+        self.outputs = values
+        self.trace.append((self.cycle, *values.values()))
+        return values
+
+    def _model_edges(self, outputs):
+        if outputs["mode"] not in DIVIDE_OF_MODE:
+            raise AssertionError(f"mode {outputs['mode']} reached the divider at cycle {self.cycle}")
+        if outputs["mode"] != self.loop_mode:
+            self.loop = self.loop_class(self.params, DIVIDE_OF_MODE[outputs["mode"]])
+            self.loop_origin = self.cycle
+            self.loop_mode = outputs["mode"]
+        controls = self.controls_class(bool(outputs["en"]), bool(outputs["fast"]), bool(outputs["hold"]),
+                                       outputs["band"], outputs["trim"])
+        until = (self.cycle + 1 - self.loop_origin) / self.params.ref_hz
+        origin_ps = self.loop_origin * self.period_ps
+        return [origin_ps + round(time * 1e12) for time in self.loop.advance(until, controls)]
+
+    def _schedule_fb(self, edges):
+        for edge in edges:
+            if self.fb_cut:
+                continue
+            if self.fb_delay is not None:
+                edge += self.fb_delay()
+
+            # An edge that rounds onto the reference edge just taken moves 1 ps later, since that time step is
+            # already read-only.
+            edge = max(edge, self.time_ps + 1)
+            width = FB_PULSE_PS
+            if self.last_fb_ps is not None:
+                width = min(width, max(1, (edge - self.last_fb_ps) // 2))
+            self.last_fb_ps = edge
+            heapq.heappush(self.fb_events, (edge, 1))
+            heapq.heappush(self.fb_events, (edge + width, 0))
+
+    def _fall(self):
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.rst_n.value = self.reset_level
+        if self.reset_level and not self.reset_driven:
+            self.release_ps = self.time_ps
+            self.lock_ps = None
+        self.reset_driven = self.reset_level
+        if self.writes:
+            addr, value = self.writes.pop(0)
+            dut.we.value = 1
+            dut.addr.value = addr
+            dut.wdata.value = value
+        else:
+            dut.we.value = 0
+            dut.addr.value = self.read_addr
+            dut.wdata.value = 0
+
+    async def _step(self):
+        self._schedule_fb(self._model_edges(self.outputs))
+
+        rise = (self.cycle + 1) * self.period_ps
+        fall = rise - self.period_ps // 2
+        actions = [(fall, -1)]
+        while self.fb_events and self.fb_events[0][0] < rise:
+            actions.append(heapq.heappop(self.fb_events))
+        actions.sort()
+
+        for time, level in actions:
+            if time < self.time_ps:
+                raise SimulationError(f"an fb edge at {time} ps lies before the current time {self.time_ps} ps")
+            if time > self.time_ps:
+                await Timer(time - self.time_ps, "ps")
+                self.time_ps = time
+            if level < 0:
+                self._fall()
+            else:
+                self.dut.fb.value = level
+
+        await Timer(rise - self.time_ps, "ps")
+        self.time_ps = rise
+        self.dut.ref_clk.value = 1
+        while self.fb_events and self.fb_events[0][0] == rise:
+            self.dut.fb.value = heapq.heappop(self.fb_events)[1]
+        await ReadOnly()
+        self.cycle += 1
+        self._sample()
+
+    # RESULTS
+
+    def column(self, name):
+        """[(cycle, value)] of one traced signal."""
+        index = TRACED.index(name) + 1
+        return [(entry[0], entry[index]) for entry in self.trace]
+
+    def rises(self, name):
+        """Cycles at which a traced signal rose."""
+        values = self.column(name)
+        return [cycle for (_, before), (cycle, after) in zip(values, values[1:]) if after and not before]
+
+    def search_counts(self):
+        return [count for _, phase, count in self.windows if phase == PHASE_SEARCH]
+
+    def track_counts(self):
+        return [count for _, phase, count in self.windows if phase == PHASE_TRACK]
+
+
+# LOCK TIME
+
+def lock_time(params, divide, folder, limit_s=40e-6):
+    """Seconds from reset release to lock, the RTL in Icarus through cocotb against strake.model.Loop; None if
+    lock is not declared within limit_s. Raises when the simulation cannot run."""
+    if divide not in MODE_OF_DIVIDE:
+        raise ValueError(f"divide must be one of {sorted(MODE_OF_DIVIDE)}, got {divide!r}")
+    folder = Path(folder).resolve() / f"lock_n{divide}"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    result_path = folder / "lock.json"
+    params.dump(params_path)
+    result_path.unlink(missing_ok=True)
+    runner = build(folder)
+    environment = {"STRAKE_PARAMS": str(params_path), "STRAKE_DIVIDE": str(divide),
+                   "STRAKE_LIMIT_S": repr(float(limit_s)), "STRAKE_RESULT": str(result_path)}
+    outcome = run(runner, folder, "strake.cosim", [], environment)
+    if not outcome.get("lock_run") or not result_path.exists():
+        raise SimulationError(f"the lock-time simulation failed, see {folder / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+    return result["lock_s"]
+
+
+@cocotb.test()
+async def lock_run(dut):
+    from strake.model import Params
+
+    params = Params.load(os.environ["STRAKE_PARAMS"])
+    divide = int(os.environ["STRAKE_DIVIDE"])
+    limit_s = float(os.environ["STRAKE_LIMIT_S"])
+    harness = Harness(dut, params)
+    await harness.start()
+
+    # A driver sets the divide mode right after reset. The write waits for the end of the bias wait.
+    if divide != DIVIDE_OF_MODE[0]:
+        await harness.write(ADDR_MODE, MODE_OF_DIVIDE[divide])
+
+    cycles = int(limit_s * params.ref_hz) + 1
+    await harness.run(cycles, until=lambda h: h.lock_ps is not None)
+    lock_s = None
+    if harness.lock_ps is not None and harness.lock_ps - harness.release_ps <= limit_s * 1e12:
+        lock_s = (harness.lock_ps - harness.release_ps) * 1e-12
+    Path(os.environ["STRAKE_RESULT"]).write_text(json.dumps({"lock_s": lock_s, "band": harness.outputs["band"],
+                                                             "trim": harness.outputs["trim"]}) + "\n")
