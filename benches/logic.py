@@ -54,7 +54,7 @@ def expected_cases():
 
 
 def run_cases(folder):
-    """{case: passed} for every expected case. A case that left no result has failed."""
+    """{case: None for a pass, else the reason} for every expected case, and each case's recorded figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / "cases.jsonl"
@@ -70,7 +70,7 @@ def run_cases(folder):
         for line in report.read_text().splitlines():
             entry = json.loads(line)
             details[entry.pop("case")] = entry
-    return {name: outcome.get(name, False) for name in names}, details
+    return {name: outcome[name] for name in names}, details
 
 
 def main():
@@ -84,15 +84,16 @@ def main():
         unknowns = None
 
     try:
-        passed, details = run_cases(folder / "cases")
+        outcome, details = run_cases(folder / "cases")
     except cosim.SimulationError as error:
         broken.append(f"cases: {error}")
-        passed, details = {name: False for name in expected_cases()}, {}
+        outcome, details = {name: "not run" for name in expected_cases()}, {}
 
-    for name, good in passed.items():
+    for name, reason in outcome.items():
         figures = ", ".join(f"{key} {value}" for key, value in details.get(name, {}).items())
-        print(f"case {name}: {'pass' if good else 'FAIL'}{'  (' + figures + ')' if figures else ''}")
-    failed = [name for name, good in passed.items() if not good]
+        verdict = "pass" if reason is None else f"FAIL, {reason.splitlines()[0] if reason.strip() else 'no reason given'}"
+        print(f"case {name}: {verdict}{'  (' + figures + ')' if figures else ''}")
+    failed = [name for name, reason in outcome.items() if reason is not None]
     print(f"failed cases: {' '.join(failed) if failed else 'none'}")
     print(f"failures = {len(failed)}")
     if unknowns is not None:

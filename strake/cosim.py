@@ -63,7 +63,7 @@ def build(folder, trim_file=TRIM_TABLE):
 
 
 def run(runner, folder, module, path, environment=None, log_name="sim.log"):
-    """Run the cocotb test module (found on path) and return {test name: passed} from its results file.
+    """Run the cocotb test module (found on path) and return read_results() of its results file.
 
     A test that left no result is absent, so callers compare against the names they expect."""
     folder = Path(folder).resolve()
@@ -74,7 +74,7 @@ def run(runner, folder, module, path, environment=None, log_name="sim.log"):
         if entry not in sys.path:
             sys.path.insert(0, entry)
     try:
-        runner.test(hdl_toplevel=TOP, test_module=module, test_dir=folder, results_xml=str(results),
+        runner.test(hdl_toplevel=TOP, test_module=module, test_dir=folder, results_xml=str(results), seed=1,
                     extra_env=environment or {}, log_file=folder / log_name)
     except SystemExit as error:
         if not results.exists():
@@ -83,7 +83,7 @@ def run(runner, folder, module, path, environment=None, log_name="sim.log"):
 
 
 def read_results(path):
-    """{test name: passed} from a cocotb results file."""
+    """{test name: None for a pass, else the reason} from a cocotb results file. A skipped test has failed."""
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
@@ -93,8 +93,10 @@ def read_results(path):
         name = case.get("name")
         if not name:
             raise SimulationError(f"{path} holds a test case without a name")
-        failed = any(child.tag in ("failure", "error", "skipped") for child in case)
-        outcome[name] = not failed and outcome.get(name, True)
+        reasons = [child.get("message") or child.tag for child in case if child.tag in ("failure", "error", "skipped")]
+        if name in outcome and outcome[name] is not None:
+            reasons.insert(0, outcome[name])
+        outcome[name] = "; ".join(reasons) if reasons else None
     return outcome
 
 
@@ -312,8 +314,9 @@ def lock_time(params, divide, folder, limit_s=40e-6):
     environment = {"STRAKE_PARAMS": str(params_path), "STRAKE_DIVIDE": str(divide),
                    "STRAKE_LIMIT_S": repr(float(limit_s)), "STRAKE_RESULT": str(result_path)}
     outcome = run(runner, folder, "strake.cosim", [], environment)
-    if not outcome.get("lock_run") or not result_path.exists():
-        raise SimulationError(f"the lock-time simulation failed, see {folder / 'sim.log'}")
+    if "lock_run" not in outcome or outcome["lock_run"] is not None or not result_path.exists():
+        reason = outcome.get("lock_run") or "no result"
+        raise SimulationError(f"the lock-time simulation failed ({reason}), see {folder / 'sim.log'}")
     result = json.loads(result_path.read_text())
     return result["lock_s"]
 

@@ -277,12 +277,16 @@ async def fb_stops_after_lock(dut):
     await harness.start()
     await lock_from_reset(harness, divide)
     await check_locked(harness, params, divide, "fb_stops_after_lock")
-    await harness.run(WINDOW_CYCLES)
 
+    # fb stops halfway through a window, so that window counts short and the next must count 0
+    await harness.run(WINDOW_CYCLES, until=lambda h: int(dut.gate.value) == 1)
+    await harness.run(32)
     harness.fb_cut = True
     read = len(harness.track_counts())
     await harness.run(3 * WINDOW_CYCLES, until=lambda h: 0 in h.track_counts()[read:])
-    assert 0 in harness.track_counts()[read:], f"a stopped fb counted {harness.track_counts()[read:]}"
+    counts = harness.track_counts()[read:]
+    assert 0 in counts, f"a stopped fb counted {counts}"
+    assert 0 < counts[0] < 63, f"the window in which fb stopped counted {counts[0]}"
     assert await status(harness) == STATUS_LOSS | STATUS_DONE, "loss of lock was not flagged"
 
     harness.fb_cut = False
