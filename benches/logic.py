@@ -20,13 +20,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def reset_unknowns(folder, trim_file=cosim.TRIM_TABLE):
+def reset_unknowns(folder, trim_file=cosim.TRIM_TABLE, sources=cosim.RTL):
     """Unknown output bits counted by the reset test. Raises when it cannot be compiled or run, or prints no count."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
     compile_command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), f'-DTRIM_FILE="{trim_file}"',
-                       *map(str, cosim.RTL), str(RESET_BENCH)]
+                       *map(str, sources), str(RESET_BENCH)]
     for command in (compile_command, ["vvp", "-n", str(image)]):
         if shutil.which(command[0]) is None:
             raise cosim.SimulationError(f"{command[0]} is not installed")

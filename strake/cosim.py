@@ -299,9 +299,10 @@ class Harness:
 
 # LOCK TIME
 
-def lock_time(params, divide, folder, limit_s=40e-6):
+def lock_time(params, divide, folder, limit_s=40e-6, trim_file=TRIM_TABLE):
     """Seconds from reset release to lock, the RTL in Icarus through cocotb against strake.model.Loop; None if
-    lock is not declared within limit_s. Raises when the simulation cannot run."""
+    lock is not declared within limit_s. Raises when the simulation cannot run. The band and trim in lock are
+    left in folder/lock_nN/lock.json."""
     if divide not in MODE_OF_DIVIDE:
         raise ValueError(f"divide must be one of {sorted(MODE_OF_DIVIDE)}, got {divide!r}")
     folder = Path(folder).resolve() / f"lock_n{divide}"
@@ -310,7 +311,7 @@ def lock_time(params, divide, folder, limit_s=40e-6):
     result_path = folder / "lock.json"
     params.dump(params_path)
     result_path.unlink(missing_ok=True)
-    runner = build(folder)
+    runner = build(folder, trim_file)
     environment = {"STRAKE_PARAMS": str(params_path), "STRAKE_DIVIDE": str(divide),
                    "STRAKE_LIMIT_S": repr(float(limit_s)), "STRAKE_RESULT": str(result_path)}
     outcome = run(runner, folder, "strake.cosim", [], environment)
