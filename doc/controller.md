@@ -1,30 +1,131 @@
 # Controller
 
-strake_ctrl is the PLL's SystemVerilog controller, clocked by ref. It is not written yet, and signoff/pending
-lists it with its bench, its flow and its fault. This note holds the rules that its RTL and bench must keep,
-so that the analog benches and the controller agree.
+strake_ctrl is the PLL's controller, written in synthesisable SystemVerilog and clocked by the 50 MHz
+reference. It powers up the bias, searches the oscillator band, sets the pump trim from a table, watches lock
+and holds a small register block. fb is treated as asynchronous and can stop at any time.
+
+| file | contents |
+|---|---|
+| rtl/strake_ctrl.sv | sequencer, band search, trim table, lock detector, registers |
+| rtl/strake_fb_counter.sv | fb-domain window counter with a Gray-coded copy of its count |
+| rtl/strake_sync.sv | two-flop synchroniser with an asynchronous clear |
+| rtl/trim_table.mem | trim for each (mode, band), read with $readmemh |
+
+## Ports
+
+| port | direction | width | description |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock, 50 MHz |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
+| fb | in | 1 | divided oscillator clock, asynchronous |
+| addr | in | 3 | register address |
+| wdata | in | 8 | write data |
+| we | in | 1 | write enable, sampled on the rising edge of ref_clk |
+| rdata | out | 8 | read data of addr, combinational |
+| en | out | 1 | bias enable |
+| fast | out | 1 | bias filter bypass |
+| hold | out | 1 | pump off and vctrl driven to vmid |
+| band | out | 3 | oscillator band, 0 is the fastest |
+| trim | out | 4 | pump current trim, reset code 8 |
+| mode | out | 2 | divide mode, 0, 1 and 2 give N = 16, 18 and 20 |
+
+Every output to the analog macro comes straight from a flop. The parameter TRIM_FILE holds the path of the trim
+table, and READ_DELAY (8) the number of ref cycles from the close of a count window to the read of its count.
 
 ## Sequence
 
-1. Reset asserts hold, so the pump is off and vctrl is driven to vmid. The sequencer enables the bias, asserts
-   fast for the first 32 reference cycles and waits 64 cycles in all. Reset must be released only once the
-   supply is good, because fast bypasses the bias filters for 32 cycles counted from there. On a 20 us supply
-   ramp with fast counted from the start of the ramp, the base current settled 3.3 us after the ramp, far past
-   the wait (bias start-up deck at tt, schematic).
-2. A three-step binary search sets band[2], band[1] and band[0] in turn. Each step sets its bit, waits 16 cycles
-   and counts fb over a window of 64 reference cycles. The bit stays set when the count is 61 or more.
-3. The trim table gives trim from (band, N), and hold is released.
-4. Lock is declared after two successive windows that count 64 ± 1. A later window outside 64 ± 1 sets the
-   sticky loss-of-lock bit. Counts are compared with 64, never with the previous window.
-5. cal_fail is set when lock is not declared within 16 windows of releasing hold.
+All times are ref cycles of 20 ns.
 
-A mode write or the restart bit starts again from step 1 with hold asserted. A write during the bias wait is
-held until the wait ends. Mode 3 is refused and the old mode is kept.
+1. Reset asserts hold with en and fast low, band 0, trim 8 and mode 0. Two cycles after rst_n rises the
+   sequencer raises en and fast together. fast falls after 32 cycles and the bias wait ends after 64.
+2. The search sets band[2], band[1] and band[0] in turn. Each step sets its bit, waits 16 cycles with the fb
+   counter cleared, counts fb over a 64-cycle window and reads the count 8 cycles later, 88 cycles in all. The
+   bit stays set when the count is 61 or more.
+3. trim is loaded from the table at address {mode, band}, hold is released and cal_done is set.
+4. Tracking windows then follow every 74 cycles (2 to clear, 64 to count, 8 to read). Lock is declared after
+   two successive windows that count 63 to 65. Any window outside that range clears lock and sets the sticky
+   loss-of-lock bit. Lock can be declared again by two good windows, while loss of lock stays set until it is
+   cleared by writing 1 or the sequence starts again.
+5. cal_fail is set with the 16th tracking window when lock has not been declared by then. The band is kept and
+   tracking goes on.
+
+A loop whose first two tracking windows are in range is locked 478.5 reference periods after rst_n rises
+(9.57 µs), or 64 periods later when the mode is written after reset. The tests of strake/cosim.py hold the
+RTL to these counts.
 
 ## Count windows
 
-fb is asynchronous to ref and can stop. The fb-domain counter must therefore be cleared asynchronously from the
-ref domain before each window opens, and the ref domain reads it a fixed number of ref cycles after the window
-closes, without waiting for an acknowledgement from the fb domain. A counter that is only cleared or advanced by
-fb keeps its last count of 64 when the ring or divider stops after lock, and lock would then stay set on a dead
-loop. The bench must stop fb after lock, check that loss of lock is flagged, and then restart.
+The fb-domain counter is cleared asynchronously by a ref-domain flop before each window opens, so a stopped
+fb reads 0 and never the count of an earlier window. The clear is released one ref cycle before the window
+opens, so every fb-domain flop leaves it with zero at its input. The window gate reaches the fb domain through a
+two-flop synchroniser, and the counter keeps a Gray-coded copy of its count that the ref domain takes through
+another two-flop synchroniser. No handshake comes back from the fb domain.
+
+The count is read 8 ref cycles (160 ns) after the gate closes. The slowest fb that the search counts is band 4
+at ss_cold in its first step, about 36 MHz on the first ring. Its gate closes within three fb periods (83 ns),
+and the synchroniser into the ref domain adds two ref cycles. A read that still meets an fb edge is off by one
+at most because of the Gray code. The count saturates at 255.
+
+## Registers
+
+| address | name | bits | access | reset |
+|---|---|---|---|---|
+| 0 | MODE | [1:0] mode | read, write | 0 |
+| 1 | CONTROL | [0] restart, [1] override | write 1 to restart (reads 0), override read and write | 0 |
+| 2 | MANUAL | [2:0] manual band, [7:4] manual trim | read, write | 0x80 |
+| 3 | STATUS | [0] lock, [1] loss of lock, [2] cal_done, [3] cal_fail | read, write 1 to clear loss of lock | 0 |
+| 4 | CODES | [2:0] band, [7:4] trim, as driven | read | 0x80 |
+| 5 | COUNT | [7:0] count of the last window | read | 0 |
+| 6, 7 | | | read 0, writes ignored | 0 |
+
+Writing mode 0, 1 or 2, or writing 1 to restart, starts the sequence again from the bias wait with hold
+asserted, fast raised again for 32 cycles, band 0, trim 8 and the status cleared. en stays high, so it only ever
+rises together with fast. A write of mode 3 is ignored and the old mode is kept. A mode write or restart made
+during the bias wait is held until the wait ends, and then starts the sequence again, because the bias is still
+settling and would spoil the first band decision. The last mode written during the wait is the one applied.
+
+With override set, band and trim follow the MANUAL register, and a sequence that reaches the end of the bias
+wait or is in the search goes straight to tracking with hold released. Clearing the override brings back the
+automatic codes, which are band 0 and trim 8 when the search was skipped, so a restart should follow.
+
+Note that a write in the two cycles after rst_n rises is lost, because the register block is still held by the
+reset synchroniser.
+
+## Trim table
+
+rtl/trim_table.mem holds 32 lines of one hex digit, optionally after `//` comment lines, and line k is the trim
+of address k = {mode[1:0], band[2:0]}. The mode-3 lines are unused and hold 8. The file is read at elaboration,
+so a changed table needs a new simulation or synthesis run.
+
+## Verification
+
+The reset test (benches/logic/reset_tb.sv) checks every output and the read data of every address with reset
+asserted before the first ref edge, after it, after the release and after three more edges, and prints the
+number of unknown bits as reset_unknowns.
+
+The logic bench (benches/logic.py, bench `logic`) drives the RTL in Icarus through cocotb. strake/cosim.py
+closes the loop around strake.model.Loop. It puts out a ref edge every 20 ns, hands the sampled outputs to the
+loop for the following period, and turns the loop's fb edges into 2 ns pulses on fb. A new loop is created at
+the reference edge where the mode output changes. Every case checks that en never rises without fast.
+
+| case | what it shows |
+|---|---|
+| lock_CORNER_nN | lock at each corner's fitted parameters and N = 16, 18, 20, with the band the search must pick, each search count within 1.5 of the band's count at vmid, the table's trim, and three more windows in lock |
+| beyond_band_0 | band 0 at its top 15% below the target: band 0, no lock, cal_fail with the 16th window |
+| beyond_band_7 | band 7 at its bottom 15% above the target: band 7, no lock, cal_fail |
+| railed_loop | band 0 tops out 3.1% short and counts 62: no lock, cal_fail |
+| fb_dead_from_reset | no fb edge: every count 0, band 0, cal_fail |
+| target_below_vmid | band 7 is 6% fast at vmid: band 7 is kept and the loop locks below vmid |
+| target_above_vmid | band 0 is 7% slow at vmid: the loop locks in band 0 above vmid |
+| fb_stops_after_lock | fb stops halfway through a window: that window counts short, the next counts 0, loss of lock is set and stays set after lock returns |
+| count_jitter_in_lock | fb edges moved 3 ns either side of the ref edges: windows count 63 and 65, lock holds |
+| mode_write_in_bias_wait | a mode write early in the bias wait waits for its end, then the sequence starts again at the new N |
+| restart_in_bias_wait | a restart in the bias wait waits for its end |
+| mode_3_refused | mode 3 written in the bias wait and in lock changes nothing |
+| restart_during_search | a restart in the second search step goes back to the bias wait with hold and fast, then locks |
+| reset_in_window | reset inside a tracking window clears every output and status, then the controller locks again |
+| manual_override | the override skips the search and drives the manual band and trim |
+| register_map | reset values, read-only registers and undefined addresses |
+
+The bench prints `failures` (cases that failed or could not run) and `reset_unknowns`. Yosys synthesises the
+RTL (`read_slang`, `synth -top strake_ctrl`) without latches, and a unit test keeps it so.

@@ -98,3 +98,19 @@ of the block named, at the corner named.
   least 8.7 uA at ss and 125 C. Every reference available here drops at the high-resistance corner, so the
   compensation left no margin there. The case stays open.
 
+
+## Controller
+
+- The first RTL checked for a held mode write or restart only at the end of the bias wait, so a write made in
+  the wait's last cycle was stored after the sequence had moved on and was never applied. This was found by
+  reading the RTL before its first run. The start condition at the end of the wait now includes a write in
+  that cycle.
+- The first lock-time run at N = 18 and 20 wrote the mode in the cycle after rst_n rose, while the reset
+  synchroniser still held the registers. The write was lost and all three runs locked at N = 16 on band 4
+  (synthetic parameters). The harness now waits out the synchroniser before it writes, and the controller note
+  states the two lost cycles.
+- The first count-jitter case switched the extra fb delay on inside a tracking window. That swallowed one fb
+  edge, the window counted 62 and loss of lock was set. The delay is now switched on just after a window
+  closes.
+- Icarus 13 cannot hand a string parameter of one module to an instance ("Unable to bind variable"), so the
+  reset test takes the trim table's path as a macro. The cocotb runs set the top-level parameter directly.
