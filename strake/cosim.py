@@ -73,9 +73,13 @@ def run(runner, folder, module, path, environment=None, log_name="sim.log"):
     for entry in [str(ROOT), *map(str, path)]:
         if entry not in sys.path:
             sys.path.insert(0, entry)
+
+    # cocotb rewrites the asserts of every module imported after it starts, which makes numpy and scipy take
+    # seconds to import. Only the test module is rewritten.
+    environment = {"COCOTB_REWRITE_ASSERTION_FILES": module.rsplit(".", 1)[-1] + ".py", **(environment or {})}
     try:
         runner.test(hdl_toplevel=TOP, test_module=module, test_dir=folder, results_xml=str(results), seed=1,
-                    extra_env=environment or {}, log_file=folder / log_name)
+                    extra_env=environment, log_file=folder / log_name)
     except SystemExit as error:
         if not results.exists():
             raise SimulationError(f"the simulation of {module} stopped with code {error.code}, see {folder / log_name}") from None
