@@ -1,12 +1,15 @@
+import json
 import resource
 import sys
 
 import numpy as np
 
-from strake import measure, spice
+from strake import characterise, measure, spice
 from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, oscillator
 from strake.measure import MeasureError
+from strake.model import DIVIDES, BandCurve, Controls, Loop, ModelError, Params, read_trim_table
 
+TRIM_TABLE = ROOT / "rtl" / "trim_table.mem"
 DIVIDE = 20
 MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
@@ -64,6 +67,78 @@ print all > {data}
 """
 
 
+# BENCH MODEL
+
+def bench_model(corner):
+    """Fit the model at the corner and print the loop's rows at N = 16, 18 and 20 after trim."""
+    params = characterise.characterise(corner)
+    params.dump(corner.folder / "model_params.json", note=f"fitted by bench model at corner {corner.name}")
+    print(f"vmid_v = {params.vmid:.4f}")
+    print(f"r_kohm = {params.r_ohm / 1e3:.3f}")
+    print(f"c1_pf = {params.c1_f * 1e12:.3f}")
+    print(f"c2_pf = {params.c2_f * 1e12:.4f}")
+    print(f"reset_delay_ps = {params.reset_delay_s * 1e12:.1f}")
+    print(f"icp_trim8_ua = {params.icp(8) * 1e6:.3f}")
+    print(f"rail_low_v = {params.rail_low_v:.3f}")
+    print(f"rail_high_v = {params.rail_high_v:.3f}")
+    for band, curve in sorted(params.bands.items()):
+        print(f"band{band}_vmid_ghz = {curve.frequency(params.vmid) / 1e9:.4f}")
+
+    # LOCK POINTS AFTER TRIM
+    table = read_trim_table(TRIM_TABLE)
+    loops, points = {}, {}
+    for divide in DIVIDES:
+        band, trim, vctrl, linear = characterise.lock_point(params, divide, table)
+        loops[divide], points[divide] = linear, (band, vctrl)
+        suffix = f"n{divide}"
+        print(f"band_{suffix} = {band}")
+        print(f"trim_{suffix} = {trim}")
+        print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
+        print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
+        print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
+        print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
+        print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
+    bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
+    print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
+    print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
+    (corner.folder / "lock_points.json").write_text(json.dumps(
+        {str(divide): {"band": band, "vctrl": vctrl} for divide, (band, vctrl) in points.items()}) + "\n")
+
+    # LOCK FROM RESET, RTL AGAINST THE MODEL
+    from strake import cosim
+
+    times = {}
+    for divide in DIVIDES:
+        times[divide] = cosim.lock_time(params, divide, corner.folder / "cosim")
+        shown = "none" if times[divide] is None else f"{times[divide] * 1e6:.3f}"
+        print(f"lock time at N = {divide}: {shown} us")
+    if any(value is None for value in times.values()):
+        missing = [str(divide) for divide, value in times.items() if value is None]
+        raise MeasureError(f"no lock within the limit at N = {', '.join(missing)}")
+    print(f"lock_us = {max(times.values()) * 1e6:.3f}")
+
+    # RANDOM JITTER AT TYPICAL
+    if corner.name == "tt":
+        jitter_rows(corner, points, loops)
+
+
+def jitter_rows(corner, points, loops):
+    try:
+        from strake import jitter
+    except ImportError:
+        print("rj_ps: strake.jitter is not in this tree, so random jitter is not estimated", file=sys.stderr)
+        return
+    worst = max(loops, key=lambda divide: loops[divide].bandwidth_hz())
+    band, vctrl = points[worst]
+    result = jitter.estimate(corner, band, vctrl, loops)
+    print(f"rj_ps = {result.rj_ps:.3f}")
+    for name, share in result.shares.items():
+        print(f"rj_{name}_ps = {share:.3f}")
+
+
+# BENCH LOOP
+
 def lock_voltage(corner, band, f_vmid, vmid, target):
     """Control voltage at which the chosen band runs at target, from a secant through vmid and one more point."""
     other = vmid + (0.15 if target > f_vmid else -0.15)
@@ -107,8 +182,7 @@ def transient(corner, band, vctrl, reference, stop, seeds, name):
     return measure.read_wrdata(data, ["ref", "fb", "vctrl", "isupply"])
 
 
-def main():
-    corner = corner_from_environment()
+def bench_loop(corner):
     target = DIVIDE * REF_HZ
     level = corner.vdd / 2
 
@@ -120,6 +194,11 @@ def main():
     print(f"vmid_v = {bands.vmid:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+
+    # MODEL OF THE SAME LOOP
+    began = simulator_seconds()
+    params = comparison_params(corner, band, vctrl)
+    print(f"model_fit_cpu_s = {simulator_seconds() - began:.1f}")
 
     # FIRST FB EDGE WITH REF HELD LOW
     seeds = seed(corner, band)
@@ -133,14 +212,30 @@ def main():
     # CLOSED LOOP FROM A 2 NS PHASE ERROR
     period = 1 / REF_HZ
     reference = f"vrefsource refsource 0 pulse(0 {{vdd}} {start - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:g} {period:g})"
-    began = _simulator_seconds()
+    began = simulator_seconds()
     wave = transient(corner, band, vctrl, reference, start + RUN_AFTER_STEP, seeds, "loop")
-    print(f"loop_cpu_s = {_simulator_seconds() - began:.1f}")
-    judge(wave, corner, start)
+    print(f"loop_cpu_s = {simulator_seconds() - began:.1f}")
+    transistor = judge(wave, corner, start)
+
+    # AGREEMENT ON THE SAME STEP
+    if transistor is not None:
+        compare(corner, params, band, vctrl, transistor, start)
+
+
+def comparison_params(corner, band, vctrl):
+    """Model parameters for the comparison: the chosen band's curve around the preset, the pump, PFD and filter."""
+    up, down, (low, high), vmid = characterise.pump_currents(corner)
+    volts = [round(vctrl + offset, 4) for offset in (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)]
+    curves, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
+    r, c1, c2 = characterise.filter_values(corner)
+    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up,
+                               down_a=down, reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2,
+                               rail_low_v=low, rail_high_v=high, source=f"bench loop at {corner.name}")
 
 
 def judge(wave, corner, start):
-    """Lock, static phase error, step response and power of a closed-loop run whose phase step is at start."""
+    """Lock, static phase error, step response and power of a closed-loop run whose phase step is at start.
+    Returns (settling in s, overshoot, lock vctrl) of a locked run, else None."""
     t, level, period = wave["time"], corner.vdd / 2, 1 / REF_HZ
     ref_edges = measure.crossings(t, wave["ref"], level, "rise")
     fb_edges = measure.crossings(t, wave["fb"], level, "rise")
@@ -160,25 +255,83 @@ def judge(wave, corner, start):
     print(f"spe_signed_ps = {final * 1e12:.2f}")
     window = (edge_times[-LOCK_CYCLES - 1], edge_times[-1])
     inside = (t >= window[0]) & (t <= window[1])
+    vctrl_lock = float(np.mean(wave["vctrl"][inside]))
     print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
-    print(f"vctrl_lock_v = {float(np.mean(wave['vctrl'][inside])):.4f}")
+    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     np.savetxt(corner.folder / "offsets.txt", np.column_stack([edge_times, offsets]), header="ref_edge_s fb_minus_ref_s")
 
     # STEP RESPONSE
     # A loop that has not locked has no final value to settle to, so it prints no step figures.
-    if locked:
-        settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
-        print(f"settling_ns = {settle * 1e9:.1f}")
-        print(f"overshoot_pct = {100 * measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start):.2f}")
+    if not locked:
+        return None
+    settle, over = step_figures(edge_times, offsets, start)
+    print(f"settling_ns = {settle * 1e9:.1f}")
+    print(f"overshoot_pct = {100 * over:.2f}")
+    return settle, over, vctrl_lock
 
 
-def _simulator_seconds():
+def step_figures(edge_times, offsets, start):
+    """Settling time into 5% of the step around the final offset, and overshoot as a fraction of the step."""
+    final = float(np.mean(offsets[-LOCK_CYCLES:]))
+    settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
+    return settle, measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start)
+
+
+def model_step(params, band, preset, transistor_lock, start, stop):
+    """The model on the transistor run's step: the same preset vctrl, the same first fb edge, and the band's curve
+    shifted along vctrl so that it locks at the transistor run's lock vctrl. Returns ref edges and offsets in the
+    transistor run's time."""
+    curve = params.bands[band]
+    target = DIVIDE * params.ref_hz
+    shift = curve.vctrl_at(target) - transistor_lock
+    anchored = BandCurve(curve.vctrl - shift, curve.frequency_hz)
+    params = Params(**{**params.__dict__, "bands": {band: anchored}})
+    loop = Loop(params, DIVIDE)
+    controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
+    period = 1 / params.ref_hz
+
+    # model time = transistor time - start + one period, so the stepped ref edge is the model's first
+    loop.preset(preset, period - PHASE_STEP, controls)
+    cycles = int((stop - start) / period)
+    fb = np.array(loop.advance(cycles * period + period / 2, controls))
+    ref = period * np.arange(1, cycles + 1)
+    edge_times, offsets = measure.edge_offset_series(ref, fb)
+    return edge_times - period + start, offsets, shift
+
+
+def compare(corner, params, band, preset, transistor, start):
+    settle, over, lock = transistor
+    edge_times, offsets, shift = model_step(params, band, preset, lock, start, start + RUN_AFTER_STEP)
+    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([edge_times, offsets]),
+               header="ref_edge_s fb_minus_ref_s, model on the transistor run's step")
+    model_settle, model_over = step_figures(edge_times, offsets, start)
+    print(f"model_curve_shift_mv = {shift * 1e3:.2f}")
+    print(f"model_settling_ns = {model_settle * 1e9:.1f}")
+    print(f"model_overshoot_pct = {100 * model_over:.2f}")
+    print(f"settling_error_pct = {100 * abs(model_settle - settle) / settle:.2f}")
+    print(f"overshoot_error_pct = {100 * abs(model_over - over) / over:.2f}")
+
+
+def simulator_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "loop"):
+        raise MeasureError("usage: loop.py model|loop")
+    corner = corner_from_environment()
+    (bench_model if argv[1] == "model" else bench_loop)(corner)
+    print(f"{argv[1]}_cpu_s = {simulator_seconds() + own_seconds():.1f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except MeasureError as error:
+        main(sys.argv)
+    except (MeasureError, ModelError) as error:
         sys.exit(f"loop: {error}")

@@ -1,0 +1,333 @@
+import numpy as np
+from scipy import optimize
+
+from strake import measure, spice
+from strake.bench import BAND_BITS, REF_HZ, bits
+from strake.measure import MeasureError
+from strake.model import BANDS, TRIM_CODES, BandCurve, Params
+
+TRIM_BITS = ("trim3", "trim2", "trim1", "trim0")
+CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
+SETTLE_S = 4.5e-9
+LEVEL_S = 10e-9
+RAMP_S = 0.2e-9
+EDGE_S = 100e-12
+SOURCE_OHMS = 300
+
+# OSCILLATOR TUNING CURVES
+
+TUNING = """
+.option method=trap
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+{sources}
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
+xring vdd 0 vbp vbn band2 band1 band0 osc ring
+
+* NEXT STAGES AND WIRE LOADS
+xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd 0 osc div2 prescaler
+cw_osc osc 0 12f
+cw_div2 div2 0 6f
+cw_vbp vbp 0 15f
+cw_vbn vbn 0 15f
+cload clk_out 0 150f
+
+.ic v(xring.n1)=0
+.tran 5p {stop:.6g} 0 10p
+.control
+run
+wrdata {data} v(osc) v(vmid)
+.endc
+"""
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def tuning_plan(bands, volts, vdd):
+    """(band, vctrl) of each level in the order run.
+
+    Every band sweeps volts, alternately up and down so that vctrl never jumps across the range. A step of
+    vbp couples into the bias's filtered lines, which recover over microseconds, and the clamp at vdd moves
+    vbp furthest, so the vdd levels of every band come last."""
+    plan = []
+    for index, band in enumerate(bands):
+        plan += [(band, level) for level in (volts if index % 2 == 0 else volts[::-1])]
+    return plan + [(band, vdd) for band in bands]
+
+
+def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
+    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan.
+    Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
+    bands = list(bands)
+    volts = sorted({*volts, round(vmid, 4)})
+    plan = tuning_plan(bands, volts, corner.vdd)
+    start = 20e-9
+    control = [(0.0, plan[0][1])]
+    levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
+    windows = []
+    for index, (band, level) in enumerate(plan):
+        begin = start + index * LEVEL_S
+        end = begin + LEVEL_S - RAMP_S
+        control += [(begin, level), (end, level)]
+        for bit, name in enumerate(BAND_BITS):
+            value = corner.vdd * ((band >> (2 - bit)) & 1)
+            levels[name] += [(begin, value), (end, value)]
+        windows.append((band, level, begin + SETTLE_S, end))
+    sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"]
+    sources += [f"v{name} {name} 0 pwl({_pwl(points)})" for name, points in levels.items()]
+    data = corner.folder / "tuning.txt"
+    body = TUNING.format(sources="\n".join(sources), stop=start + len(plan) * LEVEL_S, data=data)
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* ring tuning curves, vctrl stepped band by band"),
+                   corner.folder, "tuning")
+    wave = measure.read_wrdata(data, ["osc", "vmid"])
+    edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
+    points = {band: {} for band in bands}
+    for band, level, begin, end in windows:
+        points[band][level] = window_frequency(edges, begin, end, f"band {band} at {level:.3f} V")
+    curves = {band: BandCurve(sorted(values), [values[level] for level in sorted(values)]) for band, values in points.items()}
+    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"]))
+
+
+def window_frequency(edges, begin, end, what, tolerance=3e-2):
+    """Mean frequency over an even number of periods of the rising edges in [begin, end], checked against the two
+    periods before begin for a ring that has settled. The prescaler loads alternate ring cycles differently, so
+    single periods alternate by about 1%."""
+    inside = edges[(edges >= begin) & (edges <= end)]
+    before = edges[edges < begin][-2:]
+    pairs = (inside.size - 1) // 2
+    if pairs < 1 or before.size < 2:
+        raise MeasureError(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, the ring is not running")
+    inside = inside[:2 * pairs + 1]
+    frequency = 2 * pairs / (inside[-1] - inside[0])
+    earlier = 2 / (inside[0] - before[0])
+    if abs(frequency / earlier - 1) > tolerance:
+        raise MeasureError(f"{what}: frequency {earlier / 1e9:.4f} then {frequency / 1e9:.4f} GHz, not settled")
+    return frequency
+
+
+# PUMP CURRENTS
+
+PUMP = """
+.option method=trap
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+vhold hold 0 0
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vctrl vctrl 0 {vmid_guess:.4f}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
+cw_ilsb ilsb_p 0 30f
+cw_vcasp vcasp 0 30f
+cw_vcasn vcasn 0 30f
+
+.control
+op
+let vmid_v = v(vmid)
+echo "vmid_v = $&vmid_v"
+set vmid = "$&vmid_v"
+{steps}
+.endc
+"""
+
+# DC sweeps of this deck fall back to gmin stepping at every point, while an op after alter converges
+# directly, so each point is its own op.
+POINT = """op
+let value = i(vctrl)
+echo "{name} = $&value"
+"""
+
+RAIL_VOLTS = (0.0, 0.1, 0.2, 0.3, 1.5, 1.6, 1.7, 1.8)
+
+
+def _pump_steps(vdd):
+    steps = []
+    for direction, levels in (("up", (vdd, 0, 0, vdd)), ("down", (0, vdd, vdd, 0))):
+        steps += [f"alter {source} dc = {level:.4f}" for source, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        steps.append("alter vctrl dc = $vmid")
+        for trim in range(TRIM_CODES):
+            steps += [f"alter vt{bit} dc = {vdd * ((trim >> bit) & 1):.4f}" for bit in range(4)]
+            steps.append(POINT.format(name=f"{direction}_{trim}"))
+        # trim 8 is left set for the rails
+        for volts in RAIL_VOLTS:
+            if volts <= vdd:
+                steps.append(f"alter vctrl dc = {volts:.4f}")
+                steps.append(POINT.format(name=f"{direction}_at_{round(1000 * volts)}mv"))
+    return "\n".join(steps)
+
+
+def pump_currents(corner):
+    """Up and down currents (A) for every trim code at vctrl = vmid, the rails at which trim 8's currents fall to half,
+    and vmid, with the bias at the corner. Returns (up, down, (low rail, high rail), vmid)."""
+    body = PUMP.format(vdd=corner.vdd, vmid_guess=0.85 * corner.vdd / 1.8, steps=_pump_steps(corner.vdd))
+    log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* pump currents for every trim code"),
+                         corner.folder, "pump")
+    values = spice.values(log)
+    try:
+        vmid = values["vmid_v"]
+        up = [values[f"up_{trim}"] for trim in range(TRIM_CODES)]
+        down = [-values[f"down_{trim}"] for trim in range(TRIM_CODES)]
+        sweeps = {direction: [(volts, abs(values[f"{direction}_at_{round(1000 * volts)}mv"])) for volts in RAIL_VOLTS
+                              if volts <= corner.vdd] for direction in ("up", "down")}
+    except KeyError as error:
+        raise MeasureError(f"the pump deck printed no {error.args[0]}, see {corner.folder / 'pump.log'}") from None
+    for name, currents in (("up", up), ("down", down)):
+        if min(currents) <= 0 or np.any(np.diff(currents) <= 0):
+            raise MeasureError(f"{name} currents do not rise with the trim code: {[f'{1e6 * value:.2f}' for value in currents]} uA")
+    low = rail(sweeps["down"], down[8], -1, vmid, "down")
+    high = rail(sweeps["up"], up[8], +1, vmid, "up")
+    return up, down, (low, high), vmid
+
+
+def rail(points, at_vmid, sign, vmid, name):
+    """vctrl beyond vmid, on the side that sign drives to, at which the current falls to half its value at vmid."""
+    points = sorted(points, reverse=sign < 0)
+    half = 0.5 * at_vmid
+    inner = None
+    for volts, current in points:
+        if (volts - vmid) * sign <= 0:
+            continue
+        if current < half:
+            if inner is None:
+                raise MeasureError(f"the {name} current is {1e6 * current:.2f} uA at {volts:.2f} V, already below half")
+            fraction = (half - inner[1]) / (current - inner[1])
+            return float(inner[0] + fraction * (volts - inner[0]))
+        inner = (volts, current)
+    raise MeasureError(f"the {name} current never falls to half of {1e6 * at_vmid:.2f} uA")
+
+
+# PFD RESET DELAY
+
+PFD = """
+.option method=trap
+vsupply vdd 0 {{vdd}}
+vhold hold 0 0
+vmidsrc vmid 0 {{0.85*vdd/1.8}}
+{trim}
+vref refsource 0 pulse(0 {{vdd}} 5n {edge:g} {edge:g} {high:g} {period:g})
+rref refsource ref {ohms}
+vfb fbsource 0 pulse(0 {{vdd}} 5n {edge:g} {edge:g} {high:g} {period:g})
+rfb fbsource fb {ohms}
+
+xpfd vdd 0 ref fb up upb dn dnb pfd
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+
+* PUMP SWITCHES AS LOAD, HELD OFF
+xbias vdd 0 vdd 0 ilsb_p ibase_n vcasp vcasn vmidbias bias
+xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
+vctrl vctrl 0 {{0.85*vdd/1.8}}
+
+.tran 5p {stop:g} 0 10p
+.control
+run
+wrdata {data} v(up) v(dn)
+.endc
+"""
+
+
+def reset_delay(corner, cycles=2):
+    """Mean width of the up and dn pulses for coincident ref and fb edges, over the last cycles."""
+    period = 1 / REF_HZ
+    data = corner.folder / "pfd.txt"
+    body = PFD.format(trim="\n".join(bits(8, TRIM_BITS)), edge=EDGE_S, high=period / 2 - EDGE_S, period=period,
+                      ohms=SOURCE_OHMS, stop=5e-9 + cycles * period, data=data)
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* pfd reset delay with coincident edges"),
+                   corner.folder, "pfd")
+    wave = measure.read_wrdata(data, ["up", "dn"])
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.crossings(wave["time"], wave[name], corner.vdd / 2, "rise")
+        falls = measure.crossings(wave["time"], wave[name], corner.vdd / 2, "fall")
+        rises = rises[rises > period]
+        if rises.size < cycles - 1:
+            raise MeasureError(f"{name} pulsed {rises.size} times after the first cycle, {cycles - 1} expected")
+        for rise in rises:
+            after = falls[falls > rise]
+            if after.size == 0 or after[0] - rise > period / 4:
+                raise MeasureError(f"{name} rose at {1e9 * rise:.3f} ns and did not reset within a quarter period")
+            widths.append(after[0] - rise)
+    return float(np.mean(widths))
+
+
+# LOOP FILTER
+
+FILTER = """
+vctrl vctrl 0 dc 0 ac 1
+xlpf vctrl 0 lpf
+.ac dec 10 1k 10g
+.control
+run
+wrdata {data} i(vctrl)
+.endc
+"""
+
+
+def filter_values(corner):
+    """R, C1 and C2 fitted to the filter's admittance from 1 kHz to 10 GHz."""
+    data = corner.folder / "filter.txt"
+    spice.run_deck(spice.deck(corner.header, corner.netlist, FILTER.format(data=data), title="* loop filter admittance"),
+                   corner.folder, "filter")
+    table = np.loadtxt(data, ndmin=2)
+    if table.shape[1] != 3 or table.shape[0] < 20:
+        raise MeasureError(f"{data}: {table.shape} is not an AC table of one complex vector")
+    frequency, admittance = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+    omega = 2 * np.pi * frequency
+    c_total = float(np.imag(admittance[0]) / omega[0])
+    c2 = float(np.imag(admittance[-1]) / omega[-1])
+
+    def residual(logs):
+        r, c1, c2 = np.exp(logs)
+        model = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+        return np.concatenate([np.real(model / admittance - 1), np.imag(model / admittance - 1)])
+
+    guess = np.log([1 / np.max(np.real(admittance)), c_total - c2, c2])
+    fit = optimize.least_squares(residual, guess, xtol=1e-14, ftol=1e-14)
+    r, c1, c2 = np.exp(fit.x)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if worst > 0.02:
+        raise MeasureError(f"R in series with C1, C2 across fits the filter's admittance only within {100 * worst:.1f}%")
+    return float(r), float(c1), float(c2)
+
+
+# ALL OF A CORNER
+
+def characterise(corner):
+    """The model's parameters at the corner, from the block decks above."""
+    up, down, (low, high), vmid = pump_currents(corner)
+    bands, vmid_ring = tuning_curves(corner, vmid)
+    if abs(vmid - vmid_ring) > 0.01:
+        raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
+    r, c1, c2 = filter_values(corner)
+    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=bands, up_a=up, down_a=down,
+                  reset_delay_s=reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low, rail_high_v=high,
+                  source=f"bench model at {corner.name}")
+
+
+def lock_point(params, divide, trim_table):
+    """Band that the search picks at vmid, its trim from the table, lock vctrl and the linear loop there."""
+    target = divide * params.ref_hz
+    at_vmid = [params.bands[band].frequency(params.vmid) for band in range(BANDS)]
+    band = measure.search_band(at_vmid, target)
+    trim = trim_table[(divide, band)]
+    vctrl = params.bands[band].vctrl_at(target)
+    if vctrl is None or not params.rail_low_v < vctrl < params.rail_high_v:
+        raise MeasureError(f"N = {divide}: band {band} does not reach {target / 1e9:.2f} GHz inside the rails")
+    return band, trim, vctrl, params.linear(band, trim, divide, vctrl)
+
