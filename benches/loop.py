@@ -1,6 +1,7 @@
 import json
 import resource
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -279,31 +280,34 @@ def step_figures(edge_times, offsets, start):
 
 def model_step(params, band, preset, transistor_lock, start, stop):
     """The model on the transistor run's step: the same preset vctrl, the same first fb edge, and the band's curve
-    shifted along vctrl so that it locks at the transistor run's lock vctrl. Returns ref edges and offsets in the
-    transistor run's time."""
+    shifted along vctrl so that it locks at the transistor run's lock vctrl. Returns the ref edges in the transistor
+    run's time, the fb - ref offsets, vctrl at each ref edge and the shift."""
     curve = params.bands[band]
-    target = DIVIDE * params.ref_hz
-    shift = curve.vctrl_at(target) - transistor_lock
+    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - transistor_lock
     anchored = BandCurve(curve.vctrl - shift, curve.frequency_hz)
-    params = Params(**{**params.__dict__, "bands": {band: anchored}})
-    loop = Loop(params, DIVIDE)
+    loop = Loop(replace(params, bands={band: anchored}), DIVIDE)
     controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
     period = 1 / params.ref_hz
 
     # model time = transistor time - start + one period, so the stepped ref edge is the model's first
     loop.preset(preset, period - PHASE_STEP, controls)
-    cycles = int((stop - start) / period)
-    fb = np.array(loop.advance(cycles * period + period / 2, controls))
-    ref = period * np.arange(1, cycles + 1)
-    edge_times, offsets = measure.edge_offset_series(ref, fb)
-    return edge_times - period + start, offsets, shift
+    fb, vctrl = [], []
+    for cycle in range(1, int((stop - start) / period) + 1):
+        fb += loop.advance(cycle * period, controls)
+        vctrl.append(loop.vctrl)
+    fb += loop.advance(loop.time + period / 2, controls)
+    ref = period * np.arange(1, len(vctrl) + 1)
+    edge_times, offsets = measure.edge_offset_series(ref, np.array(fb))
+    if edge_times.size != ref.size:
+        raise MeasureError(f"the model lost fb near {ref.size - edge_times.size} of its {ref.size} ref edges")
+    return edge_times - period + start, offsets, np.array(vctrl), shift
 
 
 def compare(corner, params, band, preset, transistor, start):
     settle, over, lock = transistor
-    edge_times, offsets, shift = model_step(params, band, preset, lock, start, start + RUN_AFTER_STEP)
-    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([edge_times, offsets]),
-               header="ref_edge_s fb_minus_ref_s, model on the transistor run's step")
+    edge_times, offsets, vctrl, shift = model_step(params, band, preset, lock, start, start + RUN_AFTER_STEP)
+    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([edge_times, offsets, vctrl]),
+               header="ref_edge_s fb_minus_ref_s vctrl_v, model on the transistor run's step")
     model_settle, model_over = step_figures(edge_times, offsets, start)
     print(f"model_curve_shift_mv = {shift * 1e3:.2f}")
     print(f"model_settling_ns = {model_settle * 1e9:.1f}")

@@ -151,7 +151,11 @@ let value = i(vctrl)
 echo "{name} = $&value"
 """
 
-RAIL_VOLTS = (0.0, 0.1, 0.2, 0.3, 1.5, 1.6, 1.7, 1.8)
+RAIL_VOLTS = (0.0, 0.1, 0.2, 0.3, 1.5, 1.6, 1.7)
+
+
+def rail_volts(vdd):
+    return [volts for volts in RAIL_VOLTS if volts < vdd] + [vdd]
 
 
 def _pump_steps(vdd):
@@ -163,10 +167,9 @@ def _pump_steps(vdd):
             steps += [f"alter vt{bit} dc = {vdd * ((trim >> bit) & 1):.4f}" for bit in range(4)]
             steps.append(POINT.format(name=f"{direction}_{trim}"))
         # trim 8 is left set for the rails
-        for volts in RAIL_VOLTS:
-            if volts <= vdd:
-                steps.append(f"alter vctrl dc = {volts:.4f}")
-                steps.append(POINT.format(name=f"{direction}_at_{round(1000 * volts)}mv"))
+        for volts in rail_volts(vdd):
+            steps.append(f"alter vctrl dc = {volts:.4f}")
+            steps.append(POINT.format(name=f"{direction}_at_{round(1000 * volts)}mv"))
     return "\n".join(steps)
 
 
@@ -181,20 +184,21 @@ def pump_currents(corner):
         vmid = values["vmid_v"]
         up = [values[f"up_{trim}"] for trim in range(TRIM_CODES)]
         down = [-values[f"down_{trim}"] for trim in range(TRIM_CODES)]
-        sweeps = {direction: [(volts, abs(values[f"{direction}_at_{round(1000 * volts)}mv"])) for volts in RAIL_VOLTS
-                              if volts <= corner.vdd] for direction in ("up", "down")}
+        sweeps = {direction: [(volts, abs(values[f"{direction}_at_{round(1000 * volts)}mv"])) for volts in rail_volts(corner.vdd)]
+                  for direction in ("up", "down")}
     except KeyError as error:
         raise MeasureError(f"the pump deck printed no {error.args[0]}, see {corner.folder / 'pump.log'}") from None
     for name, currents in (("up", up), ("down", down)):
         if min(currents) <= 0 or np.any(np.diff(currents) <= 0):
             raise MeasureError(f"{name} currents do not rise with the trim code: {[f'{1e6 * value:.2f}' for value in currents]} uA")
-    low = rail(sweeps["down"], down[8], -1, vmid, "down")
-    high = rail(sweeps["up"], up[8], +1, vmid, "up")
+    low = rail(sweeps["down"], down[8], -1, vmid, "down", 0.0)
+    high = rail(sweeps["up"], up[8], +1, vmid, "up", corner.vdd)
     return up, down, (low, high), vmid
 
 
-def rail(points, at_vmid, sign, vmid, name):
-    """vctrl beyond vmid, on the side that sign drives to, at which the current falls to half its value at vmid."""
+def rail(points, at_vmid, sign, vmid, name, supply):
+    """vctrl beyond vmid, on the side that sign drives to, at which the current falls to half its value at vmid,
+    or the supply when it never does."""
     points = sorted(points, reverse=sign < 0)
     half = 0.5 * at_vmid
     inner = None
@@ -207,7 +211,7 @@ def rail(points, at_vmid, sign, vmid, name):
             fraction = (half - inner[1]) / (current - inner[1])
             return float(inner[0] + fraction * (volts - inner[0]))
         inner = (volts, current)
-    raise MeasureError(f"the {name} current never falls to half of {1e6 * at_vmid:.2f} uA")
+    return supply
 
 
 # PFD RESET DELAY
@@ -251,13 +255,18 @@ def reset_delay(corner, cycles=2):
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* pfd reset delay with coincident edges"),
                    corner.folder, "pfd")
     wave = measure.read_wrdata(data, ["up", "dn"])
+    return lock_pulse(wave, corner.vdd / 2, period)
+
+
+def lock_pulse(wave, level, period):
+    """Mean width of every up and dn pulse that starts after the first reference period."""
     widths = []
     for name in ("up", "dn"):
-        rises = measure.crossings(wave["time"], wave[name], corner.vdd / 2, "rise")
-        falls = measure.crossings(wave["time"], wave[name], corner.vdd / 2, "fall")
+        rises = measure.crossings(wave["time"], wave[name], level, "rise")
+        falls = measure.crossings(wave["time"], wave[name], level, "fall")
         rises = rises[rises > period]
-        if rises.size < cycles - 1:
-            raise MeasureError(f"{name} pulsed {rises.size} times after the first cycle, {cycles - 1} expected")
+        if rises.size == 0:
+            raise MeasureError(f"{name} never pulsed after the first reference period")
         for rise in rises:
             after = falls[falls > rise]
             if after.size == 0 or after[0] - rise > period / 4:
@@ -284,25 +293,41 @@ def filter_values(corner):
     data = corner.folder / "filter.txt"
     spice.run_deck(spice.deck(corner.header, corner.netlist, FILTER.format(data=data), title="* loop filter admittance"),
                    corner.folder, "filter")
-    table = np.loadtxt(data, ndmin=2)
-    if table.shape[1] != 3 or table.shape[0] < 20:
+    try:
+        table = np.loadtxt(data, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{data}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 3:
         raise MeasureError(f"{data}: {table.shape} is not an AC table of one complex vector")
-    frequency, admittance = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+    # ngspice's source current flows into the source's positive node, so the filter draws minus it
+    return fit_filter(table[:, 0], -(table[:, 1] + 1j * table[:, 2]))
+
+
+def fit_filter(frequency, admittance):
+    """(R, C1, C2) of R in series with C1, C2 across, fitted to the admittance seen from vctrl."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 20 or frequency.shape != admittance.shape:
+        raise MeasureError(f"{frequency.size} frequencies and {admittance.size} admittances, 20 or more pairs needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the filter's admittance holds a NaN or its frequencies do not increase")
     omega = 2 * np.pi * frequency
     c_total = float(np.imag(admittance[0]) / omega[0])
     c2 = float(np.imag(admittance[-1]) / omega[-1])
+    conductance = float(np.max(np.real(admittance)))
+    if not (c_total > c2 > 0 and conductance > 0):
+        raise MeasureError("the filter's admittance is not that of a capacitor at low frequency with a resistive branch")
 
     def residual(logs):
         r, c1, c2 = np.exp(logs)
         model = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
         return np.concatenate([np.real(model / admittance - 1), np.imag(model / admittance - 1)])
 
-    guess = np.log([1 / np.max(np.real(admittance)), c_total - c2, c2])
-    fit = optimize.least_squares(residual, guess, xtol=1e-14, ftol=1e-14)
-    r, c1, c2 = np.exp(fit.x)
+    fit = optimize.least_squares(residual, np.log([1 / conductance, c_total - c2, c2]), xtol=1e-14, ftol=1e-14)
     worst = float(np.max(np.abs(residual(fit.x))))
     if worst > 0.02:
         raise MeasureError(f"R in series with C1, C2 across fits the filter's admittance only within {100 * worst:.1f}%")
+    r, c1, c2 = np.exp(fit.x)
     return float(r), float(c1), float(c2)
 
 

@@ -66,3 +66,39 @@ def test_dead_fb_fails(capsys, tmp_path):
     data["fb"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
         figures(capsys, data, tmp_path)
+
+
+# MODEL ON THE TRANSISTOR RUN'S STEP
+
+def model_params():
+    from strake.model import BandCurve, Params
+
+    volts = np.linspace(0.5, 1.3, 9)
+    currents = [1.5e-6 * (8 + trim) for trim in range(16)]
+    return Params(corner="tt", vdd=1.8, ref_hz=50e6, vmid=0.85, bands={2: BandCurve(volts, 1e9 + 0.55e9 * (volts - 0.8))},
+                  up_a=currents, down_a=currents, reset_delay_s=270e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12)
+
+
+def test_model_step_starts_from_the_step_and_settles():
+    start = 23.4e-9
+    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, 0.8, 0.8, start, start + 3.2e-6)
+    assert shift == pytest.approx(0.0, abs=1e-6)
+    assert times[0] == pytest.approx(start)
+    assert np.diff(times) == pytest.approx(PERIOD)
+    assert offsets[0] == pytest.approx(-2e-9, rel=1e-6)
+    assert abs(offsets[-1]) < 3e-12
+    assert vctrl[-1] == pytest.approx(0.8, abs=1e-4)
+    settle, over = loop.step_figures(times, offsets, start)
+    assert 0.5e-6 < settle < 2e-6
+    assert 0.05 < over < 0.3
+
+
+@pytest.mark.parametrize("lock, sign", [(0.795, -1), (0.805, +1)])
+def test_model_step_anchors_the_curve_at_the_transistor_lock(lock, sign):
+    # preset 5 mV off the transistor's lock vctrl, so the ring starts off frequency in that direction
+    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, 0.8, lock, 0.0, 3.2e-6)
+    assert shift == pytest.approx(0.8 - lock, abs=1e-6)
+    assert vctrl[-1] == pytest.approx(lock, abs=1e-4)
+    # a preset above the lock vctrl runs fast, so fb runs ahead of the run preset at lock
+    _, reference, _, _ = loop.model_step(model_params(), 2, 0.8, 0.8, 0.0, 3.2e-6)
+    assert sign * (offsets[3] - reference[3]) > 0
