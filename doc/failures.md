@@ -114,3 +114,25 @@ of the block named, at the corner named.
   closes.
 - Icarus 13 cannot hand a string parameter of one module to an instance ("Unable to bind variable"), so the
   reset test takes the trim table's path as a macro. The cocotb runs set the top-level parameter directly.
+
+## Loop model
+
+- The first pump deck stepped the trim code with alterparam and reset, and each reset reparsed the netlist
+  and solved the operating point from scratch, so the 34 points took 122 s of CPU at tt. A DC sweep of the
+  code was no better, because ngspice fell back to gmin stepping at every point of any DC sweep of the bias
+  and pump. Each point is now an op after an alter of the sources, which converges directly, and the deck
+  takes about 15 s.
+- The first tuning deck measured the ring over windows with an odd number of periods. The prescaler loads
+  alternate ring cycles differently, so single periods alternate by about 1%, and a window of three periods
+  read up to 0.6% off. Windows now hold an even number of periods.
+- After a step of vctrl the ring's frequency settles with a time constant near 1 ns, through the V-to-I's
+  cascode and mirror nodes, and a window that began 2 ns after the step read 0.6% low. Each level now waits
+  4.5 ns.
+- A step of vbp couples into the bias's filtered base-current line, which recovers over microseconds. In one
+  transient that visited vctrl = vdd and came back to vmid, band 2 then ran 1.2% fast (tt). The tuning deck
+  sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
+  so that no level follows a jump across the range. The remaining error against a separate run from its own
+  operating point is about 0.1 to 0.3%.
+- Each signoff sim run of a bench empties the folders of the bench's other corners, so the trim table tool
+  reads corners that were run one after another only if their model_params.json are kept elsewhere (the tool
+  takes their paths).
