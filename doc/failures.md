@@ -133,6 +133,3 @@ of the block named, at the corner named.
   sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
   so that no level follows a jump across the range. The remaining error against a separate run from its own
   operating point is about 0.1 to 0.3%.
-- Each signoff sim run of a bench empties the folders of the bench's other corners, so the trim table tool
-  reads corners that were run one after another only if their model_params.json are kept elsewhere (the tool
-  takes their paths).
