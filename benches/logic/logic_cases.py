@@ -102,7 +102,8 @@ def check_search(harness, params, divide):
 async def check_locked(harness, params, divide, name):
     table = trim_table()
     outputs = harness.outputs
-    assert harness.lock_ps is not None, "lock was not declared"
+    assert harness.lock_ps is not None, \
+        f"lock was not declared on band {outputs['band']}, last counts {harness.track_counts()[-4:]}"
     assert outputs["band"] in expected_bands(params, divide), \
         f"band {outputs['band']} chosen, one of {sorted(expected_bands(params, divide))} expected"
     assert outputs["trim"] == table[(divide, outputs["band"])], \
