@@ -120,7 +120,7 @@ module strake_ctrl #(
     assign waiting       = phase == OFF || phase == BIAS;
 
     // A mode write or restart met during the bias wait is kept until the wait is over, then starts the
-    // sequence again, because the ring is still settling and would spoil the first band decision.
+    // sequence again, because the bias is still settling and would spoil the first band decision.
     assign start      = waiting ? phase == BIAS && timer == 7'(BIAS_WAIT - 1) &&
                                   (start_pending || write_mode || write_restart)
                                 : write_mode || write_restart;
