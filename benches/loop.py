@@ -15,7 +15,8 @@ DIVIDE = 20
 MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
 PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down pulse
-RUN_AFTER_STEP = 3.2e-6
+PRE_STEP_CYCLES = 80
+RUN_AFTER_STEP = 2.2e-6
 LOCK_CYCLES = 10
 EDGE = 100e-12
 REF_SOURCE_OHMS = 200
@@ -87,9 +88,13 @@ def bench_model(corner):
 
     # LOCK POINTS AFTER TRIM
     table = read_trim_table(TRIM_TABLE)
-    loops, points = {}, {}
+    loops, points, misses = {}, {}, []
     for divide in DIVIDES:
-        band, trim, vctrl, linear = characterise.lock_point(params, divide, table)
+        try:
+            band, trim, vctrl, linear = characterise.lock_point(params, divide, table)
+        except MeasureError as error:
+            misses.append(str(error))
+            continue
         loops[divide], points[divide] = linear, (band, vctrl)
         suffix = f"n{divide}"
         print(f"band_{suffix} = {band}")
@@ -99,12 +104,11 @@ def bench_model(corner):
         print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
         print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
         print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
-    bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
-    print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
-    print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
-    print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
-    (corner.folder / "lock_points.json").write_text(json.dumps(
-        {str(divide): {"band": band, "vctrl": vctrl} for divide, (band, vctrl) in points.items()}) + "\n")
+    if not misses:
+        bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
+        print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
+        print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
+        print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
 
     # LOCK FROM RESET, RTL AGAINST THE MODEL
     from strake import cosim
@@ -112,16 +116,18 @@ def bench_model(corner):
     times = {}
     for divide in DIVIDES:
         times[divide] = cosim.lock_time(params, divide, corner.folder / "cosim")
-        shown = "none" if times[divide] is None else f"{times[divide] * 1e6:.3f}"
-        print(f"lock time at N = {divide}: {shown} us")
-    if any(value is None for value in times.values()):
-        missing = [str(divide) for divide, value in times.items() if value is None]
-        raise MeasureError(f"no lock within the limit at N = {', '.join(missing)}")
-    print(f"lock_us = {max(times.values()) * 1e6:.3f}")
+        if times[divide] is not None:
+            print(f"lock_us_n{divide} = {times[divide] * 1e6:.3f}")
+        else:
+            misses.append(f"N = {divide}: the RTL declares no lock within 40 us")
+    if all(value is not None for value in times.values()):
+        print(f"lock_us = {max(times.values()) * 1e6:.3f}")
 
     # RANDOM JITTER AT TYPICAL
-    if corner.name == "tt":
+    if corner.name == "tt" and not misses:
         jitter_rows(corner, points, loops)
+    if misses:
+        raise MeasureError("; ".join(misses))
 
 
 def jitter_rows(corner, points, loops):
@@ -186,6 +192,7 @@ def transient(corner, band, vctrl, reference, stop, seeds, name):
 def bench_loop(corner):
     target = DIVIDE * REF_HZ
     level = corner.vdd / 2
+    period = 1 / REF_HZ
 
     # BAND SEARCH AND PRESET
     bands = BandsAtVmid(corner)
@@ -207,36 +214,50 @@ def bench_loop(corner):
     first = measure.crossings(wave["time"], wave["fb"], level, "rise")
     if first.size == 0:
         raise MeasureError("the divider gave no rising fb edge in the first 60 ns")
-    start = float(first[0]) + PHASE_STEP
     print(f"first_fb_ns = {first[0] * 1e9:.3f}")
 
-    # CLOSED LOOP FROM A 2 NS PHASE ERROR
-    period = 1 / REF_HZ
-    reference = f"vrefsource refsource 0 pulse(0 {{vdd}} {start - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:g} {period:g})"
+    # LOCK, THEN A 2 NS PHASE STEP
+    # The ring starts from an operating point in which it does not run, and the bottom plates of its off bank
+    # capacitors then settle over microseconds, which moves its frequency by about 0.15%. The step is applied
+    # after PRE_STEP_CYCLES in lock, once that drift and the preset's own frequency error have settled.
+    stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = simulator_seconds()
-    wave = transient(corner, band, vctrl, reference, start + RUN_AFTER_STEP, seeds, "loop")
+    wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
     print(f"loop_cpu_s = {simulator_seconds() - began:.1f}")
-    transistor = judge(wave, corner, start)
+    transistor = judge(wave, corner, stepped)
 
     # AGREEMENT ON THE SAME STEP
     if transistor is not None:
-        compare(corner, params, band, vctrl, transistor, start)
+        compare(corner, params, band, transistor, wave, stepped)
+
+
+def reference(first_edge, vdd):
+    """The reference source: rising edges from first_edge on, every edge from PRE_STEP_CYCLES on PHASE_STEP late."""
+    period = 1 / REF_HZ
+    cycles = PRE_STEP_CYCLES + int(RUN_AFTER_STEP / period) + 2
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = first_edge + cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0)
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"vrefsource refsource 0 pwl({text})"
 
 
 def comparison_params(corner, band, vctrl):
     """Model parameters for the comparison: the chosen band's curve around the preset, the pump, PFD and filter."""
     up, down, (low, high), vmid = characterise.pump_currents(corner)
     volts = [round(vctrl + offset, 4) for offset in (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)]
-    curves, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
+    curves, _, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
     r, c1, c2 = characterise.filter_values(corner)
-    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up,
-                               down_a=down, reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2,
-                               rail_low_v=low, rail_high_v=high, source=f"bench loop at {corner.name}")
+    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up, down_a=down,
+                  reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low,
+                  rail_high_v=high, source=f"bench loop at {corner.name}")
 
 
-def judge(wave, corner, start):
-    """Lock, static phase error, step response and power of a closed-loop run whose phase step is at start.
-    Returns (settling in s, overshoot, lock vctrl) of a locked run, else None."""
+def judge(wave, corner, stepped):
+    """Lock, static phase error, step response and power of a closed-loop run whose stepped ref edge is at stepped.
+    Returns (settling in s, overshoot, lock vctrl, ref edges, fb - ref offsets) of a locked run, else None."""
     t, level, period = wave["time"], corner.vdd / 2, 1 / REF_HZ
     ref_edges = measure.crossings(t, wave["ref"], level, "rise")
     fb_edges = measure.crossings(t, wave["fb"], level, "rise")
@@ -265,10 +286,13 @@ def judge(wave, corner, start):
     # A loop that has not locked has no final value to settle to, so it prints no step figures.
     if not locked:
         return None
-    settle, over = step_figures(edge_times, offsets, start)
+    before = (edge_times < stepped - period / 2) & (edge_times > stepped - (LOCK_CYCLES + 0.5) * period)
+    if np.count_nonzero(before) == LOCK_CYCLES:
+        print(f"pre_step_offset_ps = {float(np.mean(offsets[before])) * 1e12:.2f}")
+    settle, over = step_figures(edge_times, offsets, stepped)
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"overshoot_pct = {100 * over:.2f}")
-    return settle, over, vctrl_lock
+    return settle, over, vctrl_lock, edge_times, offsets
 
 
 def step_figures(edge_times, offsets, start):
@@ -278,37 +302,50 @@ def step_figures(edge_times, offsets, start):
     return settle, measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start)
 
 
-def model_step(params, band, preset, transistor_lock, start, stop):
-    """The model on the transistor run's step: the same preset vctrl, the same first fb edge, and the band's curve
-    shifted along vctrl so that it locks at the transistor run's lock vctrl. Returns the ref edges in the transistor
-    run's time, the fb - ref offsets, vctrl at each ref edge and the shift."""
+def model_step(params, band, state, transistor_lock, stepped, stop):
+    """The model from the transistor run's state at the step: vctrl on both capacitors and the fb edge's offset
+    from the stepped ref edge, with the band's curve shifted along vctrl so that it locks at the transistor run's
+    lock vctrl. Returns the ref edges in the transistor run's time, the fb - ref offsets, vctrl at each ref edge
+    and the shift."""
+    vctrl, first_offset = state
     curve = params.bands[band]
     shift = curve.vctrl_at(DIVIDE * params.ref_hz) - transistor_lock
-    anchored = BandCurve(curve.vctrl - shift, curve.frequency_hz)
-    loop = Loop(replace(params, bands={band: anchored}), DIVIDE)
+    loop = Loop(replace(params, bands={band: BandCurve(curve.vctrl - shift, curve.frequency_hz)}), DIVIDE)
     controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
     period = 1 / params.ref_hz
 
-    # model time = transistor time - start + one period, so the stepped ref edge is the model's first
-    loop.preset(preset, period - PHASE_STEP, controls)
-    fb, vctrl = [], []
-    for cycle in range(1, int((stop - start) / period) + 1):
+    # model time = transistor time - stepped + one period, so the stepped ref edge is the model's first
+    loop.preset(vctrl, period + first_offset, controls)
+    fb, trace = [], []
+    for cycle in range(1, int((stop - stepped) / period) + 1):
         fb += loop.advance(cycle * period, controls)
-        vctrl.append(loop.vctrl)
+        trace.append(loop.vctrl)
     fb += loop.advance(loop.time + period / 2, controls)
-    ref = period * np.arange(1, len(vctrl) + 1)
+    ref = period * np.arange(1, len(trace) + 1)
     edge_times, offsets = measure.edge_offset_series(ref, np.array(fb))
     if edge_times.size != ref.size:
         raise MeasureError(f"the model lost fb near {ref.size - edge_times.size} of its {ref.size} ref edges")
-    return edge_times - period + start, offsets, np.array(vctrl), shift
+    return edge_times - period + stepped, offsets, np.array(trace), shift
 
 
-def compare(corner, params, band, preset, transistor, start):
-    settle, over, lock = transistor
-    edge_times, offsets, vctrl, shift = model_step(params, band, preset, lock, start, start + RUN_AFTER_STEP)
-    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([edge_times, offsets, vctrl]),
-               header="ref_edge_s fb_minus_ref_s vctrl_v, model on the transistor run's step")
-    model_settle, model_over = step_figures(edge_times, offsets, start)
+def state_at_step(wave, edge_times, offsets, stepped):
+    """vctrl averaged over the reference period before the step, and the offset at the stepped ref edge."""
+    period = 1 / REF_HZ
+    before = (wave["time"] >= stepped - PHASE_STEP - period) & (wave["time"] < stepped - PHASE_STEP)
+    at = np.nonzero(np.abs(edge_times - stepped) < period / 4)[0]
+    if not np.any(before) or at.size != 1:
+        raise MeasureError(f"the run holds no state at the step at {stepped * 1e9:.3f} ns")
+    return float(np.mean(wave["vctrl"][before])), float(offsets[at[0]])
+
+
+def compare(corner, params, band, transistor, wave, stepped):
+    settle, over, lock, edge_times, offsets = transistor
+    state = state_at_step(wave, edge_times, offsets, stepped)
+    model_times, model_offsets, trace, shift = model_step(params, band, state, lock, stepped, stepped + RUN_AFTER_STEP)
+    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets, trace]),
+               header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step")
+    model_settle, model_over = step_figures(model_times, model_offsets, stepped)
+    print(f"vctrl_at_step_v = {state[0]:.4f}")
     print(f"model_curve_shift_mv = {shift * 1e3:.2f}")
     print(f"model_settling_ns = {model_settle * 1e9:.1f}")
     print(f"model_overshoot_pct = {100 * model_over:.2f}")

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 from scipy import optimize
 
@@ -61,14 +63,15 @@ def tuning_plan(bands, volts, vdd):
     return plan + [(band, vdd) for band in bands]
 
 
-def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
-    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan.
-    Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
+def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=20e-9, start_v=None):
+    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan, after the ring has
+    run for start_s in the first band at start_v (default: the first level).
+    Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it, ring edges before start_s)."""
     bands = list(bands)
     volts = sorted({*volts, round(vmid, 4)})
     plan = tuning_plan(bands, volts, corner.vdd)
-    start = 20e-9
-    control = [(0.0, plan[0][1])]
+    start = start_s
+    control = [(0.0, plan[0][1] if start_v is None else start_v), (start - RAMP_S, plan[0][1] if start_v is None else start_v)]
     levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
     windows = []
     for index, (band, level) in enumerate(plan):
@@ -91,24 +94,61 @@ def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
     for band, level, begin, end in windows:
         points[band][level] = window_frequency(edges, begin, end, f"band {band} at {level:.3f} V")
     curves = {band: BandCurve(sorted(values), [values[level] for level in sorted(values)]) for band, values in points.items()}
-    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"]))
+    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"])), edges[edges < start - RAMP_S]
 
 
 def window_frequency(edges, begin, end, what, tolerance=3e-2):
-    """Mean frequency over an even number of periods of the rising edges in [begin, end], checked against the two
-    periods before begin for a ring that has settled. The prescaler loads alternate ring cycles differently, so
-    single periods alternate by about 1%."""
+    """Mean frequency over an even number of periods of the rising edges in [begin, end]. The prescaler loads
+    alternate ring cycles differently, so single periods alternate by about 1%, and a ring too slow for two
+    periods in the window is read from one. Where two period pairs fit from 2 ns before begin, the first and
+    the last must agree, to show that the ring has settled."""
     inside = edges[(edges >= begin) & (edges <= end)]
-    before = edges[edges < begin][-2:]
-    pairs = (inside.size - 1) // 2
-    if pairs < 1 or before.size < 2:
-        raise MeasureError(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, the ring is not running")
-    inside = inside[:2 * pairs + 1]
-    frequency = 2 * pairs / (inside[-1] - inside[0])
-    earlier = 2 / (inside[0] - before[0])
-    if abs(frequency / earlier - 1) > tolerance:
-        raise MeasureError(f"{what}: frequency {earlier / 1e9:.4f} then {frequency / 1e9:.4f} GHz, not settled")
+    if inside.size < 2:
+        raise MeasureError(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, so the ring runs below "
+                           f"{1e-9 / (end - begin):.2f} GHz or has stopped")
+    periods = 2 * ((inside.size - 1) // 2) or 1
+    if periods == 1:
+        print(f"{what}: one ring period in the window, so the frequency is about 1% uncertain", file=sys.stderr)
+    inside = inside[:periods + 1]
+    frequency = periods / (inside[-1] - inside[0])
+    span = edges[(edges >= begin - 2e-9) & (edges <= inside[-1])]
+    if span.size >= 5:
+        first, last = 2 / (span[2] - span[0]), 2 / (span[-1] - span[-3])
+        if abs(last / first - 1) > tolerance:
+            raise MeasureError(f"{what}: frequency {first / 1e9:.4f} then {last / 1e9:.4f} GHz, not settled")
     return frequency
+
+
+def start_drift(edges, bin_s=40e-9, skip_s=20e-9):
+    """(a, tau, f_end) of f(t) = f_end (1 - a exp(-t / tau)) fitted to a ring's frequency after it starts at t = 0.
+
+    The ring's start shifts the bias's filtered lines, which recover over about a microsecond, so a ring started
+    from its operating point runs slow at first."""
+    edges = np.asarray(edges, dtype=float)
+    times, values = [], []
+    for begin in np.arange(skip_s, edges[-1] - bin_s / 2 if edges.size else 0, bin_s):
+        inside = edges[(edges >= begin) & (edges < begin + bin_s)]
+        pairs = (inside.size - 1) // 2
+        if pairs >= 1:
+            times.append(0.5 * (inside[0] + inside[2 * pairs]))
+            values.append(2 * pairs / (inside[2 * pairs] - inside[0]))
+    if len(times) < 6:
+        raise MeasureError(f"{len(times)} stretches of the ring's start could be measured, at least 6 needed")
+    times, values = np.array(times), np.array(values)
+
+    def shape(t, f_end, a, tau):
+        return f_end * (1 - a * np.exp(-t / tau))
+
+    guess = (values[-1], 1 - values[0] / values[-1], 0.3 * times[-1])
+    try:
+        (f_end, a, tau), _ = optimize.curve_fit(shape, times, values, p0=guess,
+                                                bounds=([0.5 * values[-1], -0.1, 10e-9], [2 * values[-1], 0.1, 20e-6]))
+    except RuntimeError as error:
+        raise MeasureError(f"the ring's start does not fit a single recovery: {error}") from None
+    worst = float(np.max(np.abs(shape(times, f_end, a, tau) / values - 1)))
+    if worst > 1e-3:
+        raise MeasureError(f"the ring's start fits a single recovery only within {100 * worst:.2f}%")
+    return float(a), float(tau), float(f_end)
 
 
 # PUMP CURRENTS
@@ -336,7 +376,7 @@ def fit_filter(frequency, admittance):
 def characterise(corner):
     """The model's parameters at the corner, from the block decks above."""
     up, down, (low, high), vmid = pump_currents(corner)
-    bands, vmid_ring = tuning_curves(corner, vmid)
+    bands, vmid_ring, _ = tuning_curves(corner, vmid)
     if abs(vmid - vmid_ring) > 0.01:
         raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
     r, c1, c2 = filter_values(corner)

@@ -80,25 +80,53 @@ def model_params():
 
 
 def test_model_step_starts_from_the_step_and_settles():
-    start = 23.4e-9
-    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, 0.8, 0.8, start, start + 3.2e-6)
+    stepped = 1.6234e-6
+    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, (0.8, -2e-9), 0.8, stepped, stepped + 3.2e-6)
     assert shift == pytest.approx(0.0, abs=1e-6)
-    assert times[0] == pytest.approx(start)
+    assert times[0] == pytest.approx(stepped)
     assert np.diff(times) == pytest.approx(PERIOD)
     assert offsets[0] == pytest.approx(-2e-9, rel=1e-6)
     assert abs(offsets[-1]) < 3e-12
     assert vctrl[-1] == pytest.approx(0.8, abs=1e-4)
-    settle, over = loop.step_figures(times, offsets, start)
+    settle, over = loop.step_figures(times, offsets, stepped)
     assert 0.5e-6 < settle < 2e-6
     assert 0.05 < over < 0.3
 
 
 @pytest.mark.parametrize("lock, sign", [(0.795, -1), (0.805, +1)])
 def test_model_step_anchors_the_curve_at_the_transistor_lock(lock, sign):
-    # preset 5 mV off the transistor's lock vctrl, so the ring starts off frequency in that direction
-    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, 0.8, lock, 0.0, 3.2e-6)
+    # vctrl 5 mV off the transistor's lock vctrl at the step, so the ring starts off frequency in that direction
+    times, offsets, vctrl, shift = loop.model_step(model_params(), 2, (0.8, -2e-9), lock, 0.0, 3.2e-6)
     assert shift == pytest.approx(0.8 - lock, abs=1e-6)
     assert vctrl[-1] == pytest.approx(lock, abs=1e-4)
-    # a preset above the lock vctrl runs fast, so fb runs ahead of the run preset at lock
-    _, reference, _, _ = loop.model_step(model_params(), 2, 0.8, 0.8, 0.0, 3.2e-6)
+    # a vctrl above the lock vctrl runs fast, so fb runs ahead of the run that starts at lock
+    _, reference, _, _ = loop.model_step(model_params(), 2, (0.8, -2e-9), 0.8, 0.0, 3.2e-6)
     assert sign * (offsets[3] - reference[3]) > 0
+
+
+def test_reference_steps_after_the_lock_cycles():
+    text = loop.reference(3.4e-9, 1.8)
+    values = [float(field) for field in text[text.index("(") + 1:-1].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(time) > 0)
+    edges = measure_rises(time, level)
+    assert edges[0] == pytest.approx(3.4e-9, abs=1e-15)
+    assert edges[loop.PRE_STEP_CYCLES - 1] == pytest.approx(3.4e-9 + (loop.PRE_STEP_CYCLES - 1) * PERIOD, abs=1e-15)
+    assert edges[loop.PRE_STEP_CYCLES] == pytest.approx(3.4e-9 + loop.PRE_STEP_CYCLES * PERIOD + 2e-9, abs=1e-15)
+    assert edges[-1] > 3.4e-9 + loop.PRE_STEP_CYCLES * PERIOD + loop.RUN_AFTER_STEP
+
+
+def measure_rises(time, level):
+    from strake import measure
+    return measure.crossings(time, level, 0.9, "rise")
+
+
+def test_state_at_step():
+    time = np.arange(0, 2e-6, 1e-10)
+    edges = 5e-9 + PERIOD * np.arange(90) + np.where(np.arange(90) >= 50, 2e-9, 0.0)
+    offsets = np.where(np.arange(90) >= 50, -2e-9, 3e-12)
+    stepped = edges[50]
+    wave = {"time": time, "vctrl": np.where(time < stepped - 2e-9, 0.79, 0.8)}
+    assert loop.state_at_step(wave, edges, offsets, stepped) == pytest.approx((0.79, -2e-9))
+    with pytest.raises(MeasureError):
+        loop.state_at_step(wave, edges, offsets, stepped + PERIOD / 2)

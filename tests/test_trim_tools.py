@@ -67,7 +67,7 @@ def test_shared_entry_balances_two_corners(tmp_path, slow, fast):
 
 def test_too_wide_a_spread_is_a_miss(tmp_path):
     paths = write_runs(tmp_path, ss_hot={"kvco": 0.3e9}, ff_cold={"kvco": 0.75e9})
-    with pytest.raises(SystemExit, match="no trim holds the loop gain within 15%"):
+    with pytest.raises(SystemExit, match="miss the loop gain window of 15%"):
         fill_trim_table.main([*map(str, paths), "--output", str(tmp_path / "trim.mem")])
 
 
@@ -93,3 +93,13 @@ def test_export_of_a_garbled_run_fails(tmp_path):
     source.write_text('{"corner": "tt", "vdd": 1.8}')
     with pytest.raises(ModelError):
         export_model_params.export(source, tmp_path)
+
+
+def test_a_corner_that_cannot_lock_is_left_out_and_reported(tmp_path):
+    # a ring twice as fast cannot reach 0.8 GHz even in band 7
+    paths = write_runs(tmp_path, ff_hot={"speed": 2.0})
+    runs = {Params.load(path).corner: Params.load(path) for path in paths}
+    table, report, misses = fill_trim_table.fill(runs)
+    assert any("N = 16: ff_hot's search picks band 7" in miss for miss in misses)
+    assert not any("ff_hot" in line for line in report if line.startswith("N = 16 band 2"))
+    assert table[(20, 2)] == fill_trim_table.fill({corner: runs[corner] for corner in CORNERS[:4]})[0][(20, 2)]

@@ -63,17 +63,18 @@ def fill(runs):
     table, report, misses = {}, [], []
     for divide in DIVIDES:
         picked = {corner: searched_band(params, divide) for corner, params in runs.items()}
+        for corner, band in picked.items():
+            if lock_kvco(runs[corner], band, divide) is None:
+                misses.append(f"N = {divide}: {corner}'s search picks band {band}, which does not lock inside "
+                              f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
+                report.append(misses[-1])
+                picked[corner] = None
         for band in range(BANDS):
             sharing = [corner for corner, chosen in picked.items() if chosen == band]
             reachable = [corner for corner, params in runs.items() if lock_kvco(params, band, divide) is not None]
             corners = sharing or reachable
-            entries = []
-            for corner in corners:
-                kvco = lock_kvco(runs[corner], band, divide)
-                if kvco is None:
-                    raise ModelError(f"N = {divide}: {corner}'s search picks band {band}, which does not lock inside "
-                                     f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
-                entries.append((runs[corner], kvco, target_gain(runs[corner], divide)))
+            entries = [(runs[corner], lock_kvco(runs[corner], band, divide), target_gain(runs[corner], divide))
+                       for corner in corners]
             if not entries:
                 table[(divide, band)] = 8
                 report.append(f"N = {divide} band {band}: no corner locks in this band, reset code 8")
@@ -110,7 +111,7 @@ def main(argv=None):
     write_trim_table(arguments.output, table, comments)
     print("\n".join(report))
     if misses:
-        sys.exit("fill_trim_table: no trim holds the loop gain within 15% at every corner of:\n" + "\n".join(misses))
+        sys.exit("fill_trim_table: these entries miss the loop gain window of 15% or cannot lock:\n" + "\n".join(misses))
 
 
 if __name__ == "__main__":

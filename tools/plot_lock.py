@@ -25,7 +25,7 @@ def main(run_folder, output):
     wave = measure.read_wrdata(run_folder / "loop.txt", ["ref", "fb", "vctrl", "isupply"])
     offsets = read_offsets(run_folder / "offsets.txt", 2)
     model = read_offsets(run_folder / "model_offsets.txt", 3)
-    step = offsets[0, 0]
+    step = model[0, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     keep = slice(None, None, max(1, wave["time"].size // 20000))
