@@ -16,6 +16,7 @@ RUNS = ROOT / "build" / "signoff" / "strake.sim.model" / "spec" / "model"
 TARGET_HZ = 1.95e6
 GAIN_WINDOW = 0.15
 CONTROL_RANGE = (0.5, 1.2)
+SEARCH_REACH_V = 0.2             # a band the search picks locks within this of vmid
 MIN_MARGIN_DEG = 55
 
 
@@ -32,10 +33,13 @@ def target_gain(params, divide):
     return math.exp(optimize.brentq(excess, math.log(1e3), math.log(1e5), xtol=1e-9))
 
 
-def lock_kvco(params, band, divide):
-    """Kvco at the band's lock point, or None when the band does not lock inside the control range."""
+def lock_kvco(params, band, divide, reach=None):
+    """Kvco at the band's lock point, or None when the band does not lock inside the control range, or farther
+    than reach from vmid."""
     vctrl = params.bands[band].vctrl_at(divide * params.ref_hz)
     if vctrl is None or not CONTROL_RANGE[0] <= vctrl <= CONTROL_RANGE[1]:
+        return None
+    if reach is not None and abs(vctrl - params.vmid) > reach:
         return None
     return params.bands[band].slope(vctrl)
 
@@ -71,13 +75,16 @@ def fill(runs):
                 picked[corner] = None
         for band in range(BANDS):
             sharing = [corner for corner, chosen in picked.items() if chosen == band]
-            reachable = [corner for corner, params in runs.items() if lock_kvco(params, band, divide) is not None]
+            # An entry that no corner's search picks serves parts between the corners, so it is set for the
+            # corners at which the band locks near vmid, as a search that picked it would leave it.
+            reachable = [corner for corner, params in runs.items()
+                         if lock_kvco(params, band, divide, SEARCH_REACH_V) is not None]
             corners = sharing or reachable
             entries = [(runs[corner], lock_kvco(runs[corner], band, divide), target_gain(runs[corner], divide))
                        for corner in corners]
             if not entries:
                 table[(divide, band)] = 8
-                report.append(f"N = {divide} band {band}: no corner locks in this band, reset code 8")
+                report.append(f"N = {divide} band {band}: no corner locks in this band near vmid, reset code 8")
                 continue
             trim, worst = choose(entries, divide)
             table[(divide, band)] = trim
