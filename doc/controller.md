@@ -129,3 +129,26 @@ the reference edge where the mode output changes. Every case checks that en neve
 
 The bench prints `failures` (cases that failed or could not run) and `reset_unknowns`. Yosys synthesises the
 RTL (`read_slang`, `synth -top strake_ctrl`) without latches, and a unit test keeps it so.
+
+## Results
+
+The figures below are from bench logic (run through `signoff sim` at tt), which loads the loop model fitted to
+the schematic at each corner from tests/cases and the trim table as filled from bench model at the five
+corners. Lock times are from rst_n rising, and include the mode write and second bias wait at N = 18 and 20.
+
+| corner | N = 16 | N = 18 | N = 20 |
+|---|---|---|---|
+| tt | band 5, trim 10, 9.57 µs | band 4, trim 11, 10.85 µs | band 2, trim 11, 10.85 µs |
+| ss_hot | band 4, trim 11, 9.57 µs | band 3, trim 11, 10.85 µs | band 2, trim 11, 10.85 µs |
+| ff_cold | band 7, trim 9, 9.57 µs | band 6, trim 10, 10.85 µs | band 4, trim 10, 10.85 µs |
+| ss_cold | band 0, trim 13, 9.57 µs | band 0, trim 15, 12.33 µs | band 0, no lasting lock |
+| ff_hot | band 7, no lock | band 7, no lock | band 7, no lock |
+
+The four misses are the oscillator's and not the controller's. At ss_cold band 0 reaches 1.0 GHz only near
+vctrl = 1.66 V, far above the 1.2 V control range, where the loop first locks after 27 µs and then counts
+outside 63 to 65 again. At ff_hot band 7 counts 98, 87 and 78 at its lowest frequency, so no band reaches the
+target (R-20 of the design review). The controller sets cal_fail in both cases as it should, and the cases
+stay in the bench as listed misses. Every other case passes, and the reset test finds no unknown bit. The
+bench takes 17 CPU-seconds.
+
+Yosys maps the RTL with this table to 462 generic cells, 101 of them flops, with no latch.
