@@ -145,10 +145,10 @@ corners. Lock times are from rst_n rising, and include the mode write and second
 | ff_hot | band 7, no lock | band 7, no lock | band 7, no lock |
 
 The four misses are the oscillator's and not the controller's. At ss_cold band 0 reaches 1.0 GHz only near
-vctrl = 1.66 V, far above the 1.2 V control range, where the loop first locks after 27 µs and then counts
-outside 63 to 65 again. At ff_hot band 7 counts 98, 87 and 78 at its lowest frequency, so no band reaches the
-target (R-20 of the design review). The controller sets cal_fail in both cases as it should, and the cases
-stay in the bench as listed misses. Every other case passes, and the reset test finds no unknown bit. The
+vctrl = 1.66 V, far above the 1.2 V control range. There the loop is declared locked after 27 µs and a later
+window falls outside 63 to 65, which sets loss of lock. At ff_hot band 7 still counts 98, 87 and 78 at its
+lowest frequency, so no band reaches the target and lock is never declared (R-20 of the design review). The
+cases stay in the bench as listed misses. Every other case passes, and the reset test finds no unknown bit. The
 bench takes 17 CPU-seconds.
 
 Yosys maps the RTL with this table to 462 generic cells, 101 of them flops, with no latch.
