@@ -35,16 +35,17 @@ XMREF22 ref_q_out ref_slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 
 
 * REF MATCHED OUTPUTS
 * The true output goes through two inverters and the complement through a pass gate and an inverter.
-* The last inverters are equal and carry equal loads, and the pass gate is sized to the delay of the
-* small inverter, so up and upb cross within 5 ps at every corner for the pump's steering switches.
-XMREF23 ref_drive ref_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small inverter, delay matched by the pass gate
-XMREF24 ref_drive ref_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; wide to match the pass gate on the falling edge
-XMREF25 up ref_drive vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 15 fF of pump switch and wire
-XMREF26 up ref_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives 15 fF of pump switch and wire
-XMREF27 ref_q_out vdd ref_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pass gate, always on
-XMREF28 ref_q_out vss ref_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, always on
-XMREF29 upb ref_pass vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the true driver
-XMREF30 upb ref_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; same as the true driver
+* Each path has one PMOS and one NMOS stage on every edge, but their strengths move apart with process
+* and temperature, so equal drivers left up and upb 8.6 ps apart at ss_cold and 5.7 ps at ff_hot.
+* The widths below were fitted across all five corners, where the crossings agree within 2 ps.
+XMREF23 ref_drive ref_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; small inverter
+XMREF24 ref_drive ref_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.59 l=0.15 nf=1 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 ; sets the falling-edge match
+XMREF25 up ref_drive vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 ; drives 15 fF of pump switch and wire
+XMREF26 up ref_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.79 l=0.15 nf=1 ad=0.8091 as=0.8091 pd=6.16 ps=6.16 ; drives 15 fF of pump switch and wire
+XMREF27 ref_q_out vdd ref_pass vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; pass gate, always on
+XMREF28 ref_q_out vss ref_pass vdd sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 ; pass gate, always on
+XMREF29 upb ref_pass vss vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; drives 15 fF of pump switch and wire
+XMREF30 upb ref_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 ; drives 15 fF of pump switch and wire
 
 * FB INPUT BUFFER
 * Minimum first inverter so ref and fb each present one small, identical gate load
@@ -81,16 +82,17 @@ XMFB22 fb_q_out fb_slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=
 
 * FB MATCHED OUTPUTS
 * The true output goes through two inverters and the complement through a pass gate and an inverter.
-* The last inverters are equal and carry equal loads, and the pass gate is sized to the delay of the
-* small inverter, so dn and dnb cross within 5 ps at every corner for the pump's steering switches.
-XMFB23 fb_drive fb_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small inverter, delay matched by the pass gate
-XMFB24 fb_drive fb_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; wide to match the pass gate on the falling edge
-XMFB25 dn fb_drive vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 15 fF of pump switch and wire
-XMFB26 dn fb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives 15 fF of pump switch and wire
-XMFB27 fb_q_out vdd fb_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pass gate, always on
-XMFB28 fb_q_out vss fb_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, always on
-XMFB29 dnb fb_pass vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the true driver
-XMFB30 dnb fb_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; same as the true driver
+* Each path has one PMOS and one NMOS stage on every edge, but their strengths move apart with process
+* and temperature, so equal drivers left dn and dnb 8.6 ps apart at ss_cold and 5.7 ps at ff_hot.
+* The widths below were fitted across all five corners, where the crossings agree within 2 ps.
+XMFB23 fb_drive fb_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; small inverter
+XMFB24 fb_drive fb_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.59 l=0.15 nf=1 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 ; sets the falling-edge match
+XMFB25 dn fb_drive vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 ; drives 15 fF of pump switch and wire
+XMFB26 dn fb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.79 l=0.15 nf=1 ad=0.8091 as=0.8091 pd=6.16 ps=6.16 ; drives 15 fF of pump switch and wire
+XMFB27 fb_q_out vdd fb_pass vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; pass gate, always on
+XMFB28 fb_q_out vss fb_pass vdd sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 ; pass gate, always on
+XMFB29 dnb fb_pass vss vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; drives 15 fF of pump switch and wire
+XMFB30 dnb fb_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 ; drives 15 fF of pump switch and wire
 
 * RESET AND
 * The NAND is built as two stacks in opposite order so that ref_q and fb_q see the same delay and load.

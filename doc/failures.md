@@ -63,6 +63,13 @@ of the block named, at the corner named.
   order balance it.
 - The transfer curve had a 5 ps kink near lock because the reset NAND slowed whichever flip-flop output came
   second. The outputs are driven from a separate inverter, which leaves about 2 ps.
+- At the two new corners up and upb crossed 8.6 ps apart at ss_cold and 5.7 ps at ff_hot, past the 5 ps row
+  (bench pfd_transfer, schematic), and dn and dnb the same. On the falling edge of up the true path is a PMOS
+  stage then an NMOS stage and the complement is the NMOS of the pass gate then a PMOS, and the PMOS loses
+  strength against the NMOS at ss and -40 C. Weak cross-coupled inverters on the outputs made ss_cold worse
+  (16.7 ps), because they slow the weaker driver most. The eight widths of the output paths were refitted
+  against the crossing skew at all five corners. The worst skew is now 2.0 ps (ff_hot), the lock pulse at tt is
+  252 ps, and fb 20 ps late gives 20.4 to 21.0 ps more up than down.
 
 ## Closed loop
 
