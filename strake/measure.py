@@ -327,3 +327,77 @@ def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offs
         **checks,
     }
     return all(checks.values()), details
+
+
+# CHARGE AND RIPPLE
+
+def _window(time, value, t_start, t_stop):
+    """Samples inside [t_start, t_stop] with both ends interpolated in."""
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is outside the data ({time[0]:g} to {time[-1]:g} s)")
+    inner = (time > t_start) & (time < t_stop)
+    ends = np.interp([t_start, t_stop], time, value)
+    return (np.concatenate(([t_start], time[inner], [t_stop])),
+            np.concatenate(([ends[0]], value[inner], [ends[1]])))
+
+
+def cycle_charges(time, current, edges, period, lead):
+    """Charge of current in each window of one period that starts lead before an edge (trapezoid rule)."""
+    time, current = _waveform(time, current)
+    edges = _array("edges", edges, 1)
+    period = _number("period", period)
+    lead = _number("lead", lead)
+    if period <= 0 or not 0 <= lead < period:
+        raise MeasureError(f"need period > 0 and 0 <= lead < period, got period {period:g} s and lead {lead:g} s")
+    charges = []
+    for edge in edges:
+        window_time, window_current = _window(time, current, edge - lead, edge - lead + period)
+        charges.append(np.trapezoid(window_current, window_time))
+    return np.array(charges)
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the line through two (offset, charge) points gives no net charge.
+
+    The charge must rise with the offset, since a later fb edge widens the up pulse."""
+    offsets = _array("offsets", offsets, 2)
+    charges = _array("charges", charges, 2)
+    if offsets.size != 2 or charges.size != 2:
+        raise MeasureError(f"need exactly two points, got {offsets.size} offsets and {charges.size} charges")
+    if offsets[0] == offsets[1]:
+        raise MeasureError(f"both points are at offset {offsets[0]:g}, so there is no slope")
+    slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    if slope <= 0:
+        raise MeasureError(f"charge does not rise with the offset (slope {slope:g}), so up and down are swapped or dead")
+    return float(offsets[0] - charges[0] / slope)
+
+
+def fourier_amplitude(time, value, frequency, t_start, cycles):
+    """Amplitude of the component at frequency over a whole number of its cycles from t_start.
+
+    The straight line through the window's end values is taken off first, so a slow drift adds nothing."""
+    time, value = _waveform(time, value)
+    frequency = _number("frequency", frequency)
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency!r}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    t_start = _number("t_start", t_start)
+    span = cycles / frequency
+    window_time, window_value = _window(time, value, t_start, t_start + span)
+    drift = window_value[0] + (window_value[-1] - window_value[0]) * (window_time - t_start) / span
+    residue = window_value - drift
+    angle = 2 * np.pi * frequency * window_time
+    in_phase = np.trapezoid(residue * np.cos(angle), window_time) * 2 / span
+    quadrature = np.trapezoid(residue * np.sin(angle), window_time) * 2 / span
+    return float(np.hypot(in_phase, quadrature))
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, ref_hz):
+    """Sideband of narrowband FM relative to the carrier, 20 log10(Kvco V1 / (2 fref)), in dBc."""
+    kvco = _number("kvco_hz_per_v", kvco_hz_per_v)
+    ripple = _number("ripple_v", ripple_v)
+    ref = _number("ref_hz", ref_hz)
+    if kvco <= 0 or ripple <= 0 or ref <= 0:
+        raise MeasureError(f"gain, ripple and reference must be positive, got {kvco:g}, {ripple:g} and {ref:g}")
+    return 20 * math.log10(kvco * ripple / (2 * ref))
