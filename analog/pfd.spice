@@ -35,17 +35,18 @@ XMREF22 ref_q_out ref_slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 
 
 * REF MATCHED OUTPUTS
 * The true output goes through two inverters and the complement through a pass gate and an inverter.
-* Each path has one PMOS and one NMOS stage on every edge, but their strengths move apart with process
-* and temperature, so equal drivers left up and upb 8.6 ps apart at ss_cold and 5.7 ps at ff_hot.
-* The widths below were fitted across all five corners, where the crossings agree within 2 ps.
-XMREF23 ref_drive ref_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; small inverter
-XMREF24 ref_drive ref_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.59 l=0.15 nf=1 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 ; sets the falling-edge match
-XMREF25 up ref_drive vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 ; drives 15 fF of pump switch and wire
-XMREF26 up ref_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.79 l=0.15 nf=1 ad=0.8091 as=0.8091 pd=6.16 ps=6.16 ; drives 15 fF of pump switch and wire
-XMREF27 ref_q_out vdd ref_pass vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; pass gate, always on
-XMREF28 ref_q_out vss ref_pass vdd sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 ; pass gate, always on
-XMREF29 upb ref_pass vss vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; drives 15 fF of pump switch and wire
-XMREF30 upb ref_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 ; drives 15 fF of pump switch and wire
+* Each path has one PMOS and one NMOS stage on every edge, and their strengths move apart with process
+* and temperature. The widths were fitted with the pump as load at all five corners, so that up and
+* upb cross within 4 ps and equal ref and fb edges leave the pump within 4 ps of phase of no net
+* charge. They differ from the other output pair's because up and upb drive the lvt PMOS steering switches.
+XMREF23 ref_drive ref_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMREF24 ref_drive ref_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMREF25 up ref_drive vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XMREF26 up ref_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.87 l=0.15 nf=1 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+XMREF27 ref_q_out vdd ref_pass vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pass gate, always on
+XMREF28 ref_q_out vss ref_pass vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.15 nf=1 ad=0.5887 as=0.5887 pd=4.64 ps=4.64 ; pass gate, always on
+XMREF29 upb ref_pass vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+XMREF30 upb ref_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * FB INPUT BUFFER
 * Minimum first inverter so ref and fb each present one small, identical gate load
@@ -82,17 +83,18 @@ XMFB22 fb_q_out fb_slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=
 
 * FB MATCHED OUTPUTS
 * The true output goes through two inverters and the complement through a pass gate and an inverter.
-* Each path has one PMOS and one NMOS stage on every edge, but their strengths move apart with process
-* and temperature, so equal drivers left dn and dnb 8.6 ps apart at ss_cold and 5.7 ps at ff_hot.
-* The widths below were fitted across all five corners, where the crossings agree within 2 ps.
-XMFB23 fb_drive fb_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; small inverter
-XMFB24 fb_drive fb_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.59 l=0.15 nf=1 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 ; sets the falling-edge match
-XMFB25 dn fb_drive vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 ; drives 15 fF of pump switch and wire
-XMFB26 dn fb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.79 l=0.15 nf=1 ad=0.8091 as=0.8091 pd=6.16 ps=6.16 ; drives 15 fF of pump switch and wire
-XMFB27 fb_q_out vdd fb_pass vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; pass gate, always on
-XMFB28 fb_q_out vss fb_pass vdd sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 ; pass gate, always on
-XMFB29 dnb fb_pass vss vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; drives 15 fF of pump switch and wire
-XMFB30 dnb fb_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 ; drives 15 fF of pump switch and wire
+* Each path has one PMOS and one NMOS stage on every edge, and their strengths move apart with process
+* and temperature. The widths were fitted with the pump as load at all five corners, so that dn and
+* dnb cross within 4 ps and equal ref and fb edges leave the pump within 4 ps of phase of no net
+* charge. They differ from the other output pair's because dn and dnb drive the NMOS steering switches.
+XMFB23 fb_drive fb_q_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFB24 fb_drive fb_q_out vdd vdd sky130_fd_pr__pfet_01v8 w=4.22 l=0.15 nf=1 ad=1.2238 as=1.2238 pd=9.02 ps=9.02
+XMFB25 dn fb_drive vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+XMFB26 dn fb_drive vdd vdd sky130_fd_pr__pfet_01v8 w=4.09 l=0.15 nf=1 ad=1.1861 as=1.1861 pd=8.76 ps=8.76
+XMFB27 fb_q_out vdd fb_pass vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 nf=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 ; pass gate, always on
+XMFB28 fb_q_out vss fb_pass vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 ; pass gate, always on
+XMFB29 dnb fb_pass vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+XMFB30 dnb fb_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * RESET AND
 * The NAND is built as two stacks in opposite order so that ref_q and fb_q see the same delay and load.

@@ -1,40 +1,59 @@
-* pfd phase transfer, output alignment and acquisition
+* pfd phase transfer, output alignment and acquisition, into the pump
 .param offset_ps=0
 .param fb_period=20n
-.param edge=50p
+.param edge=100p
 
-* SUPPLY
+* SUPPLY AND CODES
+* The PFD has its own supply source so that its power excludes the bias and pump.
 Vdd vdd 0 {vdd}
+Vpfd vdd_pfd 0 {vdd}
 Vss vss 0 0
+Ven en 0 {vdd}
+Vfast fast 0 0
+Vhold hold 0 0
+Vt3 trim3 0 {vdd}
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
 
 * CLOCKS
 Vref ref_source 0 PULSE(0 {vdd} 5n {edge} {edge} {10n-edge} 20n)
-Rref ref_source ref 300
+Rref ref_source ref 200
 Vfb fb_source 0 PULSE(0 {vdd} {5n+offset_ps*1p} {edge} {edge} {fb_period/2-edge} {fb_period})
-Rfb fb_source fb 300
+Rfb fb_source fb 200
+Cw_fb fb vss 10f
 
 * DEVICE UNDER TEST
-Xpfd vdd vss ref fb up upb dn dnb pfd
+Xpfd vdd_pfd vss ref fb up upb dn dnb pfd
 
-* PUMP SWITCH GATES AND WIRE
-Cup up vss 15f
-Cupb upb vss 15f
-Cdn dn vss 15f
-Cdnb dnb vss 15f
+* PUMP, FILTER AND WIRE AS LOAD
+* The steering switches load up and upb with lvt PMOS gates and dn and dnb with smaller NMOS gates,
+* and their gate charge depends on where nup and ndn sit, so the real pump is the load.
+Cw_up up vss 5f
+Cw_upb upb vss 5f
+Cw_dn dn vss 5f
+Cw_dnb dnb vss 5f
+Xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
+Xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
+Xlpf vctrl vss lpf
+.ic v(vctrl)={0.85*vdd/1.8} v(xlpf.nz)={0.85*vdd/1.8} v(xpfd.ref_q)=0 v(xpfd.fb_q)=0
 
 .option method=trap
 
 .control
-set offsets = ( -500 -100 -20 0 20 100 500 )
-set tags = ( n500 n100 n20 0 p20 p100 p500 )
+* The pump's PMOS and NMOS steering pairs switch at different points of their gate swings, so the
+* widths at half swing differ by design when ref and fb are equal. The transfer is taken from there.
+set offsets = ( 0 -500 -100 -20 20 100 500 )
+set tags = ( 0 n500 n100 n20 p20 p100 p500 )
+let width_diff_at_zero = -1e6
 set k = 1
 foreach tag $tags
   alterparam offset_ps = $offsets[$k]
   reset
-  tran 1p 66n 0 2p
+  tran 2p 28n 0 5p
   let half = v(vdd)[0]/2
 
-* third reference cycle, ref edge at 45 ns
+* second reference cycle, ref edge at 25 ns
   let up_rise = -1
   let up_fall = -1
   let upb_rise = -1
@@ -43,39 +62,48 @@ foreach tag $tags
   let dn_fall = -1
   let dnb_rise = -1
   let dnb_fall = -1
-  meas tran up_rise when v(up)=$&half rise=1 from=43n to=48n
-  meas tran up_fall when v(up)=$&half fall=1 from=43n to=48n
-  meas tran upb_fall when v(upb)=$&half fall=1 from=43n to=48n
-  meas tran upb_rise when v(upb)=$&half rise=1 from=43n to=48n
-  meas tran dn_rise when v(dn)=$&half rise=1 from=43n to=48n
-  meas tran dn_fall when v(dn)=$&half fall=1 from=43n to=48n
-  meas tran dnb_fall when v(dnb)=$&half fall=1 from=43n to=48n
-  meas tran dnb_rise when v(dnb)=$&half rise=1 from=43n to=48n
+  meas tran up_rise when v(up)=$&half rise=1 from=23n to=28n
+  meas tran up_fall when v(up)=$&half fall=1 from=23n to=28n
+  meas tran upb_fall when v(upb)=$&half fall=1 from=23n to=28n
+  meas tran upb_rise when v(upb)=$&half rise=1 from=23n to=28n
+  meas tran dn_rise when v(dn)=$&half rise=1 from=23n to=28n
+  meas tran dn_fall when v(dn)=$&half fall=1 from=23n to=28n
+  meas tran dnb_fall when v(dnb)=$&half fall=1 from=23n to=28n
+  meas tran dnb_rise when v(dnb)=$&half rise=1 from=23n to=28n
   let valid = up_rise gt 0 & up_fall gt up_rise & upb_fall gt 0 & upb_rise gt upb_fall
   let valid = valid & dn_rise gt 0 & dn_fall gt dn_rise & dnb_fall gt 0 & dnb_rise gt dnb_fall
   if valid
     let up_ps = (up_fall - up_rise)*1e12
     let dn_ps = (dn_fall - dn_rise)*1e12
-    let diff_ps = up_ps - dn_ps
+    let width_diff_ps = up_ps - dn_ps
+    if $offsets[$k] = 0
+      let width_diff_at_zero = width_diff_ps
+    end
+    let diff_ps = width_diff_ps - width_diff_at_zero
+    if width_diff_at_zero = -1e6
+      let diff_ps = -1e6
+    end
     let up_skew_ps = max(abs(upb_fall - up_rise), abs(upb_rise - up_fall))*1e12
     let dn_skew_ps = max(abs(dnb_fall - dn_rise), abs(dnb_rise - dn_fall))*1e12
   else
-    echo "pfd_transfer: offset $offsets[$k] ps, an output crossing is missing in the third cycle"
+    echo "pfd_transfer: offset $offsets[$k] ps, an output crossing is missing in the second cycle"
     let up_ps = -1e6
     let dn_ps = -1e6
+    let width_diff_ps = -1e6
     let diff_ps = -1e6
     let up_skew_ps = 1e6
     let dn_skew_ps = 1e6
   end
   echo "up_ps_$tag = $&up_ps"
   echo "dn_ps_$tag = $&dn_ps"
+  echo "width_diff_ps_$tag = $&width_diff_ps"
   echo "diff_ps_$tag = $&diff_ps"
   echo "up_skew_ps_$tag = $&up_skew_ps"
   echo "dn_skew_ps_$tag = $&dn_skew_ps"
 
 * supply power over one reference cycle
   if $offsets[$k] = 0
-    meas tran supply_current avg i(vdd) from=42n to=62n
+    meas tran supply_current avg i(vpfd) from=2n to=22n
     let power_uw = -supply_current*v(vdd)[0]*1e6
     echo "power_uw = $&power_uw"
   end
@@ -84,13 +112,13 @@ foreach tag $tags
   set k = "$&next"
 end
 
-* acquisition, fb at 80 MHz, dn must dominate
+* acquisition, fb at 80 MHz, dn must dominate over the 100 ns after which the edges repeat
 alterparam offset_ps = 0
 alterparam fb_period = 12.5n
 reset
-tran 1p 405n 0 5p
-meas tran up_mean avg v(up) from=5n to=405n
-meas tran dn_mean avg v(dn) from=5n to=405n
+tran 2p 105n 0 10p
+meas tran up_mean avg v(up) from=5n to=105n
+meas tran dn_mean avg v(dn) from=5n to=105n
 let acq_dn_minus_up_pct = 100*(dn_mean - up_mean)/v(vdd)[0]
 echo "acq_dn_minus_up_pct = $&acq_dn_minus_up_pct"
 .endc

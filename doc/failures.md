@@ -64,12 +64,20 @@ of the block named, at the corner named.
 - The transfer curve had a 5 ps kink near lock because the reset NAND slowed whichever flip-flop output came
   second. The outputs are driven from a separate inverter, which leaves about 2 ps.
 - At the two new corners up and upb crossed 8.6 ps apart at ss_cold and 5.7 ps at ff_hot, past the 5 ps row
-  (bench pfd_transfer, schematic), and dn and dnb the same. On the falling edge of up the true path is a PMOS
-  stage then an NMOS stage and the complement is the NMOS of the pass gate then a PMOS, and the PMOS loses
-  strength against the NMOS at ss and -40 C. Weak cross-coupled inverters on the outputs made ss_cold worse
-  (16.7 ps), because they slow the weaker driver most. The eight widths of the output paths were refitted
-  against the crossing skew at all five corners. The worst skew is now 2.0 ps (ff_hot), the lock pulse at tt is
-  252 ps, and fb 20 ps late gives 20.4 to 21.0 ps more up than down.
+  (bench pfd_transfer, schematic, 15 fF on each output), and dn and dnb the same. On the falling edge of up the
+  true path is a PMOS stage then an NMOS stage and the complement is the NMOS of the pass gate then a PMOS, and
+  the PMOS loses strength against the NMOS at ss and -40 C. Weak cross-coupled inverters on the outputs made
+  ss_cold worse (16.7 ps), because they slow the weaker driver most. Refitting the output widths against 15 fF
+  loads brought every skew within 2 ps.
+- That refit doubled the pump's systematic offset. In bench pump's deck at ss_hot (schematic, no mismatch) equal
+  ref and fb edges left a net charge of -1.14 fC a cycle (about 45 ps of phase) against -0.51 fC before, while
+  ideal 50 ps pulses into the same pump and real bias left 0.015 fC. The cause was the load: up and upb drive
+  the pump's lvt PMOS steering pair and dn and dnb its smaller NMOS pair, so under the real pump up rose 23 ps
+  after upb fell. The bench now loads the PFD with the bias, pump and filter, and the REF and FB output paths
+  were fitted apart, against both the crossing skews and the net charge at zero offset, at all five corners.
+  The worst skew is 3.6 ps (ss_cold) and the net charge at zero offset is within 3.8 ps of phase. The widths
+  at half swing now differ by 29 to 51 ps at zero offset, so the transfer row takes the change from zero
+  offset.
 
 ## Closed loop
 
