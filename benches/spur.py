@@ -6,6 +6,7 @@ from strake.bench import REF_HZ, BandsAtVmid, corner_from_environment, oscillato
 from strake.measure import MeasureError
 
 DIVIDE = 20
+CONTROL_RANGE = (0.5, 1.2)
 FIRST_STEP = 0.15
 GAIN_SPAN = 0.05
 RIPPLE_CYCLES = 2
@@ -21,6 +22,7 @@ def lock_point(corner, band, f_vmid, vmid, target):
     if f_other == f_vmid:
         raise MeasureError(f"band {band} runs at {f_vmid / 1e9:.4f} GHz at both {vmid:.3f} and {other:.3f} V")
     guess = vmid + (target - f_vmid) * (other - vmid) / (f_other - f_vmid)
+    _inside_range(band, guess, target)
 
     low, high = guess - GAIN_SPAN / 2, guess + GAIN_SPAN / 2
     f_low, _ = oscillator(corner, band, low, f"band{band}_at_{low:.3f}")
@@ -28,7 +30,16 @@ def lock_point(corner, band, f_vmid, vmid, target):
     gain = (f_high - f_low) / GAIN_SPAN
     if gain <= 0:
         raise MeasureError(f"band {band} has a gain of {gain / 1e9:.3f} GHz/V between {low:.3f} and {high:.3f} V")
-    return guess + (target - (f_low + f_high) / 2) / gain, gain
+    vctrl = guess + (target - (f_low + f_high) / 2) / gain
+    _inside_range(band, vctrl, target)
+    return vctrl, gain
+
+
+def _inside_range(band, vctrl, target):
+    low, high = CONTROL_RANGE
+    if not low <= vctrl <= high:
+        raise MeasureError(f"band {band} reaches {target / 1e9:.2f} GHz only near {vctrl:.3f} V, outside the control "
+                           f"range of {low} to {high} V, so the loop cannot lock there")
 
 
 def main():
