@@ -4,21 +4,10 @@
 
 vsup vdd 0 {vdd}
 
-* STAND-IN BIAS
-* Copies of the bias's reference devices fed by ideal 1.5 uA sources. The cascode gates are set
-* by high-gain sources so that each reference mirror device has 0.25 V across it.
-iref ilsb_p 0 1.5u
-xrpm rpm ilsb_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpc ilsb_p vcasp rpm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vrefp vrefp 0 {vdd-0.25}
-ecasp vcasp 0 vrefp rpm 1000
-irefn vdd rnd 1.5u
-xrnc rnd vcasn rnm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrnm rnm rnd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vrefn vrefn 0 0.25
-ecasn vcasn 0 vrefn rnm 1000
-vmidsrc vmids 0 {0.85*vdd/1.8}
-rmid vmids vmid 22k
+* BIAS
+ven en 0 {vdd}
+vfast fast 0 0
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 
 * CONTROLS
 vup up 0 {vdd*uon}
