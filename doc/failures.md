@@ -30,6 +30,16 @@ of the block named, at the corner named.
   l=0.3 brought it to 4.9 ps (8 mismatch samples at ss_hot).
 - The hold deck started from all nodes at 0 V because of `uic`, so nothing ran. It now uses `.ic` on the filter
   capacitors without `uic`.
+- The hold buffer took its tail and output currents from ilsb_p. When the hold deck was changed to start the real
+  bias at the start of the bias wait, as the sequencer does, instead of a stand-in bias already running,
+  ilsb_p took about 700 ns to slew the pump's 128 um2 of mirror gates with 1.5 uA, and the 60 uA output then
+  charged the filter at about 1 V/us. vctrl was still 0.28 V at the end of the wait at tt (bench cpump_hold,
+  schematic), and the same with the earlier bias. The buffer now has its own resistor reference, switched by
+  hold, and a 225 uA output at tt. vctrl reaches vmid within 62 to 138 ns of enable and ends within 2.4 mV of
+  it at all five corners, with at most 7.6 mV of overshoot.
+- The pump benches fed the pump from ideal 1.5 uA sources into copies of the bias's reference devices, with
+  the cascode gates set by ideal amplifiers, and the pulse deck held C1 with a source. They now run on the
+  real bias and filter.
 
 ## Oscillator
 
