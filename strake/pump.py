@@ -13,7 +13,7 @@ SOURCE_OHMS = 200
 EDGE = 100e-12
 FIRST_EDGE = 10e-9
 CYCLES = 7  # from the operating point the charge of a cycle settles within 0.01 fC by the sixth
-LEAD = PERIOD / 4  # a window opens 5 ns before its ref edge, away from both falling edges
+LEAD = PERIOD / 4  # a window opens 5 ns before its ref edge, so neither end meets a falling edge
 NOMINAL_ICP = 24e-6  # trim 8, used only to place the second run
 LEAST_STEP = 20e-12
 TICK = 10e-12
@@ -66,7 +66,7 @@ cw_vmid vmid 0 20f
 * TIME STEP
 * Breakpoints every 10 ps from just before each ref edge to the end of the PFD pulse hold the step small
 * while the pump switches, and the rest of the cycle runs at up to 50 ps. A plain 10 ps limit gives the
-* same charge within 0.01 fC and takes twice as long, and a plain 20 ps limit is 0.04 fC off.
+* same charge within 0.02 fC and takes twice as long, and a plain 20 ps limit is 0.04 fC off.
 vticks ticks 0 pwl(
 {ticks}
 + )
