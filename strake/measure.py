@@ -481,3 +481,39 @@ def spur_dbc(kvco_hz_per_v, ripple_v, ref_hz):
     if kvco <= 0 or ripple <= 0 or ref <= 0:
         raise MeasureError(f"gain, ripple and reference must be positive, got {kvco:g}, {ripple:g} and {ref:g}")
     return 20 * math.log10(kvco * ripple / (2 * ref))
+
+
+# LOOP STABILITY
+
+def phase_margin(frequency, loop_gain):
+    """Least phase margin in degrees where the magnitude of a complex return ratio falls through 1, and the
+    frequency of that crossing. The return ratio of a negative feedback loop starts within 120 degrees of 0,
+    even where the sweep begins above its first pole."""
+    frequency = _array("frequency", frequency, 2)
+    _increasing("frequency", frequency)
+    try:
+        gain = np.asarray(loop_gain, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"loop_gain is not numeric: {error}") from None
+    if gain.shape != frequency.shape:
+        raise MeasureError(f"{frequency.size} frequencies but loop_gain has shape {gain.shape}")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop_gain holds NaN or infinite values")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:g} at the lowest frequency, so there is no crossover")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 120:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falling.size == 0:
+        raise MeasureError(f"loop gain stays above 1 up to {frequency[-1]:g} Hz")
+    margins = []
+    for index in falling:
+        fraction = -np.log(magnitude[index]) / (np.log(magnitude[index + 1]) - np.log(magnitude[index]))
+        log_crossing = np.log(frequency[index]) + fraction * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+        at_crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append((180.0 + at_crossing, float(np.exp(log_crossing))))
+    margin, crossing = min(margins)
+    return float(margin), crossing

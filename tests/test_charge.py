@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from strake.measure import MeasureError, cycle_charges, fourier_amplitude, spur_dbc, zero_offset
+from strake.measure import MeasureError, cycle_charges, fourier_amplitude, phase_margin, spur_dbc, zero_offset
 
 PERIOD = 20e-9
 
@@ -128,3 +128,67 @@ def test_spur_of_narrowband_fm():
 def test_spur_needs_positive_inputs(kvco, ripple):
     with pytest.raises(MeasureError):
         spur_dbc(kvco, ripple, 50e6)
+
+
+# PHASE_MARGIN
+
+def two_poles(frequency, gain, first, second):
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_margin_of_two_poles():
+    frequency = np.logspace(3, 10, 1401)
+    loop = two_poles(frequency, 1000, 1e5, 100e6)
+    f = np.logspace(7, 9, 200001)
+    magnitude = np.abs(two_poles(f, 1000, 1e5, 100e6))
+    exact = f[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 + np.degrees(np.angle(two_poles(exact, 1000, 1e5, 100e6)))
+    margin, frequency_at = phase_margin(frequency, loop)
+    assert frequency_at == pytest.approx(exact, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 50 < margin < 54
+
+
+def test_a_third_pole_costs_margin():
+    frequency = np.logspace(3, 10, 1401)
+    loop = two_poles(frequency, 1000, 1e5, 100e6)
+    slower = loop / (1 + 2j * np.pi * frequency / 200e6)
+    assert phase_margin(frequency, slower)[0] < phase_margin(frequency, loop)[0] - 15
+
+
+def test_least_margin_of_two_crossings_in_both_orders():
+    # the gain falls through 1 near 1 MHz, rises again and falls through 1 near 100 MHz
+    frequency = np.logspace(4, 10, 601)
+    magnitude = np.interp(np.log10(frequency), [4, 5.9, 6.1, 7.0, 7.2, 7.9, 8.1, 10], [100, 2, 0.5, 0.5, 3, 2, 0.5, 0.01])
+    for first, second in ((-100.0, -140.0), (-140.0, -100.0)):
+        phase = np.interp(np.log10(frequency), [4, 5.9, 6.1, 7.5, 7.9, 8.1, 10], [0, first, first, first, second, second, second])
+        margin, crossing = phase_margin(frequency, magnitude * np.exp(1j * np.radians(phase)))
+        assert margin == pytest.approx(40, abs=0.5)
+        assert crossing == pytest.approx(1e6 if first < second else 1e8, rel=0.1)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        phase_margin(frequency, -two_poles(frequency, 1000, 1e5, 100e6))
+
+
+def test_gain_below_one_fails():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(MeasureError, match="no crossover"):
+        phase_margin(frequency, two_poles(frequency, 0.5, 1e5, 100e6))
+
+
+def test_gain_that_never_falls_fails():
+    frequency = np.logspace(3, 6, 301)
+    with pytest.raises(MeasureError, match="stays above 1"):
+        phase_margin(frequency, two_poles(frequency, 1000, 1e5, 100e6))
+
+
+def test_garbled_gain_fails():
+    frequency = np.logspace(3, 10, 701)
+    loop = two_poles(frequency, 1000, 1e5, 100e6)
+    loop[300] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        phase_margin(frequency, loop)

@@ -37,6 +37,11 @@ of the block named, at the corner named.
   schematic), and the same with the earlier bias. The buffer now has its own resistor reference, switched by
   hold, and a 225 uA output at tt. vctrl reaches vmid within 62 to 138 ns of enable and ends within 2.4 mV of
   it at all five corners, with at most 7.6 mV of overshoot.
+- The first loop-gain sweep of the pump's amplifiers (bench pump_amps) ran from 1 Hz with a 1 GH inductor and a
+  1 F capacitor opening the loop. At ff_hot the dummy buffer at 1.2 V read 26 degrees of margin, while a step on
+  vctrl in the closed loop settled with no ringing. ngspice orders the AC pivots at the first frequency, and the
+  megahertz points from a sweep started at 1 or 10 Hz were off by up to 180 degrees. The sweep now starts at
+  1 kHz with 1 MH and 1 mF, and the same case reads 74.5 degrees.
 - The pump benches fed the pump from ideal 1.5 uA sources into copies of the bias's reference devices, with
   the cascode gates set by ideal amplifiers, and the pulse deck held C1 with a source. They now run on the
   real bias and filter.
