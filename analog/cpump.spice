@@ -194,8 +194,8 @@ XHBGP hb_pg holdb hb_pref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XHBGR hb_pg hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHB6S hb_ps holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; output switch
 XHBOR hb_o holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds HB5 off
-XHBCN hb_c hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Miller path switch, also its zero resistor
-XHBCP hb_c holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHBCN hb_c hold vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Miller path switch and zero resistor, wide for its resistance at ss and -40 C
+XHBCP hb_c holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHBC hb_o hb_c sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; Miller, 0.5 pF
 
 .ends cpump
