@@ -61,6 +61,11 @@ of the block named, at the corner named.
   vctrl in the closed loop settled with no ringing. ngspice orders the AC pivots at the first frequency, and the
   megahertz points from a sweep started at 1 or 10 Hz were off by up to 180 degrees. The sweep now starts at
   1 kHz with 1 MH and 1 mF, and the same case reads 74.5 degrees.
+- At the crossing of ss, 1.71 V and -40 C with low-resistance passives the hold buffer had 44.4 degrees of
+  margin (bench pump_amps, schematic), and 56.4 with high-resistance passives at ss_cold. Its Miller
+  capacitor reaches vctrl through a w=1 transmission gate, which doubles as the zero resistor, and at ss and
+  -40 C that gate is barely on at 0.81 V, so the zero fell to a few megahertz and pushed the crossover to
+  55 MHz. At w=4 the hold buffer has 76 to 87 degrees at all five corners and that crossing.
 - The pump benches fed the pump from ideal 1.5 uA sources into copies of the bias's reference devices, with
   the cascode gates set by ideal amplifiers, and the pulse deck held C1 with a source. They now run on the
   real bias and filter.
