@@ -50,7 +50,7 @@ set k = 1
 foreach tag $tags
   alterparam offset_ps = $offsets[$k]
   reset
-  tran 2p 28n 0 5p
+  tran 2p 28n 0 10p
   let half = v(vdd)[0]/2
 
 * second reference cycle, ref edge at 25 ns

@@ -130,7 +130,7 @@ of the block named, at the corner named.
   the pump's lvt PMOS steering pair and dn and dnb its smaller NMOS pair, so under the real pump up rose 23 ps
   after upb fell. The bench now loads the PFD with the bias, pump and filter, and the REF and FB output paths
   were fitted apart, against both the crossing skews and the net charge at zero offset, at all five corners.
-  The worst skew is 3.6 ps (ss_cold) and the net charge at zero offset is within 3.8 ps of phase. The widths
+  The worst skew is 3.6 ps and the net charge at zero offset is within 3.8 ps of phase. The widths
   at half swing now differ by 29 to 51 ps at zero offset, so the transfer row takes the change from zero
   offset.
 
