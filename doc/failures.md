@@ -49,6 +49,26 @@ of the block named, at the corner named.
   l=0.3 brought it to 4.9 ps (8 mismatch samples at ss_hot).
 - The hold deck started from all nodes at 0 V because of `uic`, so nothing ran. It now uses `.ic` on the filter
   capacitors without `uic`.
+- The hold buffer took its tail and output currents from ilsb_p. When the hold deck was changed to start the real
+  bias at the start of the bias wait, as the sequencer does, instead of a stand-in bias already running,
+  ilsb_p took about 700 ns to slew the pump's 128 um2 of mirror gates with 1.5 uA, and the 60 uA output then
+  charged the filter at about 1 V/us. vctrl was still 0.28 V at the end of the wait at tt (bench cpump_hold,
+  schematic), and the same with the earlier bias. The buffer now has its own resistor reference, switched by
+  hold, and a 225 uA output at tt. vctrl reaches vmid within 62 to 138 ns of enable and ends within 2.4 mV of
+  it at all five corners, with at most 7.6 mV of overshoot.
+- The first loop-gain sweep of the pump's amplifiers (bench pump_amps) ran from 1 Hz with a 1 GH inductor and a
+  1 F capacitor opening the loop. At ff_hot the dummy buffer at 1.2 V read 26 degrees of margin, while a step on
+  vctrl in the closed loop settled with no ringing. ngspice orders the AC pivots at the first frequency, and the
+  megahertz points from a sweep started at 1 or 10 Hz were off by up to 180 degrees. The sweep now starts at
+  1 kHz with 1 MH and 1 mF, and the same case reads 74.5 degrees.
+- At the crossing of ss, 1.71 V and -40 C with low-resistance passives the hold buffer had 44.4 degrees of
+  margin (bench pump_amps, schematic), and 56.4 with high-resistance passives at ss_cold. Its Miller
+  capacitor reaches vctrl through a w=1 transmission gate, which doubles as the zero resistor, and at ss and
+  -40 C that gate is barely on at 0.81 V, so the zero fell to a few megahertz and pushed the crossover to
+  55 MHz. At w=4 the hold buffer has 76 to 87 degrees at all five corners and that crossing.
+- The pump benches fed the pump from ideal 1.5 uA sources into copies of the bias's reference devices, with
+  the cascode gates set by ideal amplifiers, and the pulse deck held C1 with a source. They now run on the
+  real bias and filter.
 
 ## Oscillator
 
@@ -98,6 +118,21 @@ of the block named, at the corner named.
   order balance it.
 - The transfer curve had a 5 ps kink near lock because the reset NAND slowed whichever flip-flop output came
   second. The outputs are driven from a separate inverter, which leaves about 2 ps.
+- At the two new corners up and upb crossed 8.6 ps apart at ss_cold and 5.7 ps at ff_hot, past the 5 ps row
+  (bench pfd_transfer, schematic, 15 fF on each output), and dn and dnb the same. On the falling edge of up the
+  true path is a PMOS stage then an NMOS stage and the complement is the NMOS of the pass gate then a PMOS, and
+  the PMOS loses strength against the NMOS at ss and -40 C. Weak cross-coupled inverters on the outputs made
+  ss_cold worse (16.7 ps), because they slow the weaker driver most. Refitting the output widths against 15 fF
+  loads brought every skew within 2 ps.
+- That refit doubled the pump's systematic offset. In bench pump's deck at ss_hot (schematic, no mismatch) equal
+  ref and fb edges left a net charge of -1.14 fC a cycle (about 45 ps of phase) against -0.51 fC before, while
+  ideal 50 ps pulses into the same pump and real bias left 0.015 fC. The cause was the load: up and upb drive
+  the pump's lvt PMOS steering pair and dn and dnb its smaller NMOS pair, so under the real pump up rose 23 ps
+  after upb fell. The bench now loads the PFD with the bias, pump and filter, and the REF and FB output paths
+  were fitted apart, against both the crossing skews and the net charge at zero offset, at all five corners.
+  The worst skew is 3.6 ps and the net charge at zero offset is within 3.8 ps of phase. The widths
+  at half swing now differ by 29 to 51 ps at zero offset, so the transfer row takes the change from zero
+  offset.
 
 ## Closed loop
 
