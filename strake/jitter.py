@@ -311,7 +311,7 @@ def periodic_interpolation(phases, values, at):
         raise MeasureError(f"{phases.size} phases but {values.size} values")
     order = np.argsort(phases)
     phases, values = phases[order], values[order]
-    if np.any(np.diff(phases) <= 0):
+    if np.any(np.diff(phases) <= 1e-9):
         raise MeasureError("two samples share one phase")
     wrapped = np.concatenate((phases[-1:] - 1.0, phases, phases[:1] + 1.0))
     extended = np.concatenate((values[-1:], values, values[:1]))

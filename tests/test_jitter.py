@@ -1,0 +1,310 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from strake import jitter
+from strake.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RING = """
+.subckt ring vdd vss vbp vbn band2 band1 band0 out
+xp1 a c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn1 a c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.1
+xn3 c b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; last stage
+xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtp out c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xtn out c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+CHAIN = """
+.subckt gate vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp2 far mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn2 far mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xn3 out far tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp3 out far vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn4 tail vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+class Loop:
+    """Type-2 loop with a known open-loop gain, standing in for the model's LinearLoop."""
+
+    def __init__(self, scale):
+        self.scale = scale
+
+    def open_loop(self, f_hz):
+        return self.scale * (1e6 / f_hz) ** 2 * (1 + 1j * f_hz / 2e5)
+
+
+# NETLIST
+
+def test_ring_stages_in_signal_order():
+    assert jitter.ring_stages(RING) == ["a", "b", "c"]
+
+
+def test_ring_stages_of_the_project_ring():
+    stages = jitter.ring_stages((ROOT / "analog" / "ring.spice").read_text())
+    assert len(stages) == 3 and len(set(stages)) == 3
+
+
+def test_ring_of_even_stages_fails():
+    even = RING.replace("xp3 c b", "xp3 d b").replace("xn3 c b", "xn3 d b").replace(
+        "xtp out c", "xp4 c d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\nxn4 c d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nxtp out c")
+    with pytest.raises(MeasureError, match="odd number"):
+        jitter.ring_stages(even)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(MeasureError, match="no subcircuit ring"):
+        jitter.ring_stages(CHAIN)
+
+
+def test_inverter_chain_both_ways():
+    assert jitter.inverter_chain(CHAIN, "gate", "in") == [("in", "mid"), ("mid", "far")]
+    with pytest.raises(MeasureError, match="no static inverter at out"):
+        jitter.inverter_chain(CHAIN, "gate", "out", forward=False)
+    assert jitter.inverter_chain(CHAIN, "gate", "far", forward=False) == [("in", "mid"), ("mid", "far")]
+
+
+# RAW FILES
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xring.xn1.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t2\tonoise.m.xring.xn1.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+\t3\tonoise_r.xlpf.xr.rbody\tvoltage-density
+Values:
+ 0\t1.0e+03
+\t3.0e-09
+\t1.0e-09
+\t2.0e-09
+
+ 1\t1.0e+04
+\t2.0e-09
+\t1.0e-10
+\t2.0e-09
+"""
+
+
+def test_read_raw_and_device_noise(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    plot = jitter.read_raw(path)[0]
+    assert list(plot["frequency"]) == [1e3, 1e4]
+    noise = jitter.device_noise(plot)
+    total, flicker = noise["m.xring.xn1.msky130_fd_pr__nfet_01v8"]
+    assert total == pytest.approx([9e-18, 4e-18])
+    assert flicker == pytest.approx([1e-18, 1e-20])
+    assert list(noise["r.xlpf.xr.rbody"][1]) == [0, 0]
+    assert jitter.block_of("r.xlpf.xr.rbody") == "xlpf"
+    assert jitter.local_name("m.xring.xn1.msky130_fd_pr__nfet_01v8") == "xn1"
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW[:RAW.rindex("2.0e-09")])
+    with pytest.raises(MeasureError, match="ends after 7 of 8 values"):
+        jitter.read_raw(path)
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("1.0e-10", "1.0e-1O"))
+    with pytest.raises(MeasureError, match="is not a number"):
+        jitter.read_raw(path)
+    with pytest.raises(MeasureError, match="does not exist"):
+        jitter.read_raw(tmp_path / "absent.raw")
+
+
+def test_noise_without_device_summary_fails():
+    with pytest.raises(MeasureError, match="no per-device noise"):
+        jitter.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+    with pytest.raises(MeasureError, match="not its total"):
+        jitter.device_noise({"onoise.m.x.m1.1overf": np.ones(2)})
+
+
+# IMPULSE SENSITIVITY
+
+def _kicked(shifts, period=1e-9, cycles=40, kick_every=8):
+    reference = np.arange(cycles) * period + 0.3e-9
+    kicks = reference[2::kick_every][:len(shifts)] + 0.25 * period
+    kicked = reference.copy()
+    for time, shift in zip(kicks, shifts):
+        kicked[reference > time] += shift
+    return reference, kicked, kicks
+
+
+def test_kick_shifts_recover_known_delays():
+    reference, kicked, kicks = _kicked([2e-12, -1e-12, 0.5e-12])
+    assert jitter.kick_shifts(reference, kicked, kicks) == pytest.approx([2e-12, -1e-12, 0.5e-12], abs=1e-18)
+
+
+def test_kick_shifts_sign_follows_the_kicked_copy():
+    reference, kicked, kicks = _kicked([2e-12])
+    assert jitter.kick_shifts(kicked, reference, kicks) == pytest.approx([-2e-12], abs=1e-18)
+
+
+def test_kicks_too_close_fail():
+    reference, kicked, _ = _kicked([1e-12])
+    with pytest.raises(MeasureError, match="no settled edge"):
+        jitter.kick_shifts(reference, kicked, [5.4e-9, 5.9e-9])
+
+
+def test_kick_phases_from_rising_edges():
+    rising = np.arange(10) * 1e-9
+    assert jitter.kick_phases(rising, [2.25e-9, 5.75e-9]) == pytest.approx([0.25, 0.75])
+    falling = rising + 0.5e-9
+    assert jitter.kick_phases(falling, [2.25e-9]) == pytest.approx([0.75])
+    with pytest.raises(MeasureError, match="outside the reference edges"):
+        jitter.kick_phases(rising, [20e-9])
+
+
+def test_universal_sensitivity_moves_each_stage_to_its_own_edge():
+    kicks = {"phases": np.array([0.5, 0.5]), "offsets": np.array([0.0, 0.25]), "nodes": np.array([0, 1]),
+             "shifts": np.array([1e-12, 2e-12]), "charge": 1e-15}
+    phase, per_charge = jitter.universal_sensitivity(kicks)
+    assert phase == pytest.approx([0.5, 0.25])
+    assert per_charge == pytest.approx([1e3, 2e3])
+
+
+def test_periodic_interpolation_wraps():
+    values = jitter.periodic_interpolation([0.1, 0.5, 0.9], [1.0, 3.0, 2.0], [0.0, 0.95, 0.3])
+    assert values == pytest.approx([1.5, 1.75, 2.0])
+    with pytest.raises(MeasureError, match="share one phase"):
+        jitter.periodic_interpolation([0.1, 1.1, 0.5], [1, 2, 3], [0.2])
+
+
+# JITTER FROM SENSITIVITY AND NOISE
+
+def test_white_noise_gives_the_known_integrated_jitter():
+    # delay per charge h and white current density S give S_x = h^2 S / (2 pi f)^2, whose integral
+    # over the band is h^2 S (1/f1 - 1/f2) / (4 pi^2)
+    h, density = 1.2e3, 4e-23
+    coefficients = jitter.ring_coefficients(np.full((1, 8), h), np.full((1, 8), density), np.zeros((1, 8)), [1.0], 1e4)
+    frequency = np.logspace(3, 8, 51)
+    total = jitter.integrate(frequency, jitter.ring_spectrum(frequency, coefficients)[0])
+    expected = h ** 2 * density * (1 / 10e3 - 1 / 25e6) / (4 * math.pi ** 2)
+    assert total == pytest.approx(expected, rel=1e-3)
+
+
+def test_white_noise_counts_only_where_it_meets_the_sensitivity():
+    sensitivity = np.array([[2.0, 0.0, 0.0, 0.0]])
+    noise = np.array([[1.0, 0.0, 0.0, 0.0]])
+    white, *_ = jitter.ring_coefficients(sensitivity, noise, np.zeros((1, 4)), [1.0], 1e4)
+    assert white == pytest.approx([1.0])
+    white, *_ = jitter.ring_coefficients(sensitivity, noise[:, ::-1], np.zeros((1, 4)), [1.0], 1e4)
+    assert white == pytest.approx([0.0])
+
+
+def test_flicker_upconverts_through_the_mean():
+    flicker = np.full((1, 4), 4.0)
+    _, balanced, *_ = jitter.ring_coefficients(np.array([[1.0, -1.0, 1.0, -1.0]]), np.zeros((1, 4)), flicker, [1.0], 1e4)
+    assert balanced == pytest.approx([0.0])
+    _, one_sided, *_ = jitter.ring_coefficients(np.array([[1.0, 0.0, 1.0, 0.0]]), np.zeros((1, 4)), flicker, [1.0], 1e4)
+    assert one_sided == pytest.approx([1.0])
+
+
+def test_ring_coefficients_reject_bad_input():
+    with pytest.raises(MeasureError, match="must match"):
+        jitter.ring_coefficients(np.ones((2, 3)), np.ones((2, 4)), np.ones((2, 3)), [1, 1], 1e4)
+    with pytest.raises(MeasureError, match="negative"):
+        jitter.ring_coefficients(np.ones((1, 3)), -np.ones((1, 3)), np.ones((1, 3)), [1], 1e4)
+    with pytest.raises(MeasureError, match="not finite"):
+        jitter.ring_coefficients(np.full((1, 3), np.nan), np.ones((1, 3)), np.ones((1, 3)), [1], 1e4)
+
+
+def test_integrate_known_integral_and_bad_band():
+    frequency = np.logspace(3, 8, 11)
+    assert jitter.integrate(frequency, 1 / frequency ** 2) == pytest.approx(1 / 10e3 - 1 / 25e6, rel=1e-4)
+    with pytest.raises(MeasureError, match="not inside the data"):
+        jitter.integrate(frequency, 1 / frequency ** 2, 10, 1e6)
+    with pytest.raises(MeasureError, match="negative"):
+        jitter.integrate(frequency, -np.ones(11))
+
+
+def test_edge_density_integrates_to_the_edge_variance():
+    frequency = np.logspace(3, math.log10(25e6), 200)
+    density = jitter.edge_density(1e-24, np.zeros(200), frequency, 50e6)
+    assert jitter.integrate(frequency, density, 1e3, 25e6) == pytest.approx(1e-24 * (25e6 - 1e3) / 25e6, rel=1e-3)
+
+
+def test_phase_noise_of_a_known_delay_density():
+    # L = (2 pi f0)^2 S_x / 2
+    density = 2e-10 / (2 * math.pi * 1e9) ** 2
+    assert jitter.phase_noise_dbc([density], 1e9)[0] == pytest.approx(-100.0)
+
+
+def test_loop_shapes_each_source_its_own_way():
+    frequency = np.logspace(4, math.log10(25e6), 100)
+    flat = np.full(100, 1e-30)
+    worst, results = jitter.combine({"ring": flat}, {}, {"reference": flat}, {20: Loop(1.0)}, 1e9, np.ones(100), 1e9, frequency)
+    _, shares, densities = results[worst]
+    assert densities["ring"][0] < 1e-3 * flat[0]
+    assert densities["reference"][0] == pytest.approx(flat[0], rel=1e-2)
+    assert densities["ring"][-1] == pytest.approx(flat[-1], rel=1e-2)
+
+
+def test_worst_divide_is_picked_in_either_order():
+    frequency = np.logspace(4, math.log10(25e6), 100)
+    free = {"ring": np.full(100, 1e-30)}
+    for loops in ({16: Loop(4.0), 20: Loop(0.5)}, {20: Loop(0.5), 16: Loop(4.0)}):
+        worst, results = jitter.combine(free, {}, {}, loops, 1e9, np.ones(100), 1e9, frequency)
+        assert worst == 20
+        assert results[20][0] > results[16][0]
+
+
+def test_vctrl_current_reaches_the_output_through_the_filter():
+    frequency = np.logspace(4, math.log10(25e6), 100)
+    current = np.full(100, 1e-24)
+    worst, results = jitter.combine({}, {"pump": current}, {}, {20: Loop(1e-12)}, 5e8, np.full(100, 1e4), 1e9, frequency)
+    expected = current * (5e8 * 1e4 / (1e9 * 2 * np.pi * frequency)) ** 2
+    assert results[20][2]["pump"] == pytest.approx(expected, rel=1e-6)
+
+
+# EDGES
+
+def test_pulse_overlap_in_either_order():
+    time = np.linspace(0, 40e-9, 40001)
+    up = np.where(((time > 5e-9) & (time < 7.3e-9)) | ((time > 25e-9) & (time < 27.3e-9)), 1.8, 0.0)
+    down = np.where(((time > 7.0e-9) & (time < 7.3e-9)) | ((time > 27.05e-9) & (time < 27.3e-9)), 1.8, 0.0)
+    assert jitter.pulse_overlap(time, up, down, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
+    assert jitter.pulse_overlap(time, down, up, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
+    with pytest.raises(MeasureError, match="never high together"):
+        jitter.pulse_overlap(time, up, np.zeros_like(time), 0.9)
+
+
+def test_slew_of_each_edge():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = np.clip((time - 2e-9) * 1.8e10, 0, 1.8) - np.clip((time - 6e-9) * 0.9e10, 0, 1.8)
+    assert jitter.slew(time, wave, 0.36, 1.44, "rise") == pytest.approx(1.8e10, rel=1e-3)
+    assert jitter.slew(time, wave, 0.36, 1.44, "fall") == pytest.approx(0.9e10, rel=1e-3)
+
+
+# RESULT FILE
+
+def test_dump_and_lines(tmp_path):
+    result = jitter.Jitter(corner="tt", rj_ps=7.5, divide=20, shares={"ring": 6.0}, frequency_hz=[1e4, 2e4],
+                           phase_noise_dbc={"total": [-90.0, -95.0]}, divides_ps={20: 7.5}, details={"f0_hz": 1e9})
+    result.dump(tmp_path / "phase_noise.json")
+    data = json.loads((tmp_path / "phase_noise.json").read_text())
+    assert data["rj_ps"] == 7.5 and data["corner"] == "tt" and data["shares_ps"] == {"ring": 6.0}
+    assert "not from a noisy run" in data["estimate"]
+    assert result.lines()[:3] == ["rj_ps = 7.500", "rj_divide = 20", "rj_ring_ps = 6.000"]
