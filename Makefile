@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/strake.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff deps plot clean
+.PHONY: sim check test signoff deps plot clean phase-noise jitter-check
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps
@@ -17,6 +17,15 @@ test: deps
 
 signoff:
 	signoff run $(CONFIG)
+
+# PHASE NOISE PLOT FROM BENCH MODEL AT TYPICAL
+phase-noise: deps
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/strake.sim.model/spec/model/tt/phase_noise.json doc/phase_noise_tt.png
+
+# SECOND-METHOD JITTER CHECK, OUTSIDE CI
+jitter-check: deps
+	$(PYTHON) tools/jitter_check.py
 
 deps: build/.deps
 

@@ -318,6 +318,29 @@ def periodic_interpolation(phases, values, at):
     return np.interp(np.mod(np.asarray(at, dtype=float), 1.0), wrapped, extended)
 
 
+def isf_moments(phases, values, points=2000):
+    """Rms and mean over the cycle of a sensitivity sampled at uneven phases."""
+    grid = (np.arange(points) + 0.5) / points
+    curve = periodic_interpolation(phases, values, grid)
+    return float(np.sqrt(np.mean(curve ** 2))), float(np.mean(curve))
+
+
+def period_jitter(reference_edges, noisy_edges, lags=8):
+    """Growth per cycle of the variance of a noisy copy's delay against a noiseless copy (s^2).
+
+    The variance of the delay's change over 1 to lags cycles is fitted by a line, whose slope is the
+    accumulating part and whose intercept takes up edge noise that does not accumulate."""
+    edges, offsets = measure.edge_offset_series(reference_edges, noisy_edges)
+    if offsets.size < 10 * lags:
+        raise MeasureError(f"{offsets.size} paired edges, at least {10 * lags} needed")
+    spans = np.arange(1, lags + 1)
+    variances = np.array([np.var(offsets[span:] - offsets[:-span]) for span in spans])
+    slope, _ = np.polyfit(spans, variances, 1)
+    if slope <= 0:
+        raise MeasureError("the noisy copy's delay does not accumulate, so no period jitter is seen")
+    return float(slope)
+
+
 # RING NOISE THROUGH THE SENSITIVITY
 
 def ring_coefficients(sensitivity, white, flicker, slope, reference_hz):
@@ -487,7 +510,8 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def _ring_body(band, control, tags):
+def ring_body(band, control, tags):
+    """Supply, band code and one biased ring with its loads for each tag."""
     text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)))
     for tag in tags:
         text += OSCILLATOR.format(tag=tag, control=control)
@@ -511,7 +535,7 @@ def sensitivities(corner, band, vctrl, stages):
     starts = [START_NS * 1e-9 + index * segment for index in range(4)]
     control = (f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {starts[3]:.4e} {vctrl:.5f} {starts[3] + 0.1e-9:.4e} "
                f"{vctrl + PERTURB_VCTRL:.5f})")
-    body = _ring_body(band, "vctrl", [""]) + f"""
+    body = ring_body(band, "vctrl", [""]) + f"""
 {control}
 ipull vbp 0 pwl(0 0 {starts[1]:.4e} 0 {starts[1] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 ipush vdd vbn pwl(0 0 {starts[2]:.4e} 0 {starts[2] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
@@ -573,7 +597,7 @@ def impulse_sensitivity(corner, band, vctrl, stages, frequency):
             sources.append(f"ikick{tag}{number} 0 xring{tag}.{stage} pwl({shape})")
     step = period / STEPS_PER_CYCLE
     names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk.{stages[0]})"]
-    body = _ring_body(band, "vctrl", ["", "k"]) + f"""
+    body = ring_body(band, "vctrl", ["", "k"]) + f"""
 vctrl vctrl 0 {vctrl:.5f}
 * The reference copy gets kick sources of zero amplitude, so both copies share the same breakpoints.
 {chr(10).join(sources)}
@@ -637,7 +661,7 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, gate_lines):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    body = _ring_body(band, "vctrl", [""]) + f"""
+    body = ring_body(band, "vctrl", [""]) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
@@ -1006,8 +1030,8 @@ def estimate(corner, band, vctrl, loops):
         devices[local_name(key)] = devices.get(local_name(key), 0) + ring_each[row] * high_pass
     ring_devices = {name: 1e12 * math.sqrt(integrate(grid, density)) for name, density in devices.items()}
     white_only = np.sum(coefficients[0]) / (2 * np.pi * grid) ** 2 * high_pass
-    details = {**figures, "isf_rms_ps_per_fc": float(np.sqrt(np.mean(per_charge ** 2)) * 1e-3),
-               "isf_mean_ps_per_fc": float(np.mean(per_charge) * 1e-3), "lock_pulse_ps": width * 1e12,
+    rms, mean = isf_moments(own_phase, per_charge)
+    details = {**figures, "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "lock_pulse_ps": width * 1e12,
                "ring_white_ps": 1e12 * math.sqrt(integrate(grid, white_only)),
                "ring_devices_ps": dict(sorted(ring_devices.items(), key=lambda item: -item[1])[:6]),
                "gate_line_devices_hz_at_1mhz": _top_devices(gate_noise, ("xvtoi", "xbias"), sensor["frequency"]),

@@ -308,3 +308,30 @@ def test_dump_and_lines(tmp_path):
     assert data["rj_ps"] == 7.5 and data["corner"] == "tt" and data["shares_ps"] == {"ring": 6.0}
     assert "not from a noisy run" in data["estimate"]
     assert result.lines()[:3] == ["rj_ps = 7.500", "rj_divide = 20", "rj_ring_ps = 6.000"]
+
+
+# SECOND METHOD
+
+def test_isf_moments_of_a_known_curve():
+    phases = np.linspace(0, 1, 200, endpoint=False) ** 1.5
+    rms, mean = jitter.isf_moments(phases, 0.5 + np.sin(2 * np.pi * phases))
+    assert rms == pytest.approx(math.sqrt(0.25 + 0.5), rel=1e-3)
+    assert mean == pytest.approx(0.5, rel=1e-3)
+
+
+def test_period_jitter_of_a_random_walk():
+    generator = np.random.default_rng(5)
+    period, sigma = 1e-9, 0.1e-12
+    reference = np.arange(2000) * period
+    walk = np.cumsum(generator.normal(0, sigma, reference.size)) + generator.normal(0, 0.05e-12, reference.size)
+    assert jitter.period_jitter(reference, reference + walk) == pytest.approx(sigma ** 2, rel=0.1)
+    assert jitter.period_jitter(reference, reference + 0.2 * walk) == pytest.approx(0.04 * sigma ** 2, rel=0.1)
+
+
+def test_period_jitter_needs_enough_edges_and_a_walk():
+    reference = np.arange(50) * 1e-9
+    with pytest.raises(MeasureError, match="at least 80 needed"):
+        jitter.period_jitter(reference, reference + 1e-13)
+    reference = np.arange(500) * 1e-9
+    with pytest.raises(MeasureError, match="does not accumulate"):
+        jitter.period_jitter(reference, reference + 1e-13 * (-1.0) ** np.arange(500))
