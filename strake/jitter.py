@@ -13,20 +13,24 @@ from strake.measure import MeasureError
 BAND = (10e3, 25e6)
 SOURCES = ("ring", "vtoi", "bias", "pump", "filter", "reference", "divider")
 
-KICKS = 48
-KICK_PHASES = 16
-KICK_GAP_CYCLES = 3
+# KICKS AND SNAPSHOTS
+KICKS = 42
+KICK_PHASES = 14
+KICK_GAP_CYCLES = 4
+KICK_SETTLE_CYCLES = 2.8
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 10e-12
 START_NS = 15.0
 SNAPSHOTS = 24
 STEPS_PER_CYCLE = 200
 
+# GATE-LINE STEPS
 PERTURB_CURRENT = 2e-6
 PERTURB_VCTRL = 0.01
 SEGMENT_NS = 25.0
 SEGMENT_SETTLE_NS = 6.0
 
+# ANALYSES
 RING_FREQUENCIES = (1e4, 1e5, 1e6)
 SPECTRUM_FREQUENCIES = "dec 10 1e3 1e8"
 EDGE_FREQUENCIES = "dec 10 1e3 1e11"
@@ -266,11 +270,11 @@ def local_name(device):
 
 # IMPULSE SENSITIVITY
 
-def kick_shifts(reference_edges, kicked_edges, kick_times, settle=1.5):
+def kick_shifts(reference_edges, kicked_edges, kick_times, settle=KICK_SETTLE_CYCLES):
     """Delay of the kicked copy's edges added by each kick, in s (positive: later edges).
 
-    Edges closer than settle periods after a kick are left out, since the kick's amplitude
-    disturbance has not died away there."""
+    Edges closer than settle periods after a kick are left out. The first edges after a kick are
+    up to 7% further out than where the delay settles, about three cycles later."""
     reference = measure._array("reference_edges", reference_edges, 3)
     kicked = measure._array("kicked_edges", kicked_edges, 3)
     kicks = measure._array("kick_times", kick_times, 1)
@@ -290,6 +294,18 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, settle=1.5):
             raise MeasureError(f"no settled edge {what}; space the kicks further apart")
         levels.append(float(np.mean(offsets[inside])))
     return np.diff(levels)
+
+
+def kick_waveform(times, charge, width=KICK_WIDTH, ramp=1e-12):
+    """PWL points of trapezoidal current pulses centred on times, each carrying exactly charge."""
+    points = [(0.0, 0.0)]
+    height = charge / width
+    for time in sorted(times):
+        start, end = time - width / 2, time + width / 2
+        if start - ramp / 2 <= points[-1][0]:
+            raise MeasureError(f"the kick at {time:g} s overlaps the one before it or starts before 0")
+        points += [(start - ramp / 2, 0.0), (start + ramp / 2, height), (end - ramp / 2, height), (end + ramp / 2, 0.0)]
+    return points
 
 
 def kick_phases(reference_edges, kick_times):
@@ -323,6 +339,41 @@ def isf_moments(phases, values, points=2000):
     grid = (np.arange(points) + 0.5) / points
     curve = periodic_interpolation(phases, values, grid)
     return float(np.sqrt(np.mean(curve ** 2))), float(np.mean(curve))
+
+
+def held_sensitivity_square(phases, values, hold_cycles, points=2048):
+    """Mean square of a sensitivity as seen by white noise held for hold_cycles of the period.
+
+    Held noise has the density S sinc^2(f t_hold), so each harmonic of the sensitivity meets it at
+    its own level. With hold_cycles = 0 this is the plain mean square."""
+    grid = np.arange(points) / points
+    harmonics = np.fft.fft(periodic_interpolation(phases, values, grid)) / points
+    orders = np.fft.fftfreq(points, 1 / points)
+    return float(np.sum(np.abs(harmonics) ** 2 * np.sinc(orders * hold_cycles) ** 2))
+
+
+def sensitivity_integral(time, currents, edges, phases, per_charge, offsets):
+    """Delay that the sensitivity predicts from currents injected into the stages, at each time (s).
+
+    currents[k] flows into stage k; edges are the rising edges of the first stage that set the phase,
+    and offsets place each stage's own rising edge within that cycle. Outside the edges nothing counts."""
+    time = measure._array("time", time, 2)
+    edges = measure._array("edges", edges, 2)
+    measure._increasing("edges", edges)
+    if len(currents) != len(offsets):
+        raise MeasureError(f"{len(currents)} currents but {len(offsets)} stage offsets")
+    index = np.searchsorted(edges, time, side="right") - 1
+    inside = (index >= 0) & (index < edges.size - 1)
+    clipped = np.clip(index, 0, edges.size - 2)
+    phase = (time - edges[clipped]) / (edges[clipped + 1] - edges[clipped])
+    rate = np.zeros_like(time)
+    for current, offset in zip(currents, offsets):
+        current = measure._array("current", current, 2)
+        if current.size != time.size:
+            raise MeasureError(f"a current has {current.size} samples but time has {time.size}")
+        rate += periodic_interpolation(phases, per_charge, phase - offset) * current
+    rate[~inside] = 0.0
+    return np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
 
 
 def period_jitter(reference_edges, noisy_edges, lags=8):
@@ -558,6 +609,8 @@ wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn)
         edges = edges[(edges >= begin) & (edges <= end)]
         if edges.size < 5:
             raise MeasureError(f"{edges.size} rising edges from {begin * 1e9:.1f} to {end * 1e9:.1f} ns, the ring does not run")
+        # The prescaler loads alternate cycles differently, so a window holds an even number of periods.
+        edges = edges[:edges.size - (edges.size - 1) % 2]
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
         figures.append((frequency, _window_mean(time, wave["vbp"], edges[0], edges[-1]),
                         _window_mean(time, wave["vbn"], edges[0], edges[-1])))
@@ -584,16 +637,11 @@ def impulse_sensitivity(corner, band, vctrl, stages, frequency):
     start = START_NS * 1e-9
     kicks = [(start + index * (KICK_GAP_CYCLES + 1 / KICK_PHASES) * period, index % len(stages)) for index in range(KICKS)]
     stop = kicks[-1][0] + (KICK_GAP_CYCLES + 0.5) * period
-    amplitude = KICK_CHARGE / KICK_WIDTH
     sources = []
     for number, stage in enumerate(stages):
-        points = ["0 0"]
-        for time, node in kicks:
-            if node == number:
-                points += [f"{time - KICK_WIDTH / 2 - 1e-12:.6e} 0", f"{time - KICK_WIDTH / 2:.6e} 1",
-                           f"{time + KICK_WIDTH / 2:.6e} 1", f"{time + KICK_WIDTH / 2 + 1e-12:.6e} 0"]
-        for tag, scale in (("", 0.0), ("k", amplitude)):
-            shape = " ".join(f"{pair.split()[0]} {float(pair.split()[1]) * scale:.6e}" for pair in points)
+        times = [time for time, node in kicks if node == number]
+        for tag, charge in (("", 0.0), ("k", KICK_CHARGE)):
+            shape = " ".join(f"{time:.6e} {value:.6e}" for time, value in kick_waveform(times, charge))
             sources.append(f"ikick{tag}{number} 0 xring{tag}.{stage} pwl({shape})")
     step = period / STEPS_PER_CYCLE
     names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk.{stages[0]})"]

@@ -335,3 +335,37 @@ def test_period_jitter_needs_enough_edges_and_a_walk():
     reference = np.arange(500) * 1e-9
     with pytest.raises(MeasureError, match="does not accumulate"):
         jitter.period_jitter(reference, reference + 1e-13 * (-1.0) ** np.arange(500))
+
+
+def test_held_noise_sees_fewer_harmonics():
+    phases = np.linspace(0, 1, 256, endpoint=False)
+    flat = jitter.held_sensitivity_square(phases, np.full(256, 2.0), 0.3)
+    assert flat == pytest.approx(4.0, rel=1e-6)
+    wave = np.cos(2 * np.pi * 3 * phases)
+    assert jitter.held_sensitivity_square(phases, wave, 0.0) == pytest.approx(0.5, rel=1e-2)
+    assert jitter.held_sensitivity_square(phases, wave, 0.1) == pytest.approx(0.5 * np.sinc(0.3) ** 2, rel=1e-2)
+
+
+def test_kick_waveform_carries_the_charge():
+    points = np.array(jitter.kick_waveform([1e-9, 3e-9], 3e-15))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(6e-15, rel=1e-9)
+    assert points[:, 1].max() == pytest.approx(3e-15 / jitter.KICK_WIDTH)
+    with pytest.raises(MeasureError, match="overlaps"):
+        jitter.kick_waveform([1e-9, 1.005e-9], 3e-15)
+
+
+def test_sensitivity_integral_follows_the_phase():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = np.arange(11) * 1e-9
+    phases = np.linspace(0, 1, 8, endpoint=False)
+    # sensitivity 2e3 s/C in the first half of each cycle and 0 in the second
+    per_charge = np.where(phases < 0.5, 2e3, 0.0)
+    current = np.full_like(time, 1e-6)
+    delay = jitter.sensitivity_integral(time, [current], edges, phases, per_charge, [0.0])
+    expected = 1e-6 * 10e-9 * np.mean(jitter.periodic_interpolation(phases, per_charge, (np.arange(1000) + 0.5) / 1000))
+    assert delay[-1] == pytest.approx(expected, rel=1e-2)
+    shifted = jitter.sensitivity_integral(time, [current], edges, phases, per_charge, [0.5])
+    assert shifted[-1] == pytest.approx(delay[-1], rel=1e-2)
+    assert jitter.sensitivity_integral(time, [-current], edges, phases, per_charge, [0.0])[-1] == pytest.approx(-delay[-1])
+    with pytest.raises(MeasureError, match="2 currents but 1 stage offsets"):
+        jitter.sensitivity_integral(time, [current, current], edges, phases, per_charge, [0.0])

@@ -14,12 +14,15 @@ from strake.measure import MeasureError
 
 CELLS = ("bias", "vtoi", "ring", "prescaler", "outbuf")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
-SEED = 11
-CYCLES = 320
-# The injected noise is raised until the period jitter it causes stands far above the solver's own
-# edge noise (about 10 fs), and the run is repeated at a quarter of that level to show it is linear.
+SEEDS = (11, 12)
+CYCLES = 500
+# The injected noise is scaled until the period jitter it causes stands far above the solver's own edge
+# noise (about 10 fs). Each held value then carries about 0.01 fC, far below the 3 fC kicks, whose
+# response was checked to be linear.
 TARGET_PERIOD_JITTER = 0.1e-12
-LEVELS = (1.0, 0.25)
+# Each random value is held for this part of a cycle. Holding it for one time step put a breakpoint on
+# every step and multiplied the run time. The ratio is irrational so that the holds drift across the cycle.
+HOLD_CYCLES = 1 / (12 * 2 ** 0.5)
 
 
 def typical_corner(folder):
@@ -33,40 +36,61 @@ def typical_corner(folder):
     if not library.is_file():
         raise MeasureError(f"{library} does not exist")
     header = folder / "header.spice"
-    header.write_text(f".lib {library} tt\n.temp 25\n.param vdd=1.8\n.option seed={SEED}\n")
+    header.write_text(f".lib {library} tt\n.temp 25\n.param vdd=1.8\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "analog" / f"{cell}.spice").read_text() + "\n" for cell in CELLS))
     return Corner("tt", 1.8, 25.0, header, netlist, folder)
 
 
-def noisy_run(corner, band, vctrl, stages, frequency, sigmas, name):
-    """Period jitter of a ring whose stage nodes get seeded random currents, against a quiet copy."""
+def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kicks):
+    """A ring whose stage nodes get seeded random currents, against a quiet copy in the same run.
+
+    Returns the variance of the noisy copy's delay change over one cycle, the growth of the delay's
+    variance per cycle, and the fit of the delay at each edge against the delay that the sensitivity
+    predicts from the currents injected (slope and correlation of the cycle-to-cycle changes)."""
+    name = f"noisy_seed{seed}"
     period = 1 / frequency
     step = period / jitter.STEPS_PER_CYCLE
-    stop = jitter.START_NS * 1e-9 + CYCLES * period
+    hold = HOLD_CYCLES * period
+    stop = jitter.START_NS * 1e-9 + cycles * period
     sources = []
     for number, (stage, sigma) in enumerate(zip(stages, sigmas)):
         # The quiet copy gets sources of zero spread, so both copies share the same breakpoints.
-        sources.append(f"iquiet{number} 0 xring.{stage} trrandom(2 {step:.4e} 0 0 0)")
-        sources.append(f"inoise{number} 0 xringn.{stage} trrandom(2 {step:.4e} 0 {sigma:.5e} 0)")
+        sources.append(f"iquiet{number} 0 xring.{stage} trrandom(2 {hold:.5e} 0 0 0)")
+        sources.append(f"inoise{number} 0 into{number} trrandom(2 {hold:.5e} 0 {sigma:.5e} 0)")
+        sources.append(f"vinto{number} into{number} xringn.{stage} 0")
+    probes = [f"v(xring.{stages[0]})", f"v(xringn.{stages[0]})"] + [f"i(vinto{number})" for number in range(len(stages))]
     body = jitter.ring_body(band, "vctrl", ["", "n"]) + f"""
+.option seed={seed}
 vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(sources)}
 .ic v(xring.{stages[0]})=0 v(xringn.{stages[0]})=0
+.save {' '.join(probes)}
 .tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
 run
-wrdata {corner.folder / (name + '.txt')} v(xring.{stages[0]}) v(xringn.{stages[0]})
+wrdata {corner.folder / (name + '.txt')} {' '.join(probes)}
 .endc
 """
-    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring with seeded noise currents, {name}"),
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring with seeded noise currents, seed {seed}"),
                    corner.folder, name)
-    wave = measure.read_wrdata(corner.folder / (name + ".txt"), ["quiet", "noisy"])
-    level = corner.vdd / 2
-    settled = wave["time"] > jitter.START_NS * 1e-9
-    quiet = measure.crossings(wave["time"][settled], wave["quiet"][settled], level, "rise")
-    noisy = measure.crossings(wave["time"][settled], wave["noisy"][settled], level, "rise")
-    return jitter.period_jitter(quiet, noisy)
+    currents = [f"into{number}" for number in range(len(stages))]
+    wave = measure.read_wrdata(corner.folder / (name + ".txt"), ["quiet", "noisy", *currents])
+    time, level = wave["time"], corner.vdd / 2
+    settled = time > jitter.START_NS * 1e-9
+    quiet = measure.crossings(time[settled], wave["quiet"][settled], level, "rise")
+    noisy = measure.crossings(time[settled], wave["noisy"][settled], level, "rise")
+    edges, delay = measure.edge_offset_series(quiet, noisy)
+
+    phases, per_charge = jitter.universal_sensitivity(kicks)
+    all_noisy = measure.crossings(time, wave["noisy"], level, "rise")
+    integral = jitter.sensitivity_integral(time, [wave[current] for current in currents], all_noisy, phases, per_charge,
+                                           kicks["offsets"])
+    predicted = np.interp(edges, time, integral)
+    measured_change, predicted_change = np.diff(delay), np.diff(predicted)
+    slope = float(np.sum(measured_change * predicted_change) / np.sum(predicted_change ** 2))
+    correlation = float(np.corrcoef(measured_change, predicted_change)[0, 1])
+    return float(np.var(measured_change)), jitter.period_jitter(quiet, noisy), slope, correlation
 
 
 def main():
@@ -74,6 +98,7 @@ def main():
     parser.add_argument("--band", type=int, default=2)
     parser.add_argument("--vctrl", type=float, default=0.795)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "jitter_check")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
     arguments = parser.parse_args()
     corner = typical_corner(arguments.folder)
     stages = jitter.ring_stages(corner.netlist.read_text())
@@ -91,26 +116,29 @@ def main():
     per_node = np.array([white[nodes == node].sum(axis=0).mean() for node in range(len(stages))])
     period = 1 / frequency
     predicted = rms ** 2 * per_node.sum() * period / 2
+    held = jitter.held_sensitivity_square(phases, per_charge, HOLD_CYCLES) * per_node.sum() * period / 2
     sensitivity = np.array([jitter.periodic_interpolation(phases, per_charge, kicks["snapshot_phases"] - kicks["offsets"][node])
                             for node in nodes])
     cyclostationary = jitter.ring_coefficients(sensitivity, white, flicker, slope, jitter.RING_FREQUENCIES[0])[0].sum() * period / 2
 
     # SIMULATION WITH SEEDED NOISE
-    scale = TARGET_PERIOD_JITTER ** 2 / predicted
+    # A held value has the one-sided density 2 sigma^2 t_hold at low frequency.
+    scale = TARGET_PERIOD_JITTER ** 2 / held
+    sigmas = np.sqrt(scale * per_node / (2 * HOLD_CYCLES * period))
     rows = []
-    for level in LEVELS:
-        step = period / jitter.STEPS_PER_CYCLE
-        sigmas = np.sqrt(level * scale * per_node / (2 * step))
-        simulated = noisy_run(corner, arguments.band, arguments.vctrl, stages, frequency, sigmas, f"noisy_{level:g}")
-        rows.append({"level": level, "scale": level * scale, "sigma_a": list(sigmas),
-                     "predicted_fs": 1e15 * math.sqrt(level * scale * predicted), "simulated_fs": 1e15 * math.sqrt(simulated),
-                     "ratio": simulated / (level * scale * predicted)})
+    for seed in SEEDS:
+        one_cycle, growth, slope, correlation = noisy_run(corner, arguments.band, arguments.vctrl, stages, frequency, sigmas,
+                                                          seed, arguments.cycles, kicks)
+        rows.append({"seed": seed, "one_cycle_fs": 1e15 * math.sqrt(one_cycle), "growth_fs": 1e15 * math.sqrt(growth),
+                     "one_cycle_ratio": one_cycle / (scale * held), "growth_ratio": growth / (scale * held),
+                     "edge_slope": slope, "edge_correlation": correlation})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = {"corner": "tt", "band": arguments.band, "vctrl_v": arguments.vctrl, "f0_hz": frequency, "cycles": CYCLES,
-              "seed": SEED, "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3,
-              "white_per_node_a2_per_hz": list(per_node),
-              "period_jitter_stationary_fs": 1e15 * math.sqrt(predicted),
+    result = {"corner": "tt", "band": arguments.band, "vctrl_v": arguments.vctrl, "f0_hz": frequency, "cycles": arguments.cycles,
+              "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "white_per_node_a2_per_hz": list(per_node),
+              "scale": scale, "sigma_a": list(sigmas), "predicted_fs": 1e15 * math.sqrt(scale * held),
+              "period_jitter_stationary_fs": 1e15 * math.sqrt(predicted), "hold_cycles": HOLD_CYCLES,
+              "period_jitter_held_fs": 1e15 * math.sqrt(held),
               "period_jitter_cyclostationary_fs": 1e15 * math.sqrt(cyclostationary), "runs": rows,
               "cpu_s": usage.ru_utime + usage.ru_stime}
     (arguments.folder / "jitter_check.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -120,12 +148,17 @@ def main():
     print(f"isf_mean_ps_per_fc = {mean * 1e-3:.4f}")
     print(f"period_jitter_white_stationary_fs = {1e15 * math.sqrt(predicted):.4f}")
     print(f"period_jitter_white_cyclostationary_fs = {1e15 * math.sqrt(cyclostationary):.4f}")
+    print(f"period_jitter_white_held_fs = {1e15 * math.sqrt(held):.4f}")
+    print(f"scale = {scale:.4g}")
+    print(f"predicted_fs = {1e15 * math.sqrt(scale * held):.2f}")
     for row in rows:
-        tag = f"{row['level']:g}".replace(".", "p")
-        print(f"scale_{tag} = {row['scale']:.4g}")
-        print(f"predicted_fs_{tag} = {row['predicted_fs']:.2f}")
-        print(f"simulated_fs_{tag} = {row['simulated_fs']:.2f}")
-        print(f"variance_ratio_{tag} = {row['ratio']:.3f}")
+        seed = row["seed"]
+        print(f"one_cycle_fs_seed{seed} = {row['one_cycle_fs']:.2f}")
+        print(f"growth_fs_seed{seed} = {row['growth_fs']:.2f}")
+        print(f"one_cycle_ratio_seed{seed} = {row['one_cycle_ratio']:.3f}")
+        print(f"growth_ratio_seed{seed} = {row['growth_ratio']:.3f}")
+        print(f"edge_slope_seed{seed} = {row['edge_slope']:.3f}")
+        print(f"edge_correlation_seed{seed} = {row['edge_correlation']:.3f}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
 
 
