@@ -16,10 +16,6 @@ CELLS = ("bias", "vtoi", "ring", "prescaler", "outbuf")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 SEEDS = (11, 12)
 CYCLES = 500
-# The injected noise is scaled until the period jitter it causes stands far above the solver's own edge
-# noise (about 10 fs). Each held value then carries about 0.01 fC, far below the 3 fC kicks, whose
-# response was checked to be linear.
-TARGET_PERIOD_JITTER = 0.1e-12
 # Each random value is held for this part of a cycle. Holding it for one time step put a breakpoint on
 # every step and multiplied the run time. The ratio is irrational so that the holds drift across the cycle.
 HOLD_CYCLES = 1 / (12 * 2 ** 0.5)
@@ -46,8 +42,8 @@ def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kick
     """A ring whose stage nodes get seeded random currents, against a quiet copy in the same run.
 
     Returns the variance of the noisy copy's delay change over one cycle, the growth of the delay's
-    variance per cycle, and the fit of the delay at each edge against the delay that the sensitivity
-    predicts from the currents injected (slope and correlation of the cycle-to-cycle changes)."""
+    variance per cycle, and how the delay's change over each cycle compares with the change that the
+    sensitivity predicts from the currents injected (ratio of their rms and their correlation)."""
     name = f"noisy_seed{seed}"
     period = 1 / frequency
     step = period / jitter.STEPS_PER_CYCLE
@@ -88,9 +84,9 @@ wrdata {corner.folder / (name + '.txt')} {' '.join(probes)}
                                            kicks["offsets"])
     predicted = np.interp(edges, time, integral)
     measured_change, predicted_change = np.diff(delay), np.diff(predicted)
-    slope = float(np.sum(measured_change * predicted_change) / np.sum(predicted_change ** 2))
+    ratio = float(np.std(measured_change) / np.std(predicted_change))
     correlation = float(np.corrcoef(measured_change, predicted_change)[0, 1])
-    return float(np.var(measured_change)), jitter.period_jitter(quiet, noisy), slope, correlation
+    return float(np.var(measured_change)), jitter.period_jitter(quiet, noisy), ratio, correlation
 
 
 def main():
@@ -122,21 +118,22 @@ def main():
     cyclostationary = jitter.ring_coefficients(sensitivity, white, flicker, slope, jitter.RING_FREQUENCIES[0])[0].sum() * period / 2
 
     # SIMULATION WITH SEEDED NOISE
-    # A held value has the one-sided density 2 sigma^2 t_hold at low frequency.
-    scale = TARGET_PERIOD_JITTER ** 2 / held
-    sigmas = np.sqrt(scale * per_node / (2 * HOLD_CYCLES * period))
+    # A held value has the one-sided density 2 sigma^2 t_hold at low frequency. At the ring's own level
+    # the period jitter stands far above the solver's own edge noise (about 10 fs), and each held value
+    # carries well under 0.1 fC, far below the 3 fC kicks whose response was checked to be linear.
+    sigmas = np.sqrt(per_node / (2 * HOLD_CYCLES * period))
     rows = []
     for seed in SEEDS:
-        one_cycle, growth, slope, correlation = noisy_run(corner, arguments.band, arguments.vctrl, stages, frequency, sigmas,
+        one_cycle, growth, ratio, correlation = noisy_run(corner, arguments.band, arguments.vctrl, stages, frequency, sigmas,
                                                           seed, arguments.cycles, kicks)
         rows.append({"seed": seed, "one_cycle_fs": 1e15 * math.sqrt(one_cycle), "growth_fs": 1e15 * math.sqrt(growth),
-                     "one_cycle_ratio": one_cycle / (scale * held), "growth_ratio": growth / (scale * held),
-                     "edge_slope": slope, "edge_correlation": correlation})
+                     "one_cycle_ratio": one_cycle / held, "growth_ratio": growth / held,
+                     "edge_rms_ratio": ratio, "edge_correlation": correlation})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = {"corner": "tt", "band": arguments.band, "vctrl_v": arguments.vctrl, "f0_hz": frequency, "cycles": arguments.cycles,
               "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "white_per_node_a2_per_hz": list(per_node),
-              "scale": scale, "sigma_a": list(sigmas), "predicted_fs": 1e15 * math.sqrt(scale * held),
+              "sigma_a": list(sigmas), "predicted_fs": 1e15 * math.sqrt(held),
               "period_jitter_stationary_fs": 1e15 * math.sqrt(predicted), "hold_cycles": HOLD_CYCLES,
               "period_jitter_held_fs": 1e15 * math.sqrt(held),
               "period_jitter_cyclostationary_fs": 1e15 * math.sqrt(cyclostationary), "runs": rows,
@@ -149,15 +146,14 @@ def main():
     print(f"period_jitter_white_stationary_fs = {1e15 * math.sqrt(predicted):.4f}")
     print(f"period_jitter_white_cyclostationary_fs = {1e15 * math.sqrt(cyclostationary):.4f}")
     print(f"period_jitter_white_held_fs = {1e15 * math.sqrt(held):.4f}")
-    print(f"scale = {scale:.4g}")
-    print(f"predicted_fs = {1e15 * math.sqrt(scale * held):.2f}")
+    print(f"predicted_fs = {1e15 * math.sqrt(held):.2f}")
     for row in rows:
         seed = row["seed"]
         print(f"one_cycle_fs_seed{seed} = {row['one_cycle_fs']:.2f}")
         print(f"growth_fs_seed{seed} = {row['growth_fs']:.2f}")
         print(f"one_cycle_ratio_seed{seed} = {row['one_cycle_ratio']:.3f}")
         print(f"growth_ratio_seed{seed} = {row['growth_ratio']:.3f}")
-        print(f"edge_slope_seed{seed} = {row['edge_slope']:.3f}")
+        print(f"edge_rms_ratio_seed{seed} = {row['edge_rms_ratio']:.3f}")
         print(f"edge_correlation_seed{seed} = {row['edge_correlation']:.3f}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
 

@@ -133,3 +133,29 @@ of the block named, at the corner named.
   sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
   so that no level follows a jump across the range. The remaining error against a separate run from its own
   operating point is about 0.1 to 0.3%.
+
+## Random jitter
+
+- The estimated random jitter at tt misses the specification's 12 ps by about three times (bench model, model,
+  RESULT). Flicker noise of NMOS devices at l=0.3 sets it: the V-to-I's vbn mirror diode (w=6), whose
+  noise reaches all three NMOS starving devices at once, and the starving devices themselves (w=24). The bias
+  core's flicker comes next, through the base current below the 92 kHz filter corner. The loop, at about
+  1.7 MHz, cannot suppress oscillator noise whose flicker corner lies near 20 MHz. The estimated effect of
+  candidate changes is in doc/jitter.md. The ring and V-to-I are unchanged so far.
+- The first decks of the estimate ran without the kit's compatibility mode (ngbehavior=hsa, which the sign-off
+  tool's .spiceinit sets). The pump's two-finger PMOS then failed BSIM4's parameter check with a negative
+  Vsat, and the ring ran 6% fast at the same vctrl. The check script writes the same settings into its own
+  .spiceinit.
+- The kick's trapezoid had its 1 ps ramps outside the nominal 10 ps, so each kick carried 3.3 fC where 3 fC
+  was assumed and the sensitivity read 10% high. The second method found it: the ring's delay change over a
+  cycle was 0.88 of what the sensitivity predicted from the injected currents. The ramps are now inside the
+  width, and a test checks the charge.
+- A single kick followed for 60 cycles (tt, band 2) moved the first edges after it 7% further than where the
+  delay settled about three cycles later. Kicks read from 1.5 cycles on overstated the sensitivity by about
+  3%. They are now four cycles apart and read from 2.8 cycles on.
+- With the pump and prescaler in the deck, holding a phase detector stage at its switching point took minutes,
+  because every point of the DC sweep needed gmin stepping. Only the phase detector and counter are kept, and
+  a stage takes about a second.
+- trrandom held for one time step put a breakpoint on every step, and 320 cycles of two rings ran for over
+  5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
+  are saved.
