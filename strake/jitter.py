@@ -146,8 +146,9 @@ def inverter_chain(text, cell, port, forward=True):
 
     def pair(devices_found):
         kinds = sorted("p" if "pfet" in device.model else "n" for device in devices_found)
-        return (len(devices_found) == 2 and kinds == ["n", "p"] and len({device.nodes[0] for device in devices_found}) == 1
-                and len({device.nodes[1] for device in devices_found}) == 1 and all(device.nodes[2] in rails for device in devices_found))
+        shared = all(len({device.nodes[terminal] for device in devices_found}) == 1 for terminal in (0, 1))
+        return (len(devices_found) == 2 and kinds == ["n", "p"] and shared
+                and all(device.nodes[2] in rails for device in devices_found))
 
     chain, node = [], port
     for _ in range(len(fets)):
@@ -495,8 +496,8 @@ class Jitter:
     def dump(self, path):
         """Write the spectra and figures as JSON, which tools/plot_phase_noise.py draws."""
         data = {"estimate": "random jitter from simulated sensitivities and device noise, not from a noisy run",
-                "corner": self.corner, "rj_ps": self.rj_ps, "divide": self.divide, "band_hz": list(BAND), "shares_ps": self.shares,
-                "divides_ps": {str(key): value for key, value in self.divides_ps.items()},
+                "corner": self.corner, "rj_ps": self.rj_ps, "divide": self.divide, "band_hz": list(BAND),
+                "shares_ps": self.shares, "divides_ps": {str(key): value for key, value in self.divides_ps.items()},
                 "frequency_hz": list(self.frequency_hz),
                 "phase_noise_dbc": {key: list(value) for key, value in self.phase_noise_dbc.items()},
                 "details": self.details}
@@ -667,7 +668,7 @@ wrdata {corner.folder / 'isf.txt'} {' '.join(names)}
     shifts = kick_shifts(reference, kicked, times)
     phases = kick_phases(kicked, times)
 
-    # stage offsets from the last clean cycles of the reference copy
+    # stage offsets and snapshots
     cycle = float(np.median(np.diff(reference[-10:])))
     offsets = []
     for stage in stages:

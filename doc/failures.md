@@ -136,12 +136,13 @@ of the block named, at the corner named.
 
 ## Random jitter
 
-- The estimated random jitter at tt misses the specification's 12 ps by about three times (bench model, model,
-  RESULT). Flicker noise of NMOS devices at l=0.3 sets it: the V-to-I's vbn mirror diode (w=6), whose
-  noise reaches all three NMOS starving devices at once, and the starving devices themselves (w=24). The bias
-  core's flicker comes next, through the base current below the 92 kHz filter corner. The loop, at about
-  1.7 MHz, cannot suppress oscillator noise whose flicker corner lies near 20 MHz. The estimated effect of
-  candidate changes is in doc/jitter.md. The ring and V-to-I are unchanged so far.
+- The estimated random jitter at tt is 39.1 ps at N = 18, against the specification's 12 ps (bench model,
+  model from the schematic). Flicker noise of NMOS devices at l=0.3 sets it: the V-to-I's vbn mirror diode
+  (w=6), whose noise reaches all three NMOS starving devices at once, and the starving devices themselves
+  (w=24). The bias core's flicker comes next, through the base current near the 92 kHz filter corner. The
+  ring's white noise alone would give 3.7 ps, and the loop at about 1.7 MHz suppresses little of the
+  flicker above a few hundred kHz. The estimated effect of candidate changes is in doc/jitter.md. The ring,
+  V-to-I and bias are unchanged so far.
 - The first decks of the estimate ran without the kit's compatibility mode (ngbehavior=hsa, which the sign-off
   tool's .spiceinit sets). The pump's two-finger PMOS then failed BSIM4's parameter check with a negative
   Vsat, and the ring ran 6% fast at the same vctrl. The check script writes the same settings into its own
