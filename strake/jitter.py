@@ -490,7 +490,7 @@ class Jitter:
         out = [f"rj_ps = {self.rj_ps:.3f}", f"rj_divide = {self.divide}"]
         out += [f"rj_{source}_ps = {value:.3f}" for source, value in self.shares.items()]
         out += [f"rj_n{divide}_ps = {value:.3f}" for divide, value in sorted(self.divides_ps.items())]
-        out += [f"{name} = {value:.5g}" for name, value in self.details.items() if isinstance(value, (int, float))]
+        out += [f"rj_{name} = {value:.5g}" for name, value in self.details.items() if isinstance(value, (int, float))]
         return out
 
     def dump(self, path):
