@@ -219,7 +219,7 @@ def bench_loop(corner):
     # LOCK, THEN A 2 NS PHASE STEP
     # The ring starts from an operating point in which it does not run, and the bottom plates of its off bank
     # capacitors then settle over microseconds, which moves its frequency by about 0.15%. The step is applied
-    # after PRE_STEP_CYCLES in lock, once that drift and the preset's own frequency error have settled.
+    # after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have settled.
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
@@ -302,14 +302,14 @@ def step_figures(edge_times, offsets, start):
     return settle, measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start)
 
 
-def model_step(params, band, state, transistor_lock, stepped, stop):
+def model_step(params, band, state, anchor, stepped, stop):
     """The model from the transistor run's state at the step: vctrl on both capacitors and the fb edge's offset
-    from the stepped ref edge, with the band's curve shifted along vctrl so that it locks at the transistor run's
-    lock vctrl. Returns the ref edges in the transistor run's time, the fb - ref offsets, vctrl at each ref edge
-    and the shift."""
+    from the stepped ref edge, with the band's curve shifted along vctrl so that it runs on target at anchor, the
+    vctrl at which the transistor run was locked. Returns the ref edges in the transistor run's time, the fb - ref
+    offsets, vctrl at each ref edge and the shift."""
     vctrl, first_offset = state
     curve = params.bands[band]
-    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - transistor_lock
+    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - anchor
     loop = Loop(replace(params, bands={band: BandCurve(curve.vctrl - shift, curve.frequency_hz)}), DIVIDE)
     controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
     period = 1 / params.ref_hz
@@ -339,11 +339,19 @@ def state_at_step(wave, edge_times, offsets, stepped):
 
 
 def compare(corner, params, band, transistor, wave, stepped):
-    settle, over, lock, edge_times, offsets = transistor
+    """Settling and overshoot of the model against the transistor run's, on the same step from the same state.
+
+    The ring's frequency still creeps up by a few 0.01% after the step, as its off bank plates settle, so the
+    band's curve is anchored at the vctrl of the locked cycle before the step rather than at the run's end."""
+    settle, over, _, edge_times, offsets = transistor
+    before = (edge_times > stepped - (LOCK_CYCLES + 0.5) / REF_HZ) & (edge_times < stepped - 0.5 / REF_HZ)
+    if np.count_nonzero(before) != LOCK_CYCLES or np.ptp(offsets[before]) > 50e-12 or np.max(np.abs(offsets[before])) > 100e-12:
+        raise MeasureError("the transistor loop was not locked in the cycles before the step, so no state to start the model from")
     state = state_at_step(wave, edge_times, offsets, stepped)
-    model_times, model_offsets, trace, shift = model_step(params, band, state, lock, stepped, stepped + RUN_AFTER_STEP)
+    model_times, model_offsets, trace, shift = model_step(params, band, state, state[0], stepped, stepped + RUN_AFTER_STEP)
     np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets, trace]),
                header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step")
+    params.dump(corner.folder / "comparison_params.json", note=f"fitted by bench loop at corner {corner.name}")
     model_settle, model_over = step_figures(model_times, model_offsets, stepped)
     print(f"vctrl_at_step_v = {state[0]:.4f}")
     print(f"model_curve_shift_mv = {shift * 1e3:.2f}")

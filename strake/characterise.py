@@ -18,6 +18,10 @@ SOURCE_OHMS = 300
 
 # OSCILLATOR TUNING CURVES
 
+class SlowRing(MeasureError):
+    """A ring too slow, or stopped, for the tuning deck's windows."""
+
+
 TUNING = """
 .option method=trap
 vsupply vdd 0 {{vdd}}
@@ -54,18 +58,19 @@ def _pwl(points):
 def tuning_plan(bands, volts, vdd):
     """(band, vctrl) of each level in the order run.
 
-    Every band sweeps volts, alternately up and down so that vctrl never jumps across the range. A step of
-    vbp couples into the bias's filtered lines, which recover over microseconds, and the clamp at vdd moves
-    vbp furthest, so the vdd levels of every band come last."""
+    Every band sweeps volts, alternately up and down so that vctrl never jumps across the range, and the last
+    band sweeps up. A step of vbp couples into the bias's filtered lines, which recover over microseconds, and
+    the clamp at vdd moves vbp furthest, so the vdd levels of every band come last, from the last band back."""
     plan = []
     for index, band in enumerate(bands):
-        plan += [(band, level) for level in (volts if index % 2 == 0 else volts[::-1])]
-    return plan + [(band, vdd) for band in bands]
+        upward = (len(bands) - 1 - index) % 2 == 0
+        plan += [(band, level) for level in (volts if upward else volts[::-1])]
+    return plan + [(band, vdd) for band in bands[::-1]]
 
 
-def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=20e-9, start_v=None):
+def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=20e-9, start_v=None, pace=1):
     """BandCurve of each band from one transient that steps band and vctrl through tuning_plan, after the ring has
-    run for start_s in the first band at start_v (default: the first level).
+    run for start_s in the first band at start_v (default: the first level). Every level lasts pace times LEVEL_S.
     Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it, ring edges before start_s)."""
     bands = list(bands)
     volts = sorted({*volts, round(vmid, 4)})
@@ -75,17 +80,17 @@ def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=2
     levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
     windows = []
     for index, (band, level) in enumerate(plan):
-        begin = start + index * LEVEL_S
-        end = begin + LEVEL_S - RAMP_S
+        begin = start + index * pace * LEVEL_S
+        end = begin + pace * LEVEL_S - RAMP_S
         control += [(begin, level), (end, level)]
         for bit, name in enumerate(BAND_BITS):
             value = corner.vdd * ((band >> (2 - bit)) & 1)
             levels[name] += [(begin, value), (end, value)]
-        windows.append((band, level, begin + SETTLE_S, end))
+        windows.append((band, level, begin + pace * SETTLE_S, end))
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"]
     sources += [f"v{name} {name} 0 pwl({_pwl(points)})" for name, points in levels.items()]
     data = corner.folder / "tuning.txt"
-    body = TUNING.format(sources="\n".join(sources), stop=start + len(plan) * LEVEL_S, data=data)
+    body = TUNING.format(sources="\n".join(sources), stop=start + len(plan) * pace * LEVEL_S, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* ring tuning curves, vctrl stepped band by band"),
                    corner.folder, "tuning")
     wave = measure.read_wrdata(data, ["osc", "vmid"])
@@ -104,7 +109,7 @@ def window_frequency(edges, begin, end, what, tolerance=3e-2):
     the last must agree, to show that the ring has settled."""
     inside = edges[(edges >= begin) & (edges <= end)]
     if inside.size < 2:
-        raise MeasureError(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, so the ring runs below "
+        raise SlowRing(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, so the ring runs below "
                            f"{1e-9 / (end - begin):.2f} GHz or has stopped")
     periods = 2 * ((inside.size - 1) // 2) or 1
     if periods == 1:
@@ -376,7 +381,12 @@ def fit_filter(frequency, admittance):
 def characterise(corner):
     """The model's parameters at the corner, from the block decks above."""
     up, down, (low, high), vmid = pump_currents(corner)
-    bands, vmid_ring, _ = tuning_curves(corner, vmid)
+    try:
+        bands, vmid_ring, _ = tuning_curves(corner, vmid)
+    except SlowRing as error:
+        # a ring far below the bands' design range needs longer levels, which only such a corner pays for
+        print(f"{error}, so the tuning deck runs again at three times the level length", file=sys.stderr)
+        bands, vmid_ring, _ = tuning_curves(corner, vmid, pace=3)
     if abs(vmid - vmid_ring) > 0.01:
         raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
     r, c1, c2 = filter_values(corner)

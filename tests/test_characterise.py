@@ -42,11 +42,13 @@ def test_window_frequency_of_a_jumping_ring_fails():
         characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test")
 
 
-def test_tuning_plan_alternates_and_puts_vdd_last():
-    plan = characterise.tuning_plan([0, 1, 2], [0.5, 0.85, 1.3], 1.8)
-    assert plan[:3] == [(0, 0.5), (0, 0.85), (0, 1.3)]
-    assert plan[3:6] == [(1, 1.3), (1, 0.85), (1, 0.5)]
-    assert plan[-3:] == [(0, 1.8), (1, 1.8), (2, 1.8)]
+@pytest.mark.parametrize("bands", [[0, 1, 2], [0, 1, 2, 3]])
+def test_tuning_plan_alternates_and_puts_vdd_last(bands):
+    plan = characterise.tuning_plan(bands, [0.5, 0.85, 1.3], 1.8)
+    count = len(bands)
+    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5), (bands[-1], 0.85), (bands[-1], 1.3)]
+    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3), (bands[-2], 0.85), (bands[-2], 0.5)]
+    assert plan[3 * count:] == [(band, 1.8) for band in bands[::-1]]
 
 
 # PUMP RAILS

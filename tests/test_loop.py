@@ -130,3 +130,14 @@ def test_state_at_step():
     assert loop.state_at_step(wave, edges, offsets, stepped) == pytest.approx((0.79, -2e-9))
     with pytest.raises(MeasureError):
         loop.state_at_step(wave, edges, offsets, stepped + PERIOD / 2)
+
+
+def test_compare_needs_a_locked_loop_before_the_step(tmp_path):
+    time = np.arange(0, 2e-6, 1e-10)
+    edges = 5e-9 + PERIOD * np.arange(90) + np.where(np.arange(90) >= 50, 2e-9, 0.0)
+    offsets = np.where(np.arange(90) >= 50, -2e-9, 300e-12)
+    stepped = edges[50]
+    wave = {"time": time, "vctrl": np.full_like(time, 0.8)}
+    corner = Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path)
+    with pytest.raises(MeasureError, match="not locked"):
+        loop.compare(corner, model_params(), 2, (1e-6, 0.14, 0.8, edges, offsets), wave, stepped)

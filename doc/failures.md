@@ -133,3 +133,25 @@ of the block named, at the corner named.
   sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
   so that no level follows a jump across the range. The remaining error against a separate run from its own
   operating point is about 0.1 to 0.3%.
+- The first tuning deck's sweep ended on the last band at 0.5 V and then stepped to vdd in band 0, a jump that
+  had not settled 4.5 ns later (1.49 then 1.55 GHz over the window, tt). The last band now sweeps up, and the
+  vdd levels follow from the last band back, so they change only the band.
+
+## Agreement of the model with the transistor loop
+
+The row holds settling time and overshoot after a 2 ns phase step within 20% (bench loop, schematic, tt, N = 20,
+band 2, trim 8).
+
+- Attempt 1: the step was applied at the transistor run's start, from vctrl preset 5.4 mV below its lock value,
+  and the model started from the same preset with its band curve shifted along vctrl (by -2.4 mV) to lock at the
+  transistor run's lock vctrl. Transistors 1322 ns and 37.6%, model 1438 ns and 28.3%, so the errors were 8.8%
+  and 24.8%. A free-running oscillator from its operating point showed the cause: band 2 starts 0.16% slow and
+  speeds up over microseconds (0.9985, 0.9994 and 0.99995 of its 2.4 us value at 0.2, 0.4 and 2.4 us), while
+  band 7 does not move. The bottom plates of the bank capacitors whose switches are off float behind the switches'
+  junctions, and they settle to the ring's swing only slowly, so the run mixes a slow frequency ramp into the
+  phase step.
+- Attempt 2 (offline, from the same transistor run): the model with the ring's measured start as a frequency
+  factor over time, from a 2.5 us oscillator run at the preset, reached 1347 ns and 31.6% (errors 1.7% and 16%).
+  The oscillator run cost 240 s of CPU and still left 16%, so it was not kept.
+- Attempt 3: the loop bench now runs 80 reference cycles in lock before it applies the step, and the model starts
+  from the transistor run's vctrl and fb offset at the stepped edge.
