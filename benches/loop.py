@@ -1,4 +1,3 @@
-import json
 import resource
 import sys
 from dataclasses import replace
@@ -131,17 +130,15 @@ def bench_model(corner):
 
 
 def jitter_rows(corner, points, loops):
-    try:
-        from strake import jitter
-    except ImportError:
-        print("rj_ps: strake.jitter is not in this tree, so random jitter is not estimated", file=sys.stderr)
-        return
-    worst = max(loops, key=lambda divide: loops[divide].bandwidth_hz())
-    band, vctrl = points[worst]
-    result = jitter.estimate(corner, band, vctrl, loops)
-    print(f"rj_ps = {result.rj_ps:.3f}")
-    for name, share in result.shares.items():
-        print(f"rj_{name}_ps = {share:.3f}")
+    """Random jitter, estimated by strake.jitter at the lock point of the divide with the least bandwidth, where
+    the loop suppresses least of the ring's noise. It writes phase_noise.json in the run folder."""
+    from strake import jitter
+
+    narrowest = min(loops, key=lambda divide: loops[divide].bandwidth_hz())
+    band, vctrl = points[narrowest]
+    print(f"rj_lock_divide = {narrowest}")
+    for line in jitter.estimate(corner, band, vctrl, loops).lines():
+        print(line)
 
 
 # BENCH LOOP
