@@ -245,7 +245,7 @@ def comparison_params(corner, band, vctrl):
     """Model parameters for the comparison: the chosen band's curve around the preset, the pump, PFD and filter."""
     up, down, (low, high), vmid = characterise.pump_currents(corner)
     volts = [round(vctrl + offset, 4) for offset in (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)]
-    curves, _, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
+    curves, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
     r, c1, c2 = characterise.filter_values(corner)
     return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up, down_a=down,
                   reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low,

@@ -13,6 +13,7 @@ CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
 SETTLE_S = 4.5e-9
 LEVEL_S = 10e-9
 RAMP_S = 0.2e-9
+START_S = 20e-9                  # for the ring to start before the first level
 EDGE_S = 100e-12
 SOURCE_OHMS = 300
 
@@ -59,8 +60,8 @@ def tuning_plan(bands, volts, vdd):
     """(band, vctrl) of each level in the order run.
 
     Every band sweeps volts, alternately up and down so that vctrl never jumps across the range, and the last
-    band sweeps up. A step of vbp couples into the bias's filtered lines, which recover over microseconds, and
-    the clamp at vdd moves vbp furthest, so the vdd levels of every band come last, from the last band back."""
+    band sweeps up. A large step of vctrl leaves the ring off frequency for microseconds, by up to 1.2% after a
+    visit to vdd, so the vdd levels of every band come last, from the last band back."""
     plan = []
     for index, band in enumerate(bands):
         upward = (len(bands) - 1 - index) % 2 == 0
@@ -68,15 +69,14 @@ def tuning_plan(bands, volts, vdd):
     return plan + [(band, vdd) for band in bands[::-1]]
 
 
-def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=20e-9, start_v=None, pace=1):
-    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan, after the ring has
-    run for start_s in the first band at start_v (default: the first level). Every level lasts pace times LEVEL_S.
-    Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it, ring edges before start_s)."""
+def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, pace=1):
+    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan, every level
+    pace times LEVEL_S long. Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
     bands = list(bands)
     volts = sorted({*volts, round(vmid, 4)})
     plan = tuning_plan(bands, volts, corner.vdd)
-    start = start_s
-    control = [(0.0, plan[0][1] if start_v is None else start_v), (start - RAMP_S, plan[0][1] if start_v is None else start_v)]
+    start = START_S
+    control = [(0.0, plan[0][1])]
     levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
     windows = []
     for index, (band, level) in enumerate(plan):
@@ -99,7 +99,7 @@ def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, start_s=2
     for band, level, begin, end in windows:
         points[band][level] = window_frequency(edges, begin, end, f"band {band} at {level:.3f} V")
     curves = {band: BandCurve(sorted(values), [values[level] for level in sorted(values)]) for band, values in points.items()}
-    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"])), edges[edges < start - RAMP_S]
+    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"]))
 
 
 def window_frequency(edges, begin, end, what, tolerance=3e-2):
@@ -122,38 +122,6 @@ def window_frequency(edges, begin, end, what, tolerance=3e-2):
         if abs(last / first - 1) > tolerance:
             raise MeasureError(f"{what}: frequency {first / 1e9:.4f} then {last / 1e9:.4f} GHz, not settled")
     return frequency
-
-
-def start_drift(edges, bin_s=40e-9, skip_s=20e-9):
-    """(a, tau, f_end) of f(t) = f_end (1 - a exp(-t / tau)) fitted to a ring's frequency after it starts at t = 0.
-
-    The ring's start shifts the bias's filtered lines, which recover over about a microsecond, so a ring started
-    from its operating point runs slow at first."""
-    edges = np.asarray(edges, dtype=float)
-    times, values = [], []
-    for begin in np.arange(skip_s, edges[-1] - bin_s / 2 if edges.size else 0, bin_s):
-        inside = edges[(edges >= begin) & (edges < begin + bin_s)]
-        pairs = (inside.size - 1) // 2
-        if pairs >= 1:
-            times.append(0.5 * (inside[0] + inside[2 * pairs]))
-            values.append(2 * pairs / (inside[2 * pairs] - inside[0]))
-    if len(times) < 6:
-        raise MeasureError(f"{len(times)} stretches of the ring's start could be measured, at least 6 needed")
-    times, values = np.array(times), np.array(values)
-
-    def shape(t, f_end, a, tau):
-        return f_end * (1 - a * np.exp(-t / tau))
-
-    guess = (values[-1], 1 - values[0] / values[-1], 0.3 * times[-1])
-    try:
-        (f_end, a, tau), _ = optimize.curve_fit(shape, times, values, p0=guess,
-                                                bounds=([0.5 * values[-1], -0.1, 10e-9], [2 * values[-1], 0.1, 20e-6]))
-    except RuntimeError as error:
-        raise MeasureError(f"the ring's start does not fit a single recovery: {error}") from None
-    worst = float(np.max(np.abs(shape(times, f_end, a, tau) / values - 1)))
-    if worst > 1e-3:
-        raise MeasureError(f"the ring's start fits a single recovery only within {100 * worst:.2f}%")
-    return float(a), float(tau), float(f_end)
 
 
 # PUMP CURRENTS
@@ -382,11 +350,11 @@ def characterise(corner):
     """The model's parameters at the corner, from the block decks above."""
     up, down, (low, high), vmid = pump_currents(corner)
     try:
-        bands, vmid_ring, _ = tuning_curves(corner, vmid)
+        bands, vmid_ring = tuning_curves(corner, vmid)
     except SlowRing as error:
         # a ring far below the bands' design range needs longer levels, which only such a corner pays for
         print(f"{error}, so the tuning deck runs again at three times the level length", file=sys.stderr)
-        bands, vmid_ring, _ = tuning_curves(corner, vmid, pace=3)
+        bands, vmid_ring = tuning_curves(corner, vmid, pace=3)
     if abs(vmid - vmid_ring) > 0.01:
         raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
     r, c1, c2 = filter_values(corner)

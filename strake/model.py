@@ -414,12 +414,12 @@ class Loop:
                 low = guess
             _, v2 = self._path(current, forced, guess)
             step = error / curve.frequency(float(v2))
-            nxt = guess - step
-            if not low < nxt < high:
-                nxt = 0.5 * (low + high)
-            if abs(nxt - guess) < 1e-17:
-                return nxt
-            guess = nxt
+            candidate = guess - step
+            if not low < candidate < high:
+                candidate = 0.5 * (low + high)
+            if abs(candidate - guess) < 1e-17:
+                return candidate
+            guess = candidate
         return guess
 
     def _rail_crossing(self, current, limit):

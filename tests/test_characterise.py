@@ -163,36 +163,3 @@ def test_window_frequency_of_a_ring_with_one_period_in_the_window(capsys):
     edges = ring_edges(0.0, 20e-9, 3e-9, 3e-9)
     assert characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test") == pytest.approx(1 / 3e-9, rel=1e-9)
     assert "one ring period" in capsys.readouterr().err
-
-
-# RING START
-
-def drifting_edges(f_end, a, tau, stop, alternation=0.01):
-    """Edges of a ring whose frequency recovers as f_end (1 - a exp(-t / tau)), periods alternating by 1%."""
-    edges, time, index = [], 0.0, 0
-    while time < stop:
-        edges.append(time)
-        period = 1 / (f_end * (1 - a * np.exp(-time / tau)))
-        time += period * (1 + alternation if index % 2 == 0 else 1 - alternation)
-        index += 1
-    return np.array(edges)
-
-
-@pytest.mark.parametrize("a, tau", [(0.002, 1e-6), (-0.001, 0.3e-6), (0.004, 0.5e-6)])
-def test_start_drift(a, tau):
-    fitted_a, fitted_tau, f_end = characterise.start_drift(drifting_edges(1e9, a, tau, 1e-6))
-    assert fitted_a == pytest.approx(a, rel=0.05)
-    assert fitted_tau == pytest.approx(tau, rel=0.1)
-    assert f_end == pytest.approx(1e9, rel=1e-4)
-
-
-def test_start_drift_of_a_short_run_fails():
-    with pytest.raises(MeasureError):
-        characterise.start_drift(drifting_edges(1e9, 0.002, 1e-6, 150e-9))
-
-
-def test_start_drift_of_a_jumping_ring_fails():
-    edges = drifting_edges(1e9, 0.002, 1e-6, 1e-6)
-    edges = np.concatenate([edges[edges < 500e-9], 500e-9 + drifting_edges(1.05e9, 0.0, 1e-6, 0.5e-6)[1:]])
-    with pytest.raises(MeasureError, match="single recovery"):
-        characterise.start_drift(edges)

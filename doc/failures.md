@@ -143,11 +143,10 @@ of the block named, at the corner named.
 - After a step of vctrl the ring's frequency settles with a time constant near 1 ns, through the V-to-I's
   cascode and mirror nodes, and a window that began 2 ns after the step read 0.6% low. Each level now waits
   4.5 ns.
-- A step of vbp couples into the bias's filtered base-current line, which recovers over microseconds. In one
-  transient that visited vctrl = vdd and came back to vmid, band 2 then ran 1.2% fast (tt). The tuning deck
-  sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
-  so that no level follows a jump across the range. The remaining error against a separate run from its own
-  operating point is about 0.1 to 0.3%.
+- A large step of vctrl leaves the ring off frequency for microseconds. In one transient that visited vctrl = vdd
+  and came back to vmid, band 2 then ran 1.2% fast (tt). The tuning deck sweeps each band alternately up and down
+  over the control range and visits vdd for every band at the end, so that no level follows a jump across the
+  range. The remaining error against a separate run from its own operating point is about 0.1 to 0.3%.
 - The first tuning deck's sweep ended on the last band at 0.5 V and then stepped to vdd in band 0, a jump that
   had not settled 4.5 ns later (1.49 then 1.55 GHz over the window, tt). The last band now sweeps up, and the
   vdd levels follow from the last band back, so they change only the band.
