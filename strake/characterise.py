@@ -57,16 +57,17 @@ def _pwl(points):
 
 
 def tuning_plan(bands, volts, vdd):
-    """(band, vctrl) of each level in the order run.
+    """(band, vctrl, measured) of each level in the order run.
 
     Every band sweeps volts, alternately up and down so that vctrl never jumps across the range, and the last
     band sweeps up. A large step of vctrl leaves the ring off frequency for microseconds, by up to 1.2% after a
-    visit to vdd, so the vdd levels of every band come last, from the last band back."""
+    visit to vdd, so the vdd levels of every band come last, from the last band back. The V-to-I takes longer
+    than a level to reach its clamp, so the first vdd level is run twice and measured the second time."""
     plan = []
     for index, band in enumerate(bands):
         upward = (len(bands) - 1 - index) % 2 == 0
-        plan += [(band, level) for level in (volts if upward else volts[::-1])]
-    return plan + [(band, vdd) for band in bands[::-1]]
+        plan += [(band, level, True) for level in (volts if upward else volts[::-1])]
+    return plan + [(bands[-1], vdd, False)] + [(band, vdd, True) for band in bands[::-1]]
 
 
 def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, pace=1):
@@ -79,14 +80,15 @@ def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, pace=1):
     control = [(0.0, plan[0][1])]
     levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
     windows = []
-    for index, (band, level) in enumerate(plan):
+    for index, (band, level, measured) in enumerate(plan):
         begin = start + index * pace * LEVEL_S
         end = begin + pace * LEVEL_S - RAMP_S
         control += [(begin, level), (end, level)]
         for bit, name in enumerate(BAND_BITS):
             value = corner.vdd * ((band >> (2 - bit)) & 1)
             levels[name] += [(begin, value), (end, value)]
-        windows.append((band, level, begin + pace * SETTLE_S, end))
+        if measured:
+            windows.append((band, level, begin + pace * SETTLE_S, end))
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"]
     sources += [f"v{name} {name} 0 pwl({_pwl(points)})" for name, points in levels.items()]
     data = corner.folder / "tuning.txt"

@@ -46,9 +46,9 @@ def test_window_frequency_of_a_jumping_ring_fails():
 def test_tuning_plan_alternates_and_puts_vdd_last(bands):
     plan = characterise.tuning_plan(bands, [0.5, 0.85, 1.3], 1.8)
     count = len(bands)
-    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5), (bands[-1], 0.85), (bands[-1], 1.3)]
-    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3), (bands[-2], 0.85), (bands[-2], 0.5)]
-    assert plan[3 * count:] == [(band, 1.8) for band in bands[::-1]]
+    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5, True), (bands[-1], 0.85, True), (bands[-1], 1.3, True)]
+    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3, True), (bands[-2], 0.85, True), (bands[-2], 0.5, True)]
+    assert plan[3 * count:] == [(bands[-1], 1.8, False)] + [(band, 1.8, True) for band in bands[::-1]]
 
 
 # PUMP RAILS
