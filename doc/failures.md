@@ -167,5 +167,10 @@ band 2, trim 8).
 - Attempt 2 (offline, from the same transistor run): the model with the ring's measured start as a frequency
   factor over time, from a 2.5 us oscillator run at the preset, reached 1347 ns and 31.6% (errors 1.7% and 16%).
   The oscillator run cost 240 s of CPU and still left 16%, so it was not kept.
-- Attempt 3: the loop bench now runs 80 reference cycles in lock before it applies the step, and the model starts
-  from the transistor run's vctrl and fb offset at the stepped edge.
+- Attempt 3: the loop bench runs 80 reference cycles in lock before it applies the step, and the model starts from
+  the transistor run's vctrl and fb offset at the stepped edge, with its band curve anchored at the vctrl of the
+  locked cycle before the step. On the first oscillator the offset before the step was -1.2 ps, and transistors
+  gave 1098 ns and 13.7% against the model's 1136 ns and 13.6% (errors 3.5% and 0.2%). With the curve anchored
+  at the run's end instead, 0.9 mV lower because the plates were still settling, the model gave 11.5% (error
+  15.6%). On the oscillator flattened over temperature the same bench gave 935 ns and 12.4% against 980 ns and
+  12.2% (errors 4.9% and 1.9%).
