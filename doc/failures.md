@@ -169,8 +169,9 @@ band 2, trim 8).
   The oscillator run cost 240 s of CPU and still left 16%, so it was not kept.
 - Attempt 3: the loop bench runs 80 reference cycles in lock before it applies the step, and the model starts from
   the transistor run's vctrl and fb offset at the stepped edge, with its band curve anchored at the vctrl of the
-  locked cycle before the step. On the first oscillator the offset before the step was -1.2 ps, and transistors
-  gave 1098 ns and 13.7% against the model's 1136 ns and 13.6% (errors 3.5% and 0.2%). With the curve anchored
-  at the run's end instead, 0.9 mV lower because the plates were still settling, the model gave 11.5% (error
-  15.6%). On the oscillator flattened over temperature the same bench gave 935 ns and 12.4% against 980 ns and
-  12.2% (errors 4.9% and 1.9%).
+  locked cycle before the step. On the first oscillator the offset before the step was -1.2 ps and the transistors
+  gave 1098 ns and 13.7%. The bench, which then anchored the curve at the run's end, 0.9 mV lower because the
+  plates were still settling, gave the model 1081 ns and 11.5% (errors 1.5% and 15.6%). The model part rerun
+  on that run's waveforms with the anchor before the step gave 1136 ns and 13.6% (errors 3.5% and 0.2%). On the
+  oscillator flattened over temperature the bench gave 935 ns and 12.4% against the model's 980 ns and 12.2%
+  (errors 4.9% and 1.9%).
