@@ -284,19 +284,23 @@ def judge(wave, corner, stepped):
     if not locked:
         return None
     before = (edge_times < stepped - period / 2) & (edge_times > stepped - (LOCK_CYCLES + 0.5) * period)
-    if np.count_nonzero(before) == LOCK_CYCLES:
-        print(f"pre_step_offset_ps = {float(np.mean(offsets[before])) * 1e12:.2f}")
-    settle, over = step_figures(edge_times, offsets, stepped)
+    if np.count_nonzero(before) != LOCK_CYCLES:
+        raise MeasureError(f"{np.count_nonzero(before)} ref edges with an fb edge in the {LOCK_CYCLES} cycles before the step")
+    steady = float(np.mean(offsets[before]))
+    print(f"pre_step_offset_ps = {steady * 1e12:.2f}")
+    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
+    settle, over = step_figures(edge_times, offsets, stepped, steady)
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"overshoot_pct = {100 * over:.2f}")
     return settle, over, vctrl_lock, edge_times, offsets
 
 
-def step_figures(edge_times, offsets, start):
-    """Settling time into 5% of the step around the final offset, and overshoot as a fraction of the step."""
+def step_figures(edge_times, offsets, start, steady=0.0):
+    """Settling time into 5% of the step around the final offset, and overshoot as a fraction of the step from
+    the steady offset before it."""
     final = float(np.mean(offsets[-LOCK_CYCLES:]))
     settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
-    return settle, measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start)
+    return settle, measure.overshoot(edge_times, offsets, steady - PHASE_STEP, final, start)
 
 
 def model_step(params, band, state, anchor, stepped, stop):
@@ -338,19 +342,24 @@ def state_at_step(wave, edge_times, offsets, stepped):
 def compare(corner, params, band, transistor, wave, stepped):
     """Settling and overshoot of the model against the transistor run's, on the same step from the same state.
 
-    The ring's frequency still creeps up by a few 0.01% after the step, as its off bank plates settle, so the
-    band's curve is anchored at the vctrl of the locked cycle before the step rather than at the run's end."""
+    The ring's frequency still creeps up after the step as its off bank plates settle, so the transistor loop
+    holds a steady phase offset that tracks it (up to -70 ps at ss_hot), and its vctrl keeps falling. The model
+    therefore starts from the stepped edge's offset less that steady offset, with its band curve anchored at the
+    vctrl of the locked cycle before the step rather than at the run's end."""
     settle, over, _, edge_times, offsets = transistor
     before = (edge_times > stepped - (LOCK_CYCLES + 0.5) / REF_HZ) & (edge_times < stepped - 0.5 / REF_HZ)
     if np.count_nonzero(before) != LOCK_CYCLES or np.ptp(offsets[before]) > 50e-12 or np.max(np.abs(offsets[before])) > 100e-12:
         raise MeasureError("the transistor loop was not locked in the cycles before the step, so no state to start the model from")
-    state = state_at_step(wave, edge_times, offsets, stepped)
-    model_times, model_offsets, trace, shift = model_step(params, band, state, state[0], stepped, stepped + RUN_AFTER_STEP)
-    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets, trace]),
-               header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step")
+    steady = float(np.mean(offsets[before]))
+    vctrl, first = state_at_step(wave, edge_times, offsets, stepped)
+    model_times, model_offsets, trace, shift = model_step(params, band, (vctrl, first - steady), vctrl, stepped,
+                                                          stepped + RUN_AFTER_STEP)
+    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets + steady, trace]),
+               header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step, "
+                      "offsets plus the transistor run's steady offset before the step")
     params.dump(corner.folder / "comparison_params.json", note=f"fitted by bench loop at corner {corner.name}")
     model_settle, model_over = step_figures(model_times, model_offsets, stepped)
-    print(f"vctrl_at_step_v = {state[0]:.4f}")
+    print(f"vctrl_at_step_v = {vctrl:.4f}")
     print(f"model_curve_shift_mv = {shift * 1e3:.2f}")
     print(f"model_settling_ns = {model_settle * 1e9:.1f}")
     print(f"model_overshoot_pct = {100 * model_over:.2f}")

@@ -10,7 +10,8 @@ from strake.bench import Corner  # noqa: E402
 from strake.measure import MeasureError  # noqa: E402
 
 PERIOD = 20e-9
-STEP_AT = 30e-9
+STEP_AT = 300e-9
+BEFORE = 12
 
 
 def square(time, edges, width=5e-9, ramp=50e-12):
@@ -22,9 +23,12 @@ def square(time, edges, width=5e-9, ramp=50e-12):
 
 
 def wave(offset_of, cycles=120, fb_period=PERIOD):
-    """ref and fb sampled every 5 ps, fb displaced from ref by offset_of(time after the step)."""
-    ref_edges = STEP_AT + PERIOD * np.arange(cycles)
-    fb_edges = STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))
+    """ref and fb sampled every 5 ps, fb displaced from ref by offset_of(time after the step), and by its final
+    value over BEFORE cycles ahead of the step."""
+    steady = offset_of(np.array([1e-3]))[0]
+    ref_edges = STEP_AT + PERIOD * np.arange(-BEFORE, cycles)
+    fb_edges = np.concatenate([STEP_AT + PERIOD * np.arange(-BEFORE, 0) + steady,
+                               STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))])
     time = np.arange(0, STEP_AT + PERIOD * cycles, 5e-12)
     return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
             "vctrl": np.full_like(time, 0.8), "isupply": np.full_like(time, -2e-3)}
@@ -141,3 +145,22 @@ def test_compare_needs_a_locked_loop_before_the_step(tmp_path):
     corner = Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path)
     with pytest.raises(MeasureError, match="not locked"):
         loop.compare(corner, model_params(), 2, (1e-6, 0.14, 0.8, edges, offsets), wave, stepped)
+
+
+def test_compare_starts_the_model_from_the_step_less_the_steady_offset(tmp_path, capsys):
+    start = 5e-9
+    edges = start + PERIOD * np.arange(190) + np.where(np.arange(190) >= 80, 2e-9, 0.0)
+    stepped = edges[80]
+    model_times, model_offsets, _, _ = loop.model_step(model_params(), 2, (0.8, -2e-9), 0.8, stepped, stepped + 2.2e-6)
+    # a transistor run that holds -70 ps before the step and follows the model's response around it
+    offsets = np.concatenate([np.full(80, -70e-12), model_offsets - 70e-12])
+    time = np.arange(0, edges[-1] + 1e-9, 0.5e-9)
+    wave = {"time": time, "vctrl": np.full_like(time, 0.8)}
+    settle, over = loop.step_figures(edges, offsets, stepped, -70e-12)
+    corner = Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path)
+    loop.compare(corner, model_params(), 2, (settle, over, 0.8, edges, offsets), wave, stepped)
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert printed["settling_error_pct"] < 0.5
+    assert printed["overshoot_error_pct"] < 0.5
+    saved = np.loadtxt(tmp_path / "model_offsets.txt")
+    assert saved[0, 1] == pytest.approx(-2.07e-9, abs=1e-15)
