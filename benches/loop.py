@@ -215,8 +215,9 @@ def bench_loop(corner):
 
     # LOCK, THEN A 2 NS PHASE STEP
     # The ring starts from an operating point in which it does not run, and the bottom plates of its off bank
-    # capacitors then settle over microseconds, which moved the first ring by 0.16% (band 2, tt). The step is applied
-    # after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have settled.
+    # capacitors then settle over microseconds, which moved the first ring by 0.16% (band 2, tt). The step is
+    # applied after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have
+    # settled.
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
