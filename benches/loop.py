@@ -86,23 +86,24 @@ def bench_model(corner):
         print(f"band{band}_vmid_ghz = {curve.frequency(params.vmid) / 1e9:.4f}")
 
     # LOCK POINTS AFTER TRIM
+    # Every band that the search can end on is judged, since a count within one of the threshold goes either way.
     table = read_trim_table(TRIM_TABLE)
     loops, points, misses = {}, {}, []
     for divide in DIVIDES:
-        try:
-            band, trim, vctrl, linear = characterise.lock_point(params, divide, table)
-        except MeasureError as error:
-            misses.append(str(error))
-            continue
-        loops[divide], points[divide] = linear, (band, vctrl)
-        suffix = f"n{divide}"
-        print(f"band_{suffix} = {band}")
-        print(f"trim_{suffix} = {trim}")
-        print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
-        print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
-        print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
-        print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
-        print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
+        for band in characterise.search_outcomes(params, divide):
+            try:
+                trim, vctrl, linear = characterise.lock_point(params, divide, band, table)
+            except MeasureError as error:
+                misses.append(str(error))
+                continue
+            loops[(divide, band)], points[(divide, band)] = linear, vctrl
+            suffix = f"n{divide}_band{band}"
+            print(f"trim_{suffix} = {trim}")
+            print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
+            print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
+            print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
+            print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
+            print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
     if not misses:
         bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
         print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
@@ -130,14 +131,15 @@ def bench_model(corner):
 
 
 def jitter_rows(corner, points, loops):
-    """Random jitter, estimated by strake.jitter at the lock point of the divide with the least bandwidth, where
-    the loop suppresses least of the ring's noise. It writes phase_noise.json in the run folder."""
+    """Random jitter, estimated by strake.jitter at the lock point of the divide and band with the least bandwidth,
+    where the loop suppresses least of the ring's noise. It writes phase_noise.json in the run folder."""
     from strake import jitter
 
-    narrowest = min(loops, key=lambda divide: loops[divide].bandwidth_hz())
-    band, vctrl = points[narrowest]
-    print(f"rj_lock_divide = {narrowest}")
-    for line in jitter.estimate(corner, band, vctrl, loops).lines():
+    divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
+    print(f"rj_lock_divide = {divide}")
+    print(f"rj_lock_band = {band}")
+    narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
+    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest).lines():
         print(line)
 
 

@@ -365,14 +365,17 @@ def characterise(corner):
                   source=f"bench model at {corner.name}")
 
 
-def lock_point(params, divide, trim_table):
-    """Band that the search picks at vmid, its trim from the table, lock vctrl and the linear loop there."""
-    target = divide * params.ref_hz
+def search_outcomes(params, divide):
+    """Every band the controller's search can end on at vmid, either way where a count lies within one of 61."""
     at_vmid = [params.bands[band].frequency(params.vmid) for band in range(BANDS)]
-    band = measure.search_band(at_vmid, target)
+    return measure.search_band_candidates(at_vmid, divide * params.ref_hz)
+
+
+def lock_point(params, divide, band, trim_table):
+    """Trim from the table, lock vctrl and the linear loop of one band that the search can pick."""
+    target = divide * params.ref_hz
     trim = trim_table[(divide, band)]
     vctrl = params.bands[band].vctrl_at(target)
     if vctrl is None or not params.rail_low_v < vctrl < params.rail_high_v:
         raise MeasureError(f"N = {divide}: band {band} does not reach {target / 1e9:.2f} GHz inside the rails")
-    return band, trim, vctrl, params.linear(band, trim, divide, vctrl)
-
+    return trim, vctrl, params.linear(band, trim, divide, vctrl)

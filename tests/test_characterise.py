@@ -141,17 +141,27 @@ def corner_params(scale=1.0, kvco=0.5e9):
 def test_lock_point_follows_the_search_and_the_table():
     params = corner_params()
     table = {(divide, band): band + 1 for divide in (16, 18, 20) for band in range(8)}
-    band, trim, vctrl, linear = characterise.lock_point(params, 20, table)
-    assert band == 2
+    assert characterise.search_outcomes(params, 20) == [2]
+    trim, vctrl, linear = characterise.lock_point(params, 20, 2, table)
     assert trim == 3
     assert vctrl == pytest.approx(0.85, abs=1e-6)
     assert linear.icp_a == pytest.approx(16.5e-6)
     assert linear.kvco_hz_per_v == pytest.approx(0.5e9, rel=1e-6)
 
 
+def test_search_outcomes_near_the_threshold():
+    # band 3 counts 64 * f / target = 61.2 at N = 20, so the search may keep or drop its bit
+    params = corner_params()
+    volts = np.linspace(0.5, 1.3, 9)
+    params.bands[3] = BandCurve(volts, 61.2 / 64 * 1e9 + 0.5e9 * (volts - 0.85))
+    assert characterise.search_outcomes(params, 20) == [2, 3]
+
+
 def test_lock_point_out_of_reach_fails():
+    params = corner_params(scale=3.0)
+    band = characterise.search_outcomes(params, 16)[0]
     with pytest.raises(MeasureError):
-        characterise.lock_point(corner_params(scale=3.0), 16, {(16, band): 8 for band in range(8)})
+        characterise.lock_point(params, 16, band, {(16, band): 8 for band in range(8)})
 
 
 def test_characterised_params_need_sixteen_currents():

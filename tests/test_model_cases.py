@@ -28,7 +28,8 @@ def test_exported_params_load(corner):
 @pytest.mark.parametrize("divide", DIVIDES)
 def test_tt_locks_from_hold_at_the_searched_band(divide):
     params = Params.load(CASES / "model_params_tt.json")
-    band, trim, vctrl, linear = characterise.lock_point(params, divide, read_trim_table(TRIM_TABLE))
+    band = characterise.search_outcomes(params, divide)[0]
+    trim, vctrl, linear = characterise.lock_point(params, divide, band, read_trim_table(TRIM_TABLE))
     loop = Loop(params, divide)
     controls = Controls(en=True, fast=False, hold=True, band=band, trim=trim)
     loop.advance(2e-6, controls)

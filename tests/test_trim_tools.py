@@ -100,6 +100,6 @@ def test_a_corner_that_cannot_lock_is_left_out_and_reported(tmp_path):
     paths = write_runs(tmp_path, ff_hot={"speed": 2.0})
     runs = {Params.load(path).corner: Params.load(path) for path in paths}
     table, report, misses = fill_trim_table.fill(runs)
-    assert any("N = 16: ff_hot's search picks band 7" in miss for miss in misses)
+    assert any("N = 16: ff_hot's search can pick band 7" in miss for miss in misses)
     assert not any("ff_hot" in line for line in report if line.startswith("N = 16 band 2"))
     assert table[(20, 2)] == fill_trim_table.fill({corner: runs[corner] for corner in CORNERS[:4]})[0][(20, 2)]

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from strake import measure  # noqa: E402
+from strake.characterise import search_outcomes  # noqa: E402
 from strake.model import BANDS, DIVIDES, TRIM_CODES, LinearLoop, ModelError, Params, write_trim_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
@@ -18,11 +19,6 @@ GAIN_WINDOW = 0.15
 CONTROL_RANGE = (0.5, 1.2)
 SEARCH_REACH_V = 0.2             # a band the search picks locks within this of vmid
 MIN_MARGIN_DEG = 55
-
-
-def searched_band(params, divide):
-    at_vmid = [params.bands[band].frequency(params.vmid) for band in range(BANDS)]
-    return measure.search_band(at_vmid, divide * params.ref_hz)
 
 
 def target_gain(params, divide):
@@ -66,15 +62,18 @@ def fill(runs):
     """{(divide, band): trim} and the lines of a report, from {corner: Params}."""
     table, report, misses = {}, [], []
     for divide in DIVIDES:
-        picked = {corner: searched_band(params, divide) for corner, params in runs.items()}
-        for corner, band in picked.items():
-            if lock_kvco(runs[corner], band, divide) is None:
-                misses.append(f"N = {divide}: {corner}'s search picks band {band}, which does not lock inside "
-                              f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
-                report.append(misses[-1])
-                picked[corner] = None
+        picked = {}
+        for corner, params in runs.items():
+            picked[corner] = []
+            for band in search_outcomes(params, divide):
+                if lock_kvco(params, band, divide) is None:
+                    misses.append(f"N = {divide}: {corner}'s search can pick band {band}, which does not lock inside "
+                                  f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
+                    report.append(misses[-1])
+                else:
+                    picked[corner].append(band)
         for band in range(BANDS):
-            sharing = [corner for corner, chosen in picked.items() if chosen == band]
+            sharing = [corner for corner, chosen in picked.items() if band in chosen]
             # An entry that no corner's search picks serves parts between the corners, so it is set for the
             # corners at which the band locks near vmid, as a search that picked it would leave it.
             reachable = [corner for corner, params in runs.items()
