@@ -150,6 +150,10 @@ of the block named, at the corner named.
 - The first tuning deck's sweep ended on the last band at 0.5 V and then stepped to vdd in band 0, a jump that
   had not settled 4.5 ns later (1.49 then 1.55 GHz over the window, tt). The last band now sweeps up, and the
   vdd levels follow from the last band back, so they change only the band.
+- The first bench model judged only the band that the search picks from each count rounded down. The RTL in
+  the logic bench ended on band 6 at tt and N = 16, where the model's count of band 6 was just under 61, and on
+  band 3 at ss_hot and N = 16 and band 1 at ss_cold and N = 20 in the same way. Bench model and the trim table
+  tool now take every band that the search can end on where a count lies within one of 61.
 
 ## Agreement of the model with the transistor loop
 
