@@ -292,18 +292,18 @@ def judge(wave, corner, stepped):
     steady = float(np.mean(offsets[before]))
     print(f"pre_step_offset_ps = {steady * 1e12:.2f}")
     print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
-    settle, over = step_figures(edge_times, offsets, stepped, steady)
+    settle, over = step_figures(edge_times, offsets, stepped)
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"overshoot_pct = {100 * over:.2f}")
     return settle, over, vctrl_lock, edge_times, offsets
 
 
-def step_figures(edge_times, offsets, start, steady=0.0):
-    """Settling time into 5% of the step around the final offset, and overshoot as a fraction of the step from
-    the steady offset before it."""
+def step_figures(edge_times, offsets, start):
+    """Settling time into 5% of the step around the final offset, and overshoot beyond the final offset as a
+    fraction of the step."""
     final = float(np.mean(offsets[-LOCK_CYCLES:]))
     settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
-    return settle, measure.overshoot(edge_times, offsets, steady - PHASE_STEP, final, start)
+    return settle, measure.overshoot(edge_times, offsets, final - PHASE_STEP, final, start)
 
 
 def model_step(params, band, state, anchor, stepped, stop):

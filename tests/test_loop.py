@@ -156,7 +156,7 @@ def test_compare_starts_the_model_from_the_step_less_the_steady_offset(tmp_path,
     offsets = np.concatenate([np.full(80, -70e-12), model_offsets - 70e-12])
     time = np.arange(0, edges[-1] + 1e-9, 0.5e-9)
     wave = {"time": time, "vctrl": np.full_like(time, 0.8)}
-    settle, over = loop.step_figures(edges, offsets, stepped, -70e-12)
+    settle, over = loop.step_figures(edges, offsets, stepped)
     corner = Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path)
     loop.compare(corner, model_params(), 2, (settle, over, 0.8, edges, offsets), wave, stepped)
     printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
@@ -164,3 +164,12 @@ def test_compare_starts_the_model_from_the_step_less_the_steady_offset(tmp_path,
     assert printed["overshoot_error_pct"] < 0.5
     saved = np.loadtxt(tmp_path / "model_offsets.txt")
     assert saved[0, 1] == pytest.approx(-2.07e-9, abs=1e-15)
+
+
+def test_step_figures_ignore_a_constant_offset():
+    times = 1e-6 + PERIOD * np.arange(110)
+    offsets = settling(times - times[0])
+    plain = loop.step_figures(times, offsets, times[0])
+    shifted = loop.step_figures(times, offsets - 70e-12, times[0])
+    assert shifted == pytest.approx(plain, rel=1e-9)
+    assert plain[1] == pytest.approx(0.164, rel=0.03)
