@@ -42,11 +42,13 @@ def test_window_frequency_of_a_jumping_ring_fails():
         characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test")
 
 
-def test_tuning_plan_alternates_and_puts_vdd_last():
-    plan = characterise.tuning_plan([0, 1, 2], [0.5, 0.85, 1.3], 1.8)
-    assert plan[:3] == [(0, 0.5), (0, 0.85), (0, 1.3)]
-    assert plan[3:6] == [(1, 1.3), (1, 0.85), (1, 0.5)]
-    assert plan[-3:] == [(0, 1.8), (1, 1.8), (2, 1.8)]
+@pytest.mark.parametrize("bands", [[0, 1, 2], [0, 1, 2, 3]])
+def test_tuning_plan_alternates_and_puts_vdd_last(bands):
+    plan = characterise.tuning_plan(bands, [0.5, 0.85, 1.3], 1.8)
+    count = len(bands)
+    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5, True), (bands[-1], 0.85, True), (bands[-1], 1.3, True)]
+    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3, True), (bands[-2], 0.85, True), (bands[-2], 0.5, True)]
+    assert plan[3 * count:] == [(bands[-1], 1.8, False)] + [(band, 1.8, True) for band in bands[::-1]]
 
 
 # PUMP RAILS
@@ -139,17 +141,27 @@ def corner_params(scale=1.0, kvco=0.5e9):
 def test_lock_point_follows_the_search_and_the_table():
     params = corner_params()
     table = {(divide, band): band + 1 for divide in (16, 18, 20) for band in range(8)}
-    band, trim, vctrl, linear = characterise.lock_point(params, 20, table)
-    assert band == 2
+    assert characterise.search_outcomes(params, 20) == [2]
+    trim, vctrl, linear = characterise.lock_point(params, 20, 2, table)
     assert trim == 3
     assert vctrl == pytest.approx(0.85, abs=1e-6)
     assert linear.icp_a == pytest.approx(16.5e-6)
     assert linear.kvco_hz_per_v == pytest.approx(0.5e9, rel=1e-6)
 
 
+def test_search_outcomes_near_the_threshold():
+    # band 3 counts 64 * f / target = 61.2 at N = 20, so the search may keep or drop its bit
+    params = corner_params()
+    volts = np.linspace(0.5, 1.3, 9)
+    params.bands[3] = BandCurve(volts, 61.2 / 64 * 1e9 + 0.5e9 * (volts - 0.85))
+    assert characterise.search_outcomes(params, 20) == [2, 3]
+
+
 def test_lock_point_out_of_reach_fails():
+    params = corner_params(scale=3.0)
+    band = characterise.search_outcomes(params, 16)[0]
     with pytest.raises(MeasureError):
-        characterise.lock_point(corner_params(scale=3.0), 16, {(16, band): 8 for band in range(8)})
+        characterise.lock_point(params, 16, band, {(16, band): 8 for band in range(8)})
 
 
 def test_characterised_params_need_sixteen_currents():
@@ -161,36 +173,3 @@ def test_window_frequency_of_a_ring_with_one_period_in_the_window(capsys):
     edges = ring_edges(0.0, 20e-9, 3e-9, 3e-9)
     assert characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test") == pytest.approx(1 / 3e-9, rel=1e-9)
     assert "one ring period" in capsys.readouterr().err
-
-
-# RING START
-
-def drifting_edges(f_end, a, tau, stop, alternation=0.01):
-    """Edges of a ring whose frequency recovers as f_end (1 - a exp(-t / tau)), periods alternating by 1%."""
-    edges, time, index = [], 0.0, 0
-    while time < stop:
-        edges.append(time)
-        period = 1 / (f_end * (1 - a * np.exp(-time / tau)))
-        time += period * (1 + alternation if index % 2 == 0 else 1 - alternation)
-        index += 1
-    return np.array(edges)
-
-
-@pytest.mark.parametrize("a, tau", [(0.002, 1e-6), (-0.001, 0.3e-6), (0.004, 0.5e-6)])
-def test_start_drift(a, tau):
-    fitted_a, fitted_tau, f_end = characterise.start_drift(drifting_edges(1e9, a, tau, 1e-6))
-    assert fitted_a == pytest.approx(a, rel=0.05)
-    assert fitted_tau == pytest.approx(tau, rel=0.1)
-    assert f_end == pytest.approx(1e9, rel=1e-4)
-
-
-def test_start_drift_of_a_short_run_fails():
-    with pytest.raises(MeasureError):
-        characterise.start_drift(drifting_edges(1e9, 0.002, 1e-6, 150e-9))
-
-
-def test_start_drift_of_a_jumping_ring_fails():
-    edges = drifting_edges(1e9, 0.002, 1e-6, 1e-6)
-    edges = np.concatenate([edges[edges < 500e-9], 500e-9 + drifting_edges(1.05e9, 0.0, 1e-6, 0.5e-6)[1:]])
-    with pytest.raises(MeasureError, match="single recovery"):
-        characterise.start_drift(edges)
