@@ -91,8 +91,8 @@ wrdata {corner.folder / (name + '.txt')} {' '.join(probes)}
 
 def main():
     parser = argparse.ArgumentParser(description="Period jitter of the ring from seeded noise currents against the ISF prediction, at tt.")
-    parser.add_argument("--band", type=int, default=2)
-    parser.add_argument("--vctrl", type=float, default=0.795)
+    parser.add_argument("--band", type=int, default=3)
+    parser.add_argument("--vctrl", type=float, default=0.872)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "jitter_check")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     arguments = parser.parse_args()

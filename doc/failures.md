@@ -228,13 +228,13 @@ band 2, trim 8).
 
 ## Random jitter
 
-- The estimated random jitter at tt is 39.1 ps at N = 18, against the specification's 12 ps (bench model,
-  model from the schematic). Flicker noise of NMOS devices at l=0.3 sets it: the V-to-I's vbn mirror diode
-  (w=6), whose noise reaches all three NMOS starving devices at once, and the starving devices themselves
-  (w=24). The bias core's flicker comes next, through the base current near the 92 kHz filter corner. The
-  ring's white noise alone would give 3.7 ps, and the loop at about 1.7 MHz suppresses little of the
-  flicker above a few hundred kHz. The estimated effect of candidate changes is in doc/jitter.md. The ring,
-  V-to-I and bias are unchanged so far.
+- The estimated random jitter at tt misses the specification's 12 ps (bench model, model from the schematic):
+  39.1 ps at N = 18 on the first oscillator, and 25.9 ps at N = 16 on the oscillator flattened over
+  temperature. Flicker noise of NMOS devices at l=0.3 sets it in both: the V-to-I's vbn mirror diode, whose
+  noise reaches all three NMOS starving devices at once, and the starving devices themselves. The bias's
+  base current comes next, through its 92 kHz filter. The ring's white noise alone would give 3.0 ps, and
+  the loop at about 2 MHz suppresses little of the flicker above a few hundred kHz. The estimated effect of
+  candidate changes is in doc/jitter.md. The ring, V-to-I and bias are unchanged for it so far.
 - The first decks of the estimate ran without the kit's compatibility mode (ngbehavior=hsa, which the sign-off
   tool's .spiceinit sets). The pump's two-finger PMOS then failed BSIM4's parameter check with a negative
   Vsat, and the ring ran 6% fast at the same vctrl. The check script writes the same settings into its own

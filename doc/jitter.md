@@ -41,46 +41,48 @@ the sampling delay.
 
 ## Result
 
-The figures below are from bench model at tt (`signoff sim signoff/strake.toml model --corner tt`). They are
-model figures, built on the schematic with estimated wire loads and on the model's linear loops after trim.
-Bench model hands over the lock point of N = 20 (band 2, vctrl = 0.797 V), and the worst divide is N = 18.
+The figures below are from bench model at tt (`signoff sim signoff/strake.toml model --corner tt`), on the
+oscillator flattened over temperature. They are model figures, built on the schematic with estimated wire
+loads and on the model's linear loops after trim. Bench model hands over the lock point of the loop with the
+least bandwidth (N = 16, band 6, vctrl = 0.922 V), and the worst divide is N = 16.
 
-| source | share at N = 18 (ps rms) |
+| source | share at N = 16 (ps rms) |
 |---|---|
-| ring | 9.47 |
-| V-to-I | 33.86 |
-| bias | 17.02 |
-| pump | 0.98 |
-| filter resistor | 1.45 |
+| ring | 6.71 |
+| V-to-I | 23.58 |
+| bias | 8.16 |
+| pump | 1.03 |
+| filter resistor | 1.65 |
 | reference path | 0.015 |
-| divider path | 0.016 |
-| **total** | **39.1** |
+| divider path | 0.017 |
+| **total** | **25.9** |
 
-The total is 38.4 ps at N = 16 and 37.9 ps at N = 20. The specification's limit is 12 ps (9 ps stretch), so
-the row is missed by more than three times.
+The total is 25.7 ps at N = 18 and 25.9 ps at N = 20. The specification's limit is 12 ps (9 ps stretch), so
+the row is missed by more than twice. The first oscillator gave 39.1 ps in the same bench.
 
 | figure at the lock point | value |
 |---|---|
-| ring frequency | 1.0016 GHz |
-| Kvco, from a 10 mV step of vctrl | 0.545 GHz/V |
-| df/dvbp, df/dvbn | −0.944, 4.32 GHz/V |
-| Kvco from the gate-line sensitivities, over the direct step | 1.015 |
-| sensitivity rms, mean | 1.136, 0.218 ps/fC |
-| lock pulse (both pump currents on) | 261 ps |
-| ring's white noise alone, through the loop | 3.7 ps |
-| CPU time of the estimate | 119 s |
+| ring frequency | 0.798 GHz |
+| Kvco, from a 10 mV step of vctrl | 0.529 GHz/V |
+| df/dvbp, df/dvbn | −1.086, 3.79 GHz/V |
+| Kvco from the gate-line sensitivities, over the direct step | 1.005 |
+| sensitivity rms, mean | 0.668, 0.071 ps/fC |
+| lock pulse (both pump currents on) | 231 ps |
+| ring's white noise alone, through the loop | 3.0 ps |
+| CPU time of the estimate | 140 s |
 
 ![Estimated phase noise at tt](phase_noise_tt.png)
 
 ## Second method
 
 `make jitter-check` runs tools/jitter_check.py at tt outside CI, on the kit's library in plain ngspice. It
-repeats the sensitivity and the frozen-cycle .noise at the lock point of N = 20 (band 2, vctrl = 0.795 V),
+repeats the sensitivity and the frozen-cycle .noise at the lock point of N = 20 (band 3, vctrl = 0.872 V),
 then puts seeded trrandom currents on the three stage nodes of a free-running ring for 500 cycles. Each
 current is white at the cycle mean of the ring's own white current density into that node, as .noise gives
-it, and each value is held for 1/17 of a cycle (the prediction weights each harmonic of the sensitivity by
-the hold's sinc²). A quiet copy in the same run gives the reference edges. The predicted period jitter is
-362 fs, far above the solver's own edge noise of about 10 fs, and each held value carries well under 0.1 fC.
+it (1.26e-22 A²/Hz), and each value is held for 1/17 of a cycle (the prediction weights each harmonic of the
+sensitivity by the hold's sinc²). A quiet copy in the same run gives the reference edges. The predicted
+period jitter is 321 fs, far above the solver's own edge noise of about 10 fs, and each held value carries
+about 0.06 fC, far below the 3 fC kicks.
 
 Two figures are compared with the prediction. The period jitter tests the whole chain from noise density
 to jitter. The edge-by-edge figure records the injected currents and integrates them through the
@@ -88,28 +90,28 @@ sensitivity, so it tests the sensitivity itself without the statistics of a fini
 
 | figure (make jitter-check, tt, schematic) | seed 11 | seed 12 |
 |---|---|---|
-| predicted period jitter | 362 fs | 362 fs |
-| simulated, delay change over one cycle | 346 fs | 342 fs |
-| simulated, growth of the delay variance over 1 to 8 cycles | 322 fs | 356 fs |
-| rms of the delay change per cycle, simulated over predicted from the injected currents | 0.972 | 0.980 |
-| correlation of the two | 0.924 | 0.921 |
+| predicted period jitter | 321 fs | 321 fs |
+| simulated, delay change over one cycle | 330 fs | 307 fs |
+| simulated, growth of the delay variance over 1 to 8 cycles | 356 fs | 346 fs |
+| rms of the delay change per cycle, simulated over predicted from the injected currents | 0.990 | 0.965 |
+| correlation of the two | 0.931 | 0.936 |
 
-The simulated period jitter is 4 to 6% below the prediction, and the edge-by-edge rms 2 to 3% below. With
-500 cycles the period jitter of one run is known to about 4% (8% in variance). An earlier run of the same
-seeds at 0.076 of this noise power gave the same ratios to within 0.3%, so the response is linear. The
-estimate itself weights the white noise by where in the cycle it occurs, which gives 383 fs. The check took
-571 s of CPU. It does not cover flicker, the gate lines, the pump, the filter or the loop's shaping.
+The edge-by-edge rms agrees within 1 to 4%. The period jitter of one run of 500 cycles is known to about 4%
+(over one cycle) and 8% (over 1 to 8 cycles), and the simulated figures lie within 11% of the prediction.
+On the first oscillator the same check at 0.076 of the noise power gave ratios within 0.3% of those at full
+power, so the response is linear. The estimate itself weights the white noise by where in the cycle it
+occurs, which gives 353 fs here. The check took 793 s of CPU. It does not cover flicker, the gate lines, the
+pump, the filter or the loop's shaping.
 
 ## What dominates and what would fix it
 
-Flicker noise of the NMOS devices at l=0.3 dominates. The V-to-I's vbn mirror diode (xdioden, w=6 l=0.3)
-gives 132 Hz/√Hz of frequency noise at 1 MHz, five times any other device, because its noise reaches all
-three NMOS starving devices at once and the ring is 4.6 times more sensitive to vbn than to vbp. The ring's
-own share comes from its NMOS starving devices (xns1 to xns3, w=24 l=0.3, 5.2 ps each). Their flicker is
-upconverted because the sensitivity has a mean of 0.22 ps/fC, and the falling edge they set is the more
-sensitive one. The minimum-length inverters are minor (xni 1.4 ps each, xpi about 0.4 ps). The bias's
-share comes from its core (xmp2, xmn1) and the base-current reference unit (xmn_ibase), whose noise passes
-the 92 kHz filter and the 14 base units of the V-to-I.
+Flicker noise of NMOS devices at l=0.3 dominates. The V-to-I's vbn mirror diode (xdioden, w=12 l=0.3) gives
+82 Hz/√Hz of frequency noise at 1 MHz, five times any other device, because its noise reaches all three
+NMOS starving devices at once and the ring is 3.5 times more sensitive to vbn than to vbp. Next come the
+PMOS mirror diode and copy of the V-to-I (xdiodep 17, xcopyp 13 Hz/√Hz), the bias's base-current
+reference unit (xmn_ibase, 12.5 Hz/√Hz) and each of the V-to-I's 14 base units (8 Hz/√Hz). The ring's own
+share comes from its NMOS starving devices (xns1 to xns3, w=48 l=0.3, 3.8 ps each). The inverters, now
+lvt, are minor, and the PMOS starving devices give 0.7 ps each.
 
 We estimated a few changes on copies of the netlist under build/, without touching analog/. Each run searched
 the band again at vmid, set vctrl for 1.0 GHz, and used a loop at trim 8 with the Kvco measured there, at
@@ -117,25 +119,24 @@ N = 20 only. Figures are in ps rms.
 
 | change, each row adding to the one above | band | ring | V-to-I | bias | total |
 |---|---|---|---|---|---|
-| as drawn | 2 | 9.4 | 33.0 | 16.4 | 38.0 |
-| vbn diode w=20 l=1, NMOS starving devices w=80 l=1 (same W/L) | 6 | 6.1 | 16.8 | 15.9 | 24.0 |
-| base-current filter resistor four times longer (corner near 23 kHz) | 6 | 6.1 | 16.8 | 4.9 | 18.6 |
-| base units, their reference unit and the cascode copy w=12 l=3, PMOS gate-line mirrors w=48 l=1.5 | 7 | 5.8 | 14.4 | 2.0 | 15.7 |
+| as drawn | 3 | 6.8 | 23.6 | 7.8 | 25.9 |
+| vbn diode w=40 l=1, NMOS starving devices w=160 l=1 (same W/L) | 7 | 7.5 | 11.0 | 9.0 | 16.1 |
+| base-current filter resistor four times longer (corner near 23 kHz) | 7 | 7.6 | 10.8 | 2.8 | 13.6 |
 
-- Longer NMOS devices make the ring faster at the same current, so the band for 1.0 GHz moved from 2 to 6
-  and then 7. They also made the sensitivity symmetric (mean −0.01 ps/fC), which cuts the upconversion of
-  the ring's own flicker.
-- A further step to a vbn diode of w=40 l=2 and starving devices of w=160 l=2 left band 7 at 1.33 GHz at
-  0.25 V, so 1.0 GHz was out of reach, and that run was dropped.
-- In the last row the vbn diode still gives 48 Hz/√Hz at 1 MHz, the PMOS diode 15, the PMOS copy 11 and each
-  of the 14 base units 9.
-- A filter corner near 23 kHz settles in about 7 µs once fast is released, which the bias wait and lock time
-  budget must allow for.
+- Longer NMOS devices make the ring faster at the same current, so the band for 1.0 GHz moved from 3 to 7,
+  the slowest band, at vctrl = 0.73 V. A further step (the base units, their reference unit and the cascode
+  copy at w=12 l=3, and the PMOS gate-line mirrors at w=96 l=1.5) left no band that reaches 1.0 GHz, and
+  that run was dropped.
+- In the last row the PMOS diode gives 17.5 Hz/√Hz at 1 MHz, the vbn diode 10.7 and each base unit 9.3
+  (35 for the 14 together). At three times their width and length these would bring the V-to-I's share near
+  5 ps and the total near 10 ps. That figure is scaled from the last run, not simulated.
+- A filter corner near 23 kHz settles in about 7 µs once fast is released, which the bias wait and the lock
+  time budget must allow for.
 
 So the estimate says that 12 ps needs every mirror device that feeds the starving gates at several times its
-present area at the same W/L (the vbn diode first), a lower base-current filter corner, and a band plan
-reworked so that 1.0 GHz stays inside a band with the faster ring. The stretch of 9 ps needs more, for
-example a smaller share of the ring's current from the noisy mirrors.
+present area at the same W/L (the vbn diode first), a lower base-current filter corner, and a band plan that
+keeps 1.0 GHz inside a band with the faster ring. The stretch of 9 ps needs more, for example a smaller share
+of the ring's current from the noisy mirrors.
 
 ## Limits of the estimate
 
