@@ -138,8 +138,8 @@ def ring_stages(text, cell="ring"):
 def inverter_chain(text, cell, port, forward=True):
     """Static inverters in a row from port: (input, output) pairs in signal order.
 
-    forward follows the port into the cell; otherwise the chain ends on the port and is traced back
-    from it. The chain stops at the first node that is not a complementary pair on the rails."""
+    With forward the chain follows the port into the cell, otherwise it ends on the port and is traced
+    back from it. The chain stops at the first node that is not a complementary pair on the rails."""
     ports, devices = subcircuit(text, cell)
     fets = _fets(devices)
     rails = set(ports[:2])
@@ -232,11 +232,10 @@ def device_noise(plot):
         if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
             continue
         key = name[len("onoise"):].lstrip("._")
-        component = None
-        for suffix in COMPONENTS:
-            for separator in (".", "_"):
-                if key.endswith(separator + suffix):
-                    component, key = suffix, key[:-len(suffix) - 1]
+        component = next((suffix for suffix in COMPONENTS
+                          if any(key.endswith(separator + suffix) for separator in "._")), None)
+        if component is not None:
+            key = key[:-len(component) - 1]
         total, flicker = devices.get(key, (None, None))
         if component is None:
             total = values ** 2
@@ -249,7 +248,7 @@ def device_noise(plot):
             raise MeasureError(f"noise plot has components of {key} but not its total")
         result[key] = (total, np.zeros_like(total) if flicker is None else flicker)
     if not result:
-        raise MeasureError("noise plot holds no per-device noise; was the analysis run with a summary count?")
+        raise MeasureError("noise plot holds no per-device noise, so its analysis had no summary count")
     return result
 
 
@@ -292,7 +291,7 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, settle=KICK_SETTLE_CY
         inside = (edges > start) & (edges < end)
         if not np.any(inside):
             what = "before the first kick" if number == 0 else f"between kick {number} and the next"
-            raise MeasureError(f"no settled edge {what}; space the kicks further apart")
+            raise MeasureError(f"no settled edge {what}, so the kicks must be further apart")
         levels.append(float(np.mean(offsets[inside])))
     return np.diff(levels)
 
@@ -356,8 +355,8 @@ def held_sensitivity_square(phases, values, hold_cycles, points=2048):
 def sensitivity_integral(time, currents, edges, phases, per_charge, offsets):
     """Delay that the sensitivity predicts from currents injected into the stages, at each time (s).
 
-    currents[k] flows into stage k; edges are the rising edges of the first stage that set the phase,
-    and offsets place each stage's own rising edge within that cycle. Outside the edges nothing counts."""
+    currents[k] flows into stage k. The rising edges of the first stage set the phase, and offsets place
+    each stage's own rising edge within that cycle. Outside the edges nothing counts."""
     time = measure._array("time", time, 2)
     edges = measure._array("edges", edges, 2)
     measure._increasing("edges", edges)
@@ -400,7 +399,7 @@ def ring_coefficients(sensitivity, white, flicker, slope, reference_hz):
 
     sensitivity[c, m]: delay per injected charge (s/C) at snapshot m for contribution c, which is one
     device's noise current into one stage node. white[c, m] and flicker[c, m] are that current's white
-    and flicker densities (A^2/Hz, flicker at reference_hz). White noise adds over the cycle; flicker is
+    and flicker densities (A^2/Hz, flicker at reference_hz). White noise adds over the cycle. Flicker is
     slow and adds through the cycle mean of sensitivity times noise amplitude, taken with one sign for
     the whole cycle."""
     sensitivity = np.asarray(sensitivity, dtype=float)
@@ -507,9 +506,9 @@ class Jitter:
 def combine(free, vctrl_current, inputs, loops, vco_gain, impedance, carrier_hz, frequency):
     """Shape every source by its own loop transfer and integrate it over the band for each divide.
 
-    free: free-running ring-side delay densities S_x by source; vctrl_current: current densities into
-    vctrl (A^2/Hz); inputs: delay densities at the phase detector's inputs; vco_gain in Hz/V and
-    impedance |Z| of the filter in ohm, both on frequency. Returns (worst divide, {divide: (total,
+    free holds the free-running delay densities S_x of the oscillator's sources, vctrl_current the
+    current densities into vctrl (A^2/Hz) and inputs the delay densities at the phase detector's inputs.
+    vco_gain is in Hz/V and impedance is the filter's |Z| in ohm on frequency. Returns (worst divide, {divide: (total,
     shares, densities)})."""
     if not loops:
         raise MeasureError("no loop given")
