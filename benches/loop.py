@@ -1,4 +1,3 @@
-import json
 import resource
 import sys
 from dataclasses import replace
@@ -87,23 +86,24 @@ def bench_model(corner):
         print(f"band{band}_vmid_ghz = {curve.frequency(params.vmid) / 1e9:.4f}")
 
     # LOCK POINTS AFTER TRIM
+    # Every band that the search can end on is judged, since a count within one of the threshold goes either way.
     table = read_trim_table(TRIM_TABLE)
     loops, points, misses = {}, {}, []
     for divide in DIVIDES:
-        try:
-            band, trim, vctrl, linear = characterise.lock_point(params, divide, table)
-        except MeasureError as error:
-            misses.append(str(error))
-            continue
-        loops[divide], points[divide] = linear, (band, vctrl)
-        suffix = f"n{divide}"
-        print(f"band_{suffix} = {band}")
-        print(f"trim_{suffix} = {trim}")
-        print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
-        print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
-        print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
-        print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
-        print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
+        for band in characterise.search_outcomes(params, divide):
+            try:
+                trim, vctrl, linear = characterise.lock_point(params, divide, band, table)
+            except MeasureError as error:
+                misses.append(str(error))
+                continue
+            loops[(divide, band)], points[(divide, band)] = linear, vctrl
+            suffix = f"n{divide}_band{band}"
+            print(f"trim_{suffix} = {trim}")
+            print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
+            print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
+            print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
+            print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
+            print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
     if not misses:
         bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
         print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
@@ -131,17 +131,16 @@ def bench_model(corner):
 
 
 def jitter_rows(corner, points, loops):
-    try:
-        from strake import jitter
-    except ImportError:
-        print("rj_ps: strake.jitter is not in this tree, so random jitter is not estimated", file=sys.stderr)
-        return
-    worst = max(loops, key=lambda divide: loops[divide].bandwidth_hz())
-    band, vctrl = points[worst]
-    result = jitter.estimate(corner, band, vctrl, loops)
-    print(f"rj_ps = {result.rj_ps:.3f}")
-    for name, share in result.shares.items():
-        print(f"rj_{name}_ps = {share:.3f}")
+    """Random jitter, estimated by strake.jitter at the lock point of the divide and band with the least bandwidth,
+    where the loop suppresses least of the ring's noise. It writes phase_noise.json in the run folder."""
+    from strake import jitter
+
+    divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
+    print(f"rj_lock_divide = {divide}")
+    print(f"rj_lock_band = {band}")
+    narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
+    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest).lines():
+        print(line)
 
 
 # BENCH LOOP
@@ -218,8 +217,9 @@ def bench_loop(corner):
 
     # LOCK, THEN A 2 NS PHASE STEP
     # The ring starts from an operating point in which it does not run, and the bottom plates of its off bank
-    # capacitors then settle over microseconds, which moves its frequency by about 0.15%. The step is applied
-    # after PRE_STEP_CYCLES in lock, once that drift and the preset's own frequency error have settled.
+    # capacitors then settle over microseconds, which moved the first ring by 0.16% (band 2, tt). The step is
+    # applied after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have
+    # settled.
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
@@ -248,7 +248,7 @@ def comparison_params(corner, band, vctrl):
     """Model parameters for the comparison: the chosen band's curve around the preset, the pump, PFD and filter."""
     up, down, (low, high), vmid = characterise.pump_currents(corner)
     volts = [round(vctrl + offset, 4) for offset in (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)]
-    curves, _, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
+    curves, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
     r, c1, c2 = characterise.filter_values(corner)
     return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up, down_a=down,
                   reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low,
@@ -287,8 +287,11 @@ def judge(wave, corner, stepped):
     if not locked:
         return None
     before = (edge_times < stepped - period / 2) & (edge_times > stepped - (LOCK_CYCLES + 0.5) * period)
-    if np.count_nonzero(before) == LOCK_CYCLES:
-        print(f"pre_step_offset_ps = {float(np.mean(offsets[before])) * 1e12:.2f}")
+    if np.count_nonzero(before) != LOCK_CYCLES:
+        raise MeasureError(f"{np.count_nonzero(before)} ref edges with an fb edge in the {LOCK_CYCLES} cycles before the step")
+    steady = float(np.mean(offsets[before]))
+    print(f"pre_step_offset_ps = {steady * 1e12:.2f}")
+    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
     settle, over = step_figures(edge_times, offsets, stepped)
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"overshoot_pct = {100 * over:.2f}")
@@ -296,20 +299,21 @@ def judge(wave, corner, stepped):
 
 
 def step_figures(edge_times, offsets, start):
-    """Settling time into 5% of the step around the final offset, and overshoot as a fraction of the step."""
+    """Settling time into 5% of the step around the final offset, and overshoot beyond the final offset as a
+    fraction of the step."""
     final = float(np.mean(offsets[-LOCK_CYCLES:]))
     settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
-    return settle, measure.overshoot(edge_times, offsets, -PHASE_STEP, final, start)
+    return settle, measure.overshoot(edge_times, offsets, final - PHASE_STEP, final, start)
 
 
-def model_step(params, band, state, transistor_lock, stepped, stop):
+def model_step(params, band, state, anchor, stepped, stop):
     """The model from the transistor run's state at the step: vctrl on both capacitors and the fb edge's offset
-    from the stepped ref edge, with the band's curve shifted along vctrl so that it locks at the transistor run's
-    lock vctrl. Returns the ref edges in the transistor run's time, the fb - ref offsets, vctrl at each ref edge
-    and the shift."""
+    from the stepped ref edge, with the band's curve shifted along vctrl so that it runs on target at anchor, the
+    vctrl at which the transistor run was locked. Returns the ref edges in the transistor run's time, the fb - ref
+    offsets, vctrl at each ref edge and the shift."""
     vctrl, first_offset = state
     curve = params.bands[band]
-    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - transistor_lock
+    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - anchor
     loop = Loop(replace(params, bands={band: BandCurve(curve.vctrl - shift, curve.frequency_hz)}), DIVIDE)
     controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
     period = 1 / params.ref_hz
@@ -339,13 +343,26 @@ def state_at_step(wave, edge_times, offsets, stepped):
 
 
 def compare(corner, params, band, transistor, wave, stepped):
-    settle, over, lock, edge_times, offsets = transistor
-    state = state_at_step(wave, edge_times, offsets, stepped)
-    model_times, model_offsets, trace, shift = model_step(params, band, state, lock, stepped, stepped + RUN_AFTER_STEP)
-    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets, trace]),
-               header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step")
+    """Settling and overshoot of the model against the transistor run's, on the same step from the same state.
+
+    The ring's frequency still creeps up after the step as its off bank plates settle, so the transistor loop
+    holds a steady phase offset that tracks it (up to -70 ps at ss_hot), and its vctrl keeps falling. The model
+    therefore starts from the stepped edge's offset less that steady offset, with its band curve anchored at the
+    vctrl of the locked cycle before the step rather than at the run's end."""
+    settle, over, _, edge_times, offsets = transistor
+    before = (edge_times > stepped - (LOCK_CYCLES + 0.5) / REF_HZ) & (edge_times < stepped - 0.5 / REF_HZ)
+    if np.count_nonzero(before) != LOCK_CYCLES or np.ptp(offsets[before]) > 50e-12 or np.max(np.abs(offsets[before])) > 100e-12:
+        raise MeasureError("the transistor loop was not locked in the cycles before the step, so no state to start the model from")
+    steady = float(np.mean(offsets[before]))
+    vctrl, first = state_at_step(wave, edge_times, offsets, stepped)
+    model_times, model_offsets, trace, shift = model_step(params, band, (vctrl, first - steady), vctrl, stepped,
+                                                          stepped + RUN_AFTER_STEP)
+    np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets + steady, trace]),
+               header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step, "
+                      "offsets plus the transistor run's steady offset before the step")
+    params.dump(corner.folder / "comparison_params.json", note=f"fitted by bench loop at corner {corner.name}")
     model_settle, model_over = step_figures(model_times, model_offsets, stepped)
-    print(f"vctrl_at_step_v = {state[0]:.4f}")
+    print(f"vctrl_at_step_v = {vctrl:.4f}")
     print(f"model_curve_shift_mv = {shift * 1e3:.2f}")
     print(f"model_settling_ns = {model_settle * 1e9:.1f}")
     print(f"model_overshoot_pct = {100 * model_over:.2f}")

@@ -209,8 +209,66 @@ of the block named, at the corner named.
 - After a step of vctrl the ring's frequency settles with a time constant near 1 ns, through the V-to-I's
   cascode and mirror nodes, and a window that began 2 ns after the step read 0.6% low. Each level now waits
   4.5 ns.
-- A step of vbp couples into the bias's filtered base-current line, which recovers over microseconds. In one
-  transient that visited vctrl = vdd and came back to vmid, band 2 then ran 1.2% fast (tt). The tuning deck
-  sweeps each band alternately up and down over the control range and visits vdd for every band at the end,
-  so that no level follows a jump across the range. The remaining error against a separate run from its own
-  operating point is about 0.1 to 0.3%.
+- A large step of vctrl leaves the ring off frequency for microseconds. In one transient that visited vctrl = vdd
+  and came back to vmid, band 2 then ran 1.2% fast (tt). The tuning deck sweeps each band alternately up and down
+  over the control range and visits vdd for every band at the end, so that no level follows a jump across the
+  range. The remaining error against a separate run from its own operating point is about 0.1 to 0.3%.
+- The first tuning deck's sweep ended on the last band at 0.5 V and then stepped to vdd in band 0, a jump that
+  had not settled 4.5 ns later (1.49 then 1.55 GHz over the window, tt). The last band now sweeps up, and the
+  vdd levels follow from the last band back, so they change only the band.
+- The first bench model judged only the band that the search picks from each count rounded down. The RTL in
+  the logic bench ended on band 6 at tt and N = 16, where the model's count of band 6 was just under 61, and on
+  band 3 at ss_hot and N = 16 and band 1 at ss_cold and N = 20 in the same way. Bench model and the trim table
+  tool now take every band that the search can end on where a count lies within one of 61.
+
+## Agreement of the model with the transistor loop
+
+The row holds settling time and overshoot after a 2 ns phase step within 20% (bench loop, schematic, tt, N = 20,
+band 2, trim 8).
+
+- Attempt 1: the step was applied at the transistor run's start, from vctrl preset 5.4 mV below its lock value,
+  and the model started from the same preset with its band curve shifted along vctrl (by -2.4 mV) to lock at the
+  transistor run's lock vctrl. Transistors 1322 ns and 37.6%, model 1438 ns and 28.3%, so the errors were 8.8%
+  and 24.8%. A free-running oscillator from its operating point showed the cause: band 2 starts 0.16% slow and
+  speeds up over microseconds (0.9985, 0.9994 and 0.99995 of its 2.4 us value at 0.2, 0.4 and 2.4 us), while
+  band 7 does not move. The bottom plates of the bank capacitors whose switches are off float behind the switches'
+  junctions, and they settle to the ring's swing only slowly, so the run mixes a slow frequency ramp into the
+  phase step.
+- Attempt 2 (offline, from the same transistor run): the model with the ring's measured start as a frequency
+  factor over time, from a 2.5 us oscillator run at the preset, reached 1347 ns and 31.6% (errors 1.7% and 16%).
+  The oscillator run cost 240 s of CPU and still left 16%, so it was not kept.
+- Attempt 3: the loop bench runs 80 reference cycles in lock before it applies the step, and the model starts from
+  the transistor run's vctrl and fb offset at the stepped edge, with its band curve anchored at the vctrl of the
+  locked cycle before the step. On the first oscillator the offset before the step was -1.2 ps and the transistors
+  gave 1098 ns and 13.7%. The bench, which then anchored the curve at the run's end, 0.9 mV lower because the
+  plates were still settling, gave the model 1081 ns and 11.5% (errors 1.5% and 15.6%). The model part rerun
+  on that run's waveforms with the anchor before the step gave 1136 ns and 13.6% (errors 3.5% and 0.2%). On the
+  oscillator flattened over temperature the bench gave 935 ns and 12.4% against the model's 980 ns and 12.2%
+  (errors 4.9% and 1.9%).
+
+## Random jitter
+
+- The estimated random jitter at tt misses the specification's 12 ps (bench model, model from the schematic):
+  39.1 ps at N = 18 on the first oscillator, and 25.9 ps at N = 16 on the oscillator flattened over
+  temperature. Flicker noise of NMOS devices at l=0.3 sets it in both: the V-to-I's vbn mirror diode, whose
+  noise reaches all three NMOS starving devices at once, and the starving devices themselves. The bias's
+  base current comes next, through its 92 kHz filter. The ring's white noise alone would give 3.0 ps, and
+  the loop at about 2 MHz suppresses little of the flicker above a few hundred kHz. The estimated effect of
+  candidate changes is in doc/jitter.md. The ring, V-to-I and bias are unchanged for it so far.
+- The first decks of the estimate ran without the kit's compatibility mode (ngbehavior=hsa, which the sign-off
+  tool's .spiceinit sets). The pump's two-finger PMOS then failed BSIM4's parameter check with a negative
+  Vsat, and the ring ran 6% fast at the same vctrl. The check script writes the same settings into its own
+  .spiceinit.
+- The kick's trapezoid had its 1 ps ramps outside the nominal 10 ps, so each kick carried 3.3 fC where 3 fC
+  was assumed and the sensitivity read 10% high. The second method found it: the ring's delay change over a
+  cycle was 0.88 of what the sensitivity predicted from the injected currents. The ramps are now inside the
+  width, and a test checks the charge.
+- A single kick followed for 60 cycles (tt, band 2) moved the first edges after it 7% further than where the
+  delay settled about three cycles later. Kicks read from 1.5 cycles on overstated the sensitivity by about
+  3%. They are now four cycles apart and read from 2.8 cycles on.
+- With the pump and prescaler in the deck, holding a phase detector stage at its switching point took minutes,
+  because every point of the DC sweep needed gmin stepping. Only the phase detector and counter are kept, and
+  a stage takes about a second.
+- trrandom held for one time step put a breakpoint on every step, and 320 cycles of two rings ran for over
+  5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
+  are saved.
