@@ -223,7 +223,7 @@ def bench_loop(corner):
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
-    print(f"loop_cpu_s = {simulator_seconds() - began:.1f}")
+    print(f"transistor_run_cpu_s = {simulator_seconds() - began:.1f}")
     transistor = judge(wave, corner, stepped)
 
     # AGREEMENT ON THE SAME STEP
