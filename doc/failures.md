@@ -178,4 +178,12 @@ band 2, trim 8).
   plates were still settling, gave the model 1081 ns and 11.5% (errors 1.5% and 15.6%). The model part rerun
   on that run's waveforms with the anchor before the step gave 1136 ns and 13.6% (errors 3.5% and 0.2%). On the
   oscillator flattened over temperature the bench gave 935 ns and 12.4% against the model's 980 ns and 12.2%
-  (errors 4.9% and 1.9%).
+  (errors 4.9% and 1.9%) at tt, but at ss_hot (band 1) 910 ns and 9.2% against 1097 ns and 10.7% (errors 20.6%
+  and 15.6%). At ss_hot the off plates of bits 2 and 1 were still settling at the step, and the transistor loop
+  held -70 ps before the step, the phase offset that tracks the ring's rising frequency, against -19 ps at the
+  run's end. The model, without that drift, settled on 0 ps from a step 70 ps larger.
+- Attempt 4: the model starts from the stepped edge's offset less the transistor loop's steady offset before the
+  step, and overshoot is taken beyond the final offset as a share of the 2 ns step (bench loop, run after this
+  change). tt: transistors 935 ns and 12.4%, model 981 ns and 12.3% (errors 4.9% and 1.4%). ss_hot: 910 ns and
+  9.1% against 1079 ns and 10.5% (errors 18.5% and 14.7%). The ss_hot figures still hold the part of the plate
+  drift that decays during the 2.2 us after the step, which the model does not have.
