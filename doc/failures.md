@@ -185,5 +185,6 @@ band 2, trim 8).
 - Attempt 4: the model starts from the stepped edge's offset less the transistor loop's steady offset before the
   step, and overshoot is taken beyond the final offset as a share of the 2 ns step (bench loop, run after this
   change). tt: transistors 935 ns and 12.4%, model 981 ns and 12.3% (errors 4.9% and 1.4%). ss_hot: 910 ns and
-  9.1% against 1079 ns and 10.5% (errors 18.5% and 14.7%). The ss_hot figures still hold the part of the plate
-  drift that decays during the 2.2 us after the step, which the model does not have.
+  9.1% against 1079 ns and 10.5% (errors 18.5% and 14.7%). ff_cold: 838 ns and 14.3% against 868 ns and 14.2%
+  (errors 3.5% and 0.8%). The ss_hot figures still hold the part of the plate drift that decays during the
+  2.2 us after the step, which the model does not have.
