@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
-architecture and working concrete cases through them. A second reading of the plan added two cases (R-11 and
-R-12). R-11 was confirmed by simulation of the oscillator with the real bias, and R-12 concerns the
-controller, which is not written yet. Each row names the failing case, its severity, the fix that the plan carries and the test or run that
-covers it. The last column says whether that test or run exists yet in this repository.
+architecture and working concrete cases through them (DR-1 to DR-10). The first transistor loop was then read
+as netlists, benches and waveforms, its ring and loop were run at four crossings beyond the first three corners,
+and the changed plan was read once more (R-11 to R-22). Each row names the failing case, its severity, the fix
+and the test or run that covers it. The last column says whether that test or run exists in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -23,54 +23,55 @@ covers it. The last column says whether that test or run exists yet in this repo
        closed-loop -3 dB point is 3.5 MHz, above the specification's 2.5 MHz.
      - Bandwidth is the closed-loop -3 dB of the phase transfer. Crossover near 1.2 MHz with R 11 kOhm,
        C1 60 pF, C2 2.4 pF and 24 uA at trim 8.
-     - bandwidth_low and bandwidth_high at every corner and N; a model unit test on a loop of known -3 dB
-       frequency
-     - no (model not built)
+     - bandwidth_low and bandwidth_high at every corner and N (bench model); a unit test of a loop with a
+       known -3 dB frequency (tests/test_model.py)
+     - yes
    * - DR-2
      - serious
      - Zero and pole a factor of four from crossover leave 53 degrees at 2.4 MHz once the half-period
        sampling delay is counted.
      - Zero and pole a factor of five away (C1/C2 = 24) with the lower crossover of DR-1.
-     - phase_margin at every corner and N with the delay; a model unit test of the delay's phase
-     - no (model not built)
+     - phase_margin at every corner and N with the delay (bench model); a unit test of the delay's phase
+       of wc*T/2 (tests/test_model.py)
+     - yes
    * - DR-3
      - serious
      - Lock on two equal successive counts accepts a railed loop (62, 62), a dead ring (0, 0), and raises
        loss of lock on a true lock with a count of 63 then 65.
      - Lock after two windows of 64 +- 1, loss of lock on any window outside 64 +- 1, always against 64.
-     - logic bench cases: railed loop, dead fb, lock with +-1 count jitter
-     - no (controller not built)
+     - logic bench cases railed_loop, fb_dead_from_reset and count_jitter_in_lock
+     - yes
    * - DR-4
      - serious
      - cal_fail judged at vmid misses a ring that cannot reach 1.05 GHz and flags a target reachable away
        from vmid.
      - cal_fail when lock is not declared within 16 windows of releasing hold.
-     - logic bench cases: target beyond band 0, beyond band 7, reachable only away from vmid
-     - no (controller not built)
+     - logic bench cases beyond_band_0, beyond_band_7, target_below_vmid and target_above_vmid
+     - yes
    * - DR-5
      - minor
      - Keeping a bit whenever the count exceeds 64 always locks in the lower half of a band.
      - A bit stays set when the count is 61 or more.
-     - bench loop picks its band by this rule (unit-tested in tests/test_measure.py); model run printing the
-       lock vctrl at every corner and N
-     - partly (loop bench and its test; model not built)
+     - the RTL's search in the logic bench; bench model prints the lock vctrl of every band the search can
+       end on at every corner and N
+     - yes
    * - DR-6
      - minor
      - vmid's divider has about 22 kOhm of source resistance, so parking C1 through it leaves vctrl 0.2 V low
        in the first count window.
      - A unity-gain buffer of vmid drives vctrl while hold is asserted, and hold is asserted from reset.
-     - pump bench printing vctrl's settling to within 10 mV of vmid during the bias wait
-     - yes (benches/cpump_hold.sp)
+     - vctrl_hold_settling (bench cpump_hold, on the real bias and filter from a supply ramp)
+     - yes
    * - DR-7
      - minor
      - A mode write just after reset restarts the search inside the bias wait and flips the first band
        decision.
      - A write or restart during the bias wait is held until the wait ends.
-     - logic bench case: mode write during the bias wait
-     - no (controller not built)
+     - logic bench cases mode_write_in_bias_wait and restart_in_bias_wait
+     - yes
    * - DR-8
      - serious
-     - CI time did not close with the characterisation repeated inside a 25-minute transistor loop.
+     - CI time did not close with the characterisation repeated inside a 25-minute transistor run.
      - Bench loop measures only what it needs. 100 ns of the transistor loop is timed first, and the split
        of the specification is used past 25 minutes a corner.
      - the 100 ns timing in the failure log; CI prints the time of each bench
@@ -80,31 +81,102 @@ covers it. The last column says whether that test or run exists yet in this repo
      - One bias filter cannot both settle within the 1.6 us before the first count and hold the bias's
        jitter share near 3 ps.
      - Filter below 150 kHz, bypassed by fast for the first 32 cycles.
-     - bias start-up on a fast and a slow supply ramp at ss_hot and ff_cold; the jitter model's bias term
-     - partly (start-up decks; jitter model not built)
+     - bias start-up on a fast and a slow supply ramp at five corners; the bias term of the jitter estimate
+       (bench model at tt)
+     - yes
    * - DR-10
      - minor
      - A divider asked to run at 1.2 times a linear V-to-I's maximum needs 0.95 GHz of the counter at ss_hot.
      - The V-to-I is clamped within 10% of band 0's frequency at 1.2 V, and the divider counts at 1.1 times
        that bound.
-     - divider bench at 1.1 times the clamped maximum; counter from each unused state
-     - yes (benches/divider_speed.sp, benches/counter_states.sp)
+     - divider_at_speed (bench divider_speed); counter_recovery (bench counter_states)
+     - yes
    * - R-11
      - serious
-     - The band is frozen at start-up. A part that calibrates at -40 C and warms to 125 C sees its ring's
-       base current rise with temperature, so vctrl can leave the control range and lock is lost with no
-       new search. Every corner row still passes, because each corner searches at its own temperature.
-     - Compensate the ring's base current over temperature so that a band searched at either end stays
-       inside the control range across the whole range.
-     - a bench that locks at each temperature end with the band and trim chosen at the other
-     - no (listed in signoff/pending). The drift was simulated on the oscillator with the band searched at
-       each end (tt, 1.0 GHz), and one compensation attempt is recorded in the failure log
+     - The band is frozen at start-up. A part searched at -40 C at tt picks band 0, which spans 1.54 to
+       1.88 GHz at 125 C, and a part searched at 125 C picks band 6, which spans 0.44 to 0.73 GHz at -40 C.
+     - A ring whose frequency at fixed band and vctrl is nearly flat over temperature: a Vgs/R bias core on
+       xhigh_po poly, lvt ring inverters and a V-to-I whose falling threshold cancels the ring's slowing.
+     - temperature_retention (bench retention): search at one end, run at the other, both directions, both
+       bands where a count lies within one of 61
+     - yes
    * - R-12
      - serious
-     - A ring or divider that stops after lock leaves the fb-domain counter at its last count of 64. The
-       window start never reaches it through a synchroniser clocked by fb, so every later window reads 64
-       and lock stays set on a dead loop.
-     - The ref domain clears the fb counter asynchronously before each window and reads it a fixed number
-       of ref cycles after the window closes, with no acknowledgement from the fb domain.
-     - logic bench case: fb stops after lock, then a restart
-     - no (controller not built)
+     - A ring that stops after lock leaves the fb counter at 64, and lock stays set on a dead loop.
+     - The ref domain clears the fb counter asynchronously before each window and reads it eight ref cycles
+       after the window closes, with no acknowledgement from the fb domain.
+     - logic bench case fb_stops_after_lock; the planted fault fb_count_clear_on_fb
+     - yes
+   * - R-13
+     - serious
+     - The phase-step figures mixed a 0.29% frequency error into the 2 ns step, so the transistor run
+       overshot 38% where the linear loop gives 14%.
+     - Bench loop locks for 80 reference cycles before the step, and the model starts from the transistor
+       run's state at the stepped edge.
+     - agreement_settling and agreement_overshoot (bench loop)
+     - yes
+   * - R-14
+     - minor
+     - The counter is a Johnson counter whose feedback selects the length, not the TSPC synchronous counter
+       with terminal-count decode that the specification asks for.
+     - Build the specified counter, or record the deviation after three recorded attempts.
+     - divider_at_speed and counter_recovery on the new counter
+     - no (listed in signoff/pending)
+   * - R-15
+     - serious
+     - The pump's three amplifiers were checked only by transient steps, and the hold buffer overshot vmid
+       by 83 to 95 mV while C1 charged.
+     - AC loop gain of each amplifier with its real load, at least 45 degrees of margin at every corner.
+     - pump_amplifier_margin (bench pump_amps)
+     - yes
+   * - R-16
+     - minor
+     - The transistor loop ran only at N = 20, while the widest loop is N = 16 at ff_cold.
+     - Run N = 16 at ff_cold once with the trim from the table.
+     - a recorded run outside CI
+     - no (listed in signoff/pending)
+   * - R-17
+     - minor
+     - A bias enabled without fast is still 8% low after 8 us, so a restart that re-enables it without fast
+       spoils the first band decision.
+     - en rises only together with fast, in every path of the controller.
+     - an assertion in every logic bench case
+     - yes
+   * - R-18
+     - serious
+     - tt and ss_hot both picked band 2 at N = 20 with I_LSB*Kvco 25% apart, which one trim entry cannot hold.
+     - I_LSB is mirrored from the same temperature-flat core as the ring's base current, and the trim table
+       is filled from the model at all five corners.
+     - bandwidth_low, bandwidth_high and phase_margin at five corners (bench model); tools/fill_trim_table.py
+       reports the spread of every shared entry
+     - yes
+   * - R-19
+     - minor
+     - The divider bench took its speed target from the supply, while the ring is fastest hot.
+     - The target is 1.1 times the ring's clamped maximum measured at the same corner in the same run.
+     - divider_at_speed at five corners (bench divider_speed)
+     - yes
+   * - R-20
+     - serious
+     - At ss, 1.71 V and -40 C band 0 topped out at 0.91 GHz, and at ff and 125 C band 7 ran no slower than
+       1.17 GHz.
+     - The limits add ss_cold and ff_hot, and the ring is flat over temperature (R-11).
+     - every row at five corners
+     - yes
+   * - R-21
+     - serious
+     - The retention budget used the typical span and ignored the +-1 count, and band 0 kept only 3% of
+       headroom at ss and -40 C.
+     - Each corner is budgeted with its own span and the +-1 count, and band 0 holds 1.26 GHz or more at
+       1.2 V at ss and 1.71 V at both temperature ends.
+     - temperature_retention (both bands near 61); band_high at ss_cold and ss_hot (bench ring)
+     - yes
+   * - R-22
+     - serious
+     - At sf, 1.71 V and -40 C the bias stayed in its zero-current state, because the start-up's kick node
+       sat below the threshold of the device it drives.
+     - A start-up whose devices all have their sources on a rail, sensed from a node that sits at the supply
+       in the zero-current state.
+     - bias_start_dc at five corners (bench bias_start_dc, from the zero-current operating point); sf and fs
+       at both temperature ends run outside CI; the planted fault startup_pull_on_core_b
+     - yes
