@@ -1,0 +1,60 @@
+from pathlib import Path
+
+import pytest
+
+from tools import results_table
+
+CASES = Path(__file__).parent / "cases" / "results"
+CONFIG = CASES / "signoff" / "strake.toml"
+
+
+def write_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def row_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_values_sit_under_their_corners_and_misses_are_marked(tmp_path):
+    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic", "band_high,ss_cold,0.9,GHz,schematic",
+                                     "jitter,tt,25.9,ps,schematic", "own_floor,ff_hot,1,,schematic"])
+    text = results_table.render(CONFIG, values, "a test run")
+    cells = row_line(text, "band_high").split(" | ")
+    assert cells[2:7] == ["1.2", "no figure", "no figure", "**0.9** missed", "no figure"]
+    assert "model fitted to the schematic" in row_line(text, "jitter")
+    assert row_line(text, "jitter").split(" | ")[2:4] == ["**25.9** missed", "·"]
+    assert text.index("| band_high |") < text.index("own configuration") < text.index("| own_floor |")
+
+
+@pytest.mark.parametrize("order", [(30.0, 80.0), (80.0, 30.0)])
+def test_samples_fold_into_their_corner_at_the_worst(tmp_path, order):
+    values = write_values(tmp_path, [f"spread,ss_hot_sample_{number},{value},ps,schematic"
+                                     for number, value in enumerate(order, start=1)])
+    assert row_line(results_table.render(CONFIG, values, "run"), "spread").split(" | ")[3] == "80"
+
+
+def test_least_is_worst_for_a_floor(tmp_path):
+    values = write_values(tmp_path, ["band_high,tt,1.3,GHz,schematic", "band_high,tt,1.1,GHz,schematic"])
+    assert row_line(results_table.render(CONFIG, values, "run"), "band_high").split(" | ")[2] == "1.1"
+
+
+@pytest.mark.parametrize("lines", [["band_high,tt,fast,GHz,schematic"], ["band_high,nokit_corner,1.2,GHz,schematic"], []])
+def test_garbled_or_empty_values_fail(tmp_path, lines):
+    with pytest.raises(results_table.TableError):
+        results_table.render(CONFIG, write_values(tmp_path, lines), "run")
+
+
+def test_missing_file_and_missing_block_fail(tmp_path):
+    assert results_table.main([str(tmp_path / "absent.csv"), "--run", "run", "--config", str(CONFIG),
+                               "--readme", str(tmp_path / "README.md")]) == 1
+    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text("# no block\n")
+    assert results_table.main([str(values), "--run", "run", "--config", str(CONFIG), "--readme", str(readme)]) == 1
+    readme.write_text(f"head\n{results_table.BEGIN}\nstale figures\n{results_table.END}\ntail\n")
+    assert results_table.main([str(values), "--run", "run", "--config", str(CONFIG), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert text.startswith("head\n") and text.endswith("tail\n") and "stale figures" not in text and "| 1.2 |" in text
