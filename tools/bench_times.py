@@ -19,6 +19,7 @@ def main(spec_folder):
     print(f"{'bench':<18} {'corner':<10} {'minutes':>8}")
     for bench, corner, seconds in rows:
         print(f"{bench:<18} {corner:<10} {seconds / 60:8.1f}")
+    print(f"{'all benches':<29} {sum(seconds for _, _, seconds in rows) / 60:8.1f}")
 
 
 if __name__ == "__main__":
