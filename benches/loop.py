@@ -203,9 +203,9 @@ def bench_loop(corner):
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
 
     # MODEL OF THE SAME LOOP
-    began = simulator_seconds()
+    began = spice.simulator_seconds()
     params = comparison_params(corner, band, vctrl)
-    print(f"model_fit_cpu_s = {simulator_seconds() - began:.1f}")
+    print(f"model_fit_cpu_s = {spice.simulator_seconds() - began:.1f}")
 
     # FIRST FB EDGE WITH REF HELD LOW
     seeds = seed(corner, band)
@@ -221,9 +221,9 @@ def bench_loop(corner):
     # applied after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have
     # settled.
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
-    began = simulator_seconds()
+    began = spice.simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
-    print(f"transistor_run_cpu_s = {simulator_seconds() - began:.1f}")
+    print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
     transistor = judge(wave, corner, stepped)
 
     # AGREEMENT ON THE SAME STEP
@@ -370,11 +370,6 @@ def compare(corner, params, band, transistor, wave, stepped):
     print(f"overshoot_error_pct = {100 * abs(model_over - over) / over:.2f}")
 
 
-def simulator_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def own_seconds():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
@@ -385,7 +380,7 @@ def main(argv):
         raise MeasureError("usage: loop.py model|loop")
     corner = corner_from_environment()
     (bench_model if argv[1] == "model" else bench_loop)(corner)
-    print(f"{argv[1]}_cpu_s = {simulator_seconds() + own_seconds():.1f}")
+    print(f"{argv[1]}_cpu_s = {spice.simulator_seconds() + own_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
-import resource
 import sys
 
 from strake import pump
 from strake.bench import corner_from_environment
 from strake.measure import MeasureError
+from strake.spice import simulator_seconds
 
 
 def main():
@@ -22,12 +22,7 @@ def main():
     print(f"icp_ua = {slope * 1e6:.3f}")
     print(f"spe_signed_ps = {zero * 1e12:.2f}")
     print(f"spe_ps = {abs(zero) * 1e12:.2f}")
-    print(f"pump_cpu_s = {_simulator_seconds():.1f}")
-
-
-def _simulator_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    print(f"pump_cpu_s = {simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 
 import numpy as np
@@ -7,6 +6,7 @@ import numpy as np
 from strake import measure, spice
 from strake.bench import bits, corner_from_environment
 from strake.measure import MeasureError
+from strake.spice import simulator_seconds
 
 CONTROL_POINTS = (0.5, 0.85, 1.2)
 AMPLIFIERS = {  # the device whose gate is the amplifier's inverting input, and the node that gate senses
@@ -106,8 +106,7 @@ def main():
         print(f"pm_deg_{tag} = {margin:.2f}")
         print(f"crossover_mhz_{tag} = {crossing / 1e6:.3f}")
     print(f"pm_min_deg = {min(margins):.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"pump_amps_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"pump_amps_cpu_s = {simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
-import resource
 import sys
 
 from strake import measure, pump
 from strake.bench import REF_HZ, BandsAtVmid, corner_from_environment, oscillator
 from strake.measure import MeasureError
+from strake.spice import simulator_seconds
 
 DIVIDE = 20
 CONTROL_RANGE = (0.5, 1.2)
@@ -71,12 +71,7 @@ def main():
     ripple = measure.fourier_amplitude(lock.wave["time"], lock.wave["vctrl"], REF_HZ, start, RIPPLE_CYCLES)
     print(f"v1_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {measure.spur_dbc(kvco, ripple, REF_HZ):.2f}")
-    print(f"spur_cpu_s = {_simulator_seconds():.1f}")
-
-
-def _simulator_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    print(f"spur_cpu_s = {simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

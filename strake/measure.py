@@ -265,8 +265,8 @@ def band_overlap_pct(lows, highs):
     return float(np.min(100.0 * overlap / wider))
 
 
-def search_band(freq_at_vmid, target_hz, keep_count=61, window=64):
-    """Band chosen by the controller's 3-step binary search (band 7 slowest) from the frequency of each band at vmid."""
+def _search_target(freq_at_vmid, target_hz):
+    """target_hz as a positive number, once freq_at_vmid is known to hold eight bands."""
     try:
         size = len(freq_at_vmid)
     except TypeError:
@@ -276,6 +276,12 @@ def search_band(freq_at_vmid, target_hz, keep_count=61, window=64):
     target_hz = _number("target_hz", target_hz)
     if target_hz <= 0:
         raise MeasureError(f"target_hz must be positive, got {target_hz!r}")
+    return target_hz
+
+
+def search_band(freq_at_vmid, target_hz, keep_count=61, window=64):
+    """Band chosen by the controller's 3-step binary search (band 7 slowest) from the frequency of each band at vmid."""
+    target_hz = _search_target(freq_at_vmid, target_hz)
 
     # read only the three bands tried, since a lazy sequence may simulate each one on demand
     band = 0
@@ -298,15 +304,7 @@ def search_band_candidates(freq_at_vmid, target_hz, keep_count=61, window=64, sl
     A count of keep_count - slack to keep_count + slack keeps or drops its bit, so both branches are followed.
     Only the bands tried on some branch are read. Returns the bands in increasing order.
     """
-    try:
-        size = len(freq_at_vmid)
-    except TypeError:
-        raise MeasureError(f"freq_at_vmid is not a sequence: {freq_at_vmid!r}") from None
-    if size != 8:
-        raise MeasureError(f"freq_at_vmid needs 8 bands, got {size}")
-    target_hz = _number("target_hz", target_hz)
-    if target_hz <= 0:
-        raise MeasureError(f"target_hz must be positive, got {target_hz!r}")
+    target_hz = _search_target(freq_at_vmid, target_hz)
     if slack < 0:
         raise MeasureError(f"slack must not be negative, got {slack!r}")
 

@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -67,3 +68,9 @@ def run_deck(deck_text, folder, name, timeout_s=3600):
         if ERROR_MARKERS.search(line) or ("failed!" in line and "meas" in line.lower()):
             raise MeasureError(f"ngspice on {deck_path} reported: {line.strip()} (see {log_path})")
     return text
+
+
+def simulator_seconds():
+    """CPU seconds of the simulator runs this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -130,14 +129,13 @@ def main():
                      "one_cycle_ratio": one_cycle / held, "growth_ratio": growth / held,
                      "edge_rms_ratio": ratio, "edge_correlation": correlation})
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = {"corner": "tt", "band": arguments.band, "vctrl_v": arguments.vctrl, "f0_hz": frequency, "cycles": arguments.cycles,
               "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "white_per_node_a2_per_hz": list(per_node),
               "sigma_a": list(sigmas), "predicted_fs": 1e15 * math.sqrt(held),
               "period_jitter_stationary_fs": 1e15 * math.sqrt(predicted), "hold_cycles": HOLD_CYCLES,
               "period_jitter_held_fs": 1e15 * math.sqrt(held),
               "period_jitter_cyclostationary_fs": 1e15 * math.sqrt(cyclostationary), "runs": rows,
-              "cpu_s": usage.ru_utime + usage.ru_stime}
+              "cpu_s": spice.simulator_seconds()}
     (arguments.folder / "jitter_check.json").write_text(json.dumps(result, indent=1) + "\n")
 
     print(f"f0_ghz = {frequency / 1e9:.4f}")
