@@ -40,13 +40,20 @@ xoff_core_p core_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=
 xoff_core_b core_b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * IBASE REFERENCE
+* Twelve PMOS units, so the V-to-I's base units copy 18 uA at a 1:1 ratio
 xmp_ibase0 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_ibase1 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_ibase2 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_ibase3 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_ibase4 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_ibase5 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn_ibase ibase_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; reference unit, 9 uA
+xmp_ibase6 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_ibase7 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_ibase8 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_ibase9 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_ibase10 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_ibase11 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmn_ibase ibase_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; reference unit, 18 uA, long lvt for low flicker noise
 
 * ILSB SINK
 * One unit's 1.5 uA into an NMOS unit pair on vcasn, copied once into the PMOS reference
@@ -67,13 +74,15 @@ xmp_vcasn0 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=
 xmp_vcasn1 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_vcasn2 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmn_vcasn vcasn_ref vcasn_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 4.5 uA
-xmn_vcasp vcasp_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; a copy of the reference unit, 9 uA
-xmp_vcasp vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmn_vcasp vcasp_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; a copy of the reference unit, 18 uA
+xmp_vcasp0 vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; two, so that each carries 9 uA
+xmp_vcasp1 vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * FILTERS
 * Each line is an RC near 92 kHz at typical, with a transmission gate across the resistor
-* while fast is high. The capacitors are kept small and the resistors large because the
-* reference current alone must slew each line from its rail within the fast window.
+* while fast is high. The base-current line is near 47 kHz instead, because its noise reaches
+* the ring. The capacitors are kept small and the resistors large because the reference
+* current alone must slew each line from its rail within the fast window.
 * The off switches are long, because the leakage of a short one shifts a line by tens of
 * millivolts through its megohm resistor when hot.
 xr_ilsb ilsb_ref ilsb_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=647
@@ -82,10 +91,10 @@ xsw_ilsb_n ilsb_p fast ilsb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1
 xsw_ilsb_p ilsb_p fastb ilsb_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xoff_ilsb ilsb_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-xr_ibase ibase_ref ibase_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=113.6
+xr_ibase ibase_ref ibase_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=227.2 ; about 1.3 MOhm
 xc_ibase ibase_n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, the ring's current noise matters most
-xsw_ibase_n ibase_n fast ibase_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; lvt, a standard switch is nearly off at 0.75 V at ss and -40 C
-xsw_ibase_p ibase_n fastb ibase_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xsw_ibase_n ibase_n fast ibase_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt, a standard switch is nearly off at 0.75 V at ss and -40 C
+xsw_ibase_p ibase_n fastb ibase_ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; both wide, to slew the 23 base units' gates in the fast window
 xoff_ibase ibase_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 xr_vcasp vcasp_ref vcasp vss sky130_fd_pr__res_xhigh_po w=0.35 l=454

@@ -18,8 +18,13 @@ vload load 0 {vdd/2}
 xlsb src_lsb ilsb_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlsb_cas drain_lsb vcasp src_lsb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vlsb drain_lsb load 0
-xbase drain_base ibase_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbase drain_base ibase_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vbase load drain_base 0
+
+* NEXT STAGE
+* The V-to-I's base units load ibase_n, so the line settles against its real gate area.
+xvtoi vdd 0 vmid ibase_n vbp vbn vtoi
+cw_ibase ibase_n 0 30f
 
 * ZERO-CURRENT STATE
 * The operating point is solved with the core held off, and the start-up's own node left free so that

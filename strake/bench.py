@@ -65,6 +65,10 @@ def bits(value, names):
 
 OSCILLATOR = """
 .option method=trap
+* At ff and -40 C Newton did not converge on the operating point of bands 6 and 7 with the first stage
+* forced low, where some nodes are held only by junctions and off devices. A 1 TOhm shunt on every node
+* removes the singular case and moves no current that matters.
+.option rshunt=1e12
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
@@ -94,14 +98,11 @@ wrdata {data} v(osc) v(vmid) v(temperature)
 """
 
 
-def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
-    """Frequency of the biased ring at one band and control voltage (None: at vmid, as during the band search),
-    with the prescaler and output buffer as load. Returns (frequency in Hz, vmid in V)."""
+def _free_running(corner, band, vctrl, name, stop_ns):
     data = corner.folder / f"{name}.txt"
-    stop = settle_ns + cycles * 2.2
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
     body = OSCILLATOR.format(control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
-                             stop=f"{stop:.1f}", data=data)
+                             stop=f"{stop_ns:.1f}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
                    corner.folder, name)
@@ -109,8 +110,37 @@ def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
     simulated = float(wave["temperature"][0])
     if abs(simulated - corner.temp) > 0.01:
         raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
+    return wave
+
+
+def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
+    """Frequency of the biased ring at one band and control voltage (None: at vmid, as during the band search),
+    with the prescaler and output buffer as load. Returns (frequency in Hz, vmid in V)."""
+    wave = _free_running(corner, band, vctrl, name, settle_ns + cycles * 2.2)
     frequency = measure.frequency(wave["time"], wave["osc"], corner.vdd / 2, t_start=settle_ns * 1e-9)
     return frequency, float(wave["vmid"][-1])
+
+
+def even_frequency(time, value, level, t_start, t_stop):
+    """Mean frequency over the largest even number of periods between rising crossings inside [t_start, t_stop].
+    The prescaler loads alternate ring cycles differently, so an odd count is off by up to half that difference."""
+    edges = measure.crossings(time, value, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings from {t_start:g} to {t_stop:g} s, at least 3 needed")
+    edges = edges[:edges.size - (edges.size - 1) % 2]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def drift(corner, band, vctrl, name, early_ns=500.0, late_ns=2000.0, window_ns=20.0):
+    """Frequency of the free-running ring in two windows centred on early_ns and late_ns after its start, from
+    one run. Returns (early, late) in Hz."""
+    if not 0 < window_ns < early_ns < late_ns:
+        raise MeasureError(f"windows of {window_ns:g} ns at {early_ns:g} and {late_ns:g} ns do not fit one run")
+    wave = _free_running(corner, band, vctrl, name, late_ns + window_ns)
+    level = corner.vdd / 2
+    return tuple(even_frequency(wave["time"], wave["osc"], level, (centre - window_ns / 2) * 1e-9,
+                                (centre + window_ns / 2) * 1e-9) for centre in (early_ns, late_ns))
 
 
 class BandsAtVmid:

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from strake import bench
@@ -123,3 +124,54 @@ def test_oscillator_rejects_a_run_at_the_wrong_temperature(monkeypatch, tmp_path
     corner = _stub_corner(monkeypatch, tmp_path, 25, 125)
     with pytest.raises(MeasureError, match=r"ran at 25 C, not at the corner's 125 C"):
         bench.oscillator(corner, 0, None, "stub_wrong", cycles=10, settle_ns=2.0)
+
+
+# FREQUENCY EARLY AND LATE IN ONE RUN
+
+def _square(periods, high=1.8, step=1e-12):
+    """A clock that rises at 0 and then after each of periods, high for the first half of each."""
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(-0.5e-9, rises[-1] + 0.5e-9, step)
+    cycle = np.searchsorted(rises, time, side="right") - 1
+    lengths = np.append(periods, periods[-1])
+    value = np.where((cycle >= 0) & (time - rises[np.maximum(cycle, 0)] < lengths[np.maximum(cycle, 0)] / 2), high, 0.0)
+    return time, value
+
+
+def test_even_frequency_takes_whole_pairs_of_cycles():
+    time, value = _square([0.9e-9, 1.1e-9] * 6)
+    assert bench.even_frequency(time, value, 0.9, -0.1e-9, 8.05e-9) == pytest.approx(1e9, rel=1e-3)
+    # Ten rises in the window give nine periods, five of them short, which read 1.011 GHz. The last one is dropped.
+    assert bench.even_frequency(time, value, 0.9, -0.1e-9, 8.95e-9) == pytest.approx(1e9, rel=1e-3)
+    assert bench.even_frequency(time, value, 0.9, 0.5e-9, 9.5e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_even_frequency_needs_three_edges():
+    time, value = _square([1e-9] * 6)
+    with pytest.raises(MeasureError, match="at least 3 needed"):
+        bench.even_frequency(time, value, 0.9, 0.5e-9, 2.5e-9)
+
+
+CHIRP_RING = """.subckt ring vdd vss vbp vbn band2 band1 band0 out
+* 1 GHz at the start, rising by 10 MHz a nanosecond
+bclock out vss v = 0.9 + 0.9 * sin(2 * pi * (1e9 * time + 0.5e16 * time * time))
+rn1 n1 vss 1k
+.ends ring
+"""
+
+
+def test_drift_reads_the_early_and_the_late_window(monkeypatch, tmp_path):
+    corner = _stub_corner(monkeypatch, tmp_path, 25, 25)
+    cells = STUB_CELLS[:STUB_CELLS.index(".subckt ring")] + CHIRP_RING + STUB_CELLS[STUB_CELLS.index(".subckt prescaler"):]
+    corner.netlist.write_text(cells)
+    early, late = bench.drift(corner, 2, 0.88, "stub_drift", early_ns=10.0, late_ns=30.0, window_ns=4.0)
+    assert early == pytest.approx(1.1e9, rel=5e-3)
+    assert late == pytest.approx(1.3e9, rel=5e-3)
+
+
+@pytest.mark.parametrize("early, late, window", [(10.0, 5.0, 2.0), (10.0, 30.0, 0.0), (3.0, 30.0, 4.0)])
+def test_drift_rejects_windows_that_do_not_fit(monkeypatch, tmp_path, early, late, window):
+    corner = _stub_corner(monkeypatch, tmp_path, 25, 25)
+    with pytest.raises(MeasureError, match="do not fit one run"):
+        bench.drift(corner, 2, 0.88, "stub_bad", early_ns=early, late_ns=late, window_ns=window)
+
