@@ -99,6 +99,28 @@ of the block named, at the corner named.
 - The old R_vi (high_po) rose 8.8% from -40 to 125 C, which turned the tuning curve about vmid. R_vi is
   now xhigh_po, which moves by less than 0.4%.
 
+- The ring's frequency crept up after its start, because the bottom plates of the bank capacitors behind open
+  switches floated on the switches' junctions and leakage and settled over microseconds. Free-running at tt,
+  band 2 and vctrl = 0.88 V, it rose from 1.11215 GHz at 0.5 us to 1.11261 GHz at 2 us (+414 ppm, each
+  read over a 20 ns window). This drift is why the loop bench waits 80 locked cycles before
+  its step. Every bank bit's plate now has an xhigh_po keeper of about 350 kOhm to its stage node, and the
+  same run reads 1.133128 and 1.133127 GHz (-0.3 ppm, tools/ring_drift.py at tt, schematic, 483 s of CPU). An ideal 300 kOhm resistor in its place had made the ring about
+  1.2% faster, but the kit's resistor slowed band 0 at ss_hot and 1.2 V from 1.288 to 1.260 GHz, against
+  the 1.26 GHz of headroom. The fixed load capacitors were cut from 3 x 3 to 2.75 x 2.75 um, which brings it
+  back to 1.289 GHz. A keeper to vss gave the same 1.260 GHz. A long PMOS leaker gated by the band bit
+  dropped band 0 to 1.170 GHz, because while it conducts it puts the switch's junction on the stage node.
+- The nine keepers make every oscillator deck slower. The kit's xhigh_po is a subcircuit whose body resistor
+  is an expression of its own voltages, and one deck of band 0 at 0.5 V at tt took 6.9 s of CPU against
+  6.2 s without the keepers and 4.9 s on the previous oscillator (ngspice in the kit's compatibility mode).
+  The other part of the rise comes with the V-to-I's and bias's new devices. Merging the V-to-I's wide
+  repeated devices into multi-finger devices gave the same currents and saved nothing. Narrow units
+  (w=2) cannot be merged, because a 12-finger or 22-finger device falls into another model bin and its
+  current moves by 5 to 6%.
+- With the lvt NMOS starving devices, Newton did not converge on the oscillator deck's operating point at ff
+  and -40 C for bands 6 and 7 with the first stage forced low (3 of 32 band and vctrl cases, each given 15 s).
+  The previous oscillator converged in all 32. The oscillator deck in strake/bench.py now has a 1 TOhm
+  rshunt, with which all 32 converge.
+
 ## Divider
 
 - A plain Johnson counter with mode-selected feedback had parasitic loops (period 3 in mode 01, period 2 in
@@ -262,8 +284,22 @@ band 2, trim 8).
   temperature. Flicker noise of NMOS devices at l=0.3 sets it in both: the V-to-I's vbn mirror diode, whose
   noise reaches all three NMOS starving devices at once, and the starving devices themselves. The bias's
   base current comes next, through its 92 kHz filter. The ring's white noise alone would give 3.0 ps, and
-  the loop at about 2 MHz suppresses little of the flicker above a few hundred kHz. The estimated effect of
-  candidate changes is in doc/jitter.md. The ring, V-to-I and bias are unchanged for it so far.
+  the loop at about 2 MHz suppresses little of the flicker above a few hundred kHz.
+
+  Attempt 1 (netlist copies, the estimate at the N = 16 lock point of a band search at vmid, with a loop set
+  to 1.95 MHz at each divide from the Kvco measured there): the previous oscillator gave 28.3 ps by this
+  method. With the NMOS starving devices, the vbn mirror diode, the V-to-I's base units and the bias's
+  reference unit made lvt it gave 10.2 ps (ring 3.0, V-to-I 8.8, bias 3.8). Base units of w=1 l=4 as well
+  gave 9.8 ps, and a 1:1 vbn mirror (diode w=48) instead 8.9 ps. The V-to-I's PMOS diode, its vbn diode and
+  the base current's reference unit were then the largest sources.
+
+  Attempt 2 (same method): vbp mirror 1:2 and vbn mirror 1:1 with the V-to-I's current doubled, 22 base units
+  of 18 uA (lvt w=2 l=4), and the base-current filter at 47 kHz gave 6.09 ps (ring 3.06, V-to-I 4.71, bias
+  1.27, filter 1.68, pump 1.05). With the bank keepers and the smaller fixed loads of the ring it gave 6.03 ps.
+
+  Attempt 3, in the netlist: the same design in bench model at tt gives 6.40 ps at N = 20 (ring 3.30, V-to-I
+  4.94, bias 1.31, filter 1.68, pump 1.05), which meets the 12 ps row and the 9 ps stretch. Details are in
+  doc/jitter.md.
 - The first decks of the estimate ran without the kit's compatibility mode (ngbehavior=hsa, which the sign-off
   tool's .spiceinit sets). The pump's two-finger PMOS then failed BSIM4's parameter check with a negative
   Vsat, and the ring ran 6% fast at the same vctrl. The check script writes the same settings into its own

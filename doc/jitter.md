@@ -42,34 +42,36 @@ the sampling delay.
 ## Result
 
 The figures below are from bench model at tt (`signoff sim signoff/strake.toml model --corner tt`), on the
-oscillator flattened over temperature. They are model figures, built on the schematic with estimated wire
-loads and on the model's linear loops after trim. Bench model hands over the lock point of the loop with the
-least bandwidth (N = 16, band 6, vctrl = 0.922 V), and the worst divide is N = 16.
+low-noise oscillator described below. They are model figures, built on the schematic with estimated wire loads
+and on the model's linear loops after trim. Bench model hands over the lock point of the loop with the least
+bandwidth (N = 20, band 3, vctrl = 0.838 V), and the worst divide is N = 20. The trim table in that run was
+still the one fitted to the previous oscillator, and it gave bandwidths of 1.99 to 2.05 MHz at tt.
 
-| source | share at N = 16 (ps rms) |
+| source | share at N = 20 (ps rms) |
 |---|---|
-| ring | 6.71 |
-| V-to-I | 23.58 |
-| bias | 8.16 |
-| pump | 1.03 |
-| filter resistor | 1.65 |
-| reference path | 0.015 |
+| ring | 3.30 |
+| V-to-I | 4.94 |
+| bias | 1.31 |
+| pump | 1.05 |
+| filter resistor | 1.68 |
+| reference path | 0.016 |
 | divider path | 0.017 |
-| **total** | **25.9** |
+| **total** | **6.40** |
 
-The total is 25.7 ps at N = 18 and 25.9 ps at N = 20. The specification's limit is 12 ps (9 ps stretch), so
-the row is missed by more than twice. The first oscillator gave 39.1 ps in the same bench.
+The total is 6.39 ps at N = 16 and 6.31 ps at N = 18. The specification's limit is 12 ps and its stretch 9 ps,
+so both are met by this estimate. The previous oscillator gave 25.9 ps and the first one 39.1 ps in the same
+bench.
 
 | figure at the lock point | value |
 |---|---|
-| ring frequency | 0.798 GHz |
-| Kvco, from a 10 mV step of vctrl | 0.529 GHz/V |
-| df/dvbp, df/dvbn | −1.086, 3.79 GHz/V |
-| Kvco from the gate-line sensitivities, over the direct step | 1.005 |
-| sensitivity rms, mean | 0.668, 0.071 ps/fC |
-| lock pulse (both pump currents on) | 231 ps |
-| ring's white noise alone, through the loop | 3.0 ps |
-| CPU time of the estimate | 140 s |
+| ring frequency | 0.997 GHz |
+| Kvco, from a 10 mV step of vctrl | 0.681 GHz/V |
+| df/dvbp, df/dvbn | −1.173, 5.457 GHz/V |
+| Kvco from the gate-line sensitivities, over the direct step | 1.040 |
+| sensitivity rms, mean | 0.733, 0.080 ps/fC |
+| lock pulse (both pump currents on) | 233 ps |
+| ring's white noise alone, through the loop | 3.1 ps |
+| CPU time of the estimate | 195 s |
 
 ![Estimated phase noise at tt](phase_noise_tt.png)
 
@@ -103,40 +105,46 @@ power, so the response is linear. The estimate itself weights the white noise by
 occurs, which gives 353 fs here. The check took 793 s of CPU. It does not cover flicker, the gate lines, the
 pump, the filter or the loop's shaping.
 
-## What dominates and what would fix it
+## What set the noise and what was changed
 
-Flicker noise of NMOS devices at l=0.3 dominates. The V-to-I's vbn mirror diode (xdioden, w=12 l=0.3) gives
-82 Hz/√Hz of frequency noise at 1 MHz, five times any other device, because its noise reaches all three
-NMOS starving devices at once and the ring is 3.5 times more sensitive to vbn than to vbp. Next come the
-PMOS mirror diode and copy of the V-to-I (xdiodep 17, xcopyp 13 Hz/√Hz), the bias's base-current
-reference unit (xmn_ibase, 12.5 Hz/√Hz) and each of the V-to-I's 14 base units (8 Hz/√Hz). The ring's own
-share comes from its NMOS starving devices (xns1 to xns3, w=48 l=0.3, 3.8 ps each). The inverters, now
-lvt, are minor, and the PMOS starving devices give 0.7 ps each.
+On the previous oscillator flicker noise of NMOS devices at l=0.3 dominated. The V-to-I's vbn mirror diode
+(w=12 l=0.3) gave 82 Hz/√Hz of frequency noise at 1 MHz, five times any other device, because its noise reached
+all three NMOS starving devices at once through a 1:4 mirror. Next came the ring's own NMOS starving devices
+(3.8 ps each) and the bias's base-current reference unit behind its 92 kHz filter.
 
-We estimated a few changes on copies of the netlist under build/, without touching analog/. Each run searched
-the band again at vmid, set vctrl for 1.0 GHz, and used a loop at trim 8 with the Kvco measured there, at
-N = 20 only. Figures are in ps rms.
+The kit's lvt NMOS has far less flicker noise than the standard device at the same size and current, so the
+oscillator now uses it wherever a device's noise reaches the starving gates. We changed, in the order tried:
 
-| change, each row adding to the one above | band | ring | V-to-I | bias | total |
-|---|---|---|---|---|---|
-| as drawn | 3 | 6.8 | 23.6 | 7.8 | 25.9 |
-| vbn diode w=40 l=1, NMOS starving devices w=160 l=1 (same W/L) | 7 | 7.5 | 11.0 | 9.0 | 16.1 |
-| base-current filter resistor four times longer (corner near 23 kHz) | 7 | 7.6 | 10.8 | 2.8 | 13.6 |
+- the NMOS starving devices, the vbn mirror diode, the V-to-I's base units and the bias's reference unit to lvt,
+- the base unit from w=4 l=1 to w=2 l=4,
+- the vbn mirror from 1:4 to 1:1 (diode w=48, equal to each starving device) and the vbp mirror from 1:4 to
+  1:2, with the V-to-I's current doubled so that the ring's current stays the same,
+- the base current from 21 units of 9 µA to 22 units of 18 µA, and the base-current filter corner from 92 to
+  47 kHz at tt,
+- a keeper resistor on every bank bit's bottom plate (for the ring's frequency drift, not for noise).
 
-- Longer NMOS devices make the ring faster at the same current, so the band for 1.0 GHz moved from 3 to 7,
-  the slowest band, at vctrl = 0.73 V. A further step (the base units, their reference unit and the cascode
-  copy at w=12 l=3, and the PMOS gate-line mirrors at w=96 l=1.5) left no band that reaches 1.0 GHz, and
-  that run was dropped.
-- In the last row the PMOS diode gives 17.5 Hz/√Hz at 1 MHz, the vbn diode 10.7 and each base unit 9.3
-  (35 for the 14 together). At three times their width and length these would bring the V-to-I's share near
-  5 ps and the total near 10 ps. That figure is scaled from the last run, not simulated.
-- A filter corner near 23 kHz settles in about 7 µs once fast is released, which the bias wait and the lock
-  time budget must allow for.
+The table gives the estimate after each step. The first three rows ran the estimate on netlist copies at the
+N = 16 lock point that a band search at vmid gives, with a loop set to 1.95 MHz at each divide from the Kvco
+measured there. The last row is the bench model run above.
 
-So the estimate says that 12 ps needs every mirror device that feeds the starving gates at several times its
-present area at the same W/L (the vbn diode first), a lower base-current filter corner, and a band plan that
-keeps 1.0 GHz inside a band with the faster ring. The stretch of 9 ps needs more, for example a smaller share
-of the ring's current from the noisy mirrors.
+| change, each row adding to the one above | ring | V-to-I | bias | total (ps rms) |
+|---|---|---|---|---|
+| previous oscillator (same method) | 7.2 | 25.8 | 9.2 | 28.3 |
+| lvt NMOS starving devices, vbn diode, base and reference units | 3.0 | 8.8 | 3.8 | 10.2 |
+| mirrors 1:1 and 1:2, V-to-I current doubled, 18 µA base units of w=2 l=4, 47 kHz filter | 3.1 | 4.7 | 1.3 | 6.1 |
+| bank keepers, bench model at N = 20 | 3.3 | 4.9 | 1.3 | 6.4 |
+
+What is left is spread out. The V-to-I's share comes from its vbn diode (11.8 Hz/√Hz at 1 MHz) and the two
+halves of its vbp diode (11.0 each), then the PMOS copies (4.5 each). The ring's share comes from its NMOS
+starving devices (1.66 ps each) and PMOS starving devices (0.72 ps each), and the ring's white noise alone
+gives 3.1 ps. The filter resistor and the pump follow at 1.7 and 1.1 ps.
+
+The cost is current. The V-to-I's two mirror branches now carry the vbp current and a full stage current, so
+the V-to-I draws 1.73 mA at tt against 0.57 mA before. In a scratch deck of bias, V-to-I, ring, prescaler and
+output buffer (band 3, vctrl = 0.84 V, tt, schematic, not a bench of the project) their supply current rose
+from 2.42 to 3.65 mA, about 2.2 mW more than the 4.76 mW that bench loop measured for the whole PLL on the
+previous oscillator. That is near 7 mW against the 14 mW of the specification. The ring's own current and the
+band plan are kept.
 
 ## Limits of the estimate
 
