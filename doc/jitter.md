@@ -78,13 +78,13 @@ bench.
 ## Second method
 
 `make jitter-check` runs tools/jitter_check.py at tt outside CI, on the kit's library in plain ngspice. It
-repeats the sensitivity and the frozen-cycle .noise at the lock point of N = 20 (band 3, vctrl = 0.872 V),
-then puts seeded trrandom currents on the three stage nodes of a free-running ring for 500 cycles. Each
-current is white at the cycle mean of the ring's own white current density into that node, as .noise gives
-it (1.26e-22 A²/Hz), and each value is held for 1/17 of a cycle (the prediction weights each harmonic of the
-sensitivity by the hold's sinc²). A quiet copy in the same run gives the reference edges. The predicted
-period jitter is 321 fs, far above the solver's own edge noise of about 10 fs, and each held value carries
-about 0.06 fC, far below the 3 fC kicks.
+repeats the sensitivity and the frozen-cycle .noise at band 3 and vctrl = 0.872 V (1.021 GHz on this
+oscillator, near the lock point of N = 20 at 0.838 V), then puts seeded trrandom currents on the three stage
+nodes of a free-running ring for 500 cycles. Each current is white at the cycle mean of the ring's own white
+current density into that node, as .noise gives it (1.22e-22 A²/Hz), and each value is held for 1/17 of a
+cycle (the prediction weights each harmonic of the sensitivity by the hold's sinc²). A quiet copy in the same
+run gives the reference edges. The predicted period jitter is 302 fs, far above the solver's own edge noise
+of about 10 fs, and each held value carries about 0.06 fC, far below the 3 fC kicks.
 
 Two figures are compared with the prediction. The period jitter tests the whole chain from noise density
 to jitter. The edge-by-edge figure records the injected currents and integrates them through the
@@ -92,17 +92,17 @@ sensitivity, so it tests the sensitivity itself without the statistics of a fini
 
 | figure (make jitter-check, tt, schematic) | seed 11 | seed 12 |
 |---|---|---|
-| predicted period jitter | 321 fs | 321 fs |
-| simulated, delay change over one cycle | 330 fs | 307 fs |
-| simulated, growth of the delay variance over 1 to 8 cycles | 356 fs | 346 fs |
-| rms of the delay change per cycle, simulated over predicted from the injected currents | 0.990 | 0.965 |
-| correlation of the two | 0.931 | 0.936 |
+| predicted period jitter | 302 fs | 302 fs |
+| simulated, delay change over one cycle | 295 fs | 294 fs |
+| simulated, growth of the delay variance over 1 to 8 cycles | 303 fs | 287 fs |
+| rms of the delay change per cycle, simulated over predicted from the injected currents | 0.952 | 0.982 |
+| correlation of the two | 0.931 | 0.927 |
 
-The edge-by-edge rms agrees within 1 to 4%. The period jitter of one run of 500 cycles is known to about 4%
-(over one cycle) and 8% (over 1 to 8 cycles), and the simulated figures lie within 11% of the prediction.
+The edge-by-edge rms agrees within 2 to 5%. The period jitter of one run of 500 cycles is known to about 4%
+(over one cycle) and 8% (over 1 to 8 cycles), and the simulated figures lie within 5% of the prediction.
 On the first oscillator the same check at 0.076 of the noise power gave ratios within 0.3% of those at full
 power, so the response is linear. The estimate itself weights the white noise by where in the cycle it
-occurs, which gives 353 fs here. The check took 793 s of CPU. It does not cover flicker, the gate lines, the
+occurs, which gives 329 fs here. The check took 1427 s of CPU. It does not cover flicker, the gate lines, the
 pump, the filter or the loop's shaping.
 
 ## What set the noise and what was changed
