@@ -116,6 +116,13 @@ of the block named, at the corner named.
   repeated devices into multi-finger devices gave the same currents and saved nothing. Narrow units
   (w=2) cannot be merged, because a 12-finger or 22-finger device falls into another model bin and its
   current moves by 5 to 6%.
+- The noise changes (doc/jitter.md) moved the drift over temperature of every band by about -1.5 points and
+  kept the spread between bands. From -40 to 125 C at vmid (oscillator deck, schematic) band 0 now moves by
+  -7.8, -2.9 and -5.8% at tt, ss and ff (was -6.6, -1.6 and -4.4), band 3 by -3.1, +2.0 and -2.0% (was -1.5,
+  +3.8 and -0.3) and band 7 by +0.2, +5.5 and +0.4% (was +1.9, +7.2 and +2.1). The retention bench's least
+  margin is 15.7% at tt, 5.4% at ss_hot and ss_cold and 8.0% at ff_hot and ff_cold (was 14.1, 6.8 and
+  10.7%). At ss the least case is band 0 searched hot and run cold, and at ff band 7 searched cold and run
+  hot, where the smaller fixed loads made band 7 about 1% faster.
 - With the lvt NMOS starving devices, Newton did not converge on the oscillator deck's operating point at ff
   and -40 C for bands 6 and 7 with the first stage forced low (3 of 32 band and vctrl cases, each given 15 s).
   The previous oscillator converged in all 32. The oscillator deck in strake/bench.py now has a 1 TOhm

@@ -143,8 +143,8 @@ The cost is current. The V-to-I's two mirror branches now carry the vbp current 
 the V-to-I draws 1.73 mA at tt against 0.57 mA before. In a scratch deck of bias, V-to-I, ring, prescaler and
 output buffer (band 3, vctrl = 0.84 V, tt, schematic, not a bench of the project) their supply current rose
 from 2.42 to 3.65 mA, about 2.2 mW more than the 4.76 mW that bench loop measured for the whole PLL on the
-previous oscillator. That is near 7 mW against the 14 mW of the specification. The ring's own current and the
-band plan are kept.
+previous oscillator. That is near 7 mW against the 14 mW of the specification. The ring's own current is
+kept, and the bands at tt moved up by 1 to 3% (bench ring).
 
 ## Limits of the estimate
 
