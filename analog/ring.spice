@@ -15,7 +15,7 @@ xcf1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 ; fixed load, dilutes the g
 * by 0.04% from 0.5 to 2 us.
 xc100 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xs10 b10 band0 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18
-xk10 b10 n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 350 kOhm, well above the bit's impedance at 1 GHz
+xk10 b10 n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; about 370 kOhm, well above the bit's impedance at 1 GHz
 xc110 n1 b11 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xc111 n1 b11 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xs11 b11 band1 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 as=2.784 ad=2.784 ps=19.78 pd=19.78
