@@ -14,8 +14,8 @@ DIVIDE = 20
 MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
 PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down pulse
-PRE_STEP_CYCLES = 80
-RUN_AFTER_STEP = 2.2e-6
+PRE_STEP_CYCLES = 25
+RUN_AFTER_STEP = 1.6e-6
 LOCK_CYCLES = 10
 EDGE = 100e-12
 REF_SOURCE_OHMS = 200
@@ -216,10 +216,8 @@ def bench_loop(corner):
     print(f"first_fb_ns = {first[0] * 1e9:.3f}")
 
     # LOCK, THEN A 2 NS PHASE STEP
-    # The ring starts from an operating point in which it does not run, and the bottom plates of its off bank
-    # capacitors then settle over microseconds, which moved the first ring by 0.16% (band 2, tt). The step is
-    # applied after PRE_STEP_CYCLES in lock, once most of that drift and the preset's own frequency error have
-    # settled.
+    # The step waits PRE_STEP_CYCLES in lock, so that the preset's own frequency error has settled and the
+    # model can start from a locked state.
     stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
     began = spice.simulator_seconds()
     wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
@@ -345,10 +343,9 @@ def state_at_step(wave, edge_times, offsets, stepped):
 def compare(corner, params, band, transistor, wave, stepped):
     """Settling and overshoot of the model against the transistor run's, on the same step from the same state.
 
-    The ring's frequency still creeps up after the step as its off bank plates settle, so the transistor loop
-    holds a steady phase offset that tracks it (up to -70 ps at ss_hot), and its vctrl keeps falling. The model
+    The transistor loop holds a small steady phase offset in lock, which the model has no cause for. The model
     therefore starts from the stepped edge's offset less that steady offset, with its band curve anchored at the
-    vctrl of the locked cycle before the step rather than at the run's end."""
+    vctrl of the locked cycles before the step."""
     settle, over, _, edge_times, offsets = transistor
     before = (edge_times > stepped - (LOCK_CYCLES + 0.5) / REF_HZ) & (edge_times < stepped - 0.5 / REF_HZ)
     if np.count_nonzero(before) != LOCK_CYCLES or np.ptp(offsets[before]) > 50e-12 or np.max(np.abs(offsets[before])) > 100e-12:
