@@ -149,9 +149,11 @@ def test_compare_needs_a_locked_loop_before_the_step(tmp_path):
 
 def test_compare_starts_the_model_from_the_step_less_the_steady_offset(tmp_path, capsys):
     start = 5e-9
-    edges = start + PERIOD * np.arange(190) + np.where(np.arange(190) >= 80, 2e-9, 0.0)
+    count = 80 + int(round(loop.RUN_AFTER_STEP / PERIOD))
+    edges = start + PERIOD * np.arange(count) + np.where(np.arange(count) >= 80, 2e-9, 0.0)
     stepped = edges[80]
-    model_times, model_offsets, _, _ = loop.model_step(model_params(), 2, (0.8, -2e-9), 0.8, stepped, stepped + 2.2e-6)
+    model_times, model_offsets, _, _ = loop.model_step(model_params(), 2, (0.8, -2e-9), 0.8, stepped,
+                                                        stepped + loop.RUN_AFTER_STEP)
     # a transistor run that holds -70 ps before the step and follows the model's response around it
     offsets = np.concatenate([np.full(80, -70e-12), model_offsets - 70e-12])
     time = np.arange(0, edges[-1] + 1e-9, 0.5e-9)
