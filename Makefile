@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/strake.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff deps plot clean phase-noise jitter-check
+.PHONY: sim check test signoff deps plot clean phase-noise jitter-check ring-drift
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps
@@ -25,6 +25,10 @@ phase-noise: deps
 # SECOND-METHOD JITTER CHECK, OUTSIDE CI
 jitter-check: deps
 	$(PYTHON) tools/jitter_check.py
+
+# FREE-RUNNING RING DRIFT, OUTSIDE CI
+ring-drift: deps
+	$(PYTHON) tools/ring_drift.py
 
 deps: build/.deps
 
