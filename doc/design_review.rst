@@ -97,8 +97,8 @@ and the test or run that covers it. The last column says whether that test or ru
        1.88 GHz at 125 C, and a part searched at 125 C picks band 6, which spans 0.44 to 0.73 GHz at -40 C.
      - A ring whose frequency at fixed band and vctrl is nearly flat over temperature: a Vgs/R bias core on
        xhigh_po poly, lvt ring inverters and a V-to-I whose falling threshold cancels the ring's slowing.
-     - temperature_retention (bench retention): search at one end, run at the other, both directions, both
-       bands where a count lies within one of 61
+     - temperature_retention (bench retention) at the three process and supply pairs: search at one end,
+       run at the other, both directions, both bands where a count lies within one of 61
      - yes
    * - R-12
      - serious
@@ -111,8 +111,9 @@ and the test or run that covers it. The last column says whether that test or ru
      - serious
      - The phase-step figures mixed a 0.29% frequency error into the 2 ns step, so the transistor run
        overshot 38% where the linear loop gives 14%.
-     - Bench loop locks for 80 reference cycles before the step, and the model starts from the transistor
-       run's state at the stepped edge.
+     - Every bank capacitor's bottom plate has a keeper, so the ring no longer drifts after its start. Bench
+       loop locks for 25 reference cycles before the step, and the model starts from the transistor run's
+       state at the stepped edge.
      - agreement_settling and agreement_overshoot (bench loop)
      - yes
    * - R-14
@@ -178,5 +179,6 @@ and the test or run that covers it. The last column says whether that test or ru
      - A start-up whose devices all have their sources on a rail, sensed from a node that sits at the supply
        in the zero-current state.
      - bias_start_dc at five corners (bench bias_start_dc, from the zero-current operating point); sf and fs
-       at both temperature ends run outside CI; the planted fault startup_pull_on_core_b
+       at both temperature ends were run outside CI on the bias before its low-noise change, and not since;
+       the planted fault startup_pull_on_core_b
      - yes
