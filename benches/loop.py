@@ -17,6 +17,7 @@ PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down puls
 PRE_STEP_CYCLES = 25
 RUN_AFTER_STEP = 1.6e-6
 LOCK_CYCLES = 10
+LOOP_MAX_STEP_PS = 20
 EDGE = 100e-12
 REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
@@ -45,7 +46,7 @@ TRANSIENT = """
 {nodesets}
 .ic {forced}
 .save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply)
-.tran 10p {stop:.4g} 0 20p
+.tran 10p {stop:.4g} 0 {max_step}p
 .control
 run
 wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply)
@@ -146,13 +147,21 @@ def jitter_rows(corner, points, loops):
 # BENCH LOOP
 
 def lock_voltage(corner, band, f_vmid, vmid, target):
-    """Control voltage at which the chosen band runs at target, from a secant through vmid and one more point."""
+    """Control voltage at which the chosen band runs at target in the loop deck, from a secant through vmid and
+    one more point, then one Newton step from a run at that voltage with the loop deck's own time step."""
     other = vmid + (0.15 if target > f_vmid else -0.15)
     f_other, _ = oscillator(corner, band, other, f"band{band}_at_{other:.2f}")
     gain = (f_other - f_vmid) / (other - vmid)
     if gain <= 0:
         raise MeasureError(f"band {band} has a gain of {gain / 1e9:.3f} GHz/V between {vmid:.3f} and {other:.3f} V")
-    return vmid + (target - f_vmid) / gain, gain
+    first = vmid + (target - f_vmid) / gain
+
+    # The loop deck's 20 ps steps run the ring about 0.15% slower than the 10 ps of the band runs, which left
+    # the preset 1 to 2 mV low and the loop still pulling in when the step came.
+    f_first, _ = oscillator(corner, band, first, f"band{band}_preset", cycles=40, max_step_ps=LOOP_MAX_STEP_PS)
+    print(f"preset_first_v = {first:.4f}")
+    print(f"preset_first_error_ppm = {1e6 * (f_first / target - 1):.0f}")
+    return first + (target - f_first) / gain, gain
 
 
 def loop_deck(corner, band, reference, analysis):
@@ -183,7 +192,7 @@ def transient(corner, band, vctrl, reference, stop, seeds, name):
     pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
     lines = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
     analysis = TRANSIENT.format(nodesets=lines, forced=" ".join(f"v({node})={value}" for node, value in forced.items()),
-                                stop=stop, data=data)
+                                stop=stop, max_step=LOOP_MAX_STEP_PS, data=data)
     spice.run_deck(loop_deck(corner, band, reference, analysis), corner.folder, name)
     return measure.read_wrdata(data, ["ref", "fb", "vctrl", "isupply"])
 
@@ -263,33 +272,39 @@ def judge(wave, corner, stepped):
     if offsets.size <= LOCK_CYCLES:
         raise MeasureError(f"only {offsets.size} ref edges have an fb edge near them")
 
-    # LOCK OVER THE LAST CYCLES
+    # LOCK OVER THE LAST CYCLES, AND AHEAD OF THE STEP
     last = slice(-LOCK_CYCLES, None)
     locked, details = measure.lock_verdict(offsets[last] * 1e12, np.diff(fb_edges[-LOCK_CYCLES - 1:]), period)
     for key, value in details.items():
         print(f"lock_{key} = {float(value):.4g}")
+    before = (edge_times < stepped - period / 2) & (edge_times > stepped - (LOCK_CYCLES + 0.5) * period)
+    if np.count_nonzero(before) != LOCK_CYCLES:
+        raise MeasureError(f"{np.count_nonzero(before)} ref edges with an fb edge in the {LOCK_CYCLES} cycles before the step")
+    fb_ahead = fb_edges[(fb_edges > stepped - (LOCK_CYCLES + 1.5) * period) & (fb_edges < stepped - period / 2)]
+    ahead, _ = measure.lock_verdict(offsets[before] * 1e12, np.diff(fb_ahead), period)
+    print(f"pre_step_locked = {int(ahead)}")
+    locked = locked and ahead
     print(f"locked = {int(locked)}")
-
-    final = float(np.mean(offsets[last]))
-    print(f"spe_ps = {abs(final) * 1e12:.2f}")
-    print(f"spe_signed_ps = {final * 1e12:.2f}")
     window = (edge_times[-LOCK_CYCLES - 1], edge_times[-1])
     inside = (t >= window[0]) & (t <= window[1])
     vctrl_lock = float(np.mean(wave["vctrl"][inside]))
     print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
+    print(f"end_offset_ps = {float(np.mean(offsets[last])) * 1e12:.2f}")
     np.savetxt(corner.folder / "offsets.txt", np.column_stack([edge_times, offsets]), header="ref_edge_s fb_minus_ref_s")
+
+    # STATIC PHASE ERROR BEFORE THE STEP
+    # The step's slow tail, through the zero of R and C1, still holds tens of picoseconds at the run's end, so
+    # the static error is read in the locked cycles ahead of the step.
+    steady = float(np.mean(offsets[before]))
+    print(f"spe_ps = {abs(steady) * 1e12:.2f}")
+    print(f"spe_signed_ps = {steady * 1e12:.2f}")
+    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
 
     # STEP RESPONSE
     # A loop that has not locked has no final value to settle to, so it prints no step figures.
     if not locked:
         return None
-    before = (edge_times < stepped - period / 2) & (edge_times > stepped - (LOCK_CYCLES + 0.5) * period)
-    if np.count_nonzero(before) != LOCK_CYCLES:
-        raise MeasureError(f"{np.count_nonzero(before)} ref edges with an fb edge in the {LOCK_CYCLES} cycles before the step")
-    steady = float(np.mean(offsets[before]))
-    print(f"pre_step_offset_ps = {steady * 1e12:.2f}")
-    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
     settle, over = step_figures(edge_times, offsets, stepped)
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"overshoot_pct = {100 * over:.2f}")

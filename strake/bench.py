@@ -90,7 +90,7 @@ cwire osc 0 12f
 cload clk_out 0 150f
 
 .ic v(xring.n1)=0
-.tran 5p {stop}n 0 10p
+.tran 5p {stop}n 0 {max_step}p
 .control
 run
 wrdata {data} v(osc) v(vmid) v(temperature)
@@ -98,11 +98,11 @@ wrdata {data} v(osc) v(vmid) v(temperature)
 """
 
 
-def _free_running(corner, band, vctrl, name, stop_ns):
+def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
     body = OSCILLATOR.format(control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
-                             stop=f"{stop_ns:.1f}", data=data)
+                             stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
                    corner.folder, name)
@@ -113,10 +113,10 @@ def _free_running(corner, band, vctrl, name, stop_ns):
     return wave
 
 
-def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0):
+def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0, max_step_ps=10):
     """Frequency of the biased ring at one band and control voltage (None: at vmid, as during the band search),
     with the prescaler and output buffer as load. Returns (frequency in Hz, vmid in V)."""
-    wave = _free_running(corner, band, vctrl, name, settle_ns + cycles * 2.2)
+    wave = _free_running(corner, band, vctrl, name, settle_ns + cycles * 2.2, max_step_ps)
     frequency = measure.frequency(wave["time"], wave["osc"], corner.vdd / 2, t_start=settle_ns * 1e-9)
     return frequency, float(wave["vmid"][-1])
 

@@ -22,12 +22,13 @@ def square(time, edges, width=5e-9, ramp=50e-12):
     return np.interp(time, corners, levels, left=0.0, right=0.0)
 
 
-def wave(offset_of, cycles=120, fb_period=PERIOD):
+def wave(offset_of, cycles=120, fb_period=PERIOD, ahead=None):
     """ref and fb sampled every 5 ps, fb displaced from ref by offset_of(time after the step), and by its final
-    value over BEFORE cycles ahead of the step."""
+    value (or ahead(cycle), cycle counted back from -1) over BEFORE cycles ahead of the step."""
     steady = offset_of(np.array([1e-3]))[0]
+    lead = np.full(BEFORE, steady) if ahead is None else ahead(np.arange(-BEFORE, 0))
     ref_edges = STEP_AT + PERIOD * np.arange(-BEFORE, cycles)
-    fb_edges = np.concatenate([STEP_AT + PERIOD * np.arange(-BEFORE, 0) + steady,
+    fb_edges = np.concatenate([STEP_AT + PERIOD * np.arange(-BEFORE, 0) + lead,
                                STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))])
     time = np.arange(0, STEP_AT + PERIOD * cycles, 5e-12)
     return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
@@ -57,6 +58,22 @@ def test_early_fb_gives_a_negative_signed_error(capsys, tmp_path):
     result = figures(capsys, wave(lambda after: settling(after) - 40e-12), tmp_path)
     assert result["spe_signed_ps"] == pytest.approx(-30, abs=1)
     assert result["spe_ps"] == pytest.approx(30, abs=1)
+
+
+def test_static_error_is_read_ahead_of_the_step(capsys, tmp_path):
+    # a slow tail of +40 ps still present at the run's end
+    result = figures(capsys, wave(lambda after: settling(after) + 40e-12 * (after < 1e-3)), tmp_path)
+    assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
+    assert result["end_offset_ps"] == pytest.approx(50, abs=1)
+    result = figures(capsys, wave(settling, ahead=lambda cycle: -25e-12 + 0 * cycle), tmp_path)
+    assert result["spe_signed_ps"] == pytest.approx(-25, abs=1)
+
+
+def test_loop_still_pulling_in_ahead_of_the_step_is_not_locked(capsys, tmp_path):
+    result = figures(capsys, wave(settling, ahead=lambda cycle: -12e-12 * cycle), tmp_path)
+    assert result["pre_step_locked"] == 0
+    assert result["locked"] == 0
+    assert "settling_ns" not in result
 
 
 def test_slow_fb_is_not_locked(capsys, tmp_path):
