@@ -98,7 +98,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 | bench | what it runs | figures |
 |---|---|---|
-| loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 locking from a preset vctrl, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps, power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
+| loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 with trim 8, locking from a preset vctrl for 25 reference cycles, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
 | model | tuning curves, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | ring | bias, V-to-I and ring with the prescaler and output buffer as load, every band at 0.5 and 1.2 V | low_ghz, high_ghz, overlap_pct |
@@ -117,8 +117,9 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
-in strake/measure.py: over the last 10 reference cycles every fb − ref offset is within ±200 ps, the offsets
-spread by at most 50 ps, and the mean fb period is within 0.1% of the reference period.
+in strake/measure.py: over 10 reference cycles every fb − ref offset is within ±200 ps, the offsets spread by
+at most 50 ps, and the mean fb period is within 0.1% of the reference period. It must hold over the 10 cycles
+ahead of the step and over the last 10 cycles of the run.
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
 must make its row fail:
