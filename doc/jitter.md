@@ -62,7 +62,8 @@ The total is 6.39 ps at N = 16 and 6.31 ps at N = 18. The specification's limit 
 so both are met by this estimate. With the trim table refilled from bench model at the five corners on this
 oscillator, the same bench at tt hands over N = 18, band 4 (0.899 GHz), and gives 6.48 ps at N = 18 (ring 3.35,
 V-to-I 4.96, bias 1.38, pump 1.10, filter resistor 1.76 ps), 6.32 ps at N = 16 and 6.33 ps at N = 20. The
-README's results table holds the figure of the last whole sign-off run. The previous oscillator gave 25.9 ps and the first one 39.1 ps in the same
+plot below is drawn from that run, and the README's results table holds the figure of the last whole
+sign-off run. The previous oscillator gave 25.9 ps and the first one 39.1 ps in the same
 bench.
 
 | figure at the lock point | value |
