@@ -25,6 +25,9 @@ class SlowRing(MeasureError):
 
 TUNING = """
 .option method=trap
+* As in the oscillator deck, a 1 TOhm shunt on every node lets Newton find the operating point of bands 6
+* and 7 at ff and -40 C. Without it the transient's own operating point hung on band 7 alone.
+.option rshunt=1e12
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
