@@ -112,7 +112,7 @@ and the test or run that covers it. The last column says whether that test or ru
      - The phase-step figures mixed a 0.29% frequency error into the 2 ns step, so the transistor run
        overshot 38% where the linear loop gives 14%.
      - Every bank capacitor's bottom plate has a keeper, so the ring no longer drifts after its start. Bench
-       loop locks for 25 reference cycles before the step, and the model starts from the transistor run's
+       loop locks for 20 reference cycles before the step, and the model starts from the transistor run's
        state at the stepped edge.
      - agreement_settling and agreement_overshoot (bench loop)
      - yes

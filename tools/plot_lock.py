@@ -7,7 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from strake import measure
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from strake import measure  # noqa: E402
 
 
 def read_offsets(path, columns):

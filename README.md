@@ -1,12 +1,12 @@
 # Strake
 
 Strake is a 1.0 GHz integer-N charge-pump PLL for SKY130 that clocks a serializer. It multiplies a 50 MHz
-reference by 16, 18 or 20 and runs from 1.8 V ±5% over −40 to 125 °C. A three-stage current-starved ring
-with a 3-bit capacitor bank covers 0.8 to 1.0 GHz in eight overlapping bands. Its current comes from a
-V-to-I converter on a bias whose base current is nearly flat over temperature, so a band chosen at one
+reference by 16, 18 or 20 and runs from 1.8 V ±5% over −40 to 125 °C. A three-stage current-starved ring with a
+3-bit capacitor bank has eight overlapping bands, which reach 0.8 to 1.0 GHz at every corner. Its current comes
+from a V-to-I converter on a bias whose base current is nearly flat over temperature, so a band chosen at one
 temperature end still locks at the other. The charge pump is a cascoded current-mirror pump with current
-steering into a dummy node held at vctrl, and a replica branch that matches up to down at the present vctrl.
-A 4-bit trim of the pump current holds bandwidth and damping as the oscillator's gain moves with band, N and
+steering into a dummy node held at vctrl, and a replica branch that matches up to down at the present vctrl. A
+4-bit trim of the pump current holds bandwidth and damping as the oscillator's gain moves with band, N and
 corner. A small controller clocked by the reference starts the bias, searches the band, loads the trim from a
 table and watches lock.
 
@@ -98,7 +98,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 | bench | what it runs | figures |
 |---|---|---|
-| loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 with trim 8, locking from a preset vctrl for 25 reference cycles, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
+| loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 with trim 8, locking from a preset vctrl for 20 reference cycles, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
 | model | tuning curves, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | ring | bias, V-to-I and ring with the prescaler and output buffer as load, every band at 0.5 and 1.2 V | low_ghz, high_ghz, overlap_pct |

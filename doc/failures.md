@@ -250,6 +250,11 @@ of the block named, at the corner named.
   band 3 at ss_hot and N = 16 and band 1 at ss_cold and N = 20 in the same way. Bench model and the trim table
   tool now take every band that the search can end on where a count lies within one of 61.
 
+- The tuning deck of the model fit hung at ff_cold in bench loop, which asks for band 7 alone. Newton failed on
+  its operating point, and the transient's own operating point ran for over 15 minutes of CPU. The oscillator
+  deck had met the same failure on bands 6 and 7 at ff and -40 C. The tuning deck now has the same 1 TOhm node
+  shunt, and the operating point converges in the first gmin step.
+
 ## Agreement of the model with the transistor loop
 
 The row holds settling time and overshoot after a 2 ns phase step within 20% (bench loop, schematic, tt, N = 20,
@@ -283,6 +288,22 @@ band 2, trim 8).
   9.1% against 1079 ns and 10.5% (errors 18.5% and 14.7%). ff_cold: 838 ns and 14.3% against 868 ns and 14.2%
   (errors 3.5% and 0.8%). The ss_hot figures still hold the part of the plate drift that decays during the
   2.2 us after the step, which the model does not have.
+
+- With a keeper on every bank plate the ring no longer drifts, and the loop bench was cut to 25 locked cycles
+  before the step and 1.6 us after it. At tt the loop was then still pulling in at the step, 102 ps off with a
+  spread of 27 ps over the cycles ahead of it, so the model had no locked state to start from and the bench
+  failed. The preset was 1.3 to 1.9 mV low at four corners, because the loop deck's 20 ps maximum step runs the
+  ring about 0.14% slower than the 10 ps of the band runs (tt, band 3, vctrl = 0.8414 V: 1.00142 GHz at 10 ps
+  against 1.00002 GHz at 20 ps, read over 50 to 250 ns). The bench now runs the ring once more at the preset
+  with the loop deck's own step and corrects the preset by one Newton step. The loop then starts within a few
+  picoseconds of its steady offset.
+- The static phase error was read over the run's last cycles, where the step's slow tail through the zero of R
+  and C1 still held 40 to 80 ps. It is now read over the 10 locked cycles ahead of the step, and lock must hold
+  there as well as at the end. Settling and overshoot still take the final offset as the mean of the last 10
+  cycles, the same window in both runs.
+- The bench now locks for 20 cycles and runs 1.3 us after the step (bench loop, schematic, each corner through
+  `signoff sim`). Settling error and overshoot error: tt 0.45% and 7.0%, ss_hot 0.51% and 7.3%, ff_cold 0.18%
+  and 5.0%, ss_cold 11.0% and 5.8%, ff_hot 0.23% and 6.9%. A bench loop run costs 11 to 13 minutes of CPU.
 
 ## Random jitter
 
