@@ -1,8 +1,8 @@
-import resource
 import sys
 
 from strake.bench import REF_HZ, BandsAtVmid, at_temperature, corner_from_environment, oscillator
 from strake.measure import MeasureError, reach_margin, search_band_candidates
+from strake.spice import simulator_seconds
 
 DIVIDES = (16, 18, 20)
 CONTROL_RANGE = (0.5, 1.2)
@@ -53,8 +53,7 @@ def main():
     print(f"cases = {len(margins)}")
     print(f"margin_min_pct = {100 * min(margins):.2f}")
     print(f"retained = {int(min(margins) > 0)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"retention_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"retention_cpu_s = {simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import resource
 import sys
 
 from strake import spice
@@ -72,8 +71,7 @@ def main():
     print(f"ilsb_ua = {ilsb:.4f}")
     print(f"ilsb_kvco = {ilsb * kvco:.4f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ring_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

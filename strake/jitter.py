@@ -1,6 +1,5 @@
 import json
 import math
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1004,11 +1003,6 @@ def _top_devices(noise, blocks, frequency, count=5):
     return {f"{block_of(key)}.{local_name(key)}": value for key, value in ranked[:count]}
 
 
-def _cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def estimate(corner, band, vctrl, loops):
     """Integrated random jitter of the locked loop, from simulated sensitivities and device noise.
 
@@ -1017,7 +1011,7 @@ def estimate(corner, band, vctrl, loops):
     estimate and never the jitter of a noisy run. Runs its own decks in corner.folder, writes
     phase_noise.json there and returns a Jitter for the worst divide. The ring's noise is taken at the
     one lock point given and shaped by each divide's loop."""
-    began = _cpu_seconds()
+    began = spice.simulator_seconds()
     text = Path(corner.netlist).read_text()
     stages = ring_stages(text)
     grid = _grid()
@@ -1083,7 +1077,7 @@ def estimate(corner, band, vctrl, loops):
                "ring_white_ps": 1e12 * math.sqrt(integrate(grid, white_only)),
                "ring_devices_ps": dict(sorted(ring_devices.items(), key=lambda item: -item[1])[:6]),
                "gate_line_devices_hz_at_1mhz": _top_devices(gate_noise, ("xvtoi", "xbias"), sensor["frequency"]),
-               "cpu_s": _cpu_seconds() - began}
+               "cpu_s": spice.simulator_seconds() - began}
     result = Jitter(corner=corner.name, rj_ps=total * 1e12, divide=worst,
                     shares={source: shares.get(source, 0.0) * 1e12 for source in SOURCES}, frequency_hz=list(grid),
                     phase_noise_dbc={key: list(value) for key, value in spectra.items()},

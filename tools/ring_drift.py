@@ -1,10 +1,10 @@
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 from strake.bench import ROOT, drift
 from strake.measure import MeasureError
+from strake.spice import simulator_seconds
 from jitter_check import typical_corner
 
 
@@ -24,8 +24,7 @@ def main():
     print(f"early_ghz = {early / 1e9:.6f}")
     print(f"late_ghz = {late / 1e9:.6f}")
     print(f"drift_ppm = {1e6 * (late / early - 1):.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":
