@@ -5,7 +5,7 @@
 .param tdel = 1n
 .param mode = 0
 .param state = 0
-.param ncycles = 62
+.param ncycles = 48
 .param tstop = {tdel + ncycles*tclk}
 
 * STATE PRESET
