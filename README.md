@@ -126,7 +126,7 @@ must make its row fail:
 
 | fault | patch | row that must fail |
 |---|---|---|
-| filter zero resistor at half length | lpf_zero_resistor_half_length.patch | bandwidth_low |
+| base-current filter's bypass switch gated by en, not fast | ibase_filter_switch_on_en.patch | random_jitter |
 | start-up device pulling on the wrong core node | startup_pull_on_core_b.patch | bias_start_dc |
 | fb counter cleared from the fb domain | fb_count_clear_on_fb.patch | logic_bench |
 | pump's dummy switch on the wrong phase | dummy_switch_phase.patch | pump_systematic_offset |
