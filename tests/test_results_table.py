@@ -31,7 +31,7 @@ def test_values_sit_under_their_corners_and_misses_are_marked(tmp_path):
 
 @pytest.mark.parametrize("order", [(30.0, 80.0), (80.0, 30.0)])
 def test_samples_fold_into_their_corner_at_the_worst(tmp_path, order):
-    values = write_values(tmp_path, [f"spread,ss_hot_sample_{number},{value},ps,schematic"
+    values = write_values(tmp_path, [f"spread,ss_hot sample {number},{value},ps,schematic"
                                      for number, value in enumerate(order, start=1)])
     assert row_line(results_table.render(CONFIG, values, "run"), "spread").split(" | ")[3] == "80"
 
@@ -41,7 +41,8 @@ def test_least_is_worst_for_a_floor(tmp_path):
     assert row_line(results_table.render(CONFIG, values, "run"), "band_high").split(" | ")[2] == "1.1"
 
 
-@pytest.mark.parametrize("lines", [["band_high,tt,fast,GHz,schematic"], ["band_high,nokit_corner,1.2,GHz,schematic"], []])
+@pytest.mark.parametrize("lines", [["band_high,tt,fast,GHz,schematic"], ["band_high,nokit_corner,1.2,GHz,schematic"],
+                                   ["band_high,ss_hot_sample_1,1.2,GHz,schematic"], []])
 def test_garbled_or_empty_values_fail(tmp_path, lines):
     with pytest.raises(results_table.TableError):
         results_table.render(CONFIG, write_values(tmp_path, lines), "run")

@@ -28,7 +28,7 @@ def spec_rows(config):
 
 
 def read_values(path):
-    """{(row, corner): (value, netlist)} from values.csv. A sample's corner (ss_hot_sample_3) folds into its corner."""
+    """{(row, corner): [(value, netlist)]} from values.csv. A sample (ss_hot sample 3) folds into its corner."""
     text = Path(path).read_text()
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
@@ -41,7 +41,7 @@ def read_values(path):
             raise TableError(f"{path}:{number}: unparsed value {line['value']!r}") from None
         if math.isnan(value):
             raise TableError(f"{path}:{number}: value is not a number")
-        corner = next((name for name in CORNERS if line["where"] == name or line["where"].startswith(name + "_")), None)
+        corner = next((name for name in CORNERS if line["where"] == name or line["where"].startswith(name + " sample ")), None)
         if corner is None:
             raise TableError(f"{path}:{number}: unknown corner {line['where']!r}")
         values.setdefault((line["row"], corner), []).append((value, line["netlist"]))
