@@ -102,7 +102,7 @@ of the block named, at the corner named.
 - The ring's frequency crept up after its start, because the bottom plates of the bank capacitors behind open
   switches floated on the switches' junctions and leakage and settled over microseconds. Free-running at tt,
   band 2 and vctrl = 0.88 V, it rose from 1.11215 GHz at 0.5 us to 1.11261 GHz at 2 us (+414 ppm, each
-  read over a 20 ns window). This drift is why the loop bench waits 80 locked cycles before
+  read over a 20 ns window). This drift was why the loop bench waited 80 locked cycles before
   its step. Every bank bit's plate now has an xhigh_po keeper of about 370 kOhm to its stage node, and the
   same run reads 1.133128 and 1.133127 GHz (-0.3 ppm, tools/ring_drift.py at tt, schematic, 483 s of CPU). An ideal 300 kOhm resistor in its place had made the ring about
   1.2% faster, but the kit's resistor slowed band 0 at ss_hot and 1.2 V from 1.288 to 1.260 GHz, against
