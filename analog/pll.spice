@@ -18,7 +18,8 @@ xprescaler vdd vss osc div2 prescaler
 xcounter vdd vss div2 mode1 mode0 fb counter
 
 * WIRE LOADS
-* Estimates for a compact macro of about 250 x 300 um: 0.2 fF/um of minimum-width metal.
+* Estimates for a compact macro of about 250 x 300 um: 0.2 fF/um of minimum-width metal. The ring is
+* drawn, and its extracted view carries its own wiring, vbp and vbn inside it among them.
 cw_osc osc vss 12f
 cw_div2 div2 vss 6f
 cw_fb fb vss 10f
@@ -27,8 +28,6 @@ cw_upb upb vss 5f
 cw_dn dn vss 5f
 cw_dnb dnb vss 5f
 cw_vctrl vctrl vss 30f
-cw_vbp vbp vss 15f
-cw_vbn vbn vss 15f
 cw_ilsb ilsb_p vss 30f
 cw_ibase ibase_n vss 30f
 cw_vcasp vcasp vss 30f

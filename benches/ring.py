@@ -1,7 +1,8 @@
+import argparse
 import sys
 
 from strake import spice
-from strake.bench import REF_HZ, BandsAtVmid, corner_from_environment, oscillator
+from strake.bench import REF_HZ, BandsAtVmid, corner_from_environment, oscillator, with_schematics
 from strake.measure import MeasureError, band_overlap_pct, search_band
 
 CONTROL_RANGE = (0.5, 1.2)
@@ -29,7 +30,11 @@ echo "ilsb_ua = $&ilsb_ua"
 
 
 def main():
-    corner = corner_from_environment()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematics", nargs="*", default=[], help="blocks taken from analog/ around the netlist")
+    parser.add_argument("--bands-only", action="store_true", help="the bands alone, without the clamp and lock point")
+    args = parser.parse_args()
+    corner = with_schematics(corner_from_environment(), args.schematics)
 
     # BANDS OVER THE CONTROL RANGE
     lows, highs = [], []
@@ -44,6 +49,9 @@ def main():
     print(f"low_ghz = {min(lows):.4f}")
     print(f"high_ghz = {max(highs):.4f}")
     print(f"overlap_pct = {band_overlap_pct(lows, highs):.2f}")
+    if args.bands_only:
+        print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
+        return
 
     # CLAMP
     top, _ = oscillator(corner, 0, corner.vdd, "band0_top", **RUN)

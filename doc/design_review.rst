@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
 architecture and working concrete cases through them (DR-1 to DR-10). The first transistor loop was then read
 as netlists, benches and waveforms, its ring and loop were run at four crossings beyond the first three corners,
-and the changed plan was read once more (R-11 to R-22). Each row names the failing case, its severity, the fix
+and the changed plan was read once more (R-11 to R-22). R-23 came with the drawn ring. Each row names the failing case, its severity, the fix
 and the test or run that covers it. The last column says whether that test or run exists in this repository.
 
 .. list-table::
@@ -178,7 +178,19 @@ and the test or run that covers it. The last column says whether that test or ru
        sat below the threshold of the device it drives.
      - A start-up whose devices all have their sources on a rail, sensed from a node that sits at the supply
        in the zero-current state.
-     - bias_start_dc at five corners (bench bias_start_dc, from the zero-current operating point); sf and fs
-       at both temperature ends were run outside CI on the bias before its low-noise change, and not since;
-       the planted fault startup_pull_on_core_b
+     - bias_start_dc at five corners (bench bias_start_dc, from the zero-current operating point); the
+       planted fault startup_pull_on_core_b; sf and fs at 1.71 V and both temperature ends, run once outside
+       CI on the present bias (benches bias_start_dc and bias_startup_slow in a copy of signoff/strake.toml
+       with those four corners added): the bias starts in 129 to 191 ns at all four
+     - yes
+   * - R-23
+     - serious
+     - The first extracted ring ran band 0 at 1.2 V at 0.66 of the schematic's frequency at tt (1.105 against
+       1.686 GHz), so 1 GHz locked in band 0 near the top of the control range, and band 0 at ss could not
+       have reached 1.05 GHz. Each stage node carried about 58 fF of wiring.
+     - The fixed loads go, the node tracks are spread, the starving devices are a quarter wider and the bank
+       units grow from 3.1 to 3.45 um, in the netlist and the layout together. The trim table is refilled
+       from bench model on the extracted ring.
+     - band_low, band_high and band_overlap (bench ring, extracted) at five corners in both configurations;
+       lock_corners, the agreement rows and the model rows on the extracted ring
      - yes

@@ -41,6 +41,25 @@ def corner_from_environment():
     return corner
 
 
+def with_schematics(corner, names):
+    """The corner with the named blocks' schematics from analog/ added to its netlist, for a configuration that
+    lists fewer cells than a bench needs. A block that the netlist already defines is refused."""
+    text = corner.netlist.read_text()
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+    lines = [f".include {corner.netlist.resolve()}"]
+    for name in names:
+        if name in defined:
+            raise MeasureError(f"{name} is in the sign-off netlist already, so its schematic is not added")
+        path = ROOT / "analog" / f"{name}.spice"
+        if not path.is_file():
+            raise MeasureError(f"no schematic {path}")
+        lines.append(f".include {path}")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist = corner.folder / "netlist_with_schematics.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    return replace(corner, netlist=netlist)
+
+
 def at_temperature(corner, temp):
     """The same corner at another temperature, through a copy of its header whose one .temp line is replaced."""
     temp = float(temp)

@@ -175,3 +175,24 @@ def test_drift_rejects_windows_that_do_not_fit(monkeypatch, tmp_path, early, lat
     with pytest.raises(MeasureError, match="do not fit one run"):
         bench.drift(corner, 2, 0.88, "stub_bad", early_ns=early, late_ns=late, window_ns=window)
 
+
+
+def test_with_schematics_adds_the_named_blocks(monkeypatch, tmp_path):
+    _environment(monkeypatch, tmp_path)
+    corner = bench.with_schematics(bench.corner_from_environment(), ["bias", "vtoi"])
+    lines = corner.netlist.read_text().splitlines()
+    assert lines[0] == f".include {(tmp_path / 'cells.spice').resolve()}"
+    assert lines[1:] == [f".include {bench.ROOT / 'analog' / 'bias.spice'}", f".include {bench.ROOT / 'analog' / 'vtoi.spice'}"]
+
+
+def test_with_schematics_refuses_a_block_already_there(monkeypatch, tmp_path):
+    _environment(monkeypatch, tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt bias vdd vss\n.ends\n")
+    with pytest.raises(MeasureError, match="bias is in the sign-off netlist"):
+        bench.with_schematics(bench.corner_from_environment(), ["bias"])
+
+
+def test_with_schematics_refuses_an_unknown_block(monkeypatch, tmp_path):
+    _environment(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="no schematic"):
+        bench.with_schematics(bench.corner_from_environment(), ["nokit_block"])

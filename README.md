@@ -123,16 +123,44 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 Bus bits are listed MSB first. The control range is vctrl = 0.5 to 1.2 V, band 0 is the fastest and trim 8 is
 the reset code. doc/controller.md holds the controller's ports, sequence, timing and register map.
 
+## Ring layout
+
+![Layout of the ring](doc/ring_layout.png)
+
+The ring is the one drawn block. layout/ring.py draws it from the kit's own device layouts, which Magic's
+device generators make, and places and wires them in KLayout's Python module, every wire by hand.
+`make layout` writes build/layout/ring.gds, and `make ring-picture` draws doc/ring_layout.png from it. Neither
+file is generated into the repository by CI, and no GDS is committed.
+
+The three stages are copies of one cell, side by side, so every stage sees the same load. In each stage the
+bank's three columns (bits 2, 1 and 0, with 4, 2 and 1 MIM units) stand over the keepers, the band switches
+sit under them, and the NMOS and PMOS rows of the starved inverter are above. Buses for vss, vdd, vbn, vbp and
+the band bits run the full width, and the stage nodes n1, n2 and n3 run on three tracks across the top, which
+every stage crosses in the same way. The tap inverter stands past the third stage. Every port is labelled on
+metal 2 in the top cell, and out on metal 3.
+
+| figure | value | run |
+|---|---|---|
+| size | 67.6 × 62.5 µm (4,222 µm² by signoff's figure) | `signoff run signoff/ring.toml`, extracted |
+| DRC | no violation in KLayout's deck or Magic's full rules | the same run |
+| LVS | 53 devices and 8 ports match | the same run |
+| wiring capacitance | 506 fF in all, 55 to 59 fF on each stage node | the same run, and `signoff extract signoff/ring.toml ring` |
+
+signoff/ring.toml signs off the drawn ring alone. Its bench runs the extracted ring with the bias, V-to-I,
+prescaler and output buffer as schematics around it and prints the band figures and overlap_pct. In
+signoff/strake.toml the ring has its layout key, so bench ring, bench model, bench loop and every other bench
+that holds the ring simulate its extracted netlist.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
 make sim      # transistor loop at typical beside the model, and doc/lock_typical.png from its run
-make check    # unit tests, then signoff run signoff/strake.toml
+make check    # unit tests, the ring's layout, then signoff run on signoff/ring.toml and signoff/strake.toml
 ```
 
-Both install the Python packages of requirements.txt first. They need ngspice, Icarus Verilog, Yosys, the
+Both install the Python packages of requirements.txt first. They need ngspice, Icarus Verilog, Yosys, Magic, the
 SKY130 PDK under `$PDK_ROOT` and the machine's sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met the verdict
 is `SIGNOFF OPEN`, and signoff/pending lists each open row and each part not built yet, with its reason. CI
@@ -159,7 +187,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 with trim 8, locking from a preset vctrl for 20 reference cycles, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
 | model | tuning curves, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
-| ring | bias, V-to-I and ring with the prescaler and output buffer as load, every band at 0.5 and 1.2 V | low_ghz, high_ghz, overlap_pct |
+| ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band at 0.5 and 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
 | retention | band searched at one temperature end, then 0.8, 0.9 and 1.0 GHz reached at the other, both directions, both candidate bands where a count lands within one of 61 | retained |
 | pump | PFD, pump and filter with a fixed-seed mismatch sample, the phase offset of zero net charge (20 samples at ss_hot) | spe_ps |
 | spur | PFD, pump and filter in lock at the corner's lock vctrl with leakage, vctrl's ripple and the oscillator gain | spur_dbc |
@@ -188,13 +216,14 @@ must make its row fail:
 | start-up device pulling on the wrong core node | startup_pull_on_core_b.patch | bias_start_dc |
 | fb counter cleared from the fb domain | fb_count_clear_on_fb.patch | logic_bench |
 | pump's dummy switch on the wrong phase | dummy_switch_phase.patch | pump_systematic_offset |
+| each band switch's drain wire stopping short of its bank, in layout/ring.py (signoff/ring.toml) | band_drain_short_of_bank.patch | lvs of the ring |
 
 ## Known limitations
 
 - The counter is a Johnson counter whose feedback selects the length, where the specification asks for a TSPC
   synchronous counter with terminal-count decode (design review R-14).
-- Nothing is drawn yet. Every figure comes from the schematic with estimated wire loads, or from the model
-  fitted to it.
+- Only the ring is drawn. The other blocks are schematics with estimated wire loads, and so is the wiring
+  between blocks, the ring's output among it.
 - The controller has not been through the OpenROAD flow, so its area, timing and routing are not known.
 - The transistor loop has run only at N = 20 (design review R-16). The model covers N = 16, 18 and 20.
 - The crossings beyond the five corners were run only in part. At sf, 1.71 V and −40 °C the PFD's up skew

@@ -1,7 +1,8 @@
 # Design failures
 
 Each note gives a failure as it was met, its cause and the fix. Every figure is from a schematic simulation
-of the block named, at the corner named.
+of the block named, at the corner named, except in the section on the drawn ring, whose figures are from the
+extracted layout.
 
 ## Bias
 
@@ -127,6 +128,34 @@ of the block named, at the corner named.
   and -40 C for bands 6 and 7 with the first stage forced low (3 of 32 band and vctrl cases, each given 15 s).
   The previous oscillator converged in all 32. The oscillator deck in strake/bench.py now has a 1 TOhm
   rshunt, with which all 32 converge.
+
+## Drawn ring
+
+- The first buses were drawn centred on the guard rings' metal 1 strips and reached the gate pads inside
+  the rings. LVS found vdd shorted to vbp and vss to all three band bits, which Magic's DRC could not see,
+  because the shapes touched. Each bus now grows outward from its ring strip only.
+- The generator's snake keeper of five 10 um segments extracted as 51.72 um, since each of the four bends
+  adds about 0.43 um. The segments are now 9.56 um long and extract within 1% of the 50 um in the schematic.
+- Adjacent PMOS guard rings left their n+ implants 0.11 um apart (KLayout's nsdm.1; Magic's rules passed it),
+  and the switch and NMOS rows left their p+ implants 0.25 um apart (psdm.1). The PMOS devices now stand
+  0.3 um apart on one bridged n-well, and a p+ implant strip joins the two NMOS rows.
+- Third-metal wires within 1.34 um of another capacitor's top plate (capm.11) came from the first columns at a
+  6.16 um pitch and from the band gate lines' via pads 1.15 um above bit 0's capacitor. The columns are at
+  6.4 um, and the bank sits 0.6 um lower.
+- The first extracted ring (`signoff sim signoff/ring.toml ring` at tt, extracted) ran band 0 at 1.2 V at
+  1.105 GHz, 0.66 of the schematic's 1.686 GHz, and 1 GHz locked in band 0 at 1.02 V. Each stage node carried
+  about 58 fF of wiring, 17 fF of it to vss and 11 fF to the other stage nodes through the tracks and lanes.
+  The fixed load capacitors were taken out (the wiring now dilutes the gates' drift in their place), the
+  tracks were spread from 0.9 to 2 um, and the starving devices were widened by a quarter (PMOS 160/0.5, NMOS
+  60/0.3). Band 0 then reached 1.554 GHz at tt and 1.258 GHz at ss_cold.
+- With those changes band 7 at 0.5 V ran at 0.757 GHz at ff_cold, above the 0.75 GHz row. Bank units of
+  3.3 um in place of 3.1 um brought the highest band 7 figure to 0.741 GHz, at ff_hot.
+- That ring was drawn with fingers of 2.4 to 16 um, 131 transistors in all against 21 in the schematic, and a
+  whole `signoff run signoff/strake.toml` took 190 CPU-minutes, most of the rise in the benches that hold the
+  ring. One oscillator deck ran 27% faster with the parallel fingers merged. The ring is now drawn with
+  fingers of 4.8 to 32 um (65 transistors). The taller stage put 60 fF of wiring on each node and made band 7
+  faster, 0.749 GHz at ff_hot, so the bank units grew again to 3.45 um. Band 7 then reaches 0.718 GHz at
+  ff_hot and band 0 1.187 GHz at ss_hot (`signoff sim signoff/ring.toml ring` at five corners, extracted).
 
 ## Divider
 
