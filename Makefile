@@ -13,10 +13,10 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole and at once, the ring's on cores that the other's last checks leave idle.
-# Its report follows, so that a failed one hides neither verdict.
+# Both configurations run whole and at once. The ring's runs at low priority on the cores that the other's
+# last checks leave idle, and its report follows, so that a failed one hides neither verdict.
 signoff: layout
-	@signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
+	@nice -n 19 signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
 	status=0; signoff run signoff/strake.toml || status=1; \
 	wait $$ring || status=1; cat build/signoff-ring.log; exit $$status
 

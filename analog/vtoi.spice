@@ -48,15 +48,16 @@ xrcas0 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5 ; two in parallel, 
 xrcas1 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5
 
 * OUTPUT MIRRORS
-* The PMOS diode is half the ring's PMOS starving device and the NMOS diode equals each NMOS
-* starving device, because a mirror's ratio multiplies its diode's noise. The NMOS diode's noise
+* The PMOS diode is 0.4 of the ring's PMOS starving device and the NMOS diode 0.8 of each NMOS
+* starving device, kept small because a mirror's ratio multiplies its diode's noise. The ring's
+* devices grew by a quarter to win back its drawn wiring, and these stayed. The NMOS diode's noise
 * reaches all three stages at once.
-xdiodep0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 ; 2 x 32, half of xps in the ring
+xdiodep0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 ; 2 x 32, 0.4 of xps in the ring
 xdiodep1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xcopyp0 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 ; 4 x 32, equal to xps in the ring
+xcopyp0 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 ; 4 x 32, 0.8 of xps in the ring
 xcopyp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xcopyp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
 xcopyp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; lvt, equal to xns in the ring
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; lvt, 0.8 of xns in the ring
 
 .ends vtoi

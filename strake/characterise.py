@@ -38,12 +38,11 @@ xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
 xring vdd 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
+* The drawn ring's extracted view carries its own vbp and vbn wiring.
 xoutbuf vdd 0 osc clk_out outbuf
 xprescaler vdd 0 osc div2 prescaler
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
-cw_vbp vbp 0 15f
-cw_vbn vbn 0 15f
 cload clk_out 0 150f
 
 .ic v(xring.n1)=0

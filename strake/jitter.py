@@ -546,8 +546,6 @@ xvtoi{tag} vdd 0 {control} ibase_n{tag} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
 xprescaler{tag} vdd 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
-cw_vbp{tag} vbp{tag} 0 15f
-cw_vbn{tag} vbn{tag} 0 15f
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
 cw_ibase{tag} ibase_n{tag} 0 30f

@@ -24,7 +24,7 @@ def test_values_sit_under_their_corners_and_misses_are_marked(tmp_path):
     text = results_table.render(CONFIG, values, "a test run")
     cells = row_line(text, "band_high").split(" | ")
     assert cells[2:7] == ["1.2", "no figure", "no figure", "**0.9** missed", "no figure"]
-    assert "model fitted to the schematic" in row_line(text, "jitter")
+    assert "model fitted to the ring extracted, the rest schematic" in row_line(text, "jitter")
     assert row_line(text, "jitter").split(" | ")[2:4] == ["**25.9** missed", "·"]
     assert text.index("| band_high |") < text.index("own configuration") < text.index("| own_floor |")
 
@@ -59,3 +59,30 @@ def test_missing_file_and_missing_block_fail(tmp_path):
     assert results_table.main([str(values), "--run", "run", "--config", str(CONFIG), "--readme", str(readme)]) == 0
     text = readme.read_text()
     assert text.startswith("head\n") and text.endswith("tail\n") and "stale figures" not in text and "| 1.2 |" in text
+
+
+def test_a_drawn_block_gets_its_own_table(tmp_path):
+    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic"])
+    block_values = tmp_path / "block.csv"
+    block_values.write_text("row,where,value,unit,netlist\nblock_overlap,ss_cold,8,%,extracted\nblock_overlap,tt,62,%,extracted\n")
+    text = results_table.render(CONFIG, values, "run", [(CASES / "signoff" / "block.toml", block_values)])
+    assert text.index("| own_floor |") < text.index("the drawn block alone") < text.index("| block_overlap |")
+    cells = row_line(text, "block_overlap").split(" | ")
+    assert cells[2:7] == ["62", "no figure", "no figure", "**8** missed", "no figure"]
+    assert cells[7] == "ring extracted"
+
+
+def test_source_names_the_drawn_cells_of_the_bench(tmp_path):
+    # signoff calls every run with a schematic cell "schematic"; the configuration says which cells are drawn
+    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic", "spread,ss_hot,30,ps,schematic"])
+    text = results_table.render(CONFIG, values, "run")
+    assert row_line(text, "band_high").split(" | ")[7] == "ring extracted, the rest schematic"
+    assert row_line(text, "spread").split(" | ")[7] == "schematic"
+
+
+def test_a_drawn_block_without_figures_fails(tmp_path):
+    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic"])
+    (tmp_path / "block").mkdir()
+    empty = write_values(tmp_path / "block", [])
+    with pytest.raises(results_table.TableError):
+        results_table.render(CONFIG, values, "run", [(CASES / "signoff" / "block.toml", empty)])

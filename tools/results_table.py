@@ -68,11 +68,32 @@ def limit_text(row):
     return f"≤ {row['max']}{unit}"
 
 
-def source(row, netlists):
+def drawn_benches(config):
+    """{bench: its cells} and the set of cells with a layout, from a configuration (not its included files)."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    drawn = set(library.get("cells", [])) if library.get("layout") else set()
+    drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    benches = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        benches[bench["name"]] = {cells} if isinstance(cells, str) else set(cells)
+    return benches, drawn
+
+
+def source(row, netlists, setup=({}, set())):
+    """What a row's figure was simulated on. signoff's values.csv calls a run with any schematic cell
+    "schematic", so a bench whose cells include a drawn one is named from the configuration."""
+    benches, drawn = setup
     bench = row["figure"].split(".")[0]
-    made = "/".join(sorted(netlists))
-    if not made:
+    if not netlists:
         return "no run"
+    cells = benches.get(bench, set())
+    if cells & drawn:
+        extracted = ", ".join(sorted(cells & drawn))
+        made = f"{extracted} extracted" if cells <= drawn else f"{extracted} extracted, the rest schematic"
+    else:
+        made = "/".join(sorted({"layout": "extracted"}.get(netlist, netlist) for netlist in netlists))
     if bench == "model":
         return f"model fitted to the {made}"
     if bench == "logic":
@@ -80,7 +101,7 @@ def source(row, netlists):
     return made
 
 
-def table(rows, values):
+def table(rows, values, setup=({}, set())):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | source | bench |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
@@ -98,20 +119,32 @@ def table(rows, values):
                 missed = "missed (stretch)" if row.get("stretch") else "missed"
                 cells.append(f"{value:g}" if meets(value, row) else f"**{value:g}** {missed}")
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {source(row, netlists)} | {row['figure'].split('.')[0]} |")
+                     + f" | {source(row, netlists, setup)} | {row['figure'].split('.')[0]} |")
     return "\n".join(lines)
 
 
-def render(config, values_path, run):
-    rows = spec_rows(config)
+def figures(values_path):
     values = read_values(values_path)
     if not values:
         raise TableError(f"{values_path}: no figures")
+    return values
+
+
+def render(config, values_path, run, drawn=()):
+    """The results block. drawn holds (configuration, values.csv) of each drawn block signed off alone."""
+    rows = spec_rows(config)
+    values = figures(values_path)
+    setup = drawn_benches(config)
     specification = [row for row, locked in rows if locked]
     own = [row for row, locked in rows if not locked]
-    return "\n".join([BEGIN, "", f"Figures from {run}. A dot marks a corner at which the row is not judged.", "",
-                      "Rows of the specification:", "", table(specification, values), "",
-                      "Rows of the project's own configuration:", "", table(own, values), "", END])
+    lines = [BEGIN, "", f"Figures from {run}. A dot marks a corner at which the row is not judged.", "",
+             "Rows of the specification:", "", table(specification, values, setup), "",
+             "Rows of the project's own configuration:", "", table(own, values, setup), ""]
+    for block_config, block_values in drawn:
+        block_rows = [row for row, _ in spec_rows(block_config)]
+        lines += [f"Rows of {Path(block_config).as_posix()}, the drawn block alone:", "",
+                  table(block_rows, figures(block_values), drawn_benches(block_config)), ""]
+    return "\n".join(lines + [END])
 
 
 def replace_block(text, block):
@@ -127,9 +160,11 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="how the run was made, as the README names it")
     parser.add_argument("--config", default="signoff/strake.toml")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--drawn", nargs=2, action="append", default=[], metavar=("CONFIG", "VALUES"),
+                        help="a drawn block's own configuration and the spec/values.csv of its run")
     args = parser.parse_args(argv)
     try:
-        block = render(args.config, args.values, args.run)
+        block = render(args.config, args.values, args.run, args.drawn)
         readme = Path(args.readme)
         readme.write_text(replace_block(readme.read_text(), block))
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

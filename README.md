@@ -8,7 +8,7 @@ temperature end still locks at the other. The charge pump is a cascoded current-
 steering into a dummy node held at vctrl, and a replica branch that matches up to down at the present vctrl. A
 4-bit trim of the pump current holds bandwidth and damping as the oscillator's gain moves with band, N and
 corner. A small controller clocked by the reference starts the bias, searches the band, loads the trim from a
-table and watches lock.
+table and watches lock. The ring is drawn, and every figure that involves it comes from its extracted layout.
 
 ```
  ref ──►┌─────┐ up/dn ┌────────┐ vctrl ┌─────┐  ┌──────┐ vbp,vbn ┌────────────────┐  ┌────────┐
@@ -91,11 +91,12 @@ Rows of the project's own configuration:
 Each figure comes from the bench that the last column names, at the corner of its column. The corners are tt
 (1.8 V, 25 °C), ss_hot (ss, 1.71 V, 125 °C), ff_cold (ff, 1.89 V, −40 °C), ss_cold (ss, 1.71 V, −40 °C) and
 ff_hot (ff, 1.89 V, 125 °C), with resistors and capacitors high at ss and low at ff. "schematic" is a
-simulation in ngspice of the SPICE netlists with estimated wire loads. "model fitted to the schematic" is the
-edge-by-edge loop model of strake/model.py, whose blocks are measured from the schematic at that corner. No
-figure comes from an extracted layout yet. The random jitter is an estimate from simulated sensitivities and
-device noise (doc/jitter.md), never read off a transient. Rows not met yet, and parts not built yet, stand in
-signoff/pending with their reasons.
+simulation in ngspice of the SPICE netlists with estimated wire loads. "ring extracted, the rest schematic"
+is the same simulation with the ring's extracted layout in place of its schematic, and "ring extracted" is
+the drawn ring alone. "model fitted to ..." is the edge-by-edge loop model of strake/model.py, whose blocks
+are measured from those netlists at that corner. The random jitter is an estimate from simulated
+sensitivities and device noise (doc/jitter.md), never read off a transient. Rows not met yet, and parts not
+built yet, stand in signoff/pending with their reasons.
 
 ![Lock transient at tt, transistor loop and model](doc/lock_typical.png)
 
@@ -113,8 +114,8 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | pfd | vdd vss ref fb up upb dn dnb | tristate PFD of static resettable flip-flops, matched complementary outputs |
 | cpump | vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl | cascoded steering pump, Icp = I_LSB·(8 + trim), dummy-node buffer, replica amplifier, vmid buffer for hold |
 | lpf | vctrl vss | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across |
-| vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2 (PMOS) and 1:1 (NMOS) |
-| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter |
+| vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
+| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
 | prescaler | vdd vss clk out | TSPC divide-by-2 |
 | counter | vdd vss clk mode1 mode0 out | TSPC Johnson counter of 8, 9 or 10 (mode 00, 01, 10), self-correcting from every state |
 | outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
