@@ -74,3 +74,15 @@ def simulator_seconds():
     """CPU seconds of the simulator runs this process has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def netlist_words(cells):
+    """Which blocks of a run's cells.spice are extracted layouts, in words for a note or a title."""
+    cells = Path(cells)
+    if not cells.is_file():
+        raise MeasureError(f"{cells} does not exist, so the run's netlists are unknown")
+    drawn = sorted(set(re.findall(r"^\* (\S+), extracted by Magic", cells.read_text(), re.MULTILINE)))
+    if not drawn:
+        return "schematic blocks"
+    return f"{', '.join(drawn)} extracted, the other blocks schematic"
+

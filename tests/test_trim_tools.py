@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from strake.measure import MeasureError
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import export_model_params  # noqa: E402
 import fill_trim_table  # noqa: E402
@@ -101,7 +103,7 @@ def test_export_of_schematics_alone_says_so(tmp_path):
 def test_export_without_the_runs_netlist_fails(tmp_path):
     source = tmp_path / "model_params.json"
     corner_params("tt").dump(source, note="fitted by bench model at corner tt")
-    with pytest.raises(ModelError, match="cells.spice does not exist"):
+    with pytest.raises(MeasureError, match="cells.spice does not exist"):
         export_model_params.export(source, tmp_path / "out")
 
 

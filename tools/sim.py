@@ -7,7 +7,7 @@ CONFIG = "signoff/strake.toml"
 CORNER = "tt"
 RUN = Path("build/signoff/strake.sim.loop/spec/loop") / CORNER
 PLOT = Path("doc/lock_typical.png")
-EXPECTED_MINUTES = 12
+EXPECTED_MINUTES = 13
 
 
 def main():

@@ -41,8 +41,28 @@ the sampling delay.
 
 ## Result
 
-The figures below are from bench model at tt (`signoff sim signoff/strake.toml model --corner tt`), on the
-low-noise oscillator described below. They are model figures, built on the schematic with estimated wire loads
+Since the ring was drawn, every estimate runs on its extracted layout. In the whole sign-off of commit 6cf8035
+(`make check` in .ci/run on a clean clone), bench model at tt hands over N = 20, band 2 (vctrl = 0.805 V) and
+gives 6.24 ps at N = 20, 6.09 ps at N = 16 and 6.13 ps at N = 18. These are model figures, built on the ring
+extracted and the other blocks schematic.
+
+| source | share at N = 20 (ps rms), ring extracted |
+|---|---|
+| ring | 2.86 |
+| V-to-I | 5.05 |
+| bias | 1.30 |
+| pump | 1.01 |
+| filter resistor | 1.61 |
+| reference path | 0.015 |
+| divider path | 0.017 |
+| **total** | **6.24** |
+
+The ring's rms sensitivity fell from 0.733 to 0.584 ps/fC, because each stage node now carries about 60 fF
+of wiring. The V-to-I's share rose a little, because the ring's starving devices are now 2.5 and 1.25 times
+the V-to-I's mirror diodes. The plot below is drawn from that run.
+
+The figures below are from the schematic before the ring was drawn, from bench model at tt (`signoff sim
+signoff/strake.toml model --corner tt`), on the low-noise oscillator described below. They are model figures, built on the schematic with estimated wire loads
 and on the model's linear loops after trim. Bench model hands over the lock point of the loop with the least
 bandwidth (N = 20, band 3, vctrl = 0.838 V), and the worst divide is N = 20. The trim table in that run was
 still the one fitted to the previous oscillator, and it gave bandwidths of 1.99 to 2.05 MHz at tt.
@@ -62,11 +82,9 @@ The total is 6.39 ps at N = 16 and 6.31 ps at N = 18. The specification's limit 
 so both are met by this estimate. With the trim table refilled from bench model at the five corners on this
 oscillator, the same bench at tt hands over N = 18, band 4 (0.899 GHz), and gives 6.48 ps at N = 18 (ring 3.35,
 V-to-I 4.96, bias 1.38, pump 1.10, filter resistor 1.76 ps), 6.32 ps at N = 16 and 6.33 ps at N = 20. The
-plot below is drawn from that run, and the README's results table holds the figure of the last whole
-sign-off run. The previous oscillator gave 25.9 ps and the first one 39.1 ps in the same
-bench.
+previous oscillator gave 25.9 ps and the first one 39.1 ps in the same bench.
 
-| figure at the lock point | value |
+| figure at the lock point, schematic ring | value |
 |---|---|
 | ring frequency | 0.997 GHz |
 | Kvco, from a 10 mV step of vctrl | 0.681 GHz/V |
