@@ -49,10 +49,12 @@ def main():
     print(f"low_ghz = {min(lows):.4f}")
     print(f"high_ghz = {max(highs):.4f}")
     print(f"overlap_pct = {band_overlap_pct(lows, highs):.2f}")
-    if args.bands_only:
-        print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
-        return
+    if not args.bands_only:
+        clamp_and_lock_point(corner, lows, highs)
+    print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
 
+
+def clamp_and_lock_point(corner, lows, highs):
     # CLAMP
     top, _ = oscillator(corner, 0, corner.vdd, "band0_top", **RUN)
     print(f"top_ghz = {top / 1e9:.4f}")
@@ -78,8 +80,6 @@ def main():
     print(f"kvco_lock_ghz_per_v = {kvco:.4f}")
     print(f"ilsb_ua = {ilsb:.4f}")
     print(f"ilsb_kvco = {ilsb * kvco:.4f}")
-
-    print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -353,6 +353,7 @@ def tap(layout, cells, d, x0, tracks, vdd_ring, vss_nmos, rails):
     p_y = vdd_ring - tp_m.ring[-1].center().y + tp_m.bbox.bottom
     tp = Placed(d, tp_m, centre - tp_m.bbox.width() / 2, p_y)
     jx = tn.strip_left - 0.38
+    gates = []
     for device, rail in ((tn, vss_nmos), (tp, rails["vdd"])):
         device.strap(0, 0.5 if device is tn else 0.75, rail, jx)
         y = device.bar(1, 0.5 if device is tn else 0.25, x2=out_x)
@@ -360,7 +361,8 @@ def tap(layout, cells, d, x0, tracks, vdd_ring, vss_nmos, rails):
         gate = device.gate("top", device.strip_right + 0.38)
         d.wire(M2, gate[0], gate[1], in_x, gate[1], 0.32)
         d.stack(2, 4, in_x, gate[1])
-    low = tn.gate("top", tn.strip_right + 0.38)[1]
+        gates.append(gate)
+    low = gates[0][1]
     d.wire(M3, out_x, low - 0.6, out_x, tp.strip_top, 0.3)
     d.wire(M4, in_x, low, in_x, tracks[-1], 0.3)
     d.via(3, in_x, tracks[2])

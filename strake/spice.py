@@ -85,4 +85,3 @@ def netlist_words(cells):
     if not drawn:
         return "schematic blocks"
     return f"{', '.join(drawn)} extracted, the other blocks schematic"
-
