@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
@@ -13,12 +14,13 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole and at once. The ring's runs at low priority on the cores that the other's
-# last checks leave idle, and its report follows, so that a failed one hides neither verdict.
+# The configurations run one after the other, each on every core, so that neither starves the other's
+# time-outs. bash's time keyword prints each one's wall and CPU time.
 signoff: layout
-	@nice -n 19 signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
-	status=0; signoff run signoff/strake.toml || status=1; \
-	wait $$ring || status=1; cat build/signoff-ring.log; exit $$status
+	@status=0; for name in ring strake; do \
+	  TIMEFORMAT="signoff/$$name.toml: %0R s of wall time, %0U s user and %0S s system CPU time"; \
+	  time signoff run signoff/$$name.toml || status=1; \
+	done; exit $$status
 
 # DRAWN RING
 layout: build/layout/ring.gds
