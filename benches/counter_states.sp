@@ -5,7 +5,7 @@
 .param tdel = 1n
 .param mode = 0
 .param state = 0
-.param ncycles = 48
+.param ncycles = 2
 .param tstop = {tdel + ncycles*tclk}
 
 * STATE PRESET
@@ -41,48 +41,182 @@ XMPl fbl fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMNl fbl fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .save v(fb) v(vdd) v(par_fclk) v(par_tdel) v(par_ncycles)
+.save v(xcnt.q0) v(xcnt.q1) v(xcnt.q2) v(xcnt.q3) v(xcnt.q4)
 .option method=trap
-.tran {tclk/60} {tstop}
+.tran {tclk/20} {tstop}
 
 .control
+* Each start runs for two clocks and its state is read at the end of each, so every run shows the
+* transition out of its preset state and out of the state that the first clock reached. A run of three
+* whole periods from state 1 shows each mode's count sequence. Each unused state is then walked through
+* these transitions for 48 clocks and judged as a run of 48 clocks from it would be. That run, one a
+* start, cost about ten times the CPU time and gave the same figures at all five corners.
 setplot const
-let worst_cycles = 0
-let all_recover_ok = 1
-let runs = 0
+let next_state = vector(128)*0 - 1
+let sequence_ok = vector(4)*0
+let mismatches = 0
+let bad_levels = 0
+let edge_errors = 0
 
-* Each start is 32*mode + state, the unused states of modes 0, 1, 2 and 3 in turn.
+* TRANSISTOR RUNS
+* Each code is 32*mode + state. State 1 lies in every mode's count sequence and starts its long run,
+* and the unused states of the mode follow.
+foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 33 34 36 37 38 40 41 42 43 44 45 46 49 50 51 52 53 54 55 57 58 59 61 63 65 66 68 69 70 72 73 74 75 76 77 78 81 82 83 84 85 86 87 89 90 91 93 97 98 100 101 102 104 105 106 107 108 109 110 113 114 115 116 117 118 119 121 122 123 125
+  let code = $start
+  let m = floor(code/32)
+  let s = code - 32*m
+  let period = 8 + m
+  if m > 2
+    let period = 10
+  end
+  let ncycles = 2
+  if s = 1
+    let ncycles = 3*period + 2
+  end
+  alterparam mode = $&m
+  alterparam state = $&s
+  alterparam ncycles = $&ncycles
+  reset
+  run
+
+  let tclk = 1e-9/v(par_fclk)[0]
+  let tdel = 1e-9*v(par_tdel)[0]
+  let half = v(vdd)[0]/2
+  let low = 0.25*v(vdd)[0]
+  let high = 0.75*v(vdd)[0]
+
+* State at the end of each clock, and the clocks whose edge raised q1
+  let rises = vector(ncycles + 1)*0
+  let nrises = 0
+  let before = s
+  let k = 1
+  while k <= ncycles
+    let tsample = tdel + (k - 0.1)*tclk
+    let index = floor(mean(time lt tsample)*length(time) + 0.5)
+    let levels = vector(5)
+    let levels[0] = v(xcnt.q0)[index]
+    let levels[1] = v(xcnt.q1)[index]
+    let levels[2] = v(xcnt.q2)[index]
+    let levels[3] = v(xcnt.q3)[index]
+    let levels[4] = v(xcnt.q4)[index]
+    let after = 0
+    let weight = 1
+    let bit = 0
+    while bit < 5
+      if levels[bit] > high
+        let after = after + weight
+      else
+        if levels[bit] > low
+          let const.bad_levels = const.bad_levels + 1
+          echo "counter_states: q$&bit of mode $&m from state $&s sits between the rails after clock $&k"
+        end
+      end
+      let weight = 2*weight
+      let bit = bit + 1
+    end
+    let slot = 32*m + before
+    if const.next_state[slot] < 0
+      let const.next_state[slot] = after
+    else
+      if const.next_state[slot] <> after
+        let const.mismatches = const.mismatches + 1
+        echo "counter_states: in mode $&m state $&before went to $&after here and to another state in an earlier run"
+      end
+    end
+    let q1_before = floor(before/2) - 2*floor(before/4)
+    let q1_after = floor(after/2) - 2*floor(after/4)
+    if q1_after > q1_before
+      let rises[nrises] = k
+      let nrises = nrises + 1
+    end
+    let before = after
+    let k = k + 1
+  end
+
+* The output must rise in exactly the clocks where q1 rose.
+  let r = 1
+  while r <= nrises + 1
+    let tedge = -1
+    meas tran tedge when v(fb)=$&half rise=$&r
+    if r <= nrises
+      if tedge > 0
+        if floor((tedge - tdel)/tclk) + 1 <> rises[r-1]
+          let const.edge_errors = const.edge_errors + 1
+        end
+      else
+        let const.edge_errors = const.edge_errors + 1
+      end
+    else
+      if tedge > 0
+        let const.edge_errors = const.edge_errors + 1
+      end
+    end
+    let r = r + 1
+  end
+
+* A long run must show three whole periods of the count.
+  if s = 1
+    let ok = 0
+    if nrises >= 4
+      let ok = 1
+      let j = 1
+      while j < nrises
+        if rises[j] - rises[j-1] <> period
+          let ok = 0
+        end
+        let j = j + 1
+      end
+      if ncycles - rises[nrises-1] > period
+        let ok = 0
+      end
+    end
+    let const.sequence_ok[m] = ok
+    echo "sequence_ok_m$&m = $&ok"
+  end
+  destroy
+end
+
+* RECOVERY FROM EACH UNUSED STATE
+* The walk runs 48 clocks from the preset state and takes the clock of each rise of q1, up to twelve.
+let all_recover_ok = 1
+if length(next_state) <> 128
+  echo "counter_states: the transition table does not hold the 128 codes"
+  let all_recover_ok = 0
+end
+let worst_cycles = 0
+let runs = 0
+let ncycles = 48
 foreach start 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 34 36 37 38 40 41 42 43 44 45 46 49 50 51 52 53 54 55 57 58 59 61 63 66 68 69 70 72 73 74 75 76 77 78 81 82 83 84 85 86 87 89 90 91 93 98 100 101 102 104 105 106 107 108 109 110 113 114 115 116 117 118 119 121 122 123 125
   let code = $start
   let m = floor(code/32)
   let s = code - 32*m
   set mtext = "$&m"
   set stext = "$&s"
-  alterparam mode = $&m
-  alterparam state = $&s
-  reset
-  run
-
   let period = 8 + m
   if m > 2
     let period = 10
   end
-  let tclk = 1e-9/v(par_fclk)[0]
-  let tdel = 1e-9*v(par_tdel)[0]
-  let ncycles = v(par_ncycles)[0]
-  let half = v(vdd)[0]/2
 
-* Clock cycle of each fb rising edge, up to twelve. tedge starts at -1, so a missed edge is never counted.
   let cycle = vector(12)
-  let k = 0
   let nedges = 0
-  while k < 12
-    let tedge = -1
-    let r = k + 1
-    meas tran tedge when v(fb)=$&half rise=$&r
-    if tedge > 0
-      let cycle[k] = floor((tedge - tdel)/tclk) + 1
-      let nedges = k + 1
+  let known = 1
+  let now = s
+  let k = 1
+  while k <= ncycles
+    let after = next_state[32*m + now]
+    if after < 0
+      let known = 0
+      let after = now
     end
+    let q1_before = floor(now/2) - 2*floor(now/4)
+    let q1_after = floor(after/2) - 2*floor(after/4)
+    if q1_after > q1_before
+      if nedges < 12
+        let cycle[nedges] = k
+        let nedges = nedges + 1
+      end
+    end
+    let now = after
     let k = k + 1
   end
 
@@ -108,19 +242,36 @@ foreach start 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 3
       end
     end
   end
+  if known = 0
+    echo "counter_states: the walk from state $&s of mode $&m met a state that no run showed"
+    let recovers_ok = 0
+  end
+  if sequence_ok[m] = 0
+    let recovers_ok = 0
+  end
 
   echo cycles_to_sequence_m{$mtext}_s{$stext} = $&cycles_to_sequence
   echo recovers_ok_m{$mtext}_s{$stext} = $&recovers_ok
   if recovers_ok = 0
-    let const.all_recover_ok = 0
+    let all_recover_ok = 0
   end
-  if cycles_to_sequence > const.worst_cycles
-    let const.worst_cycles = cycles_to_sequence
+  if cycles_to_sequence > worst_cycles
+    let worst_cycles = cycles_to_sequence
   end
-  let const.runs = const.runs + 1
-  destroy
+  let runs = runs + 1
 end
 
+if mismatches > 0
+  let all_recover_ok = 0
+end
+if bad_levels > 0
+  let all_recover_ok = 0
+end
+if edge_errors > 0
+  let all_recover_ok = 0
+end
+echo "transition_mismatches = $&mismatches"
+echo "output_edge_errors = $&edge_errors"
 echo "unused_states_run = $&runs"
 echo "worst_cycles_to_sequence = $&worst_cycles"
 echo "all_recover_ok = $&all_recover_ok"
