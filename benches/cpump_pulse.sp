@@ -32,20 +32,23 @@ vsense vctrl filter 0
 xlpf filter 0 lpf
 .ic v(vctrl)=0.85 v(xlpf.nz)=0.85
 
-.option method=trap
-.tran 1p 162n 0 5p
+* The net charge is about a thousandth of each pulse's charge. With the default tolerances it moved by
+* up to 4 ps of offset as the maximum step went from 2 to 20 ps, so the tolerances are tightened instead,
+* which holds it within about 0.1 ps from a 50 ps step down to 5 ps.
+.option method=trap reltol=1e-5 vntol=1e-9 abstol=1e-14
+.tran 1p 62n 0 50p
 
 .control
 run
-* charge into the filter over the last two cycles, where the pump has settled
-meas tran q_a integ i(vsense) from=121n to=141n
-meas tran q_b integ i(vsense) from=141n to=161n
-meas tran v_hi max v(vctrl) from=141n to=161n
-meas tran v_lo min v(vctrl) from=141n to=161n
-meas tran d_hi max v(xdut.dummy) from=141n to=161n
-meas tran d_lo min v(xdut.dummy) from=141n to=161n
-meas tran ng_hi max v(xdut.ngate) from=141n to=161n
-meas tran ng_lo min v(xdut.ngate) from=141n to=161n
+* charge into the filter over the second and third cycles, where the pump has settled
+meas tran q_a integ i(vsense) from=21n to=41n
+meas tran q_b integ i(vsense) from=41n to=61n
+meas tran v_hi max v(vctrl) from=41n to=61n
+meas tran v_lo min v(vctrl) from=41n to=61n
+meas tran d_hi max v(xdut.dummy) from=41n to=61n
+meas tran d_lo min v(xdut.dummy) from=41n to=61n
+meas tran ng_hi max v(xdut.ngate) from=41n to=61n
+meas tran ng_lo min v(xdut.ngate) from=41n to=61n
 * i(vsense) flows from vctrl into the filter, so positive charge is net up
 let qnet_fc = q_b * 1e15
 let qdrift_fc = (q_b - q_a) * 1e15
