@@ -32,7 +32,7 @@ vsense_off vdd vdd_off 0
 xbias_off vdd_off 0 0 0 ilsb_off ibase_off vcasp_off vcasn_off vmid_off bias
 
 .csparam vdd_corner={vdd}
-.dc vsupply 1.71 1.89 0.01
+.dc vsupply 1.71 1.89 0.09
 
 .control
 run

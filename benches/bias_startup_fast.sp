@@ -33,7 +33,7 @@ cw_ibase ibase_n 0 30f
 .csparam ramp_ns={ramp_ns}
 .csparam tstop_ns={tstop_ns}
 .option method=trap
-.tran 1n {tstop_ns*1n}
+.tran 5n {tstop_ns*1n}
 
 .control
 run

@@ -33,7 +33,7 @@ xlpf vctrl 0 lpf
 berr err 0 v=abs(v(vctrl)-v(vmid))
 
 .option method=trap
-.tran 0.5n 1.6u
+.tran 1n 1.6u
 
 .control
 run
