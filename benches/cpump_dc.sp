@@ -24,7 +24,10 @@ vhold hold 0 0
 vctrl vctrl 0 {vc}
 xdut vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 
+.csparam supply={vdd}
+
 .control
+* Each point alters the sources and runs op, since a reset would reparse the netlist for every point.
 * results live in the const plot, which every later analysis keeps
 let up_t0 = 0
 let dn_t0 = 0
@@ -34,6 +37,7 @@ let pwr = 0
 let idle_net = 0
 let doff = 0
 let rep_off = 0
+set on = "$&supply"
 
 * trim 8 across the control range
 let vlist = vector(3)
@@ -45,15 +49,17 @@ let idn = vector(3)
 let k = 0
 while k < 3
   let vnow = vlist[k]
-  alterparam vc = $&vnow
-  alterparam uon = 1
-  alterparam don = 0
-  reset
+  alter vctrl dc = $&vnow
+  alter vup dc = $on
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $on
   op
   let iup[k] = i(vctrl) * 1e6
-  alterparam uon = 0
-  alterparam don = 1
-  reset
+  alter vup dc = 0
+  alter vupb dc = $on
+  alter vdn dc = $on
+  alter vdnb dc = 0
   op
   let idn[k] = i(vctrl) * -1e6
   let k = k + 1
@@ -82,10 +88,9 @@ echo "up_var_pct = $&up_var"
 echo "dn_var_pct = $&dn_var"
 
 * idle supply current, both branches in the dummy
-alterparam vc = 0.85
-alterparam uon = 0
-alterparam don = 0
-reset
+alter vctrl dc = 0.85
+alter vdn dc = 0
+alter vdnb dc = $on
 op
 let pwr = i(vsup) * -1e6 * v(vdd)
 let idle_net = i(vctrl) * 1e9
@@ -97,26 +102,27 @@ echo "dummy_offset_mv = $&doff"
 echo "replica_offset_mv = $&rep_off"
 
 * trim 0 and trim 15 at 0.85 V
-alterparam t3 = 0
-alterparam uon = 1
-reset
+alter vt3 dc = 0
+alter vup dc = $on
+alter vupb dc = 0
 op
 let up_t0 = i(vctrl) * 1e6
-alterparam uon = 0
-alterparam don = 1
-reset
+alter vup dc = 0
+alter vupb dc = $on
+alter vdn dc = $on
+alter vdnb dc = 0
 op
 let dn_t0 = i(vctrl) * -1e6
-alterparam t3 = 1
-alterparam t2 = 1
-alterparam t1 = 1
-alterparam t0 = 1
-reset
+alter vt3 dc = $on
+alter vt2 dc = $on
+alter vt1 dc = $on
+alter vt0 dc = $on
 op
 let dn_t15 = i(vctrl) * -1e6
-alterparam uon = 1
-alterparam don = 0
-reset
+alter vup dc = $on
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $on
 op
 let up_t15 = i(vctrl) * 1e6
 let mm_t15 = 200 * (up_t15 - dn_t15) / (up_t15 + dn_t15)
