@@ -40,13 +40,15 @@ lbreak {out} sense 1e6
 cinject sense inject 1m
 vinject inject 0 dc 0 ac 1
 
-.ac dec 40 1k 10g
 .control
-run
-let loop = -v({out})/v(sense)
-wrdata {data} loop
+{sweeps}
 .endc
 """
+
+SWEEP = """{alter}ac dec 40 1k 10g
+let loop = -v({out})/v(sense)
+wrdata {data} loop
+destroy"""
 
 HELD = """* vctrl is held, as the filter holds it at these frequencies
 vcontrol vctrl 0 {vctrl}"""
@@ -73,38 +75,61 @@ def opened(netlist_text, device, node):
     return f".subckt cpump_open {' '.join(ports + extra)}{body}.ends cpump_open\n", extra
 
 
-def return_ratio(corner, netlist_text, amplifier, vctrl):
+def tag_of(amplifier, vctrl):
+    return f"{amplifier}_{vctrl:.2f}".replace(".", "p")
+
+
+def sweeps(amplifier, points, out, folder):
+    """Control lines that sweep the return ratio at each control voltage in turn, one data file each. The
+    held vctrl source is altered between sweeps, so the netlist and models are read once. Later sweeps keep
+    the solver's pivot order from the first, which moved the margins by at most 0.13 degrees against one
+    run a point at the five corners."""
+    lines = []
+    for index, vctrl in enumerate(points):
+        alter = f"alter vcontrol dc = {vctrl:.4f}\n" if index else ""
+        lines.append(SWEEP.format(alter=alter, out=out, data=folder / f"{tag_of(amplifier, vctrl)}.txt"))
+    return "\n".join(lines)
+
+
+def return_ratios(corner, netlist_text, amplifier, points):
     device, node = AMPLIFIERS[amplifier]
     subckt, extra = opened(netlist_text, device, node)
-    tag = f"{amplifier}_{vctrl:.2f}".replace(".", "p")
-    data = corner.folder / f"{tag}.txt"
-    load = FILTER if amplifier == "hold" else HELD.format(vctrl=vctrl)
+    if amplifier == "hold" and len(points) != 1:
+        raise MeasureError("the hold buffer drives the filter, so it has one operating point")
+    load = FILTER if amplifier == "hold" else HELD.format(vctrl=points[0])
+    for vctrl in points:
+        (corner.folder / f"{tag_of(amplifier, vctrl)}.txt").unlink(missing_ok=True)
     body = subckt + OPEN.format(hold="{vdd}" if amplifier == "hold" else "0",
                                 trim="\n".join(bits(8, ("trim3", "trim2", "trim1", "trim0"))),
-                                ports=" ".join(extra), load=load, out=node, data=data)
+                                ports=" ".join(extra), load=load, out=node,
+                                sweeps=sweeps(amplifier, points, node, corner.folder))
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* {amplifier} loop of cpump, opened at {device}"),
-                   corner.folder, tag)
-    try:
-        table = np.loadtxt(data, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{data}: {error}") from None
-    if table.shape[1] != 3:
-        raise MeasureError(f"{data}: {table.shape[1]} columns, a frequency and a complex return ratio expected")
-    return tag, measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+                   corner.folder, amplifier)
+    results = []
+    for vctrl in points:
+        tag = tag_of(amplifier, vctrl)
+        data = corner.folder / f"{tag}.txt"
+        try:
+            table = np.loadtxt(data, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{data}: {error}") from None
+        if table.shape[1] != 3:
+            raise MeasureError(f"{data}: {table.shape[1]} columns, a frequency and a complex return ratio expected")
+        results.append((tag, measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])))
+    return results
 
 
 def main():
     corner = corner_from_environment()
     netlist_text = corner.netlist.read_text()
-    cases = [(amplifier, vctrl) for amplifier in ("dummy", "replica") for vctrl in CONTROL_POINTS]
-    cases.append(("hold", 0.85 * corner.vdd / 1.8))
+    cases = [("dummy", CONTROL_POINTS), ("replica", CONTROL_POINTS), ("hold", (0.85 * corner.vdd / 1.8,))]
 
     margins = []
-    for amplifier, vctrl in cases:
-        tag, (margin, crossing) = return_ratio(corner, netlist_text, amplifier, vctrl)
-        margins.append(margin)
-        print(f"pm_deg_{tag} = {margin:.2f}")
-        print(f"crossover_mhz_{tag} = {crossing / 1e6:.3f}")
+    for amplifier, points in cases:
+        for tag, (margin, crossing) in return_ratios(corner, netlist_text, amplifier, points):
+            margins.append(margin)
+            print(f"pm_deg_{tag} = {margin:.2f}")
+            print(f"crossover_mhz_{tag} = {crossing / 1e6:.3f}")
     print(f"pm_min_deg = {min(margins):.2f}")
     print(f"pump_amps_cpu_s = {simulator_seconds():.1f}")
 

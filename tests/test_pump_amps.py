@@ -45,3 +45,26 @@ def test_gate_on_another_node_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(MeasureError, match="no cpump subcircuit"):
         pump_amps.opened(CPUMP.replace(".subckt cpump ", ".subckt pump "), "XDB1", "dummy")
+
+
+def test_sweeps_alter_the_held_control_between_points(tmp_path):
+    text = pump_amps.sweeps("dummy", (0.5, 0.85, 1.2), "dummy", tmp_path)
+    commands = [line.split()[0] for line in text.splitlines()]
+    assert commands.count("ac") == 3 and commands.count("wrdata") == 3
+    assert [line for line in text.splitlines() if line.startswith("alter")] == [
+        "alter vcontrol dc = 0.8500", "alter vcontrol dc = 1.2000"]
+    assert commands.index("alter") > commands.index("wrdata")
+    files = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
+    assert files == [str(tmp_path / name) for name in ("dummy_0p50.txt", "dummy_0p85.txt", "dummy_1p20.txt")]
+    assert "v(dummy)/v(sense)" in text
+
+
+def test_one_sweep_has_no_alter(tmp_path):
+    text = pump_amps.sweeps("hold", (0.85,), "vctrl", tmp_path)
+    assert not [line for line in text.splitlines() if line.startswith("alter")]
+    assert text.count("ac dec") == 1
+
+
+def test_hold_buffer_with_two_points_fails(tmp_path):
+    with pytest.raises(MeasureError, match="one operating point"):
+        pump_amps.return_ratios(None, CPUMP, "hold", (0.5, 0.85))
