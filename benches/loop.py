@@ -116,7 +116,9 @@ def bench_model(corner):
 
     times = {}
     for divide in DIVIDES:
+        began = spice.simulator_seconds()
         times[divide] = cosim.lock_time(params, divide, corner.folder / "cosim")
+        print(f"lock_cpu_s_n{divide} = {spice.simulator_seconds() - began:.1f}")
         if times[divide] is not None:
             print(f"lock_us_n{divide} = {times[divide] * 1e6:.3f}")
         else:
@@ -126,21 +128,22 @@ def bench_model(corner):
 
     # RANDOM JITTER AT TYPICAL
     if corner.name == "tt" and not misses:
-        jitter_rows(corner, points, loops)
+        jitter_rows(corner, points, loops, params.reset_delay_s)
     if misses:
         raise MeasureError("; ".join(misses))
 
 
-def jitter_rows(corner, points, loops):
+def jitter_rows(corner, points, loops, lock_pulse_s):
     """Random jitter, estimated by strake.jitter at the lock point of the divide and band with the least bandwidth,
-    where the loop suppresses least of the ring's noise. It writes phase_noise.json in the run folder."""
+    where the loop suppresses least of the ring's noise. The pump's noise flows for lock_pulse_s a cycle. It
+    writes phase_noise.json in the run folder."""
     from strake import jitter
 
     divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
     print(f"rj_lock_divide = {divide}")
     print(f"rj_lock_band = {band}")
     narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
-    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest).lines():
+    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest, lock_pulse_s).lines():
         print(line)
 
 

@@ -13,26 +13,28 @@ BAND = (10e3, 25e6)
 SOURCES = ("ring", "vtoi", "bias", "pump", "filter", "reference", "divider")
 
 # KICKS AND SNAPSHOTS
-KICKS = 42
-KICK_PHASES = 14
-KICK_GAP_CYCLES = 4
-KICK_SETTLE_CYCLES = 2.8
+KICK_PHASES = 7
+KICK_GAP_CYCLES = 3
+KICK_SETTLE_CYCLES = 2.0
+KICK_STEPS_PER_CYCLE = 100
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 10e-12
-START_NS = 15.0
-SNAPSHOTS = 24
-STEPS_PER_CYCLE = 200
+START_NS = 6.0
+SNAPSHOTS = 8
 
 # GATE-LINE STEPS
-PERTURB_CURRENT = 2e-6
+PERTURB_CURRENT = 10e-6
 PERTURB_VCTRL = 0.01
-SEGMENT_NS = 25.0
-SEGMENT_SETTLE_NS = 6.0
+SEGMENT_NS = 10.0
+SEGMENT_SETTLE_NS = 3.0
 
 # ANALYSES
 RING_FREQUENCIES = (1e4, 1e5, 1e6)
 SPECTRUM_FREQUENCIES = "dec 10 1e3 1e8"
 EDGE_FREQUENCIES = "dec 10 1e3 1e11"
+EDGE_RUN_PERIODS = 1.4
+TRIP_COARSE_V = 0.03
+TRIP_FINE_V = 0.002
 REF_SOURCE_OHMS = 200
 EDGE = 100e-12
 TRIM_RESET = 8
@@ -272,8 +274,8 @@ def local_name(device):
 def kick_shifts(reference_edges, kicked_edges, kick_times, settle=KICK_SETTLE_CYCLES):
     """Delay of the kicked copy's edges added by each kick, in s (positive: later edges).
 
-    Edges closer than settle periods after a kick are left out. The first edges after a kick are
-    up to 7% further out than where the delay settles, about three cycles later."""
+    Edges closer than settle periods after a kick are left out. The edge one cycle after a kick can be
+    10% off the delay it settles to, and the edge two cycles after it is within a few percent."""
     reference = measure._array("reference_edges", reference_edges, 3)
     kicked = measure._array("kicked_edges", kicked_edges, 3)
     kicks = measure._array("kick_times", kick_times, 1)
@@ -540,15 +542,18 @@ vfast fast 0 0
 {bands}
 """
 
-OSCILLATOR = """
+BIAS = """
 xbias{tag} vdd 0 en fast ilsb_p{tag} ibase_n{tag} vcasp{tag} vcasn{tag} vmid{tag} bias
-xvtoi{tag} vdd 0 {control} ibase_n{tag} vbp{tag} vbn{tag} vtoi
+cw_ibase{tag} ibase_n{tag} 0 30f
+"""
+
+OSCILLATOR = """
+xvtoi{tag} vdd 0 {control} ibase_n{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
 xprescaler{tag} vdd 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
-cw_ibase{tag} ibase_n{tag} 0 30f
 cload{tag} clk_out{tag} 0 150f
 """
 
@@ -558,11 +563,14 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def ring_body(band, control, tags):
-    """Supply, band code and one biased ring with its loads for each tag."""
+def ring_body(band, control, tags, shared_bias=False):
+    """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias or all on
+    the first tag's bias."""
     text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)))
+    for tag in tags[:1] if shared_bias else tags:
+        text += BIAS.format(tag=tag)
     for tag in tags:
-        text += OSCILLATOR.format(tag=tag, control=control)
+        text += OSCILLATOR.format(tag=tag, control=control, bias=tags[0] if shared_bias else tag)
     return text
 
 
@@ -624,29 +632,36 @@ wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn)
             "gate_line_check": float(predicted / steps[2, 0]) if steps[2, 0] else math.nan}
 
 
-def impulse_sensitivity(corner, band, vctrl, stages, frequency):
-    """Charge kicks into every stage of one ring copy, measured against an unkicked copy in the same run.
+def kick_schedule(period):
+    """Kick times and the end of the run. Each kick lands 1/KICK_PHASES of a cycle later in the cycle than
+    the one before, and the delay it leaves is read once it has settled, before the next kick."""
+    times = START_NS * 1e-9 + np.arange(KICK_PHASES) * (KICK_GAP_CYCLES + 1 / KICK_PHASES) * period
+    return times, float(times[-1] + (KICK_GAP_CYCLES + 0.5) * period)
 
-    Both copies share every time step, so the edges differ only by what the kicks did. Each has its own
-    bias, since a shared one would carry part of a kick into the reference copy. Returns the
-    kick samples, the stage offsets within the cycle and the snapshots of the stage voltages."""
+
+def impulse_sensitivity(corner, band, vctrl, stages, frequency):
+    """Charge kicks into each stage of its own ring copy, measured against an unkicked copy in the same run.
+
+    Every copy shares every time step, so the edges differ only by what the kicks did. Copy k gets its kicks
+    on stage k only, all copies at the same times and phases. Returns the kick samples, the stage offsets
+    within the cycle and the snapshots of the stage voltages."""
     period = 1 / frequency
-    start = START_NS * 1e-9
-    kicks = [(start + index * (KICK_GAP_CYCLES + 1 / KICK_PHASES) * period, index % len(stages)) for index in range(KICKS)]
-    stop = kicks[-1][0] + (KICK_GAP_CYCLES + 0.5) * period
+    times, stop = kick_schedule(period)
+    kicked = " ".join(f"{time:.6e} {value:.6e}" for time, value in kick_waveform(times, KICK_CHARGE))
+    quiet = " ".join(f"{time:.6e} {value:.6e}" for time, value in kick_waveform(times, 0.0))
     sources = []
     for number, stage in enumerate(stages):
-        times = [time for time, node in kicks if node == number]
-        for tag, charge in (("", 0.0), ("k", KICK_CHARGE)):
-            shape = " ".join(f"{time:.6e} {value:.6e}" for time, value in kick_waveform(times, charge))
-            sources.append(f"ikick{tag}{number} 0 xring{tag}.{stage} pwl({shape})")
-    step = period / STEPS_PER_CYCLE
-    names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk.{stages[0]})"]
-    body = ring_body(band, "vctrl", ["", "k"]) + f"""
+        sources.append(f"ikick{number} 0 xring.{stage} pwl({quiet})")
+        sources.append(f"ikickk{number} 0 xringk{number}.{stage} pwl({kicked})")
+    tags = ["", *(f"k{number}" for number in range(len(stages)))]
+    step = period / KICK_STEPS_PER_CYCLE
+    names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk{number}.{stages[0]})" for number in range(len(stages))]
+    body = ring_body(band, "vctrl", tags, shared_bias=True) + f"""
 vctrl vctrl 0 {vctrl:.5f}
-* The reference copy gets kick sources of zero amplitude, so both copies share the same breakpoints.
+* The reference copy gets kick sources of zero amplitude, so that every copy holds the same sources.
+* All copies share one bias, so whatever a kick sends back into it reaches every copy alike and cancels.
 {chr(10).join(sources)}
-.ic v(xring.{stages[0]})=0 v(xringk.{stages[0]})=0
+.ic {' '.join(f"v(xring{tag}.{stages[0]})=0" for tag in tags)}
 .tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
 set num_threads=1
@@ -655,16 +670,18 @@ wrdata {corner.folder / 'isf.txt'} {' '.join(names)}
 .endc
 """
     _run(corner, body, "isf", f"* impulse sensitivity, band {band} at {vctrl:.3f} V")
-    wave = measure.read_wrdata(corner.folder / "isf.txt", [*stages, "kicked"])
+    copies = [f"kicked{number}" for number in range(len(stages))]
+    wave = measure.read_wrdata(corner.folder / "isf.txt", [*stages, *copies])
     level = corner.vdd / 2
     reference = measure.crossings(wave["time"], wave[stages[0]], level, "rise")
-    kicked = measure.crossings(wave["time"], wave["kicked"], level, "rise")
-    times = np.array([time for time, _ in kicks])
-    nodes = np.array([node for _, node in kicks])
-    shifts = kick_shifts(reference, kicked, times)
-    phases = kick_phases(kicked, times)
+    shifts, phases, nodes = [], [], []
+    for number, copy in enumerate(copies):
+        edges = measure.crossings(wave["time"], wave[copy], level, "rise")
+        shifts.append(kick_shifts(reference, edges, times, KICK_SETTLE_CYCLES))
+        phases.append(kick_phases(edges, times))
+        nodes.append(np.full(times.size, number))
 
-    # stage offsets and snapshots
+    # STAGE OFFSETS AND SNAPSHOTS
     cycle = float(np.median(np.diff(reference[-10:])))
     offsets = []
     for stage in stages:
@@ -676,8 +693,9 @@ wrdata {corner.folder / 'isf.txt'} {' '.join(names)}
     snapshot_phases = np.arange(SNAPSHOTS) / SNAPSHOTS
     at = reference[-3] + snapshot_phases * cycle
     voltages = np.array([np.interp(at, wave["time"], wave[stage]) for stage in stages])
-    return {"charge": KICK_CHARGE, "phases": phases, "nodes": nodes, "shifts": shifts, "offsets": np.array(offsets),
-            "snapshot_phases": snapshot_phases, "snapshots": voltages, "period": cycle}
+    return {"charge": KICK_CHARGE, "phases": np.concatenate(phases), "nodes": np.concatenate(nodes),
+            "shifts": np.concatenate(shifts), "offsets": np.array(offsets), "snapshot_phases": snapshot_phases,
+            "snapshots": voltages, "period": cycle}
 
 
 def universal_sensitivity(kicks):
@@ -836,12 +854,6 @@ cw_dn dn 0 5f
 cw_dnb dnb 0 5f
 """
 
-PUMP = """
-xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
-vlock vctrl 0 {vctrl:.5f}
-"""
-
 DIVIDER = """
 xprescaler vdd 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
@@ -882,36 +894,17 @@ def slew(time, value, low, high, edge):
     return float(np.median(rates))
 
 
-def pulse_overlap(time, up, down, level):
-    """Time that up and down are both high in the last phase detector cycle where both fire."""
-    rises = [measure.crossings(time, wave, level, "rise") for wave in (up, down)]
-    falls = [measure.crossings(time, wave, level, "fall") for wave in (up, down)]
-    overlaps = []
-    for up_rise in rises[0]:
-        up_fall = falls[0][falls[0] > up_rise]
-        down_rise = rises[1][(rises[1] < (up_fall[0] if up_fall.size else -math.inf))]
-        if not up_fall.size or not down_rise.size:
-            continue
-        down_fall = falls[1][falls[1] > down_rise[-1]]
-        if not down_fall.size:
-            continue
-        overlap = min(up_fall[0], down_fall[0]) - max(up_rise, down_rise[-1])
-        if overlap > 0:
-            overlaps.append(overlap)
-    if not overlaps:
-        raise MeasureError("up and down are never high together, so the lock pulse cannot be measured")
-    return overlaps[-1]
-
-
-def edge_noise(corner, vctrl, divide, stages):
-    """Lock pulse width, and per stage the white variance (s^2) and flicker delay density of its edge."""
+def edge_noise(corner, divide, stages):
+    """Per stage the white variance (s^2) and flicker delay density of its edge."""
     if divide not in MODE:
         raise MeasureError(f"divide {divide} has no counter mode")
     codes = [*bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0")), *bits(MODE[divide], ("mode1", "mode0"))]
     period, clock = 1 / REF_HZ, 1 / (divide * REF_HZ)
-    probes = sorted({node for stage in stages for node in stage[2:4]} | {"up", "dn"})
+    probes = sorted({node for stage in stages for node in stage[2:4]})
 
-    # TRANSIENT FOR PULSE WIDTH AND SLEW
+    # TRANSIENT FOR THE SLEWS
+    # The pump is left out. It loads only up and dn, which no stage here drives, and with its bias it
+    # took four fifths of the run time.
     reference = ("vrefsource refsource 0 pulse(0 {{vdd}} 5n {edge:g} {edge:g} {high:g} {period:g})"
                  .format(edge=EDGE, high=period / 2 - EDGE, period=period))
     clock_source = ("vclocksource clocksource 0 pulse(0 {{vdd}} 0.1n 50p 50p {high:g} {period:g})\nrclock clocksource osc {ohms}"
@@ -919,9 +912,9 @@ def edge_noise(corner, vctrl, divide, stages):
     supply = EDGE_SUPPLY.format(codes="\n".join(codes))
     detector = DETECTOR.format(ohms=REF_SOURCE_OHMS)
     data = corner.folder / "edges.txt"
-    body = supply + detector + PUMP.format(vctrl=vctrl) + DIVIDER + reference + "\n" + clock_source + f"""
+    body = supply + detector + DIVIDER + reference + "\n" + clock_source + f"""
 .option method=trap
-.tran 10p {2.4 * period:.4e} 0 10p
+.tran 10p {EDGE_RUN_PERIODS * period:.4e} 0 10p
 .control
 set num_threads=1
 run
@@ -931,12 +924,13 @@ wrdata {data} {' '.join(f'v({node})' for node in probes)}
     _run(corner, body, "edges", f"* phase detector and divider edges, N = {divide}")
     wave = measure.read_wrdata(data, probes)
     low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
-    width = pulse_overlap(wave["time"], wave["up"], wave["dn"], corner.vdd / 2)
+    level = corner.vdd / 2
 
     # EACH STAGE HELD AT ITS SWITCHING POINT
     # Only the phase detector and the counter are kept, with every input not held at 0 V. With the pump
     # and prescaler in, each point of the sweep needs gmin stepping and a stage takes minutes. Neither
-    # loads the held stages' outputs.
+    # loads the held stages' outputs. A coarse sweep finds the switching point and a fine one around it
+    # places it. The dc plots are dropped before .noise so that its plot is always noise1.
     results = []
     for number, (path, held, node, output, edge) in enumerate(stages):
         rate = slew(wave["time"], wave[node], low, high, edge)
@@ -955,9 +949,14 @@ wrdata {data} {' '.join(f'v({node})' for node in probes)}
 set num_threads=1
 set filetype=ascii
 option sparse
-dc vheld {0.25 * corner.vdd:.4f} {0.75 * corner.vdd:.4f} 0.002
-meas dc trip when v({output})={corner.vdd / 2}
+dc vheld {0.25 * corner.vdd:.4f} {0.75 * corner.vdd:.4f} {TRIP_COARSE_V}
+meas dc coarse when v({output})={level}
+let low = coarse - {TRIP_COARSE_V}
+let high = coarse + {TRIP_COARSE_V}
+dc vheld $&low $&high {TRIP_FINE_V}
+meas dc trip when v({output})={level}
 alter vheld dc=$&trip
+destroy all
 noise v({output}) vheld {EDGE_FREQUENCIES} 1
 write {raw} noise1.all
 .endc
@@ -972,7 +971,7 @@ write {raw} noise1.all
         variance = integrate(frequency, np.maximum(white, 0), frequency[0], frequency[-1]) / (gain * rate) ** 2
         results.append({"path": path, "node": node, "slew_v_per_s": rate, "gain": gain, "white_s2": variance,
                         "frequency": frequency, "flicker_s2_per_hz": flicker / (gain * rate) ** 2})
-    return width, results
+    return results
 
 
 # ESTIMATE
@@ -1001,26 +1000,38 @@ def _top_devices(noise, blocks, frequency, count=5):
     return {f"{block_of(key)}.{local_name(key)}": value for key, value in ranked[:count]}
 
 
-def estimate(corner, band, vctrl, loops):
+def estimate(corner, band, vctrl, loops, lock_pulse_s):
     """Integrated random jitter of the locked loop, from simulated sensitivities and device noise.
 
-    corner: strake.bench.Corner; band and vctrl: the lock point at the worst N; loops: {divide: LinearLoop}.
+    corner: strake.bench.Corner; band and vctrl: the lock point at the worst N; loops: {divide: LinearLoop};
+    lock_pulse_s: how long up and dn are both on in lock, the phase detector's reset delay.
     ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
     estimate and never the jitter of a noisy run. Runs its own decks in corner.folder, writes
     phase_noise.json there and returns a Jitter for the worst divide. The ring's noise is taken at the
     one lock point given and shaped by each divide's loop."""
+    if not 0 < lock_pulse_s < 0.25 / REF_HZ:
+        raise MeasureError(f"a lock pulse of {lock_pulse_s * 1e12:g} ps is outside 0 to a quarter reference period")
     began = spice.simulator_seconds()
+    laps = {}
+
+    def lap(part):
+        laps[part] = spice.simulator_seconds() - began - sum(laps.values())
+        print(f"rj_cpu_s_{part} = {laps[part]:.1f}", flush=True)
+
     text = Path(corner.netlist).read_text()
     stages = ring_stages(text)
     grid = _grid()
 
     # RING AT THE LOCK POINT
     figures = sensitivities(corner, band, vctrl, stages)
+    lap("sensitivity")
     carrier = figures["f0_hz"]
     kicks = impulse_sensitivity(corner, band, vctrl, stages, carrier)
+    lap("isf")
     own_phase, per_charge = universal_sensitivity(kicks)
     plots, sensor = frozen_noise(corner, band, vctrl, stages, kicks["snapshots"],
                                  (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"]))
+    lap("ring_noise")
     contributions, white, flicker, slope = ring_contributions(plots, stages, kicks["snapshots"].shape[1])
     sensitivity = np.array([periodic_interpolation(own_phase, per_charge, kicks["snapshot_phases"] - kicks["offsets"][node])
                             for _, node in contributions])
@@ -1038,14 +1049,16 @@ def estimate(corner, band, vctrl, loops):
     # The pump's current reaches vctrl only during the lock pulse, so its white noise is weighted by
     # the duty and its flicker, which the gating leaves at low frequency, by the duty squared.
     divide_here = min(loops, key=lambda divide: abs(divide * REF_HZ - carrier))
-    width, edges = edge_noise(corner, vctrl, divide_here, edge_stages(text))
-    duty = width * REF_HZ
+    edges = edge_noise(corner, divide_here, edge_stages(text))
+    lap("edges")
+    duty = lock_pulse_s * REF_HZ
     pump_plot = pump_noise(corner, vctrl)
     pump = _block_sums(device_noise(pump_plot), ("xcpump", "xbias"),
                        lambda total, flick: duty * (total - flick) + duty ** 2 * flick)
     filter_plot = filter_noise(corner, vctrl)
     impedance = filter_plot["onoise_spectrum"] / filter_plot["inoise_spectrum"]
     resistor = _block_sums(device_noise(filter_plot), ("xlpf",))["xlpf"] / impedance ** 2
+    lap("pump_filter")
     current = {"pump": log_interpolation(pump_plot["frequency"], pump["xcpump"], grid),
                "bias": log_interpolation(pump_plot["frequency"], pump["xbias"], grid),
                "filter": log_interpolation(filter_plot["frequency"], resistor, grid)}
@@ -1071,11 +1084,11 @@ def estimate(corner, band, vctrl, loops):
     ring_devices = {name: 1e12 * math.sqrt(integrate(grid, density)) for name, density in devices.items()}
     white_only = np.sum(coefficients[0]) / (2 * np.pi * grid) ** 2 * high_pass
     rms, mean = isf_moments(own_phase, per_charge)
-    details = {**figures, "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "lock_pulse_ps": width * 1e12,
+    details = {**figures, "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "lock_pulse_ps": lock_pulse_s * 1e12,
                "ring_white_ps": 1e12 * math.sqrt(integrate(grid, white_only)),
                "ring_devices_ps": dict(sorted(ring_devices.items(), key=lambda item: -item[1])[:6]),
                "gate_line_devices_hz_at_1mhz": _top_devices(gate_noise, ("xvtoi", "xbias"), sensor["frequency"]),
-               "cpu_s": spice.simulator_seconds() - began}
+               "cpu_s": spice.simulator_seconds() - began, "cpu_s_by_deck": laps}
     result = Jitter(corner=corner.name, rj_ps=total * 1e12, divide=worst,
                     shares={source: shares.get(source, 0.0) * 1e12 for source in SOURCES}, frequency_hz=list(grid),
                     phase_noise_dbc={key: list(value) for key, value in spectra.items()},

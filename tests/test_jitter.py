@@ -168,6 +168,38 @@ def test_kicks_too_close_fail():
         jitter.kick_shifts(reference, kicked, [5.4e-9, 5.9e-9])
 
 
+def test_kick_schedule_leaves_one_settled_edge_after_every_kick():
+    period = 1e-9
+    times, stop = jitter.kick_schedule(period)
+    reference = np.arange(0.3e-9, stop, period)
+    shifts = 1e-12 * (1 + np.arange(times.size)) * (-1.0) ** np.arange(times.size)
+    kicked = reference.copy()
+    for time, shift in zip(times, shifts):
+        later = reference > time
+        kicked[later] += shift
+        # the first edge after a kick lies 10% beyond where the delay settles
+        kicked[np.argmax(later)] += 0.1 * shift
+    assert jitter.kick_shifts(reference, kicked, times, jitter.KICK_SETTLE_CYCLES) == pytest.approx(shifts, abs=1e-18)
+    assert jitter.kick_shifts(reference, kicked, times, 0.0) != pytest.approx(shifts, abs=1e-15)
+    phases = np.sort(jitter.kick_phases(reference, times))
+    assert np.diff(phases) == pytest.approx(np.full(times.size - 1, 1 / jitter.KICK_PHASES))
+    assert reference[-1] > times[-1] + 2 * period
+
+
+def test_copies_share_one_bias_only_when_asked():
+    shared = jitter.ring_body(2, "vctrl", ["", "k0", "k1"], shared_bias=True)
+    assert shared.count("\nxbias") == 1 and shared.count("\nxvtoi") == 3
+    assert all(f"ibase_n vbp{tag} " in shared for tag in ("", "k0", "k1"))
+    own = jitter.ring_body(2, "vctrl", ["", "k0", "k1"])
+    assert own.count("\nxbias") == 3 and "ibase_nk1 vbpk1 " in own
+
+
+def test_estimate_refuses_a_lock_pulse_out_of_range():
+    for pulse in (0.0, -2e-10, 6e-9, math.nan):
+        with pytest.raises(MeasureError, match="lock pulse"):
+            jitter.estimate(None, 2, 0.8, {}, pulse)
+
+
 def test_kick_phases_from_rising_edges():
     rising = np.arange(10) * 1e-9
     assert jitter.kick_phases(rising, [2.25e-9, 5.75e-9]) == pytest.approx([0.25, 0.75])
@@ -280,16 +312,6 @@ def test_vctrl_current_reaches_the_output_through_the_filter():
 
 
 # EDGES
-
-def test_pulse_overlap_in_either_order():
-    time = np.linspace(0, 40e-9, 40001)
-    up = np.where(((time > 5e-9) & (time < 7.3e-9)) | ((time > 25e-9) & (time < 27.3e-9)), 1.8, 0.0)
-    down = np.where(((time > 7.0e-9) & (time < 7.3e-9)) | ((time > 27.05e-9) & (time < 27.3e-9)), 1.8, 0.0)
-    assert jitter.pulse_overlap(time, up, down, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
-    assert jitter.pulse_overlap(time, down, up, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
-    with pytest.raises(MeasureError, match="never high together"):
-        jitter.pulse_overlap(time, up, np.zeros_like(time), 0.9)
-
 
 def test_slew_of_each_edge():
     time = np.linspace(0, 10e-9, 10001)

@@ -15,6 +15,8 @@ CELLS = ("bias", "vtoi", "ring", "prescaler", "outbuf")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 SEEDS = (11, 12)
 CYCLES = 500
+STEPS_PER_CYCLE = 200
+START_NS = 15.0
 # Each random value is held for this part of a cycle. Holding it for one time step put a breakpoint on
 # every step and multiplied the run time. The ratio is irrational so that the holds drift across the cycle.
 HOLD_CYCLES = 1 / (12 * 2 ** 0.5)
@@ -45,9 +47,9 @@ def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kick
     sensitivity predicts from the currents injected (ratio of their rms and their correlation)."""
     name = f"noisy_seed{seed}"
     period = 1 / frequency
-    step = period / jitter.STEPS_PER_CYCLE
+    step = period / STEPS_PER_CYCLE
     hold = HOLD_CYCLES * period
-    stop = jitter.START_NS * 1e-9 + cycles * period
+    stop = START_NS * 1e-9 + cycles * period
     sources = []
     for number, (stage, sigma) in enumerate(zip(stages, sigmas)):
         # The quiet copy gets sources of zero spread, so both copies share the same breakpoints.
@@ -72,7 +74,7 @@ wrdata {corner.folder / (name + '.txt')} {' '.join(probes)}
     currents = [f"into{number}" for number in range(len(stages))]
     wave = measure.read_wrdata(corner.folder / (name + ".txt"), ["quiet", "noisy", *currents])
     time, level = wave["time"], corner.vdd / 2
-    settled = time > jitter.START_NS * 1e-9
+    settled = time > START_NS * 1e-9
     quiet = measure.crossings(time[settled], wave["quiet"][settled], level, "rise")
     noisy = measure.crossings(time[settled], wave["noisy"][settled], level, "rise")
     edges, delay = measure.edge_offset_series(quiet, noisy)

@@ -13,59 +13,73 @@ into an excess delay density of the output, S_x(f) in s²/Hz, shaped by its own 
 and integrated from 10 kHz to 25 MHz. This is repeated with the linear loop of each divide, and the worst
 divide is reported.
 
-- **Ring sensitivity.** One transient holds two copies of bias, V-to-I, ring, prescaler and output buffer.
-  One copy gets 42 charge kicks of 3 fC (10 ps wide), 14 phases on each stage node and four cycles apart.
-  The edges of the kicked copy from 2.8 cycles after each kick on are compared with the quiet copy, so the
-  solver's own error cancels. The first edges after a kick sit up to 7% further out than where the delay
-  settles. The kicks of all three stages are placed on one curve, the delay per charge against the phase
-  after the stage's own rising edge.
-- **Ring noise.** The three stage nodes are held by sources at 24 points of one cycle, and .noise gives
-  each device's current into each held node. White noise adds over the cycle as the mean of (sensitivity²
-  × density). Flicker is slow, so it adds through the cycle mean of (sensitivity × noise amplitude), which
-  is how it is upconverted.
-- **V-to-I and bias.** A small current drawn from vbp and then pushed into vbn gives the frequency's
+- **Ring sensitivity.** One transient holds four copies of V-to-I, ring, prescaler and output buffer on one
+  bias. Each of three copies gets seven charge kicks of 3 fC (10 ps wide) on one stage node of its own, at
+  phases 1/7 of a cycle apart and 3 1/7 cycles apart, and the fourth copy is not kicked. All copies take
+  the same time steps (100 a cycle), so the solver's own error cancels when a kicked copy's edges are
+  compared with the quiet copy's. The delay a kick leaves is read on the edge two to three cycles after it,
+  because the edge one cycle after a kick can still be 10% off. Whatever a kick sends back into the shared
+  bias reaches every copy alike and cancels, and it would first have to pass the 2 pF on the base-current
+  line. The 21 kicks are placed on one curve, the delay per charge against the phase after the stage's own
+  rising edge.
+- **Ring noise.** The three stage nodes are held by sources at 8 points of one cycle, and .noise gives
+  each device's current into each held node. Because 8 and the three stages share no factor, the stages'
+  own phases interleave to 24 points of the curve. White noise adds over the cycle as the mean of
+  (sensitivity² × density). Flicker is slow, so it adds through the cycle mean of (sensitivity × noise
+  amplitude), which is how it is upconverted.
+- **V-to-I and bias.** A current of 10 µA drawn from vbp and then pushed into vbn gives the frequency's
   sensitivity to each starving gate line. A sensor source of the form a·v(vbp) + b·v(vbn) then reads the
   .noise of both lines directly as frequency noise, with their correlation kept.
 - **Pump.** .noise of the pump with up and down both on at the lock vctrl, as current into vctrl. The
   current flows only for the lock pulse, so the white part is weighted by the duty (lock pulse over the
-  reference period) and the flicker part by the duty squared.
+  reference period) and the flicker part by the duty squared. The lock pulse is the reset delay that
+  bench model measures for the loop model, with coincident ref and fb edges and the pump as load.
 - **Filter.** .noise of the loop filter, read as an equivalent current into vctrl. Pump and filter reach
   the output through |Z(f)|·Kvco/(f0·2πf) and the loop's high-pass 1/(1 + G).
 - **Reference and divider.** Each static inverter that times an edge at the phase detector (its two input
   inverters on each side, and the counter's output driver) is held at its switching point. Its
   input-referred noise over the input slew of the transistor edge gives a white variance per edge, spread
-  over 0 to 25 MHz, and a flicker density. Both are low-passed by G/(1 + G).
+  over 0 to 25 MHz, and a flicker density. Both are low-passed by G/(1 + G). The slews come from a
+  transient of the phase detector, prescaler and counter alone, since the pump loads only up and dn.
 
 The ring, V-to-I and bias go through 1/(1 + G). The loop G is strake.model.LinearLoop of each divide, with
 the sampling delay.
 
 ## Result
 
-Since the ring was drawn, every estimate runs on its extracted layout. In the whole sign-off of commit 6cf8035
-(`make check` in .ci/run on a clean clone), bench model at tt hands over N = 20, band 2 (vctrl = 0.805 V) and
-gives 6.24 ps at N = 20, 6.09 ps at N = 16 and 6.13 ps at N = 18. These are model figures, built on the ring
-extracted and the other blocks schematic.
+Since the ring was drawn, every estimate runs on its extracted layout. In bench model at tt (`signoff sim
+signoff/strake.toml model --corner tt`) the lock point handed over is N = 20, band 2 (vctrl = 0.805 V), and
+the estimate gives 5.94 ps at N = 20, 5.80 ps at N = 16 and 5.83 ps at N = 18. These are model figures,
+built on the ring extracted and the other blocks schematic. The whole sign-off of commit 6cf8035 gave 6.24 ps
+at the same lock point, with the estimate as it was before the changes under Run time.
 
-| source | share at N = 20 (ps rms), ring extracted |
-|---|---|
-| ring | 2.86 |
-| V-to-I | 5.05 |
-| bias | 1.30 |
-| pump | 1.01 |
-| filter resistor | 1.61 |
-| reference path | 0.015 |
-| divider path | 0.017 |
-| **total** | **6.24** |
+| source | share at N = 20 (ps rms), ring extracted | commit 6cf8035 |
+|---|---|---|
+| ring | 2.82 | 2.86 |
+| V-to-I | 4.69 | 5.05 |
+| bias | 1.27 | 1.30 |
+| pump | 1.02 | 1.01 |
+| filter resistor | 1.63 | 1.61 |
+| reference path | 0.015 | 0.015 |
+| divider path | 0.017 | 0.017 |
+| **total** | **5.94** | **6.24** |
 
-The ring's rms sensitivity fell from 0.733 to 0.584 ps/fC, because each stage node now carries about 60 fF
-of wiring. The V-to-I's share rose a little, because the ring's starving devices are now 2.5 and 1.25 times
-the V-to-I's mirror diodes. The plot below is drawn from that run.
+Nearly all of the change is in the gate-line sensitivities, now taken from 10 µA steps in place of 2 µA
+(df/dvbp −1.04 against −0.66 GHz/V, df/dvbn 5.13 against 5.91 GHz/V). The Kvco that they predict now agrees
+with the direct vctrl step within 0.1%, against 4.4% before. With the 2 µA steps the cheaper decks give
+6.23 ps, so the other changes moved the total by 0.2%.
+
+The ring's rms sensitivity fell from 0.733 to 0.58 ps/fC when the ring was drawn, because each stage node
+now carries about 60 fF of wiring. The V-to-I's share rose a little at that step, because the ring's
+starving devices are 2.5 and 1.25 times the V-to-I's mirror diodes. The plot at the end of this section is
+drawn from the run above.
 
 The figures below are from the schematic before the ring was drawn, from bench model at tt (`signoff sim
 signoff/strake.toml model --corner tt`), on the low-noise oscillator described below. They are model figures, built on the schematic with estimated wire loads
 and on the model's linear loops after trim. Bench model hands over the lock point of the loop with the least
 bandwidth (N = 20, band 3, vctrl = 0.838 V), and the worst divide is N = 20. The trim table in that run was
-still the one fitted to the previous oscillator, and it gave bandwidths of 1.99 to 2.05 MHz at tt.
+still the one fitted to the previous oscillator, and it gave bandwidths of 1.99 to 2.05 MHz at tt. Its
+gate-line sensitivities came from 2 µA steps.
 
 | source | share at N = 20 (ps rms) |
 |---|---|
@@ -127,6 +141,9 @@ power, so the response is linear. The estimate itself weights the white noise by
 occurs, which gives 329 fs here. The check took 1427 s of CPU. It does not cover flicker, the gate lines, the
 pump, the filter or the loop's shaping.
 
+The check takes its kicks and frozen-cycle .noise from strake/jitter.py. The table above was recorded with
+42 kicks on two copies and 24 frozen points, and the check has not been run since they changed (Run time).
+
 ## What set the noise and what was changed
 
 On the previous oscillator flicker noise of NMOS devices at l=0.3 dominated. The V-to-I's vbn mirror diode
@@ -168,11 +185,79 @@ from 2.42 to 3.65 mA, about 2.2 mW more than the 4.76 mW that bench loop measure
 previous oscillator. That is near 7 mW against the 14 mW of the specification. The ring's own current is
 kept, and the bands at tt moved up by 1 to 3% (bench ring).
 
+## Run time
+
+The estimate runs once a CI run, in bench model at tt, and again in the fault run of
+ibase_filter_switch_on_en. Its decks took 733.6 CPU-s in bench model at tt on the CI machine of 8 cores,
+with the other benches running beside it, and now take 94.2 CPU-s there (commands as in Result). The
+bench as a whole fell from 1203 to 493 CPU-s. The figures before are from the decks' file times in that
+run, whose process ran at full load.
+
+| deck | CPU-s before | CPU-s now |
+|---|---|---|
+| gate-line steps | 43 | 13.9 |
+| charge kicks | 563 | 58.3 |
+| frozen-cycle .noise | 29 | 6.3 |
+| phase detector and divider edges | 102 | 13.7 |
+| pump and filter .noise | 3 | 2.0 |
+| **estimate** | **733.6** | **94.2** |
+
+The changes, each checked against the run before:
+
+- The kicks run on four copies on one bias (three kicked, one quiet), seven kicks a copy, 3 1/7 cycles
+  apart, 100 time steps a cycle, starting 6 ns after the ring is released. They ran on two copies with a
+  bias each, 42 kicks 4 1/14 cycles apart, 200 steps a cycle and 15 ns. The edge two cycles after a kick
+  is within a few percent of where the delay settles, so the third cycle of the old gap bought little.
+- The frozen-cycle .noise runs at 8 points of the cycle instead of 24, which gives the same 24 phases of
+  the curve over the three stages.
+- The gate-line steps are 10 µA and 10 ns long (3 ns to settle) instead of 2 µA and 25 ns (6 ns).
+- The transient that gives the slews of the timed edges holds no pump and runs 28 ns instead of 48 ns.
+  The pump and its bias took about four fifths of that run.
+  The lock pulse (232.8 ps) is now the reset delay that bench model measures. The pulse measured in the
+  old transient was 233.4 ps.
+- Each switching point is found by a 30 mV sweep and then a 2 mV sweep around it, in place of one 2 mV
+  sweep over the middle half of the supply. On the counter's stage the point moved by less than 1 µV.
+
+Ring share at N = 20 with the frozen-cycle .noise of the run before (24 points), from kick runs by hand on
+that run's netlist. These ran three at a time, so their CPU times compare only with each other.
+
+| kicks | copies and bias | gap (cycles) | steps a cycle | start (ns) | sensitivity rms, mean (ps/fC) | ring (ps) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 42 | two, a bias each | 4 1/14 | 200 | 15 | 0.584, 0.067 | 2.863 | 563 in the bench |
+| 42 | two, a bias each | 4 1/14 | 100 | 15 | 0.590, 0.070 | 2.898 | 325 |
+| 42 | two, a bias each | 4 1/14 | 50 | 15 | 0.598, 0.131 | 3.009 | 227 |
+| 24 | four, one bias | 3 1/8 | 200 | 15 | 0.584, 0.070 | 2.874 | 215 |
+| 24 | four, one bias | 3 1/8 | 100 | 8 | 0.585, 0.071 | 2.883 | 76 |
+| 21 | four, one bias | 3 1/7 | 100 | 6 | 0.581, 0.068 | 2.847 | 65 |
+| 21 | four, one bias | 3 1/7 | 80 | 6 | 0.579, 0.068 | 2.829 | 56 |
+
+At 50 steps a cycle the mean of the sensitivity doubles, which would inflate the flicker that it
+upconverts, so we keep 100. Taken from the same run, every third of the 24 frozen points gives a ring
+share of 2.858 to 2.873 ps, every second 2.841 to 2.886 ps and every fourth 2.779 to 2.833 ps.
+
+Gate-line sensitivities at the same lock point (sensitivity deck by hand, start 8 ns unless noted):
+
+| step | segment, settling (ns) | df/dvbp (GHz/V) | df/dvbn (GHz/V) | Kvco (GHz/V) | Kvco predicted over direct |
+|---|---|---|---|---|---|
+| 2 µA, start 15 ns (before) | 25, 6 | −0.664 | 5.906 | 0.642 | 1.044 |
+| 2 µA | 12, 4 | −1.008 | 5.371 | 0.650 | 1.037 |
+| 5 µA | 12, 4 | −1.099 | 5.076 | 0.651 | 1.012 |
+| 10 µA, start 15 ns | 25, 6 | −1.066 | 5.091 | 0.654 | 0.995 |
+| 10 µA | 12, 4 | −1.029 | 5.126 | 0.649 | 1.000 |
+| 10 µA, start 6 ns (now, in the bench) | 10, 3 | −1.041 | 5.131 | 0.650 | 1.001 |
+| 20 µA | 12, 4 | −1.094 | 4.998 | 0.643 | 0.992 |
+
+A 2 µA step moves vbn by only 0.2 mV, about as much as the window mean of the gate lines' ripple changes
+from one window to the next, so the 2 µA figures depend on the window. From 5 to 20 µA they agree within
+about ±4%, and the step is far from large signal (vbn moves by 1 mV at 10 µA).
+
 ## Limits of the estimate
 
 - The ring's noise is taken at one lock point (the one bench model hands over) and shaped by the loop of
   every divide. The ring runs at a different band and vctrl at the other divides.
 - The pump's noise is simulated at trim 8.
+- The gate-line sensitivities from steps of 5 to 20 µA scatter by about ±4%, and the V-to-I's share with
+  them.
 - Bias noise reaches both the ring and the pump. The two paths are added as if uncorrelated.
 - Holding the stage nodes freezes the starving devices' source nodes at their DC value. Noise that a
   starving device stores on that node while its inverter is off is not counted.
