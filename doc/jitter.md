@@ -189,18 +189,19 @@ kept, and the bands at tt moved up by 1 to 3% (bench ring).
 
 The estimate runs once a CI run, in bench model at tt, and again in the fault run of
 ibase_filter_switch_on_en. Its decks took 733.6 CPU-s in bench model at tt on the CI machine of 8 cores,
-with the other benches running beside it, and now take 94.2 CPU-s there (commands as in Result). The
-bench as a whole fell from 1203 to 493 CPU-s. The figures before are from the decks' file times in that
-run, whose process ran at full load.
+with other benches running beside it, and now take 99.8 CPU-s there (commands as in Result). The bench as
+a whole fell from 1203 to 543 CPU-s. The figures before are from the decks' file times in that run, whose
+process ran at full load. CPU time on this machine depends on what runs beside it, and the same decks took
+94 to 151 CPU-s in three runs.
 
 | deck | CPU-s before | CPU-s now |
 |---|---|---|
-| gate-line steps | 43 | 13.9 |
-| charge kicks | 563 | 58.3 |
-| frozen-cycle .noise | 29 | 6.3 |
-| phase detector and divider edges | 102 | 13.7 |
-| pump and filter .noise | 3 | 2.0 |
-| **estimate** | **733.6** | **94.2** |
+| gate-line steps | 43 | 16.3 |
+| charge kicks | 563 | 61.8 |
+| frozen-cycle .noise | 29 | 7.8 |
+| phase detector and divider edges | 102 | 11.6 |
+| pump and filter .noise | 3 | 2.3 |
+| **estimate** | **733.6** | **99.8** |
 
 The changes, each checked against the run before:
 
@@ -211,15 +212,16 @@ The changes, each checked against the run before:
 - The frozen-cycle .noise runs at 8 points of the cycle instead of 24, which gives the same 24 phases of
   the curve over the three stages.
 - The gate-line steps are 10 µA and 10 ns long (3 ns to settle) instead of 2 µA and 25 ns (6 ns).
-- The transient that gives the slews of the timed edges holds no pump and runs 28 ns instead of 48 ns.
-  The pump and its bias took about four fifths of that run.
+- The transient that gives the slews of the timed edges holds no pump and runs 18 ns instead of 48 ns,
+  which still holds a ref edge each way and one steady fb edge after the counter's first ones. The pump
+  and its bias took about four fifths of the old run. The five slews agree with the old run's within 0.7%.
   The lock pulse (232.8 ps) is now the reset delay that bench model measures. The pulse measured in the
   old transient was 233.4 ps.
 - Each switching point is found by a 30 mV sweep and then a 2 mV sweep around it, in place of one 2 mV
   sweep over the middle half of the supply. On the counter's stage the point moved by less than 1 µV.
 
 Ring share at N = 20 with the frozen-cycle .noise of the run before (24 points), from kick runs by hand on
-that run's netlist. These ran three at a time, so their CPU times compare only with each other.
+that run's netlist. These ran three at a time beside other work, so their CPU times are rough.
 
 | kicks | copies and bias | gap (cycles) | steps a cycle | start (ns) | sensitivity rms, mean (ps/fC) | ring (ps) | CPU-s |
 |---|---|---|---|---|---|---|---|
@@ -247,9 +249,10 @@ Gate-line sensitivities at the same lock point (sensitivity deck by hand, start 
 | 10 µA, start 6 ns (now, in the bench) | 10, 3 | −1.041 | 5.131 | 0.650 | 1.001 |
 | 20 µA | 12, 4 | −1.094 | 4.998 | 0.643 | 0.992 |
 
-A 2 µA step moves vbn by only 0.2 mV, about as much as the window mean of the gate lines' ripple changes
-from one window to the next, so the 2 µA figures depend on the window. From 5 to 20 µA they agree within
-about ±4%, and the step is far from large signal (vbn moves by 1 mV at 10 µA).
+A 2 µA step into vbn moves it by only 0.2 mV, while the means of vbp and vbn over two cycles scatter by
+0.01 to 0.05 mV, and solving for both lines at once amplifies that. The 2 µA figures therefore move with
+the window. From 5 to 20 µA they agree within about ±4%, and the steps stay small (at 10 µA vbn moves by
+1.0 mV, and vbp by 3.4 mV).
 
 ## Limits of the estimate
 
