@@ -454,21 +454,7 @@ def fourier_amplitude(time, value, frequency, t_start, cycles):
     """Amplitude of the component at frequency over a whole number of its cycles from t_start.
 
     The straight line through the window's end values is taken off first, so a slow drift adds nothing."""
-    time, value = _waveform(time, value)
-    frequency = _number("frequency", frequency)
-    if frequency <= 0:
-        raise MeasureError(f"frequency must be positive, got {frequency!r}")
-    if int(cycles) != cycles or cycles < 1:
-        raise MeasureError(f"cycles must be a whole number of at least 1, got {cycles!r}")
-    t_start = _number("t_start", t_start)
-    span = cycles / frequency
-    window_time, window_value = _window(time, value, t_start, t_start + span)
-    drift = window_value[0] + (window_value[-1] - window_value[0]) * (window_time - t_start) / span
-    residue = window_value - drift
-    angle = 2 * np.pi * frequency * window_time
-    in_phase = np.trapezoid(residue * np.cos(angle), window_time) * 2 / span
-    quadrature = np.trapezoid(residue * np.sin(angle), window_time) * 2 / span
-    return float(np.hypot(in_phase, quadrature))
+    return abs(fourier_phasor(time, value, frequency, t_start, cycles))
 
 
 def spur_dbc(kvco_hz_per_v, ripple_v, ref_hz):
@@ -515,3 +501,50 @@ def phase_margin(frequency, loop_gain):
         margins.append((180.0 + at_crossing, float(np.exp(log_crossing))))
     margin, crossing = min(margins)
     return float(margin), crossing
+
+
+# PHASOR OF A COMPONENT
+
+def fourier_phasor(time, value, frequency, t_start, cycles):
+    """Complex amplitude P of the component at frequency over a whole number of its cycles from t_start, such that
+    the component is Re(P exp(j 2 pi frequency (t - t_start))). The phase is counted from t_start, so windows
+    that start at the same point of their cycle give phasors that can be compared or interpolated.
+
+    The straight line through the window's end values is taken off first, so a slow drift adds nothing."""
+    time, value = _waveform(time, value)
+    frequency = _number("frequency", frequency)
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency!r}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    t_start = _number("t_start", t_start)
+    span = cycles / frequency
+    window_time, window_value = _window(time, value, t_start, t_start + span)
+    drift = window_value[0] + (window_value[-1] - window_value[0]) * (window_time - t_start) / span
+    residue = window_value - drift
+    angle = 2 * np.pi * frequency * (window_time - t_start)
+    in_phase = np.trapezoid(residue * np.cos(angle), window_time) * 2 / span
+    quadrature = np.trapezoid(residue * np.sin(angle), window_time) * 2 / span
+    return complex(in_phase, -quadrature)
+
+
+# ZERO OF SEVERAL POINTS
+
+def bracketing_zero(offsets, charges):
+    """Offset of no net charge on the line through the two neighbouring points that bracket it, or through the two
+    end points nearer to it when none do. The charge must rise with the offset, so the points may come in any order.
+    Returns the offset and the indices of the two points used, earlier offset first."""
+    offsets = _array("offsets", offsets, 2)
+    charges = _array("charges", charges, 2)
+    if offsets.size != charges.size:
+        raise MeasureError(f"{offsets.size} offsets but {charges.size} charges")
+    order = np.argsort(offsets)
+    if np.any(np.diff(offsets[order]) == 0):
+        raise MeasureError(f"two points share an offset in {offsets!r}, so there is no slope")
+    if np.any(np.diff(charges[order]) <= 0):
+        raise MeasureError(f"charge does not rise with the offset ({charges[order]!r} at {offsets[order]!r}), "
+                           "so up and down are swapped or dead")
+    rising = charges[order]
+    lower = int(np.clip(np.searchsorted(rising, 0.0) - 1, 0, rising.size - 2))
+    pair = (int(order[lower]), int(order[lower + 1]))
+    return zero_offset(offsets[list(pair)], charges[list(pair)]), pair

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from strake.measure import MeasureError, cycle_charges, fourier_amplitude, phase_margin, spur_dbc, zero_offset
+from strake.measure import (MeasureError, bracketing_zero, cycle_charges, fourier_amplitude, fourier_phasor, phase_margin,
+                            spur_dbc, zero_offset)
 
 PERIOD = 20e-9
 
@@ -56,7 +57,7 @@ def test_garbled_current_fails():
 def test_zero_of_a_pump_line():
     # 24 uA from 1 fC short at no offset: zero 41.7 ps late
     offsets = np.array([0.0, 50e-12])
-    assert zero_offset(offsets, -1e-15 + 24e-6 * offsets) == pytest.approx(41.67e-12, rel=1e-3)
+    assert zero_offset(offsets, -1e-15 + 24e-6 * offsets) * 1e12 == pytest.approx(41.67, rel=1e-3)
 
 
 def test_zero_is_the_same_in_both_orders():
@@ -64,7 +65,7 @@ def test_zero_is_the_same_in_both_orders():
 
 
 def test_early_zero_is_negative():
-    assert zero_offset([0.0, -20e-12], [0.5e-15, 0.02e-15]) == pytest.approx(-20.83e-12, rel=1e-3)
+    assert zero_offset([0.0, -20e-12], [0.5e-15, 0.02e-15]) * 1e12 == pytest.approx(-20.83, rel=1e-3)
 
 
 def test_falling_charge_fails():
@@ -114,6 +115,41 @@ def test_window_beyond_the_data_fails():
     time = np.linspace(0.0, 30e-9, 2001)
     with pytest.raises(MeasureError, match="outside the data"):
         fourier_amplitude(time, np.zeros_like(time), 50e6, 0.0, 2)
+
+
+# FOURIER_PHASOR
+
+def test_phasor_of_a_shifted_cosine():
+    time = np.linspace(0.0, 100e-9, 20001)
+    start = 27e-9
+    value = 0.85 + 300e-6 * np.cos(2 * np.pi * 50e6 * (time - start) + 0.4)
+    assert fourier_phasor(time, value, 50e6, start, 1) == pytest.approx(300e-6 * np.exp(0.4j), abs=0.3e-6)
+
+
+def test_sine_lags_a_cosine_by_a_quarter_cycle():
+    time = np.linspace(0.0, 100e-9, 20001)
+    value = 200e-6 * np.sin(2 * np.pi * 50e6 * (time - 10e-9))
+    assert fourier_phasor(time, value, 50e6, 10e-9, 2) == pytest.approx(-200e-6j, abs=0.2e-6)
+
+
+def test_phase_counts_from_the_window_start():
+    time = np.linspace(0.0, 100e-9, 20001)
+    value = 1e-3 * np.cos(2 * np.pi * 50e6 * time)
+    whole = fourier_phasor(time, value, 50e6, 20e-9, 1)
+    half = fourier_phasor(time, value, 50e6, 30e-9, 1)
+    assert whole == pytest.approx(1e-3, abs=1e-6)
+    assert half == pytest.approx(-1e-3, abs=1e-6)
+    assert abs(whole) == pytest.approx(fourier_amplitude(time, value, 50e6, 30e-9, 1), rel=1e-9)
+
+
+def test_garbled_ripple_fails():
+    time = np.linspace(0.0, 100e-9, 2001)
+    value = np.zeros_like(time)
+    value[900] = np.inf
+    with pytest.raises(MeasureError, match="NaN"):
+        fourier_phasor(time, value, 50e6, 20e-9, 2)
+    with pytest.raises(MeasureError, match="outside the data"):
+        fourier_phasor(time[:500], value[:500], 50e6, 20e-9, 2)
 
 
 # SPUR_DBC
@@ -192,3 +228,52 @@ def test_garbled_gain_fails():
     loop[300] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         phase_margin(frequency, loop)
+
+
+# BRACKETING_ZERO
+
+OFFSETS = [-40e-12, 0.0, 40e-12]
+
+
+def test_zero_between_the_late_pair():
+    zero, pair = bracketing_zero(OFFSETS, [-1.5e-15, -0.6e-15, 0.36e-15])
+    assert zero * 1e12 == pytest.approx(25.0, rel=1e-9)
+    assert pair == (1, 2)
+
+
+def test_zero_between_the_early_pair_uses_its_slope():
+    # 20 uA early and 25 uA late: the early pair puts the zero at -15 ps, the late slope would put it at -12 ps
+    zero, pair = bracketing_zero(OFFSETS, [-0.5e-15, 0.3e-15, 1.3e-15])
+    assert zero * 1e12 == pytest.approx(-15.0, rel=1e-9)
+    assert pair == (0, 1)
+
+
+def test_points_in_any_order():
+    zero, pair = bracketing_zero(OFFSETS[::-1], [1.3e-15, 0.3e-15, -0.5e-15])
+    assert zero * 1e12 == pytest.approx(-15.0, rel=1e-9)
+    assert pair == (2, 1)
+
+
+@pytest.mark.parametrize("charges, expected, pair", [([0.2e-15, 1.2e-15, 2.2e-15], -48.0, (0, 1)),
+                                                     ([-2.2e-15, -1.2e-15, -0.2e-15], 48.0, (1, 2))])
+def test_zero_outside_takes_the_nearer_end_pair(charges, expected, pair):
+    zero, used = bracketing_zero(OFFSETS, charges)
+    assert zero * 1e12 == pytest.approx(expected, rel=1e-9)
+    assert used == pair
+
+
+def test_charge_that_falls_anywhere_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        bracketing_zero(OFFSETS, [-1e-15, 0.5e-15, 0.4e-15])
+
+
+def test_shared_offset_fails():
+    with pytest.raises(MeasureError, match="share an offset"):
+        bracketing_zero([0.0, 0.0, 40e-12], [-1e-15, -0.9e-15, 0.5e-15])
+
+
+@pytest.mark.parametrize("charges", [[-1e-15, 0.5e-15], [-1e-15, float("nan"), 0.5e-15]])
+def test_short_or_garbled_charges_fail(charges):
+    with pytest.raises(MeasureError):
+        bracketing_zero(OFFSETS, charges)
+
