@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,14 +10,12 @@ PERIOD = 1 / REF_HZ
 TRIM_RESET = 8
 SOURCE_OHMS = 200
 EDGE = 100e-12
-FIRST_EDGE = 10e-9
-CYCLES = 7  # from the operating point the charge of a cycle settles within 0.01 fC by the sixth
+FIRST_EDGE = 5e-9
+CYCLES = 1  # at each offset
 LEAD = PERIOD / 4  # a window opens 5 ns before its ref edge, so neither end meets a falling edge
-NOMINAL_ICP = 24e-6  # trim 8, used only to place the second run
-LEAST_STEP = 20e-12
-TICK = 10e-12
-TICKS_BEFORE = 0.15e-9
-TICKS_AFTER = 0.8e-9
+GAP = 150e-9  # both clocks low between offsets
+DELAYS = (-40e-12, 0.0, 40e-12)  # fb after ref at the sources, in the order run
+NAMES = ("early", "even", "late")
 
 PUMP = """
 .option method=trap
@@ -29,6 +26,9 @@ vhold hold 0 0
 {trim}
 
 * REFERENCE AND FEEDBACK
+* The net charge of one cycle changes that of the next ones by up to a tenth of it, and the change decays
+* over about 40 ns. Both clocks therefore stay low for 150 ns between offsets, so that every offset starts
+* from rest and its single cycle has the same history as the others.
 vrefsource refsource 0 pwl(
 {ref}
 + )
@@ -64,16 +64,13 @@ cw_vcasn vcasn 0 30f
 cw_vmid vmid 0 20f
 
 * TIME STEP
-* Breakpoints every 10 ps from just before each ref edge to the end of the PFD pulse hold the step small
-* while the pump switches, and the rest of the cycle runs at up to 50 ps. A plain 10 ps limit gives the
-* same charge within 0.02 fC and takes twice as long, and a plain 20 ps limit is 0.04 fC off.
-vticks ticks 0 pwl(
-{ticks}
-+ )
-rticks ticks 0 1meg
-
+* The step follows the truncation error, with chgtol at 0.01 fC in place of the default 10 fC and trtol at
+* 3, so it stays below about 15 ps while the PFD and pump switch and grows to 2 ns between pulses and in
+* the gap. A cycle's net charge then agrees with a plain 10 ps limit within 0.003 fC, with about an eighth
+* of the time points.
+.option chgtol=1e-17 trtol=3
 .ic v(vctrl)={vctrl:.4f} v(xlpf.nz)={vctrl:.4f} v(xpfd.ref_q)=0 v(xpfd.fb_q)=0
-.tran 10p {stop:.5e} 0 50p
+.tran 10p {stop:.5e} 0 2n
 .control
 run
 wrdata {data} v(ref) v(fb) v(vctrl) i(vsense)
@@ -82,11 +79,10 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsense)
 
 
 @dataclass
-class ChargeRun:
-    offset: float  # fb minus ref at the PFD's pins, last cycle
-    charge: float  # net charge into the filter, last cycle
-    wave: dict
-    edges: np.ndarray
+class Offset:
+    offset: float  # fb minus ref at the PFD's pins
+    charge: float  # net charge into the filter in the measured cycle
+    ripple: complex  # vctrl's component at fref over the same cycle, phase from the window's start
 
 
 def _pwl(points):
@@ -94,53 +90,65 @@ def _pwl(points):
     return "\n".join("+ " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
 
 
-def _clock(delay, cycles):
+def _ref_edges(groups):
+    """Rising edges of ref at the source for groups of CYCLES cycles separated by GAP."""
+    return np.array([FIRST_EDGE + group * (CYCLES * PERIOD + GAP) + cycle * PERIOD
+                     for group in range(groups) for cycle in range(CYCLES)])
+
+
+def _clock(edges):
     points = [(0.0, "0")]
-    for cycle in range(cycles):
-        edge = FIRST_EDGE + cycle * PERIOD + delay
+    for edge in edges:
         points += [(edge - EDGE / 2, "0"), (edge + EDGE / 2, "{vdd}"),
                    (edge + PERIOD / 2 - EDGE / 2, "{vdd}"), (edge + PERIOD / 2 + EDGE / 2, "0")]
     return points
 
 
-def _ticks(delay, cycles):
-    points = [(0.0, "0")]
-    for cycle in range(cycles):
-        edge = FIRST_EDGE + cycle * PERIOD
-        start, stop = edge + min(0.0, delay) - TICKS_BEFORE, edge + max(0.0, delay) + TICKS_AFTER
-        points += [(time, str(index % 2)) for index, time in enumerate(np.arange(start, stop, TICK))]
-    return points
-
-
-def charge_run(corner, vctrl, delay, name, cycles=CYCLES):
-    """PFD, pump and filter with fb delay seconds after ref at the sources, from the operating point at vctrl.
-    Returns the offset at the PFD's pins and the net charge into the filter in the last cycle."""
+def offsets(corner, vctrl, name, delays=DELAYS):
+    """PFD, pump and filter from the operating point at vctrl, with fb each of delays after ref at the sources for
+    CYCLES cycles, GAP apart. Returns an Offset for the last cycle at each delay, in the order of delays."""
+    if len(delays) < 2 or len(set(delays)) != len(delays):
+        raise MeasureError(f"{name}: two or more different fb delays are needed, got {delays!r}")
     data = corner.folder / f"{name}.txt"
-    stop = FIRST_EDGE + (cycles - 1) * PERIOD + PERIOD - LEAD + 0.5e-9
+    ref_edges = _ref_edges(len(delays))
+    fb_edges = ref_edges + np.repeat(delays, CYCLES)
+    stop = ref_edges[-1] + PERIOD - LEAD + 0.5e-9
     body = PUMP.format(trim="\n".join(bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0"))),
-                       ref=_pwl(_clock(0.0, cycles)), fb=_pwl(_clock(delay, cycles)), ohms=SOURCE_OHMS,
-                       ticks=_pwl(_ticks(delay, cycles)), vctrl=vctrl, stop=stop, data=data)
-    title = f"* PFD, pump and filter, fb {delay * 1e12:.2f} ps after ref, vctrl {vctrl:.3f} V"
+                       ref=_pwl(_clock(ref_edges)), fb=_pwl(_clock(fb_edges)), ohms=SOURCE_OHMS,
+                       vctrl=vctrl, stop=stop, data=data)
+    listed = ", ".join(f"{delay * 1e12:.2f}" for delay in delays)
+    title = f"* PFD, pump and filter, fb {listed} ps after ref, vctrl {vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=title), corner.folder, name)
 
     wave = measure.read_wrdata(data, ["ref", "fb", "vctrl", "isense"])
     level = corner.vdd / 2
-    ref_edges = measure.crossings(wave["time"], wave["ref"], level, "rise")
-    fb_edges = measure.crossings(wave["time"], wave["fb"], level, "rise")
-    edges, offsets = measure.edge_offset_series(ref_edges, fb_edges)
-    if edges.size != cycles:
-        raise MeasureError(f"{name}: {edges.size} ref edges have an fb edge beside them, {cycles} expected")
+    ref_found = measure.crossings(wave["time"], wave["ref"], level, "rise")
+    fb_found = measure.crossings(wave["time"], wave["fb"], level, "rise")
+    edges, pins = measure.edge_offset_series(ref_found, fb_found)
+    if edges.size != ref_edges.size:
+        raise MeasureError(f"{name}: {edges.size} ref edges have an fb edge beside them, {ref_edges.size} expected")
     charges = measure.cycle_charges(wave["time"], wave["isense"], edges, PERIOD, LEAD)
-    return ChargeRun(float(offsets[-1]), float(charges[-1]), wave, edges)
+    measured = CYCLES * np.arange(1, len(delays) + 1) - 1
+    return [Offset(float(pins[index]), float(charges[index]),
+                   measure.fourier_phasor(wave["time"], wave["vctrl"], REF_HZ, edges[index] - LEAD, 1))
+            for index in measured]
 
 
 def lock_offset(corner, vctrl, name):
-    """Offset of fb after ref at which the pump delivers no net charge in a cycle, from a run at no offset and a
-    second run where the pump's nominal current says the zero is. Returns the offset and both runs."""
-    first = charge_run(corner, vctrl, 0.0, f"{name}_first")
-    step = -first.charge / NOMINAL_ICP
-    if abs(step) < LEAST_STEP:
-        step = math.copysign(LEAST_STEP, step)
-    second = charge_run(corner, vctrl, step, f"{name}_second")
-    zero = measure.zero_offset([first.offset, second.offset], [first.charge, second.charge])
-    return zero, first, second
+    """Offset of fb after ref at which the pump delivers no net charge in a cycle. The pump's charge bends where
+    fb's edge passes ref's, because the up pulse sets the slope on one side and the down pulse on the other, so
+    the zero is taken on the line through the two offsets beside it. Returns the offset, those two Offsets
+    (earlier first) and every Offset of the run."""
+    points = offsets(corner, vctrl, name)
+    zero, (lower, upper) = measure.bracketing_zero([point.offset for point in points],
+                                                   [point.charge for point in points])
+    return zero, (points[lower], points[upper]), points
+
+
+def ripple_at(offset, first, second):
+    """vctrl's component at fref at offset, on the line through the phasors of two Offsets. At the offset of no
+    net charge it is the ripple of the loop in lock."""
+    if first.offset == second.offset:
+        raise MeasureError(f"both offsets are {first.offset:g} s, so the ripple cannot be interpolated")
+    share = (offset - first.offset) / (second.offset - first.offset)
+    return first.ripple + share * (second.ripple - first.ripple)
