@@ -13,7 +13,7 @@ EDGE = 100e-12
 FIRST_EDGE = 5e-9
 CYCLES = 1  # at each offset
 LEAD = PERIOD / 4  # a window opens 5 ns before its ref edge, so neither end meets a falling edge
-GAP = 150e-9  # both clocks low between offsets
+GAP = 300e-9  # both clocks low between offsets
 DELAYS = (-40e-12, 0.0, 40e-12)  # fb after ref at the sources, in the order run
 NAMES = ("early", "even", "late")
 
@@ -26,8 +26,8 @@ vhold hold 0 0
 {trim}
 
 * REFERENCE AND FEEDBACK
-* The net charge of one cycle changes that of the next ones by up to a tenth of it, and the change decays
-* over about 40 ns. Both clocks therefore stay low for 150 ns between offsets, so that every offset starts
+* The net charge of one cycle changes that of the next ones by up to a tenth of it, and 1.6% of it is still
+* there 150 ns later. Both clocks therefore stay low for 300 ns between offsets, so that every offset starts
 * from rest and its single cycle has the same history as the others.
 vrefsource refsource 0 pwl(
 {ref}
