@@ -1,12 +1,16 @@
 """Corner settings and oscillator runs shared by the command benches."""
 
 import os
+import sys
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 from strake import measure, spice
-from strake.measure import MeasureError
+from strake.measure import MeasureError, SlowRing
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
@@ -162,15 +166,187 @@ def drift(corner, band, vctrl, name, early_ns=500.0, late_ns=2000.0, window_ns=2
                                 (centre + window_ns / 2) * 1e-9) for centre in (early_ns, late_ns))
 
 
-class BandsAtVmid:
-    """Frequency of each band at vmid, simulated only for the bands that a search asks for."""
+# STEPPED OSCILLATOR
 
-    def __init__(self, corner, prefix="search_band", **run):
+STEPPED = """
+.option method=trap
+* As in the oscillator deck, a 1 TOhm shunt on every node lets Newton find the operating point of bands 6
+* and 7 at ff and -40 C.
+.option rshunt=1e12
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+{sources}
+
+* the simulator's own temperature, read back to check the header
+btemp temperature 0 v=temper
+rtemp temperature 0 1meg
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
+xring vdd 0 vbp vbn band2 band1 band0 osc ring
+
+* NEXT STAGES AND WIRE LOADS
+* The drawn ring's extracted view carries its own vbp and vbn wiring.
+xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd 0 osc div2 prescaler
+cw_osc osc 0 12f
+cw_div2 div2 0 6f
+cload clk_out 0 150f
+
+.ic v(xring.n1)=0
+.tran 5p {stop:.6g} 0 {max_step}p
+.control
+run
+wrdata {data} v(osc) v(vmid) v(temperature)
+.endc
+"""
+
+VMID = """
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vfast fast 0 0
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+.control
+op
+let vmid_v = v(vmid)
+echo "vmid_v = $&vmid_v"
+.endc
+"""
+
+# Band order of a stepped deck at one control voltage. Each step switches one bit, and only the two smaller
+# bits are ever switched off. A bank plate that is let go settles through its keeper over several nanoseconds,
+# while a grounded plate settles within a cycle.
+GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
+
+RAMP_S = 0.2e-9
+START_S = 3e-9                      # for the ring to start from its operating point
+# Settling after a band step that only grounds plates, or one that frees a plate. The quick pair reads up to 0.2%
+# low and serves where a row's margin is several percent.
+BAND_SETTLE_S = {True: 2.5e-9, False: 3.5e-9}
+QUICK_SETTLE_S = {True: 1.5e-9, False: 2.5e-9}
+WINDOW_PERIODS = 3                  # two periods from wherever the window starts
+
+# Band 0 at 1.2 V of each process, from the extracted ring's bands at its corners, less 5%. Windows are sized from
+# it and hold three periods at least.
+BAND0_HZ = {"ss": 1.08e9, "tt": 1.445e9, "ff": 1.71e9}   # another process is taken as ss
+BAND_PERIOD_STEP = 0.125            # share of band 0's period that each band adds
+LOW_SHARE = 0.65                    # frequency at 0.5 V as a share of that at 1.2 V
+
+
+class Level(NamedTuple):
+    band: int
+    vctrl: float
+    settle_s: float
+    window_s: float
+
+
+def period_guess(corner, band, vctrl):
+    """A ring period that the corner's ring should not exceed at band and vctrl, for sizing windows."""
+    share = LOW_SHARE + (1 - LOW_SHARE) * float(np.clip((vctrl - 0.5) / 0.7, 0.0, 1.0))
+    return (1 + BAND_PERIOD_STEP * band) / (BAND0_HZ.get(corner.name[:2], BAND0_HZ["ss"]) * share)
+
+
+def band_levels(corner, bands, vctrl, settles=BAND_SETTLE_S):
+    """Levels that step through bands at one control voltage, each settled for the kind of step that leads to it."""
+    levels, previous = [], None
+    for band in bands:
+        if previous is None:
+            settle = START_S
+        else:
+            settle = settles[previous & ~band == 0]
+        levels.append(Level(band, vctrl, settle, WINDOW_PERIODS * period_guess(corner, band, vctrl)))
+        previous = band
+    return levels
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+# A 20 ps step reads a 1.03 GHz ring 0.11% slow against 10 ps, and the error grows with the square of the
+# frequency (tt, band 0 at 0.5 V). It halves the time points.
+def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
+    """Frequency of the biased ring at each level of one transient, loaded by the prescaler and output buffer.
+
+    Band and vctrl move to a level's values over RAMP_S at its start, and the frequency is read from the last period
+    pair of its window, which follows its settling time. pace stretches every level. Returns the frequencies in Hz,
+    level by level, and vmid in V at the end of the run."""
+    if not levels:
+        raise MeasureError(f"{name}: no levels to run")
+    control, codes, windows = [], {bit: [] for bit in BAND_BITS}, []
+    time = 0.0
+    for level in levels:
+        if not 0 <= level.band < 8:
+            raise MeasureError(f"{name}: band {level.band} does not exist")
+        begin = time + pace * level.settle_s
+        end = begin + pace * level.window_s
+        ramp = 0.0 if time == 0 else RAMP_S
+        control += [(time + ramp, level.vctrl), (end, level.vctrl)]
+        for index, bit in enumerate(BAND_BITS):
+            value = corner.vdd * ((level.band >> (2 - index)) & 1)
+            codes[bit] += [(time + ramp, value), (end, value)]
+        windows.append((begin, end))
+        time = end
+    sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
+    data = corner.folder / f"{name}.txt"
+    body = STEPPED.format(sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
+                   corner.folder, name)
+    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
+    simulated = float(wave["temperature"][0])
+    if abs(simulated - corner.temp) > 0.01:
+        raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
+    edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
+    frequencies = [measure.level_frequency(edges, begin, end, f"{name}: band {level.band} at {level.vctrl:.3f} V")
+                   for level, (begin, end) in zip(levels, windows)]
+    return frequencies, float(wave["vmid"][-1])
+
+
+def stepped_or_slower(corner, levels, name, max_step_ps=20):
+    """stepped, run again with every level twice as long when the ring is too slow for its windows."""
+    try:
+        return stepped(corner, levels, name, max_step_ps)
+    except SlowRing as error:
+        # a ring far below the bands' design range needs longer levels, which only such a corner pays for
+        print(f"{error}, so the deck runs again with levels twice as long", file=sys.stderr, flush=True)
+        return stepped(corner, levels, f"{name}_slow", max_step_ps, pace=2.0)
+
+
+def vmid_op(corner, name="vmid"):
+    """vmid of the bias at the corner's operating point."""
+    log = spice.run_deck(spice.deck(corner.header, corner.netlist, VMID.format(vdd=corner.vdd), title="* bias vmid"),
+                         corner.folder, name)
+    vmid = spice.values(log).get("vmid_v")
+    if vmid is None:
+        raise MeasureError(f"the vmid deck printed no vmid_v, see {corner.folder / f'{name}.log'}")
+    return vmid
+
+
+class BandsAtVmid:
+    """Frequency of each band at vmid, as the band search sees it, from one stepped deck run on first use. The search
+    itself never reads band 0, so a caller that only searches can leave it out of bands."""
+
+    def __init__(self, corner, prefix="search_bands", max_step_ps=20, bands=range(8), settles=BAND_SETTLE_S):
         self.corner = corner
         self.prefix = prefix
-        self.run = run
-        self.frequencies = {}
-        self.vmid = None
+        self.max_step_ps = max_step_ps
+        self.order = [band for band in GRAY if band in bands]
+        self.settles = settles
+        self.frequencies = None
+        self._vmid = None
+
+    def _run(self):
+        self._vmid = vmid_op(self.corner, f"{self.prefix}_vmid")
+        levels = band_levels(self.corner, self.order, self._vmid, self.settles)
+        measured, _ = stepped_or_slower(self.corner, levels, self.prefix, self.max_step_ps)
+        self.frequencies = dict(zip(self.order, measured))
+
+    @property
+    def vmid(self):
+        if self.frequencies is None:
+            self._run()
+        return self._vmid
 
     def __len__(self):
         return 8
@@ -178,6 +354,8 @@ class BandsAtVmid:
     def __getitem__(self, band):
         if not 0 <= band < 8:
             raise IndexError(band)
-        if band not in self.frequencies:
-            self.frequencies[band], self.vmid = oscillator(self.corner, band, None, f"{self.prefix}{band}", **self.run)
+        if band not in self.order:
+            raise MeasureError(f"{self.prefix}: band {band} was left out of the deck")
+        if self.frequencies is None:
+            self._run()
         return self.frequencies[band]

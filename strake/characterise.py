@@ -1,131 +1,68 @@
-import sys
-
 import numpy as np
 from scipy import optimize
 
-from strake import measure, spice
-from strake.bench import BAND_BITS, REF_HZ, bits
+from strake import bench, measure, spice
+from strake.bench import REF_HZ, bits
 from strake.measure import MeasureError
 from strake.model import BANDS, TRIM_CODES, BandCurve, Params
 
 TRIM_BITS = ("trim3", "trim2", "trim1", "trim0")
 CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
-SETTLE_S = 4.5e-9
-LEVEL_S = 10e-9
-RAMP_S = 0.2e-9
-START_S = 20e-9                  # for the ring to start before the first level
+VCTRL_SETTLE_S = 3.5e-9             # after a step of 0.15 to 0.2 V
+# Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
+# low after 3.5 ns (tt, against a deck of its own at that level).
+TOP_VOLTS = 1.1
+TOP_SETTLE_S = 7e-9
+CLAMP_SETTLE_S = 15e-9              # after the step to vdd
 EDGE_S = 100e-12
 SOURCE_OHMS = 300
 
 # OSCILLATOR TUNING CURVES
 
-class SlowRing(MeasureError):
-    """A ring too slow, or stopped, for the tuning deck's windows."""
-
-
-TUNING = """
-.option method=trap
-* As in the oscillator deck, a 1 TOhm shunt on every node lets Newton find the operating point of bands 6
-* and 7 at ff and -40 C. Without it the transient's own operating point hung on band 7 alone.
-.option rshunt=1e12
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfast fast 0 0
-{sources}
-
-xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
-xring vdd 0 vbp vbn band2 band1 band0 osc ring
-
-* NEXT STAGES AND WIRE LOADS
-* The drawn ring's extracted view carries its own vbp and vbn wiring.
-xoutbuf vdd 0 osc clk_out outbuf
-xprescaler vdd 0 osc div2 prescaler
-cw_osc osc 0 12f
-cw_div2 div2 0 6f
-cload clk_out 0 150f
-
-.ic v(xring.n1)=0
-.tran 5p {stop:.6g} 0 10p
-.control
-run
-wrdata {data} v(osc) v(vmid)
-.endc
-"""
-
-
-def _pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-
-
 def tuning_plan(bands, volts, vdd):
-    """(band, vctrl, measured) of each level in the order run.
+    """(band, vctrl) of each level in the order run.
 
     Every band sweeps volts, alternately up and down so that vctrl never jumps across the range, and the last
     band sweeps up. A large step of vctrl leaves the ring off frequency for microseconds, by up to 1.2% after a
-    visit to vdd, so the vdd levels of every band come last, from the last band back. The V-to-I takes longer
-    than a level to reach its clamp, so the first vdd level is run twice and measured the second time."""
+    visit to vdd, so the vdd levels of every band come last, from the last band back."""
     plan = []
     for index, band in enumerate(bands):
         upward = (len(bands) - 1 - index) % 2 == 0
-        plan += [(band, level, True) for level in (volts if upward else volts[::-1])]
-    return plan + [(bands[-1], vdd, False)] + [(band, vdd, True) for band in bands[::-1]]
+        plan += [(band, level) for level in (volts if upward else volts[::-1])]
+    return plan + [(band, vdd) for band in bands[::-1]]
 
 
-def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS, pace=1):
-    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan, every level
-    pace times LEVEL_S long. Returns ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
+def tuning_levels(corner, plan):
+    """The plan's levels, each settled for the step that leads to it."""
+    levels, previous = [], None
+    for band, vctrl in plan:
+        if previous is None:
+            settle = bench.START_S
+        elif vctrl == corner.vdd and previous[1] != vctrl:
+            settle = CLAMP_SETTLE_S
+        elif vctrl >= TOP_VOLTS and vctrl > previous[1]:
+            settle = TOP_SETTLE_S
+        elif previous[1] != vctrl:
+            settle = VCTRL_SETTLE_S
+        else:
+            settle = bench.BAND_SETTLE_S[previous[0] & ~band == 0]
+        levels.append(bench.Level(band, vctrl, settle, bench.WINDOW_PERIODS * bench.period_guess(corner, band, vctrl)))
+        previous = band, vctrl
+    return levels
+
+
+def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
+    """BandCurve of each band from one transient that steps band and vctrl through tuning_plan. Returns
+    ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
     bands = list(bands)
     volts = sorted({*volts, round(vmid, 4)})
     plan = tuning_plan(bands, volts, corner.vdd)
-    start = START_S
-    control = [(0.0, plan[0][1])]
-    levels = {name: [(0.0, corner.vdd * ((plan[0][0] >> (2 - bit)) & 1))] for bit, name in enumerate(BAND_BITS)}
-    windows = []
-    for index, (band, level, measured) in enumerate(plan):
-        begin = start + index * pace * LEVEL_S
-        end = begin + pace * LEVEL_S - RAMP_S
-        control += [(begin, level), (end, level)]
-        for bit, name in enumerate(BAND_BITS):
-            value = corner.vdd * ((band >> (2 - bit)) & 1)
-            levels[name] += [(begin, value), (end, value)]
-        if measured:
-            windows.append((band, level, begin + pace * SETTLE_S, end))
-    sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"]
-    sources += [f"v{name} {name} 0 pwl({_pwl(points)})" for name, points in levels.items()]
-    data = corner.folder / "tuning.txt"
-    body = TUNING.format(sources="\n".join(sources), stop=start + len(plan) * pace * LEVEL_S, data=data)
-    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* ring tuning curves, vctrl stepped band by band"),
-                   corner.folder, "tuning")
-    wave = measure.read_wrdata(data, ["osc", "vmid"])
-    edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
+    measured, vmid_ring = bench.stepped_or_slower(corner, tuning_levels(corner, plan), "tuning")
     points = {band: {} for band in bands}
-    for band, level, begin, end in windows:
-        points[band][level] = window_frequency(edges, begin, end, f"band {band} at {level:.3f} V")
+    for (band, vctrl), frequency in zip(plan, measured):
+        points[band][vctrl] = frequency
     curves = {band: BandCurve(sorted(values), [values[level] for level in sorted(values)]) for band, values in points.items()}
-    return curves, float(np.interp(windows[-1][3], wave["time"], wave["vmid"]))
-
-
-def window_frequency(edges, begin, end, what, tolerance=3e-2):
-    """Mean frequency over an even number of periods of the rising edges in [begin, end]. The prescaler loads
-    alternate ring cycles differently, so single periods alternate by about 1%, and a ring too slow for two
-    periods in the window is read from one. Where two period pairs fit from 2 ns before begin, the first and
-    the last must agree, to show that the ring has settled."""
-    inside = edges[(edges >= begin) & (edges <= end)]
-    if inside.size < 2:
-        raise SlowRing(f"{what}: {inside.size} ring edges in {1e9 * (end - begin):.1f} ns, so the ring runs below "
-                           f"{1e-9 / (end - begin):.2f} GHz or has stopped")
-    periods = 2 * ((inside.size - 1) // 2) or 1
-    if periods == 1:
-        print(f"{what}: one ring period in the window, so the frequency is about 1% uncertain", file=sys.stderr)
-    inside = inside[:periods + 1]
-    frequency = periods / (inside[-1] - inside[0])
-    span = edges[(edges >= begin - 2e-9) & (edges <= inside[-1])]
-    if span.size >= 5:
-        first, last = 2 / (span[2] - span[0]), 2 / (span[-1] - span[-3])
-        if abs(last / first - 1) > tolerance:
-            raise MeasureError(f"{what}: frequency {first / 1e9:.4f} then {last / 1e9:.4f} GHz, not settled")
-    return frequency
+    return curves, vmid_ring
 
 
 # PUMP CURRENTS
@@ -353,12 +290,7 @@ def fit_filter(frequency, admittance):
 def characterise(corner):
     """The model's parameters at the corner, from the block decks above."""
     up, down, (low, high), vmid = pump_currents(corner)
-    try:
-        bands, vmid_ring = tuning_curves(corner, vmid)
-    except SlowRing as error:
-        # a ring far below the bands' design range needs longer levels, which only such a corner pays for
-        print(f"{error}, so the tuning deck runs again at three times the level length", file=sys.stderr)
-        bands, vmid_ring = tuning_curves(corner, vmid, pace=3)
+    bands, vmid_ring = tuning_curves(corner, vmid)
     if abs(vmid - vmid_ring) > 0.01:
         raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
     r, c1, c2 = filter_values(corner)

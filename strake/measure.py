@@ -515,3 +515,33 @@ def phase_margin(frequency, loop_gain):
         margins.append((180.0 + at_crossing, float(np.exp(log_crossing))))
     margin, crossing = min(margins)
     return float(margin), crossing
+
+
+# STEPPED OSCILLATOR
+
+class SlowRing(MeasureError):
+    """A ring too slow, or stopped, for the window it was given."""
+
+
+def level_frequency(edges, begin, end, what, tolerance=0.01):
+    """Frequency over the last two periods of the rising edges in [begin, end], with the period pair ending at the
+    last edge. The prescaler loads alternate ring cycles differently, so only whole pairs are read. Where the window
+    holds a second pair, the first pair in it must agree with the last within tolerance, to show that the ring has
+    settled."""
+    edges = _array("edges", edges, 0) if np.size(edges) else np.zeros(0)
+    begin = _number("begin", begin)
+    end = _number("end", end)
+    if end <= begin:
+        raise MeasureError(f"{what}: window ends at {end:g} s, before it begins at {begin:g} s")
+    if edges.size > 1:
+        _increasing("edges", edges)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < 3:
+        raise SlowRing(f"{what}: {inside.size} rising edges in {1e9 * (end - begin):.2f} ns, so the ring runs below "
+                       f"{2e-9 / (end - begin):.3f} GHz or has stopped")
+    last = 2 / (inside[-1] - inside[-3])
+    if inside.size >= 5:
+        first = 2 / (inside[2] - inside[0])
+        if abs(last / first - 1) > tolerance:
+            raise MeasureError(f"{what}: {first / 1e9:.4f} then {last / 1e9:.4f} GHz in one window, not settled")
+    return float(last)

@@ -1,54 +1,39 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from strake import characterise
+from strake import bench, characterise
+from strake.bench import Corner
 from strake.measure import MeasureError
 from strake.model import BandCurve, ModelError, Params
 
 PERIOD = 20e-9
 
 
-# RING FREQUENCY IN A WINDOW
-
-def ring_edges(start, stop, first_period, second_period):
-    """Rising edges whose periods alternate between two values, as the prescaler's load makes them."""
-    edges, time, index = [], start, 0
-    while time < stop:
-        edges.append(time)
-        time += first_period if index % 2 == 0 else second_period
-        index += 1
-    return np.array(edges)
-
-
-def test_window_frequency_averages_alternating_periods():
-    edges = ring_edges(0.0, 20e-9, 1.01e-9, 0.99e-9)
-    assert characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test") == pytest.approx(1e9, rel=1e-9)
-
-
-def test_window_frequency_of_a_slow_ring():
-    edges = ring_edges(0.0, 20e-9, 1.75e-9, 1.75e-9)
-    assert characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test") == pytest.approx(1 / 1.75e-9, rel=1e-9)
-
-
-def test_window_frequency_of_a_stopped_ring_fails():
-    edges = ring_edges(0.0, 4e-9, 1e-9, 1e-9)
-    with pytest.raises(MeasureError, match="has stopped"):
-        characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test")
-
-
-def test_window_frequency_of_a_jumping_ring_fails():
-    edges = np.concatenate([ring_edges(0.0, 4.4e-9, 1e-9, 1e-9), ring_edges(4.6e-9, 10e-9, 0.5e-9, 0.5e-9)])
-    with pytest.raises(MeasureError, match="not settled"):
-        characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test")
-
+# TUNING DECK
 
 @pytest.mark.parametrize("bands", [[0, 1, 2], [0, 1, 2, 3]])
 def test_tuning_plan_alternates_and_puts_vdd_last(bands):
     plan = characterise.tuning_plan(bands, [0.5, 0.85, 1.3], 1.8)
     count = len(bands)
-    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5, True), (bands[-1], 0.85, True), (bands[-1], 1.3, True)]
-    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3, True), (bands[-2], 0.85, True), (bands[-2], 0.5, True)]
-    assert plan[3 * count:] == [(bands[-1], 1.8, False)] + [(band, 1.8, True) for band in bands[::-1]]
+    assert plan[3 * count - 3:3 * count] == [(bands[-1], 0.5), (bands[-1], 0.85), (bands[-1], 1.3)]
+    assert plan[3 * count - 6:3 * count - 3] == [(bands[-2], 1.3), (bands[-2], 0.85), (bands[-2], 0.5)]
+    assert plan[3 * count:] == [(band, 1.8) for band in bands[::-1]]
+
+
+def test_tuning_levels_settle_by_the_step_before_them():
+    corner = Corner("tt", 1.8, 25.0, Path("header.spice"), Path("cells.spice"), Path("."))
+    plan = characterise.tuning_plan([0, 1, 2], [0.5, 0.85, 1.15, 1.3], 1.8)
+    settles = [level.settle_s for level in characterise.tuning_levels(corner, plan)]
+    step, top, clamp = characterise.VCTRL_SETTLE_S, characterise.TOP_SETTLE_S, characterise.CLAMP_SETTLE_S
+    grounding, freeing = bench.BAND_SETTLE_S[True], bench.BAND_SETTLE_S[False]
+    assert settles == [bench.START_S, step, top, top,            # band 0 up, into the clamp's slow region
+                       grounding, step, step, step,             # band 1 down
+                       freeing, step, top, top,                 # band 2 up
+                       clamp, freeing, freeing]                 # vdd, band 2 back to 0
+    windows = [level.window_s for level in characterise.tuning_levels(corner, plan)]
+    assert windows[8] > windows[0] > windows[3]
 
 
 # PUMP RAILS
@@ -167,9 +152,3 @@ def test_lock_point_out_of_reach_fails():
 def test_characterised_params_need_sixteen_currents():
     with pytest.raises(ModelError):
         Params(**{**corner_params().__dict__, "up_a": [1e-6] * 8})
-
-
-def test_window_frequency_of_a_ring_with_one_period_in_the_window(capsys):
-    edges = ring_edges(0.0, 20e-9, 3e-9, 3e-9)
-    assert characterise.window_frequency(edges, 4.5e-9, 9.8e-9, "test") == pytest.approx(1 / 3e-9, rel=1e-9)
-    assert "one ring period" in capsys.readouterr().err

@@ -6,6 +6,7 @@ import pytest
 
 from strake.measure import (
     MeasureError,
+    SlowRing,
     average_power,
     band_overlap_pct,
     crossings,
@@ -13,6 +14,7 @@ from strake.measure import (
     edge_offset_series,
     edge_offsets,
     frequency,
+    level_frequency,
     lock_verdict,
     overshoot,
     periods,
@@ -490,3 +492,35 @@ def test_lock_verdict_bad_input():
         lock_verdict(np.full(16, np.nan), np.full(16, REF_PERIOD), REF_PERIOD)
     with pytest.raises(MeasureError, match=r"periods must be positive"):
         lock_verdict(np.zeros(16), np.full(16, REF_PERIOD), 0.0)
+
+
+# STEPPED OSCILLATOR
+
+def test_level_frequency_reads_the_last_pair():
+    # periods alternate 0.99 and 1.01 ns as the prescaler's load makes them, after a start at 2 ns periods
+    edges = np.concatenate([[0.0, 2e-9], 2e-9 + np.cumsum([0.99e-9, 1.01e-9] * 4)])
+    assert level_frequency(edges, 2.5e-9, 11e-9, "test") == pytest.approx(1e9, rel=1e-9)
+    assert level_frequency(edges, 5e-9, 10.1e-9, "test") == pytest.approx(1e9, rel=1e-9)
+
+
+def test_level_frequency_of_an_unsettled_ring_fails():
+    edges = np.concatenate([np.arange(5) * 1e-9, 4e-9 + np.arange(1, 5) * 0.9e-9])
+    with pytest.raises(MeasureError, match="not settled"):
+        level_frequency(edges, 0.0, 8e-9, "test")
+
+
+@pytest.mark.parametrize("edges", [np.arange(2) * 1e-9, np.zeros(0), np.array([20e-9, 21e-9, 22e-9])])
+def test_level_frequency_of_a_slow_or_stopped_ring_fails(edges):
+    with pytest.raises(SlowRing, match="has stopped"):
+        level_frequency(edges, 0.0, 5e-9, "test")
+
+
+@pytest.mark.parametrize("edges, begin, end", [
+    (np.array([1e-9, 3e-9, 2e-9]), 0.0, 5e-9),
+    (np.arange(5) * 1e-9, 5e-9, 1e-9),
+    (np.array([0.0, float("nan"), 2e-9]), 0.0, 5e-9),
+    ("edges", 0.0, 5e-9),
+])
+def test_level_frequency_bad_input(edges, begin, end):
+    with pytest.raises(MeasureError):
+        level_frequency(edges, begin, end, "test")

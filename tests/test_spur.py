@@ -20,6 +20,10 @@ def linear_ring(monkeypatch, at_vmid, gain, vmid=0.81):
         return at_vmid + gain * ((vmid if vctrl is None else vctrl) - vmid), vmid
     monkeypatch.setattr(spur, "oscillator", oscillator)
     monkeypatch.setattr(bench, "oscillator", oscillator)
+    monkeypatch.setattr(bench, "stepped_or_slower",
+                        lambda corner, levels, name, max_step_ps=20: ([oscillator(corner, level.band, level.vctrl, name)[0]
+                                                                       for level in levels], vmid))
+    monkeypatch.setattr(bench, "vmid_op", lambda corner, name="vmid": vmid)
     return vmid
 
 
