@@ -2,7 +2,7 @@ import re
 import sys
 
 from strake import measure, spice
-from strake.bench import ROOT, corner_from_environment, oscillator
+from strake.bench import ROOT, band_levels, corner_from_environment, stepped
 from strake.measure import MeasureError
 
 DECK = ROOT / "benches" / "divider_speed.sp"
@@ -33,10 +33,12 @@ def main():
     corner = corner_from_environment()
 
     # TARGET FROM THE RING'S CLAMPED MAXIMUM
-    ring_max, _ = oscillator(corner, 0, corner.vdd, "ring_max")
+    # The ring starts from its operating point at vctrl = vdd, where the V-to-I already sits at its clamp. The
+    # deck keeps a 10 ps step, because a coarser one reads the ring slow and would ease the target.
+    (ring_max,), _ = stepped(corner, band_levels(corner, [0], corner.vdd), "ring_max", max_step_ps=10)
     fin = MARGIN * ring_max
     print(f"ring_max_ghz = {ring_max / 1e9:.4f}")
-    print(f"fin_ghz = {fin / 1e9:.4f}")
+    print(f"fin_ghz = {fin / 1e9:.4f}", flush=True)
 
     # EVERY MODE AT THAT SPEED
     all_ok = True
@@ -52,12 +54,13 @@ def main():
         ok = len(cycles) == 4 and all(count == divide for count in cycles)
         all_ok = all_ok and ok
         print(f"ratio_mode{mode} = {sum(cycles) / len(cycles) if cycles else 0:.3f}")
-        print(f"divides_ok_mode{mode} = {int(ok)}")
+        print(f"divides_ok_mode{mode} = {int(ok)}", flush=True)
         if len(edges) >= 7:
             window = (edges[2], edges[6])
             print(f"prescaler_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['ipre'], corner.vdd, *window):.4f}")
             print(f"counter_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['icnt'], corner.vdd, *window):.4f}")
     print(f"divides_ok = {int(all_ok)}")
+    print(f"divider_speed_cpu_s = {spice.simulator_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 .param fin_ghz = 2.2
 .param mode = 0
 .param tin = {1e-9/fin_ghz}
-.param tstop = {(2*(8+mode)*9 + 40)*tin}
+* seven output periods, of which the script reads four after skipping two
+.param tstop = {(2*(8+mode)*7 + 10)*tin}
 
 * SUPPLIES, one per block for power
 Vdd vdd 0 {vdd}
@@ -30,7 +31,7 @@ XMPl fbl fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMNl fbl fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .option method=trap
-.tran {tin/200} {tstop}
+.tran {tin/50} {tstop}
 
 .control
 run

@@ -1,8 +1,13 @@
+import os
+import subprocess
+import sys
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
-from strake import bench
-from strake.measure import MeasureError
+from strake import bench, spice
+from strake.measure import MeasureError, reach_margin, search_band_candidates
 
 
 def test_bits_msb_first():
@@ -196,3 +201,167 @@ def test_with_schematics_refuses_an_unknown_block(monkeypatch, tmp_path):
     _environment(monkeypatch, tmp_path)
     with pytest.raises(MeasureError, match="no schematic"):
         bench.with_schematics(bench.corner_from_environment(), ["nokit_block"])
+
+
+# STEPPED OSCILLATOR
+
+# A ring whose frequency follows band and vctrl by a known law, its phase integrated on a 1 F capacitor from the
+# first time step on, and a V-to-I that hands vctrl straight to vbp.
+TUNED_CELLS = """.subckt bias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid
+rtop vdd vmid 17k
+rbottom vmid vss 19k
+rbase ibase_n vss 1meg
+.ends bias
+.subckt vtoi vdd vss vctrl ibase_n vbp vbn
+evbp vbp vss vctrl vss 1
+rbn vbn vss 1meg
+.ends vtoi
+.subckt ring vdd vss vbp vbn band2 band1 band0 out
+bphase vss phase i = (time > 0) * {rate}
+cphase phase vss 1
+rphase phase vss 1e15
+bclock out vss v = 0.9 + 0.9 * sin(2 * pi * v(phase))
+rn1 n1 vss 1k
+.ends ring
+.subckt prescaler vdd vss clk out
+rout out vss 1meg
+.ends prescaler
+.subckt outbuf vdd vss in out
+rout in out 1k
+.ends outbuf
+"""
+TUNED_RATE = "1e9 * (1 + 0.6 * (v(vbp) - 0.85)) / (1 + 0.125 * (4 * v(band2) + 2 * v(band1) + v(band0)) / 1.8)"
+
+
+def tuned_hz(band, vctrl):
+    return 1e9 * (1 + 0.6 * (vctrl - 0.85)) / (1 + 0.125 * band)
+
+
+def _tuned_corner(monkeypatch, tmp_path, rate=TUNED_RATE):
+    corner = _stub_corner(monkeypatch, tmp_path, 125, 125)
+    corner.netlist.write_text(TUNED_CELLS.format(rate=rate))
+    return corner
+
+
+def test_stepped_reads_every_level(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    levels = [bench.Level(0, 0.5, 4e-9, 5e-9), bench.Level(3, 0.5, 2.5e-9, 6e-9), bench.Level(6, 0.5, 2.5e-9, 7e-9),
+              bench.Level(6, 1.2, 3e-9, 5e-9), bench.Level(1, 1.2, 3e-9, 4e-9)]
+    frequencies, vmid = bench.stepped(corner, levels, "stub_stepped")
+    for level, frequency in zip(levels, frequencies):
+        assert frequency == pytest.approx(tuned_hz(level.band, level.vctrl), rel=2e-3)
+    assert vmid == pytest.approx(1.8 * 19 / 36, rel=1e-3)
+
+
+def test_stepped_runs_slower_levels_for_a_slow_ring(monkeypatch, tmp_path, capsys):
+    corner = _tuned_corner(monkeypatch, tmp_path, rate="0.35e9")
+    levels = [bench.Level(0, 0.5, 4e-9, 4e-9)]
+    with pytest.raises(bench.SlowRing):
+        bench.stepped(corner, levels, "stub_slow")
+    (frequency,), _ = bench.stepped_or_slower(corner, levels, "stub_slow")
+    assert frequency == pytest.approx(0.35e9, rel=2e-3)
+    assert "twice as long" in capsys.readouterr().err
+
+
+def test_stepped_needs_levels_and_real_bands(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="no levels"):
+        bench.stepped(corner, [], "stub_empty")
+    with pytest.raises(MeasureError, match="band 8 does not exist"):
+        bench.stepped(corner, [bench.Level(8, 0.5, 4e-9, 4e-9)], "stub_band")
+
+
+def test_band_levels_settle_longer_where_a_plate_is_freed(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    levels = bench.band_levels(corner, bench.GRAY, 0.5)
+    assert [level.band for level in levels] == list(bench.GRAY)
+    assert levels[0].settle_s == bench.START_S
+    freed = {(previous, band) for previous, band in zip(bench.GRAY, bench.GRAY[1:]) if previous & ~band}
+    assert freed == {(3, 2), (7, 5), (5, 4)}
+    for previous, level in zip(bench.GRAY, levels[1:]):
+        assert level.settle_s == bench.BAND_SETTLE_S[(previous, level.band) not in freed]
+    assert levels[7].window_s > levels[0].window_s
+
+
+def test_period_guess_follows_band_vctrl_and_process(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    slow = bench.period_guess(corner, 7, 0.5)
+    assert slow > bench.period_guess(corner, 6, 0.5) > bench.period_guess(corner, 6, 1.2)
+    assert bench.period_guess(corner, 0, 1.2) == pytest.approx(1 / bench.BAND0_HZ["ss"])
+    assert bench.period_guess(replace(corner, name="ff_hot"), 7, 0.5) < slow
+
+
+def test_bands_at_vmid_from_one_deck(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    bands = bench.BandsAtVmid(corner, prefix="stub_search")
+    assert len(bands) == 8
+    vmid = 1.8 * 19 / 36
+    for band in (4, 2, 7, 0):
+        assert bands[band] == pytest.approx(tuned_hz(band, vmid), rel=2e-3)
+    assert bands.vmid == pytest.approx(vmid, rel=1e-4)
+    assert sorted(path.name for path in tmp_path.glob("stub_search*.sp")) == ["stub_search.sp", "stub_search_vmid.sp"]
+
+
+def test_bands_at_vmid_without_band_0(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    bands = bench.BandsAtVmid(corner, prefix="stub_search", bands=range(1, 8))
+    assert bands[1] == pytest.approx(tuned_hz(1, 1.8 * 19 / 36), rel=2e-3)
+    with pytest.raises(MeasureError, match="band 0 was left out"):
+        bands[0]
+
+
+def test_vmid_op_without_a_bias_fails(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    corner.netlist.write_text(TUNED_CELLS.format(rate=TUNED_RATE).replace("bias", "other"))
+    with pytest.raises(MeasureError):
+        bench.vmid_op(corner)
+
+
+# BENCHES ON THE STEPPED OSCILLATOR
+
+BENCHES = bench.ROOT / "benches"
+
+
+def run_bench(script, corner, *arguments):
+    """Figures that a bench script prints when run on corner's files by the sign-off tool's variables."""
+    environment = {**os.environ, "PYTHONPATH": str(bench.ROOT), "SIGNOFF_CORNER": corner.name, "SIGNOFF_VDD": str(corner.vdd),
+                   "SIGNOFF_TEMP": str(corner.temp), "SIGNOFF_HEADER": str(corner.header),
+                   "SIGNOFF_NETLIST": str(corner.netlist), "SIGNOFF_DIR": str(corner.folder)}
+    result = subprocess.run([sys.executable, str(BENCHES / script), *arguments], env=environment, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return spice.values(result.stdout)
+
+
+def test_ring_bench_reads_both_ends_of_every_band(monkeypatch, tmp_path):
+    corner = _tuned_corner(monkeypatch, tmp_path)
+    figures = run_bench("ring.py", corner)
+    for band in range(8):
+        assert figures[f"band{band}_low_ghz"] == pytest.approx(tuned_hz(band, 0.5) / 1e9, rel=2e-3)
+        assert figures[f"band{band}_high_ghz"] == pytest.approx(tuned_hz(band, 1.2) / 1e9, rel=2e-3)
+    assert figures["low_ghz"] == pytest.approx(tuned_hz(7, 0.5) / 1e9, rel=2e-3)
+    assert figures["high_ghz"] == pytest.approx(tuned_hz(0, 1.2) / 1e9, rel=2e-3)
+    # the least overlap is band 1's top less band 0's bottom, over band 0's span
+    assert figures["overlap_pct"] == pytest.approx(100 * (1.21 / 1.125 - 0.79) / 0.42, abs=0.3)
+
+
+def test_retention_searches_at_one_end_and_runs_at_the_other(monkeypatch, tmp_path):
+    # 0.3% a degree: cold the ring runs 19.5% slow and hot 30% fast, so each direction picks its own bands
+    rate = f"({TUNED_RATE}) * (1 + 0.003 * (temper - 25))"
+    corner = _tuned_corner(monkeypatch, tmp_path, rate=rate)
+    figures = run_bench("retention.py", corner)
+    vmid = 1.8 * 19 / 36
+    scale = {"cold": 1 - 0.003 * 65, "hot": 1 + 0.003 * 100}
+    cases = []
+    for search, run in (("cold", "hot"), ("hot", "cold")):
+        at_vmid = [scale[search] * tuned_hz(band, vmid) for band in range(8)]
+        for divide in (16, 18, 20):
+            for band in search_band_candidates(at_vmid, divide * 50e6):
+                low, high = scale[run] * tuned_hz(band, 0.5), scale[run] * tuned_hz(band, 1.2)
+                case = f"{search}_to_{run}_n{divide}_band{band}"
+                assert figures[f"{case}_low_ghz"] == pytest.approx(low / 1e9, rel=2e-3)
+                assert figures[f"{case}_high_ghz"] == pytest.approx(high / 1e9, rel=2e-3)
+                cases.append(reach_margin(low, high, divide * 50e6))
+    assert figures["cases"] == len(cases)
+    assert figures["margin_min_pct"] == pytest.approx(100 * min(cases), abs=0.3)
+    assert figures["retained"] == int(min(cases) > 0)
