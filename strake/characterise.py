@@ -105,11 +105,14 @@ let value = i(vctrl)
 echo "{name} = $&value"
 """
 
-RAIL_VOLTS = (0.0, 0.1, 0.2, 0.3, 1.5, 1.6, 1.7)
+# Each current is swept only on the side that its direction drives vctrl to, where its rail lies.
+RAIL_VOLTS = {"down": (0.0, 0.1, 0.2, 0.3), "up": (1.5, 1.6, 1.7)}
 
 
-def rail_volts(vdd):
-    return [volts for volts in RAIL_VOLTS if volts < vdd] + [vdd]
+def rail_volts(vdd, direction):
+    if direction == "down":
+        return list(RAIL_VOLTS["down"])
+    return [volts for volts in RAIL_VOLTS["up"] if volts < vdd] + [vdd]
 
 
 def _pump_steps(vdd):
@@ -121,7 +124,7 @@ def _pump_steps(vdd):
             steps += [f"alter vt{bit} dc = {vdd * ((trim >> bit) & 1):.4f}" for bit in range(4)]
             steps.append(POINT.format(name=f"{direction}_{trim}"))
         # trim 8 is left set for the rails
-        for volts in rail_volts(vdd):
+        for volts in rail_volts(vdd, direction):
             steps.append(f"alter vctrl dc = {volts:.4f}")
             steps.append(POINT.format(name=f"{direction}_at_{round(1000 * volts)}mv"))
     return "\n".join(steps)
@@ -138,8 +141,8 @@ def pump_currents(corner):
         vmid = values["vmid_v"]
         up = [values[f"up_{trim}"] for trim in range(TRIM_CODES)]
         down = [-values[f"down_{trim}"] for trim in range(TRIM_CODES)]
-        sweeps = {direction: [(volts, abs(values[f"{direction}_at_{round(1000 * volts)}mv"])) for volts in rail_volts(corner.vdd)]
-                  for direction in ("up", "down")}
+        sweeps = {direction: [(volts, abs(values[f"{direction}_at_{round(1000 * volts)}mv"]))
+                              for volts in rail_volts(corner.vdd, direction)] for direction in ("up", "down")}
     except KeyError as error:
         raise MeasureError(f"the pump deck printed no {error.args[0]}, see {corner.folder / 'pump.log'}") from None
     for name, currents in (("up", up), ("down", down)):
@@ -201,11 +204,12 @@ wrdata {data} v(up) v(dn)
 
 
 def reset_delay(corner, cycles=2):
-    """Mean width of the up and dn pulses for coincident ref and fb edges, over the last cycles."""
+    """Mean width of the up and dn pulses for coincident ref and fb edges, over the last cycles less the first.
+    The run stops a quarter period after the last pair of edges, time enough for a pulse that does not reset."""
     period = 1 / REF_HZ
     data = corner.folder / "pfd.txt"
     body = PFD.format(trim="\n".join(bits(8, TRIM_BITS)), edge=EDGE_S, high=period / 2 - EDGE_S, period=period,
-                      ohms=SOURCE_OHMS, stop=5e-9 + cycles * period, data=data)
+                      ohms=SOURCE_OHMS, stop=5e-9 + (cycles - 0.75) * period, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* pfd reset delay with coincident edges"),
                    corner.folder, "pfd")
     wave = measure.read_wrdata(data, ["up", "dn"])
