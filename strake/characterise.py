@@ -8,7 +8,7 @@ from strake.model import BANDS, TRIM_CODES, BandCurve, Params
 
 TRIM_BITS = ("trim3", "trim2", "trim1", "trim0")
 CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
-VCTRL_SETTLE_S = 3.5e-9             # after a step of 0.15 to 0.2 V
+VCTRL_SETTLE_S = 4.5e-9             # after a step of 0.15 to 0.2 V
 # Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
 # low after 3.5 ns (tt, against a deck of its own at that level).
 TOP_VOLTS = 1.1
