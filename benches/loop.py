@@ -4,8 +4,8 @@ from dataclasses import replace
 
 import numpy as np
 
-from strake import characterise, measure, spice
-from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, oscillator
+from strake import characterise, measure, settling, spice
+from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment
 from strake.measure import MeasureError
 from strake.model import DIVIDES, BandCurve, Controls, Loop, ModelError, Params, read_trim_table
 
@@ -14,15 +14,46 @@ DIVIDE = 20
 MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
 PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down pulse
-PRE_STEP_CYCLES = 20
+PRE_STEP_CYCLES = 12
 RUN_AFTER_STEP = 1.3e-6
 LOCK_CYCLES = 10
-LOOP_MAX_STEP_PS = 20
 EDGE = 100e-12
 REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
+
+# The whole transistor loop runs at these corners only. Elsewhere it would take over 30 minutes, so a settling
+# run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
+WHOLE_LOOP_CORNERS = ("tt",)
+
+# 40 ps is 25 steps of a 1 GHz ring cycle, half of what a frequency figure needs, and the ring runs about 0.3%
+# slower than at 20 ps. The loop's figures are lock, power and the step response, and the band's curve and the
+# preset are measured at the same step, so the loop locks where the curve says and the model sees its gain.
+LOOP_MAX_STEP_PS = 40
+SEARCH_RUN = {"cycles": 8, "settle_ns": 6.0, "max_step_ps": 20}
+CURVE_OFFSETS = (-0.3, -0.15, -0.075, 0.0, 0.075, 0.15, 0.3)  # around vmid, where the search leaves the lock point
+FIRST_FB_LATEST = 8e-9  # from the kicked ring the counter's first fb edge comes after about 3.5 ns
+START_LEVEL = 0.1  # ref's first edge starts once fb has risen through this fraction of vdd
+
+# TEN TRANSISTOR CYCLES
+# Ref edge k comes CHECK_SHIFTS[k] after k reference periods: two in lock, four with fb lagging and five
+# with fb leading, so vctrl on C1 must rise and then fall.
+CHECK_SHIFTS = (0.0, 0.0) + (-PHASE_STEP,) * 4 + (PHASE_STEP,) * 5
+LAG = (2, 6)
+LEAD = (6, 10)
+
+# SETTLING RUN
+# Between edges the run takes steps of up to 2 ns. The pump's charge in a cycle sets the static error and the
+# step's slow tail, and with only the reference's own breakpoints it moved spe by 20 ps and the settling time
+# by a third, so a 50 ps grid covers every edge from 0.4 ns before to 0.8 ns after it. At ss_hot a 40 ps grid
+# and a 40 ps maximum step gave settling times within 3% and overshoots within 0.1 points of this one.
+SETTLING_FIRST_FB = 5e-9
+SETTLING_MAX_STEP_PS = 2000
+GRID_STEP = 50e-12
+FUNNEL = tuple(np.arange(-400e-12, 801e-12, GRID_STEP))  # around every ref edge, through the pump's pulse
+DENSE_CYCLES = 16  # after the step, where fb runs up to the whole step ahead of ref
+EDGE_STEP_LIMIT = 30e-12
 
 LOOP = """
 .option method=trap
@@ -42,23 +73,33 @@ cload clk_out 0 150f
 {analysis}
 """
 
+# The control block holds ref low until fb's first edge has begun, then puts ref's edges at their times after
+# that moment and resumes, so one run both finds fb's first edge and starts ref on it.
 TRANSIENT = """
 {nodesets}
 .ic {forced}
-.save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply)
-.tran 10p {stop:.4g} 0 {max_step}p
+.save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
+.tran 10p {stop:.6g} 0 {max_step}p
 .control
+stop when v(xpll.fb) > {level:.4f}
 run
-wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply)
+delete all
+let ref_start = time[length(time) - 1]
+echo "ref_start_s = $&ref_start"
+compose relative values {relative}
+compose kinds values {kinds}
+let points = relative + kinds * ref_start
+alter @vrefsource[pwl] = points
+resume
+wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
 .endc
 """
+TRANSIENT_VECTORS = ["ref", "fb", "vctrl", "isupply", "c1", "osc", "up", "dn"]
 
 # Newton fails on the whole loop's operating point at ff_cold when the ring's first stage is forced to 0 V,
 # from every gmin and source step, and the transient op that follows hangs on the oscillating ring. The
 # circuit converges at 25 C with ref held low, so that operating point seeds the one at the corner's
-# temperature, and the ring is started by forcing its first stage only 0.3 V below its seed. Both PFD
-# flip-flops are forced to their reset state, which the operating point otherwise picks at random, so the
-# pump is off until the first fb edge.
+# temperature, and the ring is started by forcing its first stage only 0.3 V below its seed.
 SEED = """
 .temp 25
 .control
@@ -67,6 +108,38 @@ op
 print all > {data}
 .endc
 """
+
+SETTLING = """
+{subckt}
+.option method=trap
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+vhold hold 0 0
+{codes}
+
+* REFERENCE
+vrefsource refsource 0 pwl(
+{reference}
++ )
+rref refsource ref {ohms}
+
+xpll vdd 0 ref en fast hold trim3 trim2 trim1 trim0 vctrl fb pll_settling
+
+{divider}
+
+* TIME GRID
+{grid}
+
+.ic {forced}
+.save v(ref) v(fb) v(vctrl) v(xpll.xlpf.nz) v(xpll.up) v(xpll.dn)
+.tran 10p {stop:.6g} 0 {max_step}p
+.control
+run
+wrdata {data} v(ref) v(fb) v(vctrl) v(xpll.xlpf.nz) v(xpll.up) v(xpll.dn)
+.endc
+"""
+SETTLING_VECTORS = ["ref", "fb", "vctrl", "c1", "up", "dn"]
 
 
 # BENCH MODEL
@@ -146,23 +219,81 @@ def jitter_rows(corner, points, loops):
 
 # BENCH LOOP
 
-def lock_voltage(corner, band, f_vmid, vmid, target):
-    """Control voltage at which the chosen band runs at target in the loop deck, from a secant through vmid and
-    one more point, then one Newton step from a run at that voltage with the loop deck's own time step."""
-    other = vmid + (0.15 if target > f_vmid else -0.15)
-    f_other, _ = oscillator(corner, band, other, f"band{band}_at_{other:.2f}")
-    gain = (f_other - f_vmid) / (other - vmid)
-    if gain <= 0:
-        raise MeasureError(f"band {band} has a gain of {gain / 1e9:.3f} GHz/V between {vmid:.3f} and {other:.3f} V")
-    first = vmid + (target - f_vmid) / gain
+def bench_loop(corner):
+    target = DIVIDE * REF_HZ
+    whole = corner.name in WHOLE_LOOP_CORNERS
+    print(f"whole_loop = {int(whole)}", flush=True)
 
-    # The loop deck's 20 ps steps run the ring about 0.15% slower than the 10 ps of the band runs, which left
-    # the preset 1 to 2 mV low and the loop still pulling in when the step came.
-    f_first, _ = oscillator(corner, band, first, f"band{band}_preset", cycles=40, max_step_ps=LOOP_MAX_STEP_PS)
-    print(f"preset_first_v = {first:.4f}")
-    print(f"preset_first_error_ppm = {1e6 * (f_first / target - 1):.0f}")
-    return first + (target - f_first) / gain, gain
+    # BAND SEARCH, CURVE AND PRESET
+    began = spice.simulator_seconds()
+    bands = BandsAtVmid(corner, **SEARCH_RUN)
+    band = measure.search_band(bands, target)
+    for tried, frequency in sorted(bands.frequencies.items()):
+        print(f"band{tried}_vmid_ghz = {frequency / 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"vmid_v = {bands.vmid:.4f}", flush=True)
+    curve, vmid = settling.band_curve(corner, band, [bands.vmid + offset for offset in CURVE_OFFSETS], LOOP_MAX_STEP_PS)
+    vctrl = curve.vctrl_at(target)
+    if vctrl is None:
+        raise MeasureError(f"band {band} runs from {curve.frequency_hz[0] / 1e9:.4f} to {curve.frequency_hz[-1] / 1e9:.4f} GHz "
+                           f"over {curve.vctrl[0]:.3f} to {curve.vctrl[-1]:.3f} V, so it never reaches {target / 1e9:.2f} GHz")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {curve.slope(vctrl) / 1e9:.4f}", flush=True)
 
+    # BLOCKS OF THE MODEL
+    up, down = settling.pump_currents(corner, vctrl, TRIM_RESET)
+    filter_values = characterise.filter_values(corner)
+    print(f"icp_up_ua = {up * 1e6:.3f}")
+    print(f"icp_down_ua = {down * 1e6:.3f}")
+    print(f"model_fit_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
+
+    if whole:
+        whole_loop(corner, band, curve, vmid, vctrl, (up, down), filter_values)
+    else:
+        split(corner, band, curve, vmid, vctrl, (up, down), filter_values)
+
+
+def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values):
+    print("run: transistor loop, every block as transistors")
+    seeds = seed(corner, band)
+    period = 1 / REF_HZ
+    schedule = [cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0)
+                for cycle in range(PRE_STEP_CYCLES + int(RUN_AFTER_STEP / period) + 2)]
+    began = spice.simulator_seconds()
+    wave, start = transient(corner, band, vctrl, schedule, PRE_STEP_CYCLES * period + PHASE_STEP + RUN_AFTER_STEP,
+                            seeds, "loop")
+    print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
+    print(f"first_fb_ns = {start * 1e9:.3f}", flush=True)
+    stepped = start + schedule[PRE_STEP_CYCLES] + EDGE / 2
+    locked, transistor = judge(wave, corner, stepped)
+    print(f"locked = {int(locked)}", flush=True)
+    if locked:
+        reset = run_reset_delay(wave, corner, stepped)
+        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset), band, transistor,
+                wave, stepped)
+
+
+def split(corner, band, curve, vmid, vctrl, pump, filter_values):
+    """The settling run and the ten transistor cycles, with lock only where both pass."""
+    print(f"run: settling run, bias, PFD, pump and filter as transistors, behavioural ring and dividers fitted at {corner.name}")
+    began = spice.simulator_seconds()
+    wave, stepped = settling_run(corner, band, curve, vctrl)
+    print(f"settling_run_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
+    settled, result = judge(wave, corner, stepped, power=False)
+    print(f"settling_locked = {int(settled)}", flush=True)
+    if settled:
+        reset = run_reset_delay(wave, corner, stepped)
+        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset), band, result, wave,
+                stepped)
+
+    print("run: ten transistor cycles, every block as transistors, started in lock")
+    began = spice.simulator_seconds()
+    count_ok, sign_ok = ten_cycles(corner, band, vctrl, pump, filter_values)
+    print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
+    print(f"locked = {int(settled and count_ok and sign_ok)}", flush=True)
+
+
+# WHOLE TRANSISTOR LOOP
 
 def loop_deck(corner, band, reference, analysis):
     codes = [*bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
@@ -182,89 +313,183 @@ def seed(corner, band):
     return voltages
 
 
-def transient(corner, band, vctrl, reference, stop, seeds, name):
-    """A closed-loop run from the preset vctrl, every other node seeded, and the ring kicked."""
-    data = corner.folder / f"{name}.txt"
-    forced = {"xpll.vctrl": f"{vctrl:.4f}", "xpll.xlpf.nz": f"{vctrl:.4f}", RING_START: f"{seeds[RING_START] - RING_KICK:.4f}",
-              "xpll.xpfd.ref_q": "0", "xpll.xpfd.fb_q": "0"}
-    free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")
-            and node not in ("xpll.up", "xpll.upb", "xpll.dn", "xpll.dnb")]
-    pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
-    lines = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-    analysis = TRANSIENT.format(nodesets=lines, forced=" ".join(f"v({node})={value}" for node, value in forced.items()),
-                                stop=stop, max_step=LOOP_MAX_STEP_PS, data=data)
-    spice.run_deck(loop_deck(corner, band, reference, analysis), corner.folder, name)
-    return measure.read_wrdata(data, ["ref", "fb", "vctrl", "isupply"])
+def pfd_reset(vdd, prefix):
+    """Every latch of the PFD in its reset state with ref and fb low: both masters armed, both outputs low,
+    the reset released and the pump's switches off."""
+    state = {"reset_b": vdd, "reset": 0.0}
+    for side in ("ref", "fb"):
+        state.update({f"{side}_master": vdd, f"{side}_master_b": 0.0, f"{side}_slave_b": vdd, f"{side}_q": 0.0,
+                      f"{side}_q_out": 0.0, f"{side}_drive": vdd, f"{side}_pass": 0.0})
+    nodes = {f"{prefix}xpfd.{name}": value for name, value in state.items()}
+    nodes.update({f"{prefix}up": 0.0, f"{prefix}upb": vdd, f"{prefix}dn": 0.0, f"{prefix}dnb": vdd})
+    return nodes
 
 
-def bench_loop(corner):
-    target = DIVIDE * REF_HZ
-    level = corner.vdd / 2
+def reference_points(schedule, vdd):
+    """(time, volts) corners of ref with a rising edge starting at each time of schedule, 100 ps edges and half
+    a period high."""
     period = 1 / REF_HZ
-
-    # BAND SEARCH AND PRESET
-    bands = BandsAtVmid(corner)
-    band = measure.search_band(bands, target)
-    vctrl, gain = lock_voltage(corner, band, bands[band], bands.vmid, target)
-    print(f"band = {band}")
-    print(f"vmid_v = {bands.vmid:.4f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
-
-    # MODEL OF THE SAME LOOP
-    began = spice.simulator_seconds()
-    params = comparison_params(corner, band, vctrl)
-    print(f"model_fit_cpu_s = {spice.simulator_seconds() - began:.1f}")
-
-    # FIRST FB EDGE WITH REF HELD LOW
-    seeds = seed(corner, band)
-    wave = transient(corner, band, vctrl, HELD_LOW, 60e-9, seeds, "loop_probe")
-    first = measure.crossings(wave["time"], wave["fb"], level, "rise")
-    if first.size == 0:
-        raise MeasureError("the divider gave no rising fb edge in the first 60 ns")
-    print(f"first_fb_ns = {first[0] * 1e9:.3f}")
-
-    # LOCK, THEN A 2 NS PHASE STEP
-    # The step waits PRE_STEP_CYCLES in lock, so that the preset's own frequency error has settled and the
-    # model can start from a locked state.
-    stepped = float(first[0]) + PRE_STEP_CYCLES * period + PHASE_STEP
-    began = spice.simulator_seconds()
-    wave = transient(corner, band, vctrl, reference(float(first[0]), corner.vdd), stepped + RUN_AFTER_STEP, seeds, "loop")
-    print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
-    transistor = judge(wave, corner, stepped)
-
-    # AGREEMENT ON THE SAME STEP
-    if transistor is not None:
-        compare(corner, params, band, transistor, wave, stepped)
+    points = []
+    for rise in schedule:
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    times = [time for time, _ in points]
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the reference's edges overlap")
+    return points
 
 
-def reference(first_edge, vdd):
-    """The reference source: rising edges from first_edge on, every edge from PRE_STEP_CYCLES on PHASE_STEP late."""
+def transient(corner, band, vctrl, schedule, length, seeds, name):
+    """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
+    until fb's first edge and then rising at schedule's times after it. Returns (wave, the time of ref's
+    first corner)."""
+    data = corner.folder / f"{name}.txt"
+    forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
+              **pfd_reset(corner.vdd, "xpll.")}
+    free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")]
+    pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
+    nodesets = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+    points = reference_points(schedule, corner.vdd)
+    relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
+    kinds = " ".join("1 0" for _ in points)
+    stop = FIRST_FB_LATEST + length
+    analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
+                                stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
+                                relative=relative, kinds=kinds, data=data)
+    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis), corner.folder, name)
+    start = spice.values(log).get("ref_start_s")
+    if start is None:
+        raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")
+    if not 0 < start < FIRST_FB_LATEST:
+        raise MeasureError(f"{name}: fb's first edge began at {start * 1e9:.3f} ns, not within {FIRST_FB_LATEST * 1e9:.1f} ns")
+    wave = measure.read_wrdata(data, TRANSIENT_VECTORS)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return wave, start
+
+
+def run_reset_delay(wave, corner, stepped):
+    """The PFD's reset delay from the up and dn pulses of the locked cycles ahead of the step."""
+    period = 1 / REF_HZ
+    reset = measure.lock_pulse_width(wave["time"], wave["up"], wave["dn"], corner.vdd / 2,
+                                     stepped - (LOCK_CYCLES + 0.5) * period, stepped - PHASE_STEP - period / 4, period)
+    print(f"reset_delay_ps = {reset * 1e12:.1f}")
+    return reset
+
+
+# SETTLING RUN
+
+def settling_run(corner, band, curve, vctrl):
+    """Bias, PFD, pump and filter as transistors with the band's curve as ring and dividers, from vctrl on both
+    capacitors, fb's first edge at SETTLING_FIRST_FB and ref aligned to it. Returns (wave, stepped edge)."""
     period = 1 / REF_HZ
     cycles = PRE_STEP_CYCLES + int(RUN_AFTER_STEP / period) + 2
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        rise = first_edge + cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0)
-        fall = rise + period / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"vrefsource refsource 0 pwl({text})"
+    rises = [SETTLING_FIRST_FB + cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0) for cycle in range(cycles)]
+    points = [(0.0, 0.0)] + reference_points([rise - EDGE / 2 for rise in rises], corner.vdd)
+    reference = "\n".join("+ " + " ".join(f"{time:.7e} {volts:g}" for time, volts in points[index:index + 8])
+                          for index in range(0, len(points), 8))
+    stepped = rises[PRE_STEP_CYCLES]
+    stop = stepped + RUN_AFTER_STEP
+    grid = [rise + offset for rise in rises for offset in FUNNEL]
+    for rise in rises[PRE_STEP_CYCLES:PRE_STEP_CYCLES + DENSE_CYCLES]:
+        grid += list(rise + np.arange(-PHASE_STEP - 300e-12, 400e-12, GRID_STEP))
+    grid = [time for time in grid if time < stop]
+
+    codes = bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0"))
+    forced = {"vctrl": vctrl, "xpll.xlpf.nz": vctrl, "advance": 0.0, **pfd_reset(corner.vdd, "xpll.")}
+    data = corner.folder / "settling.txt"
+    body = SETTLING.format(subckt=settling.settling_subckt((ROOT / "analog" / "pll.spice").read_text()),
+                           codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
+                           divider=settling.behavioural_divider(curve, DIVIDE, REF_HZ, corner.vdd, SETTLING_FIRST_FB),
+                           grid=settling.time_grid(grid),
+                           forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
+                           stop=stop, max_step=SETTLING_MAX_STEP_PS, data=data)
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body,
+                              title=f"* settling run, band {band}, N = {DIVIDE}, behavioural ring and dividers"),
+                   corner.folder, "settling")
+    wave = measure.read_wrdata(data, SETTLING_VECTORS)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the settling run stopped at {wave['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+
+    # fb's edges must have fallen where the grid kept the steps short
+    edges = measure.crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
+    steps = measure.straddling_steps(wave["time"], edges)
+    worst = int(np.argmax(steps))
+    print(f"settling_fb_step_max_ps = {steps[worst] * 1e12:.1f}")
+    if steps[worst] > EDGE_STEP_LIMIT:
+        raise MeasureError(f"the settling run stepped {steps[worst] * 1e12:.0f} ps across the fb edge at "
+                           f"{edges[worst] * 1e9:.3f} ns, more than {EDGE_STEP_LIMIT * 1e12:.0f} ps")
+    return wave, stepped
 
 
-def comparison_params(corner, band, vctrl):
-    """Model parameters for the comparison: the chosen band's curve around the preset, the pump, PFD and filter."""
-    up, down, (low, high), vmid = characterise.pump_currents(corner)
-    volts = [round(vctrl + offset, 4) for offset in (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)]
-    curves, _ = characterise.tuning_curves(corner, vmid, bands=[band], volts=volts)
-    r, c1, c2 = characterise.filter_values(corner)
-    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=curves, up_a=up, down_a=down,
-                  reset_delay_s=characterise.reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low,
-                  rail_high_v=high, source=f"bench loop at {corner.name}")
+# TEN TRANSISTOR CYCLES
+
+def ten_cycles(corner, band, vctrl, pump, filter_values):
+    """The whole loop for ten reference cycles from lock, with fb made to lag and then lead. Returns (every fb
+    period holds DIVIDE ring cycles, C1 and the phase error moved the right way)."""
+    period = 1 / REF_HZ
+    seeds = seed(corner, band)
+    schedule = [cycle * period + shift for cycle, shift in enumerate(CHECK_SHIFTS)]
+    wave, start = transient(corner, band, vctrl, schedule, (len(CHECK_SHIFTS) - 0.5) * period, seeds, "cycles")
+    print(f"first_fb_ns = {start * 1e9:.3f}")
+    return check_cycles(wave, corner, start, pump, filter_values)
 
 
-def judge(wave, corner, stepped):
-    """Lock, static phase error, step response and power of a closed-loop run whose stepped ref edge is at stepped.
-    Returns (settling in s, overshoot, lock vctrl, ref edges, fb - ref offsets) of a locked run, else None."""
+def check_cycles(wave, corner, start, pump, filter_values):
+    period, level = 1 / REF_HZ, corner.vdd / 2
+    t = wave["time"]
+    ref = measure.crossings(t, wave["ref"], level, "rise")
+    fb = measure.crossings(t, wave["fb"], level, "rise")
+    if ref.size != len(CHECK_SHIFTS):
+        raise MeasureError(f"{ref.size} ref edges in the ten cycles, {len(CHECK_SHIFTS)} expected")
+    edge_times, offsets = measure.edge_offset_series(ref, fb)
+    if edge_times.size != ref.size:
+        raise MeasureError(f"only {edge_times.size} of {ref.size} ref edges have an fb edge within half a period")
+    for cycle, offset in enumerate(offsets):
+        print(f"transistor_offset_ps_{cycle} = {offset * 1e12:.1f}")
+    start_error = float(np.max(np.abs(offsets[:LAG[0]])))
+    print(f"transistor_start_offset_ps = {start_error * 1e12:.1f}")
+    if start_error > 200e-12:
+        raise MeasureError(f"the ten cycles did not start in lock: fb was {start_error * 1e12:.0f} ps off ref")
+
+    # COUNT
+    paired = fb[(fb >= edge_times[0] - period / 2) & (fb <= edge_times[-1] + period / 2)]
+    osc = measure.crossings(t, wave["osc"], level, "rise")
+    counts = measure.edges_between(osc, paired)
+    print(f"transistor_fb_periods = {len(counts)}")
+    print(f"transistor_ring_cycles_min = {min(counts)}")
+    print(f"transistor_ring_cycles_max = {max(counts)}")
+    count_ok = len(counts) == len(CHECK_SHIFTS) - 1 and all(count == DIVIDE for count in counts)
+    print(f"transistor_count_ok = {int(count_ok)}", flush=True)
+
+    # SIGN
+    # C1 is read in the middle of a cycle, away from the pulses, before the lag, between lag and lead, and at the end.
+    up, down = pump
+    _, c1, c2 = filter_values
+    pulse_mv = 1e3 * 0.5 * (up + down) * PHASE_STEP / (c1 + c2)
+    samples = measure.values_at(t, wave["c1"], [start + (LAG[0] - 0.5) * period, start + (LEAD[0] - 0.5) * period,
+                                                 start + (len(CHECK_SHIFTS) - 0.5) * period])
+    lag_mv, lead_mv = 1e3 * (samples[1] - samples[0]), 1e3 * (samples[2] - samples[1])
+    lag_gain = offsets[LAG[0]] - offsets[LAG[1] - 1]
+    lead_gain = offsets[LEAD[1]] - offsets[LEAD[0]]
+    print(f"transistor_c1_lag_mv = {lag_mv:.3f}")
+    print(f"transistor_c1_lead_mv = {lead_mv:.3f}")
+    print(f"transistor_c1_threshold_mv = {0.5 * pulse_mv:.3f}")
+    print(f"transistor_lag_corrected_ps = {lag_gain * 1e12:.1f}")
+    print(f"transistor_lead_corrected_ps = {lead_gain * 1e12:.1f}")
+    sign_ok = (lag_mv > 0.5 * pulse_mv and lead_mv < -0.5 * pulse_mv
+               and lag_gain > 0.1 * PHASE_STEP and lead_gain > 0.1 * PHASE_STEP)
+    print(f"transistor_sign_ok = {int(sign_ok)}")
+    print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, ref[0], ref[-1]) * 1e3:.3f}", flush=True)
+    return count_ok, sign_ok
+
+
+# JUDGEMENT
+
+def judge(wave, corner, stepped, power=True):
+    """Lock, static phase error, step response and, with power, the supply power of a closed-loop run whose
+    stepped ref edge is at stepped. Returns (locked, (settling in s, overshoot, lock vctrl, ref edges, fb - ref
+    offsets)), the step figures None unless locked."""
     t, level, period = wave["time"], corner.vdd / 2, 1 / REF_HZ
     ref_edges = measure.crossings(t, wave["ref"], level, "rise")
     fb_edges = measure.crossings(t, wave["fb"], level, "rise")
@@ -284,11 +509,11 @@ def judge(wave, corner, stepped):
     ahead, _ = measure.lock_verdict(offsets[before] * 1e12, np.diff(fb_ahead), period)
     print(f"pre_step_locked = {int(ahead)}")
     locked = locked and ahead
-    print(f"locked = {int(locked)}")
     window = (edge_times[-LOCK_CYCLES - 1], edge_times[-1])
     inside = (t >= window[0]) & (t <= window[1])
     vctrl_lock = float(np.mean(wave["vctrl"][inside]))
-    print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
+    if power:
+        print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"end_offset_ps = {float(np.mean(offsets[last])) * 1e12:.2f}")
     np.savetxt(corner.folder / "offsets.txt", np.column_stack([edge_times, offsets]), header="ref_edge_s fb_minus_ref_s")
@@ -299,16 +524,16 @@ def judge(wave, corner, stepped):
     steady = float(np.mean(offsets[before]))
     print(f"spe_ps = {abs(steady) * 1e12:.2f}")
     print(f"spe_signed_ps = {steady * 1e12:.2f}")
-    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}")
+    print(f"pre_step_spread_ps = {float(np.ptp(offsets[before])) * 1e12:.2f}", flush=True)
 
     # STEP RESPONSE
     # A loop that has not locked has no final value to settle to, so it prints no step figures.
     if not locked:
-        return None
+        return False, None
     settle, over = step_figures(edge_times, offsets, stepped)
     print(f"settling_ns = {settle * 1e9:.1f}")
-    print(f"overshoot_pct = {100 * over:.2f}")
-    return settle, over, vctrl_lock, edge_times, offsets
+    print(f"overshoot_pct = {100 * over:.2f}", flush=True)
+    return True, (settle, over, vctrl_lock, edge_times, offsets)
 
 
 def step_figures(edge_times, offsets, start):
@@ -317,6 +542,21 @@ def step_figures(edge_times, offsets, start):
     final = float(np.mean(offsets[-LOCK_CYCLES:]))
     settle = measure.settling_time(edge_times, offsets, final, 0.05 * PHASE_STEP, start)
     return settle, measure.overshoot(edge_times, offsets, final - PHASE_STEP, final, start)
+
+
+# MODEL ON THE SAME STEP
+
+def comparison_params(corner, band, curve, vmid, pump, filter_values, reset):
+    """Model parameters for the comparison: the band's curve that the runs used, the pump at trim 8, the reset
+    delay of the run's locked cycles and the filter. The pump's other codes follow I_LSB (8 + trim) from trim 8,
+    and the rails are the model's defaults, since the step uses neither."""
+    up, down = pump
+    r, c1, c2 = filter_values
+    scale = [(8 + trim) / (8 + TRIM_RESET) for trim in range(16)]
+    return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands={band: curve},
+                  up_a=[up * factor for factor in scale], down_a=[down * factor for factor in scale],
+                  reset_delay_s=reset, r_ohm=r, c1_f=c1, c2_f=c2,
+                  source=f"bench loop at {corner.name}, pump measured at trim {TRIM_RESET} only, rails not measured")
 
 
 def model_step(params, band, state, anchor, stepped, stop):

@@ -515,3 +515,69 @@ def phase_margin(frequency, loop_gain):
         margins.append((180.0 + at_crossing, float(np.exp(log_crossing))))
     margin, crossing = min(margins)
     return float(margin), crossing
+
+
+# LOOP CHECKS
+
+def edges_between(inner, outer):
+    """How many inner edges fall in each interval (outer[k], outer[k + 1]], for example ring cycles in each
+    fb period."""
+    inner = _array("inner", inner, 0) if np.size(inner) else np.zeros(0)
+    outer = _array("outer", outer, 2)
+    _increasing("outer", outer)
+    if inner.size > 1:
+        _increasing("inner", inner)
+    return [int(count) for count in np.diff(np.searchsorted(inner, outer, side="right"))]
+
+
+def lock_pulse_width(time, up, dn, level, t_start, t_stop, period):
+    """Mean width of the shorter of each pair of up and dn pulses that start inside [t_start, t_stop].
+
+    In lock both pulses of a cycle end on the PFD's common reset, and the later one lasts only the reset
+    delay. A pulse that does not end within a quarter period, or that has no partner ending with it, fails."""
+    time, up = _waveform(time, up)
+    _, dn = _waveform(time, dn)
+    period = _number("period", period)
+    pulses = {}
+    for name, value in (("up", up), ("dn", dn)):
+        rises = crossings(time, value, level, "rise")
+        falls = crossings(time, value, level, "fall")
+        pairs = []
+        for rise in rises[(rises >= t_start) & (rises <= t_stop)]:
+            after = falls[falls > rise]
+            if after.size == 0 or after[0] - rise > period / 4:
+                raise MeasureError(f"{name} rose at {rise * 1e9:.3f} ns and did not reset within a quarter period")
+            pairs.append((rise, after[0]))
+        if not pairs:
+            raise MeasureError(f"no {name} pulse starts between {t_start * 1e9:.3f} and {t_stop * 1e9:.3f} ns")
+        pulses[name] = np.array(pairs)
+    widths = []
+    for rise, fall in pulses["up"]:
+        nearest = int(np.argmin(np.abs(pulses["dn"][:, 1] - fall)))
+        other_rise, other_fall = pulses["dn"][nearest]
+        if abs(other_fall - fall) > period / 20:
+            raise MeasureError(f"the up pulse ending at {fall * 1e9:.3f} ns has no dn pulse ending with it")
+        widths.append(min(fall - rise, other_fall - other_rise))
+    if len(widths) != len(pulses["dn"]):
+        raise MeasureError(f"{len(pulses['up'])} up pulses but {len(pulses['dn'])} dn pulses in the window")
+    return float(np.mean(widths))
+
+
+def straddling_steps(time, events):
+    """Length of the simulator's time step that contains each event time."""
+    time = _array("time", time, 2)
+    _increasing("time", time)
+    events = _array("events", events, 1)
+    if np.any(events < time[0]) or np.any(events > time[-1]):
+        raise MeasureError("an event lies outside the simulated time")
+    index = np.clip(np.searchsorted(time, events), 1, time.size - 1)
+    return time[index] - time[index - 1]
+
+
+def values_at(time, value, at):
+    """value linearly interpolated at the times at, each of which must lie inside the data."""
+    time, value = _waveform(time, value)
+    at = _array("at", at, 1)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError(f"a sample time lies outside the data ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(at, time, value)

@@ -35,9 +35,10 @@ def wave(offset_of, cycles=120, fb_period=PERIOD, ahead=None):
             "vctrl": np.full_like(time, 0.8), "isupply": np.full_like(time, -2e-3)}
 
 
-def figures(capsys, data, tmp_path):
-    loop.judge(data, Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path), STEP_AT)
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+def figures(capsys, data, tmp_path, power=True):
+    locked, _ = loop.judge(data, Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path), STEP_AT, power=power)
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    return {**printed, "locked": int(locked)}
 
 
 def settling(after):
@@ -52,6 +53,12 @@ def test_settled_loop(capsys, tmp_path):
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
     assert result["settling_ns"] == pytest.approx(767, rel=0.03)
     assert result["overshoot_pct"] == pytest.approx(16.4, rel=0.03)
+
+
+def test_settling_run_prints_no_power(capsys, tmp_path):
+    result = figures(capsys, wave(settling), tmp_path, power=False)
+    assert "power_mw" not in result
+    assert result["locked"] == 1
 
 
 def test_early_fb_gives_a_negative_signed_error(capsys, tmp_path):
@@ -125,16 +132,15 @@ def test_model_step_anchors_the_curve_at_the_transistor_lock(lock, sign):
     assert sign * (offsets[3] - reference[3]) > 0
 
 
-def test_reference_steps_after_the_lock_cycles():
-    text = loop.reference(3.4e-9, 1.8)
-    values = [float(field) for field in text[text.index("(") + 1:-1].split()]
-    time, level = np.array(values[0::2]), np.array(values[1::2])
+def test_reference_points_step_after_the_lock_cycles():
+    schedule = [cycle * PERIOD + (2e-9 if cycle >= 3 else 0.0) for cycle in range(5)]
+    points = loop.reference_points(schedule, 1.8)
+    time, level = np.array([point[0] for point in points]), np.array([point[1] for point in points])
     assert np.all(np.diff(time) > 0)
     edges = measure_rises(time, level)
-    assert edges[0] == pytest.approx(3.4e-9, abs=1e-15)
-    assert edges[loop.PRE_STEP_CYCLES - 1] == pytest.approx(3.4e-9 + (loop.PRE_STEP_CYCLES - 1) * PERIOD, abs=1e-15)
-    assert edges[loop.PRE_STEP_CYCLES] == pytest.approx(3.4e-9 + loop.PRE_STEP_CYCLES * PERIOD + 2e-9, abs=1e-15)
-    assert edges[-1] > 3.4e-9 + loop.PRE_STEP_CYCLES * PERIOD + loop.RUN_AFTER_STEP
+    assert edges == pytest.approx(np.array(schedule) + loop.EDGE / 2, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop.reference_points([0.0, 5e-9], 1.8)
 
 
 def measure_rises(time, level):
@@ -192,3 +198,72 @@ def test_step_figures_ignore_a_constant_offset():
     shifted = loop.step_figures(times, offsets - 70e-12, times[0])
     assert shifted == pytest.approx(plain, rel=1e-9)
     assert plain[1] == pytest.approx(0.164, rel=0.03)
+
+
+# TEN TRANSISTOR CYCLES
+
+PUMP = (24e-6, 24e-6)
+FILTER = (11e3, 60e-12, 2.4e-12)
+
+
+def cycles_wave(divide=20, pump_sign=1, start_error=0.0):
+    """The whole loop's ten cycles: ref edges on the check's schedule, fb displaced by a loop that corrects a
+    third of its error each cycle, divide ring edges in every fb period, and C1 charged by the error."""
+    start = 3e-9
+    ref_edges = start + loop.EDGE / 2 + PERIOD * np.arange(len(loop.CHECK_SHIFTS)) + np.array(loop.CHECK_SHIFTS)
+    fb_edges, correction, c1_steps = [], 0.0, []
+    for cycle, ref_edge in enumerate(ref_edges):
+        nominal = start + loop.EDGE / 2 + cycle * PERIOD + (start_error if cycle < 2 else 0.0)
+        fb_edge = nominal - correction
+        fb_edges.append(fb_edge)
+        error = fb_edge - ref_edge
+        correction += pump_sign * error / 3
+        c1_steps.append((ref_edge + 1e-9, pump_sign * 24e-6 * error / 62.4e-12))
+    fb_edges = np.array(fb_edges)
+    time = np.arange(0, start + 10.5 * PERIOD + 1e-12, 5e-12)
+    ring = np.concatenate([np.linspace(fb_edges[k], fb_edges[k + 1], divide + 1)[1:] - 0.2e-9
+                           for k in range(len(fb_edges) - 1)])
+    ring = np.concatenate([fb_edges[:1] - 0.2e-9, ring])
+    c1 = 0.8 + sum(np.where(time > when, volts, 0.0) for when, volts in c1_steps)
+    return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
+            "osc": square(time, ring, width=0.4e-9), "c1": c1, "isupply": np.full_like(time, -4e-3)}, start
+
+
+def check(capsys, data, start):
+    corner = Corner("ss_hot", 1.8, 125, Path("."), Path("."), Path("."))
+    count_ok, sign_ok = loop.check_cycles(data, corner, start, PUMP, FILTER)
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    return count_ok, sign_ok, printed
+
+
+def test_ten_cycles_of_a_working_loop(capsys):
+    count_ok, sign_ok, printed = check(capsys, *cycles_wave())
+    assert count_ok and sign_ok
+    assert printed["transistor_fb_periods"] == 10
+    assert printed["transistor_ring_cycles_min"] == printed["transistor_ring_cycles_max"] == 20
+    assert printed["transistor_c1_lag_mv"] > 0 > printed["transistor_c1_lead_mv"]
+    assert printed["power_mw"] == pytest.approx(7.2, rel=1e-3)
+
+
+def test_ten_cycles_catch_a_swapped_pump(capsys):
+    count_ok, sign_ok, printed = check(capsys, *cycles_wave(pump_sign=-1))
+    assert count_ok and not sign_ok
+    assert printed["transistor_c1_lag_mv"] < 0
+
+
+def test_ten_cycles_catch_a_wrong_divide_ratio(capsys):
+    count_ok, sign_ok, printed = check(capsys, *cycles_wave(divide=18))
+    assert not count_ok
+    assert printed["transistor_ring_cycles_max"] == 18
+
+
+def test_ten_cycles_must_start_in_lock(capsys):
+    with pytest.raises(MeasureError, match="did not start in lock"):
+        check(capsys, *cycles_wave(start_error=0.5e-9))
+
+
+def test_ten_cycles_need_every_ref_edge(capsys):
+    data, start = cycles_wave()
+    data["ref"] = np.where(data["time"] > start + 8.5 * PERIOD, 0.0, data["ref"])
+    with pytest.raises(MeasureError, match="ref edges"):
+        check(capsys, data, start)

@@ -1,0 +1,214 @@
+import re
+
+import numpy as np
+
+from strake import measure, spice
+from strake.bench import BAND_BITS, bits
+from strake.characterise import window_frequency
+from strake.measure import MeasureError
+from strake.model import BandCurve
+
+OSCILLATOR_CELLS = ("vtoi", "ring", "outbuf", "prescaler", "counter")
+SETTLING_PORTS = ("vdd", "vss", "ref", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", "vctrl", "fb")
+CURVE_POINTS = 41
+EDGE_GAIN = 70       # tanh(70 sin) gives 10-90% edges of about 100 ps at 50 MHz
+SOURCE_OHMS = 200
+
+
+# PLL WITHOUT ITS OSCILLATOR
+
+def settling_subckt(pll_text, name="pll_settling"):
+    """The top netlist's bias, PFD, pump and filter with the wire loads of their nets, as a subcircuit whose
+    ports expose vctrl and fb. The V-to-I, ring, output buffer, prescaler and counter are left out, and so are
+    the wire loads of nets that only those blocks touch."""
+    match = re.search(r"^\.subckt\s+pll\s+(.*?)$(.*?)^\.ends\b", pll_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasureError("no .subckt pll ... .ends in the top netlist")
+    body = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if any(line.lstrip().startswith("+") for line in body):
+        raise MeasureError("the top netlist continues a line with +, which this reader does not join")
+
+    instances, loads = [], []
+    for line in body:
+        fields = line.split(";")[0].split()
+        kind = fields[0][0].lower()
+        if kind == "x":
+            instances.append(fields)
+        elif kind == "c" and len(fields) == 4:
+            loads.append(fields)
+        else:
+            raise MeasureError(f"unexpected line in the top netlist: {line.strip()!r}")
+
+    found = {fields[-1] for fields in instances}
+    missing = [cell for cell in OSCILLATOR_CELLS if cell not in found]
+    if missing:
+        raise MeasureError(f"the top netlist holds no {', '.join(missing)}, so the oscillator is not where expected")
+    kept = [fields for fields in instances if fields[-1] not in OSCILLATOR_CELLS]
+    nets = {net for fields in kept for net in fields[1:-1]}
+    for net in ("vctrl", "fb"):
+        if net not in nets:
+            raise MeasureError(f"no block left in the top netlist drives or reads {net}")
+
+    lines = [f".subckt {name} {' '.join(SETTLING_PORTS)}"]
+    lines += [" ".join(fields) for fields in kept]
+    lines += [" ".join(fields) for fields in loads if fields[1] in nets]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# BEHAVIOURAL RING AND DIVIDERS
+
+def ratio_table(curve, divide, ref_hz, points=CURVE_POINTS):
+    """(vctrl, f / (divide ref_hz)) pairs that sample the band's curve evenly over its measured points."""
+    volts = np.linspace(curve.vctrl[0], curve.vctrl[-1], points)
+    return volts, np.asarray(curve.frequency(volts)) / (divide * ref_hz)
+
+
+def behavioural_divider(curve, divide, ref_hz, vdd, first_edge, control="vctrl", output="fb"):
+    """Deck lines of a ring and divider in one, which integrate the band's curve from control and drive output
+    through SOURCE_OHMS. Node advance is how far output runs ahead of a clock at ref_hz, in ns, and the first
+    rising edge of output is at first_edge when control holds the band on divide * ref_hz."""
+    if not 0 < first_edge < 0.5 / ref_hz:
+        raise MeasureError(f"the first fb edge at {first_edge:g} s must come within half a reference period, so that fb starts low")
+    volts, ratios = ratio_table(curve, divide, ref_hz)
+    pairs = ", ".join(f"{volt:.6g}, {ratio:.9g}" for volt, ratio in zip(volts, ratios))
+    clamped = f"max(min(v({control}), {volts[-1]:.6g}), {volts[0]:.6g})"
+    phase = f"{ref_hz:.9g} * (time + 1e-9 * v(advance)) - {ref_hz * first_edge:.9g}"
+    return "\n".join([
+        "* BEHAVIOURAL RING AND DIVIDERS",
+        "* The curve is held at its end values outside the measured points, as in the model.",
+        f"bring 0 advance i = 1e9 * (pwl({clamped}, {pairs}) - 1)",
+        "cring advance 0 1",
+        f"bdivider divided 0 v = {vdd / 2:.6g} * (1 + tanh({EDGE_GAIN} * sin(6.283185307 * ({phase}))))",
+        f"rdivider divided {output} {SOURCE_OHMS}",
+    ])
+
+
+def time_grid(times):
+    """Deck lines of a source whose only use is a breakpoint at each of the given times.
+
+    The time step control sees a B-source's edge only once it has stepped across it, and it took steps of up
+    to 1 ns across the divider's 100 ps edges, which put them up to 0.9 ns late. After a breakpoint the next
+    step is cut to a tenth of the gap to the following one, so breakpoints placed where fb edges can fall
+    keep the steps there short."""
+    times = np.unique(np.round(np.asarray(times, dtype=float) / 1e-15) * 1e-15)
+    times = times[times > 0]
+    if times.size == 0:
+        raise MeasureError("a time grid needs at least one time after 0")
+    values = (np.arange(times.size) % 2) * 1e-3
+    pairs = [f"{time:.7e} {value:g}" for time, value in zip(times, values)]
+    lines = ["vgrid grid 0 pwl(0 0"] + ["+ " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "\n".join(lines + ["+ )", "rgrid grid 0 1meg"])
+
+
+# ONE BAND'S TUNING CURVE
+
+TUNING = """
+.option method=trap
+.option rshunt=1e12
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+vctrl vctrl 0 pwl({control})
+{bands}
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
+xring vdd 0 vbp vbn band2 band1 band0 osc ring
+
+* NEXT STAGES AND WIRE LOADS
+xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd 0 osc div2 prescaler
+cw_osc osc 0 12f
+cw_div2 div2 0 6f
+cload clk_out 0 150f
+
+.ic v(xring.n1)=0
+.tran 5p {stop:.6g} 0 {max_step}p
+.control
+run
+wrdata {data} v(osc) v(vmid)
+.endc
+"""
+
+START = 10e-9      # for the ring to start before the first level
+LEVEL = 10e-9
+SETTLE = 4.5e-9
+RAMP = 0.2e-9
+
+
+def band_curve(corner, band, volts, max_step_ps, name="band_curve"):
+    """BandCurve of one band from one transient that steps vctrl up through volts, LEVEL each, with the given
+    maximum time step. Returns (curve, vmid in V)."""
+    volts = sorted(float(volt) for volt in volts)
+    if len(volts) < 3 or np.any(np.diff(volts) <= 0):
+        raise MeasureError(f"a band curve needs three or more distinct control voltages, got {volts}")
+    control = [(0.0, volts[0])]
+    windows = []
+    for index, level in enumerate(volts):
+        begin = START + index * LEVEL
+        control += [(begin, level), (begin + LEVEL - RAMP, level)]
+        windows.append((level, begin + SETTLE, begin + LEVEL - RAMP))
+    data = corner.folder / f"{name}.txt"
+    body = TUNING.format(control=" ".join(f"{time:.6g} {value:.6g}" for time, value in control),
+                         bands="\n".join(bits(band, BAND_BITS)), stop=START + len(volts) * LEVEL,
+                         max_step=f"{max_step_ps:g}", data=data)
+    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* tuning curve of band {band}"),
+                   corner.folder, name)
+    wave = measure.read_wrdata(data, ["osc", "vmid"])
+    edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
+    frequencies = [window_frequency(edges, begin, end, f"band {band} at {level:.3f} V") for level, begin, end in windows]
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError(f"band {band} does not speed up with vctrl: {[f'{value / 1e9:.4f}' for value in frequencies]} GHz")
+    return BandCurve(volts, frequencies), float(wave["vmid"][-1])
+
+
+# PUMP AT ONE TRIM CODE
+
+PUMP = """
+.option method=trap
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+vhold hold 0 0
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.4f}
+{trim}
+
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
+cw_ilsb ilsb_p 0 30f
+cw_vcasp vcasp 0 30f
+cw_vcasn vcasn 0 30f
+
+.control
+op
+let current = i(vctrl)
+echo "up_a = $&current"
+alter vup dc = 0
+alter vupb dc = {vdd:.4f}
+alter vdn dc = {vdd:.4f}
+alter vdnb dc = 0
+op
+let current = -i(vctrl)
+echo "down_a = $&current"
+.endc
+"""
+
+
+def pump_currents(corner, vctrl, trim):
+    """Up and down currents in A of the pump at one trim code, into vctrl held at the given voltage."""
+    body = PUMP.format(vdd=corner.vdd, vctrl=vctrl, trim="\n".join(bits(trim, ("trim3", "trim2", "trim1", "trim0"))))
+    log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* pump currents at trim {trim}"),
+                         corner.folder, "pump_trim")
+    values = spice.values(log)
+    try:
+        up, down = values["up_a"], values["down_a"]
+    except KeyError as error:
+        raise MeasureError(f"the pump deck printed no {error.args[0]}, see {corner.folder / 'pump_trim.log'}") from None
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"the pump gives {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down, both must be positive")
+    return up, down

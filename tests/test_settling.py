@@ -1,0 +1,112 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from strake import settling
+from strake.measure import MeasureError, edges_between, lock_pulse_width, straddling_steps, values_at
+from strake.model import BandCurve
+
+PLL = (Path(__file__).resolve().parent.parent / "analog" / "pll.spice").read_text()
+PERIOD = 20e-9
+
+
+# PLL WITHOUT ITS OSCILLATOR
+
+def test_settling_subckt_keeps_the_pump_side_and_its_wire_loads():
+    text = settling.settling_subckt(PLL)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt pll_settling " + " ".join(settling.SETTLING_PORTS)
+    cells = {line.split()[-1] for line in lines if line.startswith("x")}
+    assert cells == {"bias", "pfd", "cpump", "lpf"}
+    loads = {line.split()[1] for line in lines if line.startswith("c")}
+    assert {"fb", "vctrl", "up", "dnb", "vmid"} <= loads
+    assert not {"osc", "div2"} & loads
+
+
+def test_settling_subckt_refuses_a_top_without_its_oscillator():
+    with pytest.raises(MeasureError, match="ring"):
+        settling.settling_subckt(PLL.replace(" ring\n", " ringx\n"))
+    with pytest.raises(MeasureError):
+        settling.settling_subckt("* no subcircuit here\n")
+
+
+# BEHAVIOURAL RING AND DIVIDERS
+
+def test_ratio_table_follows_the_curve():
+    curve = BandCurve([0.5, 0.8, 1.1], [0.8e9, 1.0e9, 1.15e9])
+    volts, ratios = settling.ratio_table(curve, 20, 50e6)
+    assert volts[0] == 0.5 and volts[-1] == 1.1
+    assert ratios[np.argmin(np.abs(volts - 0.8))] == pytest.approx(1.0, abs=1e-9)
+    assert np.all(np.diff(ratios) > 0)
+
+
+def test_behavioural_divider_starts_low_with_its_first_edge_in_place():
+    curve = BandCurve([0.5, 0.8, 1.1], [0.8e9, 1.0e9, 1.15e9])
+    text = settling.behavioural_divider(curve, 20, 50e6, 1.8, 5e-9)
+    assert "- 0.25))" in text  # 50 MHz times 5 ns
+    assert "rdivider divided fb 200" in text
+    with pytest.raises(MeasureError):
+        settling.behavioural_divider(curve, 20, 50e6, 1.8, 12e-9)
+
+
+def test_time_grid_puts_a_corner_at_every_time_once():
+    text = settling.time_grid([3e-9, 1e-9, 2e-9, 2e-9])
+    numbers = [float(field) for line in text.splitlines()[1:-2] for field in line[2:].split()]
+    assert numbers[0::2] == pytest.approx([1e-9, 2e-9, 3e-9])
+    with pytest.raises(MeasureError):
+        settling.time_grid([])
+
+
+# LOOP CHECKS
+
+def test_edges_between_counts_each_period():
+    ring = np.arange(0, 200e-9, 1e-9) + 0.1e-9
+    fb = np.array([0.0, 20e-9, 40e-9, 58e-9])
+    assert edges_between(ring, fb) == [20, 20, 18]
+    assert edges_between([], fb) == [0, 0, 0]
+    with pytest.raises(MeasureError):
+        edges_between(ring, [40e-9, 20e-9])
+    with pytest.raises(MeasureError):
+        edges_between(ring, [20e-9])
+
+
+def pulses(edges_and_widths, step=2e-12, stop=100e-9):
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    for start, width in edges_and_widths:
+        value[(time >= start) & (time < start + width)] = 1.8
+    return time, value
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_lock_pulse_width_takes_the_shorter_pulse(up_first):
+    # 40 ps between the edges, 300 ps of reset delay after the later one
+    early = [(10e-9 + cycle * PERIOD, 340e-12) for cycle in range(4)]
+    late = [(10.04e-9 + cycle * PERIOD, 300e-12) for cycle in range(4)]
+    time, up = pulses(early if up_first else late)
+    _, dn = pulses(late if up_first else early)
+    assert lock_pulse_width(time, up, dn, 0.9, 5e-9, 90e-9, PERIOD) == pytest.approx(300e-12, abs=5e-12)
+
+
+def test_lock_pulse_width_fails_on_a_stuck_or_lonely_pulse():
+    time, up = pulses([(10e-9, 8e-9)])
+    _, dn = pulses([(10e-9, 300e-12)])
+    with pytest.raises(MeasureError, match="quarter period"):
+        lock_pulse_width(time, up, dn, 0.9, 5e-9, 90e-9, PERIOD)
+    time, up = pulses([(10e-9, 300e-12)])
+    _, dn = pulses([(30e-9, 300e-12)])
+    with pytest.raises(MeasureError):
+        lock_pulse_width(time, up, dn, 0.9, 5e-9, 90e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        lock_pulse_width(time, up, np.zeros_like(time), 0.9, 5e-9, 90e-9, PERIOD)
+
+
+def test_straddling_steps_and_values_at():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    assert straddling_steps(time, [0.2, 1.2, 3.0]) == pytest.approx([1.0, 0.5, 2.5])
+    with pytest.raises(MeasureError):
+        straddling_steps(time, [5.0])
+    assert values_at(time, time * 2, [0.5, 3.0]) == pytest.approx([1.0, 6.0])
+    with pytest.raises(MeasureError):
+        values_at(time, time * 2, [-1.0])
