@@ -426,7 +426,7 @@ def settling_run(corner, band, curve, vctrl):
 
 def ten_cycles(corner, band, vctrl, pump, filter_values):
     """The whole loop for ten reference cycles from lock, with fb made to lag and then lead. Returns (every fb
-    period holds DIVIDE ring cycles, C1 and the phase error moved the right way)."""
+    period holds DIVIDE ring cycles, the loop started in lock and C1 and the phase error moved the right way)."""
     period = 1 / REF_HZ
     seeds = seed(corner, band)
     schedule = [cycle * period + shift for cycle, shift in enumerate(CHECK_SHIFTS)]
@@ -447,10 +447,6 @@ def check_cycles(wave, corner, start, pump, filter_values):
         raise MeasureError(f"only {edge_times.size} of {ref.size} ref edges have an fb edge within half a period")
     for cycle, offset in enumerate(offsets):
         print(f"transistor_offset_ps_{cycle} = {offset * 1e12:.1f}")
-    start_error = float(np.max(np.abs(offsets[:LAG[0]])))
-    print(f"transistor_start_offset_ps = {start_error * 1e12:.1f}")
-    if start_error > 200e-12:
-        raise MeasureError(f"the ten cycles did not start in lock: fb was {start_error * 1e12:.0f} ps off ref")
 
     # COUNT
     paired = fb[(fb >= edge_times[0] - period / 2) & (fb <= edge_times[-1] + period / 2)]
@@ -463,7 +459,12 @@ def check_cycles(wave, corner, start, pump, filter_values):
     print(f"transistor_count_ok = {int(count_ok)}", flush=True)
 
     # SIGN
-    # C1 is read in the middle of a cycle, away from the pulses, before the lag, between lag and lead, and at the end.
+    # A correction is judged only from a start in lock. C1 is read in the middle of a cycle, away from the
+    # pulses, before the lag, between lag and lead, and at the end.
+    start_error = float(np.max(np.abs(offsets[:LAG[0]])))
+    started = start_error <= 200e-12
+    print(f"transistor_start_offset_ps = {start_error * 1e12:.1f}")
+    print(f"transistor_started_in_lock = {int(started)}")
     up, down = pump
     _, c1, c2 = filter_values
     pulse_mv = 1e3 * 0.5 * (up + down) * PHASE_STEP / (c1 + c2)
@@ -477,7 +478,7 @@ def check_cycles(wave, corner, start, pump, filter_values):
     print(f"transistor_c1_threshold_mv = {0.5 * pulse_mv:.3f}")
     print(f"transistor_lag_corrected_ps = {lag_gain * 1e12:.1f}")
     print(f"transistor_lead_corrected_ps = {lead_gain * 1e12:.1f}")
-    sign_ok = (lag_mv > 0.5 * pulse_mv and lead_mv < -0.5 * pulse_mv
+    sign_ok = (started and lag_mv > 0.5 * pulse_mv and lead_mv < -0.5 * pulse_mv
                and lag_gain > 0.1 * PHASE_STEP and lead_gain > 0.1 * PHASE_STEP)
     print(f"transistor_sign_ok = {int(sign_ok)}")
     print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, ref[0], ref[-1]) * 1e3:.3f}", flush=True)

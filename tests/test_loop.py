@@ -257,9 +257,11 @@ def test_ten_cycles_catch_a_wrong_divide_ratio(capsys):
     assert printed["transistor_ring_cycles_max"] == 18
 
 
-def test_ten_cycles_must_start_in_lock(capsys):
-    with pytest.raises(MeasureError, match="did not start in lock"):
-        check(capsys, *cycles_wave(start_error=0.5e-9))
+def test_ten_cycles_judge_a_correction_only_from_lock(capsys):
+    count_ok, sign_ok, printed = check(capsys, *cycles_wave(start_error=0.5e-9))
+    assert count_ok and not sign_ok
+    assert printed["transistor_started_in_lock"] == 0
+    assert printed["transistor_start_offset_ps"] == pytest.approx(500, abs=1)
 
 
 def test_ten_cycles_need_every_ref_edge(capsys):
