@@ -23,8 +23,8 @@ HELD_LOW = "vrefsource refsource 0 0"
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
 
-# The whole transistor loop runs at these corners only. Elsewhere it would take over 30 minutes, so a settling
-# run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
+# The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
+# a settling run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
 WHOLE_LOOP_CORNERS = ("tt",)
 
 # 40 ps is 25 steps of a 1 GHz ring cycle, half of what a frequency figure needs, and the ring runs about 0.3%
@@ -33,7 +33,7 @@ WHOLE_LOOP_CORNERS = ("tt",)
 LOOP_MAX_STEP_PS = 40
 SEARCH_RUN = {"cycles": 8, "settle_ns": 6.0, "max_step_ps": 20}
 CURVE_OFFSETS = (-0.3, -0.15, -0.075, 0.0, 0.075, 0.15, 0.3)  # around vmid, where the search leaves the lock point
-FIRST_FB_LATEST = 8e-9  # from the kicked ring the counter's first fb edge comes after about 3.5 ns
+FIRST_FB_LATEST = 25e-9  # the counter's first rising fb edge came at 3.3 to 15.3 ns from the kicked ring
 START_LEVEL = 0.1  # ref's first edge starts once fb has risen through this fraction of vdd
 
 # TEN TRANSISTOR CYCLES
@@ -74,14 +74,19 @@ cload clk_out 0 150f
 """
 
 # The control block holds ref low until fb's first edge has begun, then puts ref's edges at their times after
-# that moment and resumes, so one run both finds fb's first edge and starts ref on it.
+# that moment and resumes, so one run both finds fb's first edge and starts ref on it. At ff_cold and ss_cold
+# the operating point leaves fb near 1.15 V, so fbrise follows fb only once fb has been low: armed charges
+# while fb is below the level. Both probes only read fb.
 TRANSIENT = """
 {nodesets}
-.ic {forced}
-.save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
+barm 0 armed i = v(xpll.fb) < {level:.4f} ? 1e-3 : 0
+carm armed 0 1p
+bfbrise fbrise 0 v = min(v(armed), 1) * v(xpll.fb)
+.ic {forced} v(armed)=0
+.save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn) v(fbrise)
 .tran 10p {stop:.6g} 0 {max_step}p
 .control
-stop when v(xpll.fb) > {level:.4f}
+stop when v(fbrise) > {level:.4f}
 run
 delete all
 let ref_start = time[length(time) - 1]
@@ -90,6 +95,8 @@ compose relative values {relative}
 compose kinds values {kinds}
 let points = relative + kinds * ref_start
 alter @vrefsource[pwl] = points
+let run_end = ref_start + {length:.7e}
+stop when time > $&run_end
 resume
 wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
 .endc
@@ -314,11 +321,12 @@ def seed(corner, band):
 
 
 def pfd_reset(vdd, prefix):
-    """Every latch of the PFD in its reset state with ref and fb low: both masters armed, both outputs low,
-    the reset released and the pump's switches off."""
+    """Every latch of the PFD as a reset leaves it: both masters cleared, both outputs low, the reset released
+    and the pump's switches off. This state holds with an input high, and with it low the master only arms
+    itself, so it serves whatever level the operating point gives fb."""
     state = {"reset_b": vdd, "reset": 0.0}
     for side in ("ref", "fb"):
-        state.update({f"{side}_master": vdd, f"{side}_master_b": 0.0, f"{side}_slave_b": vdd, f"{side}_q": 0.0,
+        state.update({f"{side}_master": 0.0, f"{side}_master_b": vdd, f"{side}_slave_b": vdd, f"{side}_q": 0.0,
                       f"{side}_q_out": 0.0, f"{side}_drive": vdd, f"{side}_pass": 0.0})
     nodes = {f"{prefix}xpfd.{name}": value for name, value in state.items()}
     nodes.update({f"{prefix}up": 0.0, f"{prefix}upb": vdd, f"{prefix}dn": 0.0, f"{prefix}dnb": vdd})
@@ -355,7 +363,7 @@ def transient(corner, band, vctrl, schedule, length, seeds, name):
     stop = FIRST_FB_LATEST + length
     analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                 stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
-                                relative=relative, kinds=kinds, data=data)
+                                relative=relative, kinds=kinds, length=length, data=data)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis), corner.folder, name)
     start = spice.values(log).get("ref_start_s")
     if start is None:
@@ -363,8 +371,8 @@ def transient(corner, band, vctrl, schedule, length, seeds, name):
     if not 0 < start < FIRST_FB_LATEST:
         raise MeasureError(f"{name}: fb's first edge began at {start * 1e9:.3f} ns, not within {FIRST_FB_LATEST * 1e9:.1f} ns")
     wave = measure.read_wrdata(data, TRANSIENT_VECTORS)
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    if wave["time"][-1] < start + length:
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
     return wave, start
 
 
