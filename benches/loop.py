@@ -35,6 +35,7 @@ SEARCH_RUN = {"cycles": 8, "settle_ns": 6.0, "max_step_ps": 20}
 CURVE_OFFSETS = (-0.3, -0.15, -0.075, 0.0, 0.075, 0.15, 0.3)  # around vmid, where the search leaves the lock point
 FIRST_FB_LATEST = 25e-9  # the counter's first rising fb edge came at 3.3 to 15.3 ns from the kicked ring
 START_LEVEL = 0.1  # ref's first edge starts once fb has risen through this fraction of vdd
+RUN_END_MARGIN = 1e-9  # $&run_end reaches the stop command rounded to six digits
 
 # TEN TRANSISTOR CYCLES
 # Ref edge k comes CHECK_SHIFTS[k] after k reference periods: two in lock, four with fb lagging and five
@@ -95,7 +96,7 @@ compose relative values {relative}
 compose kinds values {kinds}
 let points = relative + kinds * ref_start
 alter @vrefsource[pwl] = points
-let run_end = ref_start + {length:.7e}
+let run_end = ref_start + {end:.7e}
 stop when time > $&run_end
 resume
 wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
@@ -360,10 +361,10 @@ def transient(corner, band, vctrl, schedule, length, seeds, name):
     points = reference_points(schedule, corner.vdd)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
-    stop = FIRST_FB_LATEST + length
+    stop = FIRST_FB_LATEST + length + RUN_END_MARGIN
     analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                 stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
-                                relative=relative, kinds=kinds, length=length, data=data)
+                                relative=relative, kinds=kinds, end=length + RUN_END_MARGIN, data=data)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis), corner.folder, name)
     start = spice.values(log).get("ref_start_s")
     if start is None:
