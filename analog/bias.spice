@@ -13,16 +13,10 @@ xinv_fast_n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad
 xm1 core_b core_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=2 as=0.32 ad=0.32 ps=2.78 pd=2.78 ; 6 uA, close to the zero-drift density
 xm2 core_p core_b core_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt keeps core_b 0.2 V below vdd at ss and 1.71 V
 xrcore core_a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=41 ; about 123 kOhm, 6 uA at 0.74 V
-* The PMOS mirrors are 1.5 uA units of one size, repeated. Copies with 1 um fingers fell into other
-* model bins as the finger count changed, so their currents did not scale.
-xm3_0 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt, so core_p leaves xm2 0.25 V of drain headroom
-xm3_1 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm3_2 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm3_3 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4_0 core_b core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4_1 core_b core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4_2 core_b core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4_3 core_b core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The PMOS mirrors are 1.5 uA fingers of one size, w=2 l=2, each copy one multi-finger device. Copies with
+* 1 um fingers fell into other model bins as the finger count changed, so their currents did not scale.
+xm3 core_p core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; lvt, so core_p leaves xm2 0.25 V of drain headroom
+xm4 core_b core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 
 * START-UP
 * kick is pulled up weakly and pulled down by xsu_sense once core_a passes a threshold, so it sits at
@@ -40,19 +34,8 @@ xoff_core_p core_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=
 xoff_core_b core_b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * IBASE REFERENCE
-* Twelve PMOS units, so the V-to-I's base units copy 18 uA at a 1:1 ratio
-xmp_ibase0 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase1 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase2 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase3 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase4 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase5 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase6 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase7 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase8 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase9 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase10 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_ibase11 ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Twelve PMOS fingers, so the V-to-I's base fingers copy 18 uA at a 1:1 ratio
+xmp_ibase ibase_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96
 xmn_ibase ibase_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; reference unit, 18 uA, long lvt for low flicker noise
 
 * ILSB SINK
@@ -70,13 +53,10 @@ xmp_lsb_cas ilsb_ref vcasp_ref lsb_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=
 
 * CASCODE GATES
 * Lengths set for about 0.25 V across the unit mirrors at typical
-xmp_vcasn0 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_vcasn1 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp_vcasn2 vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_vcasn vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=3 as=1.74 ad=1.74 ps=13.74 pd=13.74
 xmn_vcasn vcasn_ref vcasn_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 4.5 uA
 xmn_vcasp vcasp_ref ibase_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; a copy of the reference unit, 18 uA
-xmp_vcasp0 vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; two, so that each carries 9 uA
-xmp_vcasp1 vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp_vcasp vcasp_ref vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16 ; two fingers, so that each carries 9 uA
 
 * FILTERS
 * Each line is an RC near 92 kHz at typical, with a transmission gate across the resistor

@@ -60,7 +60,7 @@ def main():
             print(f"prescaler_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['ipre'], corner.vdd, *window):.4f}")
             print(f"counter_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['icnt'], corner.vdd, *window):.4f}")
     print(f"divides_ok = {int(all_ok)}")
-    print(f"divider_speed_cpu_s = {spice.simulator_seconds():.1f}")
+    print(f"divider_speed_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

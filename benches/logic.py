@@ -1,23 +1,16 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from strake import cosim
+from strake import cosim, spice
 
 HERE = Path(__file__).resolve().parent / "logic"
 RESET_BENCH = HERE / "reset_tb.sv"
 CASE_MODULE = "logic_cases"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def reset_unknowns(folder, trim_file=cosim.TRIM_TABLE, sources=cosim.RTL):
@@ -98,7 +91,7 @@ def main():
     print(f"failures = {len(failed)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
-    print(f"logic_cpu_s = {cpu_seconds():.1f}")
+    print(f"logic_cpu_s = {spice.cpu_seconds():.1f}")
 
     for problem in broken:
         print(f"error: {problem}", file=sys.stderr)

@@ -1,4 +1,3 @@
-import resource
 import sys
 from dataclasses import replace
 
@@ -634,17 +633,13 @@ def compare(corner, params, band, transistor, wave, stepped):
     print(f"overshoot_error_pct = {100 * abs(model_over - over) / over:.2f}")
 
 
-def own_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
         raise MeasureError("usage: loop.py model|loop")
     corner = corner_from_environment()
     (bench_model if argv[1] == "model" else bench_loop)(corner)
-    print(f"{argv[1]}_cpu_s = {spice.simulator_seconds() + own_seconds():.1f}")
+    print(f"{argv[1]}_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 from strake import pump
 from strake.bench import corner_from_environment
 from strake.measure import MeasureError
-from strake.spice import simulator_seconds
+from strake.spice import cpu_seconds
 
 def slope(left, right):
     return (right.charge - left.charge) / (right.offset - left.offset)
@@ -26,7 +26,7 @@ def main():
     print(f"icp_ua = {slope(lower, upper) * 1e6:.3f}")
     print(f"spe_signed_ps = {zero * 1e12:.2f}")
     print(f"spe_ps = {abs(zero) * 1e12:.2f}")
-    print(f"pump_cpu_s = {simulator_seconds():.1f}")
+    print(f"pump_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 from strake import measure, spice
 from strake.bench import bits, corner_from_environment
 from strake.measure import MeasureError
-from strake.spice import simulator_seconds
+from strake.spice import cpu_seconds
 
 CONTROL_POINTS = (0.5, 0.85, 1.2)
 AMPLIFIERS = {  # the device whose gate is the amplifier's inverting input, and the node that gate senses
@@ -131,7 +131,7 @@ def main():
             print(f"pm_deg_{tag} = {margin:.2f}")
             print(f"crossover_mhz_{tag} = {crossing / 1e6:.3f}")
     print(f"pm_min_deg = {min(margins):.2f}")
-    print(f"pump_amps_cpu_s = {simulator_seconds():.1f}")
+    print(f"pump_amps_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 from strake.bench import (GRAY, QUICK_SETTLE_S, REF_HZ, BandsAtVmid, at_temperature, band_levels, corner_from_environment,
                           stepped_or_slower)
 from strake.measure import MeasureError, reach_margin, search_band_candidates
-from strake.spice import simulator_seconds
+from strake.spice import cpu_seconds
 
 DIVIDES = (16, 18, 20)
 CONTROL_RANGE = (0.5, 1.2)
@@ -56,7 +56,7 @@ def main():
     print(f"cases = {len(margins)}")
     print(f"margin_min_pct = {100 * min(margins):.2f}")
     print(f"retained = {int(min(margins) > 0)}")
-    print(f"retention_cpu_s = {simulator_seconds():.1f}")
+    print(f"retention_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ def main():
     print(f"low_ghz = {min(lows):.4f}")
     print(f"high_ghz = {max(highs):.4f}")
     print(f"overlap_pct = {band_overlap_pct(lows, highs):.2f}")
-    print(f"ring_cpu_s = {spice.simulator_seconds():.1f}")
+    print(f"ring_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

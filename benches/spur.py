@@ -3,7 +3,7 @@ import sys
 from strake import measure, pump
 from strake.bench import REF_HZ, BandsAtVmid, corner_from_environment, oscillator
 from strake.measure import MeasureError
-from strake.spice import simulator_seconds
+from strake.spice import cpu_seconds
 
 DIVIDE = 20
 CONTROL_RANGE = (0.5, 1.2)
@@ -69,7 +69,7 @@ def main():
     ripple = abs(pump.ripple_at(zero, lower, upper))
     print(f"v1_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {measure.spur_dbc(kvco, ripple, REF_HZ):.2f}")
-    print(f"spur_cpu_s = {simulator_seconds():.1f}")
+    print(f"spur_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

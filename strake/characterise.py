@@ -67,6 +67,8 @@ def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
 
 # PUMP CURRENTS
 
+# The pump's supply and bias as the loop sees them, with up or down held on and vctrl held by a source. The
+# control lines run the operating points.
 PUMP = """
 .option method=trap
 vsupply vdd 0 {{vdd}}
@@ -77,11 +79,8 @@ vup up 0 {{vdd}}
 vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
-vctrl vctrl 0 {vmid_guess:.4f}
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+vctrl vctrl 0 {vctrl:.4f}
+{trim}
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
@@ -90,13 +89,14 @@ cw_vcasp vcasp 0 30f
 cw_vcasn vcasn 0 30f
 
 .control
-op
-let vmid_v = v(vmid)
-echo "vmid_v = $&vmid_v"
-set vmid = "$&vmid_v"
-{steps}
+{control}
 .endc
 """
+
+
+def trim_sources(trim, vdd):
+    """Sources vt3 to vt0 that hold the trim bits at a code."""
+    return "\n".join(f"vt{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1):.4f}" for bit in (3, 2, 1, 0))
 
 # DC sweeps of this deck fall back to gmin stepping at every point, while an op after alter converges
 # directly, so each point is its own op.
@@ -133,7 +133,8 @@ def _pump_steps(vdd):
 def pump_currents(corner):
     """Up and down currents (A) for every trim code at vctrl = vmid, the rails at which trim 8's currents fall to half,
     and vmid, with the bias at the corner. Returns (up, down, (low rail, high rail), vmid)."""
-    body = PUMP.format(vdd=corner.vdd, vmid_guess=0.85 * corner.vdd / 1.8, steps=_pump_steps(corner.vdd))
+    control = "op\nlet vmid_v = v(vmid)\necho \"vmid_v = $&vmid_v\"\nset vmid = \"$&vmid_v\"\n" + _pump_steps(corner.vdd)
+    body = PUMP.format(vctrl=0.85 * corner.vdd / 1.8, trim=trim_sources(0, corner.vdd), control=control)
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* pump currents for every trim code"),
                          corner.folder, "pump")
     values = spice.values(log)

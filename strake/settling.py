@@ -3,7 +3,6 @@ import re
 import numpy as np
 
 from strake import bench, characterise, spice
-from strake.bench import bits
 from strake.measure import MeasureError
 from strake.model import BandCurve
 
@@ -117,27 +116,7 @@ def band_curve(corner, band, volts, max_step_ps, name="band_curve"):
 
 # PUMP AT ONE TRIM CODE
 
-PUMP = """
-.option method=trap
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfast fast 0 0
-vhold hold 0 0
-vup up 0 {{vdd}}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.4f}
-{trim}
-
-xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
-cw_ilsb ilsb_p 0 30f
-cw_vcasp vcasp 0 30f
-cw_vcasn vcasn 0 30f
-
-.control
-op
+PUMP_CONTROL = """op
 let current = i(vctrl)
 echo "up_a = $&current"
 alter vup dc = 0
@@ -147,13 +126,13 @@ alter vdnb dc = 0
 op
 let current = -i(vctrl)
 echo "down_a = $&current"
-.endc
 """
 
 
 def pump_currents(corner, vctrl, trim):
     """Up and down currents in A of the pump at one trim code, into vctrl held at the given voltage."""
-    body = PUMP.format(vdd=corner.vdd, vctrl=vctrl, trim="\n".join(bits(trim, ("trim3", "trim2", "trim1", "trim0"))))
+    body = characterise.PUMP.format(vctrl=vctrl, trim=characterise.trim_sources(trim, corner.vdd),
+                                    control=PUMP_CONTROL.format(vdd=corner.vdd))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* pump currents at trim {trim}"),
                          corner.folder, "pump_trim")
     values = spice.values(log)

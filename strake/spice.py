@@ -70,6 +70,12 @@ def run_deck(deck_text, folder, name, timeout_s=3600):
     return text
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every process it has waited for, the bench's own CPU time."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + simulator_seconds()
+
+
 def simulator_seconds():
     """CPU seconds of the simulator runs this process has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -86,3 +86,17 @@ def test_a_drawn_block_without_figures_fails(tmp_path):
     empty = write_values(tmp_path / "block", [])
     with pytest.raises(results_table.TableError):
         results_table.render(CONFIG, values, "run", [(CASES / "signoff" / "block.toml", empty)])
+
+
+def test_loop_rows_name_the_whole_loop_at_tt_and_the_settling_run_elsewhere(tmp_path):
+    values = write_values(tmp_path, ["loop_lock,tt,1,,schematic", "loop_lock,ss_hot,1,,schematic",
+                                     "loop_power,tt,7.2,mW,schematic", "loop_error,ss_hot,2.2,ps,schematic"])
+    text = results_table.render(CONFIG, values, "run")
+    power = row_line(text, "loop_power").split(" | ")[7]
+    error = row_line(text, "loop_error").split(" | ")[7]
+    lock = row_line(text, "loop_lock").split(" | ")[7]
+    assert power == "transistor loop, ring extracted, the rest schematic"
+    assert error == "settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic"
+    assert lock.startswith("tt: transistor loop, ring extracted, the rest schematic; other corners: settling run")
+    assert lock.endswith("with ten cycles of the transistor loop")
+    assert "ten cycles" not in error
