@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
 architecture and working concrete cases through them (DR-1 to DR-10). The first transistor loop was then read
 as netlists, benches and waveforms, its ring and loop were run at four crossings beyond the first three corners,
-and the changed plan was read once more (R-11 to R-22). R-23 came with the drawn ring. Each row names the failing case, its severity, the fix
+and the changed plan was read once more (R-11 to R-22). R-23 came with the drawn ring. The landing of the
+drawn ring was then read as netlists, plots and benches, run against the model, from a supply ramp and at
+three supplies, and its CI was repeated on a slower machine of the same kind (R-24 to R-34). Each row names the failing case, its severity, the fix
 and the test or run that covers it. The last column says whether that test or run exists in this repository.
 
 .. list-table::
@@ -112,8 +114,8 @@ and the test or run that covers it. The last column says whether that test or ru
      - The phase-step figures mixed a 0.29% frequency error into the 2 ns step, so the transistor run
        overshot 38% where the linear loop gives 14%.
      - Every bank capacitor's bottom plate has a keeper, so the ring no longer drifts after its start. Bench
-       loop locks for 20 reference cycles before the step, and the model starts from the transistor run's
-       state at the stepped edge.
+       loop locks for 12 reference cycles before the step (on the whole transistor loop at tt, on the
+       settling run at the other corners), and the model starts from that run's state at the stepped edge.
      - agreement_settling and agreement_overshoot (bench loop)
      - yes
    * - R-14
@@ -194,3 +196,84 @@ and the test or run that covers it. The last column says whether that test or ru
      - band_low, band_high and band_overlap (bench ring, extracted) at five corners in both configurations;
        lock_corners, the agreement rows and the model rows on the extracted ring
      - yes
+   * - R-24
+     - serious
+     - Lock was declared on two windows of 64 +-1, a frequency check of about +-1.6%. A ring pinned 1.0 to
+       1.6% off target, a band railed 1% short and a weak pump pulling in with slips were all declared
+       locked, and at ss_hot N = 20 the flag rose with 158 ps of phase error still decaying.
+     - Lock only after the phase error has stayed within +-0.5 ns for 64 reference cycles, dropped within two
+       cycles of a slip, with the count windows kept as a coarse check.
+     - logic bench cases of rings off target, a railed band and a slipping pump; a detector bench
+     - no
+   * - R-25
+     - serious
+     - With the manual override used during the search at ss_cold, the loop stayed on a railed band with
+       cal_fail never set, because cal_fail could not be set once lock had been declared.
+     - A loss of lock that does not recover within 16 windows sets cal_fail.
+     - logic bench cases: override during the search, a loss of lock that never recovers
+     - no
+   * - R-26
+     - serious
+     - C1 behind the zero resistor was at 0.61 V at the end of the bias wait at ss_hot while vctrl was at
+       0.81 V, so vctrl collapsed on release and the loop slipped cycles.
+     - Both capacitors at vmid when hold is released.
+     - vctrl_hold_settling judging C1 too; a transistor run from hold release
+     - no
+   * - R-27
+     - serious
+     - The ring follows its supply by 5.8 to 18.9 %/V at the N = 20 lock point, so a 10 mV sine on vdd near
+       1 MHz moves the output by 150 to 520 ps peak to peak.
+     - A regulator for the oscillator's supply, with a reference independent of vdd and flat over temperature.
+     - supply-ripple row of the model; the regulator's own benches
+     - no
+   * - R-28
+     - minor
+     - About 80% of the random jitter is flicker, 65% from the V-to-I, and no second method checks the
+       flicker path.
+     - Longer V-to-I and mirror devices at lower density; a flicker check from slow current steps.
+     - the flicker check, recorded outside CI
+     - no
+   * - R-29
+     - minor
+     - At sf, 1.71 V and -40 C bench loop's seed forced only the output of the PFD's fb flip-flop, which set
+       without an fb edge and held dn high until the first ref edge.
+     - Every PFD latch seeded consistently, and the step applied once the bench's lock criterion holds.
+     - bench loop seeds every latch of the PFD in its cleared state and starts ref on fb's first rise after
+       a low; the step still comes after a fixed 12 cycles, and the crossings are not rerun
+     - partly
+   * - R-30
+     - serious
+     - A detector that samples up or dn a fixed delay after ref is blind to a fast ring.
+     - Compare the width of up XOR dn with a 0.5 ns delay.
+     - a detector bench at leads and lags of 0.3 and 0.7 ns
+     - no
+   * - R-31
+     - serious
+     - A regulator reference copied from a current shaped with temperature would swing vdd_osc from 1.67 to
+       1.28 V over the range.
+     - A reference independent of vdd and flat over temperature, vdd_osc within +-2% at each corner.
+     - regulator benches at five corners; retention on the regulated ring
+     - no
+   * - R-32
+     - serious
+     - A supply-ripple row judged with one slope passes a regulator whose rejection falls with frequency.
+     - The model uses the transfer from vdd to frequency against frequency, checked by transient tones.
+     - the supply-ripple row; tones at tt, recorded
+     - no
+   * - R-33
+     - serious
+     - CI took 175 to 192 CPU-minutes where it was built and 408 on a slower machine of the same kind, where
+       bench model at tt and the ring's own bench ran past their time-outs.
+     - CI held to 100 CPU-minutes where it is built, every time-out three times the bench's time, the
+       specification's split of the transistor loop at every corner but tt, and the two configurations run
+       one after the other.
+     - .ci/run prints every bench run's wall time, CPU time, time-out and margin, and the run's total CPU
+       time; the times before and after are in the failure log
+     - yes
+   * - R-34
+     - minor
+     - The ring's six phases alternate fall and rise delays and the tapped node carries more load, which a
+       fractional divider on the ring's phases would turn into an unshaped pattern.
+     - The fractional plan carries the measured rise and fall spread and equal taps on all three nodes.
+     - the fractional plan's own review
+     - no

@@ -178,6 +178,16 @@ bench.
 of that run which are missed are printed as signoff reports them. `make phase-noise` reruns bench model at tt
 and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI.
 
+### CI time
+
+CI's whole run, .ci/run on a clean clone, is held to 100 CPU-minutes on the machine where its figures here were
+measured: an 8-vCPU AMD EPYC at 2.0 GHz with one thread a core. Sign-off runs at most four
+simulations at once (`make check JOBS=n` sets another count): with eight at once each took about twice its CPU
+time alone. The two configurations run one after the other. Every bench's time-out (its minutes in the
+configuration) is at least three times its wall time on that machine, and at the end .ci/run prints each
+run's wall and CPU time, time-out and margin, with any margin under three flagged, and the run's total CPU
+time. doc/failures.md, section "CI time", has the times before and after the benches were cut.
+
 ### Using the model
 
 strake/model.py is the loop model. `Params` holds one corner's fitted blocks (tuning curves of the bands,
@@ -191,28 +201,28 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 | bench | what it runs | figures |
 |---|---|---|
-| loop | band search at vmid as the controller does it, the whole transistor PLL at N = 20 with trim 8, locking from a preset vctrl for 20 reference cycles, then a 2 ns reference phase step, and the model from the same state on the same step | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct |
-| model | tuning curves, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
+| loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
+| model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
-| ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band at 0.5 and 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
+| ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band on one stepped deck at 0.5 V and one at 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
 | retention | band searched at one temperature end, then 0.8, 0.9 and 1.0 GHz reached at the other, both directions, both candidate bands where a count lands within one of 61 | retained |
-| pump | PFD, pump and filter with a fixed-seed mismatch sample, the phase offset of zero net charge (20 samples at ss_hot) | spe_ps |
-| spur | PFD, pump and filter in lock at the corner's lock vctrl with leakage, vctrl's ripple and the oscillator gain | spur_dbc |
+| pump | PFD, pump and filter with a fixed-seed mismatch sample: single reference cycles from rest with fb 40 ps early, even and 40 ps late in one run, and the phase offset of zero net charge between the two offsets beside it (20 samples at ss_hot) | spe_ps |
+| spur | PFD, pump and filter at the corner's lock vctrl with leakage, the same three-offset run as bench pump without mismatch, vctrl's ripple at the offset of zero net charge and the oscillator gain from two short runs around the lock point | spur_dbc, spe_signed_ps |
 | pump_amps | AC loop gain of the pump's dummy buffer, replica amplifier and hold buffer with their loads | pm_min_deg |
 | divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode | ratio, divides_ok |
-| counter_states | counter started from every unused state of every mode | all_recover_ok |
+| counter_states | counter started for two clocks from every unused state of every mode, the count sequence from one longer run a mode, and each start followed through the transitions these runs show | all_recover_ok |
 | bias_start_dc | bias released from its zero-current operating point | started |
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
 | bias_dc, bias_filter | bias over supply, with en low, and its filter corners | vmid_err_mv, idd_off_na, fc_max_khz |
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl parked at vmid by hold | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv |
-| pfd_transfer | up and down widths against the input offset | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
+| pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
 in strake/measure.py: over 10 reference cycles every fb − ref offset is within ±200 ps, the offsets spread by
 at most 50 ps, and the mean fb period is within 0.1% of the reference period. It must hold over the 10 cycles
-ahead of the step and over the last 10 cycles of the run.
+ahead of the step and over the last 10 cycles of the run, on the whole transistor loop at tt and on the settling run at the other corners. There the ten transistor cycles must also count N ring cycles in every fb period, and vctrl on C1 must rise while fb lags and fall while it leads, each by more than half the charge of one 2 ns pulse, with the phase error shrinking by more than 200 ps in each phase.
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
 must make its row fail:
@@ -233,6 +243,11 @@ must make its row fail:
   between blocks, the ring's output among it.
 - The controller has not been through the OpenROAD flow, so its area, timing and routing are not known.
 - The transistor loop has run only at N = 20 (design review R-16). The model covers N = 16, 18 and 20.
+- The whole transistor loop runs at tt alone. At the other four corners bench loop runs the specification's
+  split: a settling run of the transistor bias, PFD, pump and filter with the ring and dividers behavioural and
+  fitted to the band's curve at that corner, which gives the lock, static phase error and agreement figures
+  there, and ten cycles of the whole transistor loop started in lock, which check the count and the sign of the
+  correction. The results table names the run of each figure.
 - The crossings beyond the five corners were run only in part. At sf, 1.71 V and −40 °C the PFD's up skew
   (8.09 ps) and the output buffer's duty cycle (44.56%) fall outside the project's own rows.
 - Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are

@@ -374,3 +374,51 @@ band 2, trim 8).
 - trrandom held for one time step put a breakpoint on every step, and 320 cycles of two rings ran for over
   5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
   are saved.
+
+## CI time
+
+- Before: `signoff run signoff/strake.toml` on a clean clone of commit ec7d88a, on this machine (8 vCPU AMD
+  EPYC at 2.0 GHz, one thread a core), with signoff/ring.toml beside it at nice 19 and other simulations on the
+  machine, took 370 CPU-minutes (367 user, 2.6 system) and 68.6 minutes of wall time, and ended in SIGNOFF
+  FAIL: bench model at tt ran past its 10 minutes in the jitter estimate, bench loop at ff_cold and ss_cold
+  past its 40, and the fault ibase_filter_switch_on_en then failed without its fault. signoff/ring.toml took
+  34.6 CPU-minutes and passed. Wall minutes per bench, summed over its corners (about its CPU time): loop 127
+  and more (1885 CPU-s a corner at tt, 1522 of them the transistor run), ring 40, model 31 and the time-out at
+  tt, spur 31, retention 31, counter_states 27, pump 27 (77 s a sample), pfd_transfer 19, divider_speed 17,
+  cpump_pulse 12 and its fault 14. In the same run bench loop read spe_ps -39.99 at ss_hot with the offsets
+  spreading 6.37 ps over the cycles ahead of the step (0.3 to 0.4 ps at the other corners): the loop was still
+  pulling in when that figure was taken. The settling run now reads 0.3 to 2.2 ps at every corner.
+- Jobs at once cost CPU time: one oscillator deck alone took 9.6 CPU-s, and with 2, 4, 6 and 8 copies running
+  at once each took 12.4, 14, 14.6 and 18.6. Sign-off now runs at most four jobs (the Makefile's JOBS), and the
+  two configurations one after the other.
+- What changed: bench loop runs the whole transistor loop at tt only, and at the other corners the
+  specification's split (a settling run with the ring and dividers behavioural and fitted to the band's curve,
+  and ten cycles of the transistor loop started in lock); one stepped oscillator deck serves every band and
+  control level that a bench needs; the jitter estimate runs four ring copies on one bias with 21 kicks; the
+  pump and spur decks take single cycles at three offsets in one run; the counter, PFD, pump-pulse and bias
+  decks run shorter with tolerances that hold their figures; parallel copies in the bias and V-to-I became
+  multi-finger devices, which the simulator evaluates once.
+- After, first run: CI's run of commit 894ea6d on its own machine took 1585 s of wall time. Its bench times:
+  loop 13.0 wall minutes at tt and 3.6 to 4.7 at the other corners, model 5.2 at tt and 3.0 to 3.3 elsewhere,
+  ring 0.4 to 0.6, spur 0.6 to 0.7, pump 0.1 to 0.3 a sample; 68.2 CPU-minutes printed by the command benches
+  and 6.9 wall minutes of single-thread decks in signoff/strake.toml, 1.8 CPU-minutes in signoff/ring.toml.
+  Every time-out was at least 3.8 times its run's wall time. The run then failed in the last lines of .ci/run:
+  an apostrophe inside awk's single-quoted program ended the quote, and bash stopped with a syntax error before
+  it printed the total. The line is reworded, and a test runs `bash -n` on the script.
+- Attempts that did not hold their figures, each replaced:
+  - A 50 ps maximum step in the whole transistor loop at tt left it short of the bench's lock criterion
+    ahead of the step, so the loop deck steps at most 40 ps.
+  - The ten transistor cycles align ref to fb's first rise. Where fb started high the first rise came at once;
+    ref now starts on fb's first rise after a low (13.5 and 15.3 ns at ss_cold and ff_cold). The stop command
+    took the end time rounded to six digits and cut the last cycle, so the runs end 1 ns past it.
+  - The tuning deck's 3.5 ns wait after a step of vctrl read band 0's vmid point at ss_hot 0.09% low and the
+    oscillator gain at the N = 20 lock point 1.3% low; it waits 4.5 ns.
+  - The pump deck's offsets 150 ns apart left 1.6% of one offset's charge in the next; they are 300 ns apart.
+  - Several counters in one transient ran slower than the same starts one after another (81 s against 38 s
+    for ten starts), so each start keeps its own run of two clocks.
+  - Altering the pump DC deck's sources in place of reparsing saved only the parse: every operating point of
+    the bias and pump still needs dynamic gmin stepping, about 1100 Newton iterations.
+  - The pump-pulse deck's net charge of equal pulses, about a thousandth of each pulse's, moved by up to 4 ps
+    of offset with the maximum step at the default tolerances (0.66 ps at 5 ps, 4.0 at 10 ps, -1.3 at 20 ps,
+    tt). With reltol 1e-5, vntol 1 nV and abstol 10 fA it stays within about 0.1 ps from a 5 ps to a 100 ps
+    step, and the deck runs three cycles at a 50 ps step.
