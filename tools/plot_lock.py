@@ -7,8 +7,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from strake import measure, spice  # noqa: E402
+from loop import TRANSIENT_VECTORS  # noqa: E402  the vectors that bench loop writes, in its order
 
 
 def read_offsets(path, columns):
@@ -23,7 +26,7 @@ def read_offsets(path, columns):
 
 def main(run_folder, output):
     run_folder = Path(run_folder)
-    wave = measure.read_wrdata(run_folder / "loop.txt", ["ref", "fb", "vctrl", "isupply"])
+    wave = measure.read_wrdata(run_folder / "loop.txt", TRANSIENT_VECTORS)
     offsets = read_offsets(run_folder / "offsets.txt", 2)
     model = read_offsets(run_folder / "model_offsets.txt", 3)
     step = model[0, 0]

@@ -387,7 +387,8 @@ band 2, trim 8).
   tt, spur 31, retention 31, counter_states 27, pump 27 (77 s a sample), pfd_transfer 19, divider_speed 17,
   cpump_pulse 12 and its fault 14. In the same run bench loop read spe_ps -39.99 at ss_hot with the offsets
   spreading 6.37 ps over the cycles ahead of the step (0.3 to 0.4 ps at the other corners): the loop was still
-  pulling in when that figure was taken. The settling run now reads 0.3 to 2.2 ps at every corner.
+  pulling in when that figure was taken. In the run below spe_ps reads 4.63 ps on the transistor loop at tt
+  and 0.35 to 5.06 ps on the settling run at the other corners, 0.74 at ss_hot.
 - Jobs at once cost CPU time: one oscillator deck alone took 9.6 CPU-s, and with 2, 4, 6 and 8 copies running
   at once each took 12.4, 14, 14.6 and 18.6. Sign-off now runs at most four jobs (the Makefile's JOBS), and the
   two configurations one after the other.
@@ -405,6 +406,14 @@ band 2, trim 8).
   Every time-out was at least 3.8 times its run's wall time. The run then failed in the last lines of .ci/run:
   an apostrophe inside awk's single-quoted program ended the quote, and bash stopped with a syntax error before
   it printed the total. The line is reworded, and a test runs `bash -n` on the script.
+- After, on this machine: .ci/run on a clean clone of commit e427592 with an empty HOME, nothing else running,
+  passed in 26.0 minutes of wall time and 79.5 CPU-minutes (78.4 user, 1.1 system): the tests 51 s of wall
+  time, signoff/ring.toml 64 s and 3.0 CPU-minutes (SIGNOFF PASS), signoff/strake.toml 1435 s and 75.2
+  CPU-minutes (SIGNOFF OPEN, open only on the three flow rows). Wall minutes per bench: loop 13.3 at tt and
+  3.7 to 5.3 at the other corners, model 4.6 at tt and 2.9 to 3.2 elsewhere, the model's fault 3.4, ring 0.4 to
+  0.7 a corner in each configuration, retention 0.8, divider_speed 0.5 to 0.7, spur 0.5 to 0.6, counter_states
+  0.4 to 0.5, pfd_transfer 0.2, pump 0.1 to 0.3 a sample. The smallest margin of a time-out over its run's wall
+  time was 4.3 (bench model at tt), and every other was at least 5.6.
 - Attempts that did not hold their figures, each replaced:
   - A 50 ps maximum step in the whole transistor loop at tt left it short of the bench's lock criterion
     ahead of the step, so the loop deck steps at most 40 ps.
@@ -422,3 +431,6 @@ band 2, trim 8).
     of offset with the maximum step at the default tolerances (0.66 ps at 5 ps, 4.0 at 10 ps, -1.3 at 20 ps,
     tt). With reltol 1e-5, vntol 1 nV and abstol 10 fA it stays within about 0.1 ps from a 5 ps to a 100 ps
     step, and the deck runs three cycles at a 50 ps step.
+- tools/plot_lock.py still read four vectors from bench loop's waveform after the bench began to write eight, so
+  `make sim` would have ended without its plot. It now reads the bench's own list of vectors, and a test draws a
+  plot from a run folder of that shape and fails on one of the old shape.

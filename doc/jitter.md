@@ -47,27 +47,29 @@ the sampling delay.
 
 ## Result
 
-Since the ring was drawn, every estimate runs on its extracted layout. In bench model at tt (`signoff sim
-signoff/strake.toml model --corner tt`) the lock point handed over is N = 20, band 2 (vctrl = 0.805 V), and
-the estimate gives 5.94 ps at N = 20, 5.80 ps at N = 16 and 5.83 ps at N = 18. These are model figures,
-built on the ring extracted and the other blocks schematic. The whole sign-off of commit 6cf8035 gave 6.24 ps
-at the same lock point, with the estimate as it was before the changes under Run time.
+Since the ring was drawn, every estimate runs on its extracted layout. In bench model at tt of the whole
+sign-off in .ci/run on a clean clone of commit e427592 (23 December 2026) the lock point handed over is N = 20,
+band 2, and the estimate gives 5.95 ps at N = 20, 5.80 ps at N = 16 and 5.84 ps at N = 18. These are model
+figures, built on the ring extracted and the other blocks schematic. The whole sign-off of commit 6cf8035 gave
+6.24 ps at the same lock point, with the estimate as it was before the changes under Run time.
 
-| source | share at N = 20 (ps rms), ring extracted | commit 6cf8035 |
+| source | share at N = 20 (ps rms), commit e427592 | commit 6cf8035 |
 |---|---|---|
-| ring | 2.82 | 2.86 |
+| ring | 2.85 | 2.86 |
 | V-to-I | 4.69 | 5.05 |
 | bias | 1.27 | 1.30 |
 | pump | 1.02 | 1.01 |
-| filter resistor | 1.63 | 1.61 |
+| filter resistor | 1.62 | 1.61 |
 | reference path | 0.015 | 0.015 |
 | divider path | 0.017 | 0.017 |
-| **total** | **5.94** | **6.24** |
+| **total** | **5.95** | **6.24** |
 
 Nearly all of the change is in the gate-line sensitivities, now taken from 10 µA steps in place of 2 µA
 (df/dvbp −1.04 against −0.66 GHz/V, df/dvbn 5.13 against 5.91 GHz/V). The Kvco that they predict now agrees
 with the direct vctrl step within 0.1%, against 4.4% before. With the 2 µA steps the cheaper decks give
-6.23 ps, so the other changes moved the total by 0.2%.
+6.23 ps, so the other changes moved the total by 0.2%. In the run above, on the bias and V-to-I with their
+parallel copies merged into multi-finger devices, they are −1.02 and 5.14 GHz/V, and the Kvco they predict
+is within 0.15% of the direct step.
 
 The ring's rms sensitivity fell from 0.733 to 0.58 ps/fC when the ring was drawn, because each stage node
 now carries about 60 fF of wiring. The V-to-I's share rose a little at that step, because the ring's
