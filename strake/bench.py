@@ -121,6 +121,15 @@ wrdata {data} v(osc) v(vmid) v(temperature)
 """
 
 
+def _oscillator_wave(corner, data, name):
+    """osc, vmid and temperature of an oscillator run, which must have run at the corner's temperature."""
+    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
+    simulated = float(wave["temperature"][0])
+    if abs(simulated - corner.temp) > 0.01:
+        raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
+    return wave
+
+
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
@@ -129,10 +138,7 @@ def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
                    corner.folder, name)
-    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
-    simulated = float(wave["temperature"][0])
-    if abs(simulated - corner.temp) > 0.01:
-        raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
+    wave = _oscillator_wave(corner, data, name)
     return wave
 
 
@@ -225,6 +231,12 @@ START_S = 3e-9                      # for the ring to start from its operating p
 # low and serves where a row's margin is several percent.
 BAND_SETTLE_S = {True: 2.5e-9, False: 3.5e-9}
 QUICK_SETTLE_S = {True: 1.5e-9, False: 2.5e-9}
+VCTRL_SETTLE_S = 4.5e-9             # after a step of 0.15 to 0.2 V
+# Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
+# low after 3.5 ns (tt, against a deck of its own at that level).
+TOP_VOLTS = 1.1
+TOP_SETTLE_S = 7e-9
+CLAMP_SETTLE_S = 15e-9              # after the step to vdd
 WINDOW_PERIODS = 3                  # two periods from wherever the window starts
 
 # Band 0 at 1.2 V of each process, from the extracted ring's bands at its corners, less 5%. Windows are sized from
@@ -247,17 +259,29 @@ def period_guess(corner, band, vctrl):
     return (1 + BAND_PERIOD_STEP * band) / (BAND0_HZ.get(corner.name[:2], BAND0_HZ["ss"]) * share)
 
 
-def band_levels(corner, bands, vctrl, settles=BAND_SETTLE_S):
-    """Levels that step through bands at one control voltage, each settled for the kind of step that leads to it."""
+def plan_levels(corner, plan, settles=BAND_SETTLE_S):
+    """Levels of the (band, vctrl) pairs of plan in order, each settled for the step that leads to it: a step of
+    vctrl by its size and where it lands, a step of band alone by settles."""
     levels, previous = [], None
-    for band in bands:
+    for band, vctrl in plan:
         if previous is None:
             settle = START_S
+        elif vctrl == corner.vdd and previous[1] != vctrl:
+            settle = CLAMP_SETTLE_S
+        elif vctrl >= TOP_VOLTS and vctrl > previous[1]:
+            settle = TOP_SETTLE_S
+        elif previous[1] != vctrl:
+            settle = VCTRL_SETTLE_S
         else:
-            settle = settles[previous & ~band == 0]
+            settle = settles[previous[0] & ~band == 0]
         levels.append(Level(band, vctrl, settle, WINDOW_PERIODS * period_guess(corner, band, vctrl)))
-        previous = band
+        previous = band, vctrl
     return levels
+
+
+def band_levels(corner, bands, vctrl, settles=BAND_SETTLE_S):
+    """Levels that step through bands at one control voltage, each settled for the kind of step that leads to it."""
+    return plan_levels(corner, [(band, vctrl) for band in bands], settles)
 
 
 def _pwl(points):
@@ -293,10 +317,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
     body = STEPPED.format(sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
-    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
-    simulated = float(wave["temperature"][0])
-    if abs(simulated - corner.temp) > 0.01:
-        raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
+    wave = _oscillator_wave(corner, data, name)
     edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
     frequencies = [measure.level_frequency(edges, begin, end, f"{name}: band {level.band} at {level.vctrl:.3f} V")
                    for level, (begin, end) in zip(levels, windows)]

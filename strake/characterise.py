@@ -8,12 +8,6 @@ from strake.model import BANDS, TRIM_CODES, BandCurve, Params
 
 TRIM_BITS = ("trim3", "trim2", "trim1", "trim0")
 CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
-VCTRL_SETTLE_S = 4.5e-9             # after a step of 0.15 to 0.2 V
-# Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
-# low after 3.5 ns (tt, against a deck of its own at that level).
-TOP_VOLTS = 1.1
-TOP_SETTLE_S = 7e-9
-CLAMP_SETTLE_S = 15e-9              # after the step to vdd
 EDGE_S = 100e-12
 SOURCE_OHMS = 300
 
@@ -32,32 +26,13 @@ def tuning_plan(bands, volts, vdd):
     return plan + [(band, vdd) for band in bands[::-1]]
 
 
-def tuning_levels(corner, plan):
-    """The plan's levels, each settled for the step that leads to it."""
-    levels, previous = [], None
-    for band, vctrl in plan:
-        if previous is None:
-            settle = bench.START_S
-        elif vctrl == corner.vdd and previous[1] != vctrl:
-            settle = CLAMP_SETTLE_S
-        elif vctrl >= TOP_VOLTS and vctrl > previous[1]:
-            settle = TOP_SETTLE_S
-        elif previous[1] != vctrl:
-            settle = VCTRL_SETTLE_S
-        else:
-            settle = bench.BAND_SETTLE_S[previous[0] & ~band == 0]
-        levels.append(bench.Level(band, vctrl, settle, bench.WINDOW_PERIODS * bench.period_guess(corner, band, vctrl)))
-        previous = band, vctrl
-    return levels
-
-
 def tuning_curves(corner, vmid, bands=range(BANDS), volts=CURVE_VOLTS):
     """BandCurve of each band from one transient that steps band and vctrl through tuning_plan. Returns
     ({band: BandCurve}, vmid in V as the tuning deck's bias gives it)."""
     bands = list(bands)
     volts = sorted({*volts, round(vmid, 4)})
     plan = tuning_plan(bands, volts, corner.vdd)
-    measured, vmid_ring = bench.stepped_or_slower(corner, tuning_levels(corner, plan), "tuning")
+    measured, vmid_ring = bench.stepped_or_slower(corner, bench.plan_levels(corner, plan), "tuning")
     points = {band: {} for band in bands}
     for (band, vctrl), frequency in zip(plan, measured):
         points[band][vctrl] = frequency

@@ -107,7 +107,7 @@ def band_curve(corner, band, volts, max_step_ps, name="band_curve"):
     volts = sorted(float(volt) for volt in volts)
     if len(volts) < 3 or np.any(np.diff(volts) <= 0):
         raise MeasureError(f"a band curve needs three or more distinct control voltages, got {volts}")
-    levels = characterise.tuning_levels(corner, [(band, volt) for volt in volts])
+    levels = bench.plan_levels(corner, [(band, volt) for volt in volts])
     frequencies, vmid = bench.stepped_or_slower(corner, levels, name, max_step_ps)
     if np.any(np.diff(frequencies) <= 0):
         raise MeasureError(f"band {band} does not speed up with vctrl: {[f'{value / 1e9:.4f}' for value in frequencies]} GHz")

@@ -68,6 +68,15 @@ def test_bands_at_vmid_rejects_a_ninth_band(monkeypatch, tmp_path):
 
 # TEMPERATURE OF A RUN
 
+# The ring's two loads, as resistors, in every stub netlist here.
+STUB_LOADS = """.subckt prescaler vdd vss clk out
+rout out vss 1meg
+.ends prescaler
+.subckt outbuf vdd vss in out
+rout in out 1k
+.ends outbuf
+"""
+
 STUB_CELLS = """.subckt bias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid
 rtop vdd vmid 17k
 rbottom vmid vss 19k
@@ -84,13 +93,7 @@ rbn vbn vss 1meg
 vclock out vss pulse(0 1.8 0.1n 20p 20p 0.48n 1n)
 rn1 n1 vss 1k
 .ends ring
-.subckt prescaler vdd vss clk out
-rout out vss 1meg
-.ends prescaler
-.subckt outbuf vdd vss in out
-rout in out 1k
-.ends outbuf
-"""
+""" + STUB_LOADS
 
 
 def _stub_corner(monkeypatch, tmp_path, header_temp, corner_temp):
@@ -223,13 +226,7 @@ rphase phase vss 1e15
 bclock out vss v = 0.9 + 0.9 * sin(2 * pi * v(phase))
 rn1 n1 vss 1k
 .ends ring
-.subckt prescaler vdd vss clk out
-rout out vss 1meg
-.ends prescaler
-.subckt outbuf vdd vss in out
-rout in out 1k
-.ends outbuf
-"""
+""" + STUB_LOADS
 TUNED_RATE = "1e9 * (1 + 0.6 * (v(vbp) - 0.85)) / (1 + 0.125 * (4 * v(band2) + 2 * v(band1) + v(band0)) / 1.8)"
 
 

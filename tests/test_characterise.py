@@ -22,17 +22,17 @@ def test_tuning_plan_alternates_and_puts_vdd_last(bands):
     assert plan[3 * count:] == [(band, 1.8) for band in bands[::-1]]
 
 
-def test_tuning_levels_settle_by_the_step_before_them():
+def test_plan_levels_settle_by_the_step_before_them():
     corner = Corner("tt", 1.8, 25.0, Path("header.spice"), Path("cells.spice"), Path("."))
     plan = characterise.tuning_plan([0, 1, 2], [0.5, 0.85, 1.15, 1.3], 1.8)
-    settles = [level.settle_s for level in characterise.tuning_levels(corner, plan)]
-    step, top, clamp = characterise.VCTRL_SETTLE_S, characterise.TOP_SETTLE_S, characterise.CLAMP_SETTLE_S
+    settles = [level.settle_s for level in bench.plan_levels(corner, plan)]
+    step, top, clamp = bench.VCTRL_SETTLE_S, bench.TOP_SETTLE_S, bench.CLAMP_SETTLE_S
     grounding, freeing = bench.BAND_SETTLE_S[True], bench.BAND_SETTLE_S[False]
     assert settles == [bench.START_S, step, top, top,            # band 0 up, into the clamp's slow region
                        grounding, step, step, step,             # band 1 down
                        freeing, step, top, top,                 # band 2 up
                        clamp, freeing, freeing]                 # vdd, band 2 back to 0
-    windows = [level.window_s for level in characterise.tuning_levels(corner, plan)]
+    windows = [level.window_s for level in bench.plan_levels(corner, plan)]
     assert windows[8] > windows[0] > windows[3]
 
 
