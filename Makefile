@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -47,6 +47,24 @@ jitter-check: deps layout
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout
 	$(PYTHON) tools/ring_drift.py
+
+# DATASHEET AND README RESULTS FROM ONE SIGN-OFF RUN
+# RUN is the folder that holds each configuration's run, with the run's layout in RUN/../layout. COMMIT must be
+# the commit that the run signed off, and HOW says how the run was made.
+RUN ?= build/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+HOW ?= `make check`
+
+datasheet: deps
+	$(PYTHON) tools/plot_lock.py $(RUN)/strake/spec/loop/tt doc/lock_typical.png
+	$(PYTHON) tools/plot_phase_noise.py $(RUN)/strake/spec/model/tt/phase_noise.json doc/phase_noise_tt.png
+	$(PYTHON) tools/plot_layout.py $(RUN)/../layout/ring.gds doc/ring_layout.png --width 700
+	$(PYTHON) tools/datasheet.py --run $(RUN) --commit $(COMMIT) --how '$(HOW)'
+
+# TUNING CURVES OF EVERY BAND, OUTSIDE CI
+# tt and the slowest and fastest ring of the sign-off run in RUN, on the extracted ring.
+tuning: deps layout
+	$(PYTHON) tools/plot_tuning.py --values $(RUN)/strake/spec/values.csv
 
 deps: build/.deps
 

@@ -48,19 +48,6 @@ def test_garbled_or_empty_values_fail(tmp_path, lines):
         results_table.render(CONFIG, write_values(tmp_path, lines), "run")
 
 
-def test_missing_file_and_missing_block_fail(tmp_path):
-    assert results_table.main([str(tmp_path / "absent.csv"), "--run", "run", "--config", str(CONFIG),
-                               "--readme", str(tmp_path / "README.md")]) == 1
-    values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic"])
-    readme = tmp_path / "README.md"
-    readme.write_text("# no block\n")
-    assert results_table.main([str(values), "--run", "run", "--config", str(CONFIG), "--readme", str(readme)]) == 1
-    readme.write_text(f"head\n{results_table.BEGIN}\nstale figures\n{results_table.END}\ntail\n")
-    assert results_table.main([str(values), "--run", "run", "--config", str(CONFIG), "--readme", str(readme)]) == 0
-    text = readme.read_text()
-    assert text.startswith("head\n") and text.endswith("tail\n") and "stale figures" not in text and "| 1.2 |" in text
-
-
 def test_a_drawn_block_gets_its_own_table(tmp_path):
     values = write_values(tmp_path, ["band_high,tt,1.2,GHz,schematic"])
     block_values = tmp_path / "block.csv"
@@ -100,3 +87,20 @@ def test_loop_rows_name_the_whole_loop_at_tt_and_the_settling_run_elsewhere(tmp_
     assert lock.startswith("tt: transistor loop, ring extracted, the rest schematic; other corners: settling run")
     assert lock.endswith("with ten cycles of the transistor loop")
     assert "ten cycles" not in error
+
+
+def test_a_configuration_with_corners_of_its_own(tmp_path):
+    config = tmp_path / "signoff" / "crossings.toml"
+    config.parent.mkdir()
+    config.write_text('[[corner]]\nname = "sf_cold"\n\n[[corner]]\nname = "fs_hot"\n\n'
+                      '[[spec]]\nname = "skew"\nfigure = "pfd.skew_ps"\nmax = 5\nunit = "ps"\n')
+    assert results_table.config_corners(config) == ["sf_cold", "fs_hot"]
+    values = write_values(tmp_path, ["skew,fs_hot,2.1,ps,schematic", "skew,sf_cold,8.09,ps,schematic"])
+    text = results_table.table([row for row, _ in results_table.spec_rows(config)],
+                               results_table.figures(values, results_table.config_corners(config)),
+                               corners=results_table.config_corners(config))
+    assert text.splitlines()[0] == "| row | limit | sf_cold | fs_hot | source | bench |"
+    assert row_line(text, "skew").split(" | ")[2:4] == ["**8.09** missed", "2.1"]
+    with pytest.raises(results_table.TableError):
+        results_table.figures(values, ["tt"])
+    assert results_table.label(config) == f"Rows of {config.as_posix()}:"
