@@ -104,3 +104,14 @@ def test_a_configuration_with_corners_of_its_own(tmp_path):
     with pytest.raises(results_table.TableError):
         results_table.figures(values, ["tt"])
     assert results_table.label(config) == f"Rows of {config.as_posix()}:"
+
+
+def test_flow_rows_name_the_routed_controller(tmp_path):
+    config = tmp_path / "signoff" / "flow.toml"
+    config.parent.mkdir()
+    config.write_text('[[spec]]\nname = "flow_setup_slack"\nfigure = "flow.setup_slack_ns"\nmin = 0\nunit = "ns"\ncorners = ["tt"]\n')
+    rows = [row for row, _ in results_table.spec_rows(config)]
+    ran = results_table.table(rows, results_table.figures(write_values(tmp_path, ["flow_setup_slack,tt,-0.12,ns,schematic"])))
+    assert row_line(ran, "flow_setup_slack").split(" | ")[2:3] == ["**-0.12** missed"]
+    assert row_line(ran, "flow_setup_slack").split(" | ")[7] == "controller placed and routed by the OpenROAD flow"
+    assert row_line(results_table.table(rows, {}), "flow_setup_slack").split(" | ")[2] == "no figure"

@@ -111,6 +111,8 @@ def source(row, netlists, setup=({}, set())):
         return loop_source(row, made)
     if bench == "logic":
         return "RTL against the model"
+    if bench == "flow":
+        return "controller placed and routed by the OpenROAD flow"
     return made
 
 
