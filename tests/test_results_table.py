@@ -115,3 +115,16 @@ def test_flow_rows_name_the_routed_controller(tmp_path):
     assert row_line(ran, "flow_setup_slack").split(" | ")[2:3] == ["**-0.12** missed"]
     assert row_line(ran, "flow_setup_slack").split(" | ")[7] == "controller placed and routed by the OpenROAD flow"
     assert row_line(results_table.table(rows, {}), "flow_setup_slack").split(" | ")[2] == "no figure"
+
+
+@pytest.mark.parametrize("where", ["ss_cold vdd=1.71 temp=125", "ss_cold, mean of 20 samples", "ss_cold, sigma/mean of 20 samples",
+                                   "ss_cold temp=-40 sample 4"])
+def test_sweep_points_and_statistics_fold_into_their_corner(tmp_path, where):
+    values = write_values(tmp_path, [f"band_high,\"{where}\",0.9,GHz,schematic", "band_high,ss_cold,1.2,GHz,schematic"])
+    assert row_line(results_table.render(CONFIG, values, "run"), "band_high").split(" | ")[5] == "**0.9** missed"
+
+
+@pytest.mark.parametrize("where", ["ss_cold vdd", "ss_cold sample x", "ss_cold; mean", ""])
+def test_garbled_places_fail(tmp_path, where):
+    with pytest.raises(results_table.TableError):
+        results_table.render(CONFIG, write_values(tmp_path, [f"band_high,{where},0.9,GHz,schematic"]), "run")
