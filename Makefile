@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift flow
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -47,6 +47,10 @@ jitter-check: deps layout
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout
 	$(PYTHON) tools/ring_drift.py
+
+# CONTROLLER THROUGH THE OPENROAD FLOW
+flow:
+	flow/run.sh
 
 deps: build/.deps
 
