@@ -158,6 +158,62 @@ prescaler and output buffer as schematics around it and prints the band figures 
 signoff/strake.toml the ring has its layout key, so bench ring, bench model, bench loop and every other bench
 that holds the ring simulate its extracted netlist.
 
+## Controller layout
+
+flow/run.sh takes the controller's RTL through the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`,
+by default /opt/orfs/flow) on the sky130hd platform: Yosys with read_slang, floorplan, placement, clock tree,
+global and detailed routing, fill and the final report, then the flow's own KLayout DRC of the GDS.
+flow/config.mk holds the design's settings and flow/constraint.sdc its constraints. The script empties
+build/flow/ and works there, and the GDS is left in build/flow/results/sky130hd/strake_ctrl/base/6_final.gds,
+which is never committed. `make flow` runs it. NUM_CORES sets the tool threads (2 unless it is set), and the
+routing seed is fixed, so a rerun gives the same layout.
+
+| clock | period | origin |
+|---|---|---|
+| ref_clk | 20 ns | the 50 MHz reference |
+| fb | 7.80 ns | the fastest fb that a band search can see, the clamped ring's maximum divided by 16: 2.0503 GHz at ff_cold (bench divider_speed, figure ring_max_ghz, in CI's run of commit e427592, ring extracted) |
+
+The two clocks are not declared asynchronous, so any crossing path without its own exception would be timed
+between them and show up as a miss. The crossings that the RTL builds each carry a maximum delay of one fb
+period, without latency and without a hold check:
+
+- the window gate into its two-flop synchroniser in the fb domain,
+- the count clear from its ref-domain flop to the asynchronous clears of the fb flops, which is released one
+  ref cycle before the gate rises,
+- the Gray copy of the count into its two-flop synchroniser in the ref domain, read eight ref cycles after
+  the window closes.
+
+rst_n has no removal check at the reset synchroniser, and its recovery stays timed. The other inputs and every
+output have 4 ns of delay against ref_clk (0 ns for hold).
+
+The flow repairs timing at two Liberty corners of sky130_fd_sc_hd at once: slow (ss, 1.60 V, 100 °C) and fast
+(ff, 1.95 V, −40 °C), with a hold margin of 0.1 ns and a setup margin of 0.05 ns. The SDC sets a 5% derate,
+early and late, on cell and net delays. The library has no view at 125 °C, or at the specification's supply
+limits of 1.71 and 1.89 V, so these two corners lie beyond the supply range on both sides. The flow's own
+repair after the clock tree is skipped, and flow/post_cts.tcl reads the SDC again with the tree built and
+repairs from there.
+
+Bench flow (benches/flow.py) runs the script and then times 6_final.odb with the flow's extracted parasitics
+in one openroad session for each corner, with that corner's Liberty alone and the SDC read afresh
+(flow/sta.tcl). A third session at tt gives the size and power. A warning while the SDC is read, a
+complaint of check_setup, a missing report or an unparsed line fails the bench. The figures below are from
+`signoff sim signoff/strake.toml flow --out build/sim_flow` on a clean clone of commit a51d2f8 with an empty
+HOME, on the machine named under CI time with other work on it, from the routed layout and its OpenRCX
+extraction:
+
+| figure | value | meaning |
+|---|---|---|
+| violations | 0 | detailed routing's DRC markers, nets that break the antenna rule at the last check, and items of the KLayout DRC |
+| setup_slack_ns | 4.175 ns | worst of the two corners, at slow (within the fb counter); fast gives 6.620 ns |
+| hold_slack_ns | 0.152 ns | worst of the two corners, at fast (addr[2] into loss_of_lock); slow gives 0.411 ns |
+| area_um2 | 6,372 µm² | standard cells with the tap cells and without fill, in a core of 17,297 µm² and a die of 18,241 µm² |
+| cells | 789 | instances with 225 tap cells and without fill (564 without taps, 2,491 with fill) |
+| power_mw | 0.786 mW | report_power at tt_025C_1v80 with fb at its constrained 128.1 MHz and OpenSTA's default input activity |
+| flow_cpu_s | 385 s | CPU time of the flow's processes and the three timing sessions, 269 s of wall time |
+
+An earlier run of the same settings took 316 CPU-seconds with less other work on the machine. Pin access,
+which global and detailed routing each run once, took 80 to 115 CPU-seconds each time.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
@@ -167,9 +223,9 @@ make sim      # transistor loop at typical beside the model, and doc/lock_typica
 make check    # unit tests, the ring's layout, then signoff run on signoff/ring.toml and signoff/strake.toml
 ```
 
-Both install the Python packages of requirements.txt first. They need ngspice, Icarus Verilog, Yosys, Magic, the
-SKY130 PDK under `$PDK_ROOT` and the machine's sign-off command `signoff`, which judges every row of the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met the verdict
+Both install the Python packages of requirements.txt first. They need ngspice, Icarus Verilog, Yosys, Magic,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
+machine's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met the verdict
 is `SIGNOFF OPEN`, and signoff/pending lists each open row and each part not built yet, with its reason. CI
 runs `.ci/run`, which installs what it uses, runs `make check` and prints that list and the time of each
 bench.
@@ -189,6 +245,8 @@ machine with other work on it, and failed on time-outs. Sign-off runs at most fo
 configuration) is at least three times its wall time on that machine, and at the end .ci/run prints each
 run's wall and CPU time, time-out and margin, with any margin under three flagged, and the run's total CPU
 time. doc/failures.md, section "CI time", has the times before and after the benches were cut.
+Bench flow came later and is not in those figures. It adds 5.3 to 6.4 CPU-minutes and 3.6 to 4.5 minutes of
+wall time on the same machine (section Controller layout).
 
 ### Using the model
 
@@ -206,6 +264,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
 | model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
+| flow | the controller through the OpenROAD flow on sky130hd, then one timing session for each of its slow and fast corners on the routed layout, and one at tt for size and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw, flow_cpu_s |
 | ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band on one stepped deck at 0.5 V and one at 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
 | retention | band searched at one temperature end, then 0.8, 0.9 and 1.0 GHz reached at the other, both directions, both candidate bands where a count lands within one of 61 | retained |
 | pump | PFD, pump and filter with a fixed-seed mismatch sample: single reference cycles from rest with fb 40 ps early, even and 40 ps late in one run, and the phase offset of zero net charge between the two offsets beside it (20 samples at ss_hot) | spe_ps |
@@ -243,7 +302,8 @@ must make its row fail:
   synchronous counter with terminal-count decode (design review R-14).
 - Only the ring is drawn. The other blocks are schematics with estimated wire loads, and so is the wiring
   between blocks, the ring's output among it.
-- The controller has not been through the OpenROAD flow, so its area, timing and routing are not known.
+- The controller's layout is timed only at the kit's slow and fast Liberty corners (1.60 V at 100 °C and 1.95 V
+  at −40 °C), with one nominal extraction of its parasitics.
 - The transistor loop has run only at N = 20 (design review R-16). The model covers N = 16, 18 and 20.
 - The whole transistor loop runs at tt alone. At the other four corners bench loop runs the specification's
   split: a settling run of the transistor bias, PFD, pump and filter with the ring and dividers behavioural and

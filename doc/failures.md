@@ -254,6 +254,28 @@ extracted layout.
 - Icarus 13 cannot hand a string parameter of one module to an instance ("Unable to bind variable"), so the
   reset test takes the trim table's path as a macro. The cocotb runs set the top-level parameter directly.
 
+## Controller flow
+
+Figures in this section are from flow/run.sh and the timing sessions of bench flow on the routed controller,
+at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with the 5% derate, run in the
+working tree ahead of commit a51d2f8, except the last run, which is from a clean clone of that commit.
+
+- Synthesis stopped in read_slang with "is not a valid form of parameter override", because the trim table's
+  path was handed to the string parameter TRIM_FILE without quotes. flow/config.mk now quotes it.
+- Attempts at flow_setup_slack and flow_hold_slack:
+  1. Both clocks without any crossing exception. The timer related the 20 ns and 7.80 ns clocks at their
+     closest edges, and 26 endpoints missed setup by up to 1.125 ns (the window gate into the fb synchroniser
+     the worst). Timing repair after global routing spent 186 s on them and gave up, and the run took 8.7
+     CPU-minutes. Timed afresh with the crossing exceptions of attempt 2, the same layout missed removal by 0.92 ns at
+     slow, from rst_n into the reset synchroniser, a check that the synchroniser makes harmless.
+  2. A maximum delay of one fb period without a hold check on each of the three crossings, and no removal
+     check from rst_n. Every row was met at the first run: no violation, setup slack 3.863 ns (slow) and hold
+     slack 0.117 ns (fast), and flow/run.sh took 431 CPU-seconds.
+- At 40% core utilisation and a placement density of 0.60, detailed routing started from 240 markers and took
+  four passes, and flow/run.sh took 431 CPU-seconds. At 30% and 0.45 routing starts from 164 markers, and
+  flow/run.sh took 311 and 381 CPU-seconds in two runs with different loads on the machine, with a die of
+  18,241 µm² in place of 13,743. Setup and hold slack rose to 4.175 and 0.152 ns.
+
 ## Loop model
 
 - The first pump deck stepped the trim code with alterparam and reset, and each reset reparsed the netlist
