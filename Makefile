@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -65,6 +65,10 @@ datasheet: deps
 # tt and the slowest and fastest ring of the sign-off run in RUN, on the extracted ring.
 tuning: deps layout
 	$(PYTHON) tools/plot_tuning.py --values $(RUN)/strake/spec/values.csv
+
+# CONTROLLER THROUGH THE OPENROAD FLOW
+flow:
+	flow/run.sh
 
 deps: build/.deps
 
