@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift loop-n16-ff-cold
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -43,6 +43,15 @@ phase-noise: deps layout
 # SECOND-METHOD JITTER CHECK, OUTSIDE CI
 jitter-check: deps layout
 	$(PYTHON) tools/jitter_check.py
+
+# TRANSISTOR LOOP AT N = 16 AND FF_COLD, OUTSIDE CI
+# A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is.
+LOOP_N16 = build/loop_n16
+
+loop-n16-ff-cold: deps layout
+	$(PYTHON) tools/bench_config.py signoff/strake.toml $(LOOP_N16)/strake.toml --name loop_n16 --like loop \
+	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole" --minutes 150
+	signoff sim $(LOOP_N16)/strake.toml loop_n16 --corner ff_cold --out $(LOOP_N16)/sim
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout

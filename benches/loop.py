@@ -1,3 +1,4 @@
+import argparse
 import sys
 from dataclasses import replace
 
@@ -12,6 +13,7 @@ TRIM_TABLE = ROOT / "rtl" / "trim_table.mem"
 DIVIDE = 20
 MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
+FROM_TABLE = "table"  # trim read from the trim table at the searched band
 PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down pulse
 PRE_STEP_CYCLES = 12
 RUN_AFTER_STEP = 1.3e-6
@@ -228,10 +230,16 @@ def jitter_rows(corner, points, loops, lock_pulse_s):
 
 # BENCH LOOP
 
-def bench_loop(corner):
-    target = DIVIDE * REF_HZ
-    whole = corner.name in WHOLE_LOOP_CORNERS
-    print(f"whole_loop = {int(whole)}", flush=True)
+def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None):
+    """Band search, curve and model blocks at N = divide, then the whole transistor loop or the split. trim is a
+    code or FROM_TABLE, and whole None leaves the choice to WHOLE_LOOP_CORNERS."""
+    if divide not in MODE:
+        raise MeasureError(f"N = {divide} is not one of {sorted(MODE)}")
+    target = divide * REF_HZ
+    if whole is None:
+        whole = corner.name in WHOLE_LOOP_CORNERS
+    print(f"whole_loop = {int(whole)}")
+    print(f"divide = {divide}", flush=True)
 
     # BAND SEARCH, CURVE AND PRESET
     began = spice.simulator_seconds()
@@ -240,6 +248,11 @@ def bench_loop(corner):
     for tried, frequency in sorted(bands.frequencies.items()):
         print(f"band{tried}_vmid_ghz = {frequency / 1e9:.4f}")
     print(f"band = {band}")
+    if trim == FROM_TABLE:
+        trim = read_trim_table(TRIM_TABLE)[(divide, band)]
+    if not 0 <= trim < 16:
+        raise MeasureError(f"trim {trim} is not a 4-bit code")
+    print(f"trim = {trim}")
     print(f"vmid_v = {bands.vmid:.4f}", flush=True)
     curve, vmid = settling.band_curve(corner, band, [bands.vmid + offset for offset in CURVE_OFFSETS], LOOP_MAX_STEP_PS)
     vctrl = curve.vctrl_at(target)
@@ -250,27 +263,24 @@ def bench_loop(corner):
     print(f"kvco_ghz_per_v = {curve.slope(vctrl) / 1e9:.4f}", flush=True)
 
     # BLOCKS OF THE MODEL
-    up, down = settling.pump_currents(corner, vctrl, TRIM_RESET)
+    up, down = settling.pump_currents(corner, vctrl, trim)
     filter_values = characterise.filter_values(corner)
     print(f"icp_up_ua = {up * 1e6:.3f}")
     print(f"icp_down_ua = {down * 1e6:.3f}")
     print(f"model_fit_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
 
-    if whole:
-        whole_loop(corner, band, curve, vmid, vctrl, (up, down), filter_values)
-    else:
-        split(corner, band, curve, vmid, vctrl, (up, down), filter_values)
+    (whole_loop if whole else split)(corner, band, curve, vmid, vctrl, (up, down), filter_values, divide, trim)
 
 
-def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values):
+def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET):
     print("run: transistor loop, every block as transistors")
-    seeds = seed(corner, band)
+    seeds = seed(corner, band, divide, trim)
     period = 1 / REF_HZ
     schedule = [cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0)
                 for cycle in range(PRE_STEP_CYCLES + int(RUN_AFTER_STEP / period) + 2)]
     began = spice.simulator_seconds()
     wave, start = transient(corner, band, vctrl, schedule, PRE_STEP_CYCLES * period + PHASE_STEP + RUN_AFTER_STEP,
-                            seeds, "loop")
+                            seeds, "loop", divide, trim)
     print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
     print(f"first_fb_ns = {start * 1e9:.3f}", flush=True)
     stepped = start + schedule[PRE_STEP_CYCLES] + EDGE / 2
@@ -278,44 +288,44 @@ def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values):
     print(f"locked = {int(locked)}", flush=True)
     if locked:
         reset = run_reset_delay(wave, corner, stepped)
-        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset), band, transistor,
-                wave, stepped)
+        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset, trim), band,
+                transistor, wave, stepped, divide, trim)
 
 
-def split(corner, band, curve, vmid, vctrl, pump, filter_values):
+def split(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET):
     """The settling run and the ten transistor cycles, with lock only where both pass."""
     print(f"run: settling run, bias, PFD, pump and filter as transistors, behavioural ring and dividers fitted at {corner.name}")
     began = spice.simulator_seconds()
-    wave, stepped = settling_run(corner, band, curve, vctrl)
+    wave, stepped = settling_run(corner, band, curve, vctrl, divide, trim)
     print(f"settling_run_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
     settled, result = judge(wave, corner, stepped, power=False)
     print(f"settling_locked = {int(settled)}", flush=True)
     if settled:
         reset = run_reset_delay(wave, corner, stepped)
-        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset), band, result, wave,
-                stepped)
+        compare(corner, comparison_params(corner, band, curve, vmid, pump, filter_values, reset, trim), band, result,
+                wave, stepped, divide, trim)
 
     print("run: ten transistor cycles, every block as transistors, started in lock")
     began = spice.simulator_seconds()
-    count_ok, sign_ok = ten_cycles(corner, band, vctrl, pump, filter_values)
+    count_ok, sign_ok = ten_cycles(corner, band, vctrl, pump, filter_values, divide, trim)
     print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
     print(f"locked = {int(settled and count_ok and sign_ok)}", flush=True)
 
 
 # WHOLE TRANSISTOR LOOP
 
-def loop_deck(corner, band, reference, analysis):
-    codes = [*bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
-             *bits(MODE[DIVIDE], ("mode1", "mode0"))]
+def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET):
+    codes = [*bits(trim, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
+             *bits(MODE[divide], ("mode1", "mode0"))]
     body = LOOP.format(codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS, analysis=analysis)
     return spice.deck(corner.header, corner.netlist, body, includes=[ROOT / "analog" / "pll.spice"],
-                      title=f"* closed loop, band {band}, N = {DIVIDE}")
+                      title=f"* closed loop, band {band}, trim {trim}, N = {divide}")
 
 
-def seed(corner, band):
+def seed(corner, band, divide=DIVIDE, trim=TRIM_RESET):
     """Node voltages of the loop's operating point at 25 C with ref held low."""
     data = corner.folder / "seed.txt"
-    spice.run_deck(loop_deck(corner, band, HELD_LOW, SEED.format(data=data)), corner.folder, "seed")
+    spice.run_deck(loop_deck(corner, band, HELD_LOW, SEED.format(data=data), divide, trim), corner.folder, "seed")
     voltages = {name: value for name, value in spice.values(data.read_text()).items() if "#" not in name and name != "ref"}
     if RING_START not in voltages:
         raise MeasureError(f"{data} holds no voltage of {RING_START}")
@@ -349,7 +359,7 @@ def reference_points(schedule, vdd):
     return points
 
 
-def transient(corner, band, vctrl, schedule, length, seeds, name):
+def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE, trim=TRIM_RESET):
     """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
     until fb's first edge and then rising at schedule's times after it. Returns (wave, the time of ref's
     first corner)."""
@@ -366,7 +376,8 @@ def transient(corner, band, vctrl, schedule, length, seeds, name):
     analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                 stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
                                 relative=relative, kinds=kinds, end=length + RUN_END_MARGIN, data=data)
-    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis), corner.folder, name)
+    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim),
+                         corner.folder, name)
     start = spice.values(log).get("ref_start_s")
     if start is None:
         raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")
@@ -389,7 +400,7 @@ def run_reset_delay(wave, corner, stepped):
 
 # SETTLING RUN
 
-def settling_run(corner, band, curve, vctrl):
+def settling_run(corner, band, curve, vctrl, divide=DIVIDE, trim=TRIM_RESET):
     """Bias, PFD, pump and filter as transistors with the band's curve as ring and dividers, from vctrl on both
     capacitors, fb's first edge at SETTLING_FIRST_FB and ref aligned to it. Returns (wave, stepped edge)."""
     period = 1 / REF_HZ
@@ -405,17 +416,17 @@ def settling_run(corner, band, curve, vctrl):
         grid += list(rise + np.arange(-PHASE_STEP - 300e-12, 400e-12, GRID_STEP))
     grid = [time for time in grid if time < stop]
 
-    codes = bits(TRIM_RESET, ("trim3", "trim2", "trim1", "trim0"))
+    codes = bits(trim, ("trim3", "trim2", "trim1", "trim0"))
     forced = {"vctrl": vctrl, "xpll.xlpf.nz": vctrl, "advance": 0.0, **pfd_reset(corner.vdd, "xpll.")}
     data = corner.folder / "settling.txt"
     body = SETTLING.format(subckt=settling.settling_subckt((ROOT / "analog" / "pll.spice").read_text()),
                            codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
-                           divider=settling.behavioural_divider(curve, DIVIDE, REF_HZ, corner.vdd, SETTLING_FIRST_FB),
+                           divider=settling.behavioural_divider(curve, divide, REF_HZ, corner.vdd, SETTLING_FIRST_FB),
                            grid=settling.time_grid(grid),
                            forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                            stop=stop, max_step=SETTLING_MAX_STEP_PS, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body,
-                              title=f"* settling run, band {band}, N = {DIVIDE}, behavioural ring and dividers"),
+                              title=f"* settling run, band {band}, trim {trim}, N = {divide}, behavioural ring and dividers"),
                    corner.folder, "settling")
     wave = measure.read_wrdata(data, SETTLING_VECTORS)
     if wave["time"][-1] < stop * (1 - 1e-6):
@@ -434,18 +445,19 @@ def settling_run(corner, band, curve, vctrl):
 
 # TEN TRANSISTOR CYCLES
 
-def ten_cycles(corner, band, vctrl, pump, filter_values):
+def ten_cycles(corner, band, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET):
     """The whole loop for ten reference cycles from lock, with fb made to lag and then lead. Returns (every fb
-    period holds DIVIDE ring cycles, the loop started in lock and C1 and the phase error moved the right way)."""
+    period holds divide ring cycles, the loop started in lock and C1 and the phase error moved the right way)."""
     period = 1 / REF_HZ
-    seeds = seed(corner, band)
+    seeds = seed(corner, band, divide, trim)
     schedule = [cycle * period + shift for cycle, shift in enumerate(CHECK_SHIFTS)]
-    wave, start = transient(corner, band, vctrl, schedule, (len(CHECK_SHIFTS) - 0.5) * period, seeds, "cycles")
+    wave, start = transient(corner, band, vctrl, schedule, (len(CHECK_SHIFTS) - 0.5) * period, seeds, "cycles",
+                            divide, trim)
     print(f"first_fb_ns = {start * 1e9:.3f}")
-    return check_cycles(wave, corner, start, pump, filter_values)
+    return check_cycles(wave, corner, start, pump, filter_values, divide)
 
 
-def check_cycles(wave, corner, start, pump, filter_values):
+def check_cycles(wave, corner, start, pump, filter_values, divide=DIVIDE):
     period, level = 1 / REF_HZ, corner.vdd / 2
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], level, "rise")
@@ -465,7 +477,7 @@ def check_cycles(wave, corner, start, pump, filter_values):
     print(f"transistor_fb_periods = {len(counts)}")
     print(f"transistor_ring_cycles_min = {min(counts)}")
     print(f"transistor_ring_cycles_max = {max(counts)}")
-    count_ok = len(counts) == len(CHECK_SHIFTS) - 1 and all(count == DIVIDE for count in counts)
+    count_ok = len(counts) == len(CHECK_SHIFTS) - 1 and all(count == divide for count in counts)
     print(f"transistor_count_ok = {int(count_ok)}", flush=True)
 
     # SIGN
@@ -557,29 +569,29 @@ def step_figures(edge_times, offsets, start):
 
 # MODEL ON THE SAME STEP
 
-def comparison_params(corner, band, curve, vmid, pump, filter_values, reset):
-    """Model parameters for the comparison: the band's curve that the runs used, the pump at trim 8, the reset
-    delay of the run's locked cycles and the filter. The pump's other codes follow I_LSB (8 + trim) from trim 8,
-    and the rails are the model's defaults, since the step uses neither."""
+def comparison_params(corner, band, curve, vmid, pump, filter_values, reset, trim=TRIM_RESET):
+    """Model parameters for the comparison: the band's curve that the runs used, the pump at the run's trim, the
+    reset delay of the run's locked cycles and the filter. The pump's other codes follow I_LSB (8 + trim) from the
+    run's code, and the rails are the model's defaults, since the step uses neither."""
     up, down = pump
     r, c1, c2 = filter_values
-    scale = [(8 + trim) / (8 + TRIM_RESET) for trim in range(16)]
+    scale = [(8 + code) / (8 + trim) for code in range(16)]
     return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands={band: curve},
                   up_a=[up * factor for factor in scale], down_a=[down * factor for factor in scale],
                   reset_delay_s=reset, r_ohm=r, c1_f=c1, c2_f=c2,
-                  source=f"bench loop at {corner.name}, pump measured at trim {TRIM_RESET} only, rails not measured")
+                  source=f"bench loop at {corner.name}, pump measured at trim {trim} only, rails not measured")
 
 
-def model_step(params, band, state, anchor, stepped, stop):
+def model_step(params, band, state, anchor, stepped, stop, divide=DIVIDE, trim=TRIM_RESET):
     """The model from the transistor run's state at the step: vctrl on both capacitors and the fb edge's offset
     from the stepped ref edge, with the band's curve shifted along vctrl so that it runs on target at anchor, the
     vctrl at which the transistor run was locked. Returns the ref edges in the transistor run's time, the fb - ref
     offsets, vctrl at each ref edge and the shift."""
     vctrl, first_offset = state
     curve = params.bands[band]
-    shift = curve.vctrl_at(DIVIDE * params.ref_hz) - anchor
-    loop = Loop(replace(params, bands={band: BandCurve(curve.vctrl - shift, curve.frequency_hz)}), DIVIDE)
-    controls = Controls(en=True, fast=False, hold=False, band=band, trim=TRIM_RESET)
+    shift = curve.vctrl_at(divide * params.ref_hz) - anchor
+    loop = Loop(replace(params, bands={band: BandCurve(curve.vctrl - shift, curve.frequency_hz)}), divide)
+    controls = Controls(en=True, fast=False, hold=False, band=band, trim=trim)
     period = 1 / params.ref_hz
 
     # model time = transistor time - stepped + one period, so the stepped ref edge is the model's first
@@ -606,7 +618,7 @@ def state_at_step(wave, edge_times, offsets, stepped):
     return float(np.mean(wave["vctrl"][before])), float(offsets[at[0]])
 
 
-def compare(corner, params, band, transistor, wave, stepped):
+def compare(corner, params, band, transistor, wave, stepped, divide=DIVIDE, trim=TRIM_RESET):
     """Settling and overshoot of the model against the transistor run's, on the same step from the same state.
 
     The transistor loop holds a small steady phase offset in lock, which the model has no cause for. The model
@@ -619,7 +631,7 @@ def compare(corner, params, band, transistor, wave, stepped):
     steady = float(np.mean(offsets[before]))
     vctrl, first = state_at_step(wave, edge_times, offsets, stepped)
     model_times, model_offsets, trace, shift = model_step(params, band, (vctrl, first - steady), vctrl, stepped,
-                                                          stepped + RUN_AFTER_STEP)
+                                                          stepped + RUN_AFTER_STEP, divide, trim)
     np.savetxt(corner.folder / "model_offsets.txt", np.column_stack([model_times, model_offsets + steady, trace]),
                header="ref_edge_s fb_minus_ref_s vctrl_v, model from the transistor run's state at the step, "
                       "offsets plus the transistor run's steady offset before the step")
@@ -634,12 +646,30 @@ def compare(corner, params, band, transistor, wave, stepped):
 
 
 
+def trim_code(text):
+    if text == FROM_TABLE:
+        return text
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is neither a trim code nor {FROM_TABLE!r}") from None
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        raise MeasureError("usage: loop.py model|loop")
+    parser = argparse.ArgumentParser(prog="loop.py")
+    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("--divide", type=int, choices=sorted(MODE), default=DIVIDE, help="N of bench loop")
+    parser.add_argument("--trim", type=trim_code, default=TRIM_RESET, help=f"trim code of bench loop, or {FROM_TABLE}")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
+    options = parser.parse_args(argv[1:])
+    if options.bench == "model" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole):
+        parser.error("bench model takes no options")
     corner = corner_from_environment()
-    (bench_model if argv[1] == "model" else bench_loop)(corner)
-    print(f"{argv[1]}_cpu_s = {spice.cpu_seconds():.1f}")
+    if options.bench == "model":
+        bench_model(corner)
+    else:
+        bench_loop(corner, options.divide, options.trim, True if options.whole else None)
+    print(f"{options.bench}_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
