@@ -85,6 +85,7 @@ carm armed 0 1p
 bfbrise fbrise 0 v = min(v(armed), 1) * v(xpll.fb)
 .ic {forced} v(armed)=0
 .save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn) v(fbrise)
+.save {meters}
 .tran 10p {stop:.6g} 0 {max_step}p
 .control
 stop when v(fbrise) > {level:.4f}
@@ -100,9 +101,11 @@ let run_end = ref_start + {end:.7e}
 stop when time > $&run_end
 resume
 wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
+wrdata {supplies} {meters}
 .endc
 """
 TRANSIENT_VECTORS = ["ref", "fb", "vctrl", "isupply", "c1", "osc", "up", "dn"]
+SUPPLY_VECTORS = [f"i_{cell}" for cell in settling.SUPPLIED_CELLS]  # each block's supply current, into its vdd pin
 
 # Newton fails on the whole loop's operating point at ff_cold when the ring's first stage is forced to 0 V,
 # from every gmin and source step, and the transient op that follows hangs on the oscillating ring. The
@@ -318,7 +321,12 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET)
     codes = [*bits(trim, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
              *bits(MODE[divide], ("mode1", "mode0"))]
     body = LOOP.format(codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS, analysis=analysis)
-    return spice.deck(corner.header, corner.netlist, body, includes=[ROOT / "analog" / "pll.spice"],
+
+    # The run's own copy of the top netlist has a 0 V meter in each block's supply, the only change.
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    metered = corner.folder / "pll_metered.spice"
+    metered.write_text(settling.metered_subckt((ROOT / "analog" / "pll.spice").read_text()))
+    return spice.deck(corner.header, corner.netlist, body, includes=[metered],
                       title=f"* closed loop, band {band}, trim {trim}, N = {divide}")
 
 
@@ -363,7 +371,7 @@ def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE,
     """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
     until fb's first edge and then rising at schedule's times after it. Returns (wave, the time of ref's
     first corner)."""
-    data = corner.folder / f"{name}.txt"
+    data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
     forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
               **pfd_reset(corner.vdd, "xpll.")}
     free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")]
@@ -375,7 +383,8 @@ def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE,
     stop = FIRST_FB_LATEST + length + RUN_END_MARGIN
     analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                 stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
-                                relative=relative, kinds=kinds, end=length + RUN_END_MARGIN, data=data)
+                                relative=relative, kinds=kinds, end=length + RUN_END_MARGIN, data=data,
+                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)))
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim),
                          corner.folder, name)
     start = spice.values(log).get("ref_start_s")
@@ -384,6 +393,10 @@ def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE,
     if not 0 < start < FIRST_FB_LATEST:
         raise MeasureError(f"{name}: fb's first edge began at {start * 1e9:.3f} ns, not within {FIRST_FB_LATEST * 1e9:.1f} ns")
     wave = measure.read_wrdata(data, TRANSIENT_VECTORS)
+    blocks = measure.read_wrdata(supplies, SUPPLY_VECTORS)
+    if not np.array_equal(blocks["time"], wave["time"]):
+        raise MeasureError(f"{supplies} and {data} hold different time points")
+    wave.update(blocks)
     if wave["time"][-1] < start + length:
         raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
     return wave, start
@@ -503,11 +516,30 @@ def check_cycles(wave, corner, start, pump, filter_values, divide=DIVIDE):
     sign_ok = (started and lag_mv > 0.5 * pulse_mv and lead_mv < -0.5 * pulse_mv
                and lag_gain > 0.1 * PHASE_STEP and lead_gain > 0.1 * PHASE_STEP)
     print(f"transistor_sign_ok = {int(sign_ok)}")
-    print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, ref[0], ref[-1]) * 1e3:.3f}", flush=True)
+    print_power(wave, corner.vdd, (ref[0], ref[-1]))
     return count_ok, sign_ok
 
 
 # JUDGEMENT
+
+def print_power(wave, vdd, window):
+    """Supply power over the window, in all and by block. The blocks' meters carry every current from vdd, so
+    their sum must equal the total."""
+    t = wave["time"]
+    total = measure.average_power(t, wave["isupply"], vdd, *window) * 1e3
+    print(f"power_mw = {total:.3f}", flush=True)
+    missing = [name for name in SUPPLY_VECTORS if name not in wave]
+    if missing:
+        raise MeasureError(f"the run holds no supply current of {', '.join(name[2:] for name in missing)}")
+    blocks = {}
+    for cell in settling.SUPPLIED_CELLS:
+        # a meter's current flows into the block, the opposite sign of the supply source's
+        blocks[cell] = -measure.average_power(t, wave[f"i_{cell}"], vdd, *window) * 1e3
+        print(f"power_{cell}_mw = {blocks[cell]:.3f}", flush=True)
+    summed = sum(blocks.values())
+    print(f"power_blocks_mw = {summed:.3f}", flush=True)
+    if abs(summed - total) > 0.5e-3:
+        raise MeasureError(f"the blocks draw {summed:.4f} mW in all but the supply gives {total:.4f} mW")
 
 def judge(wave, corner, stepped, power=True):
     """Lock, static phase error, step response and, with power, the supply power of a closed-loop run whose
@@ -536,7 +568,7 @@ def judge(wave, corner, stepped, power=True):
     inside = (t >= window[0]) & (t <= window[1])
     vctrl_lock = float(np.mean(wave["vctrl"][inside]))
     if power:
-        print(f"power_mw = {measure.average_power(t, wave['isupply'], corner.vdd, *window) * 1e3:.3f}")
+        print_power(wave, corner.vdd, window)
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
     print(f"end_offset_ps = {float(np.mean(offsets[last])) * 1e12:.2f}")
     np.savetxt(corner.folder / "offsets.txt", np.column_stack([edge_times, offsets]), header="ref_edge_s fb_minus_ref_s")

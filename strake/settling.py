@@ -13,29 +13,39 @@ EDGE_GAIN = 70       # tanh(70 sin) gives 10-90% edges of about 100 ps at 50 MHz
 SOURCE_OHMS = 200
 
 
+# TOP NETLIST
+
+def pll_body(pll_text):
+    """The lines of the top netlist's .subckt pll (None where a line is a comment or blank) and the span of its
+    body in pll_text."""
+    match = re.search(r"^\.subckt\s+pll\s+(.*?)$(.*?)^\.ends\b", pll_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasureError("no .subckt pll ... .ends in the top netlist")
+    lines = match.group(2).split("\n")
+    fields = []
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("*"):
+            fields.append(None)
+            continue
+        if line.lstrip().startswith("+"):
+            raise MeasureError("the top netlist continues a line with +, which this reader does not join")
+        words = line.split(";")[0].split()
+        kind = words[0][0].lower()
+        if not (kind == "x" or (kind == "c" and len(words) == 4)):
+            raise MeasureError(f"unexpected line in the top netlist: {line.strip()!r}")
+        fields.append(words)
+    return lines, fields, match.span(2)
+
+
 # PLL WITHOUT ITS OSCILLATOR
 
 def settling_subckt(pll_text, name="pll_settling"):
     """The top netlist's bias, PFD, pump and filter with the wire loads of their nets, as a subcircuit whose
     ports expose vctrl and fb. The V-to-I, ring, output buffer, prescaler and counter are left out, and so are
     the wire loads of nets that only those blocks touch."""
-    match = re.search(r"^\.subckt\s+pll\s+(.*?)$(.*?)^\.ends\b", pll_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise MeasureError("no .subckt pll ... .ends in the top netlist")
-    body = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    if any(line.lstrip().startswith("+") for line in body):
-        raise MeasureError("the top netlist continues a line with +, which this reader does not join")
-
-    instances, loads = [], []
-    for line in body:
-        fields = line.split(";")[0].split()
-        kind = fields[0][0].lower()
-        if kind == "x":
-            instances.append(fields)
-        elif kind == "c" and len(fields) == 4:
-            loads.append(fields)
-        else:
-            raise MeasureError(f"unexpected line in the top netlist: {line.strip()!r}")
+    _, fields, _ = pll_body(pll_text)
+    instances = [words for words in fields if words and words[0][0].lower() == "x"]
+    loads = [words for words in fields if words and words[0][0].lower() == "c"]
 
     found = {fields[-1] for fields in instances}
     missing = [cell for cell in OSCILLATOR_CELLS if cell not in found]
@@ -52,6 +62,42 @@ def settling_subckt(pll_text, name="pll_settling"):
     lines += [" ".join(fields) for fields in loads if fields[1] in nets]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+# PLL WITH A METER ON EVERY SUPPLY
+
+SUPPLIED_CELLS = ("bias", "pfd", "cpump", "vtoi", "ring", "outbuf", "prescaler", "counter")
+
+
+def meter_name(cell):
+    """The 0 V source that carries the cell's supply current in metered_subckt, as a vector of a run of xpll."""
+    return f"i(v.xpll.vmeter_{cell})"
+
+
+def metered_subckt(pll_text):
+    """The top netlist with each block's vdd pin fed from vdd through a 0 V source vmeter_CELL, whose current is
+    the block's supply current. Every other line stays as it is, so the circuit is the same. A block on vdd
+    that is not in SUPPLIED_CELLS, vdd on another pin and any other element on vdd are refused, since their
+    current would pass no meter."""
+    lines, fields, (begin, end) = pll_body(pll_text)
+    metered, out = [], []
+    for line, words in zip(lines, fields):
+        out.append(line)
+        if not words or "vdd" not in words[1:]:
+            continue
+        cell = words[-1]
+        if words[0][0].lower() != "x" or cell not in SUPPLIED_CELLS or cell in metered:
+            raise MeasureError(f"{line.strip()!r} is on vdd but is not one of the metered blocks {', '.join(SUPPLIED_CELLS)}")
+        if words[1] != "vdd" or "vdd" in words[2:-1]:
+            raise MeasureError(f"{line.strip()!r} has vdd on a pin other than its first")
+        indent = line[:len(line) - len(line.lstrip())]
+        out[-1] = indent + " ".join([words[0], f"vdd_{cell}", *words[2:]])
+        out.append(f"{indent}vmeter_{cell} vdd vdd_{cell} 0")
+        metered.append(cell)
+    missing = [cell for cell in SUPPLIED_CELLS if cell not in metered]
+    if missing:
+        raise MeasureError(f"the top netlist has no {', '.join(missing)} on vdd")
+    return pll_text[:begin] + "\n".join(out) + pll_text[end:]
 
 
 # BEHAVIOURAL RING AND DIVIDERS

@@ -12,6 +12,14 @@ from strake.measure import MeasureError  # noqa: E402
 PERIOD = 20e-9
 STEP_AT = 300e-9
 BEFORE = 12
+BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.15, "vtoi": 0.6, "ring": 0.5, "outbuf": 0.35, "prescaler": 0.15,
+            "counter": 0.1}  # 2 mA in all
+
+
+def supplies(time, scale=1.0):
+    """Each block's meter current, into the block, and the supply source's current that delivers their sum."""
+    currents = {f"i_{cell}": np.full_like(time, scale * milliamps * 1e-3) for cell, milliamps in BLOCK_MA.items()}
+    return {**currents, "isupply": -sum(currents.values())}
 
 
 def square(time, edges, width=5e-9, ramp=50e-12):
@@ -32,7 +40,7 @@ def wave(offset_of, cycles=120, fb_period=PERIOD, ahead=None):
                                STEP_AT + fb_period * np.arange(cycles) + offset_of(PERIOD * np.arange(cycles))])
     time = np.arange(0, STEP_AT + PERIOD * cycles, 5e-12)
     return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
-            "vctrl": np.full_like(time, 0.8), "isupply": np.full_like(time, -2e-3)}
+            "vctrl": np.full_like(time, 0.8), **supplies(time)}
 
 
 def figures(capsys, data, tmp_path, power=True):
@@ -51,14 +59,40 @@ def test_settled_loop(capsys, tmp_path):
     assert result["spe_ps"] == pytest.approx(10, abs=1)
     assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert result["power_ring_mw"] == pytest.approx(0.9, abs=1e-3)
+    assert result["power_bias_mw"] == pytest.approx(0.09, abs=1e-3)
+    assert result["power_blocks_mw"] == pytest.approx(3.6, abs=1e-3)
     assert result["settling_ns"] == pytest.approx(767, rel=0.03)
     assert result["overshoot_pct"] == pytest.approx(16.4, rel=0.03)
 
 
 def test_settling_run_prints_no_power(capsys, tmp_path):
     result = figures(capsys, wave(settling), tmp_path, power=False)
-    assert "power_mw" not in result
+    assert "power_mw" not in result and "power_ring_mw" not in result
     assert result["locked"] == 1
+
+
+def test_block_power_is_taken_over_the_locked_window(capsys, tmp_path):
+    # the counter draws 10 mA more ahead of the step, where the window does not reach
+    data = wave(settling)
+    extra = np.where(data["time"] < STEP_AT, 10e-3, 0.0)
+    data["i_counter"] = data["i_counter"] + extra
+    data["isupply"] = data["isupply"] - extra
+    result = figures(capsys, data, tmp_path)
+    assert result["power_counter_mw"] == pytest.approx(0.18, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_block_power_needs_every_block_and_a_matching_sum(capsys, tmp_path):
+    data = wave(settling)
+    del data["i_prescaler"]
+    with pytest.raises(MeasureError, match="prescaler"):
+        figures(capsys, data, tmp_path)
+    # a meter read with the supply's sign leaves the sum 1.8 mW short
+    data = wave(settling)
+    data["i_ring"] = -data["i_ring"]
+    with pytest.raises(MeasureError, match="blocks draw"):
+        figures(capsys, data, tmp_path)
 
 
 def test_early_fb_gives_a_negative_signed_error(capsys, tmp_path):
@@ -226,7 +260,7 @@ def cycles_wave(divide=20, pump_sign=1, start_error=0.0):
     ring = np.concatenate([fb_edges[:1] - 0.2e-9, ring])
     c1 = 0.8 + sum(np.where(time > when, volts, 0.0) for when, volts in c1_steps)
     return {"time": time, "ref": square(time, ref_edges), "fb": square(time, fb_edges),
-            "osc": square(time, ring, width=0.4e-9), "c1": c1, "isupply": np.full_like(time, -4e-3)}, start
+            "osc": square(time, ring, width=0.4e-9), "c1": c1, **supplies(time, 2.0)}, start
 
 
 def check(capsys, data, start):
@@ -243,6 +277,8 @@ def test_ten_cycles_of_a_working_loop(capsys):
     assert printed["transistor_ring_cycles_min"] == printed["transistor_ring_cycles_max"] == 20
     assert printed["transistor_c1_lag_mv"] > 0 > printed["transistor_c1_lead_mv"]
     assert printed["power_mw"] == pytest.approx(7.2, rel=1e-3)
+    assert printed["power_vtoi_mw"] == pytest.approx(2.16, abs=1e-3)
+    assert printed["power_blocks_mw"] == pytest.approx(7.2, abs=1e-3)
 
 
 def test_ten_cycles_catch_a_swapped_pump(capsys):
@@ -269,3 +305,33 @@ def test_ten_cycles_need_every_ref_edge(capsys):
     data["ref"] = np.where(data["time"] > start + 8.5 * PERIOD, 0.0, data["ref"])
     with pytest.raises(MeasureError, match="ref edges"):
         check(capsys, data, start)
+
+
+# LOOP DECK AND OPTIONS
+
+def test_loop_deck_takes_the_metered_copy_and_the_codes(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("ff_cold", 1.89, -40, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    text = loop.loop_deck(corner, 7, loop.HELD_LOW, "* analysis", divide=16, trim=5)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[-1] == str((tmp_path / "run" / "pll_metered.spice").resolve())
+    assert "vmeter_ring vdd vdd_ring 0" in (tmp_path / "run" / "pll_metered.spice").read_text()
+    assert "vtrim3 trim3 0 {vdd*0}" in text and "vtrim0 trim0 0 {vdd*1}" in text  # 5 is 0101
+    assert "vmode1 mode1 0 {vdd*0}" in text and "vmode0 mode0 0 {vdd*0}" in text
+    assert "vband2 band2 0 {vdd*1}" in text
+    default = loop.loop_deck(corner, 2, loop.HELD_LOW, "* analysis")
+    assert "vtrim3 trim3 0 {vdd*1}" in default and "vmode1 mode1 0 {vdd*1}" in default
+
+
+def test_options_of_bench_loop(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "corner_from_environment", lambda: "corner")
+    monkeypatch.setattr(loop, "bench_loop", lambda *args: calls.append(args))
+    loop.main(["loop.py", "loop"])
+    loop.main(["loop.py", "loop", "--divide", "16", "--trim", "table", "--whole"])
+    loop.main(["loop.py", "loop", "--trim", "11"])
+    assert calls == [("corner", 20, 8, None), ("corner", 16, "table", True), ("corner", 20, 11, None)]
+    for wrong in (["loop", "--divide", "17"], ["loop", "--trim", "tabel"], ["model", "--whole"], []):
+        with pytest.raises(SystemExit):
+            loop.main(["loop.py", *wrong])

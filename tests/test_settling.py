@@ -31,6 +31,36 @@ def test_settling_subckt_refuses_a_top_without_its_oscillator():
         settling.settling_subckt("* no subcircuit here\n")
 
 
+# PLL WITH A METER ON EVERY SUPPLY
+
+def test_metered_copy_differs_from_the_top_netlist_only_in_the_supplies():
+    metered = settling.metered_subckt(PLL).splitlines()
+    meters = [line for line in metered if line.startswith("vmeter_")]
+    assert meters == [f"vmeter_{cell} vdd vdd_{cell} 0" for cell in settling.SUPPLIED_CELLS]
+
+    # without its meters, and with every block's pin back on vdd, the copy is the top netlist line for line
+    restored = [line for line in metered if not line.startswith("vmeter_")]
+    for cell in settling.SUPPLIED_CELLS:
+        fed = [index for index, line in enumerate(restored) if line.split()[:2] == [f"x{cell}", f"vdd_{cell}"]]
+        assert len(fed) == 1
+        restored[fed[0]] = restored[fed[0]].replace(f" vdd_{cell} ", " vdd ", 1)
+    assert restored == PLL.splitlines()
+    assert not any(f"vdd_{cell}" in line for line in restored for cell in settling.SUPPLIED_CELLS)
+
+
+def test_metered_copy_refuses_current_that_no_meter_carries():
+    with pytest.raises(MeasureError, match="cdecouple"):
+        settling.metered_subckt(PLL.replace("cw_vmid vmid vss 20f", "cw_vmid vmid vss 20f\ncdecouple vdd vss 1p"))
+    with pytest.raises(MeasureError, match="counter"):
+        settling.metered_subckt(PLL.replace("xcounter vdd vss div2 mode1 mode0 fb counter\n", ""))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc clk_out outbuf", "xoutbuf vss vdd osc clk_out outbuf"))
+    with pytest.raises(MeasureError, match="not one of the metered"):
+        settling.metered_subckt(PLL.replace("xlpf vctrl vss lpf", "xlpf vctrl vss lpf\nxspare vdd vss spare"))
+    with pytest.raises(MeasureError, match="continues"):
+        settling.metered_subckt(PLL.replace("xpfd vdd vss ref fb", "xpfd vdd vss ref\n+ fb"))
+
+
 # BEHAVIOURAL RING AND DIVIDERS
 
 def test_ratio_table_follows_the_curve():
