@@ -136,8 +136,9 @@ and the test or run that covers it. The last column says whether that test or ru
      - minor
      - The transistor loop ran only at N = 20, while the widest loop is N = 16 at ff_cold.
      - Run N = 16 at ff_cold once with the trim from the table.
-     - a recorded run outside CI
-     - no (listed in signoff/pending)
+     - a recorded run outside CI: `make loop-n16-ff-cold` (Transistor loop runs, section "N = 16 at
+       ff_cold"), band 7 and trim 5, locked and settled on the Johnson counter
+     - yes
    * - R-17
      - minor
      - A bias enabled without fast is still 8% low after 8 us, so a restart that re-enables it without fast

@@ -177,6 +177,9 @@ bench.
 `make sim` says how long it will take when it starts, and ends with its plot whenever the simulation ran. Rows
 of that run which are missed are printed as signoff reports them. `make phase-noise` reruns bench model at tt
 and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI.
+`make loop-n16-ff-cold` runs the whole transistor loop at N = 16 and ff_cold with the table's trim, outside CI,
+through a copy of signoff/strake.toml under build/loop_n16 that holds a bench of its own (Transistor loop
+runs, section "N = 16 at ff_cold").
 
 ### CI time
 
@@ -203,7 +206,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 | bench | what it runs | figures |
 |---|---|---|
-| loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw, settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
+| loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
 | model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band on one stepped deck at 0.5 V and one at 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
@@ -226,6 +229,12 @@ in strake/measure.py: over 10 reference cycles every fb − ref offset is within
 at most 50 ps, and the mean fb period is within 0.1% of the reference period. It must hold over the 10 cycles
 ahead of the step and over the last 10 cycles of the run, on the whole transistor loop at tt and on the settling run at the other corners. There the ten transistor cycles must also count N ring cycles in every fb period, and vctrl on C1 must rise while fb lags and fall while it leads, each by more than half the charge of one 2 ns pulse, with the phase error shrinking by more than 200 ps in each phase.
 
+Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
+run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
+the original. It prints power_CELL_mw for bias, pfd, cpump, vtoi, ring, outbuf, prescaler and counter over the
+window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
+or the bench fails.
+
 Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
 must make its row fail:
 
@@ -244,7 +253,8 @@ must make its row fail:
 - Only the ring is drawn. The other blocks are schematics with estimated wire loads, and so is the wiring
   between blocks, the ring's output among it.
 - The controller has not been through the OpenROAD flow, so its area, timing and routing are not known.
-- The transistor loop has run only at N = 20 (design review R-16). The model covers N = 16, 18 and 20.
+- CI runs the transistor loop at N = 20 only. N = 16 at ff_cold, the widest loop, was run once outside CI
+  and locked (design review R-16), and N = 18 has not run on transistors. The model covers N = 16, 18 and 20.
 - The whole transistor loop runs at tt alone. At the other four corners bench loop runs the specification's
   split: a settling run of the transistor bias, PFD, pump and filter with the ring and dividers behavioural and
   fitted to the band's curve at that corner, which gives the lock, static phase error and agreement figures
@@ -261,3 +271,4 @@ must make its row fail:
 - doc/jitter.md: how the random jitter is estimated, its sources and the second method's check.
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
 - doc/failures.md: each design failure met, with its cause and fix, and every attempt at a missed row.
+- doc/loop_runs.md: transistor loop runs made outside CI, and supply power by block at tt.

@@ -333,6 +333,16 @@ band 2, trim 8).
 - The bench now locks for 20 cycles and runs 1.3 us after the step (bench loop, schematic, each corner through
   `signoff sim`). Settling error and overshoot error: tt 0.45% and 7.0%, ss_hot 0.51% and 7.3%, ff_cold 0.18%
   and 5.0%, ss_cold 11.0% and 5.8%, ff_hot 0.23% and 6.9%. A bench loop run costs 11 to 13 minutes of CPU.
+- The supply meters of the whole loop at tt (a 0 V source in each block's vdd pin, in the run's own copy of
+  the top netlist) left the circuit as it was but moved overshoot_error_pct from 8.98 to 19.42%, 0.6 points
+  from the row's limit (`signoff sim signoff/strake.toml loop --corner tt`, ring extracted, the rest
+  schematic, commit 2a73b29 against 6a375d4, run side by side). The transistor run's overshoot went from 10.07
+  to 11.10% and the model's from 9.17 to 8.94%, on 45,214 against 45,233 time points. The cause is the
+  transistor run's own edge scatter. In lock its offsets spread by 19 to 24 ps from cycle to cycle, at a 40 ps
+  maximum step, and one point of overshoot on the 2 ns step is 20 ps, so the row's 20% of a 10% overshoot is
+  about two such spreads. The meters were kept, since the datasheet needs power by block from this run. The
+  row's margin at tt is not fixed yet: a smaller step around the fb edges, or an overshoot read from a fit
+  of the response in place of its largest sample, would lower the scatter.
 
 ## Random jitter
 

@@ -1,0 +1,84 @@
+# Transistor loop runs
+
+CI runs the whole transistor loop at tt alone, at N = 20 with the trim at its reset code (bench loop). The
+runs below were made outside CI on the same bench, through `signoff sim`, each in a run folder of its own. Every
+figure is from the transistor loop with the ring extracted and the rest schematic, and every model figure is
+from the loop model fitted by the same run.
+
+## N = 16 at ff_cold
+
+The widest loop is N = 16 at ff_cold (design review, R-16). We ran it once with the band that the bench's
+search gives at that corner and the trim that the trim table holds for N = 16 and that band.
+
+- Command: `make loop-n16-ff-cold`, which writes build/loop_n16/strake.toml, a copy of signoff/strake.toml
+  with a bench loop_n16 of its own (`benches/loop.py loop --divide 16 --trim table --whole`), and runs
+  `signoff sim build/loop_n16/strake.toml loop_n16 --corner ff_cold --out build/loop_n16/sim`.
+- Commit d95547a, 23 December 2026, on this machine with other simulations running beside it.
+- Corner ff_cold (ff, 1.89 V, −40 °C), N = 16 (mode 0), target 0.8 GHz.
+- Band 7. The search at vmid (0.8925 V) read 0.9231 GHz on band 7, a count of 73 against the target, so
+  every bit stayed set.
+- Trim 5, from the table at address {mode 0, band 7}.
+- Source: transistor loop, ring extracted, the rest schematic.
+
+The counter in this run is the Johnson counter of analog/counter.spice. A TSPC synchronous counter with
+terminal-count decode is being built in its place, and this run has not been repeated on it.
+
+| figure | value |
+|---|---|
+| vctrl preset | 0.7093 V |
+| oscillator gain at the preset | 0.6245 GHz/V |
+| pump current at trim 5, up and down | 22.675 and 22.775 µA |
+| locked (ahead of the step and over the last 10 cycles) | yes |
+| last 10 cycles: largest offset, spread, fb period error | 60.69 ps, 31.23 ps, −0.016% |
+| spread of the 10 cycles ahead of the step | 41.97 ps |
+| static phase error (ahead of the step, fb late) | 11.53 ps |
+| vctrl in lock | 0.7098 V |
+| PFD reset delay in lock | 164.7 ps |
+| settling into 5% after the 2 ns step, transistors and model | 828.6 and 836.4 ns |
+| overshoot, transistors and model | 15.46 and 13.17% |
+| settling_error_pct, overshoot_error_pct | 0.94 and 14.84% |
+| supply power over the last 10 cycles | 8.258 mW |
+| CPU time, transient and whole bench | 886.7 s and 914.9 s (15.2 minutes) |
+
+The loop locked and settled. Its offsets ahead of the step rose from −14 to +28 ps over those 10 cycles,
+so the loop was still pulling in slightly when the step came, and the 41.97 ps spread is 8 ps inside the lock
+criterion's 50 ps. Both agreement figures are inside the 20% of agreement_settling and agreement_overshoot,
+which do not judge this run. The run took 15 CPU-minutes, about half of what a whole loop at ff_cold was
+expected to cost. Power by block was added to the bench after this run, so it has the total only.
+
+## Supply power by block at tt
+
+The datasheet takes supply power by block from bench loop's whole transistor run at tt, over the same locked
+window as power_mw (the last 10 reference cycles). Each block's vdd pin is fed through a 0 V source in the
+run's own copy of the top netlist, so the blocks' currents add up to the supply's.
+
+- Command: `signoff sim signoff/strake.toml loop --corner tt --out build/sim_loop`, and once more with
+  `--out build/sim_loop_again` beside the same bench at the commit before the meters. Both runs printed the
+  same figures.
+- Commit 2a73b29, 23 December 2026. Corner tt (1.8 V, 25 °C), N = 20, band 2, trim 8.
+- Source: transistor loop, ring extracted, the rest schematic. The output buffer drives 150 fF.
+
+| block | power (mW) | share |
+|---|---|---|
+| bias | 0.100 | 1.4% |
+| pfd | 0.026 | 0.4% |
+| cpump | 0.161 | 2.2% |
+| vtoi | 3.045 | 42.3% |
+| ring | 2.876 | 40.0% |
+| outbuf | 0.833 | 11.6% |
+| prescaler | 0.115 | 1.6% |
+| counter | 0.040 | 0.6% |
+| sum of the blocks | 7.196 | |
+| supply (power_mw) | 7.196 | |
+
+The filter has no supply pin. A block's figure is what it draws at its own vdd pin, so current that the bias
+mirrors into another block is counted in the block whose pin supplies it.
+
+The meters change no device, but they add eight unknowns and move the solver's path. Beside the same bench at
+commit 6a375d4, both runs on the machine together, bench loop took 774.5 CPU-s against 743.1 (4.2% more), of
+which the transient 748.1 against 714.1 s (4.8% more), on 45,214 against 45,233 time points. The two
+transient decks of those runs, run again side by side in plain ngspice with the run's own .spiceinit, took
+802.1 and 794.9 CPU-s (0.9% more), so most of the bench's difference was the machine's load. The step figures
+moved within the transistor run's own scatter (settling 792.0 against 760.4 ns, overshoot 11.10 against
+10.07%, spread ahead of the step 19.27 against 23.92 ps), and overshoot_error_pct went from 8.98 to 19.42%
+(Design failures, section "Agreement of the model with the transistor loop").
