@@ -337,10 +337,11 @@ band 2, trim 8).
   the top netlist) left the circuit as it was but moved overshoot_error_pct from 8.98 to 19.42%, 0.6 points
   from the row's limit (`signoff sim signoff/strake.toml loop --corner tt`, ring extracted, the rest
   schematic, commit 2a73b29 against 6a375d4, run side by side). The transistor run's overshoot went from 10.07
-  to 11.10% and the model's from 9.17 to 8.94%, on 45,214 against 45,233 time points. The cause is the
-  transistor run's own edge scatter. In lock its offsets spread by 19 to 24 ps from cycle to cycle, at a 40 ps
-  maximum step, and one point of overshoot on the 2 ns step is 20 ps, so the row's 20% of a 10% overshoot is
-  about two such spreads. The meters were kept, since the datasheet needs power by block from this run. The
+  to 11.10% and the model's from 9.17 to 8.94%, on 45,214 against 45,233 time points. We take the cause to be
+  the transistor run's own edge scatter, which was not isolated further. In lock its offsets spread by 19 to
+  24 ps from cycle to cycle, at a 40 ps maximum step, and one point of overshoot on the 2 ns step is 20 ps, so
+  the row's 20% of a 10% overshoot is about two such spreads. Two runs of N = 16 at ff_cold that differ only
+  in the meters read static phase errors of 11.53 and 21.97 ps in the same way. The meters were kept, since the datasheet needs power by block from this run. The
   row's margin at tt is not fixed yet: a smaller step around the fb edges, or an overshoot read from a fit
   of the response in place of its largest sample, would lower the scatter.
 

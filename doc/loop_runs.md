@@ -7,44 +7,62 @@ from the loop model fitted by the same run.
 
 ## N = 16 at ff_cold
 
-The widest loop is N = 16 at ff_cold (design review, R-16). We ran it once with the band that the bench's
-search gives at that corner and the trim that the trim table holds for N = 16 and that band.
+The widest loop is N = 16 at ff_cold (design review, R-16). We ran it with the band that the bench's search
+gives at that corner and the trim that the trim table holds for N = 16 and that band, first at commit d95547a
+and then once more at commit f07d159, whose bench also prints power by block. Both runs used the same
+command and differ only in the supply meters.
 
 - Command: `make loop-n16-ff-cold`, which writes build/loop_n16/strake.toml, a copy of signoff/strake.toml
   with a bench loop_n16 of its own (`benches/loop.py loop --divide 16 --trim table --whole`), and runs
   `signoff sim build/loop_n16/strake.toml loop_n16 --corner ff_cold --out build/loop_n16/sim`.
-- Commit d95547a, 23 December 2026, on this machine with other simulations running beside it.
+- 23 December 2026, on this machine with other simulations running beside it.
 - Corner ff_cold (ff, 1.89 V, −40 °C), N = 16 (mode 0), target 0.8 GHz.
 - Band 7. The search at vmid (0.8925 V) read 0.9231 GHz on band 7, a count of 73 against the target, so
   every bit stayed set.
 - Trim 5, from the table at address {mode 0, band 7}.
 - Source: transistor loop, ring extracted, the rest schematic.
 
-The counter in this run is the Johnson counter of analog/counter.spice. A TSPC synchronous counter with
-terminal-count decode is being built in its place, and this run has not been repeated on it.
+The counter in these runs is the Johnson counter of analog/counter.spice. A TSPC synchronous counter with
+terminal-count decode is being built in its place, and the runs have not been repeated on it.
 
-| figure | value |
+| figure | d95547a | f07d159 |
+|---|---|---|
+| vctrl preset | 0.7093 V | 0.7093 V |
+| oscillator gain at the preset | 0.6245 GHz/V | 0.6245 GHz/V |
+| pump current at trim 5, up and down | 22.675 and 22.775 µA | the same |
+| locked (ahead of the step and over the last 10 cycles) | yes | yes |
+| last 10 cycles: largest offset, spread, fb period error | 60.69 ps, 31.23 ps, −0.016% | 55.18 ps, 27.31 ps, −0.006% |
+| spread of the 10 cycles ahead of the step | 41.97 ps | 33.99 ps |
+| static phase error (ahead of the step, fb late) | 11.53 ps | 21.97 ps |
+| vctrl in lock | 0.7098 V | 0.7098 V |
+| PFD reset delay in lock | 164.7 ps | 162.7 ps |
+| settling into 5% after the 2 ns step, transistors and model | 828.6 and 836.4 ns | 834.6 and 837.2 ns |
+| overshoot, transistors and model | 15.46 and 13.17% | 15.41 and 13.21% |
+| settling_error_pct, overshoot_error_pct | 0.94 and 14.84% | 0.31 and 14.25% |
+| supply power over the last 10 cycles | 8.258 mW | 8.257 mW |
+| CPU time, transient and whole bench | 886.7 and 914.9 s | 796.1 and 827.7 s |
+
+The loop locked and settled in both runs. In the first, its offsets ahead of the step rose from −14 to +28 ps
+over those 10 cycles, so the loop was still pulling in slightly when the step came, and the 41.97 ps spread
+is 8 ps inside the lock criterion's 50 ps. The static phase error moved from 11.53 to 21.97 ps between two
+runs of one circuit. Only the solver's path differs between them, so we read the change as numerical scatter
+of the run's edge timing, whose steps are up to 40 ps. Both agreement figures are inside the 20% of agreement_settling and agreement_overshoot, which do
+not judge these runs. A run took 14 to 15 CPU-minutes, about half of what a whole loop at ff_cold was
+expected to cost.
+
+The second run's supply power by block, over the same window as power_mw:
+
+| block | power (mW) |
 |---|---|
-| vctrl preset | 0.7093 V |
-| oscillator gain at the preset | 0.6245 GHz/V |
-| pump current at trim 5, up and down | 22.675 and 22.775 µA |
-| locked (ahead of the step and over the last 10 cycles) | yes |
-| last 10 cycles: largest offset, spread, fb period error | 60.69 ps, 31.23 ps, −0.016% |
-| spread of the 10 cycles ahead of the step | 41.97 ps |
-| static phase error (ahead of the step, fb late) | 11.53 ps |
-| vctrl in lock | 0.7098 V |
-| PFD reset delay in lock | 164.7 ps |
-| settling into 5% after the 2 ns step, transistors and model | 828.6 and 836.4 ns |
-| overshoot, transistors and model | 15.46 and 13.17% |
-| settling_error_pct, overshoot_error_pct | 0.94 and 14.84% |
-| supply power over the last 10 cycles | 8.258 mW |
-| CPU time, transient and whole bench | 886.7 s and 914.9 s (15.2 minutes) |
-
-The loop locked and settled. Its offsets ahead of the step rose from −14 to +28 ps over those 10 cycles,
-so the loop was still pulling in slightly when the step came, and the 41.97 ps spread is 8 ps inside the lock
-criterion's 50 ps. Both agreement figures are inside the 20% of agreement_settling and agreement_overshoot,
-which do not judge this run. The run took 15 CPU-minutes, about half of what a whole loop at ff_cold was
-expected to cost. Power by block was added to the bench after this run, so it has the total only.
+| bias | 0.126 |
+| pfd | 0.028 |
+| cpump | 0.191 |
+| vtoi | 3.447 |
+| ring | 3.601 |
+| outbuf | 0.727 |
+| prescaler | 0.101 |
+| counter | 0.036 |
+| sum of the blocks | 8.257 |
 
 ## Supply power by block at tt
 
