@@ -2,32 +2,16 @@
 
 .param fclk_ghz = 0.525
 .param tclk = {1e-9/fclk_ghz}
-.param tdel = 1n
-.param mode = 0
-.param state = 0
-.param ncycles = 2
-.param tstop = {tdel + ncycles*tclk}
-
-* STATE PRESET
-* state = q0 + 2 q1 + 4 q2 + 8 q3 + 16 q4, and each qn node holds the complement
-.param b0 = {state - 2*floor(state/2)}
-.param b1 = {floor(state/2) - 2*floor(state/4)}
-.param b2 = {floor(state/4) - 2*floor(state/8)}
-.param b3 = {floor(state/8) - 2*floor(state/16)}
-.param b4 = {floor(state/16)}
-.ic v(xcnt.q0)={vdd*b0} v(xcnt.qn0)={vdd*(1-b0)}
-.ic v(xcnt.q1)={vdd*b1} v(xcnt.qn1)={vdd*(1-b1)}
-.ic v(xcnt.q2)={vdd*b2} v(xcnt.qn2)={vdd*(1-b2)}
-.ic v(xcnt.q3)={vdd*b3} v(xcnt.qn3)={vdd*(1-b3)}
-.ic v(xcnt.q4)={vdd*b4} v(xcnt.qn4)={vdd*(1-b4)}
+.param tdel = 0.5n
+.param trel = 0.2n
+.csparam supply = {vdd}
+.csparam tclk = {tclk}
+.csparam tdel = {tdel}
 
 * SUPPLY AND MODE BITS
 Vdd vdd 0 {vdd}
-Vfclk par_fclk 0 {fclk_ghz}
-Vtdel par_tdel 0 {tdel*1e9}
-Vncycles par_ncycles 0 {ncycles}
-Vm1 mode1 0 {vdd*floor(mode/2)}
-Vm0 mode0 0 {vdd*(mode - 2*floor(mode/2))}
+Vm1 mode1 0 0
+Vm0 mode0 0 0
 
 * CLOCK, low until the first rising edge at tdel, through a buffer like the prescaler's
 Vsrc src 0 PULSE({vdd} 0 {tdel} 50p 50p {tclk/2-50p} {tclk})
@@ -40,15 +24,58 @@ Cwire_fb fb 0 10f
 XMPl fbl fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNl fbl fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-.save v(fb) v(vdd) v(par_fclk) v(par_tdel) v(par_ncycles)
-.save v(xcnt.q0) v(xcnt.q1) v(xcnt.q2) v(xcnt.q3) v(xcnt.q4)
+* STATE PRESET
+* Every latch node is tied to its preset level until trel, ahead of the first clock edge, and the control
+* block sets the levels of each start. The circuit is loaded once, because a reset reloads every
+* transistor and took over half of each start's CPU time. While the clock is low every flip-flop's first
+* stage holds the complement of its next state, its precharged node sits at vdd and qn holds the
+* complement of its bit. The output follows tcn.
+.model preset sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Vrel rel 0 PWL(0 1 {trel} 1 {trel+10p} 0)
+Vp_q0 p_q0 0 0
+Vp_qn0 p_qn0 0 0
+Vp_a0 p_a0 0 0
+Vp_q1 p_q1 0 0
+Vp_qn1 p_qn1 0 0
+Vp_a1 p_a1 0 0
+Vp_q2 p_q2 0 0
+Vp_qn2 p_qn2 0 0
+Vp_a2 p_a2 0 0
+Vp_q3 p_q3 0 0
+Vp_qn3 p_qn3 0 0
+Vp_a3 p_a3 0 0
+Vp_tcn p_tcn 0 0
+Vp_a4 p_a4 0 0
+Vp_fb p_fb 0 0
+Sq0 xcnt.q0 p_q0 rel 0 preset
+Sqn0 xcnt.qn0 p_qn0 rel 0 preset
+Sa0 xcnt.a0 p_a0 rel 0 preset
+Sb0 xcnt.b0 vdd rel 0 preset
+Sq1 xcnt.q1 p_q1 rel 0 preset
+Sqn1 xcnt.qn1 p_qn1 rel 0 preset
+Sa1 xcnt.a1 p_a1 rel 0 preset
+Sb1 xcnt.b1 vdd rel 0 preset
+Sq2 xcnt.q2 p_q2 rel 0 preset
+Sqn2 xcnt.qn2 p_qn2 rel 0 preset
+Sa2 xcnt.a2 p_a2 rel 0 preset
+Sb2 xcnt.b2 vdd rel 0 preset
+Sq3 xcnt.q3 p_q3 rel 0 preset
+Sqn3 xcnt.qn3 p_qn3 rel 0 preset
+Sa3 xcnt.a3 p_a3 rel 0 preset
+Sb3 xcnt.b3 vdd rel 0 preset
+Stcn xcnt.tcn p_tcn rel 0 preset
+Sa4 xcnt.a4 p_a4 rel 0 preset
+Sb4 xcnt.b4 vdd rel 0 preset
+Sfb fb p_fb rel 0 preset
+
+.save v(fb)
+.save v(xcnt.q0) v(xcnt.q1) v(xcnt.q2) v(xcnt.q3) v(xcnt.tcn)
 .option method=trap
-.tran {tclk/20} {tstop}
 
 .control
 * Each start runs for two clocks and its state is read at the end of each, so every run shows the
 * transition out of its preset state and out of the state that the first clock reached. A run of three
-* whole periods from state 1 shows each mode's count sequence. Each unused state is then walked through
+* whole periods shows each mode's count sequence. Each unused state is then walked through
 * these transitions for 48 clocks and judged as a run of 48 clocks from it would be. That run, one a
 * start, cost about ten times the CPU time and gave the same figures at all five corners.
 setplot const
@@ -59,9 +86,9 @@ let bad_levels = 0
 let edge_errors = 0
 
 * TRANSISTOR RUNS
-* Each code is 32*mode + state. State 1 lies in every mode's count sequence and starts its long run,
-* and the unused states of the mode follow.
-foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 33 34 36 37 38 40 41 42 43 44 45 46 49 50 51 52 53 54 55 57 58 59 61 63 65 66 68 69 70 72 73 74 75 76 77 78 81 82 83 84 85 86 87 89 90 91 93 97 98 100 101 102 104 105 106 107 108 109 110 113 114 115 116 117 118 119 121 122 123 125
+* Each code is 32*mode + state. The long run of a mode starts from the state ahead of its terminal
+* state (6, 7, 8 and 8), and the unused states of the mode have a run each.
+foreach start 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 24 25 26 27 28 29 30 31 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 57 58 59 60 61 62 63 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 90 91 92 93 94 95 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 122 123 124 125 126 127
   let code = $start
   let m = floor(code/32)
   let s = code - 32*m
@@ -70,22 +97,70 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
     let period = 10
   end
   let ncycles = 2
-  if s = 1
-    let ncycles = 3*period + 2
+  if s = period - 2
+    let ncycles = 3*period + 1
   end
-  alterparam mode = $&m
-  alterparam state = $&s
-  alterparam ncycles = $&ncycles
-  reset
-  run
 
-  let tclk = 1e-9/v(par_fclk)[0]
-  let tdel = 1e-9*v(par_tdel)[0]
-  let half = v(vdd)[0]/2
-  let low = 0.25*v(vdd)[0]
-  let high = 0.75*v(vdd)[0]
+* Preset levels: state = q0 + 2 q1 + 4 q2 + 8 q3 + 16 tc, and d holds each flip-flop's next state
+  let b = vector(5)*0
+  let bit = 0
+  while bit < 5
+    let b[bit] = floor(s/2^bit) - 2*floor(s/2^(bit + 1))
+    let bit = bit + 1
+  end
+  let m1 = floor(m/2)
+  let m0 = m - 2*m1
+  let d = vector(5)*0
+  let d[0] = (1 - b[4])*(1 - b[0])
+  let d[1] = (1 - b[4])*(b[1] + b[0] - 2*b[1]*b[0])
+  let d[2] = b[2] + b[1]*b[0] - 2*b[2]*b[1]*b[0]
+  let d[3] = (1 - b[4])*(b[3] + b[2]*b[1]*b[0] - b[3]*b[2]*b[1]*b[0])
+  let early = b[2]*b[1]*((1 - m1)*(1 - m0)*(1 - b[0]) + (1 - m1)*m0*b[0])
+  let late = m1*b[3]*(1 - b[0])
+  let d[4] = early + late - early*late
+  let level_q0 = supply*b[0]
+  let level_q1 = supply*b[1]
+  let level_q2 = supply*b[2]
+  let level_q3 = supply*b[3]
+  let level_fb = supply*b[4]
+  let level_qn0 = supply*(1 - b[0])
+  let level_qn1 = supply*(1 - b[1])
+  let level_qn2 = supply*(1 - b[2])
+  let level_qn3 = supply*(1 - b[3])
+  let level_tcn = supply*(1 - b[4])
+  let level_a0 = supply*(1 - d[0])
+  let level_a1 = supply*(1 - d[1])
+  let level_a2 = supply*(1 - d[2])
+  let level_a3 = supply*(1 - d[3])
+  let level_a4 = supply*(1 - d[4])
+  let mode_high = supply*m1
+  let mode_low = supply*m0
+  alter vm1 dc = $&mode_high
+  alter vm0 dc = $&mode_low
+  alter vp_q0 dc = $&level_q0
+  alter vp_qn0 dc = $&level_qn0
+  alter vp_a0 dc = $&level_a0
+  alter vp_q1 dc = $&level_q1
+  alter vp_qn1 dc = $&level_qn1
+  alter vp_a1 dc = $&level_a1
+  alter vp_q2 dc = $&level_q2
+  alter vp_qn2 dc = $&level_qn2
+  alter vp_a2 dc = $&level_a2
+  alter vp_q3 dc = $&level_q3
+  alter vp_qn3 dc = $&level_qn3
+  alter vp_a3 dc = $&level_a3
+  alter vp_tcn dc = $&level_tcn
+  alter vp_a4 dc = $&level_a4
+  alter vp_fb dc = $&level_fb
+  let tstep = tclk/20
+  let tstop = tdel + ncycles*tclk
+  tran $&tstep $&tstop
 
-* State at the end of each clock, and the clocks whose edge raised q1
+  let half = supply/2
+  let low = 0.25*supply
+  let high = 0.75*supply
+
+* State at the end of each clock, and the clocks whose edge raised tc
   let rises = vector(ncycles + 1)*0
   let nrises = 0
   let before = s
@@ -98,7 +173,7 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
     let levels[1] = v(xcnt.q1)[index]
     let levels[2] = v(xcnt.q2)[index]
     let levels[3] = v(xcnt.q3)[index]
-    let levels[4] = v(xcnt.q4)[index]
+    let levels[4] = supply - v(xcnt.tcn)[index]
     let after = 0
     let weight = 1
     let bit = 0
@@ -123,9 +198,7 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
         echo "counter_states: in mode $&m state $&before went to $&after here and to another state in an earlier run"
       end
     end
-    let q1_before = floor(before/2) - 2*floor(before/4)
-    let q1_after = floor(after/2) - 2*floor(after/4)
-    if q1_after > q1_before
+    if floor(after/16) > floor(before/16)
       let rises[nrises] = k
       let nrises = nrises + 1
     end
@@ -133,7 +206,7 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
     let k = k + 1
   end
 
-* The output must rise in exactly the clocks where q1 rose.
+* The output must rise in exactly the clocks where tc rose.
   let r = 1
   while r <= nrises + 1
     let tedge = -1
@@ -155,7 +228,7 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
   end
 
 * A long run must show three whole periods of the count.
-  if s = 1
+  if s = period - 2
     let ok = 0
     if nrises >= 4
       let ok = 1
@@ -177,7 +250,7 @@ foreach start 1 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31
 end
 
 * RECOVERY FROM EACH UNUSED STATE
-* The walk runs 48 clocks from the preset state and takes the clock of each rise of q1, up to twelve.
+* The walk runs 48 clocks from the preset state and takes the clock of each rise of tc, up to twelve.
 let all_recover_ok = 1
 if length(next_state) <> 128
   echo "counter_states: the transition table does not hold the 128 codes"
@@ -186,7 +259,7 @@ end
 let worst_cycles = 0
 let runs = 0
 let ncycles = 48
-foreach start 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 34 36 37 38 40 41 42 43 44 45 46 49 50 51 52 53 54 55 57 58 59 61 63 66 68 69 70 72 73 74 75 76 77 78 81 82 83 84 85 86 87 89 90 91 93 98 100 101 102 104 105 106 107 108 109 110 113 114 115 116 117 118 119 121 122 123 125
+foreach start 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 24 25 26 27 28 29 30 31 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 57 58 59 60 61 62 63 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 90 91 92 93 94 95 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 122 123 124 125 126 127
   let code = $start
   let m = floor(code/32)
   let s = code - 32*m
@@ -208,9 +281,7 @@ foreach start 0 2 4 5 6 8 9 10 11 12 13 14 17 18 19 20 21 22 23 25 26 27 29 31 3
       let known = 0
       let after = now
     end
-    let q1_before = floor(now/2) - 2*floor(now/4)
-    let q1_after = floor(after/2) - 2*floor(after/4)
-    if q1_after > q1_before
+    if floor(after/16) > floor(now/16)
       if nedges < 12
         let cycle[nedges] = k
         let nedges = nedges + 1
