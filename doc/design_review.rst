@@ -122,9 +122,11 @@ and the test or run that covers it. The last column says whether that test or ru
      - minor
      - The counter is a Johnson counter whose feedback selects the length, not the TSPC synchronous counter
        with terminal-count decode that the specification asks for.
-     - Build the specified counter, or record the deviation after three recorded attempts.
-     - divider_at_speed and counter_recovery on the new counter
-     - no (listed in signoff/pending)
+     - A TSPC synchronous binary counter replaces it. The terminal count is decoded from the mode bits one
+       state early into its own TSPC flip-flop, which clears the count on the next edge and drives the
+       output, and mode 11 counts as mode 10.
+     - divider_at_speed and counter_recovery at all five corners
+     - yes
    * - R-15
      - serious
      - The pump's three amplifiers were checked only by transient steps, and the hold buffer overshot vmid

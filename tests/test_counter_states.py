@@ -9,18 +9,21 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "counter_states.sp"
 WALK_MARK = "* RECOVERY FROM EACH UNUSED STATE"
 
 
-def counter_logic(state, mode):
+def counter_logic(state, mode, bit3_cleared=True):
     """Next state of the counter's flip-flops, from the equations of analog/counter.spice."""
-    q = [(state >> bit) & 1 for bit in range(5)]
-    mode1 = mode >> 1
-    norm = int(mode == 0)
-    q0 = int((mode1 or not q[3]) and (norm or not q[4]))
-    bits = [q0, q[0], int(q[1] and (q[0] or q[2])), q[2], q[3]]
-    return sum(bit << index for index, bit in enumerate(bits))
+    q0, q1, q2, q3, tc = [(state >> bit) & 1 for bit in range(5)]
+    mode1, mode0 = mode >> 1, mode & 1
+    by8, by9 = int(not mode1 and not mode0), int(not mode1 and mode0)
+    bit0 = int(not tc and not q0)
+    bit1 = int(not tc and q1 != q0)
+    bit2 = q2 ^ (q1 & q0)
+    bit3 = int((not tc or not bit3_cleared) and (q3 or (q2 and q1 and q0)))
+    terminal = int((q2 and q1 and ((by8 and not q0) or (by9 and q0))) or (mode1 and q3 and not q0))
+    return bit0 | bit1 << 1 | bit2 << 2 | bit3 << 3 | terminal << 4
 
 
-def logic_table():
-    return [counter_logic(state, mode) for mode in range(4) for state in range(32)]
+def logic_table(**options):
+    return [counter_logic(state, mode, **options) for mode in range(4) for state in range(32)]
 
 
 def walk(tmp_path, table, sequence_ok=(1, 1, 1, 1), mismatches=0, bad_levels=0, edge_errors=0):
@@ -54,17 +57,17 @@ def starts(figures):
     return {name[len("recovers_ok_"):]: value for name, value in figures.items() if name.startswith("recovers_ok_")}
 
 
-def test_counter_logic_gives_the_long_run_figures(tmp_path):
-    # cycles_to_sequence of 48-clock transistor runs, one a start, at tt
+def test_counter_logic_gives_the_transistor_figures(tmp_path):
+    # cycles_to_sequence of bench counter_states at tt
     figures = walk(tmp_path, logic_table())
-    assert figures["cycles_to_sequence_m0_s0"] == 2
-    assert figures["cycles_to_sequence_m0_s5"] == 7
-    assert figures["cycles_to_sequence_m1_s2"] == 2
-    assert figures["cycles_to_sequence_m1_s31"] == 7
-    assert figures["cycles_to_sequence_m2_s9"] == 11
-    assert figures["cycles_to_sequence_m3_s4"] == 12
-    assert figures["cycles_to_sequence_m3_s21"] == 5
-    assert figures["worst_cycles_to_sequence"] == 12
+    assert figures["cycles_to_sequence_m0_s7"] == 8
+    assert figures["cycles_to_sequence_m0_s22"] == 5
+    assert figures["cycles_to_sequence_m1_s15"] == 1
+    assert figures["cycles_to_sequence_m1_s23"] == 10
+    assert figures["cycles_to_sequence_m2_s24"] == 11
+    assert figures["cycles_to_sequence_m3_s13"] == 2
+    assert figures["cycles_to_sequence_m3_s31"] == 10
+    assert figures["worst_cycles_to_sequence"] == 11
     assert figures["unused_states_run"] == 91
     assert len(starts(figures)) == 91 and set(starts(figures).values()) == {1}
     assert figures["all_recover_ok"] == 1
@@ -72,28 +75,22 @@ def test_counter_logic_gives_the_long_run_figures(tmp_path):
 
 def test_worst_is_found_first_and_last(tmp_path):
     table = logic_table()
-    chain = [0, 2, 4, 5, 6, 8, 9, 10, 11, 12, 13, 14, 17]  # unused states of mode 0, walked in turn
+    chain = [7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19]  # unused states of mode 0, walked in turn
     for state, after in zip(chain, chain[1:]):
         table[state] = after
     figures = walk(tmp_path, table)
     counts = [value for name, value in figures.items() if name.startswith("cycles_to_sequence_")]
-    assert figures["worst_cycles_to_sequence"] == max(counts) == figures["cycles_to_sequence_m0_s0"] > 12
+    assert figures["worst_cycles_to_sequence"] == max(counts) == figures["cycles_to_sequence_m0_s7"] > 12
     assert figures["all_recover_ok"] == 1
 
     figures = walk(tmp_path, logic_table())
-    assert figures["worst_cycles_to_sequence"] == figures["cycles_to_sequence_m3_s4"] == 12
+    assert figures["worst_cycles_to_sequence"] == figures["cycles_to_sequence_m3_s26"] == 11
 
 
 def test_parasitic_loop_fails(tmp_path):
-    # the plain Johnson counter, next q2 = q1, has a loop of period 3 in mode 01
-    table = logic_table()
-    for mode in range(4):
-        for state in range(32):
-            q = [(state >> bit) & 1 for bit in range(5)]
-            after = table[32 * mode + state]
-            table[32 * mode + state] = (after & ~4) | (q[1] << 2)
-    figures = walk(tmp_path, table)
-    assert 0 in starts(figures).values()
+    # bit 3 not cleared by tc holds mode 10 in states 8 to 15, where tc rises every eighth clock
+    figures = walk(tmp_path, logic_table(bit3_cleared=False))
+    assert starts(figures)["m2_s9"] == 0
     assert figures["all_recover_ok"] == 0
 
 
@@ -109,9 +106,9 @@ def test_wrong_period_fails_its_mode(tmp_path):
 
 def test_missing_transition_fails(tmp_path):
     table = logic_table()
-    table[32 * 2 + 4] = -1
+    table[32 * 2 + 12] = -1
     figures = walk(tmp_path, table)
-    assert starts(figures)["m2_s4"] == 0
+    assert starts(figures)["m2_s12"] == 0
     assert figures["all_recover_ok"] == 0
 
 

@@ -78,6 +78,12 @@ def test_inverter_chain_both_ways():
     assert jitter.inverter_chain(CHAIN, "gate", "far", forward=False) == [("in", "mid"), ("mid", "far")]
 
 
+def test_divider_edge_is_the_counter_output_stage():
+    text = "".join((ROOT / "analog" / f"{cell}.spice").read_text() for cell in ("pfd", "counter"))
+    divider = [stage for stage in jitter.edge_stages(text) if stage[0] == "divider" and stage[1].startswith("xcounter.")]
+    assert divider == [("divider", "xcounter.tcn", "xcounter.tcn", "fb", "fall")]
+
+
 # RAW FILES
 
 RAW = """Title: * test

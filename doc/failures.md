@@ -167,6 +167,45 @@ extracted layout.
 - The speed deck's stop time was nine times too long, and the unused-state deck captured too few output edges
   to judge mode 00 from state 5. Both decks were corrected.
 
+### TSPC synchronous counter
+
+The Johnson counter was replaced by a binary TSPC counter whose terminal count is decoded from the mode bits
+one state early and registered (design review R-14). The first netlist counted correctly at every corner, so
+the attempts below trade its speed margin for power. Attempts 1 and 2 were run on a scratch deck that is not
+kept: the counter alone from an inverter-buffered pulse at 0.75 GHz, mode 10, ss_hot, schematic. The old
+Johnson counter drew 0.061 mW on the same deck.
+
+- Attempt 1: first stages of 1 to 2 um PMOS and 0.84 to 1.26 um NMOS, stage-2 NMOS of 1.5 um. It divided
+  correctly up to 1.4 GHz at ss_hot, twice the clock it needs there, and drew 0.15 mW.
+- Attempt 2: first stages about two thirds as wide. 0.11 mW.
+- Attempt 3 (kept, commit cb76852): first stages of 0.5 to 1 um PMOS and 0.42 to 0.84 um NMOS, stage 2 of
+  0.84 um, with the flip-flops of q0 and tc a little wider because q0, qn0 and tcn drive most of the
+  next-state gates. 0.085 mW on the scratch deck, which counts correctly in every mode at 1.3, 1.0, 1.7,
+  1.05 and 1.56 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot (each corner's models, temperature and
+  supply set as signoff sets them), about 1.5 times the clock each corner needs. In `signoff sim signoff/strake.toml divider_speed --corner C` (schematic, ring extracted) every
+  mode divides correctly at all five corners, and the counter draws:
+
+  | corner | counter clock (GHz) | counter (mW) |
+  |---|---|---|
+  | tt | 0.871 | 0.100 to 0.102 |
+  | ss_hot | 0.672 | 0.073 to 0.075 |
+  | ff_cold | 1.128 | 0.138 to 0.142 |
+  | ss_cold | 0.702 | 0.049 to 0.054 |
+  | ff_hot | 1.043 | 0.147 to 0.151 |
+
+  `signoff sim signoff/strake.toml counter_states --corner C` gives all_recover_ok = 1 at all five corners,
+  with no transition mismatch or output edge error, and every unused state reaches the count within 11
+  clocks, as the counter's equations give.
+
+The unused-state deck took 38 s of CPU time at ss_hot on the new counter, where the old counter's took 22 s on
+the same machine. Most of each start's cost is its transient, about 55 ms a clock, and the rest is the reset
+that reloaded every transistor so that .ic could take the next start's levels. The deck now loads the circuit
+once and ties every latch node to a preset source through a switch that opens before the first clock edge,
+altering the sources for each start, and each mode's long run starts one state ahead of the terminal state, so
+three periods take 3N + 1 clocks. That gave 28.4 s at ss_hot, 28.2 s at tt and 26.5 s at ff_hot, and
+31.8 s at ff_cold and 34.9 s at ss_cold while bench model ran beside it. Note that
+`alter` does not substitute an indexed vector (`$&level[0]`), so each level is a vector of its own.
+
 ## PFD
 
 - True and complement outputs crossed 14 ps apart because the pass gate sat after the large driver. The pass
