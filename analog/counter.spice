@@ -17,6 +17,10 @@ XMN4 s9 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * when it is 0. qn holds the complement of the bit from the last rising clk edge and the inverter
 * after it gives q. The count runs 0, 1, 2 ... up to the terminal state, which tc marks, and tc
 * clears the count on the next edge. mode 11 counts as mode 10.
+* First stages are near minimum width, because the count still has half again the speed it needs at
+* every corner and most of the power goes into the precharged stage and the gates it loads. The
+* stage 3 NMOS are narrower than the stage 2 NMOS to keep the dip small on a qn that stays high
+* across an edge.
 
 * BIT 0, next q0 = tcn qn0
 XMP10 u0 tcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; two PMOS in series
