@@ -113,11 +113,11 @@ foreach start 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 24 25 26 27 28 29 3
   let d = vector(5)*0
   let d[0] = (1 - b[4])*(1 - b[0])
   let d[1] = (1 - b[4])*(b[1] + b[0] - 2*b[1]*b[0])
-  let d[2] = b[2] + b[1]*b[0] - 2*b[2]*b[1]*b[0]
+  let d[2] = (1 - b[4])*(b[2] + b[1]*b[0] - 2*b[2]*b[1]*b[0])
   let d[3] = (1 - b[4])*(b[3] + b[2]*b[1]*b[0] - b[3]*b[2]*b[1]*b[0])
   let early = b[2]*b[1]*((1 - m1)*(1 - m0)*(1 - b[0]) + (1 - m1)*m0*b[0])
   let late = m1*b[3]*(1 - b[0])
-  let d[4] = early + late - early*late
+  let d[4] = (1 - b[4])*(early + late - early*late)
   let level_q0 = supply*b[0]
   let level_q1 = supply*b[1]
   let level_q2 = supply*b[2]

@@ -123,8 +123,8 @@ and the test or run that covers it. The last column says whether that test or ru
      - The counter is a Johnson counter whose feedback selects the length, not the TSPC synchronous counter
        with terminal-count decode that the specification asks for.
      - A TSPC synchronous binary counter replaces it. The terminal count is decoded from the mode bits one
-       state early into its own TSPC flip-flop, which clears the count on the next edge and drives the
-       output, and mode 11 counts as mode 10.
+       state early into its own TSPC flip-flop, which drives the output and on the next edge clears the
+       count and itself. mode 11 counts as mode 10.
      - divider_at_speed and counter_recovery at all five corners
      - yes
    * - R-15

@@ -16,9 +16,9 @@ def counter_logic(state, mode, bit3_cleared=True):
     by8, by9 = int(not mode1 and not mode0), int(not mode1 and mode0)
     bit0 = int(not tc and not q0)
     bit1 = int(not tc and q1 != q0)
-    bit2 = q2 ^ (q1 & q0)
+    bit2 = int(not tc and q2 != (q1 and q0))
     bit3 = int((not tc or not bit3_cleared) and (q3 or (q2 and q1 and q0)))
-    terminal = int((q2 and q1 and ((by8 and not q0) or (by9 and q0))) or (mode1 and q3 and not q0))
+    terminal = int(not tc and ((q2 and q1 and ((by8 and not q0) or (by9 and q0))) or (mode1 and q3 and not q0)))
     return bit0 | bit1 << 1 | bit2 << 2 | bit3 << 3 | terminal << 4
 
 
@@ -38,7 +38,7 @@ def walk(tmp_path, table, sequence_ok=(1, 1, 1, 1), mismatches=0, bad_levels=0, 
         ".control",
         "op",
         "setplot const",
-        "compose next_state values " + " ".join(str(value) for value in table),
+        "compose next_state values " + " ".join(f"({value})" for value in table),  # a bare -1 would subtract
         "compose sequence_ok values " + " ".join(str(value) for value in sequence_ok),
         f"let mismatches = {mismatches}",
         f"let bad_levels = {bad_levels}",
@@ -58,16 +58,16 @@ def starts(figures):
 
 
 def test_counter_logic_gives_the_transistor_figures(tmp_path):
-    # cycles_to_sequence of bench counter_states at tt
+    # cycles_to_sequence of bench counter_states at every corner
     figures = walk(tmp_path, logic_table())
     assert figures["cycles_to_sequence_m0_s7"] == 8
-    assert figures["cycles_to_sequence_m0_s22"] == 5
+    assert figures["cycles_to_sequence_m0_s22"] == 8
     assert figures["cycles_to_sequence_m1_s15"] == 1
-    assert figures["cycles_to_sequence_m1_s23"] == 10
-    assert figures["cycles_to_sequence_m2_s24"] == 11
+    assert figures["cycles_to_sequence_m1_s23"] == 9
+    assert figures["cycles_to_sequence_m2_s24"] == 10
     assert figures["cycles_to_sequence_m3_s13"] == 2
     assert figures["cycles_to_sequence_m3_s31"] == 10
-    assert figures["worst_cycles_to_sequence"] == 11
+    assert figures["worst_cycles_to_sequence"] == 10
     assert figures["unused_states_run"] == 91
     assert len(starts(figures)) == 91 and set(starts(figures).values()) == {1}
     assert figures["all_recover_ok"] == 1
@@ -84,7 +84,7 @@ def test_worst_is_found_first_and_last(tmp_path):
     assert figures["all_recover_ok"] == 1
 
     figures = walk(tmp_path, logic_table())
-    assert figures["worst_cycles_to_sequence"] == figures["cycles_to_sequence_m3_s26"] == 11
+    assert figures["worst_cycles_to_sequence"] == figures["cycles_to_sequence_m3_s31"] == 10
 
 
 def test_parasitic_loop_fails(tmp_path):

@@ -123,7 +123,7 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
 | ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
 | prescaler | vdd vss clk out | TSPC divide-by-2 |
-| counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which clears the count on the next edge and drives out. Every unused state falls into the count within 11 clocks |
+| counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
 | outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
 | strake_ctrl | ref_clk rst_n fb addr wdata we rdata en fast hold band trim mode | start-up sequencer, three-step band search, trim table (rtl/trim_table.mem), lock detector with sticky loss of lock, register block; the fb-domain counter (strake_fb_counter) and synchroniser (strake_sync) are modules of their own |
 

@@ -171,40 +171,61 @@ extracted layout.
 
 The Johnson counter was replaced by a binary TSPC counter whose terminal count is decoded from the mode bits
 one state early and registered (design review R-14). The first netlist counted correctly at every corner, so
-the attempts below trade its speed margin for power. Attempts 1 and 2 were run on a scratch deck that is not
+attempts 1 to 3 trade its speed margin for power. Attempts 1 and 2 were run on a scratch deck that is not
 kept: the counter alone from an inverter-buffered pulse at 0.75 GHz, mode 10, ss_hot, schematic. The old
 Johnson counter drew 0.061 mW on the same deck.
 
 - Attempt 1: first stages of 1 to 2 um PMOS and 0.84 to 1.26 um NMOS, stage-2 NMOS of 1.5 um. It divided
   correctly up to 1.4 GHz at ss_hot, twice the clock it needs there, and drew 0.15 mW.
 - Attempt 2: first stages about two thirds as wide. 0.11 mW.
-- Attempt 3 (kept, commit cb76852): first stages of 0.5 to 1 um PMOS and 0.42 to 0.84 um NMOS, stage 2 of
+- Attempt 3 (commit cb76852): first stages of 0.5 to 1 um PMOS and 0.42 to 0.84 um NMOS, stage 2 of
   0.84 um, with the flip-flops of q0 and tc a little wider because q0, qn0 and tcn drive most of the
-  next-state gates. 0.085 mW on the scratch deck, which counts correctly in every mode at 1.3, 1.0, 1.7,
-  1.05 and 1.56 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot (each corner's models, temperature and
-  supply set as signoff sets them), about 1.5 times the clock each corner needs. In `signoff sim signoff/strake.toml divider_speed --corner C` (schematic, ring extracted) every
+  next-state gates. 0.085 mW on the scratch deck. Bit 2 and tc were not cleared by tc, because the count
+  never needs it. divider_at_speed and counter_recovery were met at all five corners, and bench loop met
+  its rows at tt, ss_hot, ss_cold and ff_hot. At ff_cold the ten transistor cycles failed
+  (transistor_count_ok = 0, transistor_sign_ok = 0, `signoff sim signoff/strake.toml loop --corner ff_cold`).
+  The operating point there leaves fb near 1.15 V and the state bits between the rails. The first fb rise
+  came at 3.3 ns from a terminal count met with q2 high, so the next count started at 4 and the first fb
+  period held 12 ring cycles instead of 20. ref is aligned to that first rise, so the loop never started in
+  lock.
+- Attempt 4 (kept): tc also clears bit 2 and itself, so every period after the first output pulse is exact
+  from any state, and tc never stays high for two clocks. This adds a series NMOS and a parallel PMOS to
+  those two first stages. The scratch deck still counts correctly in every mode at 1.3, 1.0, 1.7, 1.05 and
+  1.56 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot (each corner's models, temperature and supply set as
+  signoff sets them), about 1.5 times the clock each corner needs, and the power is unchanged. In
+  `signoff sim signoff/strake.toml divider_speed --corner C` (ring extracted, the rest schematic) every
   mode divides correctly at all five corners, and the counter draws:
 
   | corner | counter clock (GHz) | counter (mW) |
   |---|---|---|
-  | tt | 0.871 | 0.100 to 0.102 |
-  | ss_hot | 0.672 | 0.073 to 0.075 |
-  | ff_cold | 1.128 | 0.138 to 0.142 |
-  | ss_cold | 0.702 | 0.049 to 0.054 |
-  | ff_hot | 1.043 | 0.147 to 0.151 |
+  | tt | 0.871 | 0.101 to 0.102 |
+  | ss_hot | 0.672 | 0.074 to 0.075 |
+  | ff_cold | 1.128 | 0.140 to 0.142 |
+  | ss_cold | 0.702 | 0.070 to 0.071 |
+  | ff_hot | 1.043 | 0.149 to 0.152 |
 
-  `signoff sim signoff/strake.toml counter_states --corner C` gives all_recover_ok = 1 at all five corners,
-  with no transition mismatch or output edge error, and every unused state reaches the count within 11
-  clocks, as the counter's equations give.
+  `signoff sim signoff/strake.toml counter_states --corner C` (schematic) gives all_recover_ok = 1 at all
+  five corners, with no transition mismatch or output edge error, and every unused state reaches the count
+  within 10 clocks, as the counter's equations give. `signoff sim signoff/strake.toml loop --corner C` met every
+  row of bench loop at all five corners. At tt (whole transistor loop, ring extracted) lock_typical is 1,
+  agreement_settling 1.05% and agreement_overshoot 13.05%, where the Johnson counter gave 0.21% and 8.98%
+  in CI's run of e427592. At the other corners the ten transistor cycles count 20 ring cycles in every fb
+  period, and fb's first rise comes at 3.3 to 19.6 ns, within the bench's 25 ns (19.6 ns at ss_cold).
+  `signoff sim signoff/strake.toml model --corner tt` gives random_jitter 5.947 ps, with the divider's
+  share 0.021 ps.
 
 The unused-state deck took 38 s of CPU time at ss_hot on the new counter, where the old counter's took 22 s on
 the same machine. Most of each start's cost is its transient, about 55 ms a clock, and the rest is the reset
 that reloaded every transistor so that .ic could take the next start's levels. The deck now loads the circuit
 once and ties every latch node to a preset source through a switch that opens before the first clock edge,
 altering the sources for each start, and each mode's long run starts one state ahead of the terminal state, so
-three periods take 3N + 1 clocks. That gave 28.4 s at ss_hot, 28.2 s at tt and 26.5 s at ff_hot, and
-31.8 s at ff_cold and 34.9 s at ss_cold while bench model ran beside it. Note that
-`alter` does not substitute an indexed vector (`$&level[0]`), so each level is a vector of its own.
+three periods take 3N + 1 clocks. On attempt 4 it took 24 to 31 s a corner, each run with a bench loop run
+beside it. Note that `alter` does not substitute an indexed vector (`$&level[0]`), so each level is a vector
+of its own.
+
+The tests of the deck's recovery walk passed a transition table to `compose ... values` as bare numbers, and
+ngspice reads "12 -1" as one value, 11. The table came out one entry short, so the test of a missing
+transition failed for the length check, not for the missing transition. Each value is now in parentheses.
 
 ## PFD
 
