@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -47,6 +47,26 @@ jitter-check: deps layout
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout
 	$(PYTHON) tools/ring_drift.py
+
+# SHORT BENCHES AT THE CROSSINGS, OUTSIDE CI
+# A generated copy of signoff/strake.toml adds the crossing corners, and each bench runs once a corner in its
+# own folder, two at a time. BENCHES=... and CORNERS=... narrow a rerun, which rewrites the table of doc/crossings.md
+# from whatever runs build/crossings holds.
+CROSSING_BENCHES := bias_start_dc bias_startup_fast bias_startup_slow bias_dc bias_filter pfd_transfer cpump_dc \
+  cpump_hold cpump_pulse pump_amps counter_states divider_speed outbuf ring
+CROSSING_CORNERS := $(shell $(PYTHON) tools/crossing_config.py --names)
+BENCHES ?= $(CROSSING_BENCHES)
+CORNERS ?= $(CROSSING_CORNERS)
+
+crossings: deps layout
+	$(PYTHON) tools/crossing_config.py signoff/strake.toml build/crossings/strake_crossings.toml
+	$(PYTHON) tools/crossings.py run --config build/crossings/strake_crossings.toml --jobs 2 \
+	  --benches "$(BENCHES)" --corners "$(CORNERS)"
+	$(MAKE) crossings-doc
+
+crossings-doc:
+	$(PYTHON) tools/crossings.py collect --config build/crossings/strake_crossings.toml \
+	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
 deps: build/.deps
 

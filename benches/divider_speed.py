@@ -2,7 +2,7 @@ import re
 import sys
 
 from strake import measure, spice
-from strake.bench import ROOT, band_levels, corner_from_environment, stepped
+from strake.bench import ROOT, band_levels, corner_from_environment, stepped_or_slower
 from strake.measure import MeasureError
 
 DECK = ROOT / "benches" / "divider_speed.sp"
@@ -34,8 +34,10 @@ def main():
 
     # TARGET FROM THE RING'S CLAMPED MAXIMUM
     # The ring starts from its operating point at vctrl = vdd, where the V-to-I already sits at its clamp. The
-    # deck keeps a 10 ps step, because a coarser one reads the ring slow and would ease the target.
-    (ring_max,), _ = stepped(corner, band_levels(corner, [0], corner.vdd), "ring_max", max_step_ps=10)
+    # deck keeps a 10 ps step, because a coarser one reads the ring slow and would ease the target. Its window
+    # is sure to hold three rising edges only above about 1.7 GHz, so a slower ring (ff, 1.89 V and 125 C with
+    # high passives) runs again with a longer window.
+    (ring_max,), _ = stepped_or_slower(corner, band_levels(corner, [0], corner.vdd), "ring_max", max_step_ps=10)
     fin = MARGIN * ring_max
     print(f"ring_max_ghz = {ring_max / 1e9:.4f}")
     print(f"fin_ghz = {fin / 1e9:.4f}", flush=True)
