@@ -14,14 +14,14 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run one after the other, so that neither starves the other's time-outs, each on at most
+# The configurations run one after the other, so that none starves another's time-outs, each on at most
 # four cores. Eight jobs on this kind of machine take about twice the CPU time a job that one alone takes, and
 # four about 1.45 times (the same oscillator deck run side by side), so fewer jobs keep the CPU time near what
 # a two-core machine spends. bash's time keyword prints each one's wall and CPU time.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: layout
-	@status=0; for name in ring strake; do \
+	@status=0; for name in ring crossings strake; do \
 	  TIMEFORMAT="signoff/$$name.toml: %0R s of wall time, %0U s user and %0S s system CPU time"; \
 	  time signoff run -j $(JOBS) signoff/$$name.toml || status=1; \
 	done; exit $$status

@@ -1,3 +1,4 @@
+import os
 import shutil
 import tomllib
 from pathlib import Path
@@ -60,11 +61,35 @@ def test_garbled_table_fails(tmp_path, edit):
         crossings.read_table(table, "pfd_transfer", "sf_low_cold", rows())
 
 
+def test_unmeasured_row_is_a_miss():
+    record, figures, error = crossings.read_run(RUNS, "divider_speed", "ff_hot_rc_high", rows())
+    assert error is None and record["exit"] == 1
+    assert [(figure.row, figure.value, figure.status) for figure in figures] == [("divider_at_speed", "", "not measured")]
+    text = crossings.section(figures, {("divider_speed", "ff_hot_rc_high"): record}, {}, ["ff_hot_rc_high"], "run")
+    assert row_line(text, "divider_at_speed").split(" | ")[2] == "**not measured**"
+    assert "on commit abc1234, runs finished" in text
+
+
+def test_unmeasured_row_with_a_figure_is_garbled(tmp_path):
+    table = copy_run(tmp_path, "divider_speed-ff_hot_rc_high")
+    table.write_text(table.read_text().replace("| at least 1 |  |", "| at least 1 | 1 |"))
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_table(table, "divider_speed", "ff_hot_rc_high", rows())
+
+
 def test_missing_table_fails_the_run(tmp_path):
     table = copy_run(tmp_path, "pfd_transfer-sf_low_cold")
     table.unlink()
     record, figures, error = crossings.read_run(tmp_path, "pfd_transfer", "sf_low_cold", rows())
     assert record["exit"] == 1 and figures == [] and "does not exist" in error
+
+
+def test_record_without_its_commit_fails(tmp_path):
+    copy_run(tmp_path, "ring-ff_low_hot")
+    record = tmp_path / "ring-ff_low_hot.json"
+    record.write_text(record.read_text().replace('"commit"', '"version"'))
+    _, figures, error = crossings.read_run(tmp_path, "ring", "ff_low_hot", rows())
+    assert figures == [] and "names no commit" in error
 
 
 def test_run_never_made_is_reported():
@@ -95,19 +120,19 @@ def test_misses_are_marked_under_their_own_corner(corners):
         assert error is None
         figures += found
         records[("pfd_transfer", corner)] = record
-    text = crossings.section(figures, records, {}, corners, "make crossings", "abc1234")
+    text = crossings.section(figures, records, {}, corners, "make crossings")
     cells = dict(zip(corners, row_line(text, "pfd_up_skew").split(" | ")[2:4]))
     assert cells == {"sf_low_cold": "**7.8 missed**", "ff_low_hot": "1.97"}
     cells = dict(zip(corners, row_line(text, "pfd_down_skew").split(" | ")[2:4]))
     assert cells == {"sf_low_cold": "4.19", "ff_low_hot": "**5.6 missed**"}
     assert "| pfd_transfer | 2 | 8.2 | 8.8 | 17.0 |" in text
-    assert "abc1234" in text and "2026-12-23 08:01 UTC to 2026-12-23 08:02 UTC" in text
+    assert "commits abc1234, def5678, with changes to analog/pfd.spice not yet committed" in text
+    assert "2026-12-23 08:01 UTC to 2026-12-23 08:02 UTC" in text
 
 
-def test_collect_fails_on_a_missing_run_and_says_so(tmp_path, monkeypatch):
+def test_collect_fails_on_a_missing_run_and_says_so(tmp_path):
     for name in ["pfd_transfer-sf_low_cold", "ring-ff_low_hot"]:
         copy_run(tmp_path, name)
-    monkeypatch.setattr(crossings, "git", lambda *arguments: "")
     text, errors = crossings.collect(CONFIG, ["pfd_transfer", "ring"], ["sf_low_cold", "ff_low_hot"], tmp_path,
                                      "make crossings", root=CASES)
     assert set(errors) == {("pfd_transfer", "ff_low_hot"), ("ring", "sf_low_cold")}
@@ -138,3 +163,18 @@ def test_copy_adds_every_crossing_corner_once():
 def test_copy_refuses_an_unknown_corner():
     with pytest.raises(ValueError):
         crossing_config.crossing_config("", ["nokit_hot"])
+
+
+# RUNS
+
+def test_run_records_exit_log_and_commit(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "signoff"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho \"$*\"\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    record = crossings.run_one(Path("copy.toml"), "outbuf", "sf_low_cold", tmp_path)
+    assert record["exit"] == 3 and record["cpu_s"] >= 0 and record["commit"] == crossings.git("rev-parse", "--short", "HEAD")
+    assert (tmp_path / "outbuf-sf_low_cold.log").read_text().startswith(
+        f"sim copy.toml outbuf --corner sf_low_cold --out {tmp_path / 'outbuf-sf_low_cold'}")
+    assert crossings.read_run(tmp_path, "outbuf", "sf_low_cold", rows())[2].startswith("exit 3,")

@@ -18,6 +18,11 @@ STATUS = re.compile(r"^(met|missed) on the (schematic|layout|extracted\b.*)$")
 UNMEASURED = "not measured"
 
 
+# Paths whose changes alter a run's figures; a record names those that differed from its commit.
+SIMULATED = ["analog", "benches", "strake", "layout", "signoff/strake.toml", "signoff/strake.limits.toml",
+             "tools/crossing_config.py"]
+
+
 class CrossingError(Exception):
     pass
 
@@ -39,6 +44,9 @@ class Figure:
 def run_one(config, bench, corner, out):
     """One signoff sim of a bench at a corner in its own folder; its log, exit code and CPU time beside it."""
     name = f"{bench}-{corner}"
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = sorted(line.split(maxsplit=1)[1] for line in git("status", "--porcelain", "--untracked-files=no", "--", *SIMULATED)
+                     .splitlines())
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out / name)]
     started = time.monotonic()
     with open(out / f"{name}.log", "w") as log:
@@ -47,6 +55,7 @@ def run_one(config, bench, corner, out):
         process.returncode = os.waitstatus_to_exitcode(status)
     record = {"bench": bench, "corner": corner, "command": " ".join(command), "exit": process.returncode,
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - started, 1),
+              "commit": commit, "changed": changed,
               "finished": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     (out / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
@@ -134,6 +143,8 @@ def read_run(out, bench, corner, rows):
     if not record_path.is_file():
         return None, [], "not run"
     record = json.loads(record_path.read_text())
+    if not isinstance(record.get("commit"), str) or not isinstance(record.get("changed"), list):
+        return None, [], f"{record_path} names no commit"
     try:
         figures = read_table(out / name / "spec" / "table.md", bench, corner, rows)
         source = netlist_source(out / name / "netlists")
@@ -150,11 +161,16 @@ def git(*arguments):
     return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
 
 
-def section(figures, records, errors, corners, command, commit):
+def section(figures, records, errors, corners, command):
     """The generated part of doc/crossings.md."""
-    dates = sorted(record["finished"] for record in records.values() if record)
+    made = [record for record in records.values() if record]
+    dates = sorted(record["finished"] for record in made)
+    commits = sorted({record["commit"] for record in made})
+    changed = sorted({path for record in made for path in record["changed"]})
+    commit = (f"commit{'s' if len(commits) > 1 else ''} {', '.join(commits) or 'none'}"
+              + (f", with changes to {', '.join(changed)} not yet committed" if changed else ""))
     lines = [BEGIN, "",
-             f"Made by `{command}` on commit {commit}, runs finished {dates[0] if dates else 'never'}"
+             f"Made by `{command}` on {commit}, runs finished {dates[0] if dates else 'never'}"
              f"{' to ' + dates[-1] if len(dates) > 1 else ''}. "
              "Each figure and its status are signoff's own, from the run's spec/table.md. "
              "The source column names the netlists that signoff wrote for the runs. A missed row is in bold.", ""]
@@ -214,10 +230,7 @@ def collect(config, benches, corners, out, command, root=Path(".")):
             figures += found
             if error:
                 errors[(bench, corner)] = error
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no"):
-        commit += " with changes not yet committed"
-    return section(figures, records, errors, corners, command, commit), errors
+    return section(figures, records, errors, corners, command), errors
 
 
 def write_section(document, text):

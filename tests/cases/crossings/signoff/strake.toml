@@ -21,3 +21,9 @@ figure = "pfd_transfer.dn_skew_ps_0"
 max = 5
 unit = "ps"
 about = "crossing skew of dn against dnb in lock"
+
+[[spec]]
+name = "divider_at_speed"
+figure = "divider_speed.divides_ok"
+min = 1
+about = "prescaler and counter divide by 16, 18 and 20"

@@ -164,7 +164,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 ```
 make sim      # transistor loop at typical beside the model, and doc/lock_typical.png from its run
-make check    # unit tests, the ring's layout, then signoff run on signoff/ring.toml and signoff/strake.toml
+make check    # unit tests, the ring's layout, then signoff run on signoff/ring.toml, crossings.toml and strake.toml
 ```
 
 Both install the Python packages of requirements.txt first. They need ngspice, Icarus Verilog, Yosys, Magic, the
@@ -176,7 +176,9 @@ bench.
 
 `make sim` says how long it will take when it starts, and ends with its plot whenever the simulation ran. Rows
 of that run which are missed are printed as signoff reports them. `make phase-noise` reruns bench model at tt
-and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI.
+and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI. `make
+crossings` runs every block's short bench at the crossings beyond the five corners, also outside CI, and writes
+the table of doc/crossings.md.
 
 ### CI time
 
@@ -185,7 +187,7 @@ measured: an 8-vCPU AMD EPYC at 2.0 GHz with one thread a core. On a clean clone
 empty HOME it took 79.5 CPU-minutes and 26.0 minutes of wall time, of which signoff/strake.toml 75.2
 CPU-minutes. Before the benches were cut, the two sign-offs of commit ec7d88a took 405 CPU-minutes on the same
 machine with other work on it, and failed on time-outs. Sign-off runs at most four simulations at once
-(`make check JOBS=n` sets another count): with eight at once each took about twice its CPU time alone. The two configurations run one after the other. Every bench's time-out (its minutes in the
+(`make check JOBS=n` sets another count): with eight at once each took about twice its CPU time alone. The three configurations run one after the other. Every bench's time-out (its minutes in the
 configuration) is at least three times its wall time on that machine, and at the end .ci/run prints each
 run's wall and CPU time, time-out and margin, with any margin under three flagged, and the run's total CPU
 time. doc/failures.md, section "CI time", has the times before and after the benches were cut.
@@ -250,8 +252,10 @@ must make its row fail:
   fitted to the band's curve at that corner, which gives the lock, static phase error and agreement figures
   there, and ten cycles of the whole transistor loop started in lock, which check the count and the sign of the
   correction. The results table names the run of each figure.
-- The crossings beyond the five corners were run only in part. At sf, 1.71 V and −40 °C the PFD's up skew
-  (8.09 ps) and the output buffer's duty cycle (44.56%) fall outside the project's own rows.
+- At the crossings beyond the five corners (doc/crossings.md, run outside CI) the PFD's outputs cross up to
+  7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
+  did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,
+  which missed or stopped at crossings, were mended, and signoff/crossings.toml keeps those cases as rows.
 - Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are
   silent in transient. A second method outside CI agrees within a few percent on the ring's white noise.
 
@@ -261,3 +265,4 @@ must make its row fail:
 - doc/jitter.md: how the random jitter is estimated, its sources and the second method's check.
 - doc/design_review.rst: the review of the plan, with the test or run that covers each case.
 - doc/failures.md: each design failure met, with its cause and fix, and every attempt at a missed row.
+- doc/crossings.md: the short benches at the crossings of process, supply, temperature and passives, outside CI.

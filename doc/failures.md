@@ -375,6 +375,49 @@ band 2, trim 8).
   5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
   are saved.
 
+## Crossings
+
+The short benches ran once at fourteen crossings beyond the five corners (`make crossings` on commit 6a375d4
+with the crossings tools added, schematic, the ring extracted where a bench holds it). Three blocks missed a
+row or stopped there.
+
+- The output buffer's duty cycle read 44.56% at sf, 1.71 V and -40 C (row outbuf_duty, 45 to 55%). The duty
+  at the buffer's input was already 43.58%, set by the ring's minimum tap inverter, and the buffer's four
+  stages cancelled each other but for +1%. Attempt 1 (merged): the second stage grew from 1.2/3.0 um to
+  3.6/9.0 um, as large as the third. The first stage then drives a fan-out of 9, its slow edges move the duty
+  cycle against the tap's error, and the second stage adds little of its own. Over the five corners and the
+  fourteen crossings the duty is 48.42 to 52.42% (was 44.56 to 53.50%), the rise time at most 91.77 ps and
+  the fall time at most 91.86 ps (bench outbuf, schematic, `signoff sim signoff/strake.toml outbuf` at the
+  five corners and `make crossings`, both on commit 21e3de1). The buffer draws 0.79 mW at 1.05 GHz at that
+  crossing against 0.75 mW before. The crossing stays a row in signoff/crossings.toml.
+- Bench divider_speed stopped at ff, 1.89 V and 125 C with high passives: its deck for the ring's clamped
+  maximum found 2 rising edges in its 1.75 ns window and the row went unmeasured. The ring was running, at
+  1.4767 GHz as the mended bench reads it. The window holds three rising edges for certain only above
+  about 1.7 GHz, and at tt (1.58 GHz) and ss_hot (1.22 GHz) it had held three by the ring's phase alone. The
+  bench now reruns that deck with levels twice as long when the ring is too slow for the first one, as the
+  benches ring and retention do, and the row is met there (fin 1.6244 GHz, `make crossings` on commit
+  21e3de1). The five corners take the first deck as before. The crossing stays a row in
+  signoff/crossings.toml.
+- The PFD's outputs crossed further apart than the 5 ps rows allow: up against upb by 7.8 ps at sf, 1.71 V and
+  -40 C, 6.68 ps at fs, 1.71 V and -40 C and 6.06 ps at sf, 1.89 V and -40 C, and dn against dnb by 5.01 ps at
+  sf, 1.89 V and 125 C (bench pfd_transfer, schematic). At sf the complement's falling edge is late by 8 ps and
+  its rising edge early by 7 ps, and at fs the other way round. Its path is the pass gate and one inverter, so
+  each of its edges has one pull of a single type, while the true path has a pull of each type on every edge.
+  The widths were fitted at the five corners, where both types move together. Attempts on scratch copies of
+  the PFD, with a deck that adds the signed skew of each edge to bench pfd_transfer, at the five corners and
+  the ten crossings of process and supply:
+  1. Cross-coupled inverters on up and upb and on dn and dnb (0.42/0.84 um at minimum length): 28.04 ps on up
+     and 31.31 ps on dn at ss_hot, and at least 6.25 ps everywhere. At 0.42/0.42 um and 0.6 um length the
+     skew rose to 36.45 ps, because the pair slows the weaker complement driver most, as it did once at
+     ss_cold.
+  2. The eight output widths of each side refitted against all fifteen corners from their sensitivities, each
+     within 15% and the up and dn widths within 2 ps: worst 6.12 ps (up, sf, 1.71 V and -40 C), and ff_hot
+     rose to 5.2 ps, past a row that is met today.
+  3. A second refit from attempt 2: worst 6.27 ps (up at ss_cold), 6.15 ps at sf, 1.71 V and -40 C.
+  No attempt was merged. The PFD stays as it was, with 7.8 ps as the worst crossing figure, and the case is
+  listed in signoff/pending. A fix needs complementary outputs whose paths hold the same pull types on both
+  edges, which the present output stage cannot give.
+
 ## CI time
 
 - Before: `signoff run signoff/strake.toml` on a clean clone of commit ec7d88a, on this machine (8 vCPU AMD
