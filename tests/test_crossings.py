@@ -92,6 +92,13 @@ def test_record_without_its_commit_fails(tmp_path):
     assert figures == [] and "names no commit" in error
 
 
+@pytest.mark.parametrize("text", ["{", "[]", '{"bench": "ring"}'])
+def test_garbled_record_fails(tmp_path, text):
+    copy_run(tmp_path, "ring-ff_low_hot")
+    (tmp_path / "ring-ff_low_hot.json").write_text(text)
+    assert crossings.read_run(tmp_path, "ring", "ff_low_hot", rows())[:2] == (None, [])
+
+
 def test_run_never_made_is_reported():
     assert crossings.read_run(RUNS, "outbuf", "sf_low_cold", rows()) == (None, [], "not run")
 
@@ -137,7 +144,10 @@ def test_collect_fails_on_a_missing_run_and_says_so(tmp_path):
                                      "make crossings", root=CASES)
     assert set(errors) == {("pfd_transfer", "ff_low_hot"), ("ring", "sf_low_cold")}
     assert "- pfd_transfer at ff_low_hot: not run" in text
+    assert "| ring | 1 | 26.2 | 26.2 | 26.2 |" in text
     assert row_line(text, "band_high").split(" | ")[2:5] == ["·", "1.71", "ring extracted, the rest schematic"]
+    text, errors = crossings.collect(CONFIG, ["outbuf"], ["sf_low_cold"], tmp_path, "run", root=CASES)
+    assert "| outbuf | 0 | | | |" in text and errors == {("outbuf", "sf_low_cold"): "not run"}
 
 
 def test_section_replaces_only_its_own_part(tmp_path):

@@ -18,7 +18,7 @@ STATUS = re.compile(r"^(met|missed) on the (schematic|layout|extracted\b.*)$")
 UNMEASURED = "not measured"
 
 
-# Paths whose changes alter a run's figures; a record names those that differed from its commit.
+# Paths whose changes alter a run's figures. A record names those that differed from its commit.
 SIMULATED = ["analog", "benches", "strake", "layout", "signoff/strake.toml", "signoff/strake.limits.toml",
              "tools/crossing_config.py"]
 
@@ -45,14 +45,14 @@ def run_one(config, bench, corner, out):
     """One signoff sim of a bench at a corner in its own folder; its log, exit code and CPU time beside it."""
     name = f"{bench}-{corner}"
     commit = git("rev-parse", "--short", "HEAD")
-    changed = sorted(line.split(maxsplit=1)[1] for line in git("status", "--porcelain", "--untracked-files=no", "--", *SIMULATED)
-                     .splitlines())
+    status = git("status", "--porcelain", "--untracked-files=no", "--", *SIMULATED)
+    changed = sorted(line.split(maxsplit=1)[1] for line in status.splitlines())
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out / name)]
     started = time.monotonic()
     with open(out / f"{name}.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(wait_status)
     record = {"bench": bench, "corner": corner, "command": " ".join(command), "exit": process.returncode,
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - started, 1),
               "commit": commit, "changed": changed,
@@ -142,7 +142,12 @@ def read_run(out, bench, corner, rows):
     record_path = out / f"{name}.json"
     if not record_path.is_file():
         return None, [], "not run"
-    record = json.loads(record_path.read_text())
+    try:
+        record = json.loads(record_path.read_text())
+    except json.JSONDecodeError as error:
+        return None, [], f"{record_path}: {error}"
+    if not isinstance(record, dict) or not {"exit", "cpu_s", "finished"} <= set(record):
+        return None, [], f"{record_path} is not a run's record"
     if not isinstance(record.get("commit"), str) or not isinstance(record.get("changed"), list):
         return None, [], f"{record_path} names no commit"
     try:
@@ -173,7 +178,7 @@ def section(figures, records, errors, corners, command):
              f"Made by `{command}` on {commit}, runs finished {dates[0] if dates else 'never'}"
              f"{' to ' + dates[-1] if len(dates) > 1 else ''}. "
              "Each figure and its status are signoff's own, from the run's spec/table.md. "
-             "The source column names the netlists that signoff wrote for the runs. A missed row is in bold.", ""]
+             "The source column names the netlists that signoff wrote for the runs. A figure missed or not measured is in bold.", ""]
 
     # FIGURES
     order = []
@@ -214,6 +219,9 @@ def section(figures, records, errors, corners, command):
     total = 0.0
     for bench in benches:
         times = [record["cpu_s"] for (name, _), record in records.items() if name == bench and record]
+        if not times:
+            lines.append(f"| {bench} | 0 | | | |")
+            continue
         total += sum(times)
         lines.append(f"| {bench} | {len(times)} | {min(times):.1f} | {max(times):.1f} | {sum(times):.1f} |")
     lines += [f"| all | {sum(1 for record in records.values() if record)} | | | {total:.1f} |", "", END]
