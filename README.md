@@ -185,7 +185,9 @@ the table of doc/crossings.md.
 CI's whole run, .ci/run on a clean clone, is held to 100 CPU-minutes on the machine where its figures here were
 measured: an 8-vCPU AMD EPYC at 2.0 GHz with one thread a core. On a clean clone of commit e427592 with an
 empty HOME it took 79.5 CPU-minutes and 26.0 minutes of wall time, of which signoff/strake.toml 75.2
-CPU-minutes. Before the benches were cut, the two sign-offs of commit ec7d88a took 405 CPU-minutes on the same
+CPU-minutes. signoff/crossings.toml, added later, took 34 CPU-seconds alone (`signoff run -j 2` on commit
+890c458, SIGNOFF PASS), and the whole of .ci/run has not been timed again since. Before the benches were cut,
+the two sign-offs of commit ec7d88a took 405 CPU-minutes on the same
 machine with other work on it, and failed on time-outs. Sign-off runs at most four simulations at once
 (`make check JOBS=n` sets another count): with eight at once each took about twice its CPU time alone. The three configurations run one after the other. Every bench's time-out (its minutes in the
 configuration) is at least three times its wall time on that machine, and at the end .ci/run prints each

@@ -111,6 +111,7 @@ ff_hot_rc_high, where it takes 0 to 477 ns elsewhere, against the 1280 ns bias w
 ## CPU time
 
 The whole set is 196 runs and took about 33 CPU-minutes (the table above has the last run's own figures),
-about 16 minutes of wall time at two runs at once. The ring and divider benches take half of it. The rows
-kept in signoff/crossings.toml cost 35 CPU-seconds in CI (`signoff run -j 2 signoff/crossings.toml`, SIGNOFF
-PASS), so CI stays near 80 of its 100 CPU-minutes.
+about 16 minutes of wall time at two runs at once. The ring, divider and counter benches take three fifths of it. The rows
+kept in signoff/crossings.toml cost 34 CPU-seconds (`signoff run -j 2 signoff/crossings.toml` on commit
+890c458, SIGNOFF PASS), so CI should stay near 80 of its 100 CPU-minutes. The whole of .ci/run has not been
+timed with it.

@@ -389,7 +389,10 @@ row or stopped there.
   fourteen crossings the duty is 48.42 to 52.42% (was 44.56 to 53.50%), the rise time at most 91.77 ps and
   the fall time at most 91.86 ps (bench outbuf, schematic, `signoff sim signoff/strake.toml outbuf` at the
   five corners and `make crossings`, both on commit 21e3de1). The buffer draws 0.79 mW at 1.05 GHz at that
-  crossing against 0.75 mW before. The crossing stays a row in signoff/crossings.toml.
+  crossing against 0.75 mW before. Bench ring at the five corners, whose ring drives the buffer, still reads
+  0.3987 to 0.7138 GHz, 1.188 to 1.94 GHz and 60.24 to 73.88% (`signoff sim signoff/strake.toml ring` on
+  commit 890c458, ring extracted, the rest schematic). The loop, model, spur and retention benches, which also
+  hold the buffer, were not rerun. The crossing stays a row in signoff/crossings.toml.
 - Bench divider_speed stopped at ff, 1.89 V and 125 C with high passives: its deck for the ring's clamped
   maximum found 2 rising edges in its 1.75 ns window and the row went unmeasured. The ring was running, at
   1.4767 GHz as the mended bench reads it. The window holds three rising edges for certain only above
