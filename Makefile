@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -14,14 +14,14 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run one after the other, so that neither starves the other's time-outs, each on at most
+# The configurations run one after the other, so that none starves another's time-outs, each on at most
 # four cores. Eight jobs on this kind of machine take about twice the CPU time a job that one alone takes, and
 # four about 1.45 times (the same oscillator deck run side by side), so fewer jobs keep the CPU time near what
 # a two-core machine spends. bash's time keyword prints each one's wall and CPU time.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: layout
-	@status=0; for name in ring strake; do \
+	@status=0; for name in ring crossings strake; do \
 	  TIMEFORMAT="signoff/$$name.toml: %0R s of wall time, %0U s user and %0S s system CPU time"; \
 	  time signoff run -j $(JOBS) signoff/$$name.toml || status=1; \
 	done; exit $$status
@@ -78,6 +78,26 @@ tuning: deps layout
 # CONTROLLER THROUGH THE OPENROAD FLOW
 flow:
 	flow/run.sh
+
+# SHORT BENCHES AT THE CROSSINGS, OUTSIDE CI
+# A generated copy of signoff/strake.toml adds the crossing corners, and each bench runs once a corner in its
+# own folder, two at a time. BENCHES=... and CORNERS=... narrow a rerun, which rewrites the table of doc/crossings.md
+# from whatever runs build/crossings holds.
+CROSSING_BENCHES := bias_start_dc bias_startup_fast bias_startup_slow bias_dc bias_filter pfd_transfer cpump_dc \
+  cpump_hold cpump_pulse pump_amps counter_states divider_speed outbuf ring
+CROSSING_CORNERS := $(shell $(PYTHON) tools/crossing_config.py --names)
+BENCHES ?= $(CROSSING_BENCHES)
+CORNERS ?= $(CROSSING_CORNERS)
+
+crossings: deps layout
+	$(PYTHON) tools/crossing_config.py signoff/strake.toml build/crossings/strake_crossings.toml
+	$(PYTHON) tools/crossings.py run --config build/crossings/strake_crossings.toml --jobs 2 \
+	  --benches "$(BENCHES)" --corners "$(CORNERS)"
+	$(MAKE) crossings-doc
+
+crossings-doc:
+	$(PYTHON) tools/crossings.py collect --config build/crossings/strake_crossings.toml \
+	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
 deps: build/.deps
 
