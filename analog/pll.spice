@@ -1,4 +1,4 @@
-.subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out
+.subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb
 
 * BIAS
 xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias

@@ -68,8 +68,9 @@ vhold hold 0 0
 {reference}
 rref refsource ref {ohms}
 
-xpll vdd 0 ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out pll
+xpll vdd 0 ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb pll
 cload clk_out 0 150f
+cfb fb 0 5f  ; the controller's clock pin and its wire
 
 {analysis}
 """
@@ -80,11 +81,11 @@ cload clk_out 0 150f
 # while fb is below the level. Both probes only read fb.
 TRANSIENT = """
 {nodesets}
-barm 0 armed i = v(xpll.fb) < {level:.4f} ? 1e-3 : 0
+barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 : 0
 carm armed 0 1p
-bfbrise fbrise 0 v = min(v(armed), 1) * v(xpll.fb)
+bfbrise fbrise 0 v = min(v(armed), 1) * v(fb)
 .ic {forced} v(armed)=0
-.save v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn) v(fbrise)
+.save v(ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn) v(fbrise)
 .save {meters}
 .tran 10p {stop:.6g} 0 {max_step}p
 .control
@@ -100,7 +101,7 @@ alter @vrefsource[pwl] = points
 let run_end = ref_start + {end:.7e}
 stop when time > $&run_end
 resume
-wrdata {data} v(ref) v(xpll.fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
+wrdata {data} v(ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
 wrdata {supplies} {meters}
 .endc
 """

@@ -167,14 +167,14 @@ def test_missing_constant_fails(tmp_path):
 
 def test_pins_ports_and_registers_match_their_sources(tmp_path):
     pins = datasheet.pin_table(datasheet.pll_pins(ROOT / "analog" / "pll.spice"))
-    assert "| trim3, trim2, trim1, trim0 | in |" in pins
+    assert "| trim3, trim2, trim1, trim0 | in |" in pins and "| fb | out |" in pins
     ports = datasheet.port_table(datasheet.ctrl_ports(RTL))
     assert "| wdata | in | 8 |" in ports and "| rdata | out | 8 |" in ports and "| trim | out | 4 |" in ports
     registers = datasheet.register_table(datasheet.rtl_constants(RTL))
     assert "| 3 | STATUS |" in registers and "| 6, 7 |" in registers
     netlist = tmp_path / "pll.spice"
-    netlist.write_text(".subckt pll vdd vss ref fb en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out\n.ends\n")
-    with pytest.raises(datasheet.DatasheetError, match="fb"):
+    netlist.write_text(".subckt pll vdd vss ref spare en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="spare"):
         datasheet.pin_table(datasheet.pll_pins(netlist))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.port_table(datasheet.ctrl_ports(RTL)[:-1])

@@ -39,11 +39,12 @@ PLL_PINS = {
     "band2 band1 band0": ("in", "ref_clk flop", "oscillator band, 0 is the fastest"),
     "mode1 mode0": ("in", "ref_clk flop", "divide mode, 00, 01 and 10 give N = 16, 18 and 20"),
     "clk_out": ("out", "output", "N × 50 MHz into up to 150 fF"),
+    "fb": ("out", "divided clock", "counter's output, N times slower than clk_out, to the controller's fb"),
 }
 CTRL_PORTS = {
     "ref_clk": ("ref_clk", "reference clock, 50 MHz, the same as the macro's ref"),
     "rst_n": ("async", "reset, active low, released through a two-flop synchroniser"),
-    "fb": ("async", "divided oscillator clock (the counter's output, inside the macro)"),
+    "fb": ("async", "the macro's fb, the divided oscillator clock"),
     "addr": ("ref_clk", "register address"),
     "wdata": ("ref_clk", "write data"),
     "we": ("ref_clk", "write enable, sampled on the rising edge of ref_clk"),
