@@ -45,12 +45,13 @@ jitter-check: deps layout
 	$(PYTHON) tools/jitter_check.py
 
 # TRANSISTOR LOOP AT N = 16 AND FF_COLD, OUTSIDE CI
-# A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is.
+# A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is. At N = 16
+# the loop was still pulling in 12 cycles after its start, so this run waits 24 before the step.
 LOOP_N16 = build/loop_n16
 
 loop-n16-ff-cold: deps layout
 	$(PYTHON) tools/bench_config.py signoff/strake.toml $(LOOP_N16)/strake.toml --name loop_n16 --like loop \
-	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole" --minutes 150
+	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole --pre-step-cycles 24" --minutes 150
 	signoff sim $(LOOP_N16)/strake.toml loop_n16 --corner ff_cold --out $(LOOP_N16)/sim
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI

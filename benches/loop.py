@@ -234,9 +234,10 @@ def jitter_rows(corner, points, loops, lock_pulse_s):
 
 # BENCH LOOP
 
-def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None):
+def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None, lead=PRE_STEP_CYCLES):
     """Band search, curve and model blocks at N = divide, then the whole transistor loop or the split. trim is a
-    code or FROM_TABLE, and whole None leaves the choice to WHOLE_LOOP_CORNERS."""
+    code or FROM_TABLE, whole None leaves the choice to WHOLE_LOOP_CORNERS, and lead is the whole loop's number
+    of reference cycles ahead of the step."""
     if divide not in MODE:
         raise MeasureError(f"N = {divide} is not one of {sorted(MODE)}")
     target = divide * REF_HZ
@@ -273,21 +274,26 @@ def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None):
     print(f"icp_down_ua = {down * 1e6:.3f}")
     print(f"model_fit_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
 
-    (whole_loop if whole else split)(corner, band, curve, vmid, vctrl, (up, down), filter_values, divide, trim)
+    if whole:
+        whole_loop(corner, band, curve, vmid, vctrl, (up, down), filter_values, divide, trim, lead)
+    else:
+        split(corner, band, curve, vmid, vctrl, (up, down), filter_values, divide, trim)
 
 
-def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET):
+def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET,
+               lead=PRE_STEP_CYCLES):
     print("run: transistor loop, every block as transistors")
+    print(f"pre_step_cycles = {lead}", flush=True)
     seeds = seed(corner, band, divide, trim)
     period = 1 / REF_HZ
-    schedule = [cycle * period + (PHASE_STEP if cycle >= PRE_STEP_CYCLES else 0.0)
-                for cycle in range(PRE_STEP_CYCLES + int(RUN_AFTER_STEP / period) + 2)]
+    schedule = [cycle * period + (PHASE_STEP if cycle >= lead else 0.0)
+                for cycle in range(lead + int(RUN_AFTER_STEP / period) + 2)]
     began = spice.simulator_seconds()
-    wave, start = transient(corner, band, vctrl, schedule, PRE_STEP_CYCLES * period + PHASE_STEP + RUN_AFTER_STEP,
+    wave, start = transient(corner, band, vctrl, schedule, lead * period + PHASE_STEP + RUN_AFTER_STEP,
                             seeds, "loop", divide, trim)
     print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
     print(f"first_fb_ns = {start * 1e9:.3f}", flush=True)
-    stepped = start + schedule[PRE_STEP_CYCLES] + EDGE / 2
+    stepped = start + schedule[lead] + EDGE / 2
     locked, transistor = judge(wave, corner, stepped)
     print(f"locked = {int(locked)}", flush=True)
     if locked:
@@ -694,14 +700,19 @@ def main(argv):
     parser.add_argument("--divide", type=int, choices=sorted(MODE), default=DIVIDE, help="N of bench loop")
     parser.add_argument("--trim", type=trim_code, default=TRIM_RESET, help=f"trim code of bench loop, or {FROM_TABLE}")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
+    parser.add_argument("--pre-step-cycles", type=int, default=PRE_STEP_CYCLES,
+                        help="reference cycles of the whole transistor loop ahead of the step")
     options = parser.parse_args(argv[1:])
-    if options.bench == "model" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole):
+    if options.pre_step_cycles < LOCK_CYCLES + 2:
+        parser.error(f"the lock verdict ahead of the step needs at least {LOCK_CYCLES + 2} cycles")
+    if options.bench == "model" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole
+                                     or options.pre_step_cycles != PRE_STEP_CYCLES):
         parser.error("bench model takes no options")
     corner = corner_from_environment()
     if options.bench == "model":
         bench_model(corner)
     else:
-        bench_loop(corner, options.divide, options.trim, True if options.whole else None)
+        bench_loop(corner, options.divide, options.trim, True if options.whole else None, options.pre_step_cycles)
     print(f"{options.bench}_cpu_s = {spice.cpu_seconds():.1f}")
 
 

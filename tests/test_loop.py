@@ -331,7 +331,10 @@ def test_options_of_bench_loop(monkeypatch):
     loop.main(["loop.py", "loop"])
     loop.main(["loop.py", "loop", "--divide", "16", "--trim", "table", "--whole"])
     loop.main(["loop.py", "loop", "--trim", "11"])
-    assert calls == [("corner", 20, 8, None), ("corner", 16, "table", True), ("corner", 20, 11, None)]
-    for wrong in (["loop", "--divide", "17"], ["loop", "--trim", "tabel"], ["model", "--whole"], []):
+    loop.main(["loop.py", "loop", "--whole", "--pre-step-cycles", "24"])
+    assert calls == [("corner", 20, 8, None, 12), ("corner", 16, "table", True, 12), ("corner", 20, 11, None, 12),
+                     ("corner", 20, 8, True, 24)]
+    for wrong in (["loop", "--divide", "17"], ["loop", "--trim", "tabel"], ["model", "--whole"],
+                  ["loop", "--pre-step-cycles", "11"], ["model", "--pre-step-cycles", "24"], []):
         with pytest.raises(SystemExit):
             loop.main(["loop.py", *wrong])
