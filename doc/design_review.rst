@@ -139,7 +139,8 @@ and the test or run that covers it. The last column says whether that test or ru
      - The transistor loop ran only at N = 20, while the widest loop is N = 16 at ff_cold.
      - Run N = 16 at ff_cold once with the trim from the table.
      - a recorded run outside CI: `make loop-n16-ff-cold` (Transistor loop runs, section "N = 16 at
-       ff_cold"), band 7 and trim 5, locked and settled on the Johnson counter
+       ff_cold"), band 7 and trim 5, locked and settled on the TSPC counter with 24 cycles ahead of the
+       step (with 12 its cycles ahead of the step spread 50.79 ps, just past the lock criterion)
      - yes
    * - R-17
      - minor

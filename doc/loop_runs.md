@@ -22,8 +22,8 @@ command and differ only in the supply meters.
 - Trim 5, from the table at address {mode 0, band 7}.
 - Source: transistor loop, ring extracted, the rest schematic.
 
-The counter in these runs is the Johnson counter of analog/counter.spice. A TSPC synchronous counter with
-terminal-count decode is being built in its place, and the runs have not been repeated on it.
+The counter in these two runs is the Johnson counter that analog/counter.spice held then. The runs on the
+TSPC synchronous counter that replaced it follow in the next section.
 
 | figure | d95547a | f07d159 |
 |---|---|---|
@@ -64,10 +64,42 @@ The second run's supply power by block, over the same window as power_mw:
 | counter | 0.036 |
 | sum of the blocks | 8.257 |
 
+### On the TSPC synchronous counter
+
+We ran the same target twice more once the TSPC synchronous counter, the larger output buffer and the macro's
+fb pin were in. Band 7 and trim 5 were chosen as before.
+
+- At commit 2cf12f1, with the bench's 12 reference cycles ahead of the step, the loop was locked over its last
+  10 cycles (largest offset 63.26 ps, spread 36.32 ps, fb period −0.012% off), but the 10 cycles ahead of the
+  step spread 50.79 ps against the lock criterion's 50 ps. The loop was still pulling in when the step came, as
+  in the first run above, so the bench gave lock = 0 and no step figures.
+- At commit a6792a7 the whole loop waits 24 reference cycles before the step (`--pre-step-cycles 24`, which
+  `make loop-n16-ff-cold` now passes). The command is otherwise the same.
+
+| figure | a6792a7, 24 cycles ahead of the step |
+|---|---|
+| first fb edge after the ring's kick | 19.08 ns |
+| locked (ahead of the step and over the last 10 cycles) | yes |
+| spread of the 10 cycles ahead of the step | 21.90 ps |
+| static phase error (ahead of the step, fb late) | 28.25 ps |
+| last 10 cycles: largest offset, spread, fb period error | 61.21 ps, 35.44 ps, −0.009% |
+| settling into 5% after the 2 ns step, transistors and model | 826.3 and 836.9 ns |
+| overshoot, transistors and model | 13.97 and 13.32% |
+| settling_error_pct, overshoot_error_pct | 1.27 and 4.63% |
+| supply power over the last 10 cycles | 8.303 mW |
+| CPU time, transient and whole bench | 1047.6 and 1076.8 s |
+
+Its supply power by block was 0.126 mW for the bias, 0.028 for the PFD, 0.191 for the pump, 3.447 for the V-to-I,
+3.600 for the ring, 0.772 for the output buffer, 0.087 for the prescaler and 0.051 for the counter.
+
+Bench loop in CI still steps after 12 cycles. Applying the step only once the bench's own lock criterion holds
+(design review R-29) would serve every N and corner in place of a fixed count.
+
 ## Supply power by block at tt
 
-The datasheet takes supply power by block from bench loop's whole transistor run at tt, over the same locked
-window as power_mw (the last 10 reference cycles). Each block's vdd pin is fed through a 0 V source in the
+The datasheet takes supply power by block from bench loop's whole transistor run at tt in the sign-off run that
+it names, over the same locked window as power_mw (the last 10 reference cycles). The figures below are from
+the first runs of the meters, on the Johnson counter and the smaller output buffer. Each block's vdd pin is fed through a 0 V source in the
 run's own copy of the top netlist, so the blocks' currents add up to the supply's.
 
 - Command: `signoff sim signoff/strake.toml loop --corner tt --out build/sim_loop`, and once more with
