@@ -426,6 +426,14 @@ band 2, trim 8).
   in the meters read static phase errors of 11.53 and 21.97 ps in the same way. The meters were kept, since the datasheet needs power by block from this run. The
   row's margin at tt is not fixed yet: a smaller step around the fb edges, or an overshoot read from a fit
   of the response in place of its largest sample, would lower the scatter.
+- With the TSPC synchronous counter, the larger output buffer and fb as the macro's pin, the same bench at tt
+  read transistors 727.4 ns and 9.31% against the model's 782.6 ns and 9.28% (errors 7.58% and 0.40%; commit
+  2cf12f1, `signoff sim signoff/strake.toml loop --corner tt`). The scatter is the same as above, so this
+  figure can move as far again with any change to the loop's netlists.
+- At N = 16 and ff_cold on the TSPC counter the 10 cycles ahead of the step spread 50.79 ps, 0.79 ps past the
+  lock criterion, so the bench gave no step figures (commit 2cf12f1, `make loop-n16-ff-cold`). The loop was
+  still pulling in after 12 cycles. That run outside CI now waits 24 cycles and locks with a spread of 21.90 ps
+  (Transistor loop runs, section "N = 16 at ff_cold"). CI's bench loop still waits 12.
 
 ## Random jitter
 
