@@ -103,7 +103,7 @@ def test_a_configuration_with_corners_of_its_own(tmp_path):
     assert row_line(text, "skew").split(" | ")[2:4] == ["**8.09** missed", "2.1"]
     with pytest.raises(results_table.TableError):
         results_table.figures(values, ["tt"])
-    assert results_table.label(config) == f"Rows of {config.as_posix()}:"
+    assert results_table.label(config) == f"Rows of {config.as_posix()}, at crossings beyond the five corners:"
 
 
 def test_flow_rows_name_the_routed_controller(tmp_path):
@@ -128,3 +128,16 @@ def test_sweep_points_and_statistics_fold_into_their_corner(tmp_path, where):
 def test_garbled_places_fail(tmp_path, where):
     with pytest.raises(results_table.TableError):
         results_table.render(CONFIG, write_values(tmp_path, [f"band_high,{where},0.9,GHz,schematic"]), "run")
+
+
+def test_label_of_further_configurations(tmp_path):
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[library]\ncells = ["ring"]\nlayout = "build/{cell}.gds"\n')
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text('[library]\ncells = ["ring", "outbuf"]\n[[cell]]\nname = "ring"\nlayout = "build/ring.gds"\n'
+                         '[[corner]]\nname = "sf_low_cold"\nprocess = "sf"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["ring", "outbuf"]\n[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    assert results_table.label(drawn).endswith(", the drawn block alone:")
+    assert results_table.label(crossings).endswith(", at crossings beyond the five corners:")
+    assert results_table.label(plain).endswith("plain.toml:")

@@ -169,10 +169,17 @@ def figures(values_path, corners=CORNERS):
 def label(config):
     """How a further configuration's table is headed."""
     data = tomllib.loads(Path(config).read_text())
-    drawn = data.get("library", {}).get("layout") or any(cell.get("layout") for cell in data.get("cell", []))
+    library = data.get("library", {})
+    laid = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    cells = set(library.get("cells", []))
+    drawn = bool(library.get("layout")) or bool(cells and cells <= laid)
     path = Path(config).resolve()
     name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    return f"Rows of {name.as_posix()}" + (", the drawn block alone:" if drawn else ":")
+    if drawn:
+        return f"Rows of {name.as_posix()}, the drawn block alone:"
+    if [corner["name"] for corner in data.get("corner", [])] and not set(CORNERS) & {corner["name"] for corner in data["corner"]}:
+        return f"Rows of {name.as_posix()}, at crossings beyond the five corners:"
+    return f"Rows of {name.as_posix()}:"
 
 
 def render(config, values_path, run, drawn=()):

@@ -60,10 +60,11 @@ in the ref_clk domain.
 | band2, band1, band0 | in | ref_clk flop | oscillator band, 0 is the fastest |
 | mode1, mode0 | in | ref_clk flop | divide mode, 00, 01 and 10 give N = 16, 18 and 20 |
 | clk_out | out | output | N × 50 MHz into up to 150 fF |
+| fb | out | divided clock | counter's output, N times slower than clk_out, to the controller's fb |
 
-Note that the `pll` subcircuit keeps fb, the counter's output, inside. The controller's fb input needs that
-node, so it must be brought out as a pin when the macro is placed. The testbenches probe it inside the
-subcircuit.
+The macro's fb pin is the counter's output and must be wired to the controller's fb input, which counts it in
+the band search and the lock windows. It carries a 10 fF wire estimate inside the macro, and bench loop loads
+it with 5 fF more for the controller's clock pin and its wire.
 
 The controller's ports:
 
@@ -71,7 +72,7 @@ The controller's ports:
 |---|---|---|---|---|
 | ref_clk | in | 1 | ref_clk | reference clock, 50 MHz, the same as the macro's ref |
 | rst_n | in | 1 | async | reset, active low, released through a two-flop synchroniser |
-| fb | in | 1 | async | divided oscillator clock (the counter's output, inside the macro) |
+| fb | in | 1 | async | the macro's fb, the divided oscillator clock |
 | addr | in | 3 | ref_clk | register address |
 | wdata | in | 8 | ref_clk | write data |
 | we | in | 1 | ref_clk | write enable, sampled on the rising edge of ref_clk |
@@ -158,34 +159,34 @@ edge-by-edge loop model of strake/model.py, fitted at that corner to those netli
 estimate from simulated sensitivities and device noise, never read off a transient. A row that no bench
 measured is written "no figure", and a missed row is written in bold with "missed".
 
-Figures from `make check` in .ci/run on a clean clone of commit e427592 (23 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
+Figures from `make check` in .ci/run on a clean clone of commit 274a834 (23 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
 
 Rows of the specification:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| band_low | ≤ 0.75 GHz | 0.5382 | 0.4282 | 0.6869 | 0.3987 | 0.7138 | ring extracted, the rest schematic | ring |
-| band_high | ≥ 1.05 GHz | 1.5214 | 1.188 | 1.9444 | 1.2417 | 1.7981 | ring extracted, the rest schematic | ring |
-| band_overlap | ≥ 10 % | 67.74 | 60.24 | 73.69 | 61.08 | 73.48 | ring extracted, the rest schematic | ring |
-| bandwidth_low | ≥ 1.5 MHz | 1.9158 | 1.8361 | 1.9389 | 1.9236 | 1.8062 | model fitted to the ring extracted, the rest schematic | model |
-| bandwidth_high | ≤ 2.5 MHz | 2.02 | 1.8766 | 2.0559 | 2.0273 | 1.8411 | model fitted to the ring extracted, the rest schematic | model |
-| phase_margin | ≥ 55 deg | 63.14 | 62.98 | 62.39 | 62.74 | 62.79 | model fitted to the ring extracted, the rest schematic | model |
+| band_low | ≤ 0.75 GHz | 0.5382 | 0.4282 | 0.687 | 0.3987 | 0.7138 | ring extracted, the rest schematic | ring |
+| band_high | ≥ 1.05 GHz | 1.5213 | 1.188 | 1.94 | 1.2418 | 1.7978 | ring extracted, the rest schematic | ring |
+| band_overlap | ≥ 10 % | 67.78 | 60.24 | 73.88 | 61.02 | 73.47 | ring extracted, the rest schematic | ring |
+| bandwidth_low | ≥ 1.5 MHz | 1.9133 | 1.8365 | 1.9395 | 1.9206 | 1.8048 | model fitted to the ring extracted, the rest schematic | model |
+| bandwidth_high | ≤ 2.5 MHz | 2.0194 | 1.8762 | 2.0586 | 2.0235 | 1.841 | model fitted to the ring extracted, the rest schematic | model |
+| phase_margin | ≥ 55 deg | 63.14 | 62.98 | 62.39 | 62.75 | 62.79 | model fitted to the ring extracted, the rest schematic | model |
 | lock_time | ≤ 20 us | 10.85 | 10.85 | 10.85 | 10.85 | 10.85 | model fitted to the ring extracted, the rest schematic | model |
-| phase_error_loop | ≤ 100 ps | · | 0.74 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| phase_error_loop | ≤ 100 ps | · | 0.06 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
 | phase_error_pump | ≤ 100 ps | · | 45.68 | · | · | · | schematic | pump |
-| random_jitter | ≤ 12 ps | 5.947 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| random_jitter_stretch | ≤ 9 ps | 5.947 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| reference_spur | ≤ -35 dBc | -104.91 | -94.47 | -95.57 | -91.91 | -86.05 | ring extracted, the rest schematic | spur |
-| power | ≤ 14 mW | 7.196 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
+| random_jitter | ≤ 12 ps | 5.897 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| random_jitter_stretch | ≤ 9 ps | 5.897 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| reference_spur | ≤ -35 dBc | -105.94 | -94.48 | -95.57 | -91.9 | -85.94 | ring extracted, the rest schematic | spur |
+| power | ≤ 14 mW | 7.245 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_typical | ≥ 1 | 1 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | 1 | 1 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic, with ten cycles of the transistor loop | loop |
-| agreement_settling | ≤ 20 % | 0.21 | 0.19 | 0.57 | 2.08 | 0.1 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
-| agreement_overshoot | ≤ 20 % | 8.98 | 3.52 | 0.51 | 1.62 | 2.01 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_settling | ≤ 20 % | 7.58 | 0.06 | 0.06 | 4.13 | 0.02 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_overshoot | ≤ 20 % | 0.4 | 5.86 | 0.91 | 0.68 | 1.89 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
 | logic_bench | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
 | logic_reset | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
-| flow_violations | ≤ 0 | no figure | · | · | · | · | no run | flow |
-| flow_setup_slack | ≥ 0 ns | no figure | · | · | · | · | no run | flow |
-| flow_hold_slack | ≥ 0 ns | no figure | · | · | · | · | no run | flow |
+| flow_violations | ≤ 0 | 0 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_setup_slack | ≥ 0 ns | 4.175 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_hold_slack | ≥ 0 ns | 0.152 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
 
 Rows of the project's own configuration:
 
@@ -207,25 +208,28 @@ Rows of the project's own configuration:
 | pfd_small_offset | 15 to 25 ps | 20.79 | 20.57 | 21.07 | 20.12 | 21.25 | schematic | pfd_transfer |
 | pfd_up_skew | ≤ 5 ps | 0.3 | 2.33 | 1.71 | 3.14 | 3.46 | schematic | pfd_transfer |
 | pfd_down_skew | ≤ 5 ps | 1.39 | 3.32 | 3.42 | 2.91 | 1.21 | schematic | pfd_transfer |
-| outbuf_rise | ≤ 150 ps | 74.5 | 89.91 | 61.87 | 92.26 | 69.23 | schematic | outbuf |
-| outbuf_fall | ≤ 150 ps | 67.22 | 92.37 | 52.65 | 71.13 | 67.55 | schematic | outbuf |
-| outbuf_duty | 45 to 55 % | 49.7553 | 53.0125 | 48.0438 | 46.9686 | 50.587 | schematic | outbuf |
+| outbuf_rise | ≤ 150 ps | 74.03 | 89.26 | 61.41 | 91.77 | 68.54 | schematic | outbuf |
+| outbuf_fall | ≤ 150 ps | 66.95 | 91.86 | 52.5 | 70.74 | 67.24 | schematic | outbuf |
+| outbuf_duty | 45 to 55 % | 50.3927 | 52.1546 | 49.7018 | 48.6423 | 51.6034 | schematic | outbuf |
 | temperature_retention | ≥ 1 | 1 | 1 | 1 | · | · | ring extracted, the rest schematic | retention |
 | bias_start_dc | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_start_dc |
 | pump_amplifier_margin | ≥ 45 deg | 76.43 | 76.82 | 75.2 | 77.69 | 74.38 | schematic | pump_amps |
-| pump_lock_offset | -15 to 15 ps | 4.76 | 5.7 | 4.61 | 4.71 | -3 | ring extracted, the rest schematic | spur |
+| pump_lock_offset | -15 to 15 ps | 4.83 | 5.7 | 4.61 | 4.67 | -2.99 | ring extracted, the rest schematic | spur |
 
 Rows of signoff/ring.toml, the drawn block alone:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| ring_band_overlap | ≥ 10 % | 67.74 | 60.24 | 73.69 | 61.08 | 73.48 | ring extracted | ring |
+| ring_band_overlap | ≥ 10 % | 67.78 | 60.24 | 73.88 | 61.02 | 73.47 | ring extracted | ring |
 
-Rows not met in this run, as signoff reports them:
+Rows of signoff/crossings.toml, at crossings beyond the five corners:
 
-- flow_violations: not measured, there is no [[bench]] named flow yet (pending: the controller's OpenROAD flow script is not written yet).
-- flow_setup_slack: not measured, there is no [[bench]] named flow yet (pending: the controller's OpenROAD flow script is not written yet).
-- flow_hold_slack: not measured, there is no [[bench]] named flow yet (pending: the controller's OpenROAD flow script is not written yet).
+| row | limit | sf_low_cold | fs_low_hot | ff_hot_rc_high | source | bench |
+|---|---|---|---|---|---|---|
+| outbuf_duty | 45 to 55 % | 48.4161 | 52.4182 | · | schematic | outbuf |
+| outbuf_rise | ≤ 150 ps | 90.73 | 77.92 | · | schematic | outbuf |
+| outbuf_fall | ≤ 150 ps | 63.58 | 85.16 | · | schematic | outbuf |
+| divider_at_speed | ≥ 1 | · | · | 1 | ring extracted, the rest schematic | divider_speed |
 
 ## Power and area
 
@@ -234,24 +238,25 @@ power_mw), with the transistor loop in lock and the output buffer driving 150 fF
 
 | block | mW |
 |---|---|
-| bias | no figure |
-| pfd | no figure |
-| cpump | no figure |
-| vtoi | no figure |
-| ring | no figure |
-| outbuf | no figure |
-| prescaler | no figure |
-| counter | no figure |
-| whole macro (power_mw) | 7.196 |
+| bias | 0.1 |
+| pfd | 0.026 |
+| cpump | 0.161 |
+| vtoi | 3.045 |
+| ring | 2.875 |
+| outbuf | 0.88 |
+| prescaler | 0.1 |
+| counter | 0.058 |
+| whole macro (power_mw) | 7.245 |
 
-The run has no figure for any single block, because its bench loop printed only the total (power_mw).
+The blocks add up to 7.245 mW.
 
 | block | figure | value | source |
 |---|---|---|---|
 | ring | bounding box | 67.60 × 86.47 µm (5845 µm²) | build/layout/ring.gds, read with KLayout's Python module |
 | ring | area | 5845 µm² | signoff's figure (ring.area_um2) of the same run |
-| strake_ctrl, routed | area | no figure in this run | bench flow did not run |
-| strake_ctrl, routed | cells | no figure in this run | bench flow did not run |
+| strake_ctrl, routed | area | 6372.4 µm² | bench flow |
+| strake_ctrl, routed | cells | 789 | bench flow |
+| strake_ctrl, routed | power | 0.786 mW | bench flow |
 
 ## Tuning curves
 
@@ -268,7 +273,7 @@ run, because the top of band 0 is what a slow ring must still reach. Run: `make 
 
 ![Lock transient at tt, transistor loop and model](lock_typical.png)
 
-Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, `make check` in .ci/run on a clean clone of commit e427592 (23 December 2026). It shows the
+Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, `make check` in .ci/run on a clean clone of commit 274a834 (23 December 2026). It shows the
 transistor loop (ring extracted, the rest schematic, N = 20) and the fitted model on the same 2 ns phase step.
 
 ## Phase noise
@@ -329,12 +334,14 @@ fb - ref: -1000 ps first, 9.0 ps after 99 edges
 
 - Only the ring is drawn. The other blocks are schematics with estimated wire loads, and so is the wiring
   between blocks.
-- The counter is a Johnson counter whose feedback selects the length, where the specification asks for a TSPC
-  synchronous counter with terminal-count decode.
-- The whole transistor loop has run at tt and N = 20 only. At the other corners bench loop runs a settling run
+- CI runs the whole transistor loop at tt and N = 20 only. At the other corners bench loop runs a settling run
   with a behavioural ring and dividers beside ten cycles of the transistor loop, and the model covers N = 16,
-  18 and 20.
+  18 and 20. N = 16 at ff_cold was run once on transistors outside CI (doc/loop_runs.md).
+- The controller's layout is timed at the kit's slow and fast Liberty corners only (1.60 V at 100 °C and
+  1.95 V at −40 °C).
+- At some crossings beyond the five corners the PFD's complementary outputs cross up to 7.8 ps apart, past
+  the project's own 5 ps rows (doc/crossings.md).
 - Lock is declared on counts of 64 ± 1 and bounds the frequency to about ±1.6%, not the phase.
 
 This datasheet is generated by tools/datasheet.py (`make datasheet`) from doc/datasheet.template.md, the
-sources named above and the sign-off run of commit e427592.
+sources named above and the sign-off run of commit 274a834.

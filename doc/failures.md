@@ -561,6 +561,11 @@ row or stopped there.
   0.7 a corner in each configuration, retention 0.8, divider_speed 0.5 to 0.7, spur 0.5 to 0.6, counter_states
   0.4 to 0.5, pfd_transfer 0.2, pump 0.1 to 0.3 a sample. The smallest margin of a time-out over its run's wall
   time was 4.3 (bench model at tt), and every other was at least 5.6.
+- With the controller's flow, the crossing configuration and the TSPC counter in: .ci/run on a clean clone of
+  commit 274a834 with an empty HOME, nothing else running, passed in 23.1 minutes of wall time and 70.0
+  CPU-minutes, with SIGNOFF PASS on all three configurations. Bench flow took 3.3 minutes of wall time and 4.8
+  of CPU, loop 12.3 at tt and 3.3 to 4.5 elsewhere, model 3.4 at tt and 2.0 to 2.2 elsewhere. The smallest
+  time-out margin was 5.9 (bench model at tt).
 - Attempts that did not hold their figures, each replaced:
   - A 50 ps maximum step in the whole transistor loop at tt left it short of the bench's lock criterion
     ahead of the step, so the loop deck steps at most 40 ps.

@@ -48,21 +48,23 @@ the sampling delay.
 ## Result
 
 Since the ring was drawn, every estimate runs on its extracted layout. In bench model at tt of the whole
-sign-off in .ci/run on a clean clone of commit e427592 (23 December 2026) the lock point handed over is N = 20,
-band 2, and the estimate gives 5.95 ps at N = 20, 5.80 ps at N = 16 and 5.84 ps at N = 18. These are model
+sign-off in .ci/run on a clean clone of commit 274a834 (23 December 2026) the lock point handed over is N = 20,
+band 2, and the estimate gives 5.90 ps at N = 20, 5.75 ps at N = 16 and 5.78 ps at N = 18. The TSPC
+synchronous counter and the larger output buffer came in between that run and the one of commit e427592, which
+gave 5.95 ps. These are model
 figures, built on the ring extracted and the other blocks schematic. The whole sign-off of commit 6cf8035 gave
 6.24 ps at the same lock point, with the estimate as it was before the changes under Run time.
 
-| source | share at N = 20 (ps rms), commit e427592 | commit 6cf8035 |
-|---|---|---|
-| ring | 2.85 | 2.86 |
-| V-to-I | 4.69 | 5.05 |
-| bias | 1.27 | 1.30 |
-| pump | 1.02 | 1.01 |
-| filter resistor | 1.62 | 1.61 |
-| reference path | 0.015 | 0.015 |
-| divider path | 0.017 | 0.017 |
-| **total** | **5.95** | **6.24** |
+| source | share at N = 20 (ps rms), commit 274a834 | commit e427592 | commit 6cf8035 |
+|---|---|---|---|
+| ring | 2.85 | 2.85 | 2.86 |
+| V-to-I | 4.63 | 4.69 | 5.05 |
+| bias | 1.26 | 1.27 | 1.30 |
+| pump | 1.01 | 1.02 | 1.01 |
+| filter resistor | 1.61 | 1.62 | 1.61 |
+| reference path | 0.015 | 0.015 | 0.015 |
+| divider path | 0.021 | 0.017 | 0.017 |
+| **total** | **5.90** | **5.95** | **6.24** |
 
 Nearly all of the change is in the gate-line sensitivities, now taken from 10 µA steps in place of 2 µA
 (df/dvbp −1.04 against −0.66 GHz/V, df/dvbn 5.13 against 5.91 GHz/V). The Kvco that they predict now agrees
