@@ -20,6 +20,7 @@ def main():
         # VIOLATIONS
         count = flow.violations(flow.read(flow.LOGS / "5_2_route.log"), flow.read(flow.REPORTS / "5_route_drc.rpt"),
                                 flow.read(flow.REPORTS / "6_drc.lyrdb"))
+        say("violations", count)
 
         # SLACK, ONE CORNER A SESSION
         corners = {}
@@ -28,6 +29,8 @@ def main():
             print(f"{name} ({liberty}): setup slack {corners[name].setup_ns:.3f} ns, "
                   f"hold slack {corners[name].hold_ns:.3f} ns", flush=True)
         setup, hold = flow.worst(corners)
+        say("setup_slack_ns", f"{setup:.3f}")
+        say("hold_slack_ns", f"{hold:.3f}")
 
         # SIZE AND POWER AT TYPICAL
         typical = flow.run_sta(flow.TYPICAL, folder / "sta_typical.log", power=True)
@@ -37,9 +40,6 @@ def main():
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
 
-    say("violations", count)
-    say("setup_slack_ns", f"{setup:.3f}")
-    say("hold_slack_ns", f"{hold:.3f}")
     say("area_um2", f"{size['cell_area_um2']:.1f}")
     say("die_area_um2", f"{size['die_area_um2']:.1f}")
     say("core_area_um2", f"{size['core_area_um2']:.1f}")

@@ -548,6 +548,7 @@ def print_power(wave, vdd, window):
     if abs(summed - total) > 0.5e-3:
         raise MeasureError(f"the blocks draw {summed:.4f} mW in all but the supply gives {total:.4f} mW")
 
+
 def judge(wave, corner, stepped, power=True):
     """Lock, static phase error, step response and, with power, the supply power of a closed-loop run whose
     stepped ref edge is at stepped. Returns (locked, (settling in s, overshoot, lock vctrl, ref edges, fb - ref
