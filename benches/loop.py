@@ -15,7 +15,8 @@ MODE = {16: 0, 18: 1, 20: 2}
 TRIM_RESET = 8
 FROM_TABLE = "table"  # trim read from the trim table at the searched band
 PHASE_STEP = 2e-9  # ref edge late on fb, so the first correction is a down pulse
-PRE_STEP_CYCLES = 12
+PRE_STEP_CYCLES = 12  # settling run
+WAIT_CYCLES = 40  # most reference cycles of the whole loop ahead of the step
 RUN_AFTER_STEP = 1.3e-6
 LOCK_CYCLES = 10
 EDGE = 100e-12
@@ -79,7 +80,7 @@ cfb fb 0 5f  ; the controller's clock pin and its wire
 # that moment and resumes, so one run both finds fb's first edge and starts ref on it. At ff_cold and ss_cold
 # the operating point leaves fb near 1.15 V, so fbrise follows fb only once fb has been low: armed charges
 # while fb is below the level. Both probes only read fb.
-TRANSIENT = """
+TRANSIENT_START = """
 {nodesets}
 barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 : 0
 carm armed 0 1p
@@ -96,15 +97,61 @@ let ref_start = time[length(time) - 1]
 echo "ref_start_s = $&ref_start"
 compose relative values {relative}
 compose kinds values {kinds}
-let points = relative + kinds * ref_start
+"""
+TRANSIENT_END = """wrdata {data} v(ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
+wrdata {supplies} {meters}
+.endc
+"""
+TRANSIENT = TRANSIENT_START + """let points = relative + kinds * ref_start
 alter @vrefsource[pwl] = points
 let run_end = ref_start + {end:.7e}
 stop when time > $&run_end
 resume
-wrdata {data} v(ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn)
-wrdata {supplies} {meters}
-.endc
+""" + TRANSIENT_END
+
+# STEP ON LOCK
+# The run stops halfway through every reference period and applies the lock verdict's rule to the last
+# LOCK_CYCLES ref edges: each fb - ref offset, their spread, and the mean fb period over the same span. Once the
+# rule holds, or after the most cycles allowed, every later ref edge is moved late by the step. meas writes into
+# a file of its own, because the log's figures must not repeat with new values. A failed meas keeps its old
+# value, so each is preset out of lock.
+LOCK_GATE = """compose cycles values {cycles}
+alter @vrefsource[pwl] = relative + kinds * ref_start
+let offsets = vector({wait}) * 0
+let fb_edges = vector({wait}) * 0
+let cycle = 0
+let step_cycle = {wait}
+while cycle lt {wait}
+  let check = ref_start + (cycle + 0.5) * {period:.7e}
+  stop when time > $&check
+  resume
+  delete all
+  let ref_edge = 0
+  let fb_edge = 1
+  meas tran ref_edge when v(ref)={level:.4f} rise=last > {meas}
+  meas tran fb_edge when v(fb)={level:.4f} rise=last > {meas}
+  let offsets[cycle] = fb_edge - ref_edge
+  let fb_edges[cycle] = fb_edge
+  if cycle ge {window}
+    let recent = offsets[cycle - {window} + 1, cycle]
+    let worst = vecmax(abs(recent))
+    let spread = vecmax(recent) - vecmin(recent)
+    let drift = (fb_edges[cycle] - fb_edges[cycle - {window}]) / ({window} * {period:.7e}) - 1
+    if worst le {offset:.4e} and spread le {spread:.4e} and abs(drift) le {tolerance:.4e}
+      let step_cycle = cycle + 1
+      break
+    end
+  end
+  let cycle = cycle + 1
+end
+echo "pre_step_cycles = $&step_cycle"
+let points = relative + kinds * ref_start + kinds * (cycles ge step_cycle) * {step:.4e}
+alter @vrefsource[pwl] = points
+let run_end = ref_start + step_cycle * {period:.7e} + {end:.7e}
+stop when time > $&run_end
+resume
 """
+STEP_ON_LOCK = TRANSIENT_START + "{gate}" + TRANSIENT_END
 TRANSIENT_VECTORS = ["ref", "fb", "vctrl", "isupply", "c1", "osc", "up", "dn"]
 SUPPLY_VECTORS = [f"i_{cell}" for cell in settling.SUPPLIED_CELLS]  # each block's supply current, into its vdd pin
 
@@ -234,10 +281,10 @@ def jitter_rows(corner, points, loops, lock_pulse_s):
 
 # BENCH LOOP
 
-def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None, lead=PRE_STEP_CYCLES):
+def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None, lead=WAIT_CYCLES):
     """Band search, curve and model blocks at N = divide, then the whole transistor loop or the split. trim is a
-    code or FROM_TABLE, whole None leaves the choice to WHOLE_LOOP_CORNERS, and lead is the whole loop's number
-    of reference cycles ahead of the step."""
+    code or FROM_TABLE, whole None leaves the choice to WHOLE_LOOP_CORNERS, and lead is the most reference cycles
+    that the whole loop waits for lock ahead of the step."""
     if divide not in MODE:
         raise MeasureError(f"N = {divide} is not one of {sorted(MODE)}")
     target = divide * REF_HZ
@@ -281,19 +328,15 @@ def bench_loop(corner, divide=DIVIDE, trim=TRIM_RESET, whole=None, lead=PRE_STEP
 
 
 def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, trim=TRIM_RESET,
-               lead=PRE_STEP_CYCLES):
+               lead=WAIT_CYCLES):
     print("run: transistor loop, every block as transistors")
-    print(f"pre_step_cycles = {lead}", flush=True)
+    print(f"pre_step_limit_cycles = {lead}", flush=True)
     seeds = seed(corner, band, divide, trim)
-    period = 1 / REF_HZ
-    schedule = [cycle * period + (PHASE_STEP if cycle >= lead else 0.0)
-                for cycle in range(lead + int(RUN_AFTER_STEP / period) + 2)]
     began = spice.simulator_seconds()
-    wave, start = transient(corner, band, vctrl, schedule, lead * period + PHASE_STEP + RUN_AFTER_STEP,
-                            seeds, "loop", divide, trim)
+    wave, start, cycles = step_on_lock(corner, band, vctrl, lead, seeds, "loop", divide, trim)
     print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
     print(f"first_fb_ns = {start * 1e9:.3f}", flush=True)
-    stepped = start + schedule[lead] + EDGE / 2
+    stepped = stepped_edge(wave, corner.vdd, start + cycles / REF_HZ + PHASE_STEP + EDGE / 2)
     locked, transistor = judge(wave, corner, stepped)
     print(f"locked = {int(locked)}", flush=True)
     if locked:
@@ -378,20 +421,60 @@ def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE,
     """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
     until fb's first edge and then rising at schedule's times after it. Returns (wave, the time of ref's
     first corner)."""
+    wave, start, _ = closed_loop(corner, band, vctrl, reference_points(schedule, corner.vdd), length, seeds, name,
+                                 divide, trim, TRANSIENT, end=length + RUN_END_MARGIN)
+    if wave["time"][-1] < start + length:
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
+    return wave, start
+
+
+def step_on_lock(corner, band, vctrl, wait, seeds, name, divide=DIVIDE, trim=TRIM_RESET):
+    """The same run with ref's edges a period apart until the loop meets the lock rule over its last LOCK_CYCLES
+    cycles, or for wait cycles if it never does, and PHASE_STEP late from the next edge on, for RUN_AFTER_STEP
+    after it. Returns (wave, the time of ref's first corner, the number of ref edges ahead of the step)."""
+    if wait <= LOCK_CYCLES:
+        raise MeasureError(f"the lock rule needs more than {LOCK_CYCLES} cycles ahead of the step, not {wait}")
+    period = 1 / REF_HZ
+    schedule = [cycle * period for cycle in range(wait + int(RUN_AFTER_STEP / period) + 2)]
+    points = reference_points(schedule, corner.vdd)
+    wave, start, log = closed_loop(corner, band, vctrl, points, wait * period + PHASE_STEP + RUN_AFTER_STEP, seeds,
+                                   name, divide, trim, STEP_ON_LOCK, gate=lock_gate(len(schedule), wait, corner.vdd, name))
+    cycles = spice.values(log).get("pre_step_cycles")
+    if cycles is None or cycles != int(cycles) or not LOCK_CYCLES < cycles <= wait:
+        raise MeasureError(f"{name} printed no step cycle from {LOCK_CYCLES + 1} to {wait}, see {corner.folder / (name + '.log')}")
+    cycles = int(cycles)
+    print(f"pre_step_cycles = {cycles}", flush=True)
+    length = cycles * period + PHASE_STEP + RUN_AFTER_STEP
+    if wave["time"][-1] < start + length:
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
+    return wave, start, cycles
+
+
+def lock_gate(edges, wait, vdd, name):
+    """The control lines of LOCK_GATE for a reference of edges rising edges, four corners each."""
+    return LOCK_GATE.format(cycles=" ".join(f"{cycle} {cycle}" for cycle in range(edges) for _ in range(4)),
+                            wait=wait, period=1 / REF_HZ, level=vdd / 2, meas=f"{name}_gate.txt", window=LOCK_CYCLES,
+                            offset=measure.LOCK_MAX_OFFSET_PS * 1e-12, spread=measure.LOCK_MAX_SPREAD_PS * 1e-12,
+                            tolerance=measure.LOCK_PERIOD_TOLERANCE, step=PHASE_STEP,
+                            end=PHASE_STEP + RUN_AFTER_STEP + RUN_END_MARGIN)
+
+
+def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim, template, **fields):
+    """Run the loop deck with ref's corners at points after fb's first edge and the control lines of template.
+    Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
     forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
               **pfd_reset(corner.vdd, "xpll.")}
     free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")]
     pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
     nodesets = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-    points = reference_points(schedule, corner.vdd)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
-    stop = FIRST_FB_LATEST + length + RUN_END_MARGIN
-    analysis = TRANSIENT.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
-                                stop=stop, max_step=LOOP_MAX_STEP_PS, level=START_LEVEL * corner.vdd,
-                                relative=relative, kinds=kinds, end=length + RUN_END_MARGIN, data=data,
-                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)))
+    analysis = template.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
+                               stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
+                               level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
+                               supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
+                               **fields)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim),
                          corner.folder, name)
     start = spice.values(log).get("ref_start_s")
@@ -404,9 +487,18 @@ def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE,
     if not np.array_equal(blocks["time"], wave["time"]):
         raise MeasureError(f"{supplies} and {data} hold different time points")
     wave.update(blocks)
-    if wave["time"][-1] < start + length:
-        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
-    return wave, start
+    return wave, start, log
+
+
+def stepped_edge(wave, vdd, expected):
+    """The late ref edge of a run, found in its waveform, which must lie within a quarter period of where the run
+    put it."""
+    period = 1 / REF_HZ
+    edges = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    stepped = measure.late_edge(edges, period, PHASE_STEP)
+    if abs(stepped - expected) > period / 4:
+        raise MeasureError(f"ref's late edge is at {stepped * 1e9:.3f} ns, but the run stepped at {expected * 1e9:.3f} ns")
+    return stepped
 
 
 def run_reset_delay(wave, corner, stepped):
@@ -701,19 +793,19 @@ def main(argv):
     parser.add_argument("--divide", type=int, choices=sorted(MODE), default=DIVIDE, help="N of bench loop")
     parser.add_argument("--trim", type=trim_code, default=TRIM_RESET, help=f"trim code of bench loop, or {FROM_TABLE}")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
-    parser.add_argument("--pre-step-cycles", type=int, default=PRE_STEP_CYCLES,
-                        help="reference cycles of the whole transistor loop ahead of the step")
+    parser.add_argument("--wait-cycles", type=int, default=WAIT_CYCLES,
+                        help="most reference cycles that the whole transistor loop waits for lock ahead of the step")
     options = parser.parse_args(argv[1:])
-    if options.pre_step_cycles < LOCK_CYCLES + 2:
-        parser.error(f"the lock verdict ahead of the step needs at least {LOCK_CYCLES + 2} cycles")
+    if options.wait_cycles <= LOCK_CYCLES:
+        parser.error(f"the lock rule ahead of the step needs more than {LOCK_CYCLES} cycles")
     if options.bench == "model" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole
-                                     or options.pre_step_cycles != PRE_STEP_CYCLES):
+                                     or options.wait_cycles != WAIT_CYCLES):
         parser.error("bench model takes no options")
     corner = corner_from_environment()
     if options.bench == "model":
         bench_model(corner)
     else:
-        bench_loop(corner, options.divide, options.trim, True if options.whole else None, options.pre_step_cycles)
+        bench_loop(corner, options.divide, options.trim, True if options.whole else None, options.wait_cycles)
     print(f"{options.bench}_cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -371,8 +371,13 @@ def cycles_per_period(edges, input_period, skip=2, periods=4):
 
 
 # LOCK
+LOCK_MAX_OFFSET_PS = 200.0
+LOCK_MAX_SPREAD_PS = 50.0
+LOCK_PERIOD_TOLERANCE = 1e-3
 
-def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offset_ps=200.0, max_spread_ps=50.0, period_tolerance=1e-3):
+
+def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offset_ps=LOCK_MAX_OFFSET_PS,
+                 max_spread_ps=LOCK_MAX_SPREAD_PS, period_tolerance=LOCK_PERIOD_TOLERANCE):
     """Judge lock of the closed loop from its last reference cycles and return (locked, details).
 
     min_cycles: both offsets_ps and fb_periods_s must hold at least this many cycles.
@@ -405,6 +410,20 @@ def lock_verdict(offsets_ps, fb_periods_s, ref_period_s, min_cycles=10, max_offs
         **checks,
     }
     return all(checks.values()), details
+
+
+def late_edge(edges, period, step):
+    """The one edge of a periodic train that comes step after one period from the edge before it. A step of the
+    other sign, or none, or more than one, is an error."""
+    edges = _array("edges", edges, 2)
+    _increasing("edges", edges)
+    period, step = _number("period", period), _number("step", step)
+    if period <= 0 or step == 0:
+        raise MeasureError(f"the period must be positive and the step non-zero, got {period:g} and {step:g} s")
+    late = np.nonzero(np.abs(np.diff(edges) - period - step) <= 0.25 * abs(step))[0]
+    if late.size != 1:
+        raise MeasureError(f"{late.size} of {edges.size - 1} intervals are {step * 1e9:+.3f} ns off the period, one expected")
+    return float(edges[late[0] + 1])
 
 
 # CHARGE AND RIPPLE

@@ -331,10 +331,121 @@ def test_options_of_bench_loop(monkeypatch):
     loop.main(["loop.py", "loop"])
     loop.main(["loop.py", "loop", "--divide", "16", "--trim", "table", "--whole"])
     loop.main(["loop.py", "loop", "--trim", "11"])
-    loop.main(["loop.py", "loop", "--whole", "--pre-step-cycles", "24"])
-    assert calls == [("corner", 20, 8, None, 12), ("corner", 16, "table", True, 12), ("corner", 20, 11, None, 12),
-                     ("corner", 20, 8, True, 24)]
+    loop.main(["loop.py", "loop", "--whole", "--wait-cycles", "24"])
+    loop.main(["loop.py", "loop", "--wait-cycles", "11"])
+    assert calls == [("corner", 20, 8, None, 40), ("corner", 16, "table", True, 40), ("corner", 20, 11, None, 40),
+                     ("corner", 20, 8, True, 24), ("corner", 20, 8, None, 11)]
     for wrong in (["loop", "--divide", "17"], ["loop", "--trim", "tabel"], ["model", "--whole"],
-                  ["loop", "--pre-step-cycles", "11"], ["model", "--pre-step-cycles", "24"], []):
+                  ["loop", "--wait-cycles", "10"], ["model", "--wait-cycles", "24"], ["loop", "--pre-step-cycles", "24"], []):
         with pytest.raises(SystemExit):
             loop.main(["loop.py", *wrong])
+
+
+# STEP ON LOCK
+
+GATE_DECK = """* lock gate on a sine fb whose offset from ref decays
+vrefsource refsource 0 pwl(0 0 1 0)
+rref refsource ref 200
+cref ref 0 20f
+bfb fb 0 v = 0.9 * (1 + sin(3.14159265e8 * (time - 5.05e-9 - {offset:g} * exp(-time / {decay:g}))))
+.tran 10p {stop:g} 0 40p
+.control
+stop when time > 5e-9
+run
+delete all
+let ref_start = time[length(time) - 1]
+echo "ref_start_s = $&ref_start"
+compose relative values {relative}
+compose kinds values {kinds}
+{gate}
+wrdata gate_wave.txt v(ref) v(fb)
+.endc
+.end
+"""
+
+
+def gate_run(tmp_path, offset, decay, wait=loop.WAIT_CYCLES):
+    """The lock gate in ngspice on a behavioural fb, fb - ref = offset exp(-t / decay) and a few ps. Returns the
+    step cycle that ngspice printed, ref's edges and the fb - ref offsets."""
+    from strake import measure, spice
+
+    edges = wait + int(loop.RUN_AFTER_STEP / PERIOD) + 2
+    points = loop.reference_points(PERIOD * np.arange(edges), 1.8)
+    deck = GATE_DECK.format(offset=offset, decay=decay, stop=5e-9 + (wait + 1) * PERIOD + loop.RUN_AFTER_STEP + 10e-9,
+                            relative=" ".join(f"{time:.7e} {volts:g}" for time, volts in points),
+                            kinds=" ".join("1 0" for _ in points), gate=loop.lock_gate(edges, wait, 1.8, "gate"))
+    log = spice.run_deck(deck, tmp_path, "gate")
+    wave = measure.read_wrdata(tmp_path / "gate_wave.txt", ["ref", "fb"])
+    ref = measure.crossings(wave["time"], wave["ref"], 0.9, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], 0.9, "rise")
+    _, offsets = measure.edge_offset_series(ref, fb)
+    return spice.values(log)["pre_step_cycles"], ref, fb, offsets
+
+
+def first_lock(ref, fb, offsets):
+    """The first ref edge at which the lock verdict holds over the cycles that end there, by strake.measure."""
+    from strake import measure
+
+    for cycle in range(loop.LOCK_CYCLES, ref.size):
+        window = slice(cycle - loop.LOCK_CYCLES + 1, cycle + 1)
+        locked, _ = measure.lock_verdict(offsets[window] * 1e12, np.diff(fb[cycle - loop.LOCK_CYCLES:cycle + 1]), PERIOD)
+        if locked:
+            return cycle
+    return None
+
+
+@pytest.mark.parametrize("offset", [1e-9, -1e-9])
+def test_gate_steps_once_the_lock_rule_holds(tmp_path, offset):
+    # 1 ns decaying by 100 ns: the offsets are within 200 ps from 161 ns, but their spread over ten cycles reaches
+    # 50 ps only near cycle 24
+    cycles, ref, fb, offsets = gate_run(tmp_path, offset, 100e-9)
+    assert 23 <= cycles <= 26
+    assert cycles == first_lock(ref[:int(cycles)], fb, offsets) + 1
+    stepped = loop.stepped_edge(gate_wave(tmp_path), 1.8, ref[0] + cycles * PERIOD + loop.PHASE_STEP)
+    assert stepped == pytest.approx(ref[int(cycles)], abs=1e-15)
+    assert np.diff(ref)[:int(cycles) - 1] == pytest.approx(PERIOD, abs=2e-12)
+    assert ref[-1] - ref[0] > (cycles + loop.RUN_AFTER_STEP / PERIOD - 1) * PERIOD
+
+
+def gate_wave(tmp_path):
+    from strake import measure
+
+    return measure.read_wrdata(tmp_path / "gate_wave.txt", ["ref", "fb"])
+
+
+def test_gate_steps_anyway_after_the_wait(tmp_path):
+    # an offset that decays by 1 us is still 450 ps off after 16 cycles
+    cycles, ref, fb, offsets = gate_run(tmp_path, 1e-9, 1e-6, wait=16)
+    assert cycles == 16
+    assert first_lock(ref[:16], fb, offsets) is None
+    assert ref[16] - ref[15] == pytest.approx(PERIOD + loop.PHASE_STEP, abs=1e-12)
+
+
+def test_stepped_edge_must_be_where_the_run_put_it():
+    time = np.arange(0, 40 * PERIOD, 5e-12)
+    edges = 3e-9 + PERIOD * np.arange(35) + np.where(np.arange(35) >= 20, 2e-9, 0.0)
+    data = {"time": time, "ref": square(time, edges)}
+    assert loop.stepped_edge(data, 1.8, edges[20]) == pytest.approx(edges[20], abs=1e-13)
+    with pytest.raises(MeasureError, match="stepped at"):
+        loop.stepped_edge(data, 1.8, edges[21])
+    data["ref"] = square(time, 3e-9 + PERIOD * np.arange(35))
+    with pytest.raises(MeasureError, match="intervals"):
+        loop.stepped_edge(data, 1.8, edges[20])
+
+
+def test_step_on_lock_needs_the_step_cycle_from_the_run(tmp_path, monkeypatch):
+    corner = Corner("tt", 1.8, 25, tmp_path, tmp_path, tmp_path)
+    length = loop.PHASE_STEP + loop.RUN_AFTER_STEP
+    data = {"time": np.array([0.0, 20e-9 + 40 * PERIOD + length])}
+    for log in ("ref_start_s = 2e-08\n", "pre_step_cycles = 9\n", "pre_step_cycles = 41\n", "pre_step_cycles = 12.5\n"):
+        monkeypatch.setattr(loop, "closed_loop", lambda *args, **fields: (data, 20e-9, log))
+        with pytest.raises(MeasureError, match="no step cycle"):
+            loop.step_on_lock(corner, 2, 0.8, 40, {}, "loop")
+    monkeypatch.setattr(loop, "closed_loop", lambda *args, **fields: (data, 20e-9, "pre_step_cycles = 40\n"))
+    assert loop.step_on_lock(corner, 2, 0.8, 40, {}, "loop")[2] == 40
+    # a run that stopped short of the step's aftermath
+    monkeypatch.setattr(loop, "closed_loop", lambda *args, **fields: (data, 21e-9, "pre_step_cycles = 40\n"))
+    with pytest.raises(MeasureError, match="stopped at"):
+        loop.step_on_lock(corner, 2, 0.8, 40, {}, "loop")
+    with pytest.raises(MeasureError, match="more than 10"):
+        loop.step_on_lock(corner, 2, 0.8, 10, {}, "loop")

@@ -14,6 +14,7 @@ from strake.measure import (
     edge_offset_series,
     edge_offsets,
     frequency,
+    late_edge,
     level_frequency,
     lock_verdict,
     overshoot,
@@ -492,6 +493,37 @@ def test_lock_verdict_bad_input():
         lock_verdict(np.full(16, np.nan), np.full(16, REF_PERIOD), REF_PERIOD)
     with pytest.raises(MeasureError, match=r"periods must be positive"):
         lock_verdict(np.zeros(16), np.full(16, REF_PERIOD), 0.0)
+
+
+@pytest.mark.parametrize("step", [2e-9, -2e-9])
+def test_late_edge_finds_the_one_moved_edge(step):
+    edges = 3e-9 + REF_PERIOD * np.arange(30) + np.where(np.arange(30) >= 17, step, 0.0)
+    assert late_edge(edges, REF_PERIOD, step) == pytest.approx(edges[17], abs=1e-18)
+    # the step of the other sign is not there
+    with pytest.raises(MeasureError, match="0 of 29 intervals"):
+        late_edge(edges, REF_PERIOD, -step)
+
+
+def test_late_edge_needs_exactly_one_step():
+    edges = REF_PERIOD * np.arange(30)
+    with pytest.raises(MeasureError, match="0 of 29"):
+        late_edge(edges, REF_PERIOD, 2e-9)
+    edges = edges + np.where(np.arange(30) >= 5, 2e-9, 0.0) + np.where(np.arange(30) >= 20, 2e-9, 0.0)
+    with pytest.raises(MeasureError, match="2 of 29"):
+        late_edge(edges, REF_PERIOD, 2e-9)
+    # a step of half the size is no step
+    edges = REF_PERIOD * np.arange(30) + np.where(np.arange(30) >= 5, 1e-9, 0.0)
+    with pytest.raises(MeasureError, match="0 of 29"):
+        late_edge(edges, REF_PERIOD, 2e-9)
+
+
+def test_late_edge_bad_input():
+    with pytest.raises(MeasureError, match="at least 2"):
+        late_edge([1e-9], REF_PERIOD, 2e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        late_edge([0.0, np.nan, 40e-9], REF_PERIOD, 2e-9)
+    with pytest.raises(MeasureError, match="non-zero"):
+        late_edge(REF_PERIOD * np.arange(5), REF_PERIOD, 0.0)
 
 
 # STEPPED OSCILLATOR
