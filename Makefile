@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold crossings crossings-doc
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -45,14 +45,28 @@ jitter-check: deps layout
 	$(PYTHON) tools/jitter_check.py
 
 # TRANSISTOR LOOP AT N = 16 AND FF_COLD, OUTSIDE CI
-# A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is. At N = 16
-# the loop was still pulling in 12 cycles after its start, so this run waits 24 before the step.
+# A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is.
 LOOP_N16 = build/loop_n16
 
 loop-n16-ff-cold: deps layout
 	$(PYTHON) tools/bench_config.py signoff/strake.toml $(LOOP_N16)/strake.toml --name loop_n16 --like loop \
-	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole --pre-step-cycles 24" --minutes 150
+	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole" --minutes 150
 	signoff sim $(LOOP_N16)/strake.toml loop_n16 --corner ff_cold --out $(LOOP_N16)/sim
+
+# BENCH LOOP AT TWO CROSSINGS, OUTSIDE CI
+# Bench loop as CI runs it away from tt (the split) at sf_low_cold and fs_high_hot, and the whole transistor loop
+# at sf_low_cold, on a copy of the crossing configuration with a bench loop_whole added. Each run has its own
+# folder under build/loop_crossings, with its exit code and CPU time in a record beside it.
+LOOP_CROSSINGS = build/loop_crossings
+
+loop-crossings: deps layout
+	$(PYTHON) tools/crossing_config.py signoff/strake.toml $(LOOP_CROSSINGS)/crossings.toml
+	$(PYTHON) tools/bench_config.py $(LOOP_CROSSINGS)/crossings.toml $(LOOP_CROSSINGS)/strake.toml --name loop_whole \
+	  --like loop --command "PYTHONPATH=. python3 -u benches/loop.py loop --whole" --minutes 150
+	$(PYTHON) tools/crossings.py run --config $(LOOP_CROSSINGS)/strake.toml --out $(LOOP_CROSSINGS) --jobs 2 \
+	  --benches "loop_whole loop" --corners sf_low_cold
+	$(PYTHON) tools/crossings.py run --config $(LOOP_CROSSINGS)/strake.toml --out $(LOOP_CROSSINGS) --jobs 1 \
+	  --benches loop --corners fs_high_hot
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout

@@ -285,7 +285,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 
 | bench | what it runs | figures |
 |---|---|---|
-| loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
+| loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl, takes a 2 ns reference phase step at the first reference cycle after its lock criterion holds (within 40 cycles) and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
 | model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | flow | the controller through the OpenROAD flow on sky130hd, then one timing session for each of its slow and fast corners on the routed layout, and one at tt for size and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw, flow_cpu_s |
@@ -306,7 +306,8 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
 in strake/measure.py: over 10 reference cycles every fb − ref offset is within ±200 ps, the offsets spread by
-at most 50 ps, and the mean fb period is within 0.1% of the reference period. It must hold over the 10 cycles
+at most 50 ps, and the mean fb period is within 0.1% of the reference period. The whole transistor loop checks it in ngspice at every reference cycle and
+steps once it holds, or after 40 cycles if it never does. It must hold over the 10 cycles
 ahead of the step and over the last 10 cycles of the run, on the whole transistor loop at tt and on the settling run at the other corners. There the ten transistor cycles must also count N ring cycles in every fb period, and vctrl on C1 must rise while fb lags and fall while it leads, each by more than half the charge of one 2 ns pulse, with the phase error shrinking by more than 200 ps in each phase.
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
