@@ -34,7 +34,8 @@ on the TSPC synchronous counter once it replaced the Johnson counter, and their 
 
 These are not run at the crossings:
 
-- loop and model, which take 3 to 13 wall minutes a corner and judge the whole loop rather than a block.
+- model, which takes 3 to 13 wall minutes a corner and judges the whole loop rather than a block.
+- loop, for the same reason, except at sf_low_cold and fs_high_hot (section "Bench loop at two crossings").
 - pump, whose figure is the mismatch spread at ss_hot alone.
 - spur, which measures PFD, pump and filter in lock together with the ring's gain, not one block.
 - retention, which searches a band at one temperature end and checks it at the other, so it crosses temperature itself.
@@ -116,3 +117,47 @@ about 16 minutes of wall time at two runs at once. The ring, divider and counter
 kept in signoff/crossings.toml cost 34 CPU-seconds (`signoff run -j 2 signoff/crossings.toml` on commit
 890c458, SIGNOFF PASS), so CI should stay near 80 of its 100 CPU-minutes. The whole of .ci/run has not been
 timed with it.
+
+## Bench loop at two crossings
+
+Bench loop failed at sf_low_cold before the PFD's latches were all seeded and before the whole transistor loop
+stepped at lock (Design failures, section "Closed loop"). We ran it again there and at the opposite crossing,
+fs_high_hot, once as CI runs it away from tt (the split: a settling run with a behavioural ring and dividers,
+then ten transistor cycles from lock) and once, at sf_low_cold alone, as the whole transistor loop.
+
+- Command: `make loop-crossings` on commit ee055c3. It writes build/loop_crossings/strake.toml, the crossing
+  configuration with a bench loop_whole (`benches/loop.py loop --whole`) added, and runs `signoff sim` of
+  loop_whole and loop at sf_low_cold side by side, then loop at fs_high_hot.
+- N = 20, band 2 and trim 8 at both crossings. Source: ring extracted, the rest schematic. The settling run's
+  ring and dividers are behavioural, fitted to the extracted ring's curve at the crossing.
+- The runs of bench loop gave the same figures on commit 21cb07b (`signoff sim
+  build/crossings/strake_crossings.toml loop --corner ...`), whose bench is the same. Only their CPU times differ.
+
+| figure | sf_low_cold, split | fs_high_hot, split | sf_low_cold, whole loop |
+|---|---|---|---|
+| vctrl preset | 0.8398 V | 0.8586 V | 0.8398 V |
+| locked (row lock_corners) | 1 | 1 | 1 |
+| cycles ahead of the step | 12, fixed | 12, fixed | 11 (pre_step_cycles) |
+| spread of the 10 cycles ahead of the step | 3.43 ps | 10.46 ps | 37.73 ps |
+| static phase error, signed | 5.45 ps | −5.36 ps | −25.33 ps |
+| last 10 cycles: largest offset, spread, fb period error | 107.7 ps, 26.29 ps, −0.016% | 110.8 ps, 37.87 ps, −0.021% | 91.98 ps, 21.12 ps, −0.011% |
+| settling, run and model | 798.3 and 815.5 ns | 816.0 and 820.3 ns | 847.8 and 815.1 ns |
+| overshoot, run and model | 9.52 and 9.61% | 8.72 and 8.56% | 9.96 and 9.59% |
+| settling_error_pct, overshoot_error_pct | 2.15 and 0.89% | 0.52 and 1.87% | 3.87 and 3.68% |
+| ten cycles: start offset, ring cycles per fb period | 9.9 ps, 20 to 20 | 5.7 ps, 20 to 20 | |
+| ten cycles: C1 while fb lags and leads (threshold) | +1.725 and −2.652 mV (0.353) | +1.561 and −2.230 mV (0.331) | |
+| supply power | 6.070 mW | 9.059 mW | 6.073 mW |
+| CPU time, transistor run and bench | 147.9 and 261.0 s | 135.7 and 238.8 s | 809.1 and 847.0 s |
+
+`signoff sim` reported every row of bench loop met at both crossings (phase_error_loop, power, lock_typical,
+lock_corners, agreement_settling and agreement_overshoot). Bench loop_whole has no rows of its own, and its
+figures are within the same limits. The ten transistor cycles started in lock at both crossings, within
+10 ps against the 200 ps of their start check. At sf_low_cold the whole loop met its lock rule after 10
+cycles, so the step came at the earliest cycle the rule allows, with the offsets still moving between −2 and
+−40 ps over those cycles. The settling run still steps
+after a fixed 12 cycles and was not given the check at lock. Its fine time grid after the step is laid in the
+deck before the run, and it starts on the band's own curve at the preset vctrl with fb aligned to ref, so its
+10 cycles ahead of the step spread by only 3 to 10 ps here. judge() still requires lock over those cycles.
+
+The three runs took 1362 CPU-s in all and 18 minutes of wall time, with other simulations on the machine.
+

@@ -297,6 +297,17 @@ transition failed for the length check, not for the missing transition. Each val
   directions, keeps every case with a least margin of 14.1% at tt, 6.8% at ss (1.71 V) and 10.7% at ff
   (1.89 V). The case is closed on the schematic.
 
+- At sf, 1.71 V and -40 C (crossing sf_low_cold) the whole transistor loop failed lock_corners and read 365 ps
+  of static phase error (design review, R-29). Its start forced only the output of the PFD's fb flip-flop,
+  which then set without an fb edge and held dn high until the first ref edge. vctrl fell from 0.879 to
+  0.774 V, and the loop was still pulling in when its fixed step came (fb - ref 1.34 ns at cycle 4, 153 ps at
+  cycle 20). Every latch of the PFD is now seeded to the state a reset leaves (commit 4d9bb04). The whole
+  loop also no longer steps after a fixed count: ngspice stops halfway through every reference cycle,
+  applies the lock rule of strake/measure.py to the last 10 cycles, and moves the later ref edges 2 ns late
+  from the first cycle after the rule holds, or after 40 cycles if it never does. At sf_low_cold the rule then
+  held after 10 cycles, the step came at cycle 11, and the loop was locked ahead of the step and at the end,
+  with model errors of 3.87% in settling and 3.68% in overshoot (`make loop-crossings` on commit ee055c3,
+  ring extracted, the rest schematic). Crossings, section "Bench loop at two crossings", has the figures.
 
 ## Controller
 
@@ -432,8 +443,9 @@ band 2, trim 8).
   figure can move as far again with any change to the loop's netlists.
 - At N = 16 and ff_cold on the TSPC counter the 10 cycles ahead of the step spread 50.79 ps, 0.79 ps past the
   lock criterion, so the bench gave no step figures (commit 2cf12f1, `make loop-n16-ff-cold`). The loop was
-  still pulling in after 12 cycles. That run outside CI now waits 24 cycles and locks with a spread of 21.90 ps
-  (Transistor loop runs, section "N = 16 at ff_cold"). CI's bench loop still waits 12.
+  still pulling in after 12 cycles. That run outside CI then waited 24 cycles and locked with a spread of 21.90 ps
+  (Transistor loop runs, section "N = 16 at ff_cold"). The whole loop now steps once its own lock rule holds
+  (section Closed loop).
 
 ## Random jitter
 

@@ -73,8 +73,8 @@ fb pin were in. Band 7 and trim 5 were chosen as before.
   10 cycles (largest offset 63.26 ps, spread 36.32 ps, fb period −0.012% off), but the 10 cycles ahead of the
   step spread 50.79 ps against the lock criterion's 50 ps. The loop was still pulling in when the step came, as
   in the first run above, so the bench gave lock = 0 and no step figures.
-- At commit a6792a7 the whole loop waits 24 reference cycles before the step (`--pre-step-cycles 24`, which
-  `make loop-n16-ff-cold` now passes). The command is otherwise the same.
+- At commit a6792a7 the whole loop waited 24 reference cycles before the step (`--pre-step-cycles 24`, an
+  option since replaced by the step at lock). The command was otherwise the same.
 
 | figure | a6792a7, 24 cycles ahead of the step |
 |---|---|
@@ -92,8 +92,51 @@ fb pin were in. Band 7 and trim 5 were chosen as before.
 Its supply power by block was 0.126 mW for the bias, 0.028 for the PFD, 0.191 for the pump, 3.447 for the V-to-I,
 3.600 for the ring, 0.772 for the output buffer, 0.087 for the prescaler and 0.051 for the counter.
 
-Bench loop in CI still steps after 12 cycles. Applying the step only once the bench's own lock criterion holds
-(design review R-29) would serve every N and corner in place of a fixed count.
+The whole loop now takes the step at the first reference cycle after its own lock criterion holds, at most 40
+cycles after its start (section "Step at lock" below), so `make loop-n16-ff-cold` no longer sets a count. This
+target has not been run again since.
+
+## Step at lock
+
+The whole transistor loop applies its step once the lock criterion of strake/measure.py holds over its last 10
+reference cycles. ngspice stops halfway through each reference cycle, measures the last ref and fb edges with
+meas, and keeps the offsets and fb edges in vectors. Once every offset of the last 10 cycles is within
+±200 ps, they spread by at most 50 ps, and the fb edges 10 cycles apart are within 0.1% of 10 reference
+periods, the PWL of ref is altered so that every later edge is 2 ns late. After 40 cycles it steps anyway,
+and judge() then reports the loop as not locked ahead of the step. The bench prints the cycle of the step as
+pre_step_cycles and finds the stepped edge in the run's waveform as the one ref interval 2 ns longer than a
+period.
+
+- Command: `signoff sim signoff/strake.toml loop --corner tt --out build/sim_loop_tt`, on commit 21cb07b.
+- Corner tt, N = 20, band 2, trim 8, vctrl preset 0.8137 V. Source: transistor loop, ring extracted, the rest
+  schematic.
+
+| figure | value |
+|---|---|
+| pre_step_cycles (step at the earliest cycle the rule allows) | 11 |
+| spread of the 10 cycles ahead of the step | 36.67 ps |
+| static phase error (ahead of the step, fb early) | 34.54 ps |
+| last 10 cycles: largest offset, spread, fb period error | 70.36 ps, 23.15 ps, −0.011% |
+| settling into 5% after the 2 ns step, transistors and model | 702.8 and 781.2 ns |
+| overshoot, transistors and model | 9.10 and 9.23% |
+| settling_error_pct, overshoot_error_pct | 11.16 and 1.43% |
+| supply power over the last 10 cycles | 7.246 mW |
+| CPU time, transient and whole bench | 942.6 and 975.1 s |
+
+Every row of the run was met. The offsets ahead of the step went from −6 to −40 ps over the first five cycles
+and stayed within −40 to −47 ps after that, so the loop had settled to within the run's own edge scatter when the
+step came, but the 10 cycles that the static phase error and the lock rule read still hold part of the pull-in. settling_error_pct rose from 7.58% in CI's run of commit 274a834, which stepped after 12 cycles, and
+the transistor run's settling time moved by 25 ns. We read this as the edge scatter described in Design
+failures, section "Agreement of the model with the transistor loop", and did not isolate it further.
+
+The run took 975.1 CPU-s against CI's 12.3 CPU-minutes, on 45,737 time points against about 45,200 before,
+with four to six other simulations on the machine. To separate the checks' own cost from the load, the run's
+loop.sp and a copy whose control lines step at the same cycle 11 with a single alter, as the fixed count did,
+were both cut to end 100 ns after the step (340 ns of simulated time) and run side by side with `ngspice -b` and
+the run's .spiceinit. The checked deck took 191.8 CPU-s and the fixed one 188.1 CPU-s (2% more) on 10,133 and
+10,112 time points, and their fb edges differed by up to 12 ps. The checks of a run that steps at cycle 11
+therefore cost about 4 CPU-s. The rest of the difference from CI's figure is the load of the machine, which we
+could not remove here.
 
 ## Supply power by block at tt
 
