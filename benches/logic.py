@@ -62,7 +62,7 @@ def run_cases(folder):
     if report.exists():
         for line in report.read_text().splitlines():
             entry = json.loads(line)
-            details[entry.pop("case")] = entry
+            details.setdefault(entry.pop("case"), {}).update(entry)
     return {name: outcome[name] for name in names}, details
 
 

@@ -199,17 +199,24 @@ def bench_model(corner):
     # LOCK FROM RESET, RTL AGAINST THE MODEL
     from strake import cosim
 
+    # Lock is the flag's first rise, and settle20 the start of the model's last run of phase errors within 20 ps
+    # (held for cosim.SETTLE_HOLD_CYCLES cycles), both from reset release in the same run.
     times = {}
     for divide in DIVIDES:
         began = spice.simulator_seconds()
-        times[divide] = cosim.lock_time(params, divide, corner.folder / "cosim")
-        print(f"lock_cpu_s_n{divide} = {spice.simulator_seconds() - began:.1f}")
+        result = cosim.lock_run_figures(params, divide, corner.folder / "cosim")
+        times[divide] = result["lock_s"]
+        print(f"lock_cpu_s_n{divide} = {spice.simulator_seconds() - began:.1f}", flush=True)
         if times[divide] is not None:
-            print(f"lock_us_n{divide} = {times[divide] * 1e6:.3f}")
+            print(f"lock_us_n{divide} = {times[divide] * 1e6:.3f}", flush=True)
         else:
             misses.append(f"N = {divide}: the RTL declares no lock within 40 us")
+        if result["settle_s"] is not None:
+            print(f"settle20_us_n{divide} = {result['settle_s'] * 1e6:.3f}", flush=True)
+        else:
+            print(f"N = {divide}: the model's phase error did not stay within 20 ps within 40 us", flush=True)
     if all(value is not None for value in times.values()):
-        print(f"lock_us = {max(times.values()) * 1e6:.3f}")
+        print(f"lock_us = {max(times.values()) * 1e6:.3f}", flush=True)
 
     # RANDOM JITTER AT TYPICAL
     if corner.name == "tt" and not misses:
@@ -615,11 +622,15 @@ def comparison_params(corner, band, curve, vmid, pump, filter_values, reset, tri
     run's code, and the rails are the model's defaults, since the step uses neither."""
     up, down = pump
     r, c1, c2 = filter_values
+    # The step never uses the detector, so a crossing without committed parameters takes typical's window.
+    source = corner.name if (characterise.CASES / f"model_params_{corner.name}.json").is_file() else "tt"
+    lead, lag = characterise.detector_window(source)
     scale = [(8 + code) / (8 + trim) for code in range(16)]
     return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands={band: curve},
                   up_a=[up * factor for factor in scale], down_a=[down * factor for factor in scale],
-                  reset_delay_s=reset, r_ohm=r, c1_f=c1, c2_f=c2,
-                  source=f"bench loop at {corner.name}, pump measured at trim {trim} only, rails not measured")
+                  reset_delay_s=reset, r_ohm=r, c1_f=c1, c2_f=c2, window_lead_s=lead, window_lag_s=lag,
+                  source=f"bench loop at {corner.name}, pump measured at trim {trim} only, rails not measured, "
+                         f"detector window of {source}, unused")
 
 
 def model_step(params, band, state, anchor, stepped, stop, divide=DIVIDE, trim=TRIM_RESET):

@@ -29,6 +29,14 @@ set_false_path -hold -from [get_cells {count_clear$*}] -to [get_clocks fb]
 set_max_delay 7.80 -ignore_clock_latency -from [get_clocks fb] -to [get_cells {count_sync.meta*}]
 set_false_path -hold -from [get_clocks fb] -to [get_cells {count_sync.meta*}]
 
+# The lock detector's near is asynchronous to ref and enters through its own two-flop synchroniser. Its delay to
+# the first flop is held to half a ref period, so a verdict that settles a nanosecond or two after a ref edge is
+# taken at the next edge, as the two-cycle fall of lock assumes.
+set_input_delay 0.0 -clock ref_clk [get_ports near]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports near] -to [get_cells {near_sync.meta*}]
+set_false_path -hold -from [get_ports near]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports near]
+
 # PORTS
 # The register port and rst_n come from logic on ref_clk, and the outputs are budgeted against ref_clk too.
 set inputs [get_ports {rst_n addr[*] wdata[*] we}]

@@ -6,6 +6,7 @@ module strake_ctrl #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fb,
+    input  logic       near,      // lock detector, phase error inside its window, asynchronous
 
     input  logic [2:0] addr,
     input  logic [7:0] wdata,
@@ -29,6 +30,7 @@ module strake_ctrl #(
     localparam int LOCK_LOW    = 63;
     localparam int LOCK_HIGH   = 65;
     localparam int CAL_WINDOWS = 16;
+    localparam int NEAR_CYCLES = 64;
 
     localparam logic [3:0] TRIM_RESET = 4'd8;
 
@@ -85,6 +87,16 @@ module strake_ctrl #(
         for (int i = 0; i < 8; i++) count = count ^ (count_gray_sync >> i);
     end
 
+    // LOCK DETECTOR INPUT
+    logic near_synced;
+
+    strake_sync #(.WIDTH(1)) near_sync (
+        .clk    (ref_clk),
+        .reset_n(reset_n),
+        .d      (near),
+        .q      (near_synced)
+    );
+
     // STATE
     phase_t     phase;
     slot_t      slot;
@@ -99,12 +111,13 @@ module strake_ctrl #(
     logic [3:0] manual_trim;
     logic [7:0] last_count;
     logic       lock;
+    logic       lock_seen;          // lock at the previous edge
     logic       loss_of_lock;
     logic       cal_done;
     logic       cal_fail;
-    logic       declared;           // lock declared since hold was released
-    logic       good_window;        // the previous window counted 64 +- 1
-    logic [4:0] windows;            // windows since hold was released, saturating
+    logic       good_window;        // the last tracking window counted 64 +- 1
+    logic [6:0] near_run;           // successive cycles with near_synced high, saturating
+    logic [4:0] windows;            // windows read without lock since hold was released or lock was lost
 
     // REGISTER WRITES
     logic       write_mode;
@@ -150,6 +163,10 @@ module strake_ctrl #(
         decided_band[step] = keep;
     end
 
+    // LOCK
+    // lock is not a flop, so that it falls at the same edge as near_synced, two edges after the detector's verdict.
+    assign lock = phase == TRACK && good_window && near_run == 7'(NEAR_CYCLES) && near_synced;
+
     // SEQUENCER
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -165,12 +182,12 @@ module strake_ctrl #(
             count_clear  <= 1'b1;
             gate         <= 1'b0;
             last_count   <= '0;
-            lock         <= 1'b0;
+            lock_seen    <= 1'b0;
             loss_of_lock <= 1'b0;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
-            declared     <= 1'b0;
             good_window  <= 1'b0;
+            near_run     <= '0;
             windows      <= '0;
         end else if (start || phase == OFF) begin
             // en only ever rises here, and always together with fast.
@@ -186,17 +203,22 @@ module strake_ctrl #(
             count_clear  <= 1'b1;
             gate         <= 1'b0;
             last_count   <= '0;
-            lock         <= 1'b0;
+            lock_seen    <= 1'b0;
             loss_of_lock <= 1'b0;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
-            declared     <= 1'b0;
             good_window  <= 1'b0;
+            near_run     <= '0;
             windows      <= '0;
         end else begin
-            timer <= timer + 7'd1;
+            timer     <= timer + 7'd1;
+            lock_seen <= lock;
 
             if (we && addr == ADDR_STATUS && wdata[1]) loss_of_lock <= 1'b0;
+            if (lock_seen && !lock) loss_of_lock <= 1'b1;
+
+            if (phase != TRACK || !near_synced) near_run <= '0;
+            else if (near_run != 7'(NEAR_CYCLES)) near_run <= near_run + 7'd1;
 
             case (phase)
                 BIAS: begin
@@ -261,16 +283,11 @@ module strake_ctrl #(
                         end
                     end else if (phase == TRACK && read_done) begin
                         good_window <= in_range;
-                        if (!in_range) begin
-                            lock <= 1'b0;
-                            if (lock) loss_of_lock <= 1'b1;
-                        end else if (good_window) begin
-                            lock     <= 1'b1;
-                            declared <= 1'b1;
-                        end
-                        if (windows != 5'(CAL_WINDOWS)) windows <= windows + 5'd1;
-                        if (windows == 5'(CAL_WINDOWS - 1) && !declared && !(in_range && good_window)) cal_fail <= 1'b1;
+                        if (!lock && windows != 5'(CAL_WINDOWS)) windows <= windows + 5'd1;
+                        if (!lock && windows == 5'(CAL_WINDOWS - 1)) cal_fail <= 1'b1;
                     end
+
+                    if (lock) windows <= '0;
                 end
 
                 default: ;

@@ -1,8 +1,12 @@
+import json
+import math
+from pathlib import Path
+
 import numpy as np
 from scipy import optimize
 
 from strake import bench, measure, spice
-from strake.bench import REF_HZ, bits
+from strake.bench import REF_HZ, ROOT, bits
 from strake.measure import MeasureError
 from strake.model import BANDS, TRIM_CODES, BandCurve, Params
 
@@ -10,6 +14,7 @@ TRIM_BITS = ("trim3", "trim2", "trim1", "trim0")
 CURVE_VOLTS = (0.5, 0.65, 1.0, 1.15, 1.3)
 EDGE_S = 100e-12
 SOURCE_OHMS = 300
+CASES = ROOT / "tests" / "cases"
 
 # OSCILLATOR TUNING CURVES
 
@@ -265,18 +270,38 @@ def fit_filter(frequency, admittance):
     return float(r), float(c1), float(c2)
 
 
+# LOCK DETECTOR WINDOW
+
+def detector_window(corner_name, folder=None):
+    """(lead, lag) in seconds of the lock detector at the corner, from the committed model parameters, which
+    tools/export_model_params.py takes from bench lockdet."""
+    path = Path(folder or CASES) / f"model_params_{corner_name}.json"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"no detector window for corner {corner_name}: {error}") from None
+    window = []
+    for name in ("window_lead_s", "window_lag_s"):
+        value = data.get(name) if isinstance(data, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path} holds no positive {name}")
+        window.append(float(value))
+    return tuple(window)
+
+
 # ALL OF A CORNER
 
 def characterise(corner):
-    """The model's parameters at the corner, from the block decks above."""
+    """The model's parameters at the corner, from the block decks above and the committed detector window."""
+    lead, lag = detector_window(corner.name)
     up, down, (low, high), vmid = pump_currents(corner)
     bands, vmid_ring = tuning_curves(corner, vmid)
     if abs(vmid - vmid_ring) > 0.01:
         raise MeasureError(f"vmid is {vmid:.4f} V in the pump deck but {vmid_ring:.4f} V in the tuning deck")
     r, c1, c2 = filter_values(corner)
     return Params(corner=corner.name, vdd=corner.vdd, ref_hz=REF_HZ, vmid=vmid, bands=bands, up_a=up, down_a=down,
-                  reset_delay_s=reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, rail_low_v=low, rail_high_v=high,
-                  source=f"bench model at {corner.name}")
+                  reset_delay_s=reset_delay(corner), r_ohm=r, c1_f=c1, c2_f=c2, window_lead_s=lead, window_lag_s=lag,
+                  rail_low_v=low, rail_high_v=high, source=f"bench model at {corner.name}")
 
 
 def search_outcomes(params, divide):

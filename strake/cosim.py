@@ -1,5 +1,7 @@
+import bisect
 import heapq
 import json
+import math
 import os
 import subprocess
 import sys
@@ -34,6 +36,10 @@ STATUS_FAIL = 0x8
 PHASE_OFF, PHASE_BIAS, PHASE_SEARCH, PHASE_TRACK = range(4)
 
 FB_PULSE_PS = 2000
+PHASE_LIMIT_S = 0.5e-9          # phase error beyond which the lock flag must fall
+LOCK_DROP_CYCLES = 2            # reference cycles the flag may take to fall
+SETTLE_LIMIT_S = 20e-12
+SETTLE_HOLD_CYCLES = 64         # PFD cycles within SETTLE_LIMIT_S before the error counts as settled
 
 # Controller outputs and inner state sampled after every reference edge
 TRACED = ("en", "fast", "hold", "band", "trim", "mode", "lock", "cal_fail", "phase")
@@ -107,20 +113,30 @@ def read_results(path):
 # HARNESS
 
 class Harness:
-    """Drives strake_ctrl from cocotb with ref and with fb edges from the loop model.
+    """Drives strake_ctrl from cocotb with ref, and with fb edges and the lock detector's near from the loop model.
 
     Reference rises come every reference period from the start of the test, and inputs change at the falling
-    edges. Outputs are sampled just after each rise and held for the loop over the following period. A loop is
-    created whenever the divide mode on the controller's output changes, with its time origin at that edge."""
+    edges. Outputs are sampled just after each rise and held for the loop over the following period. A loop and
+    its detector are created whenever the divide mode on the controller's output changes, with their time origin
+    at that edge. fb_cut takes fb away from the controller and from the detector, which then reads out."""
 
     def __init__(self, dut, params, loop_class=None):
         if loop_class is None:
             from strake.model import Loop as loop_class
-        from strake.model import Controls
+        from strake.model import DETECTOR_SETTLE_S, Controls, LockDetector
         self.dut = dut
         self.params = params
         self.loop_class = loop_class
         self.controls_class = Controls
+        self.detector_class = LockDetector
+        self.detector = None
+        self.near_events = []
+        self.near_level = 0
+        self.near_cut = False
+        self.near_rises = []        # ps of every rise of near that was scheduled
+        self.cut_delay_ps = round((params.window_lag_s + DETECTOR_SETTLE_S) * 1e12)
+        self.errors = []            # (ps, fb - ref in s) of every PFD cycle of the model
+        self.errors_taken = 0
         self.period_ps = round(1e12 / params.ref_hz)
         self.cycle = 0
         self.time_ps = 0
@@ -151,6 +167,7 @@ class Harness:
         dut = self.dut
         dut.ref_clk.value = 0
         dut.fb.value = 0
+        dut.near.value = 0
         dut.we.value = 0
         dut.addr.value = self.read_addr
         dut.wdata.value = 0
@@ -209,13 +226,42 @@ class Harness:
             raise AssertionError(f"mode {outputs['mode']} reached the divider at cycle {self.cycle}")
         if outputs["mode"] != self.loop_mode:
             self.loop = self.loop_class(self.params, DIVIDE_OF_MODE[outputs["mode"]])
+            self.detector = self.detector_class(self.params)
             self.loop_origin = self.cycle
             self.loop_mode = outputs["mode"]
+            self.errors_taken = 0
+            self.near_events = []
+            self.near_level = None
+            self._schedule_near(self.time_ps + 1, 0)
         controls = self.controls_class(bool(outputs["en"]), bool(outputs["fast"]), bool(outputs["hold"]),
                                        outputs["band"], outputs["trim"])
         until = (self.cycle + 1 - self.loop_origin) / self.params.ref_hz
         origin_ps = self.loop_origin * self.period_ps
-        return [origin_ps + round(time * 1e12) for time in self.loop.advance(until, controls)]
+        edges = [origin_ps + round(time * 1e12) for time in self.loop.advance(until, controls)]
+
+        # PHASE ERROR AND DETECTOR
+        cycles = self.loop.pfd_cycles
+        self.errors += [(origin_ps + round(rise * 1e12), error) for rise, error in cycles[self.errors_taken:]]
+        self.errors_taken = len(cycles)
+        changes = [(origin_ps + round(time * 1e12), int(level)) for time, level in self.detector.changes(self.loop)]
+        if self.fb_cut:
+            if not self.near_cut:
+                self._schedule_near((self.cycle + 1) * self.period_ps + self.cut_delay_ps, 0)
+        else:
+            if self.near_cut:
+                self._schedule_near((self.cycle + 1) * self.period_ps + self.cut_delay_ps, int(self.detector.near))
+            for time, level in changes:
+                self._schedule_near(time, level)
+        self.near_cut = self.fb_cut
+        return edges
+
+    def _schedule_near(self, time_ps, level):
+        if level != self.near_level:
+            self.near_level = level
+            time_ps = max(time_ps, self.time_ps + 1)
+            heapq.heappush(self.near_events, (time_ps, level))
+            if level:
+                self.near_rises.append(time_ps)
 
     def _schedule_fb(self, edges):
         for edge in edges:
@@ -257,27 +303,31 @@ class Harness:
 
         rise = (self.cycle + 1) * self.period_ps
         fall = rise - self.period_ps // 2
-        actions = [(fall, -1)]
-        while self.fb_events and self.fb_events[0][0] < rise:
-            actions.append(heapq.heappop(self.fb_events))
+        actions = [(fall, "fall", 0)]
+        for events, name in ((self.fb_events, "fb"), (self.near_events, "near")):
+            while events and events[0][0] < rise:
+                time, level = heapq.heappop(events)
+                actions.append((time, name, level))
         actions.sort()
 
-        for time, level in actions:
+        for time, name, level in actions:
             if time < self.time_ps:
-                raise SimulationError(f"an fb edge at {time} ps lies before the current time {self.time_ps} ps")
+                raise SimulationError(f"a change of {name} at {time} ps lies before the current time {self.time_ps} ps")
             if time > self.time_ps:
                 await Timer(time - self.time_ps, "ps")
                 self.time_ps = time
-            if level < 0:
+            if name == "fall":
                 self._fall()
             else:
-                self.dut.fb.value = level
+                getattr(self.dut, name).value = level
 
         await Timer(rise - self.time_ps, "ps")
         self.time_ps = rise
         self.dut.ref_clk.value = 1
         while self.fb_events and self.fb_events[0][0] == rise:
             self.dut.fb.value = heapq.heappop(self.fb_events)[1]
+        while self.near_events and self.near_events[0][0] == rise:
+            self.dut.near.value = heapq.heappop(self.near_events)[1]
         await ReadOnly()
         self.cycle += 1
         self._sample()
@@ -294,6 +344,21 @@ class Harness:
         values = self.column(name)
         return [cycle for (_, before), (cycle, after) in zip(values, values[1:]) if after and not before]
 
+    def phase_errors(self):
+        """[(ps, fb - ref in s)] of every PFD cycle so far. A cycle still open at the loop's time enters with the
+        time it has been open, signed, as a lower bound of its error."""
+        errors = list(self.errors)
+        if self.loop is not None and self.loop.xor_rise is not None:
+            origin_ps = self.loop_origin * self.period_ps
+            errors.append((origin_ps + round(self.loop.xor_rise * 1e12),
+                           self.loop.xor_sign * (self.loop.time - self.loop.xor_rise)))
+        return errors
+
+    def late_lock(self, limit_s=PHASE_LIMIT_S, grace=LOCK_DROP_CYCLES):
+        """late_flags() of this run's lock samples against the model's phase errors."""
+        samples = [(cycle * self.period_ps, value) for cycle, value in self.column("lock")]
+        return late_flags(self.phase_errors(), samples, self.period_ps, limit_s, grace)
+
     def search_counts(self):
         return [count for _, phase, count in self.windows if phase == PHASE_SEARCH]
 
@@ -301,12 +366,52 @@ class Harness:
         return [count for _, phase, count in self.windows if phase == PHASE_TRACK]
 
 
+# PHASE ERROR AGAINST THE LOCK FLAG
+
+def late_flags(errors, samples, period_ps, limit_s=PHASE_LIMIT_S, grace=LOCK_DROP_CYCLES):
+    """[(cycle's ps, error in s, sample's ps)] for every PFD cycle whose error lies beyond limit_s while the flag is
+    still high at the sample of the reference edge grace periods after the cycle's own. errors are (ps of the
+    cycle's first edge, fb - ref in s), so the cycle's reference edge is its first when fb lags and its second when
+    fb leads. samples are (ps, flag) at reference edges, in time order."""
+    times = [time for time, _ in samples]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("flag samples must be in time order")
+    late = []
+    for start, error in errors:
+        if not math.isfinite(error):
+            raise ValueError(f"phase error {error!r} at {start} ps is not a number")
+        if abs(error) <= limit_s:
+            continue
+        reference = start if error > 0 else start + round(-error * 1e12)
+
+        # half a period early, so that a reference edge rounded a picosecond late still finds its own sample
+        index = bisect.bisect_left(times, reference + grace * period_ps - period_ps // 2)
+        if index < len(samples) and samples[index][1]:
+            late.append((start, error, samples[index][0]))
+    return late
+
+
+def settle_time(errors, limit_s, hold):
+    """ps of the first cycle of the last run of at least hold PFD cycles within limit_s that lasts to the end of
+    errors, or None."""
+    run, first = 0, None
+    for start, error in reversed(errors):
+        if not math.isfinite(error) or abs(error) > limit_s:
+            break
+        run += 1
+        first = start
+    return first if run >= hold else None
+
+
 # LOCK TIME
 
-def lock_time(params, divide, folder, limit_s=40e-6, trim_file=TRIM_TABLE):
-    """Seconds from reset release to lock, the RTL in Icarus through cocotb against strake.model.Loop; None if
-    lock is not declared within limit_s. Raises when the simulation cannot run. The band and trim in lock are
-    left in folder/lock_nN/lock.json."""
+def lock_run_figures(params, divide, folder, limit_s=40e-6, trim_file=TRIM_TABLE):
+    """Lock from reset, the RTL in Icarus through cocotb against strake.model.Loop. Returns {"lock_s": seconds
+    from reset release to the lock flag's first rise, "near_s": to the last rise of near before it, "settle_s": to
+    the first cycle from which the model's phase error stays within SETTLE_LIMIT_S, "band", "trim"}, each time
+    None when not reached within limit_s. The
+    run goes on after lock until the error has stayed within the limit for SETTLE_HOLD_CYCLES cycles. Raises when
+    the simulation cannot run. The result is also left in folder/lock_nN/lock.json."""
     if divide not in MODE_OF_DIVIDE:
         raise ValueError(f"divide must be one of {sorted(MODE_OF_DIVIDE)}, got {divide!r}")
     folder = Path(folder).resolve() / f"lock_n{divide}"
@@ -322,8 +427,12 @@ def lock_time(params, divide, folder, limit_s=40e-6, trim_file=TRIM_TABLE):
     if "lock_run" not in outcome or outcome["lock_run"] is not None or not result_path.exists():
         reason = outcome.get("lock_run") or "no result"
         raise SimulationError(f"the lock-time simulation failed ({reason}), see {folder / 'sim.log'}")
-    result = json.loads(result_path.read_text())
-    return result["lock_s"]
+    return json.loads(result_path.read_text())
+
+
+def lock_time(params, divide, folder, limit_s=40e-6, trim_file=TRIM_TABLE):
+    """Seconds from reset release to the lock flag's first rise, or None; see lock_run_figures()."""
+    return lock_run_figures(params, divide, folder, limit_s, trim_file)["lock_s"]
 
 
 @cocotb.test()
@@ -340,10 +449,20 @@ async def lock_run(dut):
     if divide != DIVIDE_OF_MODE[0]:
         await harness.write(ADDR_MODE, MODE_OF_DIVIDE[divide])
 
+    def settled(h):
+        return h.lock_ps is not None and settle_time(h.phase_errors(), SETTLE_LIMIT_S, SETTLE_HOLD_CYCLES) is not None
+
     cycles = int(limit_s * params.ref_hz) + 1
-    await harness.run(cycles, until=lambda h: h.lock_ps is not None)
-    lock_s = None
-    if harness.lock_ps is not None and harness.lock_ps - harness.release_ps <= limit_s * 1e12:
-        lock_s = (harness.lock_ps - harness.release_ps) * 1e-12
-    Path(os.environ["STRAKE_RESULT"]).write_text(json.dumps({"lock_s": lock_s, "band": harness.outputs["band"],
-                                                             "trim": harness.outputs["trim"]}) + "\n")
+    await harness.run(cycles, until=settled)
+    limit_ps = limit_s * 1e12
+    result = {"lock_s": None, "near_s": None, "settle_s": None, "band": harness.outputs["band"],
+              "trim": harness.outputs["trim"]}
+    if harness.lock_ps is not None and harness.lock_ps - harness.release_ps <= limit_ps:
+        result["lock_s"] = (harness.lock_ps - harness.release_ps) * 1e-12
+        rises = [time for time in harness.near_rises if time <= harness.lock_ps]
+        if rises:
+            result["near_s"] = (rises[-1] - harness.release_ps) * 1e-12
+    settle_ps = settle_time(harness.phase_errors(), SETTLE_LIMIT_S, SETTLE_HOLD_CYCLES)
+    if settle_ps is not None and settle_ps - harness.release_ps <= limit_ps:
+        result["settle_s"] = (settle_ps - harness.release_ps) * 1e-12
+    Path(os.environ["STRAKE_RESULT"]).write_text(json.dumps(result) + "\n")

@@ -99,17 +99,20 @@ class Params:
     r_ohm: float
     c1_f: float
     c2_f: float
+    window_lead_s: float             # lock detector's window with fb leading
+    window_lag_s: float              # and with fb lagging
     rail_low_v: float = 0.2          # lowest vctrl the down current can reach
     rail_high_v: float = 1.6         # highest vctrl the up current can reach
     bias_start_s: float = 100e-9     # from en to a running bias
     source: str = ""
 
     def __post_init__(self):
-        for name in ("vdd", "ref_hz", "vmid", "reset_delay_s", "r_ohm", "c1_f", "c2_f", "rail_low_v", "rail_high_v", "bias_start_s"):
+        for name in ("vdd", "ref_hz", "vmid", "reset_delay_s", "r_ohm", "c1_f", "c2_f", "window_lead_s", "window_lag_s",
+                     "rail_low_v", "rail_high_v", "bias_start_s"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise ModelError(f"{name} must be a finite number, got {value!r}")
-        for name in ("ref_hz", "vdd", "r_ohm", "c1_f", "c2_f"):
+        for name in ("ref_hz", "vdd", "r_ohm", "c1_f", "c2_f", "window_lead_s", "window_lag_s"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)!r}")
         if self.reset_delay_s < 0 or self.bias_start_s < 0:
@@ -139,7 +142,8 @@ class Params:
 
     def to_dict(self):
         data = {name: getattr(self, name) for name in ("corner", "vdd", "ref_hz", "vmid", "reset_delay_s", "r_ohm", "c1_f", "c2_f",
-                                                        "rail_low_v", "rail_high_v", "bias_start_s", "source")}
+                                                        "window_lead_s", "window_lag_s", "rail_low_v", "rail_high_v",
+                                                        "bias_start_s", "source")}
         data["up_a"] = list(self.up_a)
         data["down_a"] = list(self.down_a)
         data["bands"] = {str(band): curve.to_dict() for band, curve in sorted(self.bands.items())}
@@ -149,8 +153,8 @@ class Params:
     def from_dict(cls, data):
         if not isinstance(data, dict):
             raise ModelError("parameters must be a JSON object")
-        known = {"corner", "vdd", "ref_hz", "vmid", "reset_delay_s", "r_ohm", "c1_f", "c2_f", "rail_low_v", "rail_high_v",
-                 "bias_start_s", "source", "up_a", "down_a", "bands"}
+        known = {"corner", "vdd", "ref_hz", "vmid", "reset_delay_s", "r_ohm", "c1_f", "c2_f", "window_lead_s", "window_lag_s",
+                 "rail_low_v", "rail_high_v", "bias_start_s", "source", "up_a", "down_a", "bands"}
         required = known - {"rail_low_v", "rail_high_v", "bias_start_s", "source"}
         missing = sorted(required - set(data))
         if missing:
@@ -327,6 +331,9 @@ class Loop:
         self.next_ref = 1                 # index k of the next ref edge at k / ref_hz
         self.en_since = None
         self.pfd = _Pfd()
+        self.xor_rise = None              # time up XOR dn rose, while it is high
+        self.xor_sign = 0                 # +1 when up rose first (fb lagging), -1 when dn did
+        self.pfd_cycles = []              # (time up XOR dn rose, fb - ref) of every cycle that both edges closed
         c1, c2 = params.c1_f, params.c2_f
         self.c_total = c1 + c2
         self.tau = params.r_ohm * c1 * c2 / (c1 + c2)
@@ -341,6 +348,7 @@ class Loop:
         self.en_since = self.time - self.params.bias_start_s
         self.v1 = self.v2 = float(vctrl)
         self.pfd = _Pfd()
+        self.xor_rise = None
         curve = self._curve(controls.band)
         self.cycles_left = (next_fb_s - self.time) * curve.frequency(self.v2)
         if not 0 < self.cycles_left <= self.divide:
@@ -434,6 +442,17 @@ class Loop:
 
     # EVENTS
 
+    def _pfd_edge(self, sign):
+        """up (sign +1) or dn (-1) has just risen: the first edge of a cycle raises up XOR dn, the second closes
+        the cycle, records its width and starts the reset."""
+        if self.pfd.up and self.pfd.dn:
+            self.pfd.reset_at = self.time + self.params.reset_delay_s
+            if self.xor_rise is not None:
+                self.pfd_cycles.append((self.xor_rise, self.xor_sign * (self.time - self.xor_rise)))
+            self.xor_rise = None
+        else:
+            self.xor_rise, self.xor_sign = self.time, sign
+
     def advance(self, until_s, controls):
         """Advance to until_s with controls held, returning the fb rising-edge times in (time, until_s].
         Reference rising edges are at k / ref_hz for k = 1, 2, ... A band missing from params raises."""
@@ -485,15 +504,63 @@ class Loop:
                 fb_edges.append(self.time)
                 if not self.pfd.dn:
                     self.pfd.dn = True
-                    if self.pfd.up:
-                        self.pfd.reset_at = self.time + params.reset_delay_s
+                    self._pfd_edge(-1)
             if not fb and rail is None:
                 if self.time >= ref_at:
                     self.next_ref += 1
                     if not self.pfd.up:
                         self.pfd.up = True
-                        if self.pfd.dn:
-                            self.pfd.reset_at = self.time + params.reset_delay_s
+                        self._pfd_edge(+1)
                 if self.time >= self.pfd.reset_at:
                     self.pfd = _Pfd()
         return fb_edges
+
+
+# LOCK DETECTOR
+
+DETECTOR_SETTLE_S = 1e-9  # from the later PFD edge, or the window's end, to a settled near
+
+
+class LockDetector:
+    """The transistor lock detector's output near, from a Loop's record of up XOR dn.
+
+    Each cycle that both edges close gives a verdict at the later edge: in when fb - ref lies within the window
+    of its side, out otherwise. An XOR that stays high past its side's window reads out at the window's end,
+    without waiting for the second edge, so a slip or a stopped fb drops near at once. near starts low."""
+
+    def __init__(self, params, settle_s=DETECTOR_SETTLE_S):
+        self.lead_s = params.window_lead_s
+        self.lag_s = params.window_lag_s
+        self.settle_s = settle_s
+        self.near = False
+        self._judged = 0          # cycles of loop.pfd_cycles already taken
+        self._expired = None      # XOR rise of the open cycle already read out
+
+    def window(self, error_s):
+        return self.lag_s if error_s > 0 else self.lead_s
+
+    def inside(self, error_s):
+        """Whether a cycle with fb - ref = error_s reads in."""
+        return -self.lead_s <= error_s <= self.lag_s
+
+    def changes(self, loop):
+        """[(time, level)] of every change of near that the loop's cycles up to loop.time give, in time order."""
+        verdicts = []
+        for rise, error in loop.pfd_cycles[self._judged:]:
+            limit = self.window(error)
+            if abs(error) > limit and rise != self._expired:
+                verdicts.append((rise + limit, False))
+            verdicts.append((rise + abs(error), self.inside(error)))
+        self._judged = len(loop.pfd_cycles)
+        if loop.xor_rise is not None and loop.xor_rise != self._expired:
+            limit = self.window(loop.xor_sign)
+            if loop.time - loop.xor_rise > limit:
+                verdicts.append((loop.xor_rise + limit, False))
+                self._expired = loop.xor_rise
+
+        changes = []
+        for time, level in verdicts:
+            if level != self.near:
+                self.near = level
+                changes.append((time + self.settle_s, level))
+        return changes

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -120,7 +121,8 @@ def corner_params(scale=1.0, kvco=0.5e9):
     bands = {band: BandCurve(volts, scale * (1.0e9 * 1.12 ** (2 - band) + kvco * (volts - 0.85))) for band in range(8)}
     currents = [1.5e-6 * (8 + trim) for trim in range(16)]
     return Params(corner="test", vdd=1.8, ref_hz=50e6, vmid=0.85, bands=bands, up_a=currents, down_a=currents,
-                  reset_delay_s=270e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12)
+                  reset_delay_s=270e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12, window_lead_s=0.45e-9,
+                  window_lag_s=0.45e-9)
 
 
 def test_lock_point_follows_the_search_and_the_table():
@@ -152,3 +154,45 @@ def test_lock_point_out_of_reach_fails():
 def test_characterised_params_need_sixteen_currents():
     with pytest.raises(ModelError):
         Params(**{**corner_params().__dict__, "up_a": [1e-6] * 8})
+
+
+# DETECTOR WINDOW
+
+def write_window(folder, corner, change=None, **values):
+    data = corner_params().to_dict()
+    data.update(corner=corner, **values)
+    if change:
+        change(data)
+    (folder / f"model_params_{corner}.json").write_text(json.dumps(data))
+
+
+def test_detector_window_comes_from_the_committed_parameters(tmp_path):
+    write_window(tmp_path, "ss_hot", window_lead_s=0.41e-9, window_lag_s=0.47e-9)
+    assert characterise.detector_window("ss_hot", tmp_path) == (0.41e-9, 0.47e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("window_lead_s"),
+    lambda data: data.pop("window_lag_s"),
+    lambda data: data.update(window_lag_s=0.0),
+    lambda data: data.update(window_lead_s=-0.4e-9),
+    lambda data: data.update(window_lead_s="0.45n"),
+])
+def test_detector_window_must_be_given_and_positive(tmp_path, change):
+    write_window(tmp_path, "tt", change)
+    with pytest.raises(MeasureError):
+        characterise.detector_window("tt", tmp_path)
+
+
+def test_detector_window_of_a_corner_without_parameters_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no_such_corner"):
+        characterise.detector_window("no_such_corner", tmp_path)
+    (tmp_path / "model_params_tt.json").write_text('{"window_lead_s": 4.5e-10')
+    with pytest.raises(MeasureError):
+        characterise.detector_window("tt", tmp_path)
+
+
+def test_every_committed_corner_has_a_window():
+    for corner in ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"):
+        lead, lag = characterise.detector_window(corner)
+        assert 0.3e-9 < lead < 0.6e-9 and 0.3e-9 < lag < 0.6e-9

@@ -19,10 +19,14 @@ REF_HZ = 50e6
 PERIOD = 1 / REF_HZ
 VOLTS = np.linspace(0.3, 1.6, 27)
 
-# Reference periods from reset release (half a period before the next rise) to lock: two for the reset
-# synchroniser, one to enable the bias, the 64-cycle wait, three search steps of 88 and two tracking windows of 74.
-LOCK_PERIODS = 2 + 1 + 64 + 3 * 88 + 2 * 74 - 0.5
+# Reference periods from reset release (half a period before the next rise) to the earliest lock: two for the
+# reset synchroniser, one to enable the bias, the 64-cycle wait, three search steps of 88 and one tracking window.
+LOCK_PERIODS = 2 + 1 + 64 + 3 * 88 + 74 - 0.5
 MODE_WRITE_PERIODS = 64
+
+# From a rise of near between two edges to lock: two edges through the synchroniser and 64 more in the window
+NEAR_TO_LOCK_PERIODS = (65, 66)
+WIDE = 9e-9
 
 
 def band_curve(vmid_hz):
@@ -33,7 +37,8 @@ def params(**changes):
     values = dict(corner="test", vdd=1.8, ref_hz=REF_HZ, vmid=0.85,
                   bands={band: band_curve(1.22e9 / 1.12 ** band) for band in range(8)},
                   up_a=[1.5e-6 * (8 + trim) for trim in range(16)], down_a=[1.5e-6 * (8 + trim) for trim in range(16)],
-                  reset_delay_s=250e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12)
+                  reset_delay_s=250e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12, window_lead_s=0.45e-9,
+                  window_lag_s=0.45e-9)
     values.update(changes)
     return Params(**values)
 
@@ -124,17 +129,85 @@ def test_every_case_is_listed():
     assert {f"lock_{corner}_n{divide}" for corner in logic_cases.CORNERS for divide in (16, 18, 20)} <= set(names)
     assert {"beyond_band_0", "beyond_band_7", "railed_loop", "fb_dead_from_reset", "fb_stops_after_lock",
             "count_jitter_in_lock", "mode_write_in_bias_wait", "mode_3_refused", "restart_during_search",
-            "reset_in_window", "target_below_vmid", "target_above_vmid"} <= set(names)
+            "reset_in_window", "target_below_vmid", "target_above_vmid", "ring_pinned_1p0_fast", "ring_pinned_1p0_slow",
+            "ring_pinned_1p5_fast", "ring_pinned_1p5_slow", "railed_1_percent_short", "weak_pump_slips",
+            "override_in_search_ss_cold", "ring_pinned_fast_after_lock", "ring_pinned_slow_after_lock"} <= set(names)
+
+
+# PHASE ERROR AGAINST THE FLAG
+
+STEP_PS = 20000
+
+
+def flag(levels):
+    """Flag samples at every reference rise from 20 ns on."""
+    return [(STEP_PS * (index + 1), level) for index, level in enumerate(levels)]
+
+
+@pytest.mark.parametrize("error", [0.6e-9, -0.6e-9, 15e-9, -15e-9])
+def test_flag_may_stay_two_cycles_past_an_error(error):
+    # the cycle of the reference edge at 100 ns, fb lagging (up first) or leading (dn first), so the flag must
+    # be low at the sample of 140 ns
+    start = 100000 if error > 0 else 100000 - round(-error * 1e12)
+    errors = [(80000, 0.1e-9), (start, error)]
+    assert cosim.late_flags(errors, flag([1] * 6 + [0] * 4), STEP_PS) == []
+    assert cosim.late_flags(errors, flag([1] * 7 + [0] * 3), STEP_PS) == [(start, error, 140000)]
+
+    # a flag that fell and rose again by then is late as well
+    assert cosim.late_flags(errors, flag([1, 1, 1, 1, 0, 0, 1, 1, 1, 1]), STEP_PS) == [(start, error, 140000)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_of_exactly_the_limit_is_allowed(sign):
+    assert cosim.late_flags([(100000, sign * 0.5e-9)], flag([1] * 10), STEP_PS) == []
+    assert cosim.late_flags([(100000, sign * 0.501e-9)], flag([1] * 10), STEP_PS) != []
+
+
+def test_flag_check_takes_the_grace_it_is_given():
+    errors = [(100000, 0.6e-9)]
+    assert cosim.late_flags(errors, flag([1] * 5 + [0] * 5), STEP_PS, grace=1) == []
+    assert cosim.late_flags(errors, flag([1] * 6 + [0] * 4), STEP_PS, grace=1) == [(100000, 0.6e-9, 120000)]
+
+
+@pytest.mark.parametrize("errors, samples", [
+    ([(100000, float("nan"))], flag([0] * 5)),
+    ([(100000, 0.6e-9)], list(reversed(flag([0] * 5)))),
+])
+def test_flag_check_refuses_garbled_input(errors, samples):
+    with pytest.raises(ValueError):
+        cosim.late_flags(errors, samples, STEP_PS)
+
+
+def test_settle_time_is_the_start_of_the_last_run_within_the_limit():
+    errors = [(STEP_PS * cycle, error) for cycle, error in enumerate([3e-9, -25e-12, 10e-12] + [-19e-12] * 63)]
+    assert cosim.settle_time(errors, 20e-12, 64) == 2 * STEP_PS
+    assert cosim.settle_time(errors, 20e-12, 65) is None
+    assert cosim.settle_time(errors, 30e-12, 64) == 1 * STEP_PS
+    assert cosim.settle_time(errors + [(STEP_PS * 66, 21e-12)], 20e-12, 1) is None
+    assert cosim.settle_time([], 20e-12, 1) is None
 
 
 # LOCK TIME
 
-def test_lock_time_counts_the_sequence(tmp_path):
-    assert cosim.lock_time(params(), 16, tmp_path) == pytest.approx(LOCK_PERIODS * PERIOD, abs=1e-12)
+def test_lock_time_counts_the_sequence_with_a_wide_window(tmp_path):
+    # a window wider than any error of the pull-in leaves near high, so lock comes with the first tracking window
+    wide = params(window_lead_s=WIDE, window_lag_s=WIDE)
+    assert cosim.lock_time(wide, 16, tmp_path) == pytest.approx(LOCK_PERIODS * PERIOD, abs=1e-12)
 
     # A divide other than the reset mode is written after reset and waits for the end of the bias wait
-    assert cosim.lock_time(params(), 20, tmp_path) == pytest.approx((LOCK_PERIODS + MODE_WRITE_PERIODS) * PERIOD,
-                                                                    abs=1e-12)
+    assert cosim.lock_time(wide, 20, tmp_path) == pytest.approx((LOCK_PERIODS + MODE_WRITE_PERIODS) * PERIOD,
+                                                                abs=1e-12)
+
+
+@pytest.mark.parametrize("divide", [16, 20])
+def test_lock_follows_64_cycles_of_near(tmp_path, divide):
+    result = cosim.lock_run_figures(params(), divide, tmp_path)
+    low, high = NEAR_TO_LOCK_PERIODS
+    assert low * PERIOD < result["lock_s"] - result["near_s"] < high * PERIOD
+    assert result["lock_s"] > (LOCK_PERIODS + (divide != 16) * MODE_WRITE_PERIODS) * PERIOD
+
+    # the run goes on until the error has settled within 20 ps, which at these loops is after 0.45 ns is reached
+    assert result["near_s"] < result["settle_s"] < 40e-6
 
 
 def test_lock_time_takes_trim_from_the_table(tmp_path):

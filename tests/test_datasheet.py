@@ -152,16 +152,19 @@ def test_lock_times_of_every_corner(tmp_path):
 
 def test_sequence_timing_from_the_rtl():
     rows = dict(datasheet.sequence_rows(datasheet.rtl_constants(RTL)))
-    assert rows["rst_n rising to lock, earliest"] == 478.5
+    assert rows["rst_n rising to lock, earliest"] == 404.5
     assert rows["band search, three steps, then trim load and hold release"] == 264
     assert rows["rst_n rising to cal_fail, 16 windows without lock"] == 2.5 + 64 + 264 + 16 * 74
-    assert "| rst_n rising to lock, earliest | 478.5 | 9.57 |" in datasheet.sequence_table(datasheet.rtl_constants(RTL))
+    assert "| rst_n rising to lock, earliest | 404.5 | 8.09 |" in datasheet.sequence_table(datasheet.rtl_constants(RTL))
 
 
-def test_missing_constant_fails(tmp_path):
+@pytest.mark.parametrize("line, name", [("localparam int WINDOW      = 64;", "WINDOW"),
+                                        ("localparam int NEAR_CYCLES = 64;", "NEAR_CYCLES")])
+def test_missing_constant_fails(tmp_path, line, name):
     rtl = tmp_path / "ctrl.sv"
-    rtl.write_text(RTL.read_text().replace("localparam int WINDOW      = 64;", ""))
-    with pytest.raises(datasheet.DatasheetError, match="WINDOW"):
+    assert line in RTL.read_text()
+    rtl.write_text(RTL.read_text().replace(line, ""))
+    with pytest.raises(datasheet.DatasheetError, match=name):
         datasheet.sequence_rows(datasheet.rtl_constants(rtl))
 
 

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -138,7 +139,8 @@ def model_params():
     volts = np.linspace(0.5, 1.3, 9)
     currents = [1.5e-6 * (8 + trim) for trim in range(16)]
     return Params(corner="tt", vdd=1.8, ref_hz=50e6, vmid=0.85, bands={2: BandCurve(volts, 1e9 + 0.55e9 * (volts - 0.8))},
-                  up_a=currents, down_a=currents, reset_delay_s=270e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12)
+                  up_a=currents, down_a=currents, reset_delay_s=270e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12,
+                  window_lead_s=0.45e-9, window_lag_s=0.45e-9)
 
 
 def test_model_step_starts_from_the_step_and_settles():
@@ -338,3 +340,19 @@ def test_options_of_bench_loop(monkeypatch):
                   ["loop", "--pre-step-cycles", "11"], ["model", "--pre-step-cycles", "24"], []):
         with pytest.raises(SystemExit):
             loop.main(["loop.py", *wrong])
+
+
+def test_comparison_params_of_a_crossing_take_typical_window(tmp_path, monkeypatch):
+    from strake import characterise
+
+    data = model_params().to_dict()
+    data.update(window_lead_s=0.41e-9, window_lag_s=0.47e-9)
+    (tmp_path / "model_params_tt.json").write_text(json.dumps(data))
+    data.update(window_lead_s=0.43e-9, window_lag_s=0.44e-9)
+    (tmp_path / "model_params_ss_hot.json").write_text(json.dumps(data))
+    monkeypatch.setattr(characterise, "CASES", tmp_path)
+    curve = model_params().bands[2]
+    for name, window in (("ss_hot", (0.43e-9, 0.44e-9)), ("ff_low_hot", (0.41e-9, 0.47e-9))):
+        corner = Corner(name, 1.8, 25, tmp_path, tmp_path, tmp_path)
+        params = loop.comparison_params(corner, 2, curve, 0.85, (24e-6, 24e-6), (11e3, 60e-12, 2.4e-12), 250e-12)
+        assert (params.window_lead_s, params.window_lag_s) == window

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 from strake.model import (
+    DETECTOR_SETTLE_S,
     BandCurve,
     Controls,
     LinearLoop,
+    LockDetector,
     Loop,
     ModelError,
     Params,
@@ -31,7 +33,8 @@ def params(**changes):
     values = dict(corner="test", vdd=1.8, ref_hz=REF_HZ, vmid=0.85,
                   bands={band: straight_band(1.0e9 * 1.12 ** (3 - band)) for band in range(8)},
                   up_a=[1.5e-6 * (8 + trim) for trim in range(16)], down_a=[1.5e-6 * (8 + trim) for trim in range(16)],
-                  reset_delay_s=250e-12, r_ohm=R, c1_f=C1, c2_f=C2, rail_low_v=0.25, rail_high_v=1.45, bias_start_s=100e-9)
+                  reset_delay_s=250e-12, r_ohm=R, c1_f=C1, c2_f=C2, window_lead_s=0.45e-9, window_lag_s=0.45e-9,
+                  rail_low_v=0.25, rail_high_v=1.45, bias_start_s=100e-9)
     values.update(changes)
     return Params(**values)
 
@@ -203,6 +206,109 @@ def test_loop_cannot_go_back():
         loop.advance(0.5e-6, RUN)
 
 
+# LOCK DETECTOR
+
+class Record:
+    """The part of a Loop that the detector reads."""
+
+    def __init__(self):
+        self.pfd_cycles = []
+        self.xor_rise = None
+        self.xor_sign = 0
+        self.time = 0.0
+
+
+def detector(lead=0.45e-9, lag=0.45e-9):
+    return LockDetector(params(window_lead_s=lead, window_lag_s=lag))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_detector_reads_0_3_ns_in_and_0_7_ns_out_at_once(sign):
+    record, watch = Record(), detector()
+    record.pfd_cycles.append((20e-9, sign * 0.3e-9))
+    assert watch.changes(record) == [(pytest.approx(21.3e-9), True)]
+
+    # the XOR's end is not waited for: near falls once it has been high for the window
+    record.pfd_cycles.append((40e-9, sign * 0.7e-9))
+    assert watch.changes(record) == [(pytest.approx(41.45e-9), False)]
+    assert watch.changes(record) == []
+
+
+def test_detector_sides_are_not_swapped():
+    # fb lagging by 0.45 ns is inside a 0.48 ns lag window, fb leading by 0.45 ns outside a 0.40 ns lead window
+    record, watch = Record(), detector(lead=0.40e-9, lag=0.48e-9)
+    record.pfd_cycles += [(20e-9, 0.45e-9), (40e-9, -0.45e-9), (60e-9, 0.3e-9), (80e-9, -0.39e-9)]
+    assert watch.changes(record) == [(pytest.approx(21.45e-9), True), (pytest.approx(41.4e-9), False),
+                                     (pytest.approx(61.3e-9), True)]
+    assert watch.inside(0.47e-9) and not watch.inside(-0.41e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_detector_reads_an_open_xor_out_once(sign):
+    record, watch = Record(), detector()
+    record.pfd_cycles.append((20e-9, 0.0))
+    assert watch.changes(record) == [(pytest.approx(21e-9), True)]
+
+    # up (or dn) rose at 40 ns and no second edge came
+    record.xor_rise, record.xor_sign, record.time = 40e-9, sign, 40.4e-9
+    assert watch.changes(record) == []
+    record.time = 60e-9
+    assert watch.changes(record) == [(pytest.approx(41.45e-9), False)]
+
+    # the late second edge closes the same cycle without a second change
+    record.pfd_cycles.append((40e-9, sign * 21e-9))
+    record.xor_rise, record.time = None, 61e-9
+    assert watch.changes(record) == []
+    record.pfd_cycles.append((80e-9, sign * 0.1e-9))
+    assert watch.changes(record) == [(pytest.approx(81.1e-9), True)]
+
+
+def pinned(factor):
+    """Every band flat at factor times 1 GHz, so the pump cannot move the ring."""
+    return params(bands={band: BandCurve(VOLTS, np.full(VOLTS.shape, factor * 1e9)) for band in range(8)})
+
+
+@pytest.mark.parametrize("factor, sign", [(1.01, -1), (0.99, 1)])
+def test_loop_records_fb_minus_ref_of_each_cycle(factor, sign):
+    loop = Loop(pinned(factor), 20)
+    loop.advance(1e-9, RUN._replace(en=False))
+    loop.preset(0.85, PERIOD, RUN)
+    watch = LockDetector(loop.params)
+    changes = []
+    for cycle in range(1, 5):
+        loop.advance(cycle * PERIOD + PERIOD / 2, RUN)
+        changes += watch.changes(loop)
+
+    # a 1% error moves fb by 0.2 ns a cycle: 0, 0.2 and 0.4 ns read in, 0.6 ns out
+    errors = np.array([error for _, error in loop.pfd_cycles])
+    step = 20 / (factor * 1e9) - PERIOD
+    assert errors == pytest.approx(step * np.arange(4), abs=1e-15)
+    assert np.all(sign * errors[1:] > 0)
+    fourth = 4 * PERIOD + min(0.0, 3 * step)
+    assert [level for _, level in changes] == [True, False]
+    assert changes[0][0] == pytest.approx(PERIOD + DETECTOR_SETTLE_S)
+    assert changes[1][0] == pytest.approx(fourth + 0.45e-9 + DETECTOR_SETTLE_S)
+
+
+def test_stopped_fb_reads_out_at_once():
+    loop = Loop(params(), 20)
+    vlock = loop.params.bands[3].vctrl_at(20 * REF_HZ)
+    loop.preset(vlock, PERIOD, RUN)
+    watch = LockDetector(loop.params)
+    loop.advance(PERIOD + PERIOD / 2, RUN)
+    assert watch.changes(loop) == [(pytest.approx(PERIOD + DETECTOR_SETTLE_S), True)]
+
+    # the bias goes off, so the next ref edge raises up and nothing closes it
+    stopped = RUN._replace(en=False)
+    loop.advance(2 * PERIOD + 0.4e-9, stopped)
+    assert watch.changes(loop) == []
+    loop.advance(2 * PERIOD + 0.5e-9, stopped)
+    assert watch.changes(loop) == [(pytest.approx(2 * PERIOD + 0.45e-9 + DETECTOR_SETTLE_S), False)]
+    loop.advance(5 * PERIOD, stopped)
+    assert watch.changes(loop) == []
+    assert loop.xor_sign == 1 and loop.xor_rise == pytest.approx(2 * PERIOD)
+
+
 # BAND CURVES
 
 def test_band_curve_holds_its_end_values():
@@ -236,6 +342,7 @@ def test_params_round_trip(tmp_path):
     assert json.loads(path.read_text())["generated"] == "written by a test"
     loaded = Params.load(path)
     assert loaded.up_a == original.up_a
+    assert (loaded.window_lead_s, loaded.window_lag_s) == (original.window_lead_s, original.window_lag_s)
     assert loaded.bands[5].frequency(0.9) == pytest.approx(original.bands[5].frequency(0.9))
     assert loaded.scaled(0.5).bands[5].frequency(0.9) == pytest.approx(0.5 * original.bands[5].frequency(0.9))
 
@@ -247,6 +354,11 @@ def test_params_round_trip(tmp_path):
     lambda data: data.update(vmid=2.0),
     lambda data: data["bands"].update({"9": data["bands"]["0"]}),
     lambda data: data["bands"]["0"].pop("frequency_hz"),
+    lambda data: data.pop("window_lead_s"),
+    lambda data: data.pop("window_lag_s"),
+    lambda data: data.update(window_lag_s=0.0),
+    lambda data: data.update(window_lead_s=-0.45e-9),
+    lambda data: data.update(window_lead_s=float("inf")),
 ])
 def test_garbled_params_fail(tmp_path, change):
     data = params().to_dict()

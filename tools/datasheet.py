@@ -45,6 +45,7 @@ CTRL_PORTS = {
     "ref_clk": ("ref_clk", "reference clock, 50 MHz, the same as the macro's ref"),
     "rst_n": ("async", "reset, active low, released through a two-flop synchroniser"),
     "fb": ("async", "the macro's fb, the divided oscillator clock"),
+    "near": ("async", "the lock detector's output, high while the PFD's phase error is inside its window"),
     "addr": ("ref_clk", "register address"),
     "wdata": ("ref_clk", "write data"),
     "we": ("ref_clk", "write enable, sampled on the rising edge of ref_clk"),
@@ -308,14 +309,16 @@ RESET_TO_EN = 2.5   # rst_n released between two ref edges, two synchroniser edg
 
 def sequence_rows(constants):
     """(step, ref cycles) of the start-up and calibration, from the RTL's constants."""
-    needed = ("FAST_CYCLES", "BIAS_WAIT", "BAND_SETTLE", "WINDOW", "READ_DELAY", "TRACK_GAP", "CAL_WINDOWS")
+    needed = ("FAST_CYCLES", "BIAS_WAIT", "BAND_SETTLE", "WINDOW", "READ_DELAY", "TRACK_GAP", "CAL_WINDOWS",
+              "NEAR_CYCLES")
     missing = [name for name in needed if name not in constants]
     if missing:
         raise DatasheetError(f"the RTL defines no {', '.join(missing)}")
     step = constants["BAND_SETTLE"] + constants["WINDOW"] + constants["READ_DELAY"]
     track = constants["TRACK_GAP"] + constants["WINDOW"] + constants["READ_DELAY"]
     search = 3 * step
-    to_lock = RESET_TO_EN + constants["BIAS_WAIT"] + search + 2 * track
+    detection = max(track, constants["NEAR_CYCLES"])
+    to_lock = RESET_TO_EN + constants["BIAS_WAIT"] + search + detection
     to_fail = RESET_TO_EN + constants["BIAS_WAIT"] + search + constants["CAL_WINDOWS"] * track
     return [
         ("rst_n rising, midway between ref edges, to en and fast rising", RESET_TO_EN),
@@ -326,7 +329,7 @@ def sequence_rows(constants):
         ("band search, three steps, then trim load and hold release", search),
         (f"one tracking window: clear {constants['TRACK_GAP']}, count {constants['WINDOW']}, "
          f"read {constants['READ_DELAY']}", track),
-        ("lock detection, two windows in range", 2 * track),
+        (f"lock detection, one window in range and near high for {constants['NEAR_CYCLES']} cycles", detection),
         ("rst_n rising to lock, earliest", to_lock),
         (f"rst_n rising to cal_fail, {constants['CAL_WINDOWS']} windows without lock", to_fail),
     ]

@@ -1,6 +1,7 @@
 import json
 import os
 import random
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -12,6 +13,7 @@ from strake.cosim import (ADDR_CODES, ADDR_CONTROL, ADDR_COUNT, ADDR_MANUAL, ADD
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 DIVIDES = (16, 18, 20)
+REF_HZ = 50e6
 CASES_FOLDER = Path(os.environ.get("STRAKE_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
 
 WINDOW_CYCLES = 74              # clear, 64-cycle window and read delay of one tracking window
@@ -68,6 +70,34 @@ def curve_range(params, band):
     return float(np.min(values)), float(np.max(values))
 
 
+def pinned(params, divide, offset):
+    """Every band clamped so that it never comes nearer the target than offset (a fraction, positive for fast)."""
+    from strake.model import BandCurve
+
+    limit = (1 + offset) * divide * params.ref_hz
+    clamp = np.maximum if offset > 0 else np.minimum
+    return replace(params, bands={band: BandCurve(curve.vctrl, clamp(curve.frequency_hz, limit))
+                                  for band, curve in params.bands.items()})
+
+
+def weak_pump(params, factor):
+    return replace(params, up_a=[factor * value for value in params.up_a],
+                   down_a=[factor * value for value in params.down_a])
+
+
+def slips(harness, since_ps):
+    """PFD cycles after since_ps in which fb and ref were a quarter period or more apart."""
+    return sum(1 for time, error in harness.phase_errors() if time > since_ps and abs(error) >= 0.25 / REF_HZ)
+
+
+def hold_released(harness):
+    """ps of the last reference edge at which hold fell."""
+    falls = [cycle for (_, before), (cycle, after) in zip(harness.column("hold"), harness.column("hold")[1:])
+             if before and not after]
+    assert falls, "hold was never released"
+    return falls[-1] * harness.period_ps
+
+
 def record(name, **figures):
     path = os.environ.get("STRAKE_REPORT")
     if path:
@@ -83,6 +113,13 @@ async def status(harness):
 
 def check_en(harness):
     assert not harness.en_without_fast, f"en rose without fast at cycles {harness.en_without_fast}"
+
+
+def check_flag(harness):
+    """The lock flag falls within two reference cycles of every model phase error beyond 0.5 ns."""
+    late = harness.late_lock()
+    assert not late, (f"lock stayed high after {len(late)} phase errors beyond 0.5 ns, the first "
+                      f"{1e9 * late[0][1]:.3f} ns at {late[0][0] / 1e6:.3f} us, still high at {late[0][2] / 1e6:.3f} us")
 
 
 def check_search(harness, params, divide):
@@ -116,6 +153,7 @@ async def check_locked(harness, params, divide, name):
     codes = await harness.read(ADDR_CODES)
     assert codes == outputs["trim"] << 4 | outputs["band"], f"codes register {codes:#x}"
     check_en(harness)
+    check_flag(harness)
     lock_us = (harness.lock_ps - harness.release_ps) * 1e-6
     record(name, band=outputs["band"], trim=outputs["trim"], lock_us=round(lock_us, 3),
            vctrl=round(harness.loop.vctrl, 4), search=harness.search_counts())
@@ -150,6 +188,7 @@ def lock_case(corner, divide):
         await harness.run(3 * WINDOW_CYCLES)
         assert await status(harness) == STATUS_LOCK | STATUS_DONE, "lock did not hold"
         assert all(63 <= count <= 65 for count in harness.track_counts()[-3:]), harness.track_counts()
+        check_flag(harness)
 
     case.__doc__ = f"Lock from reset at N = {divide} with the {corner} parameters."
     return cocotb.test(name=name)(case)
@@ -163,13 +202,16 @@ for _corner in CORNERS:
 # CALIBRATION THAT CANNOT SUCCEED
 
 async def cal_fail_case(dut, params, divide, band, name):
+    """band is the band the search must end on, or a set of bands it may end on."""
     harness = Harness(dut, params)
     await harness.start()
     if divide != 16:
         await harness.write(ADDR_MODE, MODE_OF_DIVIDE[divide])
     await run_until_fail(harness)
 
-    assert harness.outputs["band"] == band, f"band {harness.outputs['band']}, {band} expected"
+    bands = band if isinstance(band, set) else {band}
+    band = harness.outputs["band"]
+    assert band in bands, f"band {band}, one of {sorted(bands)} expected"
     assert harness.lock_ps is None, "lock was declared"
     value = await status(harness)
     assert value == STATUS_DONE | STATUS_FAIL, f"status {value:#x}"
@@ -181,6 +223,7 @@ async def cal_fail_case(dut, params, divide, band, name):
     assert harness.rises("cal_fail") == [tracking[CAL_WINDOWS - 1] + 1], \
         f"cal_fail rose at {harness.rises('cal_fail')}, the 16th window was read at {tracking[CAL_WINDOWS - 1]}"
     check_en(harness)
+    check_flag(harness)
     record(name, band=band, last_counts=counts[-4:])
     return harness
 
@@ -325,6 +368,126 @@ async def count_jitter_in_lock(dut):
     assert all(63 <= count <= 65 for count in counts), counts
     assert await status(harness) == STATUS_LOCK | STATUS_DONE
     record("count_jitter_in_lock", counts=counts)
+
+
+# PHASE LOCK
+# The count windows pass 64 +- 1 in each of these, so only the detector's near keeps lock from being declared.
+
+def pinned_case(offset):
+    name = f"ring_pinned_{100 * abs(offset):.1f}_{'fast' if offset > 0 else 'slow'}".replace(".", "p")
+
+    async def case(dut):
+        base = load("tt")
+        divide = 20
+        params = pinned(base, divide, offset)
+        harness = await cal_fail_case(dut, params, divide, expected_bands(params, divide), name)
+        assert all(63 <= count <= 65 for count in harness.track_counts()), harness.track_counts()
+        assert slips(harness, harness.release_ps) > 0, "the pinned ring never slipped"
+
+    case.__doc__ = (f"Every band clamped {100 * abs(offset):.1f}% {'fast' if offset > 0 else 'slow'} of 1.0 GHz: the "
+                    f"windows count 63 to 65, the ring slips, no lock, calibration fails.")
+    return cocotb.test(name=name)(case)
+
+
+for _offset in (0.010, -0.010, 0.015, -0.015):
+    globals()[f"ring_pinned_{100 * abs(_offset):.1f}_{'fast' if _offset > 0 else 'slow'}".replace(".", "p")] = \
+        pinned_case(_offset)
+
+
+@cocotb.test()
+async def railed_1_percent_short(dut):
+    """Band 0 tops out 1% short of the target and counts 63 or 64: no lock, calibration fails."""
+    params = load("tt")
+    divide = 20
+    high = curve_range(params, 0)[1]
+    harness = await cal_fail_case(dut, params.scaled(0.99 * divide * params.ref_hz / high), divide, 0,
+                                  "railed_1_percent_short")
+    late = harness.track_counts()[-4:]
+    assert all(63 <= count <= 64 for count in late), f"railed counts {late}"
+
+
+@cocotb.test()
+async def weak_pump_slips(dut):
+    """Pump currents at an eighth: the loop pulls in through cycle slips, and lock waits for the phase to settle."""
+    base = load("tt")
+    divide = 20
+    params = weak_pump(base, 0.125)
+    harness = Harness(dut, params)
+    await harness.start()
+    await harness.write(ADDR_MODE, MODE_OF_DIVIDE[divide])
+    await harness.run(LOCK_LIMIT_CYCLES + 2 * WINDOW_CYCLES,
+                      until=lambda h: h.lock_ps is not None or h.outputs["cal_fail"])
+    count = slips(harness, hold_released(harness))
+    record("weak_pump_slips", slips=count, lock_us=None if harness.lock_ps is None
+           else round((harness.lock_ps - harness.release_ps) * 1e-6, 3))
+    assert count > 0, "the weak pump pulled in without a slip"
+    check_flag(harness)
+    assert harness.lock_ps is not None or harness.outputs["cal_fail"], "neither lock nor cal_fail"
+    if harness.lock_ps is not None:
+        await check_locked(harness, params, divide, "weak_pump_slips")
+
+
+@cocotb.test()
+async def override_in_search_ss_cold(dut):
+    """The override set in the second search step at ss_cold, N = 16, with band 4, which tops out 1.2% slow:
+    the windows count 63 or 64, no lock, calibration fails."""
+    params = load("ss_cold")
+    divide = 16
+    band = 4
+    assert 0.98 < params.bands[band].frequency(params.rail_high_v) / (divide * params.ref_hz) < 0.99
+    trim = trim_table()[(divide, band)]
+    harness = Harness(dut, params)
+    await harness.start()
+    await harness.write(ADDR_MANUAL, trim << 4 | band)
+    await harness.run(BIAS_CYCLES + 88 + 40)
+    assert harness.outputs["phase"] == PHASE_SEARCH
+    await harness.write(ADDR_CONTROL, 0x2)
+    await harness.run(2)
+    assert (harness.outputs["band"], harness.outputs["trim"], harness.outputs["hold"]) == (band, trim, 0)
+    await run_until_fail(harness)
+
+    assert harness.lock_ps is None, "lock was declared"
+    assert await status(harness) == STATUS_DONE | STATUS_FAIL
+    late = harness.track_counts()[-4:]
+    assert all(63 <= count <= 64 for count in late), f"railed counts {late}"
+    check_en(harness)
+    check_flag(harness)
+    record("override_in_search_ss_cold", band=band, trim=trim, last_counts=late)
+
+
+def pinned_after_lock_case(offset):
+    side = "fast" if offset > 0 else "slow"
+    name = f"ring_pinned_{side}_after_lock"
+
+    async def case(dut):
+        params = load("tt")
+        divide = 16
+        harness = Harness(dut, params)
+        await harness.start()
+        await lock_from_reset(harness, divide)
+        await check_locked(harness, params, divide, name)
+
+        # the loop reads its band curves from params at every step
+        pinned_at = harness.time_ps
+        harness.loop.params = pinned(params, divide, offset)
+        read = len(harness.track_counts())
+        await harness.run((CAL_WINDOWS + 2) * WINDOW_CYCLES, until=lambda h: h.outputs["cal_fail"])
+        await harness.run(2)
+        assert not harness.outputs["lock"], "lock is still set"
+        assert await status(harness) == STATUS_LOSS | STATUS_DONE | STATUS_FAIL
+        counts = harness.track_counts()[read:]
+        assert all(63 <= count <= 65 for count in counts), counts
+        assert len(counts) >= CAL_WINDOWS, f"cal_fail after {len(counts)} windows"
+        check_flag(harness)
+        record(name, windows_to_fail=len(counts), slips=slips(harness, pinned_at))
+
+    case.__doc__ = (f"The ring is pinned 1.5% {side} after lock: lock falls on the phase error although the windows "
+                    f"count 63 to 65, loss of lock is flagged, and calibration fails 16 windows later.")
+    return cocotb.test(name=name)(case)
+
+
+ring_pinned_fast_after_lock = pinned_after_lock_case(0.015)
+ring_pinned_slow_after_lock = pinned_after_lock_case(-0.015)
 
 
 # MODE WRITES AND RESTARTS

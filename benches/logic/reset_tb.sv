@@ -11,6 +11,7 @@ module reset_tb;
     logic       ref_clk = 1'b0;
     logic       rst_n;
     logic       fb = 1'b0;
+    logic       near = 1'b0;
     logic [2:0] addr = '0;
     logic [7:0] wdata = '0;
     logic       we = 1'b0;
@@ -25,7 +26,7 @@ module reset_tb;
     int unknowns = 0;
 
     strake_ctrl #(.TRIM_FILE(`TRIM_FILE)) dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+        .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .near(near), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .en(en), .fast(fast), .hold(hold), .band(band), .trim(trim), .mode(mode)
     );
 

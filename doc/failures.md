@@ -313,6 +313,14 @@ transition failed for the length check, not for the missing transition. Each val
   closes.
 - Icarus 13 cannot hand a string parameter of one module to an instance ("Unable to bind variable"), so the
   reset test takes the trim table's path as a macro. The cocotb runs set the top-level parameter directly.
+- The first check of the lock flag against the model's phase error timed each error from the moment it passed
+  0.5 ns. With fb lagging that moment lies after the cycle's ref edge, so the check allowed three edges, and a
+  planted lock flag one flop late (tests/faults/lock_flag_registered.patch) passed every case of the logic
+  bench. The check now counts two edges from the cycle's own ref edge, and both cases that pin the ring after
+  lock fail on the planted fault (benches/logic.py in a scratch copy of the working tree).
+- The first slow-pinned cases expected exactly one band from the search at tt and N = 20, but band 3 counts 60.4
+  there, within one of the threshold, so either band 2 or band 3 may be kept. The cases now accept every band
+  the search can end on.
 
 ## Controller flow
 
