@@ -19,6 +19,9 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
+# Pins are kept four tracks apart. At the default two, met3 spacing markers next to the pins took detailed
+# routing 16 iterations and 740 CPU-seconds to clear.
+export PLACE_PINS_ARGS = -min_distance 4 -min_distance_in_tracks
 
 # TIMING REPAIR
 # The stock repair after the clock tree is skipped. POST_CTS_TCL reads the SDC again with the tree built,

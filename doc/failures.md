@@ -344,6 +344,18 @@ working tree ahead of commit a51d2f8, except the last run, which is from a clean
   flow/run.sh took 311 and 381 CPU-seconds in two runs with different loads on the machine, with a die of
   18,241 µm² in place of 13,743. Setup and hold slack rose to 4.175 and 0.152 ns.
 
+- Attempts at the flow's run time with the near input, on the RTL of commit 8b4e0c5 (`signoff sim
+  signoff/strake.toml flow`, slow and fast Liberty):
+  1. The committed configuration (30% utilisation, density 0.45, pins two tracks apart). Detailed routing
+     started from 278 markers and kept 4 met3 spacing markers from its 5th to its 16th iteration, so it took
+     740 CPU-seconds, and the whole flow 909 CPU-seconds and 516 s of wall time, about 2.5 times the earlier
+     runs. A machine 2.2 times slower would take 19 of the bench's 20 minutes. Every row was met (no
+     violation, setup slack 4.030 ns, hold slack 0.177 ns).
+  2. 25% utilisation. 16 met3 markers were left at the 21st iteration after 11 minutes, and the run was stopped.
+  3. 30% utilisation with the pins four tracks apart. Routing was clean after four iterations, and the flow took
+     305 CPU-seconds and 207 s of wall time, with no violation, setup slack 4.077 ns and hold slack 0.140 ns.
+     flow/config.mk keeps this.
+
 ## Loop model
 
 - The first pump deck stepped the trim code with alterparam and reset, and each reset reparsed the netlist
