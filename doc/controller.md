@@ -1,12 +1,13 @@
 # Controller
 
 strake_ctrl is the PLL's controller, written in synthesisable SystemVerilog and clocked by the 50 MHz
-reference. It powers up the bias, searches the oscillator band, sets the pump trim from a table, watches lock
-and holds a small register block. fb is treated as asynchronous and can stop at any time.
+reference. It powers up the bias, searches the oscillator band, sets the pump trim from a table, qualifies lock
+and holds a small register block. fb and the lock detector's near are treated as asynchronous, and fb can stop
+at any time.
 
 | file | contents |
 |---|---|
-| rtl/strake_ctrl.sv | sequencer, band search, trim table, lock detector, registers |
+| rtl/strake_ctrl.sv | sequencer, band search, trim table, lock qualification, registers |
 | rtl/strake_fb_counter.sv | fb-domain window counter with a Gray-coded copy of its count |
 | rtl/strake_sync.sv | two-flop synchroniser with an asynchronous clear |
 | rtl/trim_table.mem | trim for each (mode, band), read with $readmemh |
@@ -18,6 +19,7 @@ and holds a small register block. fb is treated as asynchronous and can stop at 
 | ref_clk | in | 1 | reference clock, 50 MHz |
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-flop synchroniser |
 | fb | in | 1 | divided oscillator clock, asynchronous |
+| near | in | 1 | lock detector's output, high while the phase error at the PFD is inside its window, asynchronous |
 | addr | in | 3 | register address |
 | wdata | in | 8 | write data |
 | we | in | 1 | write enable, sampled on the rising edge of ref_clk |
@@ -42,16 +44,32 @@ All times are ref cycles of 20 ns.
    counter cleared, counts fb over a 64-cycle window and reads the count 8 cycles later, 88 cycles in all. The
    bit stays set when the count is 61 or more.
 3. trim is loaded from the table at address {mode, band}, hold is released and cal_done is set.
-4. Tracking windows then follow every 74 cycles (2 to clear, 64 to count, 8 to read). Lock is declared after
-   two successive windows that count 63 to 65. Any window outside that range clears lock and sets the sticky
-   loss-of-lock bit. Lock can be declared again by two good windows, while loss of lock stays set until it is
-   cleared by writing 1 or the sequence starts again.
-5. cal_fail is set with the 16th tracking window when lock has not been declared by then. The band is kept and
-   tracking goes on.
+4. Tracking windows then follow every 74 cycles (2 to clear, 64 to count, 8 to read). Lock is asserted once
+   near has been high for 64 successive cycles and the last window counted 63 to 65. It falls as soon as near
+   falls or a window counts outside that range, and every fall sets the sticky loss-of-lock bit. Lock can be
+   asserted again on the same terms, while loss of lock stays set until it is cleared by writing 1 or the
+   sequence starts again.
+5. cal_fail is set when 16 tracking windows are read without lock, counted from the release of hold or from the
+   last time lock was high. The band is kept and tracking goes on.
 
-A loop whose first two tracking windows are in range is locked 478.5 reference periods after rst_n rises
-(9.57 µs), or 64 periods later when the mode is written after reset. The tests of strake/cosim.py hold the
-RTL to these counts.
+## Lock
+
+The lock detector in the macro compares the width of up XOR dn at the PFD, which equals the phase error, with a
+window of about 0.4 to 0.48 ns on either side (0.45 ns on both sides in the model until the detector's bench gives
+each corner's figures). It gives its verdict on each PFD cycle at the later of the two edges
+and drops near at once when the XOR stays high past the window, as it does in a cycle slip or when fb stops.
+near is taken into the ref domain by a two-flop synchroniser (near_sync), so the verdict on the cycle of ref edge
+k reaches near_synced at edge k + 2. The flow holds near's path to the first flop within 10 ns, so that a
+verdict settled a nanosecond or two after edge k is taken at edge k + 1.
+
+lock is a gate of near_synced, the 64-cycle run of near_synced, the last window's result and the tracking phase,
+not a flop. It therefore falls at edge k + 2 itself, within two reference cycles of an error beyond the window
+or a slip. The count windows stay as a coarse check of the frequency.
+
+A loop whose phase is already inside the window at the release of hold is locked with its first tracking
+window, 404.5 reference periods after rst_n rises (8.09 µs), or 64 periods later when the mode is written after
+reset. Otherwise lock comes 65 to 66 periods after near's last rise. tests/test_controller.py holds the RTL
+and the harness to these counts.
 
 ## Count windows
 
@@ -105,8 +123,15 @@ number of unknown bits as reset_unknowns.
 
 The logic bench (benches/logic.py, bench `logic`) drives the RTL in Icarus through cocotb. strake/cosim.py
 closes the loop around strake.model.Loop. It puts out a ref edge every 20 ns, hands the sampled outputs to the
-loop for the following period, and turns the loop's fb edges into 2 ns pulses on fb. A new loop is created at
-the reference edge where the mode output changes. Every case checks that en never rises without fast.
+loop for the following period, and turns the loop's fb edges into 2 ns pulses on fb. near is driven by
+strake.model.LockDetector from the loop's record of up XOR dn, at the times the detector would change it (1 ns
+after the later PFD edge, or after the end of the window). When a case takes fb away from the controller, near
+falls as the detector would with a stopped fb. A new loop and detector are created at the reference edge where
+the mode output changes. Every case checks that en never rises without fast.
+
+The harness records the model's phase error (fb − ref) of every PFD cycle. Every case that reaches lock, and
+every case below that must not, checks that lock is low at the second reference edge after the cycle of any
+error beyond 0.5 ns (the reference edge is the cycle's first edge when fb lags and its second when fb leads).
 
 | case | what it shows |
 |---|---|
@@ -126,29 +151,40 @@ the reference edge where the mode output changes. Every case checks that en neve
 | reset_in_window | reset inside a tracking window clears every output and status, then the controller locks again |
 | manual_override | the override skips the search and drives the manual band and trim |
 | register_map | reset values, read-only registers and undefined addresses |
+| ring_pinned_1p0_fast, ring_pinned_1p0_slow, ring_pinned_1p5_fast, ring_pinned_1p5_slow | every band clamped 1.0 or 1.5% fast or slow of 1.0 GHz at tt: the windows count 63 to 65, the ring slips, no lock, cal_fail with the 16th window |
+| railed_1_percent_short | band 0 tops out 1% short at tt, N = 20, and counts 63 or 64: no lock, cal_fail |
+| weak_pump_slips | pump currents at an eighth at tt, N = 20: the loop pulls in through cycle slips and ends locked or with cal_fail |
+| override_in_search_ss_cold | the override set in the second search step at ss_cold, N = 16, with band 4, which tops out 1.2% slow: no lock, cal_fail |
+| ring_pinned_fast_after_lock, ring_pinned_slow_after_lock | the ring clamped 1.5% fast or slow after lock at tt, N = 16: lock falls on the phase error, loss of lock, cal_fail 16 windows later |
 
-The bench prints `failures` (cases that failed or could not run) and `reset_unknowns`. Yosys synthesises the
+The bench prints `failures` (cases that failed or could not run) and `reset_unknowns`. The planted faults
+fb_count_clear_on_fb and lock_flag_registered (a lock flag one flop later) must each make it report a failure. Yosys synthesises the
 RTL (`read_slang`, `synth -top strake_ctrl`) without latches, and a unit test keeps it so.
 
 ## Results
 
-The figures below are from bench logic (run through `signoff sim` at tt), which loads the loop model fitted to
-the schematic at each corner from tests/cases and the trim table as filled from bench model at the five
-corners. Lock times are from rst_n rising, and include the mode write and second bias wait at N = 18 and 20.
+Each case line of bench logic prints the band, trim and lock time it reached, so the bench's own log is the
+record of the search at each corner and N. The figures below are from `signoff sim signoff/strake.toml logic`
+on commit 8b4e0c5, which loads the loop model fitted at each corner (drawn ring extracted, the other blocks
+schematic) from tests/cases with the provisional detector window of 0.45 ns.
 
-| corner | N = 16 | N = 18 | N = 20 |
-|---|---|---|---|
-| tt | band 5, trim 10, 9.57 µs | band 4, trim 11, 10.85 µs | band 2, trim 11, 10.85 µs |
-| ss_hot | band 4, trim 11, 9.57 µs | band 3, trim 11, 10.85 µs | band 2, trim 11, 10.85 µs |
-| ff_cold | band 7, trim 9, 9.57 µs | band 6, trim 10, 10.85 µs | band 4, trim 10, 10.85 µs |
-| ss_cold | band 0, trim 13, 9.57 µs | band 0, trim 15, 12.33 µs | band 0, no lasting lock |
-| ff_hot | band 7, no lock | band 7, no lock | band 7, no lock |
+- All 39 cases pass and the reset test finds no unknown bit.
+- The 15 lock cases lock 8.23 to 11.41 µs after rst_n rises, the mode write and second bias wait included at
+  N = 18 and 20. weak_pump_slips locks at 18.03 µs after slipping through its pull-in.
+- The nine phase-lock cases (the ring pinned, band 0 railed 1% short, the weak pump, the override at ss_cold
+  and the ring pinned after lock) all fail against the RTL of commit e836cfe, which declared lock on two
+  windows of 64 ± 1, given an unused near port (benches/logic.py in a scratch copy of the tree).
+- With tests/faults/lock_flag_registered.patch applied, both cases that pin the ring after lock fail.
+- The bench took 49 CPU-seconds on a loaded machine, where it had taken 25 before the new cases.
 
-The four misses are the oscillator's and not the controller's. At ss_cold band 0 reaches 1.0 GHz only near
-vctrl = 1.66 V, far above the 1.2 V control range. There the loop is declared locked after 27 µs and a later
-window falls outside 63 to 65, which sets loss of lock. At ff_hot band 7 still counts 98, 87 and 78 at its
-lowest frequency, so no band reaches the target and lock is never declared (R-20 of the design review). The
-cases stay in the bench as listed misses. Every other case passes, and the reset test finds no unknown bit. The
-bench takes 17 CPU-seconds.
+Bench model at ss_hot (`signoff sim signoff/strake.toml model --corner ss_hot` on commit 8b4e0c5, model fitted
+to the drawn ring, extracted, and the other blocks' schematics) gives these times from rst_n rising:
 
-Yosys maps the RTL with this table to 462 generic cells, 101 of them flops, with no latch.
+| N | lock_us | settle20_us |
+|---|---|---|
+| 16 | 9.53 | 10.51 |
+| 18 | 9.85 | 10.85 |
+| 20 | 11.11 | 12.07 |
+
+Yosys (`read_slang`, `synth -top strake_ctrl`) maps the RTL with the committed trim table to 511 generic cells,
+110 of them flops, with no latch.
