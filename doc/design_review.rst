@@ -207,15 +207,18 @@ and the test or run that covers it. The last column says whether that test or ru
        locked, and at ss_hot N = 20 the flag rose with 158 ps of phase error still decaying.
      - Lock only after the phase error has stayed within +-0.5 ns for 64 reference cycles, dropped within two
        cycles of a slip, with the count windows kept as a coarse check.
-     - logic bench cases of rings off target, a railed band and a slipping pump; a detector bench
+     - logic bench cases ring_pinned_1p0_fast, ring_pinned_1p0_slow, ring_pinned_1p5_fast,
+       ring_pinned_1p5_slow, railed_1_percent_short and weak_pump_slips, and the flag checked against the
+       model's phase error in every lock case; the detector's own bench
      - no
    * - R-25
      - serious
      - With the manual override used during the search at ss_cold, the loop stayed on a railed band with
        cal_fail never set, because cal_fail could not be set once lock had been declared.
      - A loss of lock that does not recover within 16 windows sets cal_fail.
-     - logic bench cases: override during the search, a loss of lock that never recovers
-     - no
+     - logic bench cases override_in_search_ss_cold, ring_pinned_fast_after_lock and
+       ring_pinned_slow_after_lock
+     - yes
    * - R-26
      - serious
      - C1 behind the zero resistor was at 0.61 V at the end of the bias wait at ss_hot while vctrl was at

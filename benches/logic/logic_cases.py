@@ -371,10 +371,14 @@ async def count_jitter_in_lock(dut):
 
 
 # PHASE LOCK
-# The count windows pass 64 +- 1 in each of these, so only the detector's near keeps lock from being declared.
+# In most of these the count windows pass 64 +- 1, so only the detector's near keeps lock from being declared.
+
+def pinned_name(offset):
+    return f"ring_pinned_{100 * abs(offset):.1f}_{'fast' if offset > 0 else 'slow'}".replace(".", "p")
+
 
 def pinned_case(offset):
-    name = f"ring_pinned_{100 * abs(offset):.1f}_{'fast' if offset > 0 else 'slow'}".replace(".", "p")
+    name = pinned_name(offset)
 
     async def case(dut):
         base = load("tt")
@@ -382,7 +386,7 @@ def pinned_case(offset):
         params = pinned(base, divide, offset)
         harness = await cal_fail_case(dut, params, divide, expected_bands(params, divide), name)
         assert all(63 <= count <= 65 for count in harness.track_counts()), harness.track_counts()
-        assert slips(harness, harness.release_ps) > 0, "the pinned ring never slipped"
+        assert slips(harness, hold_released(harness)) > 0, "the pinned ring never slipped after hold was released"
 
     case.__doc__ = (f"Every band clamped {100 * abs(offset):.1f}% {'fast' if offset > 0 else 'slow'} of 1.0 GHz: the "
                     f"windows count 63 to 65, the ring slips, no lock, calibration fails.")
@@ -390,8 +394,7 @@ def pinned_case(offset):
 
 
 for _offset in (0.010, -0.010, 0.015, -0.015):
-    globals()[f"ring_pinned_{100 * abs(_offset):.1f}_{'fast' if _offset > 0 else 'slow'}".replace(".", "p")] = \
-        pinned_case(_offset)
+    globals()[pinned_name(_offset)] = pinned_case(_offset)
 
 
 @cocotb.test()
