@@ -324,6 +324,14 @@ transition failed for the length check, not for the missing transition. Each val
   closes.
 - Icarus 13 cannot hand a string parameter of one module to an instance ("Unable to bind variable"), so the
   reset test takes the trim table's path as a macro. The cocotb runs set the top-level parameter directly.
+- The first check of the lock flag against the model's phase error timed each error from the moment it passed
+  0.5 ns. With fb lagging that moment lies after the cycle's ref edge, so the check allowed three edges, and a
+  planted lock flag one flop late (tests/faults/lock_flag_registered.patch) passed every case of the logic
+  bench. The check now counts two edges from the cycle's own ref edge, and both cases that pin the ring after
+  lock fail on the planted fault (benches/logic.py in a scratch copy of the working tree).
+- The first slow-pinned cases expected exactly one band from the search at tt and N = 20, but band 3 counts 60.4
+  there, within one of the threshold, so either band 2 or band 3 may be kept. The cases now accept every band
+  the search can end on.
 
 ## Controller flow
 
@@ -346,6 +354,18 @@ working tree ahead of commit a51d2f8, except the last run, which is from a clean
   four passes, and flow/run.sh took 431 CPU-seconds. At 30% and 0.45 routing starts from 164 markers, and
   flow/run.sh took 311 and 381 CPU-seconds in two runs with different loads on the machine, with a die of
   18,241 µm² in place of 13,743. Setup and hold slack rose to 4.175 and 0.152 ns.
+
+- Attempts at the flow's run time with the near input, on the RTL of commit 8b4e0c5 (`signoff sim
+  signoff/strake.toml flow`, slow and fast Liberty):
+  1. The committed configuration (30% utilisation, density 0.45, pins two tracks apart). Detailed routing
+     started from 278 markers and kept 4 met3 spacing markers from its 5th to its 16th iteration, so it took
+     740 CPU-seconds, and the whole flow 909 CPU-seconds and 516 s of wall time, about 2.5 times the earlier
+     runs. A machine 2.2 times slower would take 19 of the bench's 20 minutes. Every row was met (no
+     violation, setup slack 4.030 ns, hold slack 0.177 ns).
+  2. 25% utilisation. 16 met3 markers were left at the 21st iteration after 11 minutes, and the run was stopped.
+  3. 30% utilisation with the pins four tracks apart. Routing was clean after four iterations, and the flow took
+     305 CPU-seconds and 207 s of wall time, with no violation, setup slack 4.077 ns and hold slack 0.140 ns.
+     flow/config.mk keeps this.
 
 ## Loop model
 
