@@ -171,31 +171,38 @@ XRA4 ngate ra_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XRAC ngate vrep sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; Miller, 2 pF, splits the ngate and vrep poles
 
 * HOLD BUFFER
-* Two-stage follower of vmid onto vctrl, powered only while hold is high. Its output devices
-* sit behind off switches when hold is low, so vctrl sees stacked off devices only.
-* It takes its bias from its own resistor, not from ilsb_p, because at power-up the bias starts
-* with hold already high and ilsb_p takes about 700 ns to slew the pump's mirror gates. C1 must
-* still reach vmid from 0 V within the 1.28 us bias wait.
-XHBRD hb_pref hb_pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 15 uA at tt
-XHBRR hb_pref hb_rs vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.8 ; about 60 kOhm, so 8 uA remain at ss_cold
+* Follower of vmid onto vctrl, powered only while hold is high. The filter shorts its zero resistor
+* during hold, so the load is all 62 pF, and that load is the dominant pole of this current-mirror
+* amplifier. A Miller-compensated follower rang into it, and with more Miller capacitance it recovered
+* from slewing too slowly to settle within the bias wait at ss_cold.
+* The bias comes from its own resistor, not from ilsb_p, because at power-up the bias starts with hold
+* already high and ilsb_p takes about 700 ns to slew the pump's mirror gates.
+* The output devices sit behind off switches when hold is low, so vctrl sees stacked off devices only.
+XHBRD hb_pref hb_pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XHBRR hb_pref hb_rs vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.8 ; about 60 kOhm
 XHBRS hb_rs hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference switch
-XHBT hb_tail hb_pref hb_ts vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 1.5 times the reference
-XHBTS hb_ts holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail switch
-XHB1 hb_a vctrl hb_tail hb_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt pair, output swings from 0 V
-XHB2 hb_o vmid hb_tail hb_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHB3 hb_a hb_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XHB4 hb_o hb_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XHB5 vctrl hb_o hb_ns vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 ; same current density as HB3
-XHB5S hb_ns hold vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; output switch
-XHB6 vctrl hb_pg hb_ps vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 ; 15 times the reference, 225 uA at tt, slews vctrl
-* HB6 gets its own gate switch so that with hold low two off devices are stacked, to avoid leakage into vctrl
-XHBGN hb_pg hold hb_pref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHBGP hb_pg holdb hb_pref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHBGR hb_pg hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHBT hb_tail hb_pref hb_ts vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; 4 times the reference
+XHBTS hb_ts holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail switch
+XHB1 hb_a vctrl hb_tail hb_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; lvt pair, input from 0 V, wide for gm at a low current
+XHB2 hb_b vmid hb_tail hb_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XHB3 hb_a hb_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; long mirrors for the output's gain
+XHB4 hb_b hb_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* source side, ten times XHB3 through a PMOS mirror
+* lvt, so that hb_p sits near vctrl and the mirrors' drains see about the voltages of their diodes. With
+* standard PMOS the source side ran 8% short and left vctrl 6 mV low.
+XHB7 hb_p hb_a vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+XHB8 hb_p hb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+XHB6 vctrl hb_p hb_ps vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 40 times the tail at most, slews 62 pF
 XHB6S hb_ps holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; output switch
-XHBOR hb_o holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds HB5 off
-XHBCN hb_c hold vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Miller path switch and zero resistor, wide for its resistance at ss and -40 C
-XHBCP hb_c holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHBC hb_o hb_c sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; Miller, 0.5 pF
+* sink side, ten times XHB4
+XHB5 vctrl hb_b hb_ns vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+XHB5S hb_ns hold vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; output switch
+* gates held off while hold is low
+XHBOA hb_a holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHBOB hb_b holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHBOP hb_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XHB6 is lvt and leaked 65 nA into vctrl at ff_hot through the off switch above it. Its source is
+* therefore pulled to vss, which leaves its gate a whole supply above both its ends.
+XHBOS hb_ps holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cpump

@@ -1,4 +1,11 @@
-.subckt lpf vctrl vss
+.subckt lpf vctrl vss hold
+
+* HOLD SWITCH
+* While hold is asserted the pump's hold buffer parks vctrl at vmid, and this switch across the zero
+* resistor brings C1 there too. Without it C1 trails vctrl with R C1 near 0.7 us and is up to 0.2 V short
+* at the end of the bias wait. An lvt NMOS alone serves, because vctrl is at or below vmid during hold.
+* With hold low it is off with both ends near vctrl, so only its junctions load the filter.
+xsw vctrl hold nz vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; 0.6 kOhm at vmid at ss_cold
 
 * ZERO RESISTOR
 * 46.5 um of 1.41 um high-resistance poly gives 11 kOhm at typical and tracks the V-to-I's resistor

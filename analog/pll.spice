@@ -6,7 +6,7 @@ xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
 * PHASE DETECTOR AND PUMP
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
-xlpf vctrl vss lpf
+xlpf vctrl vss hold lpf
 
 * OSCILLATOR
 xvtoi vdd vss vctrl ibase_n vbp vbn vtoi

@@ -27,7 +27,7 @@ vhold hold 0 {vdd}
 
 * PUMP AND LOOP FILTER
 xdut vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
-xlpf vctrl 0 lpf
+xlpf vctrl 0 hold lpf
 .ic v(vctrl)=0 v(xlpf.nz)=0
 
 berr err 0 v=abs(v(vctrl)-v(vmid))
@@ -45,10 +45,12 @@ meas tran v_peak max v(vctrl)
 let vctrl_settle_ns = t_settle * 1e9
 let vctrl_err_mv = abs(v_end - v_mid) * 1000
 let vctrl_overshoot_mv = (v_peak - v_mid) * 1000
+let vc1_err_mv = abs(v_c1 - v_mid) * 1000
 echo "vctrl_settle_ns = $&vctrl_settle_ns"
 echo "vctrl_err_mv = $&vctrl_err_mv"
 echo "vctrl_overshoot_mv = $&vctrl_overshoot_mv"
 echo "vc1_v = $&v_c1"
+echo "vc1_err_mv = $&vc1_err_mv"
 .endc
 
 .end

@@ -29,7 +29,7 @@ vhold hold 0 0
 * vsense carries the pump's whole output into the filter, so its charge over a cycle is the net charge.
 xdut vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 vsense vctrl filter 0
-xlpf filter 0 lpf
+xlpf filter 0 hold lpf
 .ic v(vctrl)=0.85 v(xlpf.nz)=0.85
 
 * The net charge is about a thousandth of each pulse's charge. With the default tolerances it moved by

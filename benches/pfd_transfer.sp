@@ -37,7 +37,7 @@ Cw_dn dn vss 5f
 Cw_dnb dnb vss 5f
 Xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
 Xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
-Xlpf vctrl vss lpf
+Xlpf vctrl vss hold lpf
 .ic v(vctrl)={0.85*vdd/1.8} v(xlpf.nz)={0.85*vdd/1.8} v(xpfd.ref_q)=0 v(xpfd.fb_q)=0
 
 .option method=trap reltol=2e-5 vntol=1e-9 abstol=1e-14

@@ -53,7 +53,7 @@ destroy"""
 HELD = """* vctrl is held, as the filter holds it at these frequencies
 vcontrol vctrl 0 {vctrl}"""
 
-FILTER = """xlpf vctrl 0 lpf
+FILTER = """xlpf vctrl 0 hold lpf
 xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
 cw_vctrl vctrl 0 30f
 cw_vbp vbp 0 15f

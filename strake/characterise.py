@@ -213,7 +213,7 @@ def lock_pulse(wave, level, period):
 
 FILTER = """
 vctrl vctrl 0 dc 0 ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 .ac dec 10 1k 10g
 .control
 run

@@ -816,7 +816,7 @@ def filter_noise(corner, vctrl):
     """Noise of the loop filter as a current into vctrl, and the filter's impedance."""
     raw = corner.folder / "filter_noise.raw"
     body = f"""
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 cw_vctrl vctrl 0 30f
 iinject 0 vctrl dc 0 ac 1
 * A 1 TOhm path sets vctrl's operating point. Its noise is left out of the sum.

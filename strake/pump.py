@@ -45,7 +45,7 @@ xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 vsense vctrl filter 0
-xlpf filter 0 lpf
+xlpf filter 0 hold lpf
 xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
 
 * WIRE LOADS

@@ -56,7 +56,7 @@ def test_metered_copy_refuses_current_that_no_meter_carries():
     with pytest.raises(MeasureError, match="first"):
         settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc clk_out outbuf", "xoutbuf vss vdd osc clk_out outbuf"))
     with pytest.raises(MeasureError, match="not one of the metered"):
-        settling.metered_subckt(PLL.replace("xlpf vctrl vss lpf", "xlpf vctrl vss lpf\nxspare vdd vss spare"))
+        settling.metered_subckt(PLL.replace("xlpf vctrl vss hold lpf", "xlpf vctrl vss hold lpf\nxspare vdd vss spare"))
     with pytest.raises(MeasureError, match="continues"):
         settling.metered_subckt(PLL.replace("xpfd vdd vss ref fb", "xpfd vdd vss ref\n+ fb"))
 
