@@ -355,11 +355,15 @@ class Loop:
     # FILTER
 
     def _forced(self, controls, bias_on):
-        """The voltage that holds vctrl during the next interval, or None when the pump drives it."""
+        """The voltage that holds vctrl during the next interval, or None when the pump drives it. Hold parks
+        C1 there too."""
         params = self.params
         if not bias_on:
             return None
         if controls.hold:
+            # The filter's hold switch shorts the zero resistor, and C1 follows vctrl within tens of
+            # nanoseconds, so it is parked at once, as vctrl is.
+            self.v1 = params.vmid
             return params.vmid
         current = self._current(controls, bias_on)
         for rail, outward in ((params.rail_high_v, current > 0), (params.rail_low_v, current < 0)):

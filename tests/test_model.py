@@ -160,12 +160,12 @@ def test_no_fb_before_the_bias_runs():
     assert edges and edges[0] > 2e-6 + 100e-9
 
 
-def test_hold_parks_vctrl_at_vmid_and_c1_follows_through_r():
+def test_hold_parks_both_capacitors_at_vmid():
     loop = Loop(params(), 20)
     held = RUN._replace(hold=True)
     edges = loop.advance(0.1e-6 + R * C1, held)
     assert loop.vctrl == 0.85
-    assert loop.v1 == pytest.approx(0.85 * (1 - math.exp(-1)), rel=1e-6)
+    assert loop.v1 == 0.85
     expected = 20 / loop.params.bands[3].frequency(0.85)
     assert np.diff(edges) == pytest.approx(expected, rel=1e-9)
 
