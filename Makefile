@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold crossings crossings-doc
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold release-corners crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -53,6 +53,20 @@ loop-n16-ff-cold: deps layout
 	$(PYTHON) tools/bench_config.py signoff/strake.toml $(LOOP_N16)/strake.toml --name loop_n16 --like loop \
 	  --command "PYTHONPATH=. python3 -u benches/loop.py loop --divide 16 --trim table --whole --pre-step-cycles 24" --minutes 150
 	signoff sim $(LOOP_N16)/strake.toml loop_n16 --corner ff_cold --out $(LOOP_N16)/sim
+
+# RELEASE FROM HOLD AT THE OTHER CORNERS, OUTSIDE CI
+# CI runs bench release at ss_hot alone. A copy of the configuration under build/ holds the same command as a
+# bench of its own with a longer time-out, and each corner runs in its own folder, two at a time. Each log
+# keeps the figures of its corner, misses included.
+RELEASE_RUNS = build/release
+RELEASE_CORNERS = tt ff_cold ss_cold ff_hot
+
+release-corners: deps layout
+	$(PYTHON) tools/bench_config.py signoff/strake.toml $(RELEASE_RUNS)/strake.toml --name release_corner --like release \
+	  --command "PYTHONPATH=. python3 -u benches/release.py" --minutes 45
+	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P 2 -I {} sh -c \
+	  'signoff sim $(RELEASE_RUNS)/strake.toml release_corner --corner {} --out $(RELEASE_RUNS)/{} > $(RELEASE_RUNS)/{}.log 2>&1; \
+	   echo "release_corner {}: exit $$?, log $(RELEASE_RUNS)/{}.log"'
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout

@@ -222,6 +222,37 @@ def overshoot(time, value, initial, final, t_start):
     return max(excess, 0.0) / abs(step)
 
 
+
+def phase_settling_time(edge_times, offsets, t_start, tolerance, final_cycles=10):
+    """(time from t_start to the first ref edge after which every fb - ref offset stays within tolerance of the
+    final offset, the final offset), the final offset being the mean of the last final_cycles edges. Only edges
+    at or after t_start count. A run whose last final_cycles offsets are not all within tolerance of their mean
+    has not settled, and fails."""
+    times = _array("edge_times", edge_times, 1)
+    values = _array("offsets", offsets, 1)
+    if times.size != values.size:
+        raise MeasureError(f"{times.size} edge times but {values.size} offsets")
+    _increasing("edge_times", times)
+    t_start = _number("t_start", t_start)
+    tolerance = _number("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance!r}")
+    if not isinstance(final_cycles, int) or final_cycles < 1:
+        raise MeasureError(f"final_cycles must be a positive count, got {final_cycles!r}")
+
+    inside = times >= t_start
+    times, values = times[inside], values[inside]
+    if times.size <= final_cycles:
+        raise MeasureError(f"{times.size} edges at or after t_start = {t_start:g} s, more than {final_cycles} needed")
+    final = float(np.mean(values[-final_cycles:]))
+    outside = np.abs(values - final) > tolerance
+    if np.any(outside[-final_cycles:]):
+        worst = float(np.max(np.abs(values[-final_cycles:] - final)))
+        raise MeasureError(f"not settled: the last {final_cycles} offsets stray up to {worst:g} s from their mean, "
+                           f"more than {tolerance:g} s")
+    first = int(np.nonzero(outside)[0][-1]) + 1 if np.any(outside) else 0
+    return float(times[first] - t_start), final
+
 # POWER
 
 def average_power(time, supply_current, vdd, t_start, t_stop):

@@ -18,6 +18,7 @@ from strake.measure import (
     lock_verdict,
     overshoot,
     periods,
+    phase_settling_time,
     reach_margin,
     read_wrdata,
     search_band,
@@ -246,6 +247,65 @@ def test_settling_bad_input():
     with pytest.raises(MeasureError, match=r"tolerance must be positive"):
         settling_time(time, np.ones_like(time), 1.0, 0.0, 0.0)
 
+
+
+# PHASE SETTLING FROM RELEASE
+
+PERIOD = 20e-9
+
+
+@pytest.mark.parametrize("start", [2e-9, -2e-9])
+def test_phase_settling_of_a_decaying_offset(start):
+    tau, final = 0.5e-6, 15e-12
+    edges = PERIOD * np.arange(300)
+    offsets = final + start * np.exp(-edges / tau)
+    settle, measured = phase_settling_time(edges, offsets, 0.0, 20e-12)
+    assert settle == pytest.approx(PERIOD * math.ceil(tau * math.log(2e-9 / 20e-12) / PERIOD), abs=1e-15)
+    assert measured == pytest.approx(final, abs=0.1e-12)
+
+
+def test_phase_settling_counts_from_t_start():
+    edges = PERIOD * np.arange(40)
+    offsets = np.where(edges < 100e-9, 5e-9, 0.0)
+    offsets[10] = 100e-12
+    assert phase_settling_time(edges, offsets, 100e-9, 20e-12)[0] == pytest.approx(120e-9, abs=1e-15)
+    assert phase_settling_time(edges, offsets, 220e-9, 20e-12)[0] == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(50e-12, 30e-12), (30e-12, 50e-12), (-50e-12, 30e-12)])
+def test_phase_settling_takes_the_last_excursion(first, second):
+    offsets = np.zeros(30)
+    offsets[3], offsets[7] = first, second
+    assert phase_settling_time(PERIOD * np.arange(30), offsets, 0.0, 20e-12)[0] == pytest.approx(8 * PERIOD, abs=1e-15)
+
+
+def test_phase_settling_fails_on_a_run_that_has_not_settled():
+    edges = PERIOD * np.arange(100)
+    ringing = 1e-9 * np.exp(-edges / 1e-6) * np.cos(2 * np.pi * edges / (8 * PERIOD))
+    with pytest.raises(MeasureError, match="not settled"):
+        phase_settling_time(edges, ringing, 0.0, 20e-12)
+    slipped = np.zeros(100)
+    slipped[-3] = 40e-12
+    with pytest.raises(MeasureError, match="not settled"):
+        phase_settling_time(edges, slipped, 0.0, 20e-12)
+
+
+def test_phase_settling_bad_input():
+    edges = PERIOD * np.arange(30)
+    with pytest.raises(MeasureError, match="at least 1 needed"):
+        phase_settling_time([], [], 0.0, 20e-12)
+    with pytest.raises(MeasureError, match="30 edge times but 29 offsets"):
+        phase_settling_time(edges, np.zeros(29), 0.0, 20e-12)
+    with pytest.raises(MeasureError, match="NaN"):
+        phase_settling_time(edges, np.full(30, np.nan), 0.0, 20e-12)
+    with pytest.raises(MeasureError, match="does not increase"):
+        phase_settling_time(edges[::-1], np.zeros(30), 0.0, 20e-12)
+    with pytest.raises(MeasureError, match="more than 10 needed"):
+        phase_settling_time(edges, np.zeros(30), edges[-10], 20e-12)
+    with pytest.raises(MeasureError, match="tolerance must be positive"):
+        phase_settling_time(edges, np.zeros(30), 0.0, 0.0)
+    with pytest.raises(MeasureError, match="not a number"):
+        phase_settling_time(edges, np.zeros(30), None, 20e-12)
 
 def test_overshoot_second_order_both_directions():
     zeta = 0.5
