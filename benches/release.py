@@ -82,7 +82,7 @@ def ref_rises(cycles):
 
 
 def vco_table(curve):
-    """(control volts, fb rates in Hz) of the square oscillator: the band's curve divided by N at the points that
+    """(control volts, fb rates in Hz) of the XSPICE oscillator: the band's curve divided by N at the points that
     the settling run's divider samples, held flat beyond them as in the model."""
     volts, ratios = settling.ratio_table(curve, DIVIDE, REF_HZ)
     rates = ratios * REF_HZ

@@ -221,8 +221,11 @@ and the test or run that covers it. The last column says whether that test or ru
      - C1 behind the zero resistor was at 0.61 V at the end of the bias wait at ss_hot while vctrl was at
        0.81 V, so vctrl collapsed on release and the loop slipped cycles.
      - Both capacitors at vmid when hold is released.
-     - vctrl_hold_settling judging C1 too; a transistor run from hold release
-     - no
+     - c1_hold_settling beside vctrl_hold_settling at five corners (bench cpump_hold); bench release from
+       reset at ss_hot in CI (release_settling_error) and at the other four corners through make
+       release-corners. The release run found the bias's LSB line unsettled at release, and that row stands
+       in signoff/pending
+     - yes
    * - R-27
      - serious
      - The ring follows its supply by 5.8 to 18.9 %/V at the N = 20 lock point, so a 10 mV sine on vdd near

@@ -133,8 +133,8 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 |---|---|---|
 | bias | vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid | Vgs/R core on xhigh_po poly, flat over temperature, with a start-up sensed from a rail; I_LSB = 1.5 µA and I_BASE = 18 µA references, cascode gates, vmid divider, output filters (base current near 47 kHz, the others near 92 kHz) with a bypass while fast is asserted |
 | pfd | vdd vss ref fb up upb dn dnb | tristate PFD of static resettable flip-flops, matched complementary outputs |
-| cpump | vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl | cascoded steering pump, Icp = I_LSB·(8 + trim), dummy-node buffer, replica amplifier, vmid buffer for hold |
-| lpf | vctrl vss | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across |
+| cpump | vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl | cascoded steering pump, Icp = I_LSB·(8 + trim), dummy-node buffer, replica amplifier, vmid buffer for hold that drives the whole filter |
+| lpf | vctrl vss hold | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across, an lvt NMOS switch across the resistor while hold is asserted, so that C1 is parked at vmid with vctrl |
 | vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
 | ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
 | prescaler | vdd vss clk out | TSPC divide-by-2 |
@@ -253,6 +253,8 @@ extracted ring and draws doc/tuning_curves.png, outside CI.
 `make loop-n16-ff-cold` runs the whole transistor loop at N = 16 and ff_cold with the table's trim, outside CI,
 through a copy of signoff/strake.toml under build/loop_n16 that holds a bench of its own (Transistor loop
 runs, section "N = 16 at ff_cold").
+`make release-corners` runs bench release at tt, ff_cold, ss_cold and ff_hot in the same way, under
+build/release (Transistor loop runs, section "Release from hold").
 `make crossings` runs every block's short bench at the crossings beyond the five corners, also outside CI, and writes
 the table of doc/crossings.md.
 
@@ -271,6 +273,8 @@ machine, and in the run of 274a834 the smallest margin was 5.9 (bench model at t
 tt 6.1. At the end .ci/run prints each run's wall and CPU time, time-out and margin, with any margin under
 three flagged, and the run's total CPU time. doc/failures.md, section "CI time", has the times before and
 after the benches were cut.
+Bench release, added after that run, took 270 CPU-seconds and 4.5 minutes of wall time at ss_hot on an
+8-vCPU AMD EPYC with other work beside it (commit e5c5286), and its time-out is 15 minutes.
 
 ### Using the model
 
@@ -286,6 +290,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | bench | what it runs | figures |
 |---|---|---|
 | loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl for 12 reference cycles, takes a 2 ns reference phase step and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
+| release | band search and curve as in bench loop at N = 20 with the table's trim, then a settling run from reset at ss_hot: bias, PFD, pump and filter as transistors with the ring and dividers an XSPICE oscillator fitted to the band's curve, the bias started with fast for 32 cycles, hold released at the end of the 64-cycle wait and 300 cycles after it. The model runs from the run's C1, vctrl, ring phase and PFD state at release | c1_release_err_mv, transistor_settling_ns, model_settling_ns, settling_error_pct |
 | model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | flow | the controller through the OpenROAD flow on sky130hd, then one timing session for each of its slow and fast corners on the routed layout, and one at tt for size and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw, flow_cpu_s |
@@ -299,7 +304,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | bias_start_dc | bias released from its zero-current operating point | started |
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
 | bias_dc, bias_filter | bias over supply, with en low, and its filter corners | vmid_err_mv, idd_off_na, fc_max_khz |
-| cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl parked at vmid by hold | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv |
+| cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
@@ -343,6 +348,10 @@ must make its row fail:
   7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
   did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,
   which missed or stopped at crossings, were mended, and signoff/crossings.toml keeps those cases as rows.
+- At hold release the bias's LSB line is still far from its final value at tt, ss_hot and ss_cold, so the pump
+  gives a fraction of its current for microseconds and the loop settles slower than the model (65.7% at
+  ss_hot, bench release). Row release_settling_error stands in signoff/pending until the bias or the fast
+  window is changed (Design failures, section Release from hold).
 - Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are
   silent in transient. A second method outside CI agrees within a few percent on the ring's white noise.
 

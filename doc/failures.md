@@ -70,6 +70,49 @@ extracted layout.
 - The pump benches fed the pump from ideal 1.5 uA sources into copies of the bias's reference devices, with
   the cascode gates set by ideal amplifiers, and the pulse deck held C1 with a source. They now run on the
   real bias and filter.
+- Precharge of the whole filter (design review, R-26). hold parked vctrl alone, and C1 followed it through the
+  11 kOhm zero resistor with R C1 near 0.66 us. At the end of the bias wait, 1.29 us from 0 V (bench cpump_hold,
+  schematic, commit e836cfe, all five corners through `signoff sim`), C1 stood at 0.723 V against a vmid of
+  0.850 V at tt, 0.610 against 0.807 V at ss_hot, 0.826 against 0.893 V at ff_cold, 0.629 against 0.807 V at
+  ss_cold and 0.811 against 0.892 V at ff_hot, 67 to 198 mV short, while vctrl was within 0.7 to 2.4 mV. The
+  filter now has a switch across the zero resistor that is on while hold is asserted, and row c1_hold_settling
+  judges C1 (figure vc1_err_mv).
+- The first switch was a standard transmission gate (NMOS w=4, PMOS w=8). At ss_cold both halves are nearly off
+  at mid-rail (35 kOhm um for a pair of w=1 at 0.8 V, against 1.1 kOhm um at 0.3 V), so as vctrl neared vmid it
+  ran up to 270 mV ahead of C1 and overshot to 1.037 V (15.6 mV of overshoot before). An lvt NMOS of w=12 has
+  about 0.6 kOhm at vmid at ss_cold, and the lvt PMOS beside it added little there, so the switch is that NMOS
+  alone. In bench cpump_hold vctrl does not rise above vmid during hold, and the filter needs hold but no
+  supply pin.
+- With C1 on vctrl the whole 62 pF loads the hold buffer. The Miller follower's margin into the filter fell to
+  48.7 degrees at tt, 55.1 at ss_hot, 43.7 at ff_cold, 60.7 at ss_cold and 47.6 at ff_hot (bench pump_amps with
+  the switch). A switch of w=48 left 34.2 degrees at ff_cold, since the load became a purer capacitor. Four times
+  the Miller capacitance (2 pF) gave 56.9 to 69.3 degrees, but the follower then came out of slewing so slowly
+  that at ss_cold vctrl and C1 were still 27.4 and 35.6 mV from vmid at the end of the wait. The hold buffer is
+  now a current-mirror follower whose dominant pole is the 62 pF: an lvt PMOS pair on a tail of four times its
+  resistor reference and NMOS mirrors of ten to one on both sides, the source side through a one-to-one PMOS
+  mirror.
+- In that follower a standard PMOS mirror let the source side run about 8% short of the sink side, and vctrl
+  settled 5.8 to 6.9 mV below vmid at the five corners. The mirror's diode had its drain 0.32 V below the
+  output's at tt. With lvt PMOS, which puts that node near vctrl, and l=2 throughout the mirrors, vctrl ends
+  0.6 to 2.3 mV from vmid.
+- The lvt output PMOS of the follower leaked 65 nA into vctrl at ff_hot with hold low, through the off switch
+  above it (bench cpump_dc, idle_net_na 64.9 against -0.55 before, and pump_systematic_offset 54.6 ps). Its
+  source is now pulled to vss while hold is low, and the same figures read -0.25 nA and 0.22 ps.
+- After these changes (commit 777b88e, schematic, `signoff sim` at all five
+  corners for cpump_hold, pump_amps, cpump_dc, cpump_pulse and pfd_transfer, and at ss_hot and ff_hot for spur
+  and pump): C1 ends 0.58 to 2.32 mV from vmid and vctrl 0.58 to 2.32 mV, vctrl is within 10 mV of vmid 274
+  to 543 ns after enable with no overshoot, and the hold buffer has 90.4 to 104.8 degrees of margin. pm_min_deg
+  (74.38 degrees), pump_flat_up, pump_flat_down and the PFD's rows are unchanged. pump_systematic_offset reads
+  0.13 to 2.34 ps (0.02 to 2.20 before), pump_lock_offset 5.58 and -3.21 ps at ss_hot and ff_hot (5.70 and
+  -2.99), reference_spur -94.54 and -85.95 dBc (-94.48 and -85.94) and phase_error_pump 45.11 ps (45.68).
+- With hold low the switch adds 134 pA of junction leakage at 125 C and passes 91 pA with 10 mV across it,
+  against 0.9 uA through the zero resistor (operating point of the filter alone, ss_hot and ff_hot). Bench
+  model at tt, whose filter and noise decks hold the switch off, read random_jitter 5.898 ps, bandwidth_low
+  1.9138 MHz, phase_margin 63.11 degrees and lock_time 10.85 us, against 5.897 ps, 1.9133 MHz, 63.14 degrees
+  and 10.85 us in CI's sign-off of commit 274a834. Bench loop at ff_hot, whose settling run and ten transistor
+  cycles take the new top netlist, locked, with agreement_settling 0.38% and agreement_overshoot 1.55% (0.02
+  and 1.89% in that sign-off). Both through `signoff sim` at commit e5c5286, ring extracted, the rest
+  schematic.
 
 ## Oscillator
 
@@ -434,6 +477,38 @@ band 2, trim 8).
   lock criterion, so the bench gave no step figures (commit 2cf12f1, `make loop-n16-ff-cold`). The loop was
   still pulling in after 12 cycles. That run outside CI now waits 24 cycles and locks with a spread of 21.90 ps
   (Transistor loop runs, section "N = 16 at ff_cold"). CI's bench loop still waits 12.
+
+## Release from hold
+
+Row release_settling_error holds the model's phase-settling time after hold release, to within 20 ps of the
+final offset, within 20% of the transistor run's (bench release, ss_hot, N = 20, from reset with hold released
+at the end of the 64-cycle bias wait).
+
+- The first release run used the settling run's sine divider. After release fb's edges fall anywhere in the
+  cycle, so a breakpoint every 100 ps covered whole periods. At ss_hot the first 20 cycles after release took
+  19,000 time points and 65 s of CPU, and steps across fb's edges still reached 51 ps against the 30 ps of the
+  settling run's check. 300 cycles would have cost about 16 CPU-minutes. An XSPICE square oscillator, which sets
+  breakpoints at its own edges, stopped the run at 1.202 us with a time step too small, since it set
+  breakpoints behind the run's time. The bench now uses the XSPICE digital oscillator through a DAC bridge,
+  whose edges are events, with no grid: 140 time points a cycle, and the first 20 offsets after release within
+  3 ps of the gridded run's.
+- The bias's LSB line is far from settled when hold is released. ilsb_p starts at vdd and slews down at about
+  1.7 mV/ns, 1.5 uA into the pump's mirror gates and the line's filter, and when fast falls after 32 cycles it
+  is still 0.92 V at ss_hot. From there it settles through the filter's resistor over several microseconds.
+  In the hold deck run on to 10 us with hold held (bench cpump_hold's deck, schematic, commit e5c5286), ilsb_p
+  at release and at 10 us is 0.720 and 0.627 V at tt, 0.868 and 0.704 V at ss_hot, 0.634 and 0.609 V at
+  ff_cold, 0.778 and 0.510 V at ss_cold and 0.838 and 0.818 V at ff_hot, against 0.602, 0.652, 0.605, 0.431
+  and 0.814 V at the operating point with hold low. At ss_hot the pump's down current over the first seven
+  down pulses after release was 0.8 to 1.1 uA, from the charge on both capacitors across each pulse (60 and
+  2.4 pF), against
+  21.07 uA settled. With the pump that weak the loop cannot pull in: from fb 9.4 ns ahead of ref at release it
+  slipped a cycle and settled after 5720 ns, against 1960 ns for the model, 65.73% (`signoff sim
+  signoff/strake.toml release --corner ss_hot`, commit e5c5286). In a scratch copy of the bench that holds fast
+  over the whole wait the run settled after 1980 ns against the model's 1860 ns, 6.06%. The other corners
+  follow the same order (`make release-corners`, commit e5c5286): ff_cold 3.37% and ff_hot 9.28%, where
+  ilsb_p is within 29 and 24 mV of its final value at release, tt 43.41%, and ss_cold did not settle within
+  the run's 300 cycles. The LSB line or the fast window must change so that the pump has its current at
+  release. Until then the row stands in signoff/pending.
 
 ## Random jitter
 
