@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings crossings crossings-doc
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings release-corners crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -67,6 +67,20 @@ loop-crossings: deps layout
 	  --benches "loop_whole loop" --corners sf_low_cold
 	$(PYTHON) tools/crossings.py run --config $(LOOP_CROSSINGS)/strake.toml --out $(LOOP_CROSSINGS) --jobs 1 \
 	  --benches loop --corners fs_high_hot
+
+# RELEASE FROM HOLD AT THE OTHER CORNERS, OUTSIDE CI
+# CI runs bench release at ss_hot alone. A copy of the configuration under build/ holds the same command as a
+# bench of its own with a longer time-out, and each corner runs in its own folder, two at a time. Each log
+# keeps the figures of its corner, misses included.
+RELEASE_RUNS = build/release
+RELEASE_CORNERS = tt ff_cold ss_cold ff_hot
+
+release-corners: deps layout
+	$(PYTHON) tools/bench_config.py signoff/strake.toml $(RELEASE_RUNS)/strake.toml --name release_corner --like release \
+	  --command "PYTHONPATH=. python3 -u benches/release.py" --minutes 45
+	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P 2 -I {} sh -c \
+	  'signoff sim $(RELEASE_RUNS)/strake.toml release_corner --corner {} --out $(RELEASE_RUNS)/{} > $(RELEASE_RUNS)/{}.log 2>&1; \
+	   echo "release_corner {}: exit $$?, log $(RELEASE_RUNS)/{}.log"'
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout
