@@ -20,7 +20,8 @@ def model_params():
     volts = np.linspace(0.5, 1.2, 8)
     return Params(corner="tt", vdd=1.8, ref_hz=REF_HZ, vmid=0.85, bands={2: BandCurve(volts, 1e9 + 0.55e9 * (volts - 0.8))},
                   up_a=[1.5e-6 * (8 + code) for code in range(16)], down_a=[1.5e-6 * (8 + code) for code in range(16)],
-                  reset_delay_s=150e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12)
+                  reset_delay_s=150e-12, r_ohm=11e3, c1_f=60e-12, c2_f=2.4e-12,
+                  window_lead_s=0.45e-9, window_lag_s=0.45e-9)
 
 
 def state(vctrl=0.8, to_fb=1e-6, up=False, dn=False):
