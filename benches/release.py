@@ -12,18 +12,21 @@ from strake.model import Controls, Loop, ModelError, read_trim_table
 DIVIDE = 20
 
 # SEQUENCE
-# The controller asserts en and fast at reference edge 0, drops fast after 32 cycles and, on the override
-# path, releases hold right at the end of the 64-cycle bias wait. Its outputs follow ref's rising edge by a
-# flop's delay.
+# The controller asserts en and fast at reference edge 0, drops fast after 32 cycles and releases hold once
+# the 64-cycle bias wait and the three search steps of 88 cycles are over. Its outputs follow ref's rising
+# edge by a flop's delay. The ring runs the searched band throughout, since the pump is off while the search
+# tries the others.
 FIRST_REF = 10e-9
 FAST_CYCLES = 32
 WAIT_CYCLES = 64
+SEARCH_CYCLES = 3 * 88
+HOLD_CYCLES = WAIT_CYCLES + SEARCH_CYCLES
 CONTROL_DELAY = 0.3e-9
 CONTROL_EDGE = 0.1e-9
 
-# The run goes on for a fixed count of reference cycles after release. At ss_hot, the slowest corner, the
-# transistor run settled within 20 ps after 286 cycles, so 300 leave the 10 cycles that set the final value.
-RUN_CYCLES = 300
+# The run goes on for a fixed count of reference cycles after release, about twice the 100 cycles that the
+# model takes to settle within 20 ps at ss_hot, the slowest corner.
+RUN_CYCLES = 200
 SETTLE_TOLERANCE = 20e-12
 FINAL_CYCLES = 10
 
@@ -91,13 +94,14 @@ def vco_table(curve):
 
 def release_run(corner, curve, trim):
     """Bias, PFD, pump and filter as transistors, the band's curve as ring and dividers, from reset through the
-    bias wait with hold asserted and on for RUN_CYCLES after hold falls. Returns (wave, release ref edge)."""
+    bias wait and the search with hold asserted and on for RUN_CYCLES after hold falls. Returns (wave, release
+    ref edge)."""
     period = 1 / REF_HZ
-    rises = ref_rises(WAIT_CYCLES + RUN_CYCLES + 1)
+    rises = ref_rises(HOLD_CYCLES + RUN_CYCLES + 1)
     points = [(0.0, 0.0)] + loop.reference_points([rise - loop.EDGE / 2 for rise in rises], corner.vdd)
     reference = "\n".join("+ " + " ".join(f"{time:.7e} {volts:g}" for time, volts in points[index:index + 8])
                           for index in range(0, len(points), 8))
-    released = rises[WAIT_CYCLES]
+    released = rises[HOLD_CYCLES]
     stop = rises[-1] - period / 2
 
     volts, rates = vco_table(curve)
@@ -217,7 +221,7 @@ def bench_release(corner):
 
     # TRANSISTOR RUN FROM RESET
     print(f"run: settling run from reset, bias, PFD, pump and filter as transistors, ring and dividers an XSPICE "
-          f"oscillator fitted at {corner.name}, hold released at the end of the {WAIT_CYCLES}-cycle bias wait", flush=True)
+          f"oscillator fitted at {corner.name}, hold released after the bias wait and the search, {HOLD_CYCLES} cycles from reset", flush=True)
     began = spice.simulator_seconds()
     wave, released = release_run(corner, curve, trim)
     print(f"release_run_cpu_s = {spice.simulator_seconds() - began:.1f}", flush=True)
