@@ -235,22 +235,23 @@ and the test or run that covers it. The last column says whether that test or ru
        1 MHz moves the output by 150 to 520 ps peak to peak.
      - A regulator for the oscillator's supply, with a reference independent of vdd and flat over temperature.
      - supply-ripple row of the model; the regulator's own benches
-     - no
+     - not yet covered
    * - R-28
      - minor
      - About 80% of the random jitter is flicker, 65% from the V-to-I, and no second method checks the
        flicker path.
      - Longer V-to-I and mirror devices at lower density; a flicker check from slow current steps.
      - the flicker check, recorded outside CI
-     - no
+     - not yet covered
    * - R-29
      - minor
      - At sf, 1.71 V and -40 C bench loop's seed forced only the output of the PFD's fb flip-flop, which set
        without an fb edge and held dn high until the first ref edge.
      - Every PFD latch seeded consistently, and the step applied once the bench's lock criterion holds.
-     - bench loop seeds every latch of the PFD in its cleared state and starts ref on fb's first rise after
-       a low; the step still comes after a fixed 12 cycles, and the crossings are not rerun
-     - partly
+     - bench loop seeds every latch of the PFD in its cleared state, starts ref on fb's first rise after a
+       low, and steps once its own lock rule has held over 10 cycles, checked in the same run, within 40
+       cycles; make loop-crossings runs it at sf, 1.71 V, -40 C and fs, 1.89 V, 125 C (the crossings note)
+     - yes
    * - R-30
      - serious
      - A detector that samples up or dn a fixed delay after ref is blind to a fast ring.
@@ -263,13 +264,13 @@ and the test or run that covers it. The last column says whether that test or ru
        1.28 V over the range.
      - A reference independent of vdd and flat over temperature, vdd_osc within +-2% at each corner.
      - regulator benches at five corners; retention on the regulated ring
-     - no
+     - not yet covered
    * - R-32
      - serious
      - A supply-ripple row judged with one slope passes a regulator whose rejection falls with frequency.
      - The model uses the transfer from vdd to frequency against frequency, checked by transient tones.
      - the supply-ripple row; tones at tt, recorded
-     - no
+     - not yet covered
    * - R-33
      - serious
      - CI took 175 to 192 CPU-minutes where it was built and 408 on a slower machine of the same kind, where
@@ -286,4 +287,4 @@ and the test or run that covers it. The last column says whether that test or ru
        fractional divider on the ring's phases would turn into an unshaped pattern.
      - The fractional plan carries the measured rise and fall spread and equal taps on all three nodes.
      - the fractional plan's own review
-     - no
+     - not yet covered
