@@ -51,6 +51,18 @@ xmn_lsb lsb_mid sink_top vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29
 xmp_lsb lsb_src ilsb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmp_lsb_cas ilsb_ref vcasp_ref lsb_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* ILSB FAST BOOST
+* While fast is high, four more unit pairs run beside the reference at its own current density, so the
+* line slews 7.5 uA into the pump's mirror gates and ends the fast window at its final voltage. With 1.5 uA
+* alone the line was about 0.27 V high when fast fell, and through the filter's resistor and those gates
+* it then settled with a time constant near 6 us, well past the hold release.
+xmn_lsbf_sw lsbf_s fast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide, so its drop barely moves the sink units' current
+xmn_lsbf lsbf_m sink_top lsbf_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; four sink units
+xmn_lsbf_cas lsbf_d vcasn_ref lsbf_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74
+xsw_lsbf lsbf_d fast ilsb_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode link, carries no current once settled
+xmp_lsbf_cas lsbf_d vcasp_ref lsbf_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 as=1.16 ad=1.74 ps=9.16 pd=13.74
+xmp_lsbf lsbf_src ilsb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.74 ps=9.16 pd=13.74 ; four reference units
+
 * CASCODE GATES
 * Lengths set for about 0.25 V across the unit mirrors at typical
 xmp_vcasn vcasn_ref core_p vdd_core vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=3 as=1.74 ad=1.74 ps=13.74 pd=13.74

@@ -541,6 +541,40 @@ at the end of the 64-cycle bias wait).
   ilsb_p is within 29 and 24 mV of its final value at release, tt 43.41%, and ss_cold did not settle within
   the run's 300 cycles. The LSB line or the fast window must change so that the pump has its current at
   release. Until then the row stands in signoff/pending.
+- Attempt 1, search path (commit 9ebc412, `signoff sim signoff/strake.toml release --corner ss_hot`). With hold
+  released after the bias wait and the three search steps, 328 cycles from reset, the transistor run settled
+  after 1840 ns against the model's 2720 ns, 47.83%. The charge on both filter capacitors over each down pulse
+  gave about 12 uA from the first pulse after release to the twentieth, against the model's 21.07 uA. A copy of
+  that deck with the pump's and the bias's internal nodes saved (schematic, 415 s of CPU) showed ilsb_p at
+  0.753 V just before release, still falling with a time constant near 6 us, against 0.652 V at the operating
+  point. The filter's 3.7 MOhm and 0.35 pF alone give about 92 kHz, but the pump's 128 um2 of mirror gates
+  hang on the same line, so it is about four times slower than that. At release the cascode gates left
+  their rails and moved vcasp from 0.522 to 0.611 V and vcasn from 0.958 to 0.909 V, and ilsb_p fell to
+  0.729 V. The pump's DC currents at trim 9 with these three lines forced were:
+
+  | ilsb_p (V) | vcasp (V) | vcasn (V) | up (uA) | down (uA) |
+  |---|---|---|---|---|
+  | 0.652 (operating point) | 0.521 | 0.958 | 21.11 | 21.07 |
+  | 0.729 | 0.611 | 0.909 | 10.73 | 10.70 |
+  | 0.729 | 0.522 | 0.958 | 10.83 | 10.81 |
+  | 0.652 | 0.611 | 0.909 | 20.13 | 20.09 |
+  | 0.692 (end of run) | 0.541 | 0.947 | 15.23 | 15.20 |
+
+  So the LSB line, not the cascode gates, halved the pump at release, and the model, which takes the settled
+  currents, was right.
+- Attempt 2. While fast is high the bias now runs four more LSB unit pairs beside its reference at
+  the same current density, switched by fast, so the line slews with 7.5 uA and reaches its final voltage
+  within the fast window. With fast low they draw nothing and the filter is unchanged. At ss_hot
+  (`signoff sim` per bench, schematic) the release run settled after 2580 ns against the model's 2700 ns,
+  4.65% (final offsets -3.25 and -5.26 ps, 403.5 s of CPU for the transistor run, 433.6 s for the bench),
+  and the first pulses after release carry about the same charge in both. These rows were met at ss_hot:
+  bias_filter_corner 71.3 kHz, bias_settle_fast_ramp 550 ns, bias_vmid 0.23 mV, bias_off_current 1.81 nA,
+  pump_flat_up 0.18%, pump_flat_down 0.18%, pump_systematic_offset 2.34 ps, vctrl_hold_settling 1.36 mV,
+  c1_hold_settling 1.36 mV and pump_amplifier_margin 76.9 degrees. The other corners of release and of these
+  benches were not run with this change, and the row stays in signoff/pending until they are.
+- Still open. The cascode gates' swing from the rails at release costs about 5% of the pump current, and vcasp
+  takes about 2.5 us to recover through its filter. Keeping those gates on their lines during hold would
+  remove it.
 
 ## Random jitter
 
