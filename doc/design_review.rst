@@ -226,8 +226,8 @@ and the test or run that covers it. The last column says whether that test or ru
      - Both capacitors at vmid when hold is released.
      - c1_hold_settling beside vctrl_hold_settling at five corners (bench cpump_hold); bench release from
        reset at ss_hot in CI (release_settling_error) and at the other four corners through make
-       release-corners. The release run found the bias's LSB line unsettled at release, and that row stands
-       in signoff/pending
+       release-corners. The release run found the bias's LSB line unsettled at release, which the bias now
+       drives harder while fast is high
      - yes
    * - R-27
      - serious
