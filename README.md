@@ -273,8 +273,8 @@ machine, and in the run of 274a834 the smallest margin was 5.9 (bench model at t
 tt 6.1. At the end .ci/run prints each run's wall and CPU time, time-out and margin, with any margin under
 three flagged, and the run's total CPU time. doc/failures.md, section "CI time", has the times before and
 after the benches were cut.
-Bench release, added after that run, took 270 CPU-seconds and 4.5 minutes of wall time at ss_hot on an
-8-vCPU AMD EPYC with other work beside it (commit e5c5286), and its time-out is 15 minutes.
+Bench release, added after that run, took 434 CPU-seconds at ss_hot with other work beside it (commit
+75e86f4), and its time-out is 30 minutes.
 
 ### Using the model
 
@@ -290,7 +290,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | bench | what it runs | figures |
 |---|---|---|
 | loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl, takes a 2 ns reference phase step at the first reference cycle after its lock criterion holds (within 40 cycles) and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
-| release | band search and curve as in bench loop at N = 20 with the table's trim, then a settling run from reset at ss_hot: bias, PFD, pump and filter as transistors with the ring and dividers an XSPICE oscillator fitted to the band's curve, the bias started with fast for 32 cycles, hold released at the end of the 64-cycle wait and 300 cycles after it. The model runs from the run's C1, vctrl, ring phase and PFD state at release | c1_release_err_mv, transistor_settling_ns, model_settling_ns, settling_error_pct |
+| release | band search and curve as in bench loop at N = 20 with the table's trim, then a settling run from reset at ss_hot: bias, PFD, pump and filter as transistors with the ring and dividers an XSPICE oscillator fitted to the band's curve, the bias started with fast for 32 cycles, hold released after the 64-cycle wait and the 264-cycle search, and 200 cycles after it. The model runs from the run's C1, vctrl, ring phase and PFD state at release | c1_release_err_mv, transistor_settling_ns, model_settling_ns, settling_error_pct |
 | model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | flow | the controller through the OpenROAD flow on sky130hd, then one timing session for each of its slow and fast corners on the routed layout, and one at tt for size and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw, flow_cpu_s |
@@ -349,10 +349,6 @@ must make its row fail:
   7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
   did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,
   which missed or stopped at crossings, were mended, and signoff/crossings.toml keeps those cases as rows.
-- At hold release the bias's LSB line is still far from its final value at tt, ss_hot and ss_cold, so the pump
-  gives a fraction of its current for microseconds and the loop settles slower than the model (65.7% at
-  ss_hot, bench release). Row release_settling_error stands in signoff/pending until the bias or the fast
-  window is changed (Design failures, section Release from hold).
 - Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are
   silent in transient. A second method outside CI agrees within a few percent on the ring's white noise.
 
