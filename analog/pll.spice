@@ -1,4 +1,4 @@
-.subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb
+.subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb near
 
 * BIAS
 xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
@@ -7,6 +7,9 @@ xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 xlpf vctrl vss hold lpf
+
+* LOCK DETECTOR
+xlockdet vdd vss up dn near lockdet
 
 * OSCILLATOR
 xvtoi vdd vss vctrl ibase_n vbp vbn vtoi
@@ -23,6 +26,7 @@ xcounter vdd vss div2 mode1 mode0 fb counter
 cw_osc osc vss 12f
 cw_div2 div2 vss 6f
 cw_fb fb vss 10f
+cw_near near vss 10f
 cw_up up vss 5f
 cw_upb upb vss 5f
 cw_dn dn vss 5f

@@ -55,6 +55,7 @@ SETTLING_MAX_STEP_PS = 2000
 GRID_STEP = 50e-12
 FUNNEL = tuple(np.arange(-400e-12, 801e-12, GRID_STEP))  # around every ref edge, through the pump's pulse
 DENSE_CYCLES = 16  # after the step, where fb runs up to the whole step ahead of ref
+FALL_GRID_EVERY = 4  # fb's falling edges take every fourth point of the grid
 EDGE_STEP_LIMIT = 30e-12
 
 LOOP = """
@@ -69,7 +70,7 @@ vhold hold 0 0
 {reference}
 rref refsource ref {ohms}
 
-xpll vdd 0 ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb pll
+xpll vdd 0 ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb near pll
 cload clk_out 0 150f
 cfb fb 0 5f  ; the controller's clock pin and its wire
 
@@ -533,6 +534,13 @@ def settling_run(corner, band, curve, vctrl, divide=DIVIDE, trim=TRIM_RESET):
     grid = [rise + offset for rise in rises for offset in FUNNEL]
     for rise in rises[PRE_STEP_CYCLES:PRE_STEP_CYCLES + DENSE_CYCLES]:
         grid += list(rise + np.arange(-PHASE_STEP - 300e-12, 400e-12, GRID_STEP))
+    # fb falls half a period after it rises. A 1.4 ns step across that edge at ss_hot once set the PFD's fb
+    # flip-flop with no rising edge, and the dn pulse that followed tripled the step's correction, so a
+    # coarser grid covers the falling edges as well.
+    falls = [rise + period / 2 + offset for rise in rises for offset in FUNNEL[::FALL_GRID_EVERY]]
+    for rise in rises[PRE_STEP_CYCLES:PRE_STEP_CYCLES + DENSE_CYCLES]:
+        falls += list(rise + period / 2 + np.arange(-PHASE_STEP - 300e-12, 400e-12, FALL_GRID_EVERY * GRID_STEP))
+    grid += falls
     grid = [time for time in grid if time < stop]
 
     codes = bits(trim, ("trim3", "trim2", "trim1", "trim0"))

@@ -28,7 +28,7 @@ Cw_fb fb vss 10f
 * DEVICE UNDER TEST
 Xpfd vdd_pfd vss ref fb up upb dn dnb pfd
 
-* PUMP, FILTER AND WIRE AS LOAD
+* PUMP, FILTER, LOCK DETECTOR AND WIRE AS LOAD
 * The steering switches load up and upb with lvt PMOS gates and dn and dnb with smaller NMOS gates,
 * and their gate charge depends on where nup and ndn sit, so the real pump is the load.
 Cw_up up vss 5f
@@ -38,6 +38,8 @@ Cw_dnb dnb vss 5f
 Xbias vdd vss en fast ilsb_p ibase_n vcasp vcasn vmid bias
 Xcpump vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 Xlpf vctrl vss hold lpf
+Xlockdet vdd vss up dn near lockdet
+Cw_near near vss 10f
 .ic v(vctrl)={0.85*vdd/1.8} v(xlpf.nz)={0.85*vdd/1.8} v(xpfd.ref_q)=0 v(xpfd.fb_q)=0
 
 .option method=trap reltol=2e-5 vntol=1e-9 abstol=1e-14

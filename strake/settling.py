@@ -66,7 +66,7 @@ def settling_subckt(pll_text, name="pll_settling"):
 
 # PLL WITH A METER ON EVERY SUPPLY
 
-SUPPLIED_CELLS = ("bias", "pfd", "cpump", "vtoi", "ring", "outbuf", "prescaler", "counter")
+SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vtoi", "ring", "outbuf", "prescaler", "counter")
 
 
 def meter_name(cell):

@@ -109,8 +109,8 @@ def test_power_by_block_known_answer(tmp_path):
     lines = [f"power_{block}_mw = {index + 1}\n" for index, block in enumerate(datasheet.BLOCKS)]
     write_log(tmp_path, "loop", "tt", "power_mw = 36.5\n" + "".join(lines))
     total, blocks = datasheet.block_power(tmp_path)
-    assert blocks["bias"] == 1 and blocks["counter"] == 8
-    assert "add up to 36 mW" in datasheet.power_table(total, blocks)
+    assert blocks["bias"] == 1 and blocks["counter"] == 8 and blocks["lockdet"] == 9
+    assert "add up to 45 mW" in datasheet.power_table(total, blocks)
 
 
 @pytest.mark.parametrize("text", ["power_mw = nan\n", "locked = 1\n"])
@@ -170,14 +170,17 @@ def test_missing_constant_fails(tmp_path, line, name):
 
 def test_pins_ports_and_registers_match_their_sources(tmp_path):
     pins = datasheet.pin_table(datasheet.pll_pins(ROOT / "analog" / "pll.spice"))
-    assert "| trim3, trim2, trim1, trim0 | in |" in pins and "| fb | out |" in pins
+    assert "| trim3, trim2, trim1, trim0 | in |" in pins and "| fb | out |" in pins and "| near | out |" in pins
     ports = datasheet.port_table(datasheet.ctrl_ports(RTL))
     assert "| wdata | in | 8 |" in ports and "| rdata | out | 8 |" in ports and "| trim | out | 4 |" in ports
     registers = datasheet.register_table(datasheet.rtl_constants(RTL))
     assert "| 3 | STATUS |" in registers and "| 6, 7 |" in registers
     netlist = tmp_path / "pll.spice"
-    netlist.write_text(".subckt pll vdd vss ref spare en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb\n.ends\n")
+    netlist.write_text(".subckt pll vdd vss ref spare en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb near\n.ends\n")
     with pytest.raises(datasheet.DatasheetError, match="spare"):
+        datasheet.pin_table(datasheet.pll_pins(netlist))
+    netlist.write_text(".subckt pll vdd vss ref en fast hold trim3 trim2 trim1 trim0 band2 band1 band0 mode1 mode0 clk_out fb\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="near"):
         datasheet.pin_table(datasheet.pll_pins(netlist))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.port_table(datasheet.ctrl_ports(RTL)[:-1])

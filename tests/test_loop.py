@@ -13,8 +13,8 @@ from strake.measure import MeasureError  # noqa: E402
 PERIOD = 20e-9
 STEP_AT = 300e-9
 BEFORE = 12
-BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.15, "vtoi": 0.6, "ring": 0.5, "outbuf": 0.35, "prescaler": 0.15,
-            "counter": 0.1}  # 2 mA in all
+BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vtoi": 0.6, "ring": 0.5, "outbuf": 0.35, "prescaler": 0.15,
+            "counter": 0.1, "lockdet": 0.01}  # 2 mA in all
 
 
 def supplies(time, scale=1.0):

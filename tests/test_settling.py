@@ -18,9 +18,11 @@ def test_settling_subckt_keeps_the_pump_side_and_its_wire_loads():
     lines = text.splitlines()
     assert lines[0] == ".subckt pll_settling " + " ".join(settling.SETTLING_PORTS)
     cells = {line.split()[-1] for line in lines if line.startswith("x")}
-    assert cells == {"bias", "pfd", "cpump", "lpf"}
+    assert cells == {"bias", "pfd", "cpump", "lpf", "lockdet"}
     loads = {line.split()[1] for line in lines if line.startswith("c")}
-    assert {"fb", "vctrl", "up", "dnb", "vmid"} <= loads
+    assert {"fb", "vctrl", "up", "dnb", "vmid", "near"} <= loads
+    # near stays inside, since the settling run has no controller to read it
+    assert "near" not in lines[0].split()
     assert not {"osc", "div2"} & loads
 
 

@@ -90,7 +90,7 @@ def model_run(folder, corner, cells=".subckt ring a b\n.ends\n", window="window_
     if window is not None:
         lockdet = Path(folder) / "spec" / "lockdet" / corner
         lockdet.mkdir(parents=True)
-        (lockdet / "command.log").write_text("lead_03_in = 1\n" + window)
+        (lockdet / "run.log").write_text("lead_03_in = 1\n" + window)
     return source
 
 

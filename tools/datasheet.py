@@ -17,7 +17,7 @@ from strake import spice  # noqa: E402
 from strake.measure import MeasureError  # noqa: E402
 from tools import results_table  # noqa: E402
 
-BLOCKS = ("bias", "pfd", "cpump", "vtoi", "ring", "outbuf", "prescaler", "counter")
+BLOCKS = ("bias", "pfd", "cpump", "vtoi", "ring", "outbuf", "prescaler", "counter", "lockdet")
 DIVIDES = (16, 18, 20)
 REF_NS = 20.0
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -40,6 +40,8 @@ PLL_PINS = {
     "mode1 mode0": ("in", "ref_clk flop", "divide mode, 00, 01 and 10 give N = 16, 18 and 20"),
     "clk_out": ("out", "output", "N × 50 MHz into up to 150 fF"),
     "fb": ("out", "divided clock", "counter's output, N times slower than clk_out, to the controller's fb"),
+    "near": ("out", "async", "high when the last reference cycle's phase error at the PFD was within the lock "
+             "detector's window of about ±0.4 ns, to the controller through a two-flop synchroniser"),
 }
 CTRL_PORTS = {
     "ref_clk": ("ref_clk", "reference clock, 50 MHz, the same as the macro's ref"),

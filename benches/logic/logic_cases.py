@@ -432,11 +432,14 @@ async def weak_pump_slips(dut):
 
 @cocotb.test()
 async def override_in_search_ss_cold(dut):
-    """The override set in the second search step at ss_cold, N = 16, with band 4, which tops out 1.2% slow:
+    """The override set in the second search step at ss_cold, N = 16, with band 4 scaled to top out 1.2% slow:
     the windows count 63 or 64, no lock, calibration fails."""
-    params = load("ss_cold")
+    base = load("ss_cold")
     divide = 16
     band = 4
+
+    # Refits of the ss_cold parameters move band 4's top, so the case sets it where the railed band was found.
+    params = base.scaled(0.988 * divide * base.ref_hz / base.bands[band].frequency(base.rail_high_v))
     assert 0.98 < params.bands[band].frequency(params.rail_high_v) / (divide * params.ref_hz) < 0.99
     trim = trim_table()[(divide, band)]
     harness = Harness(dut, params)

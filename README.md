@@ -22,6 +22,7 @@ table and watches lock. The ring is drawn, and every figure that involves it com
      └─────────┘  └─────────┘                          └─────────────┘
         mode[1:0]
 
+ up, dn ──► lockdet ──► near
  ref, fb ──► strake_ctrl (RTL) ──► en, fast, hold, band[2:0], trim[3:0], mode[1:0], registers
 ```
 
@@ -140,10 +141,27 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | prescaler | vdd vss clk out | TSPC divide-by-2 |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
 | outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
+| lockdet | vdd vss up dn near | phase lock detector: the error pulse from the first of up and dn to one chain delay after the later, a poly resistor ramp that it must not carry past an lvt detector's trip, and a flip-flop with set whose inverse is near |
 | strake_ctrl | ref_clk rst_n fb addr wdata we rdata en fast hold band trim mode | start-up sequencer, three-step band search, trim table (rtl/trim_table.mem), lock detector with sticky loss of lock, register block; the fb-domain counter (strake_fb_counter) and synchroniser (strake_sync) are modules of their own |
 
 Bus bits are listed MSB first. The control range is vctrl = 0.5 to 1.2 V, band 0 is the fastest and trim 8 is
 the reset code. doc/controller.md holds the controller's ports, sequence, timing and register map.
+
+The lock detector tells the controller whether the phase error at the PFD stayed within about ±0.4 ns in the
+last reference cycle. It reads the PFD's up and dn, whose difference is the phase error whatever the reset
+delay, and each of them drives only one minimum NMOS gate in it. An error pulse rises with the first of the
+two and ends one delay chain (10 inverters, about 0.3 ns at tt) after the later, and while it is high a
+driver pulls a 31 fF node down through 24 kΩ of high-resistance poly. If the node crosses the trip point of an
+lvt inverter (near 1 V) before the pulse ends, the error was outside the window. A set path records that at
+once, which also covers a stopped fb that brings no second edge, and a flip-flop clocked at the end of the
+pulse records the result of every cycle that had both edges. near is the flip-flop's inverse, settled about
+1 to 2 ns after the later edge, and the controller reads it through a two-flop synchroniser.
+
+The ramp alone would move with the resistor's 14% process spread, and its detection with the transistors'.
+Subtracting the chain's delay, which moves the same way, holds the window edges between 0.39 and 0.44 ns at
+all five corners (bench lockdet, schematic). A 3 fF gate on the detector's inverted up delays its view of up
+by about the 20 ps by which the PFD's dn trails its up, so the two edges sit evenly about zero. The detector
+draws 12 to 20 µA in lock and about 10 µA more while up or dn is held high.
 
 ## Ring layout
 
@@ -305,7 +323,8 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
 | bias_dc, bias_filter | bias over supply, with en low, and its filter corners | vmid_err_mv, idd_off_na, fc_max_khz |
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
-| pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
+| pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
+| lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
 | outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
@@ -317,7 +336,7 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. It prints power_CELL_mw for bias, pfd, cpump, vtoi, ring, outbuf, prescaler and counter over the
+the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 
@@ -330,12 +349,17 @@ must make its row fail:
 | start-up device pulling on the wrong core node | startup_pull_on_core_b.patch | bias_start_dc |
 | fb counter cleared from the fb domain | fb_count_clear_on_fb.patch | logic_bench |
 | pump's dummy switch on the wrong phase | dummy_switch_phase.patch | pump_systematic_offset |
+| lock detector's trip inverter on the resistor's driven end, not the ramp | lockdet_detector_on_drive.patch | lockdet_true_lock |
 | each band switch's drain wire stopping short of its bank, in layout/ring.py (signoff/ring.toml) | band_drain_short_of_bank.patch | lvs of the ring |
 
 ## Known limitations
 
 - Only the ring is drawn. The other blocks are schematics with estimated wire loads, and so is the wiring
   between blocks, the ring's output among it.
+- The lock detector's window holds because the chain's delay moves with the transistors' corner and the
+  ramp's with the poly's, and signoff's slow and fast corners move both the same way. A die with slow
+  transistors and low-resistance poly, or the reverse, would widen the spread beyond 0.39 to 0.44 ns. Neither
+  such a pairing, mismatch nor the crossings beyond the five corners has been run on the detector.
 - The controller's layout is timed only at the kit's slow and fast Liberty corners (1.60 V at 100 °C and 1.95 V
   at −40 °C), with one nominal extraction of its parasitics.
 - CI runs the transistor loop at N = 20 only. N = 16 at ff_cold, the widest loop, was run once outside CI

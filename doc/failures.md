@@ -295,6 +295,49 @@ transition failed for the length check, not for the missing transition. Each val
   at half swing now differ by 29 to 51 ps at zero offset, so the transfer row takes the change from zero
   offset.
 
+## Lock detector
+
+The figures below come from bench lockdet (`signoff sim signoff/strake.toml lockdet --corner CORNER`, schematic)
+on the working tree ahead of the commit that adds the detector, unless a note names a scratch deck. The scratch
+decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps reset, and were not kept.
+
+- A poly resistor and MIM capacitor into an inverter cannot hold a window of 0.36 to 0.48 ns. At the corners
+  the high-resistance poly moves by ±14% and the MIM by about ±13%, both the same way as the transistors, so the
+  delay through xhigh_po and MIM into a minimum inverter ran from 535 ps (ff_hot) to 1218 ps (ss_cold) in a
+  scratch deck. A gate capacitor stays within 2% over the corners, and the kit's xhigh_po shows almost no
+  temperature coefficient in ngspice because its body is a voltage-dependent expression that ignores its
+  model's tc1, so it is not used where a window depends on it. The detector takes the chain's delay off a
+  high_po ramp on an NMOS gate capacitor.
+- A regular inverter as the ramp's detector lagged the slow ramp by about 0.2 V at ss_cold and put that
+  corner's edge 0.2 ns above the others (623 ps against 334 ps at ff_hot in a scratch deck). An lvt inverter
+  with a strong PMOS trips near 1 V with overdrive to spare, and gave 385 to 432 ps over the corners.
+- With the ramp driven straight from the error gate, two NMOS in series, the gate's own resistance followed the
+  transistors' corner and the edges spread by a factor of 1.30 (370 to 483 ps, scratch). A separate strong
+  driver brought that to 1.21 with the same resistor and chain.
+- The first error pulse ended when the reset dropped up and dn, because the chain (0.46 ns at tt) outlasted
+  the reset, so the window followed the PFD's reset delay instead of the detector's own chain. The pulse now
+  also holds on the late copies and ends when sample rises.
+- With the set on the slave alone, a set that came while sample was high was lost, since the open slave
+  follows the master. At ff_hot a lag of 0.30 ns read in window in one cycle and out of it in another, after
+  cycles that had read out. The set now reaches master and slave.
+- The late copies of up and dn fall up to 0.2 ns apart, and the error pulse opened again between them. At tt a
+  lag of 0.30 ns then took the ramp to 1.04 V in that second pulse, next to the detector's trip. done holds the
+  pulse off from sample's rise until every input is low, and every cycle now has one pulse.
+- A minimum inverter on each of up and dn took pfd_up_skew to 5.5 ps at ff_hot (bench pfd_transfer with the
+  detector as load), past its 5 ps. One minimum NMOS gate with a weak PMOS load brings it to 4.35 ps. Without
+  the detector the figure was 3.46 ps.
+- The PFD's dn rises about 20 ps after its up for simultaneous ref and fb, and the two window edges came out
+  450 and 410 ps at tt and 420 and 360 ps at ss_cold (lead, lag). A 3 fF gate on the detector's inverted up
+  gives 420 and 440 ps and 400 and 390 ps.
+- Attempts at the bench's CPU time, whose target was a few seconds a corner:
+  1. Eighty-two cycles of 50 MHz for a 10 ps sweep on each side, with the PFD, bias and pump. 300 ns of it
+     took 27 s at tt, so the sweep would take about 3 minutes a corner.
+  2. The default reltol in the same deck took 29 s at tt with the search below, but put the edges some 60 ps
+     short (370 and 380 ps against 430 and 440 ps at reltol 5e-5).
+  3. A successive-approximation search, one probe a cycle, six cycles a side, in 21 cycles at reltol 2e-4. It
+     takes 41 to 50 s of CPU a corner and finds the same 10 ps edge as the sweep, within 10 ps of reltol 5e-5.
+     Most of the time goes to the bias and pump, which the bench keeps because they load up and dn.
+
 ## Closed loop
 
 - 100 ns of the whole transistor loop took 50 s of CPU at tt (448 devices, with five other simulations on
