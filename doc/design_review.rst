@@ -209,8 +209,9 @@ and the test or run that covers it. The last column says whether that test or ru
        cycles of a slip, with the count windows kept as a coarse check.
      - logic bench cases ring_pinned_1p0_fast, ring_pinned_1p0_slow, ring_pinned_1p5_fast,
        ring_pinned_1p5_slow, railed_1_percent_short and weak_pump_slips, and the flag checked against the
-       model's phase error in every lock case; the detector's own bench
-     - no
+       model's phase error in every lock case; bench lockdet with its rows at five corners; lock_time and
+       settle20_us_nN from bench model
+     - yes
    * - R-25
      - serious
      - With the manual override used during the search at ss_cold, the loop stayed on a railed band with
@@ -256,8 +257,11 @@ and the test or run that covers it. The last column says whether that test or ru
      - serious
      - A detector that samples up or dn a fixed delay after ref is blind to a fast ring.
      - Compare the width of up XOR dn with a 0.5 ns delay.
-     - a detector bench at leads and lags of 0.3 and 0.7 ns
-     - no
+     - bench lockdet at leads and lags of 0.3 and 0.7 ns, in true lock and with fb stopped, and its window
+       edges, at five corners (lockdet_in_window, lockdet_out_of_window, lockdet_true_lock,
+       lockdet_window_lead, lockdet_window_lag); the planted fault lockdet_detector_on_drive; the logic
+       bench's rings pinned fast and slow
+     - yes
    * - R-31
      - serious
      - A regulator reference copied from a current shaped with temperature would swing vdd_osc from 1.67 to

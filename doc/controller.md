@@ -165,12 +165,12 @@ RTL (`read_slang`, `synth -top strake_ctrl`) without latches, and a unit test ke
 
 Each case line of bench logic prints the band, trim and lock time it reached, so the bench's own log is the
 record of the search at each corner and N. The figures below are from `signoff sim signoff/strake.toml logic`
-on commit 8b4e0c5, which loads the loop model fitted at each corner (drawn ring extracted, the other blocks
-schematic) from tests/cases with the provisional detector window of 0.45 ns.
+on commit f5d5421, which loads the loop model fitted at each corner (drawn ring extracted, the other blocks
+schematic) from tests/cases, with the detector's window from bench lockdet at each corner (0.39 to 0.44 ns).
 
 - All 39 cases pass and the reset test finds no unknown bit.
-- The 15 lock cases lock 8.23 to 11.41 µs after rst_n rises, the mode write and second bias wait included at
-  N = 18 and 20. weak_pump_slips locks at 18.03 µs after slipping through its pull-in.
+- The 15 lock cases lock 9.19 to 11.21 µs after rst_n rises, the mode write and second bias wait included at
+  N = 18 and 20. weak_pump_slips locks at 17.45 µs after slipping through its pull-in.
 - The nine phase-lock cases (the ring pinned, band 0 railed 1% short, the weak pump, the override at ss_cold
   and the ring pinned after lock) all fail against the RTL of commit e836cfe, which declared lock on two
   windows of 64 ± 1, given an unused near port (benches/logic.py in a scratch copy of the tree).
