@@ -419,8 +419,8 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   there, within one of the threshold, so either band 2 or band 3 may be kept. The cases now accept every band
   the search can end on.
 - The override case at ss_cold was written for band 4 topping out 1.2% short of 0.8 GHz. After the model's
-  parameters were refitted with the bias fix and the detector's window (bench model and bench lockdet at five
-  corners on commit ef377a2 and the detector's branch), band 4 tops out only 0.64% short, so the case stopped
+  parameters were refitted with the filter's hold switch and the detector's window (bench model at five
+  corners on commit aa460f1, bench lockdet on the detector's netlist), band 4 tops out only 0.64% short, so the case stopped
   on its own precondition (logic bench, 1 failure). The case now scales the ss_cold parameters so that band 4
   tops out 1.2% short, which keeps the railed band it was written for, and it passes.
 
