@@ -61,10 +61,17 @@ in the ref_clk domain.
 | mode1, mode0 | in | ref_clk flop | divide mode, 00, 01 and 10 give N = 16, 18 and 20 |
 | clk_out | out | output | N × 50 MHz into up to 150 fF |
 | fb | out | divided clock | counter's output, N times slower than clk_out, to the controller's fb |
+| near | out | async | high when the last reference cycle's phase error at the PFD was within the lock detector's window of about ±0.4 ns, to the controller through a two-flop synchroniser |
 
 The macro's fb pin is the counter's output and must be wired to the controller's fb input, which counts it in
 the band search and the lock windows. It carries a 10 fF wire estimate inside the macro, and bench loop loads
 it with 5 fF more for the controller's clock pin and its wire.
+
+The near pin is the lock detector's output. It changes about 1 to 2 ns after the later of the reference and
+fb edges at the PFD and then holds for the rest of the reference cycle, so it must reach the controller
+through a two-flop synchroniser clocked by ref_clk. It is high when that cycle's phase error was within the
+window of bench lockdet's window_lead_ps and window_lag_ps, and low after a larger error or a cycle without
+fb. It carries a 10 fF wire estimate inside the macro.
 
 The controller's ports:
 
@@ -73,6 +80,7 @@ The controller's ports:
 | ref_clk | in | 1 | ref_clk | reference clock, 50 MHz, the same as the macro's ref |
 | rst_n | in | 1 | async | reset, active low, released through a two-flop synchroniser |
 | fb | in | 1 | async | the macro's fb, the divided oscillator clock |
+| near | in | 1 | async | the lock detector's output, high while the PFD's phase error is inside its window |
 | addr | in | 3 | ref_clk | register address |
 | wdata | in | 8 | ref_clk | write data |
 | we | in | 1 | ref_clk | write enable, sampled on the rising edge of ref_clk |
@@ -122,8 +130,8 @@ reference cycles of 20 ns:
 | one search step: settle 16, count 64, read 8 | 88 | 1.76 |
 | band search, three steps, then trim load and hold release | 264 | 5.28 |
 | one tracking window: clear 2, count 64, read 8 | 74 | 1.48 |
-| lock detection, two windows in range | 148 | 2.96 |
-| rst_n rising to lock, earliest | 478.5 | 9.57 |
+| lock detection, one window in range and near high for 64 cycles | 74 | 1.48 |
+| rst_n rising to lock, earliest | 404.5 | 8.09 |
 | rst_n rising to cal_fail, 16 windows without lock | 1514.5 | 30.29 |
 
 - Reset asserts hold with en and fast low, band 0, trim 8 and mode 0. en and fast rise together and fast falls
@@ -131,10 +139,12 @@ reference cycles of 20 ns:
 - The search sets band[2], band[1] and band[0] in turn. Each step sets its bit, waits with the fb counter
   cleared, counts fb over a 64-cycle window and keeps the bit when the count is 61 or more.
 - trim is then loaded from the table at address {mode, band} and hold is released.
-- Tracking windows follow every 74 cycles. Lock is declared after two successive windows that count 63 to 65.
-  Any window outside that range clears lock and sets the sticky loss-of-lock bit.
-- cal_fail is set with the 16th tracking window when lock has not been declared by then. The band is kept and
-  tracking goes on.
+- Tracking windows follow every 74 cycles. Lock is asserted once the lock detector has seen the phase error at
+  the PFD within its window of 0.39 to 0.44 ns for 64 successive cycles and the last window counted 63 to 65.
+  It falls within two reference cycles of a larger error or a cycle slip, and with any window outside 63 to 65.
+  Every fall of lock sets the sticky loss-of-lock bit.
+- cal_fail is set when 16 tracking windows pass without lock, counted from the release of hold or from the
+  last loss of lock. The band is kept and tracking goes on.
 
 A mode written right after reset delays lock by 64 cycles, because the write starts the bias wait again once
 the first one ends. Bench model runs the RTL in Icarus against the loop model fitted at each corner, from reset
@@ -143,11 +153,11 @@ sign-off run are:
 
 | corner | N = 16 | N = 18 | N = 20 | worst |
 |---|---|---|---|---|
-| tt | 9.57 | 10.85 | 10.85 | 10.85 |
-| ss_hot | 9.57 | 10.85 | 10.85 | 10.85 |
-| ff_cold | 9.57 | 10.85 | 10.85 | 10.85 |
-| ss_cold | 9.57 | 10.85 | 10.85 | 10.85 |
-| ff_hot | 9.57 | 10.85 | 10.85 | 10.85 |
+| tt | 9.19 | 10.67 | 10.93 | 10.93 |
+| ss_hot | 9.63 | 9.87 | 11.21 | 11.21 |
+| ff_cold | 9.37 | 10.21 | 9.63 | 10.21 |
+| ss_cold | 9.29 | 10.65 | 10.81 | 10.81 |
+| ff_hot | 9.61 | 10.43 | 9.93 | 10.43 |
 
 ## Results
 
@@ -159,7 +169,7 @@ edge-by-edge loop model of strake/model.py, fitted at that corner to those netli
 estimate from simulated sensitivities and device noise, never read off a transient. A row that no bench
 measured is written "no figure", and a missed row is written in bold with "missed".
 
-Figures from `make check` in .ci/run on a clean clone of commit 274a834 (23 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
+Figures from `make check` in .ci/run on a clean clone of commit f5d5421 (23 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
 
 Rows of the specification:
 
@@ -168,25 +178,25 @@ Rows of the specification:
 | band_low | ≤ 0.75 GHz | 0.5382 | 0.4282 | 0.687 | 0.3987 | 0.7138 | ring extracted, the rest schematic | ring |
 | band_high | ≥ 1.05 GHz | 1.5213 | 1.188 | 1.94 | 1.2418 | 1.7978 | ring extracted, the rest schematic | ring |
 | band_overlap | ≥ 10 % | 67.78 | 60.24 | 73.88 | 61.02 | 73.47 | ring extracted, the rest schematic | ring |
-| bandwidth_low | ≥ 1.5 MHz | 1.9133 | 1.8365 | 1.9395 | 1.9206 | 1.8048 | model fitted to the ring extracted, the rest schematic | model |
-| bandwidth_high | ≤ 2.5 MHz | 2.0194 | 1.8762 | 2.0586 | 2.0235 | 1.841 | model fitted to the ring extracted, the rest schematic | model |
-| phase_margin | ≥ 55 deg | 63.14 | 62.98 | 62.39 | 62.75 | 62.79 | model fitted to the ring extracted, the rest schematic | model |
-| lock_time | ≤ 20 us | 10.85 | 10.85 | 10.85 | 10.85 | 10.85 | model fitted to the ring extracted, the rest schematic | model |
-| phase_error_loop | ≤ 100 ps | · | 0.06 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
-| phase_error_pump | ≤ 100 ps | · | 45.68 | · | · | · | schematic | pump |
-| random_jitter | ≤ 12 ps | 5.897 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| random_jitter_stretch | ≤ 9 ps | 5.897 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| reference_spur | ≤ -35 dBc | -105.94 | -94.48 | -95.57 | -91.9 | -85.94 | ring extracted, the rest schematic | spur |
-| power | ≤ 14 mW | 7.245 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
+| bandwidth_low | ≥ 1.5 MHz | 1.9138 | 1.8368 | 1.9401 | 1.9211 | 1.804 | model fitted to the ring extracted, the rest schematic | model |
+| bandwidth_high | ≤ 2.5 MHz | 2.0199 | 1.8764 | 2.0614 | 2.024 | 1.8402 | model fitted to the ring extracted, the rest schematic | model |
+| phase_margin | ≥ 55 deg | 63.11 | 62.95 | 62.37 | 62.72 | 62.77 | model fitted to the ring extracted, the rest schematic | model |
+| lock_time | ≤ 20 us | 10.93 | 11.21 | 10.21 | 10.81 | 10.43 | model fitted to the ring extracted, the rest schematic | model |
+| phase_error_loop | ≤ 100 ps | · | 0.27 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| phase_error_pump | ≤ 100 ps | · | 57.25 | · | · | · | schematic | pump |
+| random_jitter | ≤ 12 ps | 5.898 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| random_jitter_stretch | ≤ 9 ps | 5.898 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| reference_spur | ≤ -35 dBc | -106.21 | -94.51 | -96.46 | -91.87 | -85.95 | ring extracted, the rest schematic | spur |
+| power | ≤ 14 mW | 7.27 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_typical | ≥ 1 | 1 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | 1 | 1 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic, with ten cycles of the transistor loop | loop |
-| agreement_settling | ≤ 20 % | 7.58 | 0.06 | 0.06 | 4.13 | 0.02 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
-| agreement_overshoot | ≤ 20 % | 0.4 | 5.86 | 0.91 | 0.68 | 1.89 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_settling | ≤ 20 % | 9.03 | 5.03 | 0.1 | 0.74 | 0.15 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_overshoot | ≤ 20 % | 2.66 | 0.63 | 1.16 | 3.36 | 0.88 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
 | logic_bench | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
 | logic_reset | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
 | flow_violations | ≤ 0 | 0 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
-| flow_setup_slack | ≥ 0 ns | 4.175 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
-| flow_hold_slack | ≥ 0 ns | 0.152 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_setup_slack | ≥ 0 ns | 4.077 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_hold_slack | ≥ 0 ns | 0.14 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
 
 Rows of the project's own configuration:
 
@@ -195,26 +205,33 @@ Rows of the project's own configuration:
 | divider_at_speed | ≥ 1 | 1 | 1 | 1 | 1 | 1 | ring extracted, the rest schematic | divider_speed |
 | counter_recovery | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | counter_states |
 | bias_start_fast_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_startup_fast |
-| bias_settle_fast_ramp | ≤ 1280 ns | 380.448 | 548.251 | 263.087 | 438.277 | 371.167 | schematic | bias_startup_fast |
+| bias_settle_fast_ramp | ≤ 1280 ns | 380.461 | 550.232 | 265.9 | 438.524 | 372.347 | schematic | bias_startup_fast |
 | bias_start_slow_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_startup_slow |
 | bias_settle_slow_ramp | ≤ 1280 ns | 0 | 0 | 0 | 0 | 0 | schematic | bias_startup_slow |
-| vctrl_hold_settling | ≤ 10 mV | 1.1958 | 1.2189 | 1.3168 | 0.679 | 2.3634 | schematic | cpump_hold |
-| bias_filter_corner | ≤ 150 kHz | 92.6618 | 71.3348 | 124.101 | 71.3882 | 124.031 | schematic | bias_filter |
+| vctrl_hold_settling | ≤ 10 mV | 1.5741 | 1.3613 | 1.4012 | 2.3191 | 0.579 | schematic | cpump_hold |
+| c1_hold_settling | ≤ 10 mV | 1.5741 | 1.3622 | 1.4012 | 2.3196 | 0.579 | schematic | cpump_hold |
+| bias_filter_corner | ≤ 150 kHz | 92.6618 | 71.3347 | 124.101 | 71.3882 | 124.031 | schematic | bias_filter |
 | bias_vmid | ≤ 10 mV | 0.3175 | 0.2305 | 0.4393 | 0.3994 | 0.6921 | schematic | bias_dc |
-| bias_off_current | ≤ 100 nA | 0.0542894 | 1.74253 | 0.0412036 | 0.0361964 | 28.4381 | schematic | bias_dc |
-| pump_flat_up | ≤ 5 % | 0.129164 | 0.184908 | 0.107912 | 0.147525 | 0.450311 | schematic | cpump_dc |
-| pump_flat_down | ≤ 5 % | 0.13215 | 0.176748 | 0.114253 | 0.156301 | 0.404792 | schematic | cpump_dc |
-| pump_systematic_offset | ≤ 15 ps | 1.28414 | 2.20016 | 0.413189 | 0.113396 | 0.0179337 | schematic | cpump_pulse |
-| pfd_small_offset | 15 to 25 ps | 20.79 | 20.57 | 21.07 | 20.12 | 21.25 | schematic | pfd_transfer |
-| pfd_up_skew | ≤ 5 ps | 0.3 | 2.33 | 1.71 | 3.14 | 3.46 | schematic | pfd_transfer |
-| pfd_down_skew | ≤ 5 ps | 1.39 | 3.32 | 3.42 | 2.91 | 1.21 | schematic | pfd_transfer |
+| bias_off_current | ≤ 100 nA | 0.057366 | 1.80507 | 0.0443703 | 0.03905 | 28.5471 | schematic | bias_dc |
+| pump_flat_up | ≤ 5 % | 0.129157 | 0.184867 | 0.107904 | 0.147518 | 0.450252 | schematic | cpump_dc |
+| pump_flat_down | ≤ 5 % | 0.132157 | 0.1768 | 0.114261 | 0.156308 | 0.404868 | schematic | cpump_dc |
+| pump_systematic_offset | ≤ 15 ps | 1.2867 | 2.33693 | 0.429054 | 0.126968 | 0.219745 | schematic | cpump_pulse |
+| pfd_small_offset | 15 to 25 ps | 20.79 | 20.51 | 21.08 | 20.14 | 21.21 | schematic | pfd_transfer |
+| pfd_up_skew | ≤ 5 ps | 1.2 | 3.42 | 2.51 | 2.05 | 4.35 | schematic | pfd_transfer |
+| pfd_down_skew | ≤ 5 ps | 2.25 | 2.41 | 4.12 | 3.47 | 1.84 | schematic | pfd_transfer |
 | outbuf_rise | ≤ 150 ps | 74.03 | 89.26 | 61.41 | 91.77 | 68.54 | schematic | outbuf |
 | outbuf_fall | ≤ 150 ps | 66.95 | 91.86 | 52.5 | 70.74 | 67.24 | schematic | outbuf |
 | outbuf_duty | 45 to 55 % | 50.3927 | 52.1546 | 49.7018 | 48.6423 | 51.6034 | schematic | outbuf |
 | temperature_retention | ≥ 1 | 1 | 1 | 1 | · | · | ring extracted, the rest schematic | retention |
 | bias_start_dc | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_start_dc |
-| pump_amplifier_margin | ≥ 45 deg | 76.43 | 76.82 | 75.2 | 77.69 | 74.38 | schematic | pump_amps |
-| pump_lock_offset | -15 to 15 ps | 4.83 | 5.7 | 4.61 | 4.67 | -2.99 | ring extracted, the rest schematic | spur |
+| pump_amplifier_margin | ≥ 45 deg | 76.43 | 76.92 | 75.2 | 77.69 | 74.38 | schematic | pump_amps |
+| pump_lock_offset | -15 to 15 ps | 4.83 | 5.55 | 4.92 | 4.67 | -3.21 | ring extracted, the rest schematic | spur |
+| release_settling_error | ≤ 20 % | · | 3.05 | · | · | · | ring extracted, the rest schematic | release |
+| lockdet_in_window | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
+| lockdet_out_of_window | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
+| lockdet_true_lock | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
+| lockdet_window_lead | 360 to 480 ps | 420 | 400 | 400 | 400 | 420 | schematic | lockdet |
+| lockdet_window_lag | 360 to 480 ps | 440 | 420 | 400 | 390 | 440 | schematic | lockdet |
 
 Rows of signoff/ring.toml, the drawn block alone:
 
@@ -246,17 +263,18 @@ power_mw), with the transistor loop in lock and the output buffer driving 150 fF
 | outbuf | 0.88 |
 | prescaler | 0.1 |
 | counter | 0.058 |
-| whole macro (power_mw) | 7.245 |
+| lockdet | 0.024 |
+| whole macro (power_mw) | 7.27 |
 
-The blocks add up to 7.245 mW.
+The blocks add up to 7.269 mW.
 
 | block | figure | value | source |
 |---|---|---|---|
 | ring | bounding box | 67.60 × 86.47 µm (5845 µm²) | build/layout/ring.gds, read with KLayout's Python module |
 | ring | area | 5845 µm² | signoff's figure (ring.area_um2) of the same run |
-| strake_ctrl, routed | area | 6372.4 µm² | bench flow |
-| strake_ctrl, routed | cells | 789 | bench flow |
-| strake_ctrl, routed | power | 0.786 mW | bench flow |
+| strake_ctrl, routed | area | 6670.1 µm² | bench flow |
+| strake_ctrl, routed | cells | 842 | bench flow |
+| strake_ctrl, routed | power | 0.789 mW | bench flow |
 
 ## Tuning curves
 
@@ -273,7 +291,7 @@ run, because the top of band 0 is what a slow ring must still reach. Run: `make 
 
 ![Lock transient at tt, transistor loop and model](lock_typical.png)
 
-Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, `make check` in .ci/run on a clean clone of commit 274a834 (23 December 2026). It shows the
+Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, `make check` in .ci/run on a clean clone of commit f5d5421 (23 December 2026). It shows the
 transistor loop (ring extracted, the rest schematic, N = 20) and the fitted model on the same 2 ns phase step.
 
 ## Phase noise
@@ -326,8 +344,8 @@ parameter file, which tools/export_model_params.py wrote from a run of bench mod
 sign-off run above.
 
 ```
-trim 7, lock at 0.805 V, bandwidth 1.92 MHz, phase margin 63.3 deg
-fb - ref: -1000 ps first, 9.0 ps after 99 edges
+trim 7, lock at 0.807 V, bandwidth 1.91 MHz, phase margin 63.3 deg
+fb - ref: -1000 ps first, 9.1 ps after 99 edges
 ```
 
 ## Known limitations
@@ -341,7 +359,6 @@ fb - ref: -1000 ps first, 9.0 ps after 99 edges
   1.95 V at −40 °C).
 - At some crossings beyond the five corners the PFD's complementary outputs cross up to 7.8 ps apart, past
   the project's own 5 ps rows (doc/crossings.md).
-- Lock is declared on counts of 64 ± 1 and bounds the frequency to about ±1.6%, not the phase.
 
 This datasheet is generated by tools/datasheet.py (`make datasheet`) from doc/datasheet.template.md, the
-sources named above and the sign-off run of commit 274a834.
+sources named above and the sign-off run of commit f5d5421.

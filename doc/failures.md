@@ -775,3 +775,13 @@ row or stopped there.
 - tools/plot_lock.py still read four vectors from bench loop's waveform after the bench began to write eight, so
   `make sim` would have ended without its plot. It now reads the bench's own list of vectors, and a test draws a
   plot from a run folder of that shape and fails on one of the old shape.
+- Over budget again: .ci/run on a clean clone of commit f5d5421 (this machine, empty HOME, nothing else
+  running) passed in 115.2 CPU-minutes and 41.2 minutes of wall time, against 70.0 for commit 274a834. What
+  was added: bench release at ss_hot (15.7 CPU-minutes, against 7.2 when it was run alone without the lock
+  detector), the lock detector in every settling run (bench loop at ff_cold, ff_hot, ss_cold and ss_hot went
+  from 3.3 to 4.5 minutes to 4.9 to 7.5), bench lockdet at five corners and its fault (about 9 minutes), the
+  whole loop at tt waiting for its lock rule (12.3 to 17.9), a second logic fault and a longer model run.
+  bench release's time-out was 1.9 times its wall time and is now 50 minutes. Not yet done: leaving the lock
+  detector out of the settling runs' netlist, whose near output nothing there reads, and a shorter lockdet
+  deck, which together should bring the run back near 100.
+
