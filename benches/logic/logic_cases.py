@@ -248,16 +248,21 @@ async def beyond_band_7(dut):
     assert min(harness.track_counts()) > 65
 
 
-@cocotb.test()
-async def railed_loop(dut):
-    """Band 0 tops out 3% short of the target and counts 62: no lock, calibration fails."""
+async def railed_case(dut, fraction, counts, name):
+    """Band 0 at tt topping out at fraction of the N = 20 target: calibration fails, the last windows in counts."""
     params = load("tt")
     divide = 20
     high = curve_range(params, 0)[1]
-    harness = await cal_fail_case(dut, params.scaled(0.969 * divide * params.ref_hz / high), divide, 0,
-                                  "railed_loop")
+    harness = await cal_fail_case(dut, params.scaled(fraction * divide * params.ref_hz / high), divide, 0, name)
     late = harness.track_counts()[-4:]
-    assert all(61 <= count <= 63 for count in late), f"railed counts {late}"
+    assert all(counts[0] <= count <= counts[1] for count in late), f"railed counts {late}"
+    return harness
+
+
+@cocotb.test()
+async def railed_loop(dut):
+    """Band 0 tops out 3% short of the target and counts 62: no lock, calibration fails."""
+    await railed_case(dut, 0.969, (61, 63), "railed_loop")
 
 
 @cocotb.test()
@@ -400,13 +405,7 @@ for _offset in (0.010, -0.010, 0.015, -0.015):
 @cocotb.test()
 async def railed_1_percent_short(dut):
     """Band 0 tops out 1% short of the target and counts 63 or 64: no lock, calibration fails."""
-    params = load("tt")
-    divide = 20
-    high = curve_range(params, 0)[1]
-    harness = await cal_fail_case(dut, params.scaled(0.99 * divide * params.ref_hz / high), divide, 0,
-                                  "railed_1_percent_short")
-    late = harness.track_counts()[-4:]
-    assert all(63 <= count <= 64 for count in late), f"railed counts {late}"
+    await railed_case(dut, 0.99, (63, 64), "railed_1_percent_short")
 
 
 @cocotb.test()
