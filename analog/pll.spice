@@ -12,12 +12,14 @@ xlpf vctrl vss hold lpf
 xlockdet vdd vss up dn near lockdet
 
 * OSCILLATOR
-xvtoi vdd vss vctrl ibase_n vbp vbn vtoi
-xring vdd vss vbp vbn band2 band1 band0 osc ring
+* The ring, its PMOS starving mirror and the prescaler run from the regulated vdd_osc.
+xvreg vdd vss en fast ibase_n ibase_f vdd_osc vreg
+xvtoi vdd vss vdd_osc vcasp vctrl ibase_f vbp vbn vtoi
+xring vdd_osc vss vbp vbn band2 band1 band0 osc ring
 xoutbuf vdd vss osc clk_out outbuf
 
 * DIVIDER
-xprescaler vdd vss osc div2 prescaler
+xprescaler vdd_osc vss osc div2 prescaler
 xcounter vdd vss div2 mode1 mode0 fb counter
 
 * WIRE LOADS
@@ -34,6 +36,8 @@ cw_dnb dnb vss 5f
 cw_vctrl vctrl vss 30f
 cw_ilsb ilsb_p vss 30f
 cw_ibase ibase_n vss 30f
+cw_ibase_f ibase_f vss 30f
+cw_vdd_osc vdd_osc vss 50f
 cw_vcasp vcasp vss 30f
 cw_vcasn vcasn vss 30f
 cw_vmid vmid vss 20f

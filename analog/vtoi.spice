@@ -1,35 +1,42 @@
-.subckt vtoi vdd vss vctrl ibase_n vbp vbn
+.subckt vtoi vdd vss vdd_osc vcasp vctrl ibase_n vbp vbn
 
 * BASE CURRENT
-* 22 fingers of the bias's ibase_n unit, about 380 uA into vbp at typical. Long lvt fingers keep the
-* flicker noise of this current small, since it reaches every starving device. Parallel copies are one
-* multi-finger device each, which the simulator evaluates once.
-xbase vbp ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=44 l=4 nf=22 as=12.76 ad=12.76 ps=100.76 pd=100.76 ; lvt fingers of w=2 l=4, the bias's reference unit
+* 16 fingers of the base unit on the regulator's filtered line, about 280 uA at typical. Long lvt fingers keep
+* the flicker noise of this current small, since it reaches every starving device.
+xbase drain ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28 ; lvt fingers of w=2 l=4, the bias's reference unit
 
 * V-TO-I
-* The source follower's threshold falls with temperature, which adds current when hot and makes up
-* for the ring's own slowing at a fixed current.
-xvi drain vctrl deg vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=2 as=37.12 ad=37.12 ps=257.2 pd=257.2 ; two fingers, so that R_vi is about 1.5 kOhm
-xrvi0 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=4.1 ; R_vi, flat over temperature
-xrvi1 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=4.1
+* The source follower's threshold falls with temperature, which adds current when hot.
+xvi drain vctrl deg vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=2 as=37.12 ad=37.12 ps=257.16 pd=257.16 ; two fingers
+xrvi0 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.45 ; R_vi about 1 kOhm, so the bands reach 1.05 GHz at ss and 125 C
+xrvi1 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.45
 
 * CLAMP
-* The cascode gate is one base unit's current in xhigh_po resistors, so about 1.35 V at every corner
-* and temperature. Above that vctrl pushes xvi into triode and the current stops rising.
-xcas vbp vcas drain vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=2 as=37.12 ad=37.12 ps=257.2 pd=257.2
+* The cascode gate is one base unit's current in xhigh_po resistors, about 1.5 V at every corner. Above that
+* vctrl pushes xvi into triode and the current stops rising. The cascode also holds the base fingers' drains
+* still when vdd moves.
+xcas vbp_vdd vcas drain vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=2 as=37.12 ad=37.12 ps=257.16 pd=257.16
 xref pref ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; one base unit
 xrefp pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 xrefq vcas pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-xrcas0 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5 ; two in parallel, since the unit carries 18 uA
-xrcas1 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.5
+xrcas0 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=23 ; two in parallel, since the unit carries 18 uA
+xrcas1 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=23
 
-* OUTPUT MIRRORS
-* The PMOS diode is 0.4 of the ring's PMOS starving device and the NMOS diode 0.8 of each NMOS
-* starving device, kept small because a mirror's ratio multiplies its diode's noise. The ring's
-* devices grew by a quarter to win back its drawn wiring, and these stayed. The NMOS diode's noise
-* reaches all three stages at once.
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=2 as=18.56 ad=18.56 ps=129.16 pd=129.16 ; 0.4 of xps in the ring
-xcopyp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=4 as=37.12 ad=37.12 ps=258.32 pd=258.32 ; 0.8 of xps in the ring
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; lvt, 0.8 of xns in the ring
+* MIRRORS ON VDD
+* The current is collected on vdd, where the follower and the clamp have the headroom they need, and handed
+* down to the NMOS gate line vbn. The diode is wide, so its gate sits only about 0.5 V below vdd and the clamp
+* stays above vctrl = 1.2 V at ss and 1.71 V. The copy is cascoded from the bias's vcasp, so vdd's ripple does
+* not reach vbn through its output conductance.
+xdiodep vbp_vdd vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=8 as=74.24 ad=74.24 ps=516.64 pd=516.64 ; weak inversion
+xcopyp copy_d vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28 ; twice the diode
+xcopyc vbn vcasp copy_d vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 0.8 of xns in the ring
+
+* MIRROR ON VDD_OSC
+* The PMOS starving gates are referred to the regulated supply, so the ring's PMOS current does not follow vdd.
+* Its diode carries half of vbn's current, as the first ring's vbp diode did.
+xcopyn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; half of xdioden
+xdiodeo vbp vbp vdd_osc vdd_osc sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=2 as=18.56 ad=18.56 ps=129.16 pd=129.16 ; 0.4 of xps in the ring
 
 .ends vtoi
+

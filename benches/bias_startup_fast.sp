@@ -26,8 +26,9 @@ xbase drain_base ibase_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58
 vbase load drain_base 0
 
 * NEXT STAGE
-* The V-to-I's base units load ibase_n, so the line settles against its real gate area.
-xvtoi vdd 0 vmid ibase_n vbp vbn vtoi
+* The regulator's reference and tail units load ibase_n, so the line settles against its real gate area.
+xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
+cw_ibase_f ibase_f 0 30f
 cw_ibase ibase_n 0 30f
 
 .csparam ramp_ns={ramp_ns}

@@ -54,7 +54,8 @@ HELD = """* vctrl is held, as the filter holds it at these frequencies
 vcontrol vctrl 0 {vctrl}"""
 
 FILTER = """xlpf vctrl 0 hold lpf
-xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
+* The V-to-I is here as vctrl's load. Only its follower's gate reaches vctrl, so its vdd_osc pin is tied to vdd.
+xvtoi vdd 0 vdd vcasp vctrl ibase_n vbp vbn vtoi
 cw_vctrl vctrl 0 30f
 cw_vbp vbp 0 15f
 cw_vbn vbn 0 15f"""

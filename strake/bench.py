@@ -103,11 +103,12 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvtoi vdd 0 {control_node} ibase_n vbp vbn vtoi
-xring vdd 0 vbp vbn band2 band1 band0 osc ring
+xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
+xvtoi vdd 0 vdd_osc vcasp {control_node} ibase_f vbp vbn vtoi
+xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES
-xprescaler vdd 0 osc div2 prescaler
+xprescaler vdd_osc 0 osc div2 prescaler
 xoutbuf vdd 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
@@ -116,18 +117,24 @@ cload clk_out 0 150f
 .tran 5p {stop}n 0 {max_step}p
 .control
 run
-wrdata {data} v(osc) v(vmid) v(temperature)
+wrdata {data} v(osc) v(vmid) v(temperature) v(vdd_osc)
 .endc
 """
 
 
 def _oscillator_wave(corner, data, name):
-    """osc, vmid and temperature of an oscillator run, which must have run at the corner's temperature."""
-    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature"])
+    """osc, vmid, temperature and vdd_osc of an oscillator run, which must have run at the corner's temperature."""
+    wave = measure.read_wrdata(data, ["osc", "vmid", "temperature", "vdd_osc"])
     simulated = float(wave["temperature"][0])
     if abs(simulated - corner.temp) > 0.01:
         raise MeasureError(f"{name} ran at {simulated:g} C, not at the corner's {corner.temp:g} C")
     return wave
+
+
+def tap_level(wave):
+    """Half the regulated supply over the run, where the ring's tap crosses. The tap swings to vdd_osc, and near
+    2 GHz its swing can stay below half of vdd, so a crossing at vdd/2 would miss every other edge."""
+    return 0.5 * float(np.mean(wave["vdd_osc"]))
 
 
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
@@ -146,7 +153,7 @@ def oscillator(corner, band, vctrl, name, cycles=20, settle_ns=15.0, max_step_ps
     """Frequency of the biased ring at one band and control voltage (None: at vmid, as during the band search),
     with the prescaler and output buffer as load. Returns (frequency in Hz, vmid in V)."""
     wave = _free_running(corner, band, vctrl, name, settle_ns + cycles * 2.2, max_step_ps)
-    frequency = measure.frequency(wave["time"], wave["osc"], corner.vdd / 2, t_start=settle_ns * 1e-9)
+    frequency = measure.frequency(wave["time"], wave["osc"], tap_level(wave), t_start=settle_ns * 1e-9)
     return frequency, float(wave["vmid"][-1])
 
 
@@ -167,7 +174,7 @@ def drift(corner, band, vctrl, name, early_ns=500.0, late_ns=2000.0, window_ns=2
     if not 0 < window_ns < early_ns < late_ns:
         raise MeasureError(f"windows of {window_ns:g} ns at {early_ns:g} and {late_ns:g} ns do not fit one run")
     wave = _free_running(corner, band, vctrl, name, late_ns + window_ns)
-    level = corner.vdd / 2
+    level = tap_level(wave)
     return tuple(even_frequency(wave["time"], wave["osc"], level, (centre - window_ns / 2) * 1e-9,
                                 (centre + window_ns / 2) * 1e-9) for centre in (early_ns, late_ns))
 
@@ -189,13 +196,14 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
-xring vdd 0 vbp vbn band2 band1 band0 osc ring
+xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
+xvtoi vdd 0 vdd_osc vcasp vctrl ibase_f vbp vbn vtoi
+xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
 * The drawn ring's extracted view carries its own vbp and vbn wiring.
 xoutbuf vdd 0 osc clk_out outbuf
-xprescaler vdd 0 osc div2 prescaler
+xprescaler vdd_osc 0 osc div2 prescaler
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
@@ -204,7 +212,7 @@ cload clk_out 0 150f
 .tran 5p {stop:.6g} 0 {max_step}p
 .control
 run
-wrdata {data} v(osc) v(vmid) v(temperature)
+wrdata {data} v(osc) v(vmid) v(temperature) v(vdd_osc)
 .endc
 """
 
@@ -318,7 +326,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)
-    edges = measure.crossings(wave["time"], wave["osc"], corner.vdd / 2, "rise")
+    edges = measure.crossings(wave["time"], wave["osc"], tap_level(wave), "rise")
     frequencies = [measure.level_frequency(edges, begin, end, f"{name}: band {level.band} at {level.vctrl:.3f} V")
                    for level, (begin, end) in zip(levels, windows)]
     return frequencies, float(wave["vmid"][-1])

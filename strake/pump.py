@@ -46,7 +46,8 @@ xpfd vdd 0 ref fb up upb dn dnb pfd
 xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl cpump
 vsense vctrl filter 0
 xlpf filter 0 hold lpf
-xvtoi vdd 0 vctrl ibase_n vbp vbn vtoi
+* The V-to-I is here as vctrl's load. Only its follower's gate reaches vctrl, so its vdd_osc pin is tied to vdd.
+xvtoi vdd 0 vdd vcasp vctrl ibase_n vbp vbn vtoi
 
 * WIRE LOADS
 cw_fb fb 0 10f

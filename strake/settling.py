@@ -6,7 +6,7 @@ from strake import bench, characterise, spice
 from strake.measure import MeasureError
 from strake.model import BandCurve
 
-OSCILLATOR_CELLS = ("vtoi", "ring", "outbuf", "prescaler", "counter")
+OSCILLATOR_CELLS = ("vreg", "vtoi", "ring", "outbuf", "prescaler", "counter")
 SETTLING_PORTS = ("vdd", "vss", "ref", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", "vctrl", "fb")
 CURVE_POINTS = 41
 EDGE_GAIN = 70       # tanh(70 sin) gives 10-90% edges of about 100 ps at 50 MHz
@@ -66,7 +66,8 @@ def settling_subckt(pll_text, name="pll_settling"):
 
 # PLL WITH A METER ON EVERY SUPPLY
 
-SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vtoi", "ring", "outbuf", "prescaler", "counter")
+# The ring and the prescaler run from vdd_osc, so their power is the regulator's.
+SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vreg", "vtoi", "outbuf", "counter")
 
 
 def meter_name(cell):

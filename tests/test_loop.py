@@ -13,8 +13,8 @@ from strake.measure import MeasureError  # noqa: E402
 PERIOD = 20e-9
 STEP_AT = 300e-9
 BEFORE = 12
-BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vtoi": 0.6, "ring": 0.5, "outbuf": 0.35, "prescaler": 0.15,
-            "counter": 0.1, "lockdet": 0.01}  # 2 mA in all
+BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vtoi": 0.6, "vreg": 0.65, "outbuf": 0.35, "counter": 0.1,
+            "lockdet": 0.01}  # 2 mA in all
 
 
 def supplies(time, scale=1.0):
@@ -60,7 +60,7 @@ def test_settled_loop(capsys, tmp_path):
     assert result["spe_ps"] == pytest.approx(10, abs=1)
     assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert result["power_ring_mw"] == pytest.approx(0.9, abs=1e-3)
+    assert result["power_vreg_mw"] == pytest.approx(1.17, abs=1e-3)
     assert result["power_bias_mw"] == pytest.approx(0.09, abs=1e-3)
     assert result["power_blocks_mw"] == pytest.approx(3.6, abs=1e-3)
     assert result["settling_ns"] == pytest.approx(767, rel=0.03)
@@ -69,7 +69,7 @@ def test_settled_loop(capsys, tmp_path):
 
 def test_settling_run_prints_no_power(capsys, tmp_path):
     result = figures(capsys, wave(settling), tmp_path, power=False)
-    assert "power_mw" not in result and "power_ring_mw" not in result
+    assert "power_mw" not in result and "power_vreg_mw" not in result
     assert result["locked"] == 1
 
 
@@ -86,12 +86,12 @@ def test_block_power_is_taken_over_the_locked_window(capsys, tmp_path):
 
 def test_block_power_needs_every_block_and_a_matching_sum(capsys, tmp_path):
     data = wave(settling)
-    del data["i_prescaler"]
-    with pytest.raises(MeasureError, match="prescaler"):
+    del data["i_vreg"]
+    with pytest.raises(MeasureError, match="vreg"):
         figures(capsys, data, tmp_path)
-    # a meter read with the supply's sign leaves the sum 1.8 mW short
+    # a meter read with the supply's sign leaves the sum 2.34 mW short
     data = wave(settling)
-    data["i_ring"] = -data["i_ring"]
+    data["i_vreg"] = -data["i_vreg"]
     with pytest.raises(MeasureError, match="blocks draw"):
         figures(capsys, data, tmp_path)
 
@@ -318,7 +318,7 @@ def test_loop_deck_takes_the_metered_copy_and_the_codes(tmp_path):
     text = loop.loop_deck(corner, 7, loop.HELD_LOW, "* analysis", divide=16, trim=5)
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert includes[-1] == str((tmp_path / "run" / "pll_metered.spice").resolve())
-    assert "vmeter_ring vdd vdd_ring 0" in (tmp_path / "run" / "pll_metered.spice").read_text()
+    assert "vmeter_vreg vdd vdd_vreg 0" in (tmp_path / "run" / "pll_metered.spice").read_text()
     assert "vtrim3 trim3 0 {vdd*0}" in text and "vtrim0 trim0 0 {vdd*1}" in text  # 5 is 0101
     assert "vmode1 mode1 0 {vdd*0}" in text and "vmode0 mode0 0 {vdd*0}" in text
     assert "vband2 band2 0 {vdd*1}" in text
