@@ -10,7 +10,7 @@ from strake.bench import BAND_BITS, REF_HZ, bits
 from strake.measure import MeasureError
 
 BAND = (10e3, 25e6)
-SOURCES = ("ring", "vtoi", "bias", "pump", "filter", "reference", "divider")
+SOURCES = ("ring", "vtoi", "regulator", "bias", "pump", "filter", "reference", "divider")
 
 # KICKS AND SNAPSHOTS
 KICK_PHASES = 7
@@ -25,6 +25,7 @@ SNAPSHOTS = 8
 # GATE-LINE STEPS
 PERTURB_CURRENT = 10e-6
 PERTURB_VCTRL = 0.01
+PERTURB_SUPPLY = 0.01
 SEGMENT_NS = 10.0
 SEGMENT_SETTLE_NS = 3.0
 
@@ -548,13 +549,27 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 """
 
 OSCILLATOR = """
-xvtoi{tag} vdd 0 {control} ibase_n{bias} vbp{tag} vbn{tag} vtoi
-xring{tag} vdd 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
-xprescaler{tag} vdd 0 osc{tag} div2{tag} prescaler
+xvtoi{tag} vdd 0 vdd_osc{supply} vcasp{bias} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
+xring{tag} vdd_osc{supply} 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
+xprescaler{tag} vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
 cload{tag} clk_out{tag} 0 150f
+"""
+
+# The regulator of a copy drives its rings directly, or, where a deck steps the supply, a resistor that draws
+# the ring's current while a controlled source hands its voltage, plus the step, to the rings.
+REGULATED = """
+xvreg{tag} vdd 0 en fast ibase_n{tag} ibase_f{tag} vdd_osc{tag} vreg
+cw_ibase_f{tag} ibase_f{tag} 0 30f
+"""
+STEPPED_SUPPLY = """
+xvreg{tag} vdd 0 en fast ibase_n{tag} ibase_f{tag} vdd_osc_reg{tag} vreg
+cw_ibase_f{tag} ibase_f{tag} 0 30f
+rring{tag} vdd_osc_reg{tag} 0 700
+eheld{tag} held{tag} 0 vdd_osc_reg{tag} 0 1
+vstep{tag} vdd_osc{tag} held{tag} {step}
 """
 
 
@@ -563,14 +578,20 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def ring_body(band, control, tags, shared_bias=False):
-    """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias or all on
-    the first tag's bias."""
+def ring_body(band, control, tags, shared_bias=False, supply_step=None):
+    """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias and
+    regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
+    regulator's output on its way to the rings, which then see a stiff supply."""
     text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)))
     for tag in tags[:1] if shared_bias else tags:
         text += BIAS.format(tag=tag)
+        if supply_step is None:
+            text += REGULATED.format(tag=tag)
+        else:
+            text += STEPPED_SUPPLY.format(tag=tag, step=supply_step)
     for tag in tags:
-        text += OSCILLATOR.format(tag=tag, control=control, bias=tags[0] if shared_bias else tag)
+        source = tags[0] if shared_bias else tag
+        text += OSCILLATOR.format(tag=tag, control=control, bias=source, supply=source)
     return text
 
 
@@ -582,30 +603,33 @@ def _window_mean(time, value, start, end):
 
 
 def sensitivities(corner, band, vctrl, stages):
-    """Frequency of the ring at the lock point, and its change with each starving gate line and vctrl.
+    """Frequency of the ring at the lock point, and its change with each starving gate line, its supply and vctrl.
 
-    One transient holds four segments, each adding one step to the one before: a small current drawn
-    from vbp, a small current pushed into vbn, and vctrl raised. The gate-line coefficients come from
-    the first two steps, and the third checks them."""
+    One transient holds five segments, each adding one step to the one before: a small current drawn from vbp,
+    a small current pushed into vbn, vdd_osc raised, and vctrl raised. The rings run from the regulator's own
+    voltage through a stiff source, so the supply step is exact. The three node coefficients come from the
+    first three steps, and the fourth checks them."""
     segment = SEGMENT_NS * 1e-9
-    starts = [START_NS * 1e-9 + index * segment for index in range(4)]
-    control = (f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {starts[3]:.4e} {vctrl:.5f} {starts[3] + 0.1e-9:.4e} "
+    starts = [START_NS * 1e-9 + index * segment for index in range(5)]
+    control = (f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {starts[4]:.4e} {vctrl:.5f} {starts[4] + 0.1e-9:.4e} "
                f"{vctrl + PERTURB_VCTRL:.5f})")
-    body = ring_body(band, "vctrl", [""]) + f"""
+    step = f"pwl(0 0 {starts[3]:.4e} 0 {starts[3] + 0.1e-9:.4e} {PERTURB_SUPPLY:g})"
+    body = ring_body(band, "vctrl", [""], supply_step=step) + f"""
 {control}
 ipull vbp 0 pwl(0 0 {starts[1]:.4e} 0 {starts[1] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 ipush vdd vbn pwl(0 0 {starts[2]:.4e} 0 {starts[2] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 .ic v(xring.{stages[0]})=0
-.tran 5p {starts[3] + segment:.4e} 0 20p
+.tran 5p {starts[4] + segment:.4e} 0 20p
 .control
 set num_threads=1
 run
-wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn)
+wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn) v(vdd_osc)
 .endc
 """
     _run(corner, body, "sensitivity", f"* ring sensitivities, band {band} at {vctrl:.3f} V")
-    wave = measure.read_wrdata(corner.folder / "sensitivity.txt", ["stage", "vbp", "vbn"])
-    time, level = wave["time"], corner.vdd / 2
+    wave = measure.read_wrdata(corner.folder / "sensitivity.txt", ["stage", "vbp", "vbn", "vdd_osc"])
+    time = wave["time"]
+    level = 0.5 * float(np.mean(wave["vdd_osc"]))
 
     figures = []
     for start in starts:
@@ -617,19 +641,20 @@ wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn)
         # The prescaler loads alternate cycles differently, so a window holds an even number of periods.
         edges = edges[:edges.size - (edges.size - 1) % 2]
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        figures.append((frequency, _window_mean(time, wave["vbp"], edges[0], edges[-1]),
-                        _window_mean(time, wave["vbn"], edges[0], edges[-1])))
+        figures.append((frequency, *(_window_mean(time, wave[node], edges[0], edges[-1]) for node in ("vbp", "vbn", "vdd_osc"))))
     base = np.array(figures[0])
     steps = np.diff(np.array(figures), axis=0)
-    matrix = steps[:2, 1:]
-    if abs(np.linalg.det(matrix)) < 1e-12 * (np.abs(matrix).max() ** 2 + 1e-30) or np.abs(matrix).max() == 0:
-        raise MeasureError("the gate-line steps do not separate vbp from vbn")
-    per_vbp, per_vbn = np.linalg.solve(matrix, steps[:2, 0])
-    predicted = per_vbp * steps[2, 1] + per_vbn * steps[2, 2]
-    return {"f0_hz": float(base[0]), "vbp_v": float(base[1]), "vbn_v": float(base[2]),
+    matrix = steps[:3, 1:]
+    if abs(np.linalg.det(matrix)) < 1e-12 * (np.abs(matrix).max() ** 3 + 1e-30) or np.abs(matrix).max() == 0:
+        raise MeasureError("the gate-line and supply steps do not separate vbp, vbn and vdd_osc")
+    per_vbp, per_vbn, per_supply = np.linalg.solve(matrix, steps[:3, 0])
+    predicted = per_vbp * steps[3, 1] + per_vbn * steps[3, 2] + per_supply * steps[3, 3]
+    return {"f0_hz": float(base[0]), "vbp_v": float(base[1]), "vbn_v": float(base[2]), "vdd_osc_v": float(base[3]),
             "df_dvbp_hz_per_v": float(per_vbp), "df_dvbn_hz_per_v": float(per_vbn),
-            "kvco_hz_per_v": float(steps[2, 0] / PERTURB_VCTRL),
-            "gate_line_check": float(predicted / steps[2, 0]) if steps[2, 0] else math.nan}
+            "df_dvdd_osc_hz_per_v": float(per_supply),
+            "supply_hz_per_v": float(steps[2, 0] / steps[2, 3]),
+            "kvco_hz_per_v": float(steps[3, 0] / PERTURB_VCTRL),
+            "gate_line_check": float(predicted / steps[3, 0]) if steps[3, 0] else math.nan}
 
 
 def kick_schedule(period):
@@ -656,23 +681,24 @@ def impulse_sensitivity(corner, band, vctrl, stages, frequency):
     tags = ["", *(f"k{number}" for number in range(len(stages)))]
     step = period / KICK_STEPS_PER_CYCLE
     names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk{number}.{stages[0]})" for number in range(len(stages))]
-    body = ring_body(band, "vctrl", tags, shared_bias=True) + f"""
+    body = ring_body(band, "vctrl", tags, shared_bias=True, supply_step="0") + f"""
 vctrl vctrl 0 {vctrl:.5f}
 * The reference copy gets kick sources of zero amplitude, so that every copy holds the same sources.
-* All copies share one bias, so whatever a kick sends back into it reaches every copy alike and cancels.
+* All copies share one bias and one stiff copy of the regulator's voltage, so whatever a kick sends back into
+* them reaches every copy alike and cancels.
 {chr(10).join(sources)}
 .ic {' '.join(f"v(xring{tag}.{stages[0]})=0" for tag in tags)}
 .tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
 set num_threads=1
 run
-wrdata {corner.folder / 'isf.txt'} {' '.join(names)}
+wrdata {corner.folder / 'isf.txt'} {' '.join(names)} v(vdd_osc)
 .endc
 """
     _run(corner, body, "isf", f"* impulse sensitivity, band {band} at {vctrl:.3f} V")
     copies = [f"kicked{number}" for number in range(len(stages))]
-    wave = measure.read_wrdata(corner.folder / "isf.txt", [*stages, *copies])
-    level = corner.vdd / 2
+    wave = measure.read_wrdata(corner.folder / "isf.txt", [*stages, *copies, "vdd_osc"])
+    level = 0.5 * float(np.mean(wave["vdd_osc"]))
     reference = measure.crossings(wave["time"], wave[stages[0]], level, "rise")
     shifts, phases, nodes = [], [], []
     for number, copy in enumerate(copies):
@@ -707,8 +733,8 @@ def universal_sensitivity(kicks):
 def frozen_noise(corner, band, vctrl, stages, snapshots, gate_lines):
     """.noise of the ring held at each snapshot, as the current into each stage node, and of the gate lines.
 
-    gate_lines: (df/dvbp, df/dvbn) so that one more analysis reads the V-to-I and bias noise directly
-    as frequency noise."""
+    gate_lines: (df/dvbp, df/dvbn, df/dvdd_osc) so that one more analysis reads the V-to-I, regulator and bias
+    noise directly as frequency noise."""
     count = snapshots.shape[1]
     holds = "\n".join(f"vhold{number} xring.{stage} 0 {snapshots[number, 0]:.5f}\nhsense{number} sense{number} 0 vhold{number} 1"
                       for number, stage in enumerate(stages))
@@ -729,8 +755,8 @@ vctrl vctrl 0 dc {vctrl:.5f} ac 1
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
 * FREQUENCY SENSOR
-* Reads the gate lines' noise as frequency noise with the measured sensitivities, in Hz per V.
-bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn)
+* Reads the gate lines' and the supply's noise as frequency noise with the measured sensitivities, in Hz per V.
+bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn) + {gate_lines[2]:.6e} * v(vdd_osc)
 .control
 set num_threads=1
 set filetype=ascii
@@ -855,7 +881,12 @@ cw_dnb dnb 0 5f
 """
 
 DIVIDER = """
-xprescaler vdd 0 osc div2 prescaler
+xbiasd vdd 0 en fast ilsbd ibased vcaspd vcasnd vmidd bias
+xvregd vdd 0 en fast ibased ibase_fd vdd_osc vreg
+* the ring's tap, an inverter on vdd_osc, turns the clock source into the ring's own swing
+xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xprescaler vdd_osc 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
@@ -907,7 +938,7 @@ def edge_noise(corner, divide, stages):
     # took four fifths of the run time.
     reference = ("vrefsource refsource 0 pulse(0 {{vdd}} 5n {edge:g} {edge:g} {high:g} {period:g})"
                  .format(edge=EDGE, high=period / 2 - EDGE, period=period))
-    clock_source = ("vclocksource clocksource 0 pulse(0 {{vdd}} 0.1n 50p 50p {high:g} {period:g})\nrclock clocksource osc {ohms}"
+    clock_source = ("vclocksource clocksource 0 pulse(0 {{vdd}} 0.1n 50p 50p {high:g} {period:g})\nrclock clocksource clocked {ohms}"
                     .format(high=clock / 2 - 50e-12, period=clock, ohms=REF_SOURCE_OHMS))
     supply = EDGE_SUPPLY.format(codes="\n".join(codes))
     detector = DETECTOR.format(ohms=REF_SOURCE_OHMS)
@@ -1030,7 +1061,7 @@ def estimate(corner, band, vctrl, loops, lock_pulse_s):
     lap("isf")
     own_phase, per_charge = universal_sensitivity(kicks)
     plots, sensor = frozen_noise(corner, band, vctrl, stages, kicks["snapshots"],
-                                 (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"]))
+                                 (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"], figures["df_dvdd_osc_hz_per_v"]))
     lap("ring_noise")
     contributions, white, flicker, slope = ring_contributions(plots, stages, kicks["snapshots"].shape[1])
     sensitivity = np.array([periodic_interpolation(own_phase, per_charge, kicks["snapshot_phases"] - kicks["offsets"][node])
@@ -1042,8 +1073,9 @@ def estimate(corner, band, vctrl, loops, lock_pulse_s):
     # GATE LINES AS FREQUENCY NOISE
     gate_noise = device_noise(sensor)
     to_delay = 1 / (carrier ** 2 * (2 * np.pi * grid) ** 2)
-    for block, total in _block_sums(gate_noise, ("xvtoi", "xbias")).items():
-        free["vtoi" if block == "xvtoi" else "bias"] = log_interpolation(sensor["frequency"], total, grid) * to_delay
+    names = {"xvtoi": "vtoi", "xvreg": "regulator", "xbias": "bias"}
+    for block, total in _block_sums(gate_noise, tuple(names)).items():
+        free[names[block]] = log_interpolation(sensor["frequency"], total, grid) * to_delay
 
     # PUMP AND FILTER AS CURRENT INTO VCTRL
     # The pump's current reaches vctrl only during the lock pulse, so its white noise is weighted by
@@ -1087,7 +1119,7 @@ def estimate(corner, band, vctrl, loops, lock_pulse_s):
     details = {**figures, "isf_rms_ps_per_fc": rms * 1e-3, "isf_mean_ps_per_fc": mean * 1e-3, "lock_pulse_ps": lock_pulse_s * 1e12,
                "ring_white_ps": 1e12 * math.sqrt(integrate(grid, white_only)),
                "ring_devices_ps": dict(sorted(ring_devices.items(), key=lambda item: -item[1])[:6]),
-               "gate_line_devices_hz_at_1mhz": _top_devices(gate_noise, ("xvtoi", "xbias"), sensor["frequency"]),
+               "gate_line_devices_hz_at_1mhz": _top_devices(gate_noise, ("xvtoi", "xvreg", "xbias"), sensor["frequency"]),
                "cpu_s": spice.simulator_seconds() - began, "cpu_s_by_deck": laps}
     result = Jitter(corner=corner.name, rj_ps=total * 1e12, divide=worst,
                     shares={source: shares.get(source, 0.0) * 1e12 for source in SOURCES}, frequency_hz=list(grid),

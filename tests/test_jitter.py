@@ -194,10 +194,19 @@ def test_kick_schedule_leaves_one_settled_edge_after_every_kick():
 
 def test_copies_share_one_bias_only_when_asked():
     shared = jitter.ring_body(2, "vctrl", ["", "k0", "k1"], shared_bias=True)
-    assert shared.count("\nxbias") == 1 and shared.count("\nxvtoi") == 3
-    assert all(f"ibase_n vbp{tag} " in shared for tag in ("", "k0", "k1"))
+    assert shared.count("\nxbias") == 1 and shared.count("\nxvreg") == 1 and shared.count("\nxvtoi") == 3
+    assert all(f"ibase_f vbp{tag} " in shared for tag in ("", "k0", "k1"))
+    assert all(f"xring{tag} vdd_osc 0 " in shared for tag in ("", "k0", "k1"))
     own = jitter.ring_body(2, "vctrl", ["", "k0", "k1"])
-    assert own.count("\nxbias") == 3 and "ibase_nk1 vbpk1 " in own
+    assert own.count("\nxbias") == 3 and own.count("\nxvreg") == 3 and "ibase_fk1 vbpk1 " in own
+    assert "xringk1 vdd_osck1 0 " in own
+
+
+def test_a_stepped_supply_reaches_the_rings_through_a_stiff_copy():
+    body = jitter.ring_body(2, "vctrl", [""], supply_step="pwl(0 0 1n 0.01)")
+    assert "xvreg vdd 0 en fast ibase_n ibase_f vdd_osc_reg vreg" in body
+    assert "eheld held 0 vdd_osc_reg 0 1" in body and "vstep vdd_osc held pwl(0 0 1n 0.01)" in body
+    assert "xring vdd_osc 0 " in body and "xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg" not in body
 
 
 def test_estimate_refuses_a_lock_pulse_out_of_range():

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-SOURCES = ("ring", "vtoi", "bias", "pump", "filter", "reference", "divider")
+from strake.jitter import SOURCES  # noqa: E402
 
 
 def load(path):
