@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss vdd_osc vcasp vctrl ibase_n vbp vbn
+.subckt vtoi vdd vss vdd_osc vctrl ibase_n vbp vbn
 
 * BASE CURRENT
 * 16 fingers of the base unit on the regulator's filtered line, about 280 uA at typical. Long lvt fingers keep
@@ -12,24 +12,21 @@ xrvi0 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.45 ; R_vi about 1 kOhm, 
 xrvi1 deg vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=2.45
 
 * CLAMP
-* The cascode gate is one base unit's current in xhigh_po resistors, about 1.5 V at every corner. Above that
-* vctrl pushes xvi into triode and the current stops rising. The cascode also holds the base fingers' drains
-* still when vdd moves.
-xcas vbp_vdd vcas drain vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=2 as=37.12 ad=37.12 ps=257.16 pd=257.16
-xref pref ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; one base unit
-xrefp pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-xrefq vcas pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-xrcas0 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=23 ; two in parallel, since the unit carries 18 uA
-xrcas1 vcas vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=23
+* The cascode's gate is the regulated supply, so its source sits near 0.75 V at every corner, and above that
+* vctrl pushes xvi into triode and the current stops rising. It also holds the sinks' drains still when vdd
+* moves.
+xcas vbp_vdd vdd_osc drain vss sky130_fd_pr__nfet_01v8_lvt w=512 l=0.5 nf=8 as=148.48 ad=148.48 ps=1028.64 pd=1028.64 ; wide, for headroom under vbp_vdd
 
 * MIRRORS ON VDD
 * The current is collected on vdd, where the follower and the clamp have the headroom they need, and handed
-* down to the NMOS gate line vbn. The diode is wide, so its gate sits only about 0.5 V below vdd and the clamp
-* stays above vctrl = 1.2 V at ss and 1.71 V. The copy is cascoded from the bias's vcasp, so vdd's ripple does
-* not reach vbn through its output conductance.
-xdiodep vbp_vdd vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=8 as=74.24 ad=74.24 ps=516.64 pd=516.64 ; weak inversion
-xcopyp copy_d vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28 ; twice the diode
-xcopyc vbn vcasp copy_d vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28
+* down to the NMOS gate line vbn. The copy is cascoded from a diode on a clean unit current, so vdd's ripple
+* reaches vbn only through the copy's small output conductance. Length 1 rather than 0.5 cut that path by
+* half, and the cascode bias diode is narrow so the copy keeps about 0.35 V across it.
+xdiodep vbp_vdd vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=8 as=74.24 ad=74.24 ps=516.64 pd=516.64
+xcopyp copy_d vbp_vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28 ; twice the diode
+xcopyc vbn vcasc copy_d vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=16 as=148.48 ad=148.48 ps=1033.28 pd=1033.28
+xcb_n vcasc ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; one base unit
+xcb_p vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; strongly inverted, about 1.2 V below vdd
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 0.8 of xns in the ring
 
 * MIRROR ON VDD_OSC

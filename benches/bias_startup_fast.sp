@@ -27,7 +27,8 @@ vbase load drain_base 0
 
 * NEXT STAGE
 * The regulator's reference and tail units load ibase_n, so the line settles against its real gate area.
-xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
+* hold is asserted through the bias wait, as the controller does
+xvreg vdd 0 en fast en ibase_n ibase_f vdd_osc vreg
 cw_ibase_f ibase_f 0 30f
 cw_ibase ibase_n 0 30f
 

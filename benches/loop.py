@@ -1,6 +1,7 @@
 import argparse
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -244,6 +245,9 @@ def bench_model(corner):
         print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
         print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
 
+    # SUPPLY RIPPLE
+    sensed = ripple_rows(corner, params, points, loops) if not misses else {}
+
     # LOCK FROM RESET, RTL AGAINST THE MODEL
     from strake import cosim
 
@@ -268,22 +272,54 @@ def bench_model(corner):
 
     # RANDOM JITTER AT TYPICAL
     if corner.name == "tt" and not misses:
-        jitter_rows(corner, points, loops, params.reset_delay_s)
+        jitter_rows(corner, points, loops, params.reset_delay_s, sensed)
     if misses:
         raise MeasureError("; ".join(misses))
 
 
-def jitter_rows(corner, points, loops, lock_pulse_s):
+def ripple_rows(corner, params, points, loops):
+    """The model's output error from a 10 mV peak-to-peak sine on vdd at each divide, at the lock point of the band
+    that the search picks, from the ring's sensitivities there, the supply network's transfer and the direct
+    paths of the output buffer and the counter. Returns the sensitivity figures by lock point."""
+    from strake import jitter, ripple
+
+    stages = jitter.ring_stages(Path(corner.netlist).read_text())
+    at_vmid = [params.bands[band].frequency(params.vmid) for band in range(len(params.bands))]
+    sensed, worst, direct = {}, [], None
+    for divide in DIVIDES:
+        band = measure.search_band(at_vmid, divide * REF_HZ)
+        if (divide, band) not in points:
+            raise MeasureError(f"N = {divide}: the searched band {band} has no lock point")
+        vctrl = points[(divide, band)]
+        figures = jitter.sensitivities(corner, band, vctrl, stages)
+        sensed[(divide, band)] = figures
+        if direct is None:
+            direct = ripple.direct_paths(corner, max(DIVIDES), figures["vdd_osc_v"])
+            print(f"supply_output_ps_per_v = {direct[0] * 1e12:.3f}")
+            print(f"supply_counter_ps_per_v = {direct[1] * 1e12:.3f}")
+        frequency, transfers = ripple.network(corner, vctrl, figures, name=f"supply_network_n{divide}")
+        result = ripple.ripple(loops[(divide, band)], divide, frequency, transfers, figures, *direct)
+        suffix = f"n{divide}_band{band}"
+        print(f"supply_sensitivity_pct_per_v_{suffix} = {100 * figures['supply_hz_per_v'] / figures['f0_hz']:.3f}")
+        print(f"supply_ripple_ps_{suffix} = {result.worst_s_pp * 1e12:.3f}")
+        print(f"supply_ripple_worst_mhz_{suffix} = {result.worst_hz / 1e6:.4f}", flush=True)
+        worst.append(result.worst_s_pp)
+    print(f"supply_ripple_ps = {max(worst) * 1e12:.3f}", flush=True)
+    return sensed
+
+
+def jitter_rows(corner, points, loops, lock_pulse_s, sensed=None):
     """Random jitter, estimated by strake.jitter at the lock point of the divide and band with the least bandwidth,
     where the loop suppresses least of the ring's noise. The pump's noise flows for lock_pulse_s a cycle. It
-    writes phase_noise.json in the run folder."""
+    writes phase_noise.json in the run folder. sensed holds sensitivity figures already measured by lock point."""
     from strake import jitter
 
     divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
     print(f"rj_lock_divide = {divide}")
     print(f"rj_lock_band = {band}")
     narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
-    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest, lock_pulse_s).lines():
+    figures = (sensed or {}).get((divide, band))
+    for line in jitter.estimate(corner, band, points[(divide, band)], narrowest, lock_pulse_s, figures).lines():
         print(line)
 
 

@@ -103,8 +103,8 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc vcasp {control_node} ibase_f vbp vbn vtoi
+xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
+xvtoi vdd 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES
@@ -113,7 +113,10 @@ xoutbuf vdd 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
-.ic v(xring.n1)=0
+* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
+* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+ikick 0 xring.n1 pulse(0 2m 10p 10p 10p 200p 1)
 .tran 5p {stop}n 0 {max_step}p
 .control
 run
@@ -196,8 +199,8 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc vcasp vctrl ibase_f vbp vbn vtoi
+xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
+xvtoi vdd 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
@@ -208,7 +211,10 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-.ic v(xring.n1)=0
+* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
+* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+ikick 0 xring.n1 pulse(0 2m 10p 10p 10p 200p 1)
 .tran 5p {stop:.6g} 0 {max_step}p
 .control
 run
@@ -249,9 +255,9 @@ WINDOW_PERIODS = 3                  # two periods from wherever the window start
 
 # Band 0 at 1.2 V of each process, from the extracted ring's bands at its corners, less 5%. Windows are sized from
 # it and hold three periods at least.
-BAND0_HZ = {"ss": 1.08e9, "tt": 1.445e9, "ff": 1.71e9}   # another process is taken as ss
+BAND0_HZ = {"ss": 1.02e9, "tt": 1.30e9, "ff": 1.57e9}   # another process is taken as ss
 BAND_PERIOD_STEP = 0.125            # share of band 0's period that each band adds
-LOW_SHARE = 0.65                    # frequency at 0.5 V as a share of that at 1.2 V
+LOW_SHARE = 0.5                     # frequency at 0.5 V as a share of that at 1.2 V
 
 
 class Level(NamedTuple):

@@ -21,6 +21,10 @@ KICK_CHARGE = 3e-15
 KICK_WIDTH = 10e-12
 START_NS = 6.0
 SNAPSHOTS = 8
+# A 0.4 pC kick starts a ring from its operating point. Forcing a stage node in the operating point instead let
+# Newton settle the V-to-I on a false solution with no current, and a kick of 20 fC left band 0 in a mode of
+# half swing near 1.85 GHz at tt.
+START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
 
 # GATE-LINE STEPS
 PERTURB_CURRENT = 10e-6
@@ -549,7 +553,7 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 """
 
 OSCILLATOR = """
-xvtoi{tag} vdd 0 vdd_osc{supply} vcasp{bias} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
+xvtoi{tag} vdd 0 vdd_osc{supply} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd_osc{supply} 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
 xprescaler{tag} vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
@@ -561,11 +565,11 @@ cload{tag} clk_out{tag} 0 150f
 # The regulator of a copy drives its rings directly, or, where a deck steps the supply, a resistor that draws
 # the ring's current while a controlled source hands its voltage, plus the step, to the rings.
 REGULATED = """
-xvreg{tag} vdd 0 en fast ibase_n{tag} ibase_f{tag} vdd_osc{tag} vreg
+xvreg{tag} vdd 0 en fast 0 ibase_n{tag} ibase_f{tag} vdd_osc{tag} vreg
 cw_ibase_f{tag} ibase_f{tag} 0 30f
 """
 STEPPED_SUPPLY = """
-xvreg{tag} vdd 0 en fast ibase_n{tag} ibase_f{tag} vdd_osc_reg{tag} vreg
+xvreg{tag} vdd 0 en fast 0 ibase_n{tag} ibase_f{tag} vdd_osc_reg{tag} vreg
 cw_ibase_f{tag} ibase_f{tag} 0 30f
 rring{tag} vdd_osc_reg{tag} 0 700
 eheld{tag} held{tag} 0 vdd_osc_reg{tag} 0 1
@@ -618,16 +622,16 @@ def sensitivities(corner, band, vctrl, stages):
 {control}
 ipull vbp 0 pwl(0 0 {starts[1]:.4e} 0 {starts[1] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 ipush vdd vbn pwl(0 0 {starts[2]:.4e} 0 {starts[2] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
-.ic v(xring.{stages[0]})=0
+istart 0 xring.{stages[0]} {START_KICK}
 .tran 5p {starts[4] + segment:.4e} 0 20p
 .control
 set num_threads=1
 run
-wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn) v(vdd_osc)
+wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn) v(vdd_osc) i(vstep)
 .endc
 """
     _run(corner, body, "sensitivity", f"* ring sensitivities, band {band} at {vctrl:.3f} V")
-    wave = measure.read_wrdata(corner.folder / "sensitivity.txt", ["stage", "vbp", "vbn", "vdd_osc"])
+    wave = measure.read_wrdata(corner.folder / "sensitivity.txt", ["stage", "vbp", "vbn", "vdd_osc", "load"])
     time = wave["time"]
     level = 0.5 * float(np.mean(wave["vdd_osc"]))
 
@@ -641,18 +645,21 @@ wrdata {corner.folder / 'sensitivity.txt'} v(xring.{stages[0]}) v(vbp) v(vbn) v(
         # The prescaler loads alternate cycles differently, so a window holds an even number of periods.
         edges = edges[:edges.size - (edges.size - 1) % 2]
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        figures.append((frequency, *(_window_mean(time, wave[node], edges[0], edges[-1]) for node in ("vbp", "vbn", "vdd_osc"))))
+        figures.append((frequency, *(_window_mean(time, wave[node], edges[0], edges[-1]) for node in ("vbp", "vbn", "vdd_osc", "load"))))
     base = np.array(figures[0])
     steps = np.diff(np.array(figures), axis=0)
-    matrix = steps[:3, 1:]
+    matrix = steps[:3, 1:4]
     if abs(np.linalg.det(matrix)) < 1e-12 * (np.abs(matrix).max() ** 3 + 1e-30) or np.abs(matrix).max() == 0:
         raise MeasureError("the gate-line and supply steps do not separate vbp, vbn and vdd_osc")
     per_vbp, per_vbn, per_supply = np.linalg.solve(matrix, steps[:3, 0])
     predicted = per_vbp * steps[3, 1] + per_vbn * steps[3, 2] + per_supply * steps[3, 3]
+    # The rings draw their current out of the step source's + node, so ngspice reads it negative.
+    load = -np.array(figures)[:, 4]
     return {"f0_hz": float(base[0]), "vbp_v": float(base[1]), "vbn_v": float(base[2]), "vdd_osc_v": float(base[3]),
             "df_dvbp_hz_per_v": float(per_vbp), "df_dvbn_hz_per_v": float(per_vbn),
             "df_dvdd_osc_hz_per_v": float(per_supply),
             "supply_hz_per_v": float(steps[2, 0] / steps[2, 3]),
+            "load_a": float(load[2]), "load_s": float((load[3] - load[2]) / steps[2, 3]),
             "kvco_hz_per_v": float(steps[3, 0] / PERTURB_VCTRL),
             "gate_line_check": float(predicted / steps[3, 0]) if steps[3, 0] else math.nan}
 
@@ -687,7 +694,7 @@ vctrl vctrl 0 {vctrl:.5f}
 * All copies share one bias and one stiff copy of the regulator's voltage, so whatever a kick sends back into
 * them reaches every copy alike and cancels.
 {chr(10).join(sources)}
-.ic {' '.join(f"v(xring{tag}.{stages[0]})=0" for tag in tags)}
+{chr(10).join(f"istart{tag} 0 xring{tag}.{stages[0]} {START_KICK}" for tag in tags)}
 .tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
 set num_threads=1
@@ -882,7 +889,7 @@ cw_dnb dnb 0 5f
 
 DIVIDER = """
 xbiasd vdd 0 en fast ilsbd ibased vcaspd vcasnd vmidd bias
-xvregd vdd 0 en fast ibased ibase_fd vdd_osc vreg
+xvregd vdd 0 en fast 0 ibased ibase_fd vdd_osc vreg
 * the ring's tap, an inverter on vdd_osc, turns the clock source into the ring's own swing
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -1031,11 +1038,12 @@ def _top_devices(noise, blocks, frequency, count=5):
     return {f"{block_of(key)}.{local_name(key)}": value for key, value in ranked[:count]}
 
 
-def estimate(corner, band, vctrl, loops, lock_pulse_s):
+def estimate(corner, band, vctrl, loops, lock_pulse_s, figures=None):
     """Integrated random jitter of the locked loop, from simulated sensitivities and device noise.
 
     corner: strake.bench.Corner; band and vctrl: the lock point at the worst N; loops: {divide: LinearLoop};
-    lock_pulse_s: how long up and dn are both on in lock, the phase detector's reset delay.
+    lock_pulse_s: how long up and dn are both on in lock, the phase detector's reset delay; figures: what
+    sensitivities() gave at this lock point, when a caller has measured it already.
     ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
     estimate and never the jitter of a noisy run. Runs its own decks in corner.folder, writes
     phase_noise.json there and returns a Jitter for the worst divide. The ring's noise is taken at the
@@ -1054,7 +1062,8 @@ def estimate(corner, band, vctrl, loops, lock_pulse_s):
     grid = _grid()
 
     # RING AT THE LOCK POINT
-    figures = sensitivities(corner, band, vctrl, stages)
+    if figures is None:
+        figures = sensitivities(corner, band, vctrl, stages)
     lap("sensitivity")
     carrier = figures["f0_hz"]
     kicks = impulse_sensitivity(corner, band, vctrl, stages, carrier)

@@ -85,11 +85,11 @@ rbase ibase_n vss 1meg
 rcasp vcasp vss 1meg
 rcasn vcasn vss 1meg
 .ends bias
-.subckt vreg vdd vss en fast ibase_n ibase_f vdd_osc
+.subckt vreg vdd vss en fast hold ibase_n ibase_f vdd_osc
 vregulated vdd_osc vss 1.44
 rfiltered ibase_f vss 1meg
 .ends vreg
-.subckt vtoi vdd vss vdd_osc vcasp vctrl ibase_n vbp vbn
+.subckt vtoi vdd vss vdd_osc vctrl ibase_n vbp vbn
 rbp vbp vss 1meg
 rbn vbn vss 1meg
 .ends vtoi
@@ -219,11 +219,11 @@ rtop vdd vmid 17k
 rbottom vmid vss 19k
 rbase ibase_n vss 1meg
 .ends bias
-.subckt vreg vdd vss en fast ibase_n ibase_f vdd_osc
+.subckt vreg vdd vss en fast hold ibase_n ibase_f vdd_osc
 vregulated vdd_osc vss 1.44
 rfiltered ibase_f vss 1meg
 .ends vreg
-.subckt vtoi vdd vss vdd_osc vcasp vctrl ibase_n vbp vbn
+.subckt vtoi vdd vss vdd_osc vctrl ibase_n vbp vbn
 evbp vbp vss vctrl vss 1
 rbn vbn vss 1meg
 .ends vtoi

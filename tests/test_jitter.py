@@ -204,9 +204,9 @@ def test_copies_share_one_bias_only_when_asked():
 
 def test_a_stepped_supply_reaches_the_rings_through_a_stiff_copy():
     body = jitter.ring_body(2, "vctrl", [""], supply_step="pwl(0 0 1n 0.01)")
-    assert "xvreg vdd 0 en fast ibase_n ibase_f vdd_osc_reg vreg" in body
+    assert "xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc_reg vreg" in body
     assert "eheld held 0 vdd_osc_reg 0 1" in body and "vstep vdd_osc held pwl(0 0 1n 0.01)" in body
-    assert "xring vdd_osc 0 " in body and "xvreg vdd 0 en fast ibase_n ibase_f vdd_osc vreg" not in body
+    assert "xring vdd_osc 0 " in body and "xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg" not in body
 
 
 def test_estimate_refuses_a_lock_pulse_out_of_range():
