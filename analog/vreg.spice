@@ -30,7 +30,9 @@ xf_sb base_d hold ibase_f vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=
 
 * TAIL CURRENT
 * A mirror of its own, four units strong, so the tail's large gate charges within a few tens of ns at start.
-xtail_n t_d ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; four units
+* The tails hang on the base-current diode rather than on the bias's line, whose filter they would load and,
+* as fast falls, disturb.
+xtail_n t_d base_d vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; four units
 xtail_pd t_d t_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
 xtail_pc tail t_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=96 as=55.68 ad=55.68 ps=439.68 pd=439.68 ; six times, 415 uA, for the pair's noise
 
@@ -52,15 +54,17 @@ xshunt vdd_osc g_sh vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 as=17.4 ad
 * Integrates the shunt's gate against a replica of the shunt at its target density onto the series device's
 * gate, so the series current follows the load and the shunt keeps its share. The replica's voltage is
 * filtered because its small device is noisy. While fast is high the tail is five times stronger, so the
-* series gate slews down within the fast window.
+* series gate slews down within the fast window. The boost's switch is on its drain: on its source, the jump
+* as fast fell reached ibase_n through the boost's gate capacitance and moved the bias current by 4% for
+* microseconds.
 xq_p v_d r_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; one unit
 xq_n v_d v_d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; a twentieth of the shunt
 xq_r v_d v_t vss sky130_fd_pr__res_xhigh_po w=0.35 l=350
 xq_c vss v_t vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 as=5.8 ad=5.8 ps=41.16 pd=41.16
 xq_s v_d hold v_t vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xs_n s_t ibase_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48 ; six units
-xs_b s_t ibase_n s_f vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92 ; 24 more while fast is high
-xs_f s_f fast vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xs_n s_t base_d vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48 ; six units
+xs_b s_b base_d vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92 ; 24 more while fast is high
+xs_f s_t fast s_b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xc_n c_d g_sh s_t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
 xd_n g_s v_t s_t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
 xc_p c_d c_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 as=6.96 ad=6.96 ps=51.48 pd=51.48
