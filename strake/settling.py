@@ -7,6 +7,12 @@ from strake.measure import MeasureError
 from strake.model import BandCurve
 
 OSCILLATOR_CELLS = ("vtoi", "ring", "outbuf", "prescaler", "counter")
+DETECTOR_CELL = "lockdet"
+DETECTOR_INPUTS = ("up", "dn")
+# Nothing in a settling run reads near, so the lock detector is left out. Its input on each of up and dn is one
+# minimum NMOS gate, which drew 0.60 to 0.65 fF of charge per volt on a 100 ps ramp to vdd at the five corners
+# (0.63 fF at tt, schematic, Miller charge included), so that much stays on each net as an estimated wire load.
+DETECTOR_GATE_LOAD = "0.63f"
 SETTLING_PORTS = ("vdd", "vss", "ref", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", "vctrl", "fb")
 CURVE_POINTS = 41
 EDGE_GAIN = 70       # tanh(70 sin) gives 10-90% edges of about 100 ps at 50 MHz
@@ -42,24 +48,37 @@ def pll_body(pll_text):
 def settling_subckt(pll_text, name="pll_settling"):
     """The top netlist's bias, PFD, pump and filter with the wire loads of their nets, as a subcircuit whose
     ports expose vctrl and fb. The V-to-I, ring, output buffer, prescaler and counter are left out, and so are
-    the wire loads of nets that only those blocks touch."""
+    the lock detector and the wire loads of nets that only those blocks touch. The detector's input gate stays
+    on up and dn as DETECTOR_GATE_LOAD."""
     _, fields, _ = pll_body(pll_text)
     instances = [words for words in fields if words and words[0][0].lower() == "x"]
     loads = [words for words in fields if words and words[0][0].lower() == "c"]
 
+    left_out = (*OSCILLATOR_CELLS, DETECTOR_CELL)
     found = {fields[-1] for fields in instances}
-    missing = [cell for cell in OSCILLATOR_CELLS if cell not in found]
+    missing = [cell for cell in left_out if cell not in found]
     if missing:
-        raise MeasureError(f"the top netlist holds no {', '.join(missing)}, so the oscillator is not where expected")
-    kept = [fields for fields in instances if fields[-1] not in OSCILLATOR_CELLS]
+        raise MeasureError(f"the top netlist holds no {', '.join(missing)}, so the blocks left out are not where expected")
+    kept = [fields for fields in instances if fields[-1] not in left_out]
     nets = {net for fields in kept for net in fields[1:-1]}
     for net in ("vctrl", "fb"):
         if net not in nets:
             raise MeasureError(f"no block left in the top netlist drives or reads {net}")
 
+    # DETECTOR
+    # The gate load stands in only for a detector on vdd, vss, up and dn whose output no kept block reads.
+    detectors = [fields for fields in instances if fields[-1] == DETECTOR_CELL]
+    if len(detectors) != 1 or len(detectors[0]) != 7 or tuple(detectors[0][3:5]) != DETECTOR_INPUTS:
+        raise MeasureError(f"the top netlist's {DETECTOR_CELL} is not one instance on vdd, vss, "
+                           f"{', '.join(DETECTOR_INPUTS)} and its output")
+    output = detectors[0][5]
+    if output in nets:
+        raise MeasureError(f"a block left in the settling run reads the detector's output {output}")
+
     lines = [f".subckt {name} {' '.join(SETTLING_PORTS)}"]
     lines += [" ".join(fields) for fields in kept]
     lines += [" ".join(fields) for fields in loads if fields[1] in nets]
+    lines += [f"cg_{DETECTOR_CELL}_{net} {net} vss {DETECTOR_GATE_LOAD}" for net in DETECTOR_INPUTS]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -18,12 +18,21 @@ def test_settling_subckt_keeps_the_pump_side_and_its_wire_loads():
     lines = text.splitlines()
     assert lines[0] == ".subckt pll_settling " + " ".join(settling.SETTLING_PORTS)
     cells = {line.split()[-1] for line in lines if line.startswith("x")}
-    assert cells == {"bias", "pfd", "cpump", "lpf", "lockdet"}
+    assert cells == {"bias", "pfd", "cpump", "lpf"}
     loads = {line.split()[1] for line in lines if line.startswith("c")}
-    assert {"fb", "vctrl", "up", "dnb", "vmid", "near"} <= loads
-    # near stays inside, since the settling run has no controller to read it
-    assert "near" not in lines[0].split()
-    assert not {"osc", "div2"} & loads
+    assert {"fb", "vctrl", "up", "dnb", "vmid"} <= loads
+    assert not {"osc", "div2", "near"} & loads
+    assert "near" not in text
+
+
+def test_settling_subckt_puts_the_detector_gate_on_up_and_dn_alone():
+    lines = settling.settling_subckt(PLL).splitlines()
+    gates = [line.split() for line in lines if line.startswith("cg_")]
+    assert gates == [["cg_lockdet_up", "up", "vss", "0.63f"], ["cg_lockdet_dn", "dn", "vss", "0.63f"]]
+
+    # the top netlist's own wire loads on up and dn stay as they are
+    assert "cw_up up vss 5f" in lines and "cw_dn dn vss 5f" in lines
+    assert not any(line.split()[1] in ("upb", "dnb") for line in lines if line.startswith("cg_"))
 
 
 def test_settling_subckt_refuses_a_top_without_its_oscillator():
@@ -31,6 +40,19 @@ def test_settling_subckt_refuses_a_top_without_its_oscillator():
         settling.settling_subckt(PLL.replace(" ring\n", " ringx\n"))
     with pytest.raises(MeasureError):
         settling.settling_subckt("* no subcircuit here\n")
+
+
+def test_settling_subckt_refuses_a_detector_it_cannot_replace():
+    detector = "xlockdet vdd vss up dn near lockdet"
+    assert detector in PLL
+    with pytest.raises(MeasureError, match="lockdet"):
+        settling.settling_subckt(PLL.replace(detector, ""))
+    with pytest.raises(MeasureError, match="not one instance"):
+        settling.settling_subckt(PLL.replace(detector, "xlockdet vdd vss upb dn near lockdet"))
+    with pytest.raises(MeasureError, match="not one instance"):
+        settling.settling_subckt(PLL.replace(detector, detector + "\nxlockdet2 vdd vss up dn near2 lockdet"))
+    with pytest.raises(MeasureError, match="reads the detector's output near"):
+        settling.settling_subckt(PLL.replace("xlpf vctrl vss hold lpf", "xlpf vctrl vss near lpf"))
 
 
 # PLL WITH A METER ON EVERY SUPPLY

@@ -372,9 +372,10 @@ must make its row fail:
   and locked (design review R-16), and N = 18 has not run on transistors. The model covers N = 16, 18 and 20.
 - The whole transistor loop runs at tt alone. At the other four corners bench loop runs the specification's
   split: a settling run of the transistor bias, PFD, pump and filter with the ring and dividers behavioural and
-  fitted to the band's curve at that corner, which gives the lock, static phase error and agreement figures
-  there, and ten cycles of the whole transistor loop started in lock, which check the count and the sign of the
-  correction. The results table names the run of each figure.
+  fitted to the band's curve at that corner (the lock detector left out, its input gate kept as 0.63 fF on up
+  and dn), which gives the lock, static phase error and agreement figures there, and ten cycles of the whole
+  transistor loop started in lock, which check the count and the sign of the correction. The results table
+  names the run of each figure.
 - At the crossings beyond the five corners (doc/crossings.md, run outside CI) the PFD's outputs cross up to
   7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
   did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,

@@ -784,4 +784,28 @@ row or stopped there.
   bench release's time-out was 1.9 times its wall time and is now 50 minutes. Not yet done: leaving the lock
   detector out of the settling runs' netlist, whose near output nothing there reads, and a shorter lockdet
   deck, which together should bring the run back near 100.
+- Cuts after that run, each measured here on this 8-vCPU machine with other work running, one bench at one
+  corner at a time (two at once at most). CPU time is bash's `time` (user and system) around
+  `signoff sim signoff/strake.toml BENCH --corner CORNER --out DIR`, before on commit 6d95bc8 and after on the
+  change, each in its own folder.
 
+  | change | bench, corner | CPU-s before | CPU-s after |
+  |---|---|---|---|
+  | lock detector out of the settling runs | release, ss_hot | 541 | 253 and 231 (two runs) |
+  | lock detector out of the settling runs | loop, ff_cold (the split's costliest) | 219 | 163 |
+  | lock detector out of the settling runs | loop, ss_hot, ss_cold, ff_hot | 142, 165, 178 | 119, 131, 132 |
+
+- Lock detector out of the settling runs. Nothing in bench release or in bench loop's settling run (ff_cold,
+  ff_hot, ss_cold, ss_hot) reads near, so strake/settling.py leaves the detector out of their netlist and puts
+  0.63 fF on each of up and dn in place of its input gate. In a scratch deck (schematic, the detector's up or dn
+  driven by a 100 ps ramp to vdd) that gate drew 0.60 to 0.65 fF of charge per volt at the five corners, 0.63 at
+  tt. The whole transistor loop at tt and the ten transistor cycles keep the detector, and bench release no
+  longer lists it among its cells. The release run took 235 CPU-s against 522, and bench loop's settling run 34
+  to 35 CPU-s against 61 to 79. Bench release at ss_hot kept settling_error_pct 3.05, transistor_settling_ns 2620
+  and model_settling_ns 2700, and the state at release moved by 0.03 ring cycles. In bench loop's settling run
+  settling_ns moved by up to 4% (697.0 to 724.3 ns at ss_hot, 735.9 to 705.3 ns at ss_cold), overshoot by up to
+  0.39 points, spe_ps by up to 1.4 ps, and settling_error_pct and overshoot_error_pct with them (5.03 to 1.07 and
+  0.63 to 6.47 at ss_hot). That is the settling run's own scatter at its default tolerances. With reltol 1e-4 in
+  the settling deck the old and new netlists gave 728.5 and 725.9 ns and 6.48 and 6.46% at ss_hot, and 721.2 and
+  717.8 ns and 7.31 and 7.28% at ss_cold, while a 1.9 ns maximum step on the old netlist moved settling_ns by
+  under 1 ns.
