@@ -15,14 +15,12 @@ Vt0 trim0 0 0
 
 * CLOCKS
 * ref rises at 5 ns and every 20 ns after. fb is a PWL that the control block writes, one edge a cycle at
-* the cycle's offset, with the same 100 ps ramp as ref. vread only puts a time step on each reading of near.
+* the cycle's offset, with the same 100 ps ramp as ref.
 Vref ref_source 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rref ref_source ref 200
 Vfb fb_source 0 PWL(0 0 1 0)
 Rfb fb_source fb 200
 Cw_fb fb vss 10f
-Vread read 0 PULSE(0 1 24.5n 1p 1p 10p 20n)
-Rread read 0 1meg
 
 * PFD, PUMP AND FILTER
 Xpfd vdd vss ref fb up upb dn dnb pfd
@@ -45,7 +43,8 @@ Cw_near near vss 10f
 
 .control
 * CYCLE PLAN
-* Cycle k has its ref edge at 5 ns + k 20 ns, and near is read 0.5 ns ahead of the next. A positive offset
+* Cycle k has its ref edge at 5 ns + k 20 ns, and near is read 0.5 ns ahead of the next, long after it has
+* settled. The run stops 5 ps after each reading, which puts a time point there. A positive offset
 * puts fb late (lagging), a negative one early (leading), and 1 marks a cycle with no fb edge.
 * 0, 1 and 6 aligned, 2 to 5 leading and lagging by 0.3 and 0.7 ns, 7 to 12 and 13 to 18 the searches for
 * the leading and lagging window edges, 19 and 20 without fb.

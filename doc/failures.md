@@ -794,6 +794,7 @@ row or stopped there.
   | lock detector out of the settling runs | release, ss_hot | 541 | 253 and 231 (two runs) |
   | lock detector out of the settling runs | loop, ff_cold (the split's costliest) | 219 | 163 |
   | lock detector out of the settling runs | loop, ss_hot, ss_cold, ff_hot | 142, 165, 178 | 119, 131, 132 |
+  | bench lockdet without its read pulse | lockdet, ff_cold (its costliest) | 26.6 | 25.0 |
 
 - Lock detector out of the settling runs. Nothing in bench release or in bench loop's settling run (ff_cold,
   ff_hot, ss_cold, ss_hot) reads near, so strake/settling.py leaves the detector out of their netlist and puts
@@ -809,3 +810,25 @@ row or stopped there.
   the settling deck the old and new netlists gave 728.5 and 725.9 ns and 6.48 and 6.46% at ss_hot, and 721.2 and
   717.8 ns and 7.31 and 7.28% at ss_cold, while a 1.9 ns maximum step on the old netlist moved settling_ns by
   under 1 ns.
+- Bench lockdet without its read pulse. A 1 ps pulse source put a time point on each reading of near, but the
+  stop 5 ps after each reading already puts one there, and near has long settled by then. Without it the deck
+  takes 12% fewer time points (4981 to 4430 at ff_cold) and 5% fewer Newton iterations. In three pairs of runs
+  side by side at ff_cold (`ngspice -b` on the bench's run.sp with signoff's .spiceinit) it took 23.9 CPU-s on
+  average against 24.9, 4% less. Single runs of the bench at the five corners scattered by more than that with
+  the load of the machine. The cycles, offsets, search and readings are unchanged. in_window_ok, out_of_window_ok
+  and true_lock_ok read 1 at all five corners as before, and window_lead_ps is unchanged. window_lag_ps moved
+  from 400 to 410 ps at ff_cold and from 390 to 400 ps at ss_cold and is unchanged elsewhere, and current_lock_ua
+  and current_error_ua moved by at most 0.3%. That is within the deck's own scatter, since reltol 1.8e-4 and
+  2.2e-4 in place of 2e-4 gave lags of 410 and 400 ps at ff_cold and 410 and 390 ps at ss_cold. With the fault
+  lockdet_detector_on_drive applied, true_lock_ok still reads 0 at tt and ss_cold.
+- Nothing else in bench lockdet can go without weakening a row. Its 21 cycles are two aligned cycles, the four
+  fixed offsets, the aligned cycle after them, six probes a side for a bracket of 40 grid steps and the two
+  cycles without fb. Each costs about the same, mostly in the 2 ns after the ref edge. These were tried at tt and
+  not kept:
+  - reltol 3e-4 and trtol 10 took 19% and 15% fewer time points and moved window_lead_ps from 420 to 410 ps.
+  - fb's fall moved onto ref's took 7% fewer and moved window_lag_ps from 440 to 430 ps.
+  - 1 ns falling edges on ref and fb took 5% fewer time points but only 1 to 3% fewer iterations (also at
+    ff_cold).
+  - A 5 ns maximum step and a 20 ps print step changed no figure and under 1% of the time points.
+  - ngspice does not apply an option changed between a stop and its resume, so the tolerance cannot be coarser in
+    the cycles that read far from the window's edges.
