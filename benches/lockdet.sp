@@ -38,8 +38,9 @@ Xlockdet vdd_lock vss up dn near lockdet
 Cw_near near vss 10f
 
 * With the default reltol the window edges come out some 60 ps short. 2e-4 keeps them within 10 ps of a
-* run at 5e-5 in under half its time, and a 2 ns maximum step costs little between the edges.
-.option method=trap reltol=2e-4
+* run at 5e-5 in under half its time, and a 2 ns maximum step costs little between the edges. KLU takes
+* about a sixth less CPU time than the default solver on the same time points.
+.option method=trap reltol=2e-4 klu
 
 .control
 * CYCLE PLAN

@@ -22,6 +22,8 @@ LOCK_CYCLES = 10
 EDGE = 100e-12
 REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
+SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", *BAND_BITS, "mode1", "mode0",
+                "refsource")
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
 
@@ -58,8 +60,11 @@ DENSE_CYCLES = 16  # after the step, where fb runs up to the whole step ahead of
 FALL_GRID_EVERY = 4  # fb's falling edges take every fourth point of the grid
 EDGE_STEP_LIMIT = 30e-12
 
+# KLU takes 15 to 25% less CPU time than ngspice's default solver on the whole loop. Its fixed matrix pattern
+# can lack the entry that a .nodeset needs on a node that only sources touch, and the run then stops out of
+# memory, so the seeds leave out every node that a source of this deck holds (SOURCE_NODES).
 LOOP = """
-.option method=trap
+.option method=trap klu
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
@@ -467,15 +472,21 @@ def lock_gate(edges, wait, vdd, name):
                             end=PHASE_STEP + RUN_AFTER_STEP + RUN_END_MARGIN)
 
 
+def nodeset_lines(seeds, forced):
+    """.nodeset lines for the seeded nodes that the run neither forces nor holds by a source. The PFD's nodes are
+    left out as well, since its latches start from the reset state."""
+    free = [node for node in seeds if node not in forced and node not in SOURCE_NODES and not node.startswith("xpll.xpfd.")]
+    pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+
+
 def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim, template, **fields):
     """Run the loop deck with ref's corners at points after fb's first edge and the control lines of template.
     Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
     forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
               **pfd_reset(corner.vdd, "xpll.")}
-    free = [node for node in seeds if node not in forced and not node.startswith("xpll.xpfd.")]
-    pairs = [f"v({node})={seeds[node]:.5g}" for node in free]
-    nodesets = "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+    nodesets = nodeset_lines(seeds, forced)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
     analysis = template.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -324,6 +325,25 @@ def test_loop_deck_takes_the_metered_copy_and_the_codes(tmp_path):
     assert "vband2 band2 0 {vdd*1}" in text
     default = loop.loop_deck(corner, 2, loop.HELD_LOW, "* analysis")
     assert "vtrim3 trim3 0 {vdd*1}" in default and "vmode1 mode1 0 {vdd*1}" in default
+
+
+def test_loop_deck_holds_by_source_only_the_nodes_that_take_no_nodeset(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("tt", 1.8, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    text = loop.loop_deck(corner, 3, loop.HELD_LOW, "* analysis")
+    assert ".option method=trap klu" in text
+    held = {line.split()[1] for line in text.splitlines() if re.match(r"v\w+ \S+ 0 ", line)}
+    assert held == set(loop.SOURCE_NODES)
+
+
+def test_nodesets_leave_out_forced_held_and_pfd_nodes():
+    seeds = {"vdd": 1.8, "trim3": 1.8, "refsource": 0.0, "band0": 0.0, "fb": 1.2, "xpll.vmid": 0.85,
+             "xpll.vctrl": 0.8, "xpll.xpfd.ref_q": 0.0, "xpll.xring.n1": 0.9}
+    lines = loop.nodeset_lines(seeds, {"xpll.vctrl": 0.8, "xpll.xring.n1": 0.6})
+    assert lines == ".nodeset v(fb)=1.2 v(xpll.vmid)=0.85"
+    many = {f"xpll.n{index}": 0.5 for index in range(17)}
+    assert [len(line.split()) - 1 for line in loop.nodeset_lines(many, {}).splitlines()] == [8, 8, 1]
 
 
 def test_options_of_bench_loop(monkeypatch):

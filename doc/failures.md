@@ -795,6 +795,10 @@ row or stopped there.
   | lock detector out of the settling runs | loop, ff_cold (the split's costliest) | 219 | 163 |
   | lock detector out of the settling runs | loop, ss_hot, ss_cold, ff_hot | 142, 165, 178 | 119, 131, 132 |
   | bench lockdet without its read pulse | lockdet, ff_cold (its costliest) | 26.6 | 25.0 |
+  | KLU in the whole-loop decks | loop, tt (the whole transistor loop) | 451 | 382 |
+  | KLU in the whole-loop decks | loop, ff_cold (the ten cycles' costliest) | 163 | 137 |
+  | KLU in the whole-loop decks | loop, ss_hot, ss_cold, ff_hot | 119, 131, 132 | 111, 121, 117 |
+  | KLU in bench lockdet | lockdet, ff_cold | 25.0 | 18.7 |
 
 - Lock detector out of the settling runs. Nothing in bench release or in bench loop's settling run (ff_cold,
   ff_hot, ss_cold, ss_hot) reads near, so strake/settling.py leaves the detector out of their netlist and puts
@@ -832,3 +836,30 @@ row or stopped there.
   - A 5 ns maximum step and a 20 ps print step changed no figure and under 1% of the time points.
   - ngspice does not apply an option changed between a stop and its resume, so the tolerance cannot be coarser in
     the cycles that read far from the window's edges.
+- KLU in the whole-loop decks. In the ten cycles at ff_cold, ngspice's default solver spent 18 of the transient's
+  88 CPU-s factoring and solving the matrix of some 3200 equations, and KLU 10 of 68, its matrix also loading
+  faster. With `.option klu` in bench loop's loop deck (which the seed deck shares) the transistor run at tt took
+  362 CPU-s against 430, and the ten cycles 59 to 85 CPU-s against 69 to 112. KLU stopped the first ten-cycle run
+  with 'KLU mode cannot create a new element' and then 'out of memory', since a .nodeset needs a matrix entry on
+  its node that KLU's fixed pattern can lack where only voltage sources touch the node (vdd, for one, reaches the
+  blocks only through the supply meters). The seeds now leave out every node that a source of the deck holds
+  (vdd, en, fast, hold, the trim, band and mode bits and refsource), which the sources fix anyway, and the run
+  goes through. The lock gate stepped at cycle 11 as before, the rows held at all five corners, and power_mw at
+  tt stayed 7.270 mW. The other figures moved within the runs' own scatter. To measure that scatter, the tt run
+  was repeated with the default solver and only the shorter nodeset list:
+  - settling_ns 716.4 ns before, 751.2 with the shorter nodeset list alone, 712.9 with KLU
+  - overshoot_pct 9.00, 9.15 and 8.70, spe_ps 36.45, 32.53 and 36.40
+  - settling_error_pct 9.03, 4.05 and 8.30, overshoot_error_pct 2.66, 1.24 and 4.86
+  - in the ten cycles the offsets moved by up to 30 ps against steps of 2 ns (up to 27 ps at ff_cold with the
+    shorter nodeset list alone), and transistor_count_ok and transistor_sign_ok stayed 1.
+- KLU elsewhere. In bench lockdet it took 12 to 17% less CPU time in paired runs of the deck at the five corners
+  on the same time points and Newton iterations, and every figure printed the same to its last digit. With the
+  fault lockdet_detector_on_drive, true_lock_ok still reads 0 at tt. In the stepped oscillator deck it saved
+  about 4% (tuning deck at tt, identical frequencies), and in bench loop's settling run about 5%, so neither was
+  changed. In bench release at ss_hot it took 169 CPU-s against 212 but moved transistor_settling_ns from 2620 to
+  2600 ns (settling_error_pct 3.05 to 3.85%), while a 1.9 ns maximum step left both as they were, so release
+  keeps the default solver. KLU must stay out of decks with .noise (the jitter estimate).
+- The ten cycles' operating point took 8 to 37 CPU-s of each run, through dynamic and then true gmin stepping at
+  ff_cold and ss_cold. Source stepping alone (gminsteps=0) found the same point in 710 Newton iterations against
+  5275 at ff_cold, but failed at ss_cold, where ngspice fell back to a transient operating point that did not end
+  on the running ring. A larger itl1 did not help. The operating point was left as it is.
