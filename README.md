@@ -300,6 +300,12 @@ the other. At the end .ci/run prints each run's wall and CPU time, time-out and 
 three flagged, and the run's total CPU time. doc/failures.md, section "CI time", has the times before and
 after the benches were cut, and this overrun.
 
+Since that run the settling runs leave the lock detector out, bench lockdet's deck has lost its read pulse, and
+KLU solves the whole-loop decks and bench lockdet. Each cut was measured bench by bench on this machine with
+other work on it (Design failures, section "CI time"): bench release at ss_hot went from 541 to 231 and 253
+CPU-seconds (two runs), bench loop at tt from 451 to 382, at ff_cold from 219 to 137, and bench lockdet at
+ff_cold from 26.6 to 18.7. CI has not been run again since.
+
 ### Using the model
 
 strake/model.py is the loop model. `Params` holds one corner's fitted blocks (tuning curves of the bands,

@@ -863,3 +863,9 @@ row or stopped there.
   ff_cold and ss_cold. Source stepping alone (gminsteps=0) found the same point in 710 Newton iterations against
   5275 at ff_cold, but failed at ss_cold, where ngspice fell back to a transient operating point that did not end
   on the running ring. A larger itl1 did not help. The operating point was left as it is.
+- Jobs at once, again. Run one or two at a time here, with other work on the machine, bench loop at tt took 451
+  CPU-s before these cuts, against 17.9 CPU-minutes (1074 s) in CI's run of f5d5421 with four jobs at once and
+  nothing else running, and bench release at ss_hot 541 against 15.7 CPU-minutes (942 s). That is 2.4 and 1.7
+  times, more than the 1.45 that the small oscillator deck gave at four jobs, so the large decks may lose more to
+  sharing the machine. Fewer jobs could save more CPU time than the cuts above, at some cost in wall time. Only a
+  whole CI run can show it, so JOBS was left at four.
