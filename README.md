@@ -300,6 +300,12 @@ the other. At the end .ci/run prints each run's wall and CPU time, time-out and 
 three flagged, and the run's total CPU time. doc/failures.md, section "CI time", has the times before and
 after the benches were cut, and this overrun.
 
+Since that run the settling runs leave the lock detector out, bench lockdet's deck has lost its read pulse, and
+KLU solves the whole-loop decks and bench lockdet. Each cut was measured bench by bench on this machine with
+other work on it (Design failures, section "CI time"): bench release at ss_hot went from 541 to 231 and 253
+CPU-seconds (two runs), bench loop at tt from 451 to 382, at ff_cold from 219 to 137, and bench lockdet at
+ff_cold from 26.6 to 18.7. CI has not been run again since.
+
 ### Using the model
 
 strake/model.py is the loop model. `Params` holds one corner's fitted blocks (tuning curves of the bands,
@@ -372,9 +378,10 @@ must make its row fail:
   and locked (design review R-16), and N = 18 has not run on transistors. The model covers N = 16, 18 and 20.
 - The whole transistor loop runs at tt alone. At the other four corners bench loop runs the specification's
   split: a settling run of the transistor bias, PFD, pump and filter with the ring and dividers behavioural and
-  fitted to the band's curve at that corner, which gives the lock, static phase error and agreement figures
-  there, and ten cycles of the whole transistor loop started in lock, which check the count and the sign of the
-  correction. The results table names the run of each figure.
+  fitted to the band's curve at that corner (the lock detector left out, its input gate kept as 0.63 fF on up
+  and dn), which gives the lock, static phase error and agreement figures there, and ten cycles of the whole
+  transistor loop started in lock, which check the count and the sign of the correction. The results table
+  names the run of each figure.
 - At the crossings beyond the five corners (doc/crossings.md, run outside CI) the PFD's outputs cross up to
   7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
   did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,

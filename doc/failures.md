@@ -784,4 +784,88 @@ row or stopped there.
   bench release's time-out was 1.9 times its wall time and is now 50 minutes. Not yet done: leaving the lock
   detector out of the settling runs' netlist, whose near output nothing there reads, and a shorter lockdet
   deck, which together should bring the run back near 100.
+- Cuts after that run, each measured here on this 8-vCPU machine with other work running, one bench at one
+  corner at a time (two at once at most). CPU time is bash's `time` (user and system) around
+  `signoff sim signoff/strake.toml BENCH --corner CORNER --out DIR`, before on commit 6d95bc8 and after on the
+  change, each in its own folder.
 
+  | change | bench, corner | CPU-s before | CPU-s after |
+  |---|---|---|---|
+  | lock detector out of the settling runs | release, ss_hot | 541 | 253 and 231 (two runs) |
+  | lock detector out of the settling runs | loop, ff_cold (the split's costliest) | 219 | 163 |
+  | lock detector out of the settling runs | loop, ss_hot, ss_cold, ff_hot | 142, 165, 178 | 119, 131, 132 |
+  | bench lockdet without its read pulse | lockdet, ff_cold (its costliest) | 26.6 | 25.0 |
+  | KLU in the whole-loop decks | loop, tt (the whole transistor loop) | 451 | 382 |
+  | KLU in the whole-loop decks | loop, ff_cold (the ten cycles' costliest) | 163 | 137 |
+  | KLU in the whole-loop decks | loop, ss_hot, ss_cold, ff_hot | 119, 131, 132 | 111, 121, 117 |
+  | KLU in bench lockdet | lockdet, ff_cold | 25.0 | 18.7 |
+
+- Lock detector out of the settling runs. Nothing in bench release or in bench loop's settling run (ff_cold,
+  ff_hot, ss_cold, ss_hot) reads near, so strake/settling.py leaves the detector out of their netlist and puts
+  0.63 fF on each of up and dn in place of its input gate. In a scratch deck (schematic, the detector's up or dn
+  driven by a 100 ps ramp to vdd) that gate drew 0.60 to 0.65 fF of charge per volt at the five corners, 0.63 at
+  tt. The whole transistor loop at tt and the ten transistor cycles keep the detector, and bench release no
+  longer lists it among its cells. The release run took 235 CPU-s against 522, and bench loop's settling run 34
+  to 35 CPU-s against 61 to 79. Bench release at ss_hot kept settling_error_pct 3.05, transistor_settling_ns 2620
+  and model_settling_ns 2700, and the state at release moved by 0.03 ring cycles. In bench loop's settling run
+  settling_ns moved by up to 4% (697.0 to 724.3 ns at ss_hot, 735.9 to 705.3 ns at ss_cold), overshoot by up to
+  0.39 points, spe_ps by up to 1.4 ps, and settling_error_pct and overshoot_error_pct with them (5.03 to 1.07 and
+  0.63 to 6.47 at ss_hot). That is the settling run's own scatter at its default tolerances. With reltol 1e-4 in
+  the settling deck the old and new netlists gave 728.5 and 725.9 ns and 6.48 and 6.46% at ss_hot, and 721.2 and
+  717.8 ns and 7.31 and 7.28% at ss_cold, while a 1.9 ns maximum step on the old netlist moved settling_ns by
+  under 1 ns.
+- Bench lockdet without its read pulse. A 1 ps pulse source put a time point on each reading of near, but the
+  stop 5 ps after each reading already puts one there, and near has long settled by then. Without it the deck
+  takes 12% fewer time points (4981 to 4430 at ff_cold) and 5% fewer Newton iterations. In three pairs of runs
+  side by side at ff_cold (`ngspice -b` on the bench's run.sp with signoff's .spiceinit) it took 23.9 CPU-s on
+  average against 24.9, 4% less. Single runs of the bench at the five corners scattered by more than that with
+  the load of the machine. The cycles, offsets, search and readings are unchanged. in_window_ok, out_of_window_ok
+  and true_lock_ok read 1 at all five corners as before, and window_lead_ps is unchanged. window_lag_ps moved
+  from 400 to 410 ps at ff_cold and from 390 to 400 ps at ss_cold and is unchanged elsewhere, and current_lock_ua
+  and current_error_ua moved by at most 0.3%. That is within the deck's own scatter, since reltol 1.8e-4 and
+  2.2e-4 in place of 2e-4 gave lags of 410 and 400 ps at ff_cold and 410 and 390 ps at ss_cold. With the fault
+  lockdet_detector_on_drive applied, true_lock_ok still reads 0 at tt and ss_cold.
+- Nothing else in bench lockdet can go without weakening a row. Its 21 cycles are two aligned cycles, the four
+  fixed offsets, the aligned cycle after them, six probes a side for a bracket of 40 grid steps and the two
+  cycles without fb. Each costs about the same, mostly in the 2 ns after the ref edge. These were tried at tt and
+  not kept:
+  - reltol 3e-4 and trtol 10 took 19% and 15% fewer time points and moved window_lead_ps from 420 to 410 ps.
+  - fb's fall moved onto ref's took 7% fewer and moved window_lag_ps from 440 to 430 ps.
+  - 1 ns falling edges on ref and fb took 5% fewer time points but only 1 to 3% fewer iterations (also at
+    ff_cold).
+  - A 5 ns maximum step and a 20 ps print step changed no figure and under 1% of the time points.
+  - ngspice does not apply an option changed between a stop and its resume, so the tolerance cannot be coarser in
+    the cycles that read far from the window's edges.
+- KLU in the whole-loop decks. In the ten cycles at ff_cold, ngspice's default solver spent 18 of the transient's
+  88 CPU-s factoring and solving the matrix of some 3200 equations, and KLU 10 of 68, its matrix also loading
+  faster. With `.option klu` in bench loop's loop deck (which the seed deck shares) the transistor run at tt took
+  362 CPU-s against 430, and the ten cycles 59 to 85 CPU-s against 69 to 112. KLU stopped the first ten-cycle run
+  with 'KLU mode cannot create a new element' and then 'out of memory', since a .nodeset needs a matrix entry on
+  its node that KLU's fixed pattern can lack where only voltage sources touch the node (vdd, for one, reaches the
+  blocks only through the supply meters). The seeds now leave out every node that a source of the deck holds
+  (vdd, en, fast, hold, the trim, band and mode bits and refsource), which the sources fix anyway, and the run
+  goes through. The lock gate stepped at cycle 11 as before, the rows held at all five corners, and power_mw at
+  tt stayed 7.270 mW. The other figures moved within the runs' own scatter. To measure that scatter, the tt run
+  was repeated with the default solver and only the shorter nodeset list:
+  - settling_ns 716.4 ns before, 751.2 with the shorter nodeset list alone, 712.9 with KLU
+  - overshoot_pct 9.00, 9.15 and 8.70, spe_ps 36.45, 32.53 and 36.40
+  - settling_error_pct 9.03, 4.05 and 8.30, overshoot_error_pct 2.66, 1.24 and 4.86
+  - in the ten cycles the offsets moved by up to 30 ps against steps of 2 ns (up to 27 ps at ff_cold with the
+    shorter nodeset list alone), and transistor_count_ok and transistor_sign_ok stayed 1.
+- KLU elsewhere. In bench lockdet it took 12 to 17% less CPU time in paired runs of the deck at the five corners
+  on the same time points and Newton iterations, and every figure printed the same to its last digit. With the
+  fault lockdet_detector_on_drive, true_lock_ok still reads 0 at tt. In the stepped oscillator deck it saved
+  about 4% (tuning deck at tt, identical frequencies), and in bench loop's settling run about 5%, so neither was
+  changed. In bench release at ss_hot it took 169 CPU-s against 212 but moved transistor_settling_ns from 2620 to
+  2600 ns (settling_error_pct 3.05 to 3.85%), while a 1.9 ns maximum step left both as they were, so release
+  keeps the default solver. KLU must stay out of decks with .noise (the jitter estimate).
+- The ten cycles' operating point took 8 to 37 CPU-s of each run, through dynamic and then true gmin stepping at
+  ff_cold and ss_cold. Source stepping alone (gminsteps=0) found the same point in 710 Newton iterations against
+  5275 at ff_cold, but failed at ss_cold, where ngspice fell back to a transient operating point that did not end
+  on the running ring. A larger itl1 did not help. The operating point was left as it is.
+- Jobs at once, again. Run one or two at a time here, with other work on the machine, bench loop at tt took 451
+  CPU-s before these cuts, against 17.9 CPU-minutes (1074 s) in CI's run of f5d5421 with four jobs at once and
+  nothing else running, and bench release at ss_hot 541 against 15.7 CPU-minutes (942 s). That is 2.4 and 1.7
+  times, more than the 1.45 that the small oscillator deck gave at four jobs, so the large decks may lose more to
+  sharing the machine. Fewer jobs could save more CPU time than the cuts above, at some cost in wall time. Only a
+  whole CI run can show it, so JOBS was left at four.
