@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy as np
@@ -64,16 +63,7 @@ cw_vbn vbn 0 15f"""
 def opened(netlist_text, device, node):
     """The cpump subcircuit as cpump_open, with the gate of device moved from node to a new port sense, and
     node brought out as a port where it is internal."""
-    match = re.search(r"^\.subckt\s+cpump\s+(.*?)$(.*?)^\.ends\b", netlist_text, re.M | re.S | re.I)
-    if not match:
-        raise MeasureError("the netlist has no cpump subcircuit")
-    ports, body = match.group(1).split(), match.group(2)
-    line = re.search(rf"^{device}\s+(\S+)\s+(\S+)\s", body, re.M)
-    if not line or line.group(2) != node:
-        raise MeasureError(f"{device} in cpump does not have its gate on {node}")
-    body = body[:line.start(2)] + "sense" + body[line.end(2):]
-    extra = ["sense"] + ([node] if node not in ports else [])
-    return f".subckt cpump_open {' '.join(ports + extra)}{body}.ends cpump_open\n", extra
+    return spice.opened(netlist_text, "cpump", device, node)
 
 
 def tag_of(amplifier, vctrl):

@@ -484,6 +484,44 @@ def cycle_charges(time, current, edges, period, lead):
     return np.array(charges)
 
 
+def mean_over_periods(time, value, edges, t_start, t_stop, minimum=4):
+    """Mean of value over the largest even number of whole periods between the edges inside [t_start, t_stop], by
+    the trapezoid rule on the simulator's own points. The prescaler loads alternate ring cycles differently, so
+    only whole pairs count. Returns (mean, number of periods)."""
+    time, value = _waveform(time, value)
+    edges = _array("edges", edges, 0) if np.size(edges) else np.zeros(0)
+    if edges.size > 1:
+        _increasing("edges", edges)
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise MeasureError(f"t_stop ({t_stop:g} s) must be after t_start ({t_start:g} s)")
+    if minimum < 2 or minimum % 2:
+        raise MeasureError(f"minimum must be an even number of periods, got {minimum}")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    count = max(inside.size - 1, 0)
+    count -= count % 2
+    if count < minimum:
+        raise MeasureError(f"{count} whole periods of an even count from {t_start:g} to {t_stop:g} s, at least "
+                           f"{minimum} needed")
+    window_time, window_value = _window(time, value, inside[0], inside[count])
+    return float(np.trapezoid(window_value, window_time) / (inside[count] - inside[0])), count
+
+
+def pair_means(time, value, edges, t_start, t_stop):
+    """Mean of value over each successive pair of whole periods between the edges inside [t_start, t_stop]."""
+    time, value = _waveform(time, value)
+    edges = _array("edges", edges, 0) if np.size(edges) else np.zeros(0)
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges from {t_start:g} to {t_stop:g} s, at least 3 needed for a pair")
+    means = []
+    for first, last in zip(inside[:-2:2], inside[2::2]):
+        window_time, window_value = _window(time, value, first, last)
+        means.append(np.trapezoid(window_value, window_time) / (last - first))
+    return np.array(means)
+
+
 def zero_offset(offsets, charges):
     """Offset at which the line through two (offset, charge) points gives no net charge.
 

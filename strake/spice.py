@@ -45,6 +45,21 @@ def deck(header_path, netlist_path, body, includes=(), title="* strake bench"):
     return "\n".join(lines) + "\n"
 
 
+def opened(netlist_text, cell, device, node):
+    """The subcircuit cell as cell_open, with the gate of device moved from node to a new port sense, and node
+    brought out as a port where it is internal. Returns the text and the ports added."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends\b", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"the netlist has no {cell} subcircuit")
+    ports, body = match.group(1).split(), match.group(2)
+    line = re.search(rf"^{re.escape(device)}\s+(\S+)\s+(\S+)\s", body, re.M)
+    if not line or line.group(2) != node:
+        raise MeasureError(f"{device} in {cell} does not have its gate on {node}")
+    body = body[:line.start(2)] + "sense" + body[line.end(2):]
+    extra = ["sense"] + ([node] if node not in ports else [])
+    return f".subckt {cell}_open {' '.join(ports + extra)}{body}.ends {cell}_open\n", extra
+
+
 def run_deck(deck_text, folder, name, timeout_s=3600):
     """Run folder/name.sp in ngspice batch mode, log to folder/name.log, and return the log text."""
     folder = Path(folder)

@@ -200,6 +200,33 @@ extracted layout.
   faster, 0.749 GHz at ff_hot, so the bank units grew again to 3.45 um. Band 7 then reaches 0.718 GHz at
   ff_hot and band 0 1.187 GHz at ss_hot (`signoff sim signoff/ring.toml ring` at five corners, extracted).
 
+## Oscillator regulator
+
+- vdd_osc settles long after the bias wait. It is within 0.5% of its final value 10.4, 33.5, 30.1, 14.5 and
+  0.67 us after a 10 ns supply ramp at tt, ss_hot, ff_cold, ss_cold and ff_hot, and 31.7, 23.9, 28.4, 51.7 and
+  0 us after a 20 us ramp (benches vreg_startup_fast and vreg_startup_slow, schematic, the ring as a resistor),
+  against 1.28 us. Two slow tails follow the start. At tt on the fast ramp the divider's midpoint fb sits
+  11 mV above half of vdd_osc at 1 us and returns with about 38 us, and vref sits 19.5 mV above vref_t after
+  fast falls and returns with about 17 us, the reference filter's time constant. Both errors are charge that
+  the amplifier's input pair (xa_p and xb_p, w=480 l=0.5 each) couples into these megohm nodes while its tail
+  moves during the start. With the two gates driven from fb and vref through ideal buffers in a scratch copy
+  of the fast-ramp deck at tt, the errors fell to 0.5 and 4 mV and vdd_osc was within 0.4% of final 1 us
+  after the ramp. On the fast ramp vdd_osc also comes up only about 130 ns after fast falls at tt, while
+  the series gate is still slewing, so the tail moves after the reference filter has lost its bypass.
+  Not fixed yet: the regulator is unchanged, and vreg_settle_fast_ramp and vreg_settle_slow_ramp miss at
+  every corner but ff_hot. A divider of far lower resistance, and a reference that stays bypassed until
+  vdd_osc is up, are the candidates.
+- A final value read 3 us after the fast ramp would be 1.4462 V at tt against 1.4304 V after 150 us, 1.1% high,
+  and would hide the tail. The start-up decks run for 150 us and print the drift of their last 10 us, at most
+  0.27 mV (ss_cold).
+- On vdd_osc the prescaler no longer divides by two at the ring's clamped maximum at ff_cold. In bench vreg's
+  load deck (ring extracted, the rest schematic) band 0 with vctrl at vdd runs at 1.99 GHz on 1.43 V, and
+  div2 spans 3 to 15 ring periods in place of 2. At tt (1.47 GHz) and ff_hot (1.72 GHz) it divides by two.
+  Bench divider_speed still feeds the prescaler from vdd (1.89 V at ff_cold), so divider_at_speed does not
+  see it. Not fixed. The load's mean current then varies by 0.69% from one period pair to the next
+  (most_spread_pct), so the conductance read at that point is uncertain (3.16 and 3.56 mS from windows of
+  different lengths), although the regulator's margin moved by only 0.25 degrees between them.
+
 ## Divider
 
 - A plain Johnson counter with mode-selected feedback had parasitic loops (period 3 in mode 01, period 2 in
