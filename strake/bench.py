@@ -15,6 +15,8 @@ from strake.measure import MeasureError, SlowRing
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
 BAND_BITS = ("band2", "band1", "band0")
+# A 0.4 pC pulse into the ring's first stage starts it from its operating point (see the oscillator deck).
+START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
 
 
 @dataclass(frozen=True)
@@ -116,7 +118,7 @@ cload clk_out 0 150f
 * A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
 * let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
-ikick 0 xring.n1 pulse(0 2m 10p 10p 10p 200p 1)
+ikick 0 xring.n1 {kick}
 .tran 5p {stop}n 0 {max_step}p
 .control
 run
@@ -143,7 +145,7 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+    body = OSCILLATOR.format(kick=START_KICK, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
@@ -214,7 +216,7 @@ cload clk_out 0 150f
 * A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
 * let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
-ikick 0 xring.n1 pulse(0 2m 10p 10p 10p 200p 1)
+ikick 0 xring.n1 {kick}
 .tran 5p {stop:.6g} 0 {max_step}p
 .control
 run
@@ -328,7 +330,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    body = STEPPED.format(kick=START_KICK, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)

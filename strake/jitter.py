@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, REF_HZ, bits
+from strake.bench import BAND_BITS, REF_HZ, START_KICK, bits
 from strake.measure import MeasureError
 
 BAND = (10e3, 25e6)
@@ -21,11 +21,6 @@ KICK_CHARGE = 3e-15
 KICK_WIDTH = 10e-12
 START_NS = 6.0
 SNAPSHOTS = 8
-# A 0.4 pC kick starts a ring from its operating point. Forcing a stage node in the operating point instead let
-# Newton settle the V-to-I on a false solution with no current, and a kick of 20 fC left band 0 in a mode of
-# half swing near 1.85 GHz at tt.
-START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
-
 # GATE-LINE STEPS
 PERTURB_CURRENT = 10e-6
 PERTURB_VCTRL = 0.01
@@ -44,6 +39,13 @@ REF_SOURCE_OHMS = 200
 EDGE = 100e-12
 TRIM_RESET = 8
 MODE = {16: 0, 18: 1, 20: 2}
+
+# OPERATING POINT
+# With the ring held or replaced by its load, Newton can settle on a false point: at tt with one stage held
+# near vdd_osc it found the series device off and vdd_osc at -0.13 V. Each such deck seeds the three nodes
+# from the running ring and checks every point it analyses against them.
+OPERATING_NODES = ("vbp", "vbn", "vdd_osc")
+OPERATING_TOLERANCE = 0.03   # share of the running ring's value
 
 COMPONENTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal")
 
@@ -577,6 +579,32 @@ vstep{tag} vdd_osc{tag} held{tag} {step}
 """
 
 
+def operating_seed(figures):
+    """A .nodeset line that starts Newton at the running ring's vbp, vbn and vdd_osc."""
+    return ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES)
+
+
+def operating_echo(tag):
+    """Control lines that solve the operating point and print the three nodes under names ending in tag."""
+    lines = ["op"]
+    for node in OPERATING_NODES:
+        lines += [f"let op_{node}_{tag} = v({node})", f'echo "op_{node}_{tag} = $&op_{node}_{tag}"']
+    return "\n".join(lines)
+
+
+def check_operating(log, figures, tags, what):
+    """Every tagged operating point in log within OPERATING_TOLERANCE of the running ring's nodes in figures."""
+    found = spice.values(log)
+    for tag in tags:
+        for node in OPERATING_NODES:
+            name, expected = f"op_{node}_{tag}", figures[node + "_v"]
+            if name not in found:
+                raise MeasureError(f"{what} printed no {name}")
+            if abs(found[name] - expected) > OPERATING_TOLERANCE * abs(expected):
+                raise MeasureError(f"{what}: {node} is {found[name]:.4f} V at point {tag} against {expected:.4f} V in "
+                                   f"the running ring, a false operating point")
+
+
 def _run(corner, body, name, title):
     deck = spice.deck(corner.header, corner.netlist, body, title=title)
     return spice.run_deck(deck, corner.folder, name)
@@ -737,11 +765,13 @@ def universal_sensitivity(kicks):
     return own_phase, kicks["shifts"] / kicks["charge"]
 
 
-def frozen_noise(corner, band, vctrl, stages, snapshots, gate_lines):
+def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     """.noise of the ring held at each snapshot, as the current into each stage node, and of the gate lines.
 
-    gate_lines: (df/dvbp, df/dvbn, df/dvdd_osc) so that one more analysis reads the V-to-I, regulator and bias
-    noise directly as frequency noise."""
+    figures: what sensitivities() gave, whose df/dvbp, df/dvbn and df/dvdd_osc let one more analysis read the
+    V-to-I, regulator and bias noise directly as frequency noise, and whose vbp, vbn and vdd_osc seed and check
+    the operating point at each snapshot."""
+    gate_lines = (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"], figures["df_dvdd_osc_hz_per_v"])
     count = snapshots.shape[1]
     holds = "\n".join(f"vhold{number} xring.{stage} 0 {snapshots[number, 0]:.5f}\nhsense{number} sense{number} 0 vhold{number} 1"
                       for number, stage in enumerate(stages))
@@ -749,16 +779,19 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, gate_lines):
     for point in range(count):
         for number in range(len(stages)):
             commands.append(f"alter vhold{number} dc={snapshots[number, point]:.5f}")
+        commands.append(operating_echo(f"s{point}"))
         for number in range(len(stages)):
             commands.append(f"noise v(sense{number}) vctrl dec 1 {RING_FREQUENCIES[0]:g} {RING_FREQUENCIES[-1]:g} 1")
             plots.append(f"noise{2 * len(plots) + 1}.all")
     for number in range(len(stages)):
         commands.append(f"alter vhold{number} dc={snapshots[number, 0]:.5f}")
+    commands.append(operating_echo("sensor"))
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
     body = ring_body(band, "vctrl", [""]) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
+{operating_seed(figures)}
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
 * FREQUENCY SENSOR
@@ -772,7 +805,8 @@ option sparse
 write {raw} {' '.join(plots)}
 .endc
 """
-    _run(corner, body, "ring_noise", f"* ring held at {count} points of its cycle, band {band}")
+    log = _run(corner, body, "ring_noise", f"* ring held at {count} points of its cycle, band {band}")
+    check_operating(log, figures, [f"s{point}" for point in range(count)] + ["sensor"], "the held-ring noise deck")
     found = read_raw(raw)
     if len(found) != len(plots):
         raise MeasureError(f"{raw}: {len(found)} noise plots, {len(plots)} expected")
@@ -1069,8 +1103,7 @@ def estimate(corner, band, vctrl, loops, lock_pulse_s, figures=None):
     kicks = impulse_sensitivity(corner, band, vctrl, stages, carrier)
     lap("isf")
     own_phase, per_charge = universal_sensitivity(kicks)
-    plots, sensor = frozen_noise(corner, band, vctrl, stages, kicks["snapshots"],
-                                 (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"], figures["df_dvdd_osc_hz_per_v"]))
+    plots, sensor = frozen_noise(corner, band, vctrl, stages, kicks["snapshots"], figures)
     lap("ring_noise")
     contributions, white, flicker, slope = ring_contributions(plots, stages, kicks["snapshots"].shape[1])
     sensitivity = np.array([periodic_interpolation(own_phase, per_charge, kicks["snapshot_phases"] - kicks["offsets"][node])

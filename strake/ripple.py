@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from strake import measure, spice, supply
+from strake import jitter, measure, spice, supply
 from strake.bench import REF_HZ, bits
 from strake.measure import MeasureError
 
@@ -30,9 +30,10 @@ gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
 cw_vdd_osc vdd_osc 0 50f
+{seed}
 .control
 set num_threads=1
-op
+{operating}
 ac {sweep}
 wrdata {data} v(vdd_osc) v(vbp) v(vbn)
 .endc
@@ -83,16 +84,18 @@ def _complex_columns(path, names):
 def network(corner, vctrl, figures, name="supply_network"):
     """Transfer from vdd to vdd_osc, vbp and vbn at a lock point, with the ring as the load that figures (from
     strake.jitter.sensitivities at the same point) measured. Returns the frequencies and the transfers by node."""
-    for key in ("load_a", "load_s", "vdd_osc_v"):
+    for key in ("load_a", "load_s", "vbp_v", "vbn_v", "vdd_osc_v"):
         if not np.isfinite(figures.get(key, np.nan)):
             raise MeasureError(f"the sensitivity figures hold no {key}")
     if figures["load_a"] <= 0 or figures["load_s"] < 0:
         raise MeasureError(f"a ring drawing {figures['load_a']:g} A with a conductance of {figures['load_s']:g} S is no load")
     data = corner.folder / f"{name}.txt"
     body = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
-                          conductance=figures["load_s"], sweep=SWEEP, data=data)
-    spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),
-                   corner.folder, name)
+                          conductance=figures["load_s"], sweep=SWEEP, data=data,
+                          seed=jitter.operating_seed(figures), operating=jitter.operating_echo("network"))
+    log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),
+                         corner.folder, name)
+    jitter.check_operating(log, figures, ["network"], "the supply network deck")
     return _complex_columns(data, ["vdd_osc", "vbp", "vbn"])
 
 

@@ -406,3 +406,48 @@ def test_sensitivity_integral_follows_the_phase():
     assert jitter.sensitivity_integral(time, [-current], edges, phases, per_charge, [0.0])[-1] == pytest.approx(-delay[-1])
     with pytest.raises(MeasureError, match="2 currents but 1 stage offsets"):
         jitter.sensitivity_integral(time, [current, current], edges, phases, per_charge, [0.0])
+
+
+# OPERATING POINT OF THE HELD AND LOADED DECKS
+
+RUNNING = {"vbp_v": 0.6405, "vbn_v": 0.7513, "vdd_osc_v": 1.4308}
+
+
+def operating_log(tag, vbp, vbn, vdd_osc):
+    return f"op_vbp_{tag} = {vbp}\nop_vbn_{tag} = {vbn}\nop_vdd_osc_{tag} = {vdd_osc}\n"
+
+
+def test_operating_seed_names_the_three_nodes():
+    assert jitter.operating_seed(RUNNING) == ".nodeset v(vbp)=0.64050 v(vbn)=0.75130 v(vdd_osc)=1.43080"
+
+
+def test_operating_echo_prints_each_node_under_its_tag():
+    text = jitter.operating_echo("s3")
+    assert text.splitlines()[0] == "op"
+    for node in ("vbp", "vbn", "vdd_osc"):
+        assert f'echo "op_{node}_s3 = $&op_{node}_s3"' in text
+
+
+def test_operating_points_near_the_running_ring_pass():
+    log = operating_log("s0", 0.6405, 0.7513, 1.4307) + operating_log("s1", 0.6410, 0.7510, 1.4310)
+    jitter.check_operating(log, RUNNING, ["s0", "s1"], "deck")
+
+
+def test_false_operating_point_fails():
+    # the point Newton found at tt with the series device off
+    log = operating_log("s0", 0.6405, 0.7513, 1.4307) + operating_log("s1", -0.0276, 0.1531, -0.1261)
+    with pytest.raises(MeasureError, match="vbp is -0.0276 V at point s1"):
+        jitter.check_operating(log, RUNNING, ["s0", "s1"], "deck")
+
+
+def test_operating_point_off_by_a_tenth_fails_either_way():
+    for scale in (0.9, 1.1):
+        with pytest.raises(MeasureError, match="vdd_osc"):
+            jitter.check_operating(operating_log("s0", 0.6405, 0.7513, 1.4308 * scale), RUNNING, ["s0"], "deck")
+
+
+def test_missing_operating_point_fails():
+    with pytest.raises(MeasureError, match="printed no op_vbp_s1"):
+        jitter.check_operating(operating_log("s0", 0.6405, 0.7513, 1.4307), RUNNING, ["s0", "s1"], "deck")
+    with pytest.raises(MeasureError):
+        jitter.check_operating("op_vbp_s0 = garbled\n", RUNNING, ["s0"], "deck")

@@ -39,12 +39,13 @@ def typical_corner(folder):
     return Corner("tt", 1.8, 25.0, header, netlist, folder)
 
 
-def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kicks):
+def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kicks, level):
     """A ring whose stage nodes get seeded random currents, against a quiet copy in the same run.
 
     Returns the variance of the noisy copy's delay change over one cycle, the growth of the delay's
     variance per cycle, and how the delay's change over each cycle compares with the change that the
-    sensitivity predicts from the currents injected (ratio of their rms and their correlation)."""
+    sensitivity predicts from the currents injected (ratio of their rms and their correlation). Edges are read
+    where the first stage crosses level, half the regulated supply."""
     name = f"noisy_seed{seed}"
     period = 1 / frequency
     step = period / STEPS_PER_CYCLE
@@ -61,7 +62,8 @@ def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kick
 .option seed={seed}
 vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(sources)}
-.ic v(xring.{stages[0]})=0 v(xringn.{stages[0]})=0
+istart 0 xring.{stages[0]} {jitter.START_KICK}
+istartn 0 xringn.{stages[0]} {jitter.START_KICK}
 .save {' '.join(probes)}
 .tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
@@ -73,7 +75,7 @@ wrdata {corner.folder / (name + '.txt')} {' '.join(probes)}
                    corner.folder, name)
     currents = [f"into{number}" for number in range(len(stages))]
     wave = measure.read_wrdata(corner.folder / (name + ".txt"), ["quiet", "noisy", *currents])
-    time, level = wave["time"], corner.vdd / 2
+    time = wave["time"]
     settled = time > START_NS * 1e-9
     quiet = measure.crossings(time[settled], wave["quiet"][settled], level, "rise")
     noisy = measure.crossings(time[settled], wave["noisy"][settled], level, "rise")
@@ -106,8 +108,7 @@ def main():
     kicks = jitter.impulse_sensitivity(corner, arguments.band, arguments.vctrl, stages, frequency)
     phases, per_charge = jitter.universal_sensitivity(kicks)
     rms, mean = jitter.isf_moments(phases, per_charge)
-    plots, _ = jitter.frozen_noise(corner, arguments.band, arguments.vctrl, stages, kicks["snapshots"],
-                                   (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"]))
+    plots, _ = jitter.frozen_noise(corner, arguments.band, arguments.vctrl, stages, kicks["snapshots"], figures)
     contributions, white, flicker, slope = jitter.ring_contributions(plots, stages, kicks["snapshots"].shape[1])
     nodes = np.array([node for _, node in contributions])
     per_node = np.array([white[nodes == node].sum(axis=0).mean() for node in range(len(stages))])
@@ -126,7 +127,7 @@ def main():
     rows = []
     for seed in SEEDS:
         one_cycle, growth, ratio, correlation = noisy_run(corner, arguments.band, arguments.vctrl, stages, frequency, sigmas,
-                                                          seed, arguments.cycles, kicks)
+                                                          seed, arguments.cycles, kicks, figures["vdd_osc_v"] / 2)
         rows.append({"seed": seed, "one_cycle_fs": 1e15 * math.sqrt(one_cycle), "growth_fs": 1e15 * math.sqrt(growth),
                      "one_cycle_ratio": one_cycle / held, "growth_ratio": growth / held,
                      "edge_rms_ratio": ratio, "edge_correlation": correlation})
