@@ -14,7 +14,7 @@ xlockdet vdd vss up dn near lockdet
 * OSCILLATOR
 * The ring, its PMOS starving mirror and the prescaler run from the regulated vdd_osc.
 xvreg vdd vss en fast hold ibase_n ibase_f vdd_osc vreg
-xvtoi vdd vss vdd_osc vctrl ibase_f vbp vbn vtoi
+xvtoi vss vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc vss vbp vbn band2 band1 band0 osc ring
 xoutbuf vdd vss osc clk_out outbuf
 

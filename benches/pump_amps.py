@@ -54,7 +54,7 @@ vcontrol vctrl 0 {vctrl}"""
 
 FILTER = """xlpf vctrl 0 hold lpf
 * The V-to-I is here as vctrl's load. Only its follower's gate reaches vctrl, so its vdd_osc pin is tied to vdd.
-xvtoi vdd 0 vdd vctrl ibase_n vbp vbn vtoi
+xvtoi 0 vdd vctrl ibase_n vbp vbn vtoi
 cw_vctrl vctrl 0 30f
 cw_vbp vbp 0 15f
 cw_vbn vbn 0 15f"""

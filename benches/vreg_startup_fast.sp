@@ -24,7 +24,7 @@ xhold_n hold hold_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 
 * BIAS, REGULATOR AND V-TO-I
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc vmid ibase_f vbp vbn vtoi
+xvtoi 0 vdd_osc vmid ibase_f vbp vbn vtoi
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
 cw_vdd_osc vdd_osc 0 50f

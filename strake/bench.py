@@ -106,7 +106,7 @@ rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
+xvtoi 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES
@@ -202,7 +202,7 @@ rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc vctrl ibase_f vbp vbn vtoi
+xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS

@@ -555,7 +555,7 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 """
 
 OSCILLATOR = """
-xvtoi{tag} vdd 0 vdd_osc{supply} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
+xvtoi{tag} 0 vdd_osc{supply} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd_osc{supply} 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
 xprescaler{tag} vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf

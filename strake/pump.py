@@ -47,7 +47,7 @@ xcpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn 
 vsense vctrl filter 0
 xlpf filter 0 hold lpf
 * The V-to-I is here as vctrl's load. Only its follower's gate reaches vctrl, so its vdd_osc pin is tied to vdd.
-xvtoi vdd 0 vdd vctrl ibase_n vbp vbn vtoi
+xvtoi 0 vdd vctrl ibase_n vbp vbn vtoi
 
 * WIRE LOADS
 cw_fb fb 0 10f

@@ -24,7 +24,7 @@ vfast fast 0 0
 vctrl vctrl 0 {vctrl:.5f}
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
 xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
-xvtoi vdd 0 vdd_osc vctrl ibase_f vbp vbn vtoi
+xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 iring vdd_osc 0 dc {current:.6e}
 gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 cw_ibase ibase_n 0 30f

@@ -85,8 +85,8 @@ def settling_subckt(pll_text, name="pll_settling"):
 
 # PLL WITH A METER ON EVERY SUPPLY
 
-# The ring and the prescaler run from vdd_osc, so their power is the regulator's.
-SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vreg", "vtoi", "outbuf", "counter")
+# The ring, its V-to-I and the prescaler run from vdd_osc, so their power is the regulator's.
+SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vreg", "outbuf", "counter")
 
 
 def meter_name(cell):

@@ -89,7 +89,7 @@ rcasn vcasn vss 1meg
 vregulated vdd_osc vss 1.44
 rfiltered ibase_f vss 1meg
 .ends vreg
-.subckt vtoi vdd vss vdd_osc vctrl ibase_n vbp vbn
+.subckt vtoi vss vdd_osc vctrl ibase_n vbp vbn
 rbp vbp vss 1meg
 rbn vbn vss 1meg
 .ends vtoi
@@ -223,7 +223,7 @@ rbase ibase_n vss 1meg
 vregulated vdd_osc vss 1.44
 rfiltered ibase_f vss 1meg
 .ends vreg
-.subckt vtoi vdd vss vdd_osc vctrl ibase_n vbp vbn
+.subckt vtoi vss vdd_osc vctrl ibase_n vbp vbn
 evbp vbp vss vctrl vss 1
 rbn vbn vss 1meg
 .ends vtoi

@@ -14,7 +14,7 @@ from strake.measure import MeasureError  # noqa: E402
 PERIOD = 20e-9
 STEP_AT = 300e-9
 BEFORE = 12
-BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vtoi": 0.6, "vreg": 0.65, "outbuf": 0.35, "counter": 0.1,
+BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vreg": 1.25, "outbuf": 0.35, "counter": 0.1,
             "lockdet": 0.01}  # 2 mA in all
 
 
@@ -61,7 +61,7 @@ def test_settled_loop(capsys, tmp_path):
     assert result["spe_ps"] == pytest.approx(10, abs=1)
     assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert result["power_vreg_mw"] == pytest.approx(1.17, abs=1e-3)
+    assert result["power_vreg_mw"] == pytest.approx(2.25, abs=1e-3)
     assert result["power_bias_mw"] == pytest.approx(0.09, abs=1e-3)
     assert result["power_blocks_mw"] == pytest.approx(3.6, abs=1e-3)
     assert result["settling_ns"] == pytest.approx(767, rel=0.03)
@@ -280,7 +280,7 @@ def test_ten_cycles_of_a_working_loop(capsys):
     assert printed["transistor_ring_cycles_min"] == printed["transistor_ring_cycles_max"] == 20
     assert printed["transistor_c1_lag_mv"] > 0 > printed["transistor_c1_lead_mv"]
     assert printed["power_mw"] == pytest.approx(7.2, rel=1e-3)
-    assert printed["power_vtoi_mw"] == pytest.approx(2.16, abs=1e-3)
+    assert printed["power_vreg_mw"] == pytest.approx(4.5, abs=1e-3)
     assert printed["power_blocks_mw"] == pytest.approx(7.2, abs=1e-3)
 
 
