@@ -88,15 +88,17 @@ xpass7 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 a
 * Equal halves with equal capacitors across them, so the ratio is one half at every frequency. Their time
 * constant is about 30 us, so while hold is asserted a matched pair of low resistors sets the ratio, and the
 * capacitors follow vdd_osc however the start disturbed them. The two switches sit at the middle node, so
-* they see the same gate drive and their small on resistances match.
+* they see the same gate drive and their small on resistances match. The low resistors are high_po, which
+* has no fitted voltage coefficient: a short xhigh_po's turns its resistance negative past about 40 V, and
+* Newton's gmin stepping settled on such a point (vdd_osc near 0 V) at tt and at ff and 125 C.
 xd_r1 vdd_osc fb vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xd_r2 fb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
 xd_c1 vdd_osc fb sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF
 xd_c2 fb vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xd_r1h vdd_osc pre1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 ; about 11 kOhm
+xd_r1h vdd_osc pre1 vss sky130_fd_pr__res_high_po w=0.35 l=12 ; about 11 kOhm
 xd_s1h pre1 hold fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xd_s2h fb hold pre2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd_r2h pre2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xd_r2h pre2 vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 
 * OUTPUT CAPACITOR
 * About 190 pF of gate capacitance holds vdd_osc above the loop's crossover and against the ring's edges.

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, START_KICK, START_S, bits, corner_from_environment, period_guess
+from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, bits, corner_from_environment, period_guess
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
 
@@ -86,7 +86,8 @@ rtemp temperature 0 1meg
 * The regulator is here for the V-to-I's filtered base current. It drives the typical load on an output of
 * its own, so the source alone feeds vdd_osc.
 xbias vdd 0 vdd fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 vdd fast 0 ibase_n ibase_f vreg_out vreg
+vhold hold 0 {hold}
+xvreg vdd 0 vdd fast hold ibase_n ibase_f vreg_out vreg
 rtypical vreg_out 0 {ohm}
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
@@ -136,7 +137,10 @@ alter vsupply dc = {dropout_vdd:g}
 {dropouts}.endc
 """
 
-SWEEP = """{alter}ac dec 40 1k 10g
+SWEEP = """{alter}op
+let level_{tag}_v = v(vdd_osc)
+echo "level_{tag}_v = $&level_{tag}_v"
+ac dec 40 1k 10g
 let loop = -v(fb)/v(sense)
 wrdata {data} loop
 destroy"""
@@ -279,7 +283,7 @@ def ring_load(corner, tag, band, vctrl, centre):
     data.unlink(missing_ok=True)
     body = LOAD.format(vctrl="{vdd}" if vctrl is None else f"{vctrl:.4f}", bands="\n".join(bits(band, BAND_BITS)),
                        steps=" ".join(f"{time:.6g} {value:.6g}" for time, value in steps), ohm=TYPICAL_OHM,
-                       stop=high[1], data=data, kick=START_KICK)
+                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START)
     where = "vdd" if vctrl is None else f"{vctrl:.2f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring load in band {band} at {where}"),
                    corner.folder, f"load_{tag}")
@@ -312,7 +316,7 @@ def loop(corner, loads, centre):
     for index, tag in enumerate(tags):
         data[tag] = corner.folder / f"loop_{tag}.txt"
         data[tag].unlink(missing_ok=True)
-        sweeps.append(SWEEP.format(alter="" if index == 0 else altered(*sources[tag]), data=data[tag]))
+        sweeps.append(SWEEP.format(alter="" if index == 0 else altered(*sources[tag]), data=data[tag], tag=tag))
 
     # The last load swept is still in place for the first operating point.
     dropouts = [DROPOUT.format(alter="" if tag == tags[-1] else altered(*sources[tag]), tag=tag)
@@ -322,7 +326,9 @@ def loop(corner, loads, centre):
                                 sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD, dropouts="".join(dropouts))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator loop opened at xa_p"),
                          corner.folder, "loop")
-    found = figures(log, [f"{kind}_{tag}_v" for tag in tags for kind in ("dropout", "gs", "st")], "the loop deck")
+    found = figures(log, [f"{kind}_{tag}_v" for tag in tags for kind in ("level", "dropout", "gs", "st")], "the loop deck")
+    for tag in tags:
+        check_level(found[f"level_{tag}_v"], f"the loop deck's point at the {tag} load")
     return {tag: read_response(data[tag]) for tag in tags}, found
 
 

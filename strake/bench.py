@@ -17,6 +17,11 @@ REF_HZ = 50e6
 BAND_BITS = ("band2", "band1", "band0")
 # A 0.4 pC pulse into the ring's first stage starts it from its operating point (see the oscillator deck).
 START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
+# hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
+# divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
+# 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
+# turns its resistance negative.
+HOLD_AT_START = "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
 
 
 @dataclass(frozen=True)
@@ -97,6 +102,7 @@ OSCILLATOR = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
+vhold hold 0 {hold}
 {control}
 {bands}
 
@@ -105,7 +111,7 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
+xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
 xvtoi 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
@@ -145,7 +151,7 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(kick=START_KICK, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
@@ -194,6 +200,7 @@ STEPPED = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
+vhold hold 0 {hold}
 {sources}
 
 * the simulator's own temperature, read back to check the header
@@ -201,7 +208,7 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
+xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
@@ -330,7 +337,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(kick=START_KICK, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)

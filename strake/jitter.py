@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, REF_HZ, START_KICK, bits
+from strake.bench import BAND_BITS, HOLD_AT_START, REF_HZ, START_KICK, bits
 from strake.measure import MeasureError
 
 BAND = (10e3, 25e6)
@@ -546,6 +546,7 @@ SUPPLY = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
+vhold hold 0 {hold}
 {bands}
 """
 
@@ -567,11 +568,11 @@ cload{tag} clk_out{tag} 0 150f
 # The regulator of a copy drives its rings directly, or, where a deck steps the supply, a resistor that draws
 # the ring's current while a controlled source hands its voltage, plus the step, to the rings.
 REGULATED = """
-xvreg{tag} vdd 0 en fast 0 ibase_n{tag} ibase_f{tag} vdd_osc{tag} vreg
+xvreg{tag} vdd 0 en fast hold ibase_n{tag} ibase_f{tag} vdd_osc{tag} vreg
 cw_ibase_f{tag} ibase_f{tag} 0 30f
 """
 STEPPED_SUPPLY = """
-xvreg{tag} vdd 0 en fast 0 ibase_n{tag} ibase_f{tag} vdd_osc_reg{tag} vreg
+xvreg{tag} vdd 0 en fast hold ibase_n{tag} ibase_f{tag} vdd_osc_reg{tag} vreg
 cw_ibase_f{tag} ibase_f{tag} 0 30f
 rring{tag} vdd_osc_reg{tag} 0 700
 eheld{tag} held{tag} 0 vdd_osc_reg{tag} 0 1
@@ -610,11 +611,13 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def ring_body(band, control, tags, shared_bias=False, supply_step=None):
+def ring_body(band, control, tags, shared_bias=False, supply_step=None, transient=True):
     """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias and
     regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
-    regulator's output on its way to the rings, which then see a stiff supply."""
-    text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)))
+    regulator's output on its way to the rings, which then see a stiff supply. A transient deck holds hold
+    high for its operating point and releases it at 1 ns (see strake.bench); a .noise deck keeps it low, as
+    in lock, and seeds its operating point instead."""
+    text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)), hold=HOLD_AT_START if transient else "0")
     for tag in tags[:1] if shared_bias else tags:
         text += BIAS.format(tag=tag)
         if supply_step is None:
@@ -789,7 +792,7 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    body = ring_body(band, "vctrl", [""]) + f"""
+    body = ring_body(band, "vctrl", [""], transient=False) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
 {operating_seed(figures)}
 * STAGES HELD AT A POINT OF THE CYCLE
@@ -923,7 +926,9 @@ cw_dnb dnb 0 5f
 
 DIVIDER = """
 xbiasd vdd 0 en fast ilsbd ibased vcaspd vcasnd vmidd bias
-xvregd vdd 0 en fast 0 ibased ibase_fd vdd_osc vreg
+* the regulator's hold is high for the operating point and falls at 1 ns, as in the oscillator decks
+vholdd holdd 0 """ + HOLD_AT_START + """
+xvregd vdd 0 en fast holdd ibased ibase_fd vdd_osc vreg
 * the ring's tap, an inverter on vdd_osc, turns the clock source into the ring's own swing
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

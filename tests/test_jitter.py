@@ -204,7 +204,8 @@ def test_copies_share_one_bias_only_when_asked():
 
 def test_a_stepped_supply_reaches_the_rings_through_a_stiff_copy():
     body = jitter.ring_body(2, "vctrl", [""], supply_step="pwl(0 0 1n 0.01)")
-    assert "xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc_reg vreg" in body
+    assert "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc_reg vreg" in body
+    assert "vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in body
     assert "eheld held 0 vdd_osc_reg 0 1" in body and "vstep vdd_osc held pwl(0 0 1n 0.01)" in body
     assert "xring vdd_osc 0 " in body and "xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg" not in body
 
@@ -451,3 +452,8 @@ def test_missing_operating_point_fails():
         jitter.check_operating(operating_log("s0", 0.6405, 0.7513, 1.4307), RUNNING, ["s0", "s1"], "deck")
     with pytest.raises(MeasureError):
         jitter.check_operating("op_vbp_s0 = garbled\n", RUNNING, ["s0"], "deck")
+
+
+def test_a_noise_deck_keeps_hold_low():
+    body = jitter.ring_body(2, "vctrl", [""], transient=False)
+    assert "vhold hold 0 0\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body

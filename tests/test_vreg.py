@@ -251,8 +251,8 @@ def test_loop_deck_alters_each_load_in_turn(tmp_path, monkeypatch):
         frequency = np.logspace(3, 10, 281)
         for load, pole in (("least", 100e6), ("most", 30e6)):
             write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, pole))
-        return "\n".join(f"{kind}_{load}_v = {value}" for load, values in (("least", (1.424, 1.2, 0.2)), ("most", (1.423, 1.07, 0.18)))
-                         for kind, value in zip(("dropout", "gs", "st"), values))
+        return "\n".join(f"{kind}_{load}_v = {value}" for load, values in (("least", (1.43, 1.424, 1.2, 0.2)), ("most", (1.43, 1.423, 1.07, 0.18)))
+                         for kind, value in zip(("level", "dropout", "gs", "st"), values))
 
     monkeypatch.setattr(vreg.spice, "run_deck", fake_run)
     loads = {"least": (1.1e-3, 0.9e-3), "most": (2.3e-3, 2.4e-3)}
@@ -280,3 +280,22 @@ def test_level_in_range_passes():
 def test_false_level_fails(volts):
     with pytest.raises(MeasureError, match="false operating point"):
         vreg.check_level(volts, "deck")
+
+
+def test_loop_deck_on_a_false_point_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VREG)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    corner = Corner("ff_hot", 1.8, 125.0, header, netlist, tmp_path)
+
+    def fake_run(deck_text, folder, name):
+        frequency = np.logspace(3, 10, 281)
+        for load in ("least", "most"):
+            write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, 1e8))
+        return "\n".join(f"{kind}_{load}_v = {value}" for load, values in (("least", (1.43, 1.424, 1.2, 0.2)), ("most", (0.0003, 1.423, 1.07, 0.18)))
+                         for kind, value in zip(("level", "dropout", "gs", "st"), values))
+
+    monkeypatch.setattr(vreg.spice, "run_deck", fake_run)
+    with pytest.raises(MeasureError, match="most load: vdd_osc solved to 0.0003 V"):
+        vreg.loop(corner, {"least": (1.1e-3, 0.9e-3), "most": (2.3e-3, 2.4e-3)}, 1.43)
