@@ -4,6 +4,7 @@ import numpy as np
 
 from strake import measure, spice
 from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, bits, corner_from_environment, period_guess
+from strake.jitter import HOLD_RELEASE
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
 
@@ -30,6 +31,7 @@ IMPEDANCE_HZ = 1e6
 REGULATOR = """
 vsupply vdd 0 dc {{vdd}} ac 1
 vfast fast 0 0
+vhold hold 0 dc {{vdd}}
 iprobe 0 vdd_osc dc 0 ac 0
 
 * the simulator's own temperature, read back to check each operating point
@@ -37,13 +39,14 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 vdd fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 vdd fast 0 ibase_n ibase_f vdd_osc vreg
+xvreg vdd 0 vdd fast hold ibase_n ibase_f vdd_osc vreg
 rtypical vdd_osc 0 {ohm}
 cw_vdd_osc vdd_osc 0 50f
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
 
 .control
+{release}
 op
 let vdd_osc_v = v(vdd_osc)
 let temp_c = v(temperature)
@@ -112,9 +115,10 @@ wrdata {data} v(osc) i(vring) v(temperature)
 LOOP = """
 vsupply vdd 0 {{vdd}}
 vfast fast 0 0
+vhold hold 0 dc {{vdd}}
 
 xbias vdd 0 vdd fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 vdd fast 0 ibase_n ibase_f vdd_osc {ports} vreg_open
+xvreg vdd 0 vdd fast hold ibase_n ibase_f vdd_osc {ports} vreg_open
 cw_vdd_osc vdd_osc 0 50f
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
@@ -131,6 +135,7 @@ cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
+{release}
 {sweeps}
 
 alter vsupply dc = {dropout_vdd:g}
@@ -256,7 +261,7 @@ def regulator(corner):
     for path in (rejection, impedance):
         path.unlink(missing_ok=True)
     temperatures = {temperature_tag(temp): temp for temp in TEMPERATURES if temp != corner.temp}
-    body = REGULATOR.format(ohm=TYPICAL_OHM, rejection=rejection, impedance=impedance,
+    body = REGULATOR.format(release=HOLD_RELEASE, ohm=TYPICAL_OHM, rejection=rejection, impedance=impedance,
                             temperatures="".join(AT_TEMPERATURE.format(tag=tag, temp=temp)
                                                  for tag, temp in temperatures.items()))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator with its typical load"),
@@ -322,7 +327,7 @@ def loop(corner, loads, centre):
     dropouts = [DROPOUT.format(alter="" if tag == tags[-1] else altered(*sources[tag]), tag=tag)
                 for tag in reversed(tags)]
     offset, conductance = sources[tags[0]]
-    body = subckt + LOOP.format(ports=" ".join(ports), offset=offset, conductance=conductance,
+    body = subckt + LOOP.format(release=HOLD_RELEASE, ports=" ".join(ports), offset=offset, conductance=conductance,
                                 sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD, dropouts="".join(dropouts))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator loop opened at xa_p"),
                          corner.folder, "loop")

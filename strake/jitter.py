@@ -585,6 +585,11 @@ def operating_seed(figures):
     return ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES)
 
 
+# A deck analysed with hold low first solves its operating point with hold high, where Newton finds the
+# regulator running, and then from there with hold low.
+HOLD_RELEASE = "op\nalter vhold dc=0"
+
+
 def operating_echo(tag):
     """Control lines that solve the operating point and print the three nodes under names ending in tag."""
     lines = ["op"]
@@ -616,8 +621,8 @@ def ring_body(band, control, tags, shared_bias=False, supply_step=None, transien
     regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
     regulator's output on its way to the rings, which then see a stiff supply. A transient deck holds hold
     high for its operating point and releases it at 1 ns (see strake.bench); a .noise deck keeps it low, as
-    in lock, and seeds its operating point instead."""
-    text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)), hold=HOLD_AT_START if transient else "0")
+    in lock: its control solves the operating point with hold high first (HOLD_RELEASE) and releases it."""
+    text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)), hold=HOLD_AT_START if transient else "dc {vdd}")
     for tag in tags[:1] if shared_bias else tags:
         text += BIAS.format(tag=tag)
         if supply_step is None:
@@ -804,6 +809,7 @@ bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn)
 set num_threads=1
 set filetype=ascii
 option sparse
+{HOLD_RELEASE}
 {chr(10).join(commands)}
 write {raw} {' '.join(plots)}
 .endc

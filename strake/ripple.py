@@ -21,9 +21,10 @@ NETWORK = """
 vsupply vdd 0 dc {{vdd}} ac 1
 ven en 0 {{vdd}}
 vfast fast 0 0
+vhold hold 0 dc {{vdd}}
 vctrl vctrl 0 {vctrl:.5f}
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast 0 ibase_n ibase_f vdd_osc vreg
+xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 iring vdd_osc 0 dc {current:.6e}
 gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
@@ -33,6 +34,7 @@ cw_vdd_osc vdd_osc 0 50f
 {seed}
 .control
 set num_threads=1
+{release}
 {operating}
 ac {sweep}
 wrdata {data} v(vdd_osc) v(vbp) v(vbn)
@@ -92,7 +94,8 @@ def network(corner, vctrl, figures, name="supply_network"):
     data = corner.folder / f"{name}.txt"
     body = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
                           conductance=figures["load_s"], sweep=SWEEP, data=data,
-                          seed=jitter.operating_seed(figures), operating=jitter.operating_echo("network"))
+                          seed=jitter.operating_seed(figures), release=jitter.HOLD_RELEASE,
+                          operating=jitter.operating_echo("network"))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),
                          corner.folder, name)
     jitter.check_operating(log, figures, ["network"], "the supply network deck")

@@ -454,6 +454,7 @@ def test_missing_operating_point_fails():
         jitter.check_operating("op_vbp_s0 = garbled\n", RUNNING, ["s0"], "deck")
 
 
-def test_a_noise_deck_keeps_hold_low():
+def test_a_noise_deck_holds_hold_high_until_its_control_releases_it():
     body = jitter.ring_body(2, "vctrl", [""], transient=False)
-    assert "vhold hold 0 0\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
+    assert "vhold hold 0 dc {vdd}\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
+    assert jitter.HOLD_RELEASE.splitlines() == ["op", "alter vhold dc=0"]
