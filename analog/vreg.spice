@@ -72,17 +72,27 @@ xd_p g_s c_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 as=6.96 ad=6.96 p
 xoff g_s en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series device off while en is low
 
 * SERIES DEVICE
-* Long and wide, so it stays saturated with 0.29 V across it at 1.71 V and 125 C. Its output conductance times
-* the regulator's output impedance sets the supply rejection, and its 80 pF gate capacitance to vdd holds its
-* current when vdd moves faster than the slow loop.
-xpass0 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass1 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass2 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass3 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass4 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass5 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass6 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
-xpass7 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=50 as=290 ad=290 ps=2029 pd=2029
+* Sixteen devices of length 1.2 in place of eight of length 2: at half the overdrive the device sits inside
+* saturation with 0.29 V across it at 1.71 V, and its output conductance, which with the regulator's output
+* impedance sets the supply rejection above the slow loop's reach, is a third of what it was. Length 1 gave
+* the same rejection but only 43 degrees of loop margin at ss_cold.
+* The 100 pF gate capacitance to vdd holds the current when vdd moves faster than the slow loop.
+xpass0 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass1 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass2 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass3 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass4 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass5 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass6 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass7 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass8 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass9 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass10 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass11 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass12 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass13 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass14 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
+xpass15 vdd_osc g_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 as=290 ad=290 ps=2029 pd=2029
 
 * DIVIDER
 * Equal halves with equal capacitors across them, so the ratio is one half at every frequency. Their time

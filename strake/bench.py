@@ -22,6 +22,13 @@ START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
 # turns its resistance negative.
 HOLD_AT_START = "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+# The ring runs from a stiff copy of the regulator's output, which a resistor loads with about the ring's
+# current. After a level's step in vctrl or band the regulator takes microseconds, its slow loop's time, to
+# return to its level, far longer than a level lasts, and vdd_osc drifted by 40 mV across the levels at tt.
+# The regulator's own load response is bench vreg's.
+STIFF_SUPPLY = """xvreg vdd 0 en fast hold ibase_n ibase_f vdd_reg vreg
+rreg vdd_reg 0 700
+esupply vdd_osc 0 vdd_reg 0 1"""
 
 
 @dataclass(frozen=True)
@@ -111,7 +118,7 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+{supply}
 xvtoi 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
@@ -151,7 +158,7 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
@@ -208,7 +215,7 @@ btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+{supply}
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
@@ -337,7 +344,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)

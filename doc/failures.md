@@ -202,30 +202,42 @@ extracted layout.
 
 ## Oscillator regulator
 
-- vdd_osc settles long after the bias wait. It is within 0.5% of its final value 10.4, 33.5, 30.1, 14.5 and
-  0.67 us after a 10 ns supply ramp at tt, ss_hot, ff_cold, ss_cold and ff_hot, and 31.7, 23.9, 28.4, 51.7 and
-  0 us after a 20 us ramp (benches vreg_startup_fast and vreg_startup_slow, schematic, the ring as a resistor),
-  against 1.28 us. Two slow tails follow the start. At tt on the fast ramp the divider's midpoint fb sits
-  11 mV above half of vdd_osc at 1 us and returns with about 38 us, and vref sits 19.5 mV above vref_t after
-  fast falls and returns with about 17 us, the reference filter's time constant. Both errors are charge that
-  the amplifier's input pair (xa_p and xb_p, w=480 l=0.5 each) couples into these megohm nodes while its tail
-  moves during the start. With the two gates driven from fb and vref through ideal buffers in a scratch copy
-  of the fast-ramp deck at tt, the errors fell to 0.5 and 4 mV and vdd_osc was within 0.4% of final 1 us
-  after the ramp. On the fast ramp vdd_osc also comes up only about 130 ns after fast falls at tt, while
-  the series gate is still slewing, so the tail moves after the reference filter has lost its bypass.
-  Not fixed yet: the regulator is unchanged, and vreg_settle_fast_ramp and vreg_settle_slow_ramp miss at
-  every corner but ff_hot. A divider of far lower resistance, and a reference that stays bypassed until
-  vdd_osc is up, are the candidates.
-- A final value read 3 us after the fast ramp would be 1.4462 V at tt against 1.4304 V after 150 us, 1.1% high,
-  and would hide the tail. The start-up decks run for 150 us and print the drift of their last 10 us, at most
-  0.27 mV (ss_cold).
-- On vdd_osc the prescaler no longer divides by two at the ring's clamped maximum at ff_cold. In bench vreg's
-  load deck (ring extracted, the rest schematic) band 0 with vctrl at vdd runs at 1.99 GHz on 1.43 V, and
-  div2 spans 3 to 15 ring periods in place of 2. At tt (1.47 GHz) and ff_hot (1.72 GHz) it divides by two.
-  Bench divider_speed still feeds the prescaler from vdd (1.89 V at ff_cold), so divider_at_speed does not
-  see it. Not fixed. The load's mean current then varies by 0.69% from one period pair to the next
-  (most_spread_pct), so the conductance read at that point is uncertain (3.16 and 3.56 mS from windows of
-  different lengths), although the regulator's margin moved by only 0.25 degrees between them.
+- vdd_osc first settled long after the bias wait: 10 to 52 us after the supply ramps (benches vreg_startup_fast
+  and vreg_startup_slow, schematic, the ring as a resistor) against 1.28 us. The amplifier's input pair coupled
+  charge into the megohm divider and the reference filter while its tail moved during the start. Fixed by
+  bypassing both filters and pinning the divider's midpoint through a pair of low resistors while hold is
+  asserted (from reset until the loop closes), a tail mirror of its own, and a slow-loop boost while fast is
+  high. vdd_osc is now within 0.5% of final 330 to 770 ns after the fast ramp at the five corners, and hold's
+  release 1.5 us after the ramp moves it by less than that.
+- The boost switch first sat on the boost's source. As fast fell, its edge reached ibase_n through the boost's
+  gate capacitance and moved the bias current by 4% for microseconds. Fixed by moving the switch to the drain
+  and hanging the tail mirrors on the regulator's own base-current diode.
+- Newton settled on false operating points with vdd_osc near 0 V: at ff and 125 C in the oscillator deck, and
+  at tt in the held-ring noise deck, where the V-to-I then read 12.7 ps of random jitter instead of about 4 ps.
+  In each, a precharge node sat at tens of volts, where a short xhigh_po resistor's fitted voltage coefficient
+  turns its resistance negative. Fixed by making the precharge resistors high_po, which has no such
+  coefficient, by solving every deck's operating point with hold high (filters bypassed) before releasing it,
+  and by seeding vbp, vbn and vdd_osc from the running ring in the held and loaded decks and checking each
+  point against it.
+- A plain ngspice run and a run under signoff can give different operating points, because signoff's start-up
+  file sets ngbehavior=hsa. Scratch decks must use the same start-up file.
+- With the V-to-I collecting its current on vdd, the supply ripple at tt came to 13.0 ps at N = 16 (bench
+  model, schematic). A ripple on vdd reached vbn through the vdd-side mirror: capacitive current from its
+  diode's gate node to ground and the cascode's imperfect tracking. Cascoding the copy from a local diode,
+  a shorter clamp cascode and a capacitor on the cascode gate each took off 10 to 50% at 3.5 MHz (scratch
+  .ac). Fixed by moving the collector diode, its copy and the PMOS line's diode onto vdd_osc, with no cascode,
+  so that vdd reaches the ring only through the regulator: 5.6 to 6.3 ps at tt.
+- At ss_hot the supply ripple then came to 41 ps at N = 20 (bench model, schematic). At 1.71 V the series
+  device had only 38 mV beyond its saturation voltage, so its output conductance was 8% of its
+  transconductance, and above the slow loop's reach that conductance times the regulator's output
+  impedance passed vdd on: 26 dB of rejection at 2.2 MHz. Attempts, each in a scratch .ac of the supply
+  network at ss_hot, N = 16 (vdd_osc per volt of vdd at 2.2 MHz, 0.051 before):
+  - twice the shunt current, for a lower output impedance: 0.057, worse, since the series device carries more
+  - twelve or sixteen series devices of length 2: 0.041 and 0.037
+  - vdd_osc 41 mV or 80 mV lower: 0.029 and 0.019, but the second leaves the ss_hot ring at 1.055 GHz
+  - length 1, 0.75 or 0.5: 0.015, 0.013 and 0.011, but the loop margin fell to 33 and 19 degrees at ss_cold
+  - sixteen devices of length 1 with vdd_osc 41 mV lower: 0.015 and 12.8 ps at ss_hot, with 43 degrees at
+    ss_cold; sixteen of length 1.2 kept the rejection and 48 degrees, and is the design.
 
 ## Divider
 
