@@ -586,8 +586,9 @@ def operating_seed(figures):
 
 
 # A deck analysed with hold low first solves its operating point with hold high, where Newton finds the
-# regulator running, and then from there with hold low.
-HOLD_RELEASE = "op\nalter vhold dc=0"
+# regulator running, and then from there with hold low. Every op plot is destroyed once read, because ngspice
+# numbers a noise plot after the plots that exist, and the noise deck writes its plots by name.
+HOLD_RELEASE = "op\ndestroy\nalter vhold dc=0"
 
 
 def operating_echo(tag):
@@ -595,7 +596,7 @@ def operating_echo(tag):
     lines = ["op"]
     for node in OPERATING_NODES:
         lines += [f"let op_{node}_{tag} = v({node})", f'echo "op_{node}_{tag} = $&op_{node}_{tag}"']
-    return "\n".join(lines)
+    return "\n".join(lines + ["destroy"])
 
 
 def check_operating(log, figures, tags, what):

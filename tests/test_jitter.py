@@ -424,7 +424,7 @@ def test_operating_seed_names_the_three_nodes():
 
 def test_operating_echo_prints_each_node_under_its_tag():
     text = jitter.operating_echo("s3")
-    assert text.splitlines()[0] == "op"
+    assert text.splitlines()[0] == "op" and text.splitlines()[-1] == "destroy"
     for node in ("vbp", "vbn", "vdd_osc"):
         assert f'echo "op_{node}_s3 = $&op_{node}_s3"' in text
 
@@ -457,4 +457,4 @@ def test_missing_operating_point_fails():
 def test_a_noise_deck_holds_hold_high_until_its_control_releases_it():
     body = jitter.ring_body(2, "vctrl", [""], transient=False)
     assert "vhold hold 0 dc {vdd}\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
-    assert jitter.HOLD_RELEASE.splitlines() == ["op", "alter vhold dc=0"]
+    assert jitter.HOLD_RELEASE.splitlines() == ["op", "destroy", "alter vhold dc=0"]
