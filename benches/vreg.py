@@ -4,7 +4,7 @@ import numpy as np
 
 from strake import measure, spice
 from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, bits, corner_from_environment, period_guess
-from strake.jitter import HOLD_RELEASE
+from strake.jitter import hold_low, operating_seed
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
 
@@ -44,9 +44,9 @@ rtypical vdd_osc 0 {ohm}
 cw_vdd_osc vdd_osc 0 50f
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
-
+"""
+REGULATOR_CONTROL = """{seed}
 .control
-{release}
 op
 let vdd_osc_v = v(vdd_osc)
 let temp_c = v(temperature)
@@ -133,9 +133,9 @@ gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 lbreak fb sense 1e9
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
-
+"""
+LOOP_CONTROL = """{seed}
 .control
-{release}
 {sweeps}
 
 alter vsupply dc = {dropout_vdd:g}
@@ -261,9 +261,11 @@ def regulator(corner):
     for path in (rejection, impedance):
         path.unlink(missing_ok=True)
     temperatures = {temperature_tag(temp): temp for temp in TEMPERATURES if temp != corner.temp}
-    body = REGULATOR.format(release=HOLD_RELEASE, ohm=TYPICAL_OHM, rejection=rejection, impedance=impedance,
-                            temperatures="".join(AT_TEMPERATURE.format(tag=tag, temp=temp)
-                                                 for tag, temp in temperatures.items()))
+    high = REGULATOR.format(ohm=TYPICAL_OHM)
+    seed = operating_seed(corner, high, "regulator_seed", "* regulator with its typical load, hold high for the seeds")
+    body = hold_low(high) + REGULATOR_CONTROL.format(seed=seed, rejection=rejection, impedance=impedance,
+                                                     temperatures="".join(AT_TEMPERATURE.format(tag=tag, temp=temp)
+                                                                          for tag, temp in temperatures.items()))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator with its typical load"),
                          corner.folder, "regulator")
     names = ["vdd_osc_v", "temp_c"] + [name for tag in temperatures for name in (f"vdd_osc_{tag}_v", f"temp_{tag}_c")]
@@ -327,8 +329,10 @@ def loop(corner, loads, centre):
     dropouts = [DROPOUT.format(alter="" if tag == tags[-1] else altered(*sources[tag]), tag=tag)
                 for tag in reversed(tags)]
     offset, conductance = sources[tags[0]]
-    body = subckt + LOOP.format(release=HOLD_RELEASE, ports=" ".join(ports), offset=offset, conductance=conductance,
-                                sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD, dropouts="".join(dropouts))
+    high = subckt + LOOP.format(ports=" ".join(ports), offset=offset, conductance=conductance)
+    seed = operating_seed(corner, high, "loop_seed", "* regulator loop, hold high for the seeds")
+    body = hold_low(high) + LOOP_CONTROL.format(seed=seed, sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD,
+                                                dropouts="".join(dropouts))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator loop opened at xa_p"),
                          corner.folder, "loop")
     found = figures(log, [f"{kind}_{tag}_v" for tag in tags for kind in ("level", "dropout", "gs", "st")], "the loop deck")

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -42,8 +43,8 @@ MODE = {16: 0, 18: 1, 20: 2}
 
 # OPERATING POINT
 # With the ring held or replaced by its load, Newton can settle on a false point: at tt with one stage held
-# near vdd_osc it found the series device off and vdd_osc at -0.13 V. Each such deck seeds the three nodes
-# from the running ring and checks every point it analyses against them.
+# near vdd_osc it found the series device off and vdd_osc at -0.13 V. Each such deck seeds every node from a
+# deck of its own with hold high and checks every point it analyses against the running ring.
 OPERATING_NODES = ("vbp", "vbn", "vdd_osc")
 OPERATING_TOLERANCE = 0.03   # share of the running ring's value
 
@@ -580,15 +581,55 @@ vstep{tag} vdd_osc{tag} held{tag} {step}
 """
 
 
-def operating_seed(figures):
-    """A .nodeset line that starts Newton at the running ring's vbp, vbn and vdd_osc."""
-    return ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES)
+def source_nodes(body):
+    """Nodes that a voltage source, controlled source or behavioural voltage source of body holds."""
+    held = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0].lower() in "vehb" and not (words[0][0].lower() == "b" and "i=" in line.replace(" ", "")):
+            held.update(node for node in words[1:3] if node != "0")
+    return held
 
 
-# A deck analysed with hold low first solves its operating point with hold high, where Newton finds the
-# regulator running, and then from there with hold low. Every op plot is destroyed once read, because ngspice
-# numbers a noise plot after the plots that exist, and the noise deck writes its plots by name.
-HOLD_RELEASE = "op\ndestroy\nalter vhold dc=0"
+def node_voltages(log):
+    """Node voltages from the "print all" of an operating point: every "name = value" line whose name is no
+    branch current or device-internal node."""
+    voltages = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*) = (\S+)\s*$", line)
+        if not match or "#" in match.group(1):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"the operating point holds {match.group(1)} = {match.group(2)}")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise MeasureError("the operating point printed no node voltage")
+    return voltages
+
+
+def operating_seed(corner, high, name, title):
+    """A .nodeset line of every node at the operating point of body text high, which holds hold high and is
+    solved in a deck of its own. Newton finds the regulator running there, and from these seeds it converges
+    directly with hold low, as in lock. With hold low alone, or after an alter of hold, it fell back on gmin
+    stepping and settled on false points (vdd_osc near 0 V, or vbp at 0.2 V at ff and -40 C)."""
+    if not re.search(r"^vhold hold 0 dc \{vdd\}$", high, re.M):
+        raise MeasureError(f"{name}: the seed deck does not hold hold high")
+    log = _run(corner, high + "\n.control\nset num_threads=1\nop\nprint all\n.endc\n", name, title)
+    held = source_nodes(high)
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in node_voltages(log).items()
+                                  if node not in held and node != "temperature")
+
+
+def hold_low(high):
+    """Body text high with hold driven low."""
+    low, count = re.subn(r"^vhold hold 0 dc \{vdd\}$", "vhold hold 0 dc 0", high, flags=re.M)
+    if count != 1:
+        raise MeasureError("the deck holds no single hold source at {vdd}")
+    return low
 
 
 def operating_echo(tag):
@@ -621,8 +662,8 @@ def ring_body(band, control, tags, shared_bias=False, supply_step=None, transien
     """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias and
     regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
     regulator's output on its way to the rings, which then see a stiff supply. A transient deck holds hold
-    high for its operating point and releases it at 1 ns (see strake.bench); a .noise deck keeps it low, as
-    in lock: its control solves the operating point with hold high first (HOLD_RELEASE) and releases it."""
+    high for its operating point and releases it at 1 ns (see strake.bench); otherwise hold is high, for the
+    seed deck of operating_seed, and hold_low turns it low, as in lock."""
     text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)), hold=HOLD_AT_START if transient else "dc {vdd}")
     for tag in tags[:1] if shared_bias else tags:
         text += BIAS.format(tag=tag)
@@ -778,8 +819,8 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     """.noise of the ring held at each snapshot, as the current into each stage node, and of the gate lines.
 
     figures: what sensitivities() gave, whose df/dvbp, df/dvbn and df/dvdd_osc let one more analysis read the
-    V-to-I, regulator and bias noise directly as frequency noise, and whose vbp, vbn and vdd_osc seed and check
-    the operating point at each snapshot."""
+    V-to-I, regulator and bias noise directly as frequency noise, and whose vbp, vbn and vdd_osc check the
+    operating point at each snapshot."""
     gate_lines = (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"], figures["df_dvdd_osc_hz_per_v"])
     count = snapshots.shape[1]
     holds = "\n".join(f"vhold{number} xring.{stage} 0 {snapshots[number, 0]:.5f}\nhsense{number} sense{number} 0 vhold{number} 1"
@@ -798,19 +839,20 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    body = ring_body(band, "vctrl", [""], transient=False) + f"""
+    high = ring_body(band, "vctrl", [""], transient=False) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
-{operating_seed(figures)}
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
 * FREQUENCY SENSOR
 * Reads the gate lines' and the supply's noise as frequency noise with the measured sensitivities, in Hz per V.
 bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn) + {gate_lines[2]:.6e} * v(vdd_osc)
+"""
+    seed = operating_seed(corner, high, "ring_noise_seed", f"* ring held, band {band}, hold high for the seeds")
+    body = hold_low(high) + f"""{seed}
 .control
 set num_threads=1
 set filetype=ascii
 option sparse
-{HOLD_RELEASE}
 {chr(10).join(commands)}
 write {raw} {' '.join(plots)}
 .endc

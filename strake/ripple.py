@@ -31,10 +31,10 @@ gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
 cw_vdd_osc vdd_osc 0 50f
-{seed}
+"""
+NETWORK_CONTROL = """{seed}
 .control
 set num_threads=1
-{release}
 {operating}
 ac {sweep}
 wrdata {data} v(vdd_osc) v(vbp) v(vbn)
@@ -92,10 +92,11 @@ def network(corner, vctrl, figures, name="supply_network"):
     if figures["load_a"] <= 0 or figures["load_s"] < 0:
         raise MeasureError(f"a ring drawing {figures['load_a']:g} A with a conductance of {figures['load_s']:g} S is no load")
     data = corner.folder / f"{name}.txt"
-    body = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
-                          conductance=figures["load_s"], sweep=SWEEP, data=data,
-                          seed=jitter.operating_seed(figures), release=jitter.HOLD_RELEASE,
-                          operating=jitter.operating_echo("network"))
+    high = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
+                          conductance=figures["load_s"])
+    seed = jitter.operating_seed(corner, high, f"{name}_seed", f"* supply network at {vctrl:.3f} V, hold high for the seeds")
+    body = jitter.hold_low(high) + NETWORK_CONTROL.format(seed=seed, operating=jitter.operating_echo("network"),
+                                                          sweep=SWEEP, data=data)
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),
                          corner.folder, name)
     jitter.check_operating(log, figures, ["network"], "the supply network deck")

@@ -418,8 +418,68 @@ def operating_log(tag, vbp, vbn, vdd_osc):
     return f"op_vbp_{tag} = {vbp}\nop_vbn_{tag} = {vbn}\nop_vdd_osc_{tag} = {vdd_osc}\n"
 
 
-def test_operating_seed_names_the_three_nodes():
-    assert jitter.operating_seed(RUNNING) == ".nodeset v(vbp)=0.64050 v(vbn)=0.75130 v(vdd_osc)=1.43080"
+SEED_BODY = """vsupply vdd 0 {vdd}
+vhold hold 0 dc {vdd}
+vctrl vctrl 0 dc 0.9 ac 1
+bsensor fsense 0 v = 2 * v(vbn)
+btemp temperature 0 v=temper
+bload out 0 i = 1m * v(vbn)
+xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+"""
+SEED_LOG = """vdd = 1.8
+hold = 1.8
+vctrl = 0.9
+fsense = 1.5
+temperature = 25
+vdd_osc = 1.4308
+xvreg.fb = 0.7154
+out = 0.2
+m.xvreg.xa_p.msky130_fd_pr__pfet_01v8_lvt#body = 1.8
+vsupply#branch = -0.002
+"""
+
+
+def test_source_nodes_are_those_a_source_holds():
+    assert jitter.source_nodes(SEED_BODY) == {"vdd", "hold", "vctrl", "fsense", "temperature"}
+
+
+def test_node_voltages_leave_out_branches_and_device_nodes():
+    voltages = jitter.node_voltages(SEED_LOG)
+    assert voltages["vdd_osc"] == 1.4308 and voltages["xvreg.fb"] == 0.7154
+    assert not any("#" in name for name in voltages)
+
+
+def test_node_voltages_of_an_empty_or_garbled_log_fail():
+    with pytest.raises(MeasureError, match="no node voltage"):
+        jitter.node_voltages("Doing analysis at TEMP = 25\n")
+    with pytest.raises(MeasureError, match="holds vdd_osc"):
+        jitter.node_voltages("vdd_osc = nan\n")
+
+
+def test_seed_deck_seeds_every_free_node(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text("")
+    from strake.bench import Corner
+    corner = Corner("tt", 1.8, 25.0, header, netlist, tmp_path)
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        return SEED_LOG
+
+    monkeypatch.setattr(jitter.spice, "run_deck", fake_run)
+    seed = jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds")
+    assert seed == ".nodeset v(vdd_osc)=1.4308 v(xvreg.fb)=0.7154 v(out)=0.2"
+    assert "op\nprint all" in decks[0]
+    with pytest.raises(MeasureError, match="does not hold hold high"):
+        jitter.operating_seed(corner, jitter.hold_low(SEED_BODY), "seed", "* seeds")
+
+
+def test_hold_low_turns_the_one_hold_source_low():
+    assert "vhold hold 0 dc 0\n" in jitter.hold_low(SEED_BODY)
+    with pytest.raises(MeasureError):
+        jitter.hold_low("vsupply vdd 0 {vdd}\n")
 
 
 def test_operating_echo_prints_each_node_under_its_tag():
@@ -454,7 +514,6 @@ def test_missing_operating_point_fails():
         jitter.check_operating("op_vbp_s0 = garbled\n", RUNNING, ["s0"], "deck")
 
 
-def test_a_noise_deck_holds_hold_high_until_its_control_releases_it():
+def test_a_noise_deck_body_holds_hold_high_for_its_seeds():
     body = jitter.ring_body(2, "vctrl", [""], transient=False)
     assert "vhold hold 0 dc {vdd}\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
-    assert jitter.HOLD_RELEASE.splitlines() == ["op", "destroy", "alter vhold dc=0"]

@@ -248,6 +248,8 @@ def test_loop_deck_alters_each_load_in_turn(tmp_path, monkeypatch):
 
     def fake_run(deck_text, folder, name):
         decks.append(deck_text)
+        if name.endswith("_seed"):
+            return "vdd_osc = 1.43\nxvreg.fb = 0.715\nvdd = 1.8\nvinject#branch = 0\n"
         frequency = np.logspace(3, 10, 281)
         for load, pole in (("least", 100e6), ("most", 30e6)):
             write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, pole))
@@ -257,7 +259,9 @@ def test_loop_deck_alters_each_load_in_turn(tmp_path, monkeypatch):
     monkeypatch.setattr(vreg.spice, "run_deck", fake_run)
     loads = {"least": (1.1e-3, 0.9e-3), "most": (2.3e-3, 2.4e-3)}
     ratios, found = vreg.loop(corner, loads, 1.43)
-    deck = decks[0]
+    seed, deck = decks
+    assert "vhold hold 0 dc {vdd}" in seed and "print all" in seed
+    assert "vhold hold 0 dc 0" in deck and ".nodeset v(vdd_osc)=1.43 v(xvreg.fb)=0.715\n" in deck
     assert "iring vdd_osc 0 dc {:.6e}".format(1.1e-3 - 0.9e-3 * 1.43) in deck
     assert "gring vdd_osc 0 vdd_osc 0 {:.6e}".format(0.9e-3) in deck
     control = deck[deck.index(".control"):]
@@ -290,6 +294,8 @@ def test_loop_deck_on_a_false_point_fails(tmp_path, monkeypatch):
     corner = Corner("ff_hot", 1.8, 125.0, header, netlist, tmp_path)
 
     def fake_run(deck_text, folder, name):
+        if name.endswith("_seed"):
+            return "vdd_osc = 1.43\n"
         frequency = np.logspace(3, 10, 281)
         for load in ("least", "most"):
             write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, 1e8))
