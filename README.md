@@ -348,16 +348,18 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
+the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vreg, outbuf and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
-must make its row fail:
+must make its row fail. The two regulator faults are judged by a run of bench model at tt alone, since the
+supply-ripple row is still missed at ss_hot and ss_cold:
 
 | fault | patch | row that must fail |
 |---|---|---|
-| base-current filter's bypass switch gated by en, not fast | ibase_filter_switch_on_en.patch | random_jitter |
+| regulator's reference divider on vdd, a fixed fraction of vdd as vmid would be | vref_from_vdd_fraction.patch | supply_ripple, at tt |
+| regulator's base-current filter bypass gated by en, not hold | vreg_base_filter_switch_on_en.patch | supply_ripple, at tt |
 | start-up device pulling on the wrong core node | startup_pull_on_core_b.patch | bias_start_dc |
 | fb counter cleared from the fb domain | fb_count_clear_on_fb.patch | logic_bench |
 | pump's dummy switch on the wrong phase | dummy_switch_phase.patch | pump_systematic_offset |
