@@ -102,15 +102,15 @@ def test_power_by_block_reads_the_loop_log_and_says_when_absent(tmp_path):
     total, blocks = datasheet.block_power(tmp_path)
     assert total == 7.196 and set(blocks.values()) == {None}
     text = datasheet.power_table(total, blocks)
-    assert "| ring | no figure |" in text and "no figure for any single block" in text
+    assert "| vreg, with the ring, V-to-I and prescaler on vdd_osc | no figure |" in text and "no figure for any single block" in text
 
 
 def test_power_by_block_known_answer(tmp_path):
     lines = [f"power_{block}_mw = {index + 1}\n" for index, block in enumerate(datasheet.BLOCKS)]
     write_log(tmp_path, "loop", "tt", "power_mw = 36.5\n" + "".join(lines))
     total, blocks = datasheet.block_power(tmp_path)
-    assert blocks["bias"] == 1 and blocks["counter"] == 8 and blocks["lockdet"] == 9
-    assert "add up to 45 mW" in datasheet.power_table(total, blocks)
+    assert blocks["bias"] == 1 and blocks["vreg"] == 4 and blocks["counter"] == 6 and blocks["lockdet"] == 7
+    assert "add up to 28 mW" in datasheet.power_table(total, blocks)
 
 
 @pytest.mark.parametrize("text", ["power_mw = nan\n", "locked = 1\n"])

@@ -17,7 +17,7 @@ from strake import spice  # noqa: E402
 from strake.measure import MeasureError  # noqa: E402
 from tools import results_table  # noqa: E402
 
-BLOCKS = ("bias", "pfd", "cpump", "vtoi", "ring", "outbuf", "prescaler", "counter", "lockdet")
+BLOCKS = ("bias", "pfd", "cpump", "vreg", "outbuf", "counter", "lockdet")
 DIVIDES = (16, 18, 20)
 REF_NS = 20.0
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -359,7 +359,8 @@ def lock_table(times):
 
 def power_table(total, blocks):
     lines = ["| block | mW |", "|---|---|"]
-    lines += [f"| {block} | {number(value)} |" for block, value in blocks.items()]
+    lines += [f"| {'vreg, with the ring, V-to-I and prescaler on vdd_osc' if block == 'vreg' else block} | {number(value)} |"
+              for block, value in blocks.items()]
     lines.append(f"| whole macro (power_mw) | {number(total)} |")
     text = "\n".join(lines)
     absent = [block for block, value in blocks.items() if value is None]

@@ -8,20 +8,24 @@ temperature end still locks at the other. The charge pump is a cascoded current-
 steering into a dummy node held at vctrl, and a replica branch that matches up to down at the present vctrl. A
 4-bit trim of the pump current holds bandwidth and damping as the oscillator's gain moves with band, N and
 corner. A small controller clocked by the reference starts the bias, searches the band, loads the trim from a
-table and watches lock. The ring is drawn, and every figure that involves it comes from its extracted layout.
+table and watches lock. The ring, its V-to-I and the prescaler run from vdd_osc, about 1.43 V from a shunt
+regulator of their own whose reference is flat over temperature and independent of vdd, so that a ripple on
+vdd reaches the output only through the regulator's rejection. The ring is drawn, and every figure that
+involves it comes from its extracted layout.
 
 ```
  ref ──►┌─────┐ up/dn ┌────────┐ vctrl ┌─────┐  ┌──────┐ vbp,vbn ┌────────────────┐  ┌────────┐
         │ pfd ├──────►│ cpump  ├───┬──►│ lpf │  │ vtoi ├────────►│ ring, 3 stages ├─►│ outbuf ├─► clk_out
  fb ───►└─────┘       │replica │   └───┴─────┴─►│      │         │ 3-bit MIM bank │  └────────┘   150 fF
   ▲                   │ dummy  │◄─ trim[3:0]    └──▲───┘         └───────┬────────┘
-  │                   └──▲─────┘◄─ hold          ibase_n                 │ band[2:0]
+  │                   └──▲─────┘◄─ hold          ibase_f                 │ band[2:0]
   │  ┌─────────┐  ┌──────┴──┐                          ┌─────────────┐  │
   └──┤ counter │◄─┤  bias   │◄─ en, fast               │ prescaler/2 │◄─┘
      │ 8/9/10  │◄─┼─────────┼──────────────────────────┤    TSPC     │
      └─────────┘  └─────────┘                          └─────────────┘
         mode[1:0]
 
+ vdd ──► vreg ──► vdd_osc (vtoi, ring, prescaler)    ibase_n ──► vreg ──► ibase_f ──► vtoi
  up, dn ──► lockdet ──► near
  ref, fb ──► strake_ctrl (RTL) ──► en, fast, hold, band[2:0], trim[3:0], mode[1:0], registers
 ```
@@ -143,8 +147,9 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | pfd | vdd vss ref fb up upb dn dnb | tristate PFD of static resettable flip-flops, matched complementary outputs |
 | cpump | vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl | cascoded steering pump, Icp = I_LSB·(8 + trim), dummy-node buffer, replica amplifier, vmid buffer for hold that drives the whole filter |
 | lpf | vctrl vss hold | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across, an lvt NMOS switch across the resistor while hold is asserted, so that C1 is parked at vmid with vctrl |
-| vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
-| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
+| vtoi | vss vdd_osc vctrl ibase_n vbp vbn | 16 long lvt base units on the regulator's filtered base line (about 280 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a wide collector diode on vdd_osc whose level clamps the current above vctrl = 1.2 V, starving-gate mirrors into the ring of 1:2.5 (PMOS) and 1:1.25 (NMOS), every mirror on vdd_osc |
+| vreg | vdd vss en fast hold ibase_n ibase_f vdd_osc | shunt regulator for the oscillator at twice a 0.71 V reference (vdd_osc near 1.43 V): an lvt diode at the bias core's current density, flat over temperature, a fast PMOS-input amplifier driving an NMOS shunt, a slow loop that sets sixteen lvt series devices so the shunt keeps its share, a compensated 1:1 divider, about 190 pF on vdd_osc; 10 kHz filters on the reference and on the V-to-I's base line (ibase_f), bypassed and the divider pinned while hold is asserted |
+| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages on vdd_osc (its vdd pin) with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
 | prescaler | vdd vss clk out | TSPC divide-by-2 |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
 | outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |

@@ -9,7 +9,8 @@ whose parameters are fitted to the circuits at each corner.
 
 The charge pump is a cascoded current-mirror pump with current steering into a dummy node held at vctrl, and a
 replica branch that matches up to down at the present vctrl. The oscillator is a three-stage current-starved
-ring with a 3-bit MIM bank on each stage, so it has eight overlapping bands. After reset the controller starts
+ring with a 3-bit MIM bank on each stage, so it has eight overlapping bands. The ring, its V-to-I and the
+prescaler run from vdd_osc, about 1.43 V from a shunt regulator of their own. After reset the controller starts
 the bias, searches the band with the loop held, loads a 4-bit pump trim for the band and N from a table, and
 then watches lock.
 
@@ -18,13 +19,14 @@ then watches lock.
         │ pfd ├──────►│ cpump  ├───┬──►│ lpf │  │ vtoi ├────────►│ ring, 3 stages ├─►│ outbuf ├─► clk_out
  fb ───►└─────┘       │replica │   └───┴─────┴─►│      │         │ 3-bit MIM bank │  └────────┘   150 fF
   ▲                   │ dummy  │◄─ trim[3:0]    └──▲───┘         └───────┬────────┘
-  │                   └──▲─────┘◄─ hold          ibase_n                 │ band[2:0]
+  │                   └──▲─────┘◄─ hold          ibase_f                 │ band[2:0]
   │  ┌─────────┐  ┌──────┴──┐                          ┌─────────────┐  │
   └──┤ counter │◄─┤  bias   │◄─ en, fast               │ prescaler/2 │◄─┘
      │ 8/9/10  │◄─┼─────────┼──────────────────────────┤    TSPC     │
      └─────────┘  └─────────┘                          └─────────────┘
         mode[1:0]
 
+ vdd ──► vreg ──► vdd_osc (vtoi, ring, prescaler)    ibase_n ──► vreg ──► ibase_f ──► vtoi
  ref, fb ──► strake_ctrl (RTL) ──► en, fast, hold, band[2:0], trim[3:0], mode[1:0], registers
 ```
 
