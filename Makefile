@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings release-corners crossings crossings-doc
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check flicker-check jitter-corners ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings release-corners crossings crossings-doc
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -43,6 +43,33 @@ phase-noise: deps layout
 # SECOND-METHOD JITTER CHECK, OUTSIDE CI
 jitter-check: deps layout
 	$(PYTHON) tools/jitter_check.py
+
+# FLICKER PATH CHECK AT TYPICAL, OUTSIDE CI
+# The estimate's five largest flicker sources at the frequency sensor, each as a current across its channel in
+# the running ring, from a copy of the configuration with a bench of its own. The table goes to the run folder's
+# flicker_check.md.
+FLICKER_RUNS = build/flicker_check
+
+flicker-check: deps layout
+	$(PYTHON) tools/bench_config.py signoff/strake.toml $(FLICKER_RUNS)/strake.toml --name flicker_check --like model \
+	  --command "PYTHONPATH=. python3 -u tools/flicker_check.py" --minutes 60
+	signoff sim $(FLICKER_RUNS)/strake.toml flicker_check --corner tt --out $(FLICKER_RUNS)/sim
+	@cat $(FLICKER_RUNS)/sim/spec/flicker_check/tt/flicker_check.md
+
+# RANDOM JITTER AT SS_HOT AND FF_COLD, OUTSIDE CI
+# Bench model estimates the jitter at tt alone. A copy of the configuration holds bench jitter_corner, which fits
+# the model and runs the same estimate at its corner. Both corners run side by side, each in its own folder, and
+# their table goes to $(JITTER_RUNS)/jitter_corners.md.
+JITTER_RUNS = build/jitter_corners
+JITTER_CORNERS = ss_hot ff_cold
+
+jitter-corners: deps layout
+	$(PYTHON) tools/bench_config.py signoff/strake.toml $(JITTER_RUNS)/strake.toml --name jitter_corner --like model \
+	  --command "PYTHONPATH=. python3 -u benches/loop.py jitter" --minutes 40
+	@printf '%s\n' $(JITTER_CORNERS) | xargs -P 2 -I {} sh -c \
+	  'signoff sim $(JITTER_RUNS)/strake.toml jitter_corner --corner {} --out $(JITTER_RUNS)/{} > $(JITTER_RUNS)/{}.log 2>&1; \
+	   echo "jitter_corner {}: exit $$?, log $(JITTER_RUNS)/{}.log"'
+	$(PYTHON) tools/jitter_corners.py --runs $(JITTER_RUNS) --corners "$(JITTER_CORNERS)"
 
 # TRANSISTOR LOOP AT N = 16 AND FF_COLD, OUTSIDE CI
 # A copy of the configuration under build/ holds a bench of its own, so CI's bench loop stays as it is.

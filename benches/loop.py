@@ -225,30 +225,7 @@ def bench_model(corner):
     for band, curve in sorted(params.bands.items()):
         print(f"band{band}_vmid_ghz = {curve.frequency(params.vmid) / 1e9:.4f}")
 
-    # LOCK POINTS AFTER TRIM
-    # Every band that the search can end on is judged, since a count within one of the threshold goes either way.
-    table = read_trim_table(TRIM_TABLE)
-    loops, points, misses = {}, {}, []
-    for divide in DIVIDES:
-        for band in characterise.search_outcomes(params, divide):
-            try:
-                trim, vctrl, linear = characterise.lock_point(params, divide, band, table)
-            except MeasureError as error:
-                misses.append(str(error))
-                continue
-            loops[(divide, band)], points[(divide, band)] = linear, vctrl
-            suffix = f"n{divide}_band{band}"
-            print(f"trim_{suffix} = {trim}")
-            print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
-            print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
-            print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
-            print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
-            print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
-    if not misses:
-        bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
-        print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
-        print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
-        print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
+    loops, points, misses = lock_points(params)
 
     # SUPPLY RIPPLE
     sensed = ripple_rows(corner, params, points, loops) if not misses else {}
@@ -280,6 +257,35 @@ def bench_model(corner):
         jitter_rows(corner, points, loops, params.reset_delay_s, sensed)
     if misses:
         raise MeasureError("; ".join(misses))
+
+
+def lock_points(params):
+    """Trim, lock vctrl and linear loop of every band that the search can end on at each N, printed as rows.
+    Returns (loops, points, misses), the first two by (divide, band)."""
+    # Every band that the search can end on is judged, since a count within one of the threshold goes either way.
+    table = read_trim_table(TRIM_TABLE)
+    loops, points, misses = {}, {}, []
+    for divide in DIVIDES:
+        for band in characterise.search_outcomes(params, divide):
+            try:
+                trim, vctrl, linear = characterise.lock_point(params, divide, band, table)
+            except MeasureError as error:
+                misses.append(str(error))
+                continue
+            loops[(divide, band)], points[(divide, band)] = linear, vctrl
+            suffix = f"n{divide}_band{band}"
+            print(f"trim_{suffix} = {trim}")
+            print(f"kvco_ghz_per_v_{suffix} = {linear.kvco_hz_per_v / 1e9:.4f}")
+            print(f"icp_ua_{suffix} = {linear.icp_a * 1e6:.3f}")
+            print(f"vctrl_lock_v_{suffix} = {vctrl:.4f}")
+            print(f"bw_mhz_{suffix} = {linear.bandwidth_hz() / 1e6:.4f}")
+            print(f"pm_deg_{suffix} = {linear.phase_margin_deg():.2f}")
+    if not misses:
+        bandwidths = [loop.bandwidth_hz() for loop in loops.values()]
+        print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4f}")
+        print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4f}")
+        print(f"pm_min_deg = {min(loop.phase_margin_deg() for loop in loops.values()):.2f}")
+    return loops, points, misses
 
 
 def ripple_rows(corner, params, points, loops):
@@ -319,13 +325,31 @@ def jitter_rows(corner, points, loops, lock_pulse_s, sensed=None):
     writes phase_noise.json in the run folder. sensed holds sensitivity figures already measured by lock point."""
     from strake import jitter
 
-    divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
+    divide, band, narrowest = jitter_lock(loops)
     print(f"rj_lock_divide = {divide}")
     print(f"rj_lock_band = {band}")
-    narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
     figures = (sensed or {}).get((divide, band))
     for line in jitter.estimate(corner, band, points[(divide, band)], narrowest, lock_pulse_s, figures).lines():
         print(line)
+
+
+def jitter_lock(loops):
+    """The divide and band of the estimate's lock point, the one of least bandwidth, and each divide's loop in its
+    own band of least bandwidth."""
+    if not loops:
+        raise MeasureError("no lock point to estimate the jitter at")
+    divide, band = min(loops, key=lambda key: loops[key].bandwidth_hz())
+    narrowest = {key[0]: loop for key, loop in sorted(loops.items(), key=lambda item: -item[1].bandwidth_hz())}
+    return divide, band, narrowest
+
+
+def bench_jitter(corner):
+    """Random jitter as bench model estimates it at tt, at any corner. CI does not run it."""
+    params = characterise.characterise(corner)
+    loops, points, misses = lock_points(params)
+    if misses:
+        raise MeasureError("; ".join(misses))
+    jitter_rows(corner, points, loops, params.reset_delay_s)
 
 
 # BENCH LOOP
@@ -855,7 +879,7 @@ def trim_code(text):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="loop.py")
-    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("bench", choices=("model", "loop", "jitter"))
     parser.add_argument("--divide", type=int, choices=sorted(MODE), default=DIVIDE, help="N of bench loop")
     parser.add_argument("--trim", type=trim_code, default=TRIM_RESET, help=f"trim code of bench loop, or {FROM_TABLE}")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
@@ -864,12 +888,14 @@ def main(argv):
     options = parser.parse_args(argv[1:])
     if options.wait_cycles <= LOCK_CYCLES:
         parser.error(f"the lock rule ahead of the step needs more than {LOCK_CYCLES} cycles")
-    if options.bench == "model" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole
-                                     or options.wait_cycles != WAIT_CYCLES):
-        parser.error("bench model takes no options")
+    if options.bench != "loop" and (options.divide != DIVIDE or options.trim != TRIM_RESET or options.whole
+                                    or options.wait_cycles != WAIT_CYCLES):
+        parser.error(f"bench {options.bench} takes no options")
     corner = corner_from_environment()
     if options.bench == "model":
         bench_model(corner)
+    elif options.bench == "jitter":
+        bench_jitter(corner)
     else:
         bench_loop(corner, options.divide, options.trim, True if options.whole else None, options.wait_cycles)
     print(f"{options.bench}_cpu_s = {spice.cpu_seconds():.1f}")

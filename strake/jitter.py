@@ -586,7 +586,8 @@ def operating_seed(figures):
 
 
 # A deck analysed with hold low first solves its operating point with hold high, where Newton finds the
-# regulator running, and then from there with hold low.
+# regulator running, and then from there with hold low. ngspice numbers a new plot after the plots it holds,
+# so a deck that names its noise plots drops that first op plot (destroy all) before its analyses.
 HOLD_RELEASE = "op\nalter vhold dc=0"
 
 
@@ -609,6 +610,52 @@ def check_operating(log, figures, tags, what):
             if abs(found[name] - expected) > OPERATING_TOLERANCE * abs(expected):
                 raise MeasureError(f"{what}: {node} is {found[name]:.4f} V at point {tag} against {expected:.4f} V in "
                                    f"the running ring, a false operating point")
+
+
+SEEDED_BLOCKS = ("xbias", "xvreg", "xvtoi")
+
+
+def seed_lines(voltages, body, blocks=SEEDED_BLOCKS, per_line=8):
+    """.nodeset lines for every node of blocks (their inner nodes and the nets on their pins) in a "print all"
+    listing, less the nets that a source of body holds and the devices' own inner nodes."""
+    held = {"0"}
+    instances = []
+    for line in body.lower().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "vie" and len(tokens) > 2:
+            held.add(tokens[1])
+        if tokens and tokens[0] in blocks:
+            instances.append(tokens)
+    missing = set(blocks) - {tokens[0] for tokens in instances}
+    if missing:
+        raise MeasureError(f"the deck has no instance {', '.join(sorted(missing))}")
+    pins = {net for tokens in instances for net in tokens[1:-1] if "=" not in net}
+    chosen = {node: value for node, value in voltages.items()
+              if "#" not in node and node not in held and (node in pins or node.split(".")[0] in blocks)}
+    if not any(node.split(".")[0] in blocks for node in chosen):
+        raise MeasureError("the listing holds no inner node of " + ", ".join(blocks))
+    pairs = [f"v({node})={value:.6g}" for node, value in sorted(chosen.items())]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line))
+
+
+def held_seed(corner, body, figures, name):
+    """.nodeset lines from the operating point of body with hold high, which Newton finds on the running ring's
+    side, checked against the running ring's vbp, vbn and vdd_osc."""
+    listing = corner.folder / f"{name}.txt"
+    deck = body + f"""
+{operating_seed(figures)}
+.control
+set num_threads=1
+set width=400
+option sparse
+{operating_echo("seed")}
+print all > {listing}
+.endc
+"""
+    log = _run(corner, deck, name, "* operating point with hold high, to seed the decks with hold low")
+    check_operating(log, figures, ["seed"], f"the seed deck {name}")
+    voltages = spice.values(listing.read_text())
+    return seed_lines(voltages, body)
 
 
 def _run(corner, body, name, title):
@@ -797,11 +844,16 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    body = ring_body(band, "vctrl", [""], transient=False) + f"""
+    # Each op and .noise of the deck starts Newton afresh, and with the three nodes alone as a seed gmin stepping
+    # settled on false points at some snapshots: at tt the V-to-I's degeneration node at 2.4 kV, where its short
+    # xhigh_po turns negative, or the regulator's base line 70 mV low. Every node of the bias, regulator and V-to-I
+    # is therefore seeded from the operating point with hold high, which is the running ring's.
+    circuit = ring_body(band, "vctrl", [""], transient=False) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
-{operating_seed(figures)}
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
+"""
+    body = circuit + held_seed(corner, circuit, figures, "ring_noise_seed") + f"""
 * FREQUENCY SENSOR
 * Reads the gate lines' and the supply's noise as frequency noise with the measured sensitivities, in Hz per V.
 bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn) + {gate_lines[2]:.6e} * v(vdd_osc)
@@ -810,6 +862,7 @@ set num_threads=1
 set filetype=ascii
 option sparse
 {HOLD_RELEASE}
+destroy all
 {chr(10).join(commands)}
 write {raw} {' '.join(plots)}
 .endc
@@ -819,6 +872,8 @@ write {raw} {' '.join(plots)}
     found = read_raw(raw)
     if len(found) != len(plots):
         raise MeasureError(f"{raw}: {len(found)} noise plots, {len(plots)} expected")
+    if any("frequency" not in plot for plot in found):
+        raise MeasureError(f"{raw}: a plot written as a noise spectrum holds no frequency")
     return found[:-1], found[-1]
 
 

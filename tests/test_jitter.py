@@ -458,3 +458,34 @@ def test_a_noise_deck_holds_hold_high_until_its_control_releases_it():
     body = jitter.ring_body(2, "vctrl", [""], transient=False)
     assert "vhold hold 0 dc {vdd}\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
     assert jitter.HOLD_RELEASE.splitlines() == ["op", "alter vhold dc=0"]
+
+
+# SEED OF THE HELD DECKS
+
+SEED_BODY = """
+vsupply vdd 0 {vdd}
+vhold hold 0 dc {vdd}
+xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
+xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
+xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
+vctrl vctrl 0 dc 0.9
+vhold0 xring.n1 0 0.7
+"""
+
+
+def test_seed_lines_hold_every_node_of_the_blocks_and_nothing_held():
+    listing = {"vbp": 0.62, "vbn": 0.76, "vdd_osc": 1.43, "ibase_f": 0.99, "ibase_n": 0.99, "xvtoi.deg": 0.287,
+               "xvreg.r_d": 0.93, "xbias.core_a": 0.4, "vctrl": 0.9, "hold": 1.8, "vdd": 1.8, "osc": 0.0,
+               "xring.n1": 0.7, "xring.sp1": 1.2, "m.xvtoi.xvi.msky130_fd_pr__nfet_01v8_lvt#body": 0.0,
+               "vsupply#branch": -0.003}
+    lines = jitter.seed_lines(listing, SEED_BODY, per_line=4).splitlines()
+    assert lines == [".nodeset v(ibase_f)=0.99 v(ibase_n)=0.99 v(vbn)=0.76 v(vbp)=0.62",
+                     ".nodeset v(vdd_osc)=1.43 v(xbias.core_a)=0.4 v(xvreg.r_d)=0.93 v(xvtoi.deg)=0.287"]
+
+
+def test_seed_lines_fail_without_the_blocks():
+    with pytest.raises(MeasureError, match="no instance xvreg"):
+        jitter.seed_lines({"vbp": 0.6}, SEED_BODY.replace("xvreg vdd", "xother vdd"))
+    with pytest.raises(MeasureError, match="no inner node"):
+        jitter.seed_lines({"vbp": 0.6, "vbn": 0.7}, SEED_BODY)

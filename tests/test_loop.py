@@ -363,6 +363,38 @@ def test_options_of_bench_loop(monkeypatch):
             loop.main(["loop.py", *wrong])
 
 
+def test_options_of_bench_jitter(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "corner_from_environment", lambda: "corner")
+    monkeypatch.setattr(loop, "bench_jitter", lambda *args: calls.append(args))
+    monkeypatch.setattr(loop, "bench_model", lambda *args: calls.append(("model", *args)))
+    loop.main(["loop.py", "jitter"])
+    loop.main(["loop.py", "model"])
+    assert calls == [("corner",), ("model", "corner")]
+    for wrong in (["jitter", "--whole"], ["jitter", "--divide", "16"], ["jitter", "--trim", "table"]):
+        with pytest.raises(SystemExit):
+            loop.main(["loop.py", *wrong])
+
+
+class Bandwidth:
+    def __init__(self, hz):
+        self.hz = hz
+
+    def bandwidth_hz(self):
+        return self.hz
+
+
+def test_jitter_lock_is_the_narrowest_loop_and_each_divide_keeps_its_narrowest_band():
+    loops = {(16, 4): Bandwidth(1.9e6), (18, 2): Bandwidth(2.9e6), (18, 3): Bandwidth(2.1e6), (20, 1): Bandwidth(3.6e6),
+             (20, 2): Bandwidth(1.5e6)}
+    for items in (list(loops.items()), list(loops.items())[::-1]):
+        divide, band, narrowest = loop.jitter_lock(dict(items))
+        assert (divide, band) == (20, 2)
+        assert {key: value.hz for key, value in narrowest.items()} == {16: 1.9e6, 18: 2.1e6, 20: 1.5e6}
+    with pytest.raises(MeasureError, match="no lock point"):
+        loop.jitter_lock({})
+
+
 # STEP ON LOCK
 
 GATE_DECK = """* lock gate on a sine fb whose offset from ref decays

@@ -11,7 +11,7 @@ from strake import jitter, measure, spice
 from strake.bench import ROOT, Corner
 from strake.measure import MeasureError
 
-CELLS = ("bias", "vtoi", "ring", "prescaler", "outbuf")
+CELLS = ("bias", "vreg", "vtoi", "ring", "prescaler", "outbuf")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 SEEDS = (11, 12)
 CYCLES = 500
