@@ -45,14 +45,15 @@ jitter-check: deps layout
 	$(PYTHON) tools/jitter_check.py
 
 # FLICKER PATH CHECK AT TYPICAL, OUTSIDE CI
-# The estimate's five largest flicker sources at the frequency sensor, each as a current across its channel in
-# the running ring, from a copy of the configuration with a bench of its own. The table goes to the run folder's
-# flicker_check.md.
-FLICKER_RUNS = build/flicker_check
+# The estimate's five largest flicker sources at the frequency sensor over FLICKER_RANK (Hz), each as a current
+# across its channel in the running ring, from a copy of the configuration with a bench of its own. The table
+# goes to the run folder's flicker_check.md.
+FLICKER_RUNS ?= build/flicker_check
+FLICKER_RANK ?= 1e4 1e5
 
 flicker-check: deps layout
 	$(PYTHON) tools/bench_config.py signoff/strake.toml $(FLICKER_RUNS)/strake.toml --name flicker_check --like model \
-	  --command "PYTHONPATH=. python3 -u tools/flicker_check.py" --minutes 60
+	  --command "PYTHONPATH=. python3 -u tools/flicker_check.py --rank-band $(FLICKER_RANK)" --minutes 60
 	signoff sim $(FLICKER_RUNS)/strake.toml flicker_check --corner tt --out $(FLICKER_RUNS)/sim
 	@cat $(FLICKER_RUNS)/sim/spec/flicker_check/tt/flicker_check.md
 
