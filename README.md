@@ -273,8 +273,10 @@ bench.
 `make sim` says how long it will take when it starts, and ends with its plot whenever the simulation ran. Rows
 of that run which are missed are printed as signoff reports them. `make phase-noise` reruns bench model at tt
 and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI. `make
-tuning` sweeps every band over the control range at tt and the run's slowest and fastest corners on the
-extracted ring and draws doc/tuning_curves.png, outside CI.
+flicker-check` sets the estimate's largest flicker sources against currents added in the running ring at tt,
+and `make jitter-corners` runs the estimate at ss_hot and ff_cold, both outside CI (Random jitter, sections
+"Flicker check" and "At ss_hot and ff_cold"). `make tuning` sweeps every band over the control range at tt
+and the run's slowest and fastest corners on the extracted ring and draws doc/tuning_curves.png, outside CI.
 `make loop-n16-ff-cold` runs the whole transistor loop at N = 16 and ff_cold with the table's trim, outside CI,
 through a copy of signoff/strake.toml under build/loop_n16 that holds a bench of its own (Transistor loop
 runs, section "N = 16 at ff_cold").

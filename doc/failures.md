@@ -691,6 +691,20 @@ at the end of the 64-cycle bias wait).
 - trrandom held for one time step put a breakpoint on every step, and 320 cycles of two rings ran for over
   5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
   are saved.
+- Bench model stopped at tt in the held-ring noise deck on commit 623198b, twice over. First, the deck's write
+  found no plot noise1. ngspice names a new plot after the plots it already holds, and the operating point that
+  the deck now solves with hold high comes first, so every noise plot moved up by one name. The deck drops that
+  plot (destroy all) before its analyses, as the edge decks do, and checks that each plot it reads has
+  frequencies. Second, the check on the operating point then found a false point at three of the eight
+  snapshots and at the sensor's point: vbp 0.741 V against 0.627 V in the running ring, with the V-to-I's degeneration node at 2.4 kV, where its
+  short xhigh_po turns negative. Each op and .noise starts Newton afresh, and gmin stepping from a seed of vbp,
+  vbn and vdd_osc alone ended there. In the check deck of the second method (schematic ring, band 3) it ended on
+  two more false points, vbp at 0.22 V, and the regulator's base line 70 mV low. A 1 TOhm shunt on every node
+  cured tt but not the check deck, and source stepping alone (gminsteps=0) left one false point. The deck now
+  seeds every node of the bias, regulator and V-to-I from an operating point with hold high, which Newton finds
+  on the running ring's side and which is checked against it, and every snapshot then lands on the true point.
+  Bench model at tt on commit 2098df4 then gives 5.45 ps, and the second method's deck runs through as
+  well.
 
 ## Crossings
 

@@ -47,6 +47,45 @@ the sampling delay.
 
 ## Result
 
+On the regulated oscillator, bench model at tt on commit 2098df4 (`signoff sim signoff/strake.toml model
+--corner tt`, schematic blocks with the ring extracted) hands over N = 20, band 2 at vctrl = 0.9378 V
+(1.0017 GHz). The estimate gives 5.45 ps at N = 20, 4.80 ps at N = 16 and 4.58 ps at N = 18, with the shares
+in the first column of the table below. The V-to-I leads, and at 1 MHz the sensor's five largest devices are
+all in it: the vbn diode, the collector diode and its copy, the base fingers and the PMOS line's copy. The
+estimate's decks took 53 CPU-s of the bench's 197.
+
+### At ss_hot and ff_cold
+
+CI runs the estimate at tt alone. `make jitter-corners` runs it at ss_hot and ff_cold outside CI, through a
+bench jitter_corner on a copy of the configuration. Its command (`benches/loop.py jitter`) fits the model as
+bench model does, takes the lock point of least bandwidth after trim and runs the same estimate there. The two
+corners below are from that target on commit 2098df4, model figures on schematic blocks with the ring
+extracted.
+
+| figure | tt (bench model) | ss_hot | ff_cold |
+|---|---|---|---|
+| lock point (N, band, vctrl) | 20, 2, 0.938 V | 20, 0, 0.929 V | 20, 5, 0.884 V |
+| ring frequency (GHz) | 1.0017 | 0.9846 | 1.0022 |
+| ring (ps rms) | 2.430 | 2.596 | 1.829 |
+| V-to-I (ps rms) | 4.006 | 3.429 | 3.275 |
+| regulator (ps rms) | 1.593 | 2.354 | 0.761 |
+| bias (ps rms) | 0.195 | 0.198 | 0.110 |
+| pump (ps rms) | 1.212 | 1.204 | 0.919 |
+| filter resistor (ps rms) | 1.926 | 1.667 | 1.685 |
+| reference path (ps rms) | 0.015 | 0.017 | 0.016 |
+| divider path (ps rms) | 0.034 | 0.033 | 0.020 |
+| **total at N = 20 (ps rms)** | **5.45** | **5.32** | **4.28** |
+| total at N = 16, N = 18 (ps rms) | 4.80, 4.58 | 4.46, 4.34 | 3.90, 4.19 |
+| CPU-s of the estimate, of the bench | 53, 197 | 50, 142 | 105, 198 |
+
+N = 20 is the worst divide at each corner. Both corners lie below tt and meet the specification's limit and
+stretch. At ss_hot the regulator's share rises to 2.35 ps, and its fast amplifier's NMOS mirror (xb_n and xa_n)
+joins the V-to-I's diodes among the sensor's five largest devices at 1 MHz. At ff_cold the regulator, the ring
+and the pump fall. The two corners ran side by side in 3.3 minutes of wall time on the developers' 8-core AMD
+EPYC, shared with other work.
+
+### Earlier runs
+
 Since the ring was drawn, every estimate runs on its extracted layout. In bench model at tt of the whole
 sign-off in .ci/run on a clean clone of commit 274a834 (23 December 2026) the lock point handed over is N = 20,
 band 2, and the estimate gives 5.90 ps at N = 20, 5.75 ps at N = 16 and 5.78 ps at N = 18. The TSPC
@@ -146,7 +185,89 @@ occurs, which gives 329 fs here. The check took 1427 s of CPU. It does not cover
 pump, the filter or the loop's shaping.
 
 The check takes its kicks and frozen-cycle .noise from strake/jitter.py. The table above was recorded with
-42 kicks on two copies and 24 frozen points, and the check has not been run since they changed (Run time).
+42 kicks on two copies and 24 frozen points, on the oscillator before the regulator. The check's cells now
+hold the regulator, and the run below is of commit 5f58807 (`make jitter-check`, tt, schematic, the ring on
+vdd_osc), at the same band and vctrl, where this oscillator runs at 1.170 GHz.
+
+| figure (make jitter-check, commit 5f58807, tt, schematic) | seed 11 | seed 12 |
+|---|---|---|
+| predicted period jitter | 217 fs | 217 fs |
+| simulated, delay change over one cycle | 218 fs | 205 fs |
+| simulated, growth of the delay variance over 1 to 8 cycles | 238 fs | 217 fs |
+| rms of the delay change per cycle, simulated over predicted from the injected currents | 0.980 | 1.019 |
+| correlation of the two | 0.952 | 0.939 |
+
+The edge-by-edge rms agrees within 2%. The growth figure of seed 11 lies 9.5% above the prediction, a little
+beyond the 8% that one run of 500 cycles is known to, and the one-cycle figures lie within 6%. The run took
+1043 CPU-s on the 8-core AMD EPYC of the developers, shared with other work.
+
+## Flicker check
+
+Most of the V-to-I's share is flicker noise, which the estimate reads through the frequency sensor on the
+ring held at one point of its cycle, with the sensor's coefficients from the gate-line steps. `make
+flicker-check` checks that path against the running ring, outside CI. tools/flicker_check.py fits the model
+at tt as bench model does and takes the same lock point (N = 20, band 2, vctrl = 0.9378 V, 1.0017 GHz). It
+runs the estimate's own sensitivity, kick and held-ring decks there, ranks the devices of the bias, regulator
+and V-to-I by the flicker power that the sensor's .noise gives each of them from 10 to 100 kHz, and takes the
+five largest.
+
+Each of the five gets a current of 2% of its drain current across its channel, drain to source for an NMOS
+and source to drain for a PMOS, so that it adds to the drain current as the device's own flicker does. One
+transient holds four copies of bias, regulator, V-to-I, ring, prescaler and output buffer on one time grid.
+One copy is quiet, one has the current added and one has it taken away, both from the operating point on,
+and the fourth has it stepped in at 90 ns. The frequency change per ampere is read from the rising edges of
+the second and third copies, over 30 to 90 ns and again over 130 to 200 ns. A current that is in place from
+the operating point on has passed every filter on its way, which a step could not do in a short run behind
+the bias's base-current filter (61 kHz) or the regulator's filters (about 10 kHz) and slow loop. The stepped
+copy shows how much of the change has arrived 40 ns after a step.
+
+The device's own flicker density S_id comes from a .noise of the device alone, with its terminals held at the
+voltages of the estimate's operating point (stages held at the first snapshot, hold released), read as the
+current in the source that holds its drain. The check's frequency noise is (df/dI)² · S_id. It is set against
+the device's flicker component at the sensor at 1 kHz, the sensor's lowest frequency, where these filters
+pass, and it must lie within 3 dB. The difference over 10 to 100 kHz is listed as well. It also holds the
+filters' roll-off, which the check's currents in place do not see.
+
+| device | current added | I_D (µA) | df/dI, transient (kHz/µA) | share 40 ns after a step | df/dI of the estimate at 1 kHz (kHz/µA) | S_id at 1 kHz (A²/Hz) | difference at 1 kHz (dB) | difference over 10 to 100 kHz (dB) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| xvtoi.xdioden | drain to source | 1187 | 460.6 | 0.998 | 458.9 | 7.78e-19 | +0.03 | +0.03 | pass |
+| xvreg.xr_n | drain to source | 17.30 | 25,210 | −0.021 | 24,810 | 9.49e-22 | +0.14 | +8.95 | pass |
+| xbias.xmn_ibase | drain to source | 17.33 | 24,570 | 0.000 | 24,180 | 9.52e-22 | +0.14 | +9.67 | pass |
+| xvtoi.xcopyn | drain to source | 577.4 | 316.1 | 0.995 | 311.0 | 3.73e-19 | +0.14 | +0.14 | pass |
+| xvreg.xq_n | drain to source | 17.43 | 310.2 | 0.016 | 372.6 | 8.75e-20 | −1.59 | +0.34 | pass |
+
+These are from `make flicker-check` on commit 5f58807 (schematic blocks with the ring extracted), which took
+1091 CPU-s and 18 minutes on the same machine, shared with other work. Every device passes at 1 kHz. The two
+V-to-I devices reach the ring within 40 ns, and their check agrees with the estimate over the whole band to
+0.14 dB. The estimate's sensor, with its three coefficients and the held ring, therefore carries their flicker
+as the running ring does.
+
+The bias's base-current reference (xmn_ibase) and the regulator's reference unit (xr_n) agree within 0.14 dB
+at 1 kHz, and none of their effect has arrived 40 ns after a step. Over 10 to 100 kHz their check lies 9 to
+10 dB above the estimate, which is the filters' roll-off and not an error of the estimate. The slow loop's
+replica (xq_n) is the weakest figure. Its two windows give −345 and −276 GHz/A, since the slow loop still moves
+after the ring starts, and its transfer still changes with frequency at 1 kHz, so its −1.6 dB is known to
+about 2 dB.
+
+Each row's sign, the up and down currents' agreement (within 6% in both runs) and the quiet and stepped
+copies' agreement before the step (below 10⁻⁸ of the sensitivity) are in flicker_check.json in the run folder.
+
+The loop's high-pass suppresses this band strongly, and the bias's whole share of the jitter is 0.19 ps.
+Near the loop's bandwidth the V-to-I's devices lead, so the check was run a second time with the devices
+ranked over 300 kHz to 3 MHz (`make flicker-check FLICKER_RANK="3e5 3e6" FLICKER_RUNS=build/flicker_check_1mhz`
+on commit 2098df4, 1309 CPU-s). All five are in the V-to-I, three of them PMOS devices on vdd_osc.
+
+| device | current added | I_D (µA) | df/dI, transient (kHz/µA) | share 40 ns after a step | df/dI of the estimate at 1 kHz (kHz/µA) | S_id at 1 kHz (A²/Hz) | difference at 1 kHz (dB) | difference over 0.3 to 3 MHz (dB) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| xvtoi.xdioden | drain to source | 1187 | 460.6 | 0.998 | 458.9 | 7.78e-19 | +0.03 | +0.04 | pass |
+| xvtoi.xdiodep | source to drain | 593.5 | 904.5 | 0.995 | 901.2 | 5.75e-21 | +0.03 | +0.07 | pass |
+| xvtoi.xcopyn | drain to source | 577.4 | 316.1 | 0.995 | 311.0 | 3.73e-19 | +0.14 | +0.18 | pass |
+| xvtoi.xdiodeo | source to drain | 577.4 | 314.8 | 0.997 | 311.1 | 3.09e-20 | +0.10 | +0.13 | pass |
+| xvtoi.xcopyp | source to drain | 1187 | 460.7 | 0.995 | 458.8 | 1.15e-20 | +0.04 | +0.07 | pass |
+
+Every V-to-I device agrees within 0.2 dB at 1 kHz and over the band. The check covers the path from a
+device's current to the frequency, and the device's flicker density only through the same model in both.
+It does not cover the ring's own devices or the loop's shaping.
 
 ## What set the noise and what was changed
 
@@ -271,3 +392,4 @@ the window. From 5 to 20 µA they agree within about ±4%, and the steps stay sm
 - Flicker of a device is taken to reach its node with one sign over the whole cycle.
 - The flip-flops of the phase detector and the counter and the prescaler's stages are not in the edge noise.
 - The reference's own phase noise is not included, only its 200 Ω source resistance.
+- CI runs the estimate at tt alone. `make jitter-corners` runs it at ss_hot and ff_cold outside CI.
