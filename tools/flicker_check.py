@@ -212,14 +212,12 @@ write {raw} noise1.all
 
 
 def injected_run(corner, band, vctrl, stages, text, key, step, name):
-    """Frequency of the four copies in the held window and the stepped window, with the current step added
-    across the device's channel."""
+    """Frequency of each of the four copies in the held window and in the stepped window, by tag."""
     body = jitter.ring_body(band, "vctrl", list(TAGS))
-    sources, across = [], None
+    sources = []
     for tag in TAGS:
         nodes, model, _ = terminals(text, body, key, tag)
         start, end = channel(nodes, model)
-        across = across or (nodes, model)
         if tag == "s":
             at, rise = STEP_NS * 1e-9, STEP_RISE_NS * 1e-9
             value = f"pwl(0 0 {at:.4e} 0 {at + rise:.4e} {step:.5e})"
@@ -248,7 +246,7 @@ wrdata {data} {' '.join(probes)} v(vdd_osc)
     for tag, copy in zip(TAGS, copies):
         edges = measure.crossings(wave["time"], wave[copy], level, "rise")
         result[tag] = [window_frequency(edges, begin * 1e-9, end * 1e-9) for begin, end in (HELD_WINDOW_NS, STEPPED_WINDOW_NS)]
-    return result, across
+    return result
 
 
 # CHECK
@@ -288,7 +286,7 @@ def check(corner, rank_band=RANK_BAND):
         if not np.allclose(own_frequency, frequency):
             raise MeasureError(f"{name}: the device's noise and the sensor's are on different frequencies")
         step = STEP_SHARE * current
-        figures_run, _ = injected_run(corner, band, vctrl, stages, text, key, step, f"flicker_step{number}")
+        figures_run = injected_run(corner, band, vctrl, stages, text, key, step, f"flicker_step{number}")
         held = [(figures_run["p"][window] - figures_run["m"][window]) / (2 * step) for window in (0, 1)]
         df_di = float(np.mean(held))
         rise = figures_run["p"][0] - figures_run[""][0]
@@ -298,7 +296,7 @@ def check(corner, rank_band=RANK_BAND):
 
         _, estimate = noise[key]
         check_density = df_di ** 2 * s_id
-        low = 0
+        low = 0  # the sensor's lowest frequency, below the bias's and regulator's filters
         row = {"device": name, "model": model, "across": "drain to source" if "nfet" in model else "source to drain",
                "drain_current_a": current, "step_a": step, "df_di_hz_per_a": abs(df_di), "df_di_signed_hz_per_a": df_di,
                "df_di_windows_hz_per_a": held, "step_up_over_down": rise / fall if fall else math.nan,
