@@ -862,6 +862,8 @@ write {raw} {' '.join(plots)}
     found = read_raw(raw)
     if len(found) != len(plots):
         raise MeasureError(f"{raw}: {len(found)} noise plots, {len(plots)} expected")
+    if any("frequency" not in plot for plot in found):
+        raise MeasureError(f"{raw}: a plot written as a noise spectrum holds no frequency")
     return found[:-1], found[-1]
 
 
