@@ -235,15 +235,21 @@ and the test or run that covers it. The last column says whether that test or ru
      - The ring follows its supply by 5.8 to 18.9 %/V at the N = 20 lock point, so a 10 mV sine on vdd near
        1 MHz moves the output by 150 to 520 ps peak to peak.
      - A regulator for the oscillator's supply, with a reference independent of vdd and flat over temperature.
-     - supply-ripple row of the model; the regulator's own benches
-     - not yet covered
+     - supply_ripple from bench model at five corners and each N, with the regulator (analog/vreg.spice) and
+       the V-to-I's mirrors on vdd_osc; the regulator's benches vreg, vreg_startup_fast and
+       vreg_startup_slow at five corners; the planted faults vref_from_vdd_fraction and
+       vreg_base_filter_switch_on_en, caught by supply_ripple at tt. supply_ripple is met at tt, ff_cold
+       and ff_hot and still missed at ss_hot and ss_cold (signoff/pending)
+     - partly
    * - R-28
      - minor
      - About 80% of the random jitter is flicker, 65% from the V-to-I, and no second method checks the
        flicker path.
      - Longer V-to-I and mirror devices at lower density; a flicker check from slow current steps.
-     - the flicker check, recorded outside CI
-     - not yet covered
+     - the regulator's noise as a source of the estimate (random_jitter at tt); make flicker-check, five
+       devices each within 3 dB (doc/jitter.md); make jitter-corners at ss_hot and ff_cold; the V-to-I's
+       attempts in the failure log
+     - yes
    * - R-29
      - minor
      - At sf, 1.71 V and -40 C bench loop's seed forced only the output of the PFD's fb flip-flop, which set
@@ -267,14 +273,18 @@ and the test or run that covers it. The last column says whether that test or ru
      - A regulator reference copied from a current shaped with temperature would swing vdd_osc from 1.67 to
        1.28 V over the range.
      - A reference independent of vdd and flat over temperature, vdd_osc within +-2% at each corner.
-     - regulator benches at five corners; retention on the regulated ring
-     - not yet covered
+     - vreg_temperature_drift, vreg_dropout and vreg_series_headroom (bench vreg) at five corners, the
+       dropout with the ring at its largest current at 1.71 V; temperature_retention (bench retention) on the
+       regulated ring at five corners
+     - yes
    * - R-32
      - serious
      - A supply-ripple row judged with one slope passes a regulator whose rejection falls with frequency.
      - The model uses the transfer from vdd to frequency against frequency, checked by transient tones.
-     - the supply-ripple row; tones at tt, recorded
-     - not yet covered
+     - supply_ripple uses the .ac transfer from vdd to vdd_osc, vbp and vbn with the ring as its measured
+       load, the ring's sensitivity to each, and the output buffer's and counter's own delay on vdd; make
+       supply-tones runs the whole transistor loop at tt with the sine at three tones (doc/supply_ripple.md)
+     - yes
    * - R-33
      - serious
      - CI took 175 to 192 CPU-minutes where it was built and 408 on a slower machine of the same kind, where

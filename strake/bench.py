@@ -261,7 +261,9 @@ START_S = 3e-9                      # for the ring to start from its operating p
 # low and serves where a row's margin is several percent.
 BAND_SETTLE_S = {True: 2.5e-9, False: 3.5e-9}
 QUICK_SETTLE_S = {True: 1.5e-9, False: 2.5e-9}
-VCTRL_SETTLE_S = 4.5e-9             # after a step of 0.15 to 0.2 V
+# After a step of 0.15 to 0.2 V. The V-to-I's collector diode and its copy hold about 9 pF of gate, which settles
+# with about 1.5 ns at ss_hot's lowest current, and 4.5 ns left band 0 at 0.5 V 1% off.
+VCTRL_SETTLE_S = 6e-9
 # Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
 # low after 3.5 ns (tt, against a deck of its own at that level).
 TOP_VOLTS = 1.1

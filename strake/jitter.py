@@ -611,14 +611,23 @@ def node_voltages(log):
     return voltages
 
 
-def operating_seed(corner, high, name, title):
+def operating_seed(corner, high, name, title, figures=None):
     """A .nodeset line of every node at the operating point of body text high, which holds hold high and is
     solved in a deck of its own. Newton finds the regulator running there, and from these seeds it converges
     directly with hold low, as in lock. With hold low alone, or after an alter of hold, it fell back on gmin
-    stepping and settled on false points (vdd_osc near 0 V, or vbp at 0.2 V at ff and -40 C)."""
+    stepping and settled on false points (vdd_osc near 0 V, or vbp at 0.2 V at ff and -40 C). figures, the
+    running ring's, seed the deck's own vbp, vbn and vdd_osc, and its point is checked against them: without
+    them it settled once on a point with the V-to-I's degeneration resistor at 20 V across, where its fitted
+    voltage coefficient turns the resistance negative."""
     if not re.search(r"^vhold hold 0 dc \{vdd\}$", high, re.M):
         raise MeasureError(f"{name}: the seed deck does not hold hold high")
-    log = _run(corner, high + "\n.control\nset num_threads=1\nop\nprint all\n.endc\n", name, title)
+    start, check = "", ""
+    if figures is not None:
+        start = ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES) + "\n"
+        check = operating_echo("seed") + "\n"
+    log = _run(corner, high + f"\n{start}.control\nset num_threads=1\n{check}op\nprint all\n.endc\n", name, title)
+    if figures is not None:
+        check_operating(log, figures, ["seed"], f"the seed deck {name}")
     held = source_nodes(high)
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in node_voltages(log).items()
                                   if node not in held and node != "temperature")
@@ -847,7 +856,7 @@ vctrl vctrl 0 dc {vctrl:.5f} ac 1
 * Reads the gate lines' and the supply's noise as frequency noise with the measured sensitivities, in Hz per V.
 bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn) + {gate_lines[2]:.6e} * v(vdd_osc)
 """
-    seed = operating_seed(corner, high, "ring_noise_seed", f"* ring held, band {band}, hold high for the seeds")
+    seed = operating_seed(corner, high, "ring_noise_seed", f"* ring held, band {band}, hold high for the seeds", figures)
     body = hold_low(high) + f"""{seed}
 .control
 set num_threads=1

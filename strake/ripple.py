@@ -94,7 +94,8 @@ def network(corner, vctrl, figures, name="supply_network"):
     data = corner.folder / f"{name}.txt"
     high = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
                           conductance=figures["load_s"])
-    seed = jitter.operating_seed(corner, high, f"{name}_seed", f"* supply network at {vctrl:.3f} V, hold high for the seeds")
+    seed = jitter.operating_seed(corner, high, f"{name}_seed", f"* supply network at {vctrl:.3f} V, hold high for the seeds",
+                                 figures)
     body = jitter.hold_low(high) + NETWORK_CONTROL.format(seed=seed, operating=jitter.operating_echo("network"),
                                                           sweep=SWEEP, data=data)
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),

@@ -156,7 +156,8 @@ def operating_point(corner, band, vctrl, stages, snapshots, figures, nets):
 vctrl vctrl 0 dc {vctrl:.5f}
 {_holds(stages, snapshots)}
 """
-    seed = jitter.operating_seed(corner, circuit, "flicker_op_seed", "* frequency sensor, hold high for the seeds")
+    seed = jitter.operating_seed(corner, circuit, "flicker_op_seed", "* frequency sensor, hold high for the seeds",
+                                 figures)
     body = jitter.hold_low(circuit) + seed + f"""
 .control
 set num_threads=1
