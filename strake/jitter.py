@@ -591,11 +591,16 @@ def source_nodes(body):
     return held
 
 
+LISTING_MARK = "node voltages follow"
+
+
 def node_voltages(log):
-    """Node voltages from the "print all" of an operating point: every "name = value" line whose name is no
-    branch current or device-internal node."""
+    """Node voltages from the "print all" of an operating point that follows LISTING_MARK in log: every
+    "name = value" line whose name is no branch current or device-internal node."""
+    if LISTING_MARK not in log:
+        raise MeasureError("the operating point printed no node voltage listing")
     voltages = {}
-    for line in log.splitlines():
+    for line in log.split(LISTING_MARK, 1)[1].splitlines():
         match = re.match(r"^\s*([A-Za-z_][\w.]*) = (\S+)\s*$", line)
         if not match or "#" in match.group(1):
             continue
@@ -611,23 +616,38 @@ def node_voltages(log):
     return voltages
 
 
+# Ways of solving a seed deck's operating point, tried in turn until one passes the check against the running
+# ring. Source stepping, a continuation from zero supplies much like a start, found the true point at tt and
+# at ff and -40 C where gmin stepping ended on false ones.
+SEED_OPTIONS = (".option gminsteps=0", "")
+
+
 def operating_seed(corner, high, name, title, figures=None):
     """A .nodeset line of every node at the operating point of body text high, which holds hold high and is
     solved in a deck of its own. Newton finds the regulator running there, and from these seeds it converges
     directly with hold low, as in lock. With hold low alone, or after an alter of hold, it fell back on gmin
     stepping and settled on false points (vdd_osc near 0 V, or vbp at 0.2 V at ff and -40 C). figures, the
-    running ring's, seed the deck's own vbp, vbn and vdd_osc, and its point is checked against them: without
-    them it settled once on a point with the V-to-I's degeneration resistor at 20 V across, where its fitted
-    voltage coefficient turns the resistance negative."""
+    running ring's, seed the deck's own vbp, vbn and vdd_osc, and its point is checked against them. Gmin
+    stepping also settled on points with the V-to-I's degeneration resistor at 20 V across, where its fitted
+    voltage coefficient turns the resistance negative, so the deck is solved by each of SEED_OPTIONS in turn."""
     if not re.search(r"^vhold hold 0 dc \{vdd\}$", high, re.M):
         raise MeasureError(f"{name}: the seed deck does not hold hold high")
     start, check = "", ""
     if figures is not None:
         start = ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES) + "\n"
         check = operating_echo("seed") + "\n"
-    log = _run(corner, high + f"\n{start}.control\nset num_threads=1\n{check}op\nprint all\n.endc\n", name, title)
-    if figures is not None:
-        check_operating(log, figures, ["seed"], f"the seed deck {name}")
+    misses = []
+    for option in SEED_OPTIONS:
+        try:
+            log = _run(corner, high + f"\n{option}\n{start}.control\nset num_threads=1\n{check}op\necho {LISTING_MARK}\nprint all\n.endc\n",
+                       name, title)
+            if figures is not None:
+                check_operating(log, figures, ["seed"], f"the seed deck {name}")
+            break
+        except MeasureError as error:
+            misses.append(f"{option or 'gmin stepping'}: {error}")
+    else:
+        raise MeasureError(f"{name}: no way of solving the seed deck found the true point ({'; '.join(misses)})")
     held = source_nodes(high)
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in node_voltages(log).items()
                                   if node not in held and node != "temperature")

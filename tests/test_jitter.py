@@ -426,7 +426,8 @@ btemp temperature 0 v=temper
 bload out 0 i = 1m * v(vbn)
 xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
 """
-SEED_LOG = """vdd = 1.8
+SEED_LOG = """node voltages follow
+vdd = 1.8
 hold = 1.8
 vctrl = 0.9
 fsense = 1.5
@@ -451,9 +452,11 @@ def test_node_voltages_leave_out_branches_and_device_nodes():
 
 def test_node_voltages_of_an_empty_or_garbled_log_fail():
     with pytest.raises(MeasureError, match="no node voltage"):
-        jitter.node_voltages("Doing analysis at TEMP = 25\n")
+        jitter.node_voltages("node voltages follow\nDoing analysis at TEMP = 25\n")
+    with pytest.raises(MeasureError, match="no node voltage listing"):
+        jitter.node_voltages("vdd_osc = 1.43\n")
     with pytest.raises(MeasureError, match="holds vdd_osc"):
-        jitter.node_voltages("vdd_osc = nan\n")
+        jitter.node_voltages("node voltages follow\nvdd_osc = nan\n")
 
 
 def test_seed_deck_seeds_every_free_node(tmp_path, monkeypatch):
@@ -471,7 +474,7 @@ def test_seed_deck_seeds_every_free_node(tmp_path, monkeypatch):
     monkeypatch.setattr(jitter.spice, "run_deck", fake_run)
     seed = jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds")
     assert seed == ".nodeset v(vdd_osc)=1.4308 v(xvreg.fb)=0.7154 v(out)=0.2"
-    assert "op\nprint all" in decks[0]
+    assert "op\necho node voltages follow\nprint all" in decks[0]
     with pytest.raises(MeasureError, match="does not hold hold high"):
         jitter.operating_seed(corner, jitter.hold_low(SEED_BODY), "seed", "* seeds")
 
@@ -517,3 +520,27 @@ def test_missing_operating_point_fails():
 def test_a_noise_deck_body_holds_hold_high_for_its_seeds():
     body = jitter.ring_body(2, "vctrl", [""], transient=False)
     assert "vhold hold 0 dc {vdd}\n" in body and "xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg" in body
+
+
+def test_seed_deck_tries_the_next_way_after_a_false_point(tmp_path, monkeypatch):
+    from strake.bench import Corner
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text("")
+    corner = Corner("tt", 1.8, 25.0, header, netlist, tmp_path)
+    logs = [operating_log("seed", 0.2135, 1.33, 1.4657) + SEED_LOG, operating_log("seed", 0.6405, 0.7513, 1.4308) + SEED_LOG]
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        return logs[len(decks) - 1]
+
+    monkeypatch.setattr(jitter.spice, "run_deck", fake_run)
+    assert jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds", RUNNING).startswith(".nodeset v(vdd_osc)=1.4308")
+    assert ".option gminsteps=0" in decks[0] and ".option gminsteps=0" not in decks[1]
+    assert ".nodeset v(vbp)=0.64050 v(vbn)=0.75130 v(vdd_osc)=1.43080" in decks[0]
+
+    decks.clear()
+    logs[1] = logs[0]
+    with pytest.raises(MeasureError, match="no way of solving the seed deck"):
+        jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds", RUNNING)

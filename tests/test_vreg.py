@@ -249,7 +249,7 @@ def test_loop_deck_alters_each_load_in_turn(tmp_path, monkeypatch):
     def fake_run(deck_text, folder, name):
         decks.append(deck_text)
         if name.endswith("_seed"):
-            return "vdd_osc = 1.43\nxvreg.fb = 0.715\nvdd = 1.8\nvinject#branch = 0\n"
+            return "node voltages follow\nvdd_osc = 1.43\nxvreg.fb = 0.715\nvdd = 1.8\nvinject#branch = 0\n"
         frequency = np.logspace(3, 10, 281)
         for load, pole in (("least", 100e6), ("most", 30e6)):
             write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, pole))
@@ -295,7 +295,7 @@ def test_loop_deck_on_a_false_point_fails(tmp_path, monkeypatch):
 
     def fake_run(deck_text, folder, name):
         if name.endswith("_seed"):
-            return "vdd_osc = 1.43\n"
+            return "node voltages follow\nvdd_osc = 1.43\n"
         frequency = np.logspace(3, 10, 281)
         for load in ("least", "most"):
             write_response(tmp_path / f"loop_{load}.txt", frequency, two_poles(frequency, 3000, 1e4, 1e8))
