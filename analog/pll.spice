@@ -12,12 +12,14 @@ xlpf vctrl vss hold lpf
 xlockdet vdd vss up dn near lockdet
 
 * OSCILLATOR
+* The prescaler takes its second supply pin from the ring's supply, which is vdd until the oscillator's
+* regulator is in.
 xvtoi vdd vss vctrl ibase_n vbp vbn vtoi
 xring vdd vss vbp vbn band2 band1 band0 osc ring
 xoutbuf vdd vss osc clk_out outbuf
 
 * DIVIDER
-xprescaler vdd vss osc div2 prescaler
+xprescaler vdd vdd vss osc div2 prescaler
 xcounter vdd vss div2 mode1 mode0 fb counter
 
 * WIRE LOADS

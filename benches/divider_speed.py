@@ -8,6 +8,7 @@ from strake.measure import MeasureError
 DECK = ROOT / "benches" / "divider_speed.sp"
 MARGIN = 1.1
 MODES = {0: 16, 1: 18, 2: 20}
+WAVES = ["fb", "ipre", "icnt", "ipre_osc", "vpre_osc"]  # the deck's wrdata vectors, in order
 
 
 def divider_body(fin_ghz, mode, data):
@@ -27,6 +28,18 @@ def divider_body(fin_ghz, mode, data):
     if any(count != 1 for count in replaced.values()) or lines[-1].strip().lower() != ".end":
         raise MeasureError(f"{DECK} must hold one .param fin_ghz, one .param mode and one wrdata divider.txt line, and end in .end")
     return "\n".join(lines[:-1]) + "\n"
+
+
+def prescaler_power(wave, vdd, window):
+    """The prescaler's power in W over window, in all and from the ring's supply: its shifter and buffer draw
+    from vdd, and its core from the ring's supply, whose voltage is read from the run rather than taken from the
+    deck, so that a regulator can feed it."""
+    shifter = measure.average_power(wave["time"], wave["ipre"], vdd, *window)
+    core = measure.average_power(wave["time"], wave["ipre_osc"] * wave["vpre_osc"], 1.0, *window)
+    if shifter <= 0 or core <= 0:
+        raise MeasureError(f"the prescaler draws {1e3 * shifter:.4g} mW from vdd and {1e3 * core:.4g} mW from the ring's "
+                           "supply, so a meter is reversed or unconnected")
+    return shifter + core, core
 
 
 def main():
@@ -50,7 +63,7 @@ def main():
         body = divider_body(fin / 1e9, mode, data)
         spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* divider at {fin / 1e9:.3f} GHz, mode {mode}"),
                        corner.folder, name)
-        wave = measure.read_wrdata(data, ["fb", "ipre", "icnt"])
+        wave = measure.read_wrdata(data, WAVES)
         edges = measure.crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
         cycles = measure.cycles_per_period(edges, 1 / fin)
         ok = len(cycles) == 4 and all(count == divide for count in cycles)
@@ -59,7 +72,9 @@ def main():
         print(f"divides_ok_mode{mode} = {int(ok)}", flush=True)
         if len(edges) >= 7:
             window = (edges[2], edges[6])
-            print(f"prescaler_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['ipre'], corner.vdd, *window):.4f}")
+            total, core = prescaler_power(wave, corner.vdd, window)
+            print(f"prescaler_mw_mode{mode} = {1e3 * total:.4f}")
+            print(f"prescaler_osc_mw_mode{mode} = {1e3 * core:.4f}")
             print(f"counter_mw_mode{mode} = {1e3 * measure.average_power(wave['time'], wave['icnt'], corner.vdd, *window):.4f}")
     print(f"divides_ok = {int(all_ok)}")
     print(f"divider_speed_cpu_s = {spice.cpu_seconds():.1f}")

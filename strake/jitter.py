@@ -550,7 +550,7 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 OSCILLATOR = """
 xvtoi{tag} vdd 0 {control} ibase_n{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
-xprescaler{tag} vdd 0 osc{tag} div2{tag} prescaler
+xprescaler{tag} vdd vdd 0 osc{tag} div2{tag} prescaler
 xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
@@ -855,7 +855,7 @@ cw_dnb dnb 0 5f
 """
 
 DIVIDER = """
-xprescaler vdd 0 osc div2 prescaler
+xprescaler vdd vdd 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f

@@ -67,6 +67,7 @@ def settling_subckt(pll_text, name="pll_settling"):
 # PLL WITH A METER ON EVERY SUPPLY
 
 SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vtoi", "ring", "outbuf", "prescaler", "counter")
+OSCILLATOR_SUPPLY_PIN = {"prescaler": 2}  # the pin that takes the ring's supply, vdd in the top netlist for now
 
 
 def meter_name(cell):
@@ -76,8 +77,9 @@ def meter_name(cell):
 
 def metered_subckt(pll_text):
     """The top netlist with each block's vdd pin fed from vdd through a 0 V source vmeter_CELL, whose current is
-    the block's supply current. Every other line stays as it is, so the circuit is the same. A block on vdd
-    that is not in SUPPLIED_CELLS, vdd on another pin and any other element on vdd are refused, since their
+    the block's supply current. A block's pin for the ring's supply (OSCILLATOR_SUPPLY_PIN) that the top netlist
+    ties to vdd shares the block's meter. Every other line stays as it is, so the circuit is the same. A block on
+    vdd that is not in SUPPLIED_CELLS, vdd on another pin and any other element on vdd are refused, since their
     current would pass no meter."""
     lines, fields, (begin, end) = pll_body(pll_text)
     metered, out = [], []
@@ -88,10 +90,12 @@ def metered_subckt(pll_text):
         cell = words[-1]
         if words[0][0].lower() != "x" or cell not in SUPPLIED_CELLS or cell in metered:
             raise MeasureError(f"{line.strip()!r} is on vdd but is not one of the metered blocks {', '.join(SUPPLIED_CELLS)}")
-        if words[1] != "vdd" or "vdd" in words[2:-1]:
+        supplies = {1, OSCILLATOR_SUPPLY_PIN.get(cell, 1)}
+        if words[1] != "vdd" or any(word == "vdd" and pin not in supplies for pin, word in enumerate(words[:-1])):
             raise MeasureError(f"{line.strip()!r} has vdd on a pin other than its first")
         indent = line[:len(line) - len(line.lstrip())]
-        out[-1] = indent + " ".join([words[0], f"vdd_{cell}", *words[2:]])
+        fed = [f"vdd_{cell}" if pin in supplies and word == "vdd" else word for pin, word in enumerate(words)]
+        out[-1] = indent + " ".join(fed)
         out.append(f"{indent}vmeter_{cell} vdd vdd_{cell} 0")
         metered.append(cell)
     missing = [cell for cell in SUPPLIED_CELLS if cell not in metered]

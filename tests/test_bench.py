@@ -69,7 +69,7 @@ def test_bands_at_vmid_rejects_a_ninth_band(monkeypatch, tmp_path):
 # TEMPERATURE OF A RUN
 
 # The ring's two loads, as resistors, in every stub netlist here.
-STUB_LOADS = """.subckt prescaler vdd vss clk out
+STUB_LOADS = """.subckt prescaler vdd vdd_osc vss clk out
 rout out vss 1meg
 .ends prescaler
 .subckt outbuf vdd vss in out
@@ -362,3 +362,4 @@ def test_retention_searches_at_one_end_and_runs_at_the_other(monkeypatch, tmp_pa
     assert figures["cases"] == len(cases)
     assert figures["margin_min_pct"] == pytest.approx(100 * min(cases), abs=0.3)
     assert figures["retained"] == int(min(cases) > 0)
+

@@ -45,9 +45,17 @@ def test_metered_copy_differs_from_the_top_netlist_only_in_the_supplies():
     for cell in settling.SUPPLIED_CELLS:
         fed = [index for index, line in enumerate(restored) if line.split()[:2] == [f"x{cell}", f"vdd_{cell}"]]
         assert len(fed) == 1
-        restored[fed[0]] = restored[fed[0]].replace(f" vdd_{cell} ", " vdd ", 1)
+        restored[fed[0]] = " ".join("vdd" if word == f"vdd_{cell}" else word for word in restored[fed[0]].split())
     assert restored == PLL.splitlines()
     assert not any(f"vdd_{cell}" in line for line in restored for cell in settling.SUPPLIED_CELLS)
+
+
+def test_metered_copy_puts_the_oscillator_supply_pin_on_the_blocks_meter():
+    metered = settling.metered_subckt(PLL).splitlines()
+    assert "xprescaler vdd_prescaler vdd_prescaler vss osc div2 prescaler" in metered
+    # a pin already on its own supply net is left alone
+    regulated = settling.metered_subckt(PLL.replace("xprescaler vdd vdd vss", "xprescaler vdd vdd_osc vss"))
+    assert "xprescaler vdd_prescaler vdd_osc vss osc div2 prescaler" in regulated.splitlines()
 
 
 def test_metered_copy_refuses_current_that_no_meter_carries():
@@ -57,6 +65,12 @@ def test_metered_copy_refuses_current_that_no_meter_carries():
         settling.metered_subckt(PLL.replace("xcounter vdd vss div2 mode1 mode0 fb counter\n", ""))
     with pytest.raises(MeasureError, match="first"):
         settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc clk_out outbuf", "xoutbuf vss vdd osc clk_out outbuf"))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc", "xoutbuf vdd vdd osc"))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xcounter vdd vss div2", "xcounter vdd vdd div2"))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xprescaler vdd vdd vss osc", "xprescaler vdd vdd vdd osc"))
     with pytest.raises(MeasureError, match="not one of the metered"):
         settling.metered_subckt(PLL.replace("xlpf vctrl vss hold lpf", "xlpf vctrl vss hold lpf\nxspare vdd vss spare"))
     with pytest.raises(MeasureError, match="continues"):

@@ -145,7 +145,7 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | lpf | vctrl vss hold | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across, an lvt NMOS switch across the resistor while hold is asserted, so that C1 is parked at vmid with vctrl |
 | vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
 | ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
-| prescaler | vdd vss clk out | TSPC divide-by-2 |
+| prescaler | vdd vdd_osc vss clk out | TSPC divide-by-2 on vdd_osc, the ring's supply, behind a receiver with an lvt NMOS; its output crosses to vdd through a cross-coupled level shifter, with no static current, and a buffer for the counter's clock |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
 | outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
 | lockdet | vdd vss up dn near | phase lock detector: the error pulse from the first of up and dn to one chain delay after the later, a poly resistor ramp that it must not carry past an lvt detector's trip, and a flip-flop with set whose inverse is near |
@@ -323,7 +323,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | pump | PFD, pump and filter with a fixed-seed mismatch sample: single reference cycles from rest with fb 40 ps early, even and 40 ps late in one run, and the phase offset of zero net charge between the two offsets beside it (20 samples at ss_hot) | spe_ps |
 | spur | PFD, pump and filter at the corner's lock vctrl with leakage, the same three-offset run as bench pump without mismatch, vctrl's ripple at the offset of zero net charge and the oscillator gain from two short runs around the lock point | spur_dbc, spe_signed_ps |
 | pump_amps | AC loop gain of the pump's dummy buffer, replica amplifier and hold buffer with their loads | pm_min_deg |
-| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode | ratio, divides_ok |
+| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode, with the prescaler and the tap's stand-in on one source for the ring's supply (1.44 V) | ratio, divides_ok |
 | counter_states | counter started for two clocks from every unused state of every mode, the count sequence from one longer run a mode, and each start followed through the transitions these runs show | all_recover_ok |
 | bias_start_dc | bias released from its zero-current operating point | started |
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
@@ -342,7 +342,8 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
+the original. The prescaler's vdd_osc pin, which the top netlist ties to vdd with the ring until the
+oscillator's regulator is in, shares its block's source. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 

@@ -270,6 +270,49 @@ The tests of the deck's recovery walk passed a transition table to `compose ... 
 ngspice reads "12 -1" as one value, 11. The table came out one entry short, so the test of a missing
 transition failed for the length check, not for the missing transition. Each value is now in parentheses.
 
+## Prescaler on the oscillator's supply
+
+The ring, its tap and osc move to vdd_osc, which the regulator will hold anywhere from 1.38 to 1.50 V while vdd
+stays at 1.71 to 1.89 V. Figures without a bench name come from scratch decks that are not kept: the blocks as
+schematics, the drawn ring extracted where it is named, and the ring and V-to-I on vdd_osc with the bias on vdd.
+
+- A vdd gate driven from a vdd_osc high level leaves its PMOS partly on. An inverter of 4/2 um and one of
+  1/0.42 um on 1.89 V with 1.38 V on their gates drew 62.7 uA together at ff_hot (31.3 uA at 1.50 V, 1.9 uA at
+  tt, 8.5 uA at ss_hot), and the present output buffer's first stage alone draws 14.2 uA at ff_hot with the tap
+  stopped high. The prescaler's output therefore crosses to vdd through a cross-coupled shifter, and its
+  shifter and buffer draw 0.27 to 0.53 uA at ff_hot with the clock stopped, which is leakage.
+- The old prescaler core on 1.38 V still divides by 16 at ss_hot, ss_cold and tt at 1.1 times the ring's
+  clamped maximum from a sharp-edged clock, so the core was not resized. A shifter buffered from the node whose
+  slow rising edge follows the core's slow edge gave the counter a clock of 36.5% duty at tt. The buffer now
+  takes the other node, whose skew partly cancels the core's (50 to 56%).
+- The tap's standard PMOS has little overdrive at 1.4 V when cold. At the ring's clamped maximum on 1.38 V the
+  tap swings only to 0.79 to 0.90 V at the cold corners, and near 1.05 GHz its duty cycle is 34 to 36% at sf,
+  1.71 V and -40 C and 54 to 59% at ss_hot, ff_hot and fs, 1.71 V and 125 C.
+- A prescaler clocked straight from the stand-in with the tap's edges, at 1.1 times the ring's clamped maximum
+  on 1.38 V, stopped at tt, ss_cold and ff_cold: the stand-in's output reached only 0.68 to 0.94 V with the
+  9.5 fF of clocked gates on it. A receiver inverter with a 1 um lvt NMOS mended tt and ff_cold. A second
+  receiver stage behind a weak first PMOS then failed from sharp edges at ss_cold and ff_cold on 1.38 V,
+  because its output took 250 ps to rise and the core's clock lost its low phase, so the receiver is one
+  inverter. With 21 fF on osc the 1 um receiver missed counts at ss_cold on 1.38 V at 1.1 times the regulated
+  ring's own maximum (1.08 GHz, the stand-in swinging to 0.87 V). A 2 um lvt NMOS (about 4 fF on osc) counts
+  there and at every other corner and supply end.
+- Open: with the tap's edges and 1.1 times the clamped maximum of the ring on vdd, which bench divider_speed
+  takes as its target until the regulator is in, the stand-in swings only to 0.68 V at ss_cold (1.40 GHz) and
+  0.73 V at ff_cold (2.26 GHz) on 1.38 V, and the prescaler stops. The drawn ring on 1.38 V reaches 0.98 and
+  1.61 GHz there and is divided correctly at that speed, so the target must follow the regulated ring. Bench
+  divider_speed keeps its sharp-edged clock through an inverter of the tap's size, and passes at 1.38, 1.44 and
+  1.50 V.
+- Bands at the slow corners: on 1.38 V, with the V-to-I on vdd_osc too, band 0 at vctrl = 1.2 V runs at
+  0.966 GHz at ss_hot and 0.977 GHz at ss_cold, and its clamped maximum is 0.973 and 0.984 GHz, below
+  1.05 GHz. This belongs to the regulated ring's own characterisation and was not mended here.
+
+With the kept prescaler, bench divider_speed divides by 16, 18 and 20 at the five corners and at ff, 1.89 V
+and 125 C with high passives, with the ring's supply at 1.38, 1.44 and 1.50 V (`signoff sim` on the schematic
+with the ring extracted; the 1.38 and 1.50 V decks are scratch copies). The drawn ring on vdd_osc at its
+clamped maximum, 0.97 to 1.77 GHz, with a 9 fF buffer input beside the prescaler on osc, is divided by 16 and
+20 without a miss at the same corners on 1.38 and 1.50 V. Bench loop at tt meets its rows with this prescaler (phase error 6.7 ps, agreement 1.06% on settling
+and 18.16% on overshoot, against 9.03% and 2.66% before).
+
 ## PFD
 
 - True and complement outputs crossed 14 ps apart because the pass gate sat after the large driver. The pass
