@@ -12,11 +12,11 @@ xlpf vctrl vss hold lpf
 xlockdet vdd vss up dn near lockdet
 
 * OSCILLATOR
-* The prescaler takes its second supply pin from the ring's supply, which is vdd until the oscillator's
-* regulator is in.
+* The prescaler and the buffer's receiver take their second supply pin from the ring's supply, which is
+* vdd until the oscillator's regulator is in.
 xvtoi vdd vss vctrl ibase_n vbp vbn vtoi
 xring vdd vss vbp vbn band2 band1 band0 osc ring
-xoutbuf vdd vss osc clk_out outbuf
+xoutbuf vdd vdd vss osc clk_out outbuf
 
 * DIVIDER
 xprescaler vdd vdd vss osc div2 prescaler

@@ -20,8 +20,7 @@ Vm1 mode1 0 {vdd*floor(mode/2)}
 Vm0 mode0 0 {vdd*(mode - 2*floor(mode/2))}
 
 * CLOCK through an inverter of the tap's size on the ring's supply
-* Cload_osc is the top netlist's wire (12 fF) and 9 fF for the output buffer's input, over three times the
-* present buffer's, so that the check holds for a larger receiver there.
+* Cload_osc is the top netlist's wire (12 fF) and the output buffer's receiver (9 fF).
 Vsrc src 0 PULSE(0 {vosc} {tin/4} 50p 50p {tin/2-50p} {tin})
 XMPd clk src vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNd clk src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -108,7 +108,7 @@ xring vdd 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES
 xprescaler vdd vdd 0 osc div2 prescaler
-xoutbuf vdd 0 osc clk_out outbuf
+xoutbuf vdd vdd 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
@@ -194,7 +194,7 @@ xring vdd 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
 * The drawn ring's extracted view carries its own vbp and vbn wiring.
-xoutbuf vdd 0 osc clk_out outbuf
+xoutbuf vdd vdd 0 osc clk_out outbuf
 xprescaler vdd vdd 0 osc div2 prescaler
 cw_osc osc 0 12f
 cw_div2 div2 0 6f

@@ -551,7 +551,7 @@ OSCILLATOR = """
 xvtoi{tag} vdd 0 {control} ibase_n{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
 xprescaler{tag} vdd vdd 0 osc{tag} div2{tag} prescaler
-xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
+xoutbuf{tag} vdd vdd 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
 cload{tag} clk_out{tag} 0 150f

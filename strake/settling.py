@@ -67,7 +67,7 @@ def settling_subckt(pll_text, name="pll_settling"):
 # PLL WITH A METER ON EVERY SUPPLY
 
 SUPPLIED_CELLS = ("bias", "pfd", "cpump", "lockdet", "vtoi", "ring", "outbuf", "prescaler", "counter")
-OSCILLATOR_SUPPLY_PIN = {"prescaler": 2}  # the pin that takes the ring's supply, vdd in the top netlist for now
+OSCILLATOR_SUPPLY_PIN = {"outbuf": 2, "prescaler": 2}  # the pin that takes the ring's supply, vdd in the top netlist for now
 
 
 def meter_name(cell):

@@ -72,7 +72,7 @@ def test_bands_at_vmid_rejects_a_ninth_band(monkeypatch, tmp_path):
 STUB_LOADS = """.subckt prescaler vdd vdd_osc vss clk out
 rout out vss 1meg
 .ends prescaler
-.subckt outbuf vdd vss in out
+.subckt outbuf vdd vdd_osc vss in out
 rout in out 1k
 .ends outbuf
 """

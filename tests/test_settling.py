@@ -53,6 +53,7 @@ def test_metered_copy_differs_from_the_top_netlist_only_in_the_supplies():
 def test_metered_copy_puts_the_oscillator_supply_pin_on_the_blocks_meter():
     metered = settling.metered_subckt(PLL).splitlines()
     assert "xprescaler vdd_prescaler vdd_prescaler vss osc div2 prescaler" in metered
+    assert "xoutbuf vdd_outbuf vdd_outbuf vss osc clk_out outbuf" in metered
     # a pin already on its own supply net is left alone
     regulated = settling.metered_subckt(PLL.replace("xprescaler vdd vdd vss", "xprescaler vdd vdd_osc vss"))
     assert "xprescaler vdd_prescaler vdd_osc vss osc div2 prescaler" in regulated.splitlines()
@@ -64,9 +65,7 @@ def test_metered_copy_refuses_current_that_no_meter_carries():
     with pytest.raises(MeasureError, match="counter"):
         settling.metered_subckt(PLL.replace("xcounter vdd vss div2 mode1 mode0 fb counter\n", ""))
     with pytest.raises(MeasureError, match="first"):
-        settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc clk_out outbuf", "xoutbuf vss vdd osc clk_out outbuf"))
-    with pytest.raises(MeasureError, match="first"):
-        settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc", "xoutbuf vdd vdd osc"))
+        settling.metered_subckt(PLL.replace("xoutbuf vdd vdd vss osc clk_out outbuf", "xoutbuf vss vdd vdd osc clk_out outbuf"))
     with pytest.raises(MeasureError, match="first"):
         settling.metered_subckt(PLL.replace("xcounter vdd vss div2", "xcounter vdd vdd div2"))
     with pytest.raises(MeasureError, match="first"):

@@ -147,7 +147,7 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
 | prescaler | vdd vdd_osc vss clk out | TSPC divide-by-2 on vdd_osc, the ring's supply, behind a receiver with an lvt NMOS; its output crosses to vdd through a cross-coupled level shifter, with no static current, and a buffer for the counter's clock |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
-| outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
+| outbuf | vdd vdd_osc vss in out | receiver on vdd_osc whose threshold a duty loop sets, a cross-coupled level shifter and a four-stage taper into 150 fF, inverting. The loop integrates the difference between the averages of out and its complement and holds the duty cycle at 50%, where the tap's own ranges from under 35 to 59% |
 | lockdet | vdd vss up dn near | phase lock detector: the error pulse from the first of up and dn to one chain delay after the later, a poly resistor ramp that it must not carry past an lvt detector's trip, and a flip-flop with set whose inverse is near |
 | strake_ctrl | ref_clk rst_n fb addr wdata we rdata en fast hold band trim mode | start-up sequencer, three-step band search, trim table (rtl/trim_table.mem), lock detector with sticky loss of lock, register block; the fb-domain counter (strake_fb_counter) and synchroniser (strake_sync) are modules of their own |
 
@@ -331,7 +331,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
-| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
+| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read after its duty loop has settled | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
@@ -342,8 +342,8 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. The prescaler's vdd_osc pin, which the top netlist ties to vdd with the ring until the
-oscillator's regulator is in, shares its block's source. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
+the original. The prescaler's and the output buffer's vdd_osc pins, which the top netlist ties to vdd with the
+ring until the oscillator's regulator is in, share their block's source. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 

@@ -313,6 +313,55 @@ clamped maximum, 0.97 to 1.77 GHz, with a 9 fF buffer input beside the prescaler
 20 without a miss at the same corners on 1.38 and 1.50 V. Bench loop at tt meets its rows with this prescaler (phase error 6.7 ps, agreement 1.06% on settling
 and 18.16% on overshoot, against 9.03% and 2.66% before).
 
+## Output buffer on the oscillator's supply
+
+Figures without a bench name come from scratch decks that are not kept, as in the section above.
+
+- Near 1.05 GHz with the drawn ring on vdd_osc and light loads, the tap's duty cycle is 34 to 36% at sf, 1.71 V
+  and -40 C on 1.38 V (42 to 43% on 1.50 V), 39 to 45% at ss_cold and 54 to 59% at ss_hot, ff_hot and fs,
+  1.71 V and 125 C, and when cold it swings only to 1.03 V. The old buffer, driven as the tap drives it (the
+  stand-in now in bench outbuf, on 1.44 V), gave 28.4% at tt and 38.6% at fs, 1.71 V and 125 C, and did not
+  switch at sf, 1.71 V and -40 C. Its first stage on vdd also drew 14.2 uA at ff_hot with the tap stopped high.
+  A buffer on vdd alone cannot follow both the tap's level and its duty, so the buffer gained a vdd_osc pin, a
+  receiver there, a cross-coupled shifter and a duty loop.
+- Duty loop, attempt 1: the input AC-coupled into a receiver on vdd, its DC level set by an integrator of the
+  output's duty. With the tap's edges on 1.38 V it gave 47.5% at sf, 1.71 V and -40 C, but its control cycled by
+  75 mV with a 50 ns period there. A slower integrator settled (49.4%). It was not kept, because with the ring
+  stopped its receiver rests at its threshold with the whole taper's gain inside the loop.
+- Attempt 2: a stage after the shifter starved from the integrator's output on both sides. At 1.71 V and -40 C
+  no single control voltage turns on both a standard PMOS (threshold near 1 V) and NMOS (0.75 V), so at sf,
+  1.71 V and -40 C and at ss_cold on 1.38 and 1.50 V the stage swallowed edges and the loop never settled
+  (22 to 30% after 200 ns, and no output at sf on 1.50 V). Not kept.
+- Attempt 3 (kept): the integrator sets the receiver's threshold through a pull-up and a pull-down in series with
+  devices gated by it. It moves a threshold and never makes an edge, so a stopped ring leaves the output still.
+  The first sizing reached at most 44.8% at fs, 1.71 V and 125 C. A second one settled the hot corners with the
+  control near 0.35 V, where the integrator's output stage is in triode, and took over 200 ns, so the pull-up's
+  gated device became a wide lvt PMOS. With the prescaler's wider receiver also on osc, the stand-in then swung
+  only to 0.79 V at ss_cold on 1.38 V, and the receiver stopped switching with the control at its top. A weaker
+  fixed pull-up (0.5 um), a 3 um lvt input and a 5 um gated device on the pull-down, and a 3.5 and 12 um pair on
+  the pull-up for the hot corners cover 50% at every corner and supply end (open loop at 1.05 GHz, wherever the
+  receiver switches: at least 51.9% with the control at 0.3 V and at most 35.9% at 1.71 V). The loop then rang
+  at ss_cold on 1.38 V by 5% for 200 ns at 1.0 GHz, with a 40 ns period, until the integrator got 1.8 pF in
+  place of 0.5 pF and twice the tail current. From mid-range the control now settles within 190 ns at every
+  corner and supply end, between 0.54 and 0.93 V, and from a rail within about 600 ns. With the ring stopped
+  low the buffer draws 7.1 uA at tt from vdd, the tail of the loop's amplifier, and nothing with it stopped high.
+- Open: bench loop at tt fails with this buffer (`signoff sim signoff/strake.toml loop --corner tt`: locked 0,
+  lock_spread_ps 127, phase error 81.2 ps, against 36.5 ps before). The top netlist ties vdd_osc to vdd, where
+  the duty loop settles in about 1.5 us from the operating point's rail, and as it moves it shifts the ring's
+  simulated frequency. At the loop's 40 ps step the drawn ring reads 1.00121, 1.00143, 1.00074 and 1.00041 GHz
+  with the control held at 0, 0.4, 0.6 and 1.2 V (140 ppm apart at a 5 ps step), so a control that crosses 0.5 V
+  late in the run shows as a 0.09% frequency step and about 60 ps of phase. Starting the control at its settled
+  value from a short run of the stand-in left the loop locked at the end, but the band curve, measured with the
+  control at its rail, then sat about 600 ppm from the run, and the cycles before the step drifted to 104 ps,
+  past the 100 ps that the model comparison needs. With the control frozen at 0.73 V the same happened. Neither
+  was kept. The bench needs its band curve and its run to hold the duty loop in one settled state, or a finer
+  step.
+
+With the kept buffer, bench outbuf reads 49.40 to 50.82% duty, at most 92.8 ps rise and 93.0 ps fall at
+1.05 GHz at the five corners and at sf, 1.71 V and -40 C and fs, 1.71 V and 125 C, with the ring's supply at
+1.38, 1.44 and 1.50 V (`signoff sim` on the schematic; the 1.38 and 1.50 V decks are scratch copies). Its run
+grew from 0.9 to 26.2 s of CPU a corner at tt, since the loop must settle before the reading.
+
 ## PFD
 
 - True and complement outputs crossed 14 ps apart because the pass gate sat after the large driver. The pass
