@@ -13,7 +13,7 @@ xr_pb base_d r_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 as=9.28 ad=9
 * with temperature, so vdd_osc (twice vref) stays within 1% over -40 to 125 C at every corner. It depends on
 * the bias current only through the diode's slope, a sixth of the current's own supply sensitivity.
 xr_nv vref_d vref_d vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=2 nf=8 as=2.552 ad=2.552 ps=22.24 pd=22.24 ; 8 fingers of xm1's 1.1/2, four units
-xv_ra vref_d vref_t vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.1 ; trims vref to 0.71 V at typical
+xv_ra vref_d vref_t vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.85 ; trims vref to 0.73 V at typical, where the hot ring's gain is no more than 1.6 times below the cold one's in a band both pick
 xv_rb vref_t vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.5
 
 * FILTERS

@@ -96,8 +96,8 @@ xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
-xprescaler vdd_osc 0 osc div2 prescaler
-xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f

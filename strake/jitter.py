@@ -559,8 +559,8 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 OSCILLATOR = """
 xvtoi{tag} 0 vdd_osc{supply} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd_osc{supply} 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
-xprescaler{tag} vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
-xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
+xprescaler{tag} vdd vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
+xoutbuf{tag} vdd vdd_osc{supply} 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
 cload{tag} clk_out{tag} 0 150f
@@ -1012,7 +1012,7 @@ xvregd vdd 0 en fast holdd ibased ibase_fd vdd_osc vreg
 * the ring's tap, an inverter on vdd_osc, turns the clock source into the ring's own swing
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xprescaler vdd_osc 0 osc div2 prescaler
+xprescaler vdd vdd_osc 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f

@@ -53,8 +53,8 @@ vclock clocksource 0 pulse(0 {{vdd}} 0.2n 50p 50p {high:.6e} {period:.6e})
 rclock clocksource clocked {ohms}
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoutbuf vdd 0 osc clk_out outbuf
-xprescaler vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f

@@ -150,9 +150,9 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | vtoi | vss vdd_osc vctrl ibase_n vbp vbn | 16 long lvt base units on the regulator's filtered base line (about 280 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a wide collector diode on vdd_osc whose level clamps the current above vctrl = 1.2 V, starving-gate mirrors into the ring of 1:2.5 (PMOS) and 1:1.25 (NMOS), every mirror on vdd_osc |
 | vreg | vdd vss en fast hold ibase_n ibase_f vdd_osc | shunt regulator for the oscillator at twice a 0.71 V reference (vdd_osc near 1.43 V): an lvt diode at the bias core's current density, flat over temperature, a fast PMOS-input amplifier driving an NMOS shunt, a slow loop that sets sixteen lvt series devices so the shunt keeps its share, a compensated 1:1 divider, about 190 pF on vdd_osc; 10 kHz filters on the reference and on the V-to-I's base line (ibase_f), bypassed and the divider pinned while hold is asserted |
 | ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages on vdd_osc (its vdd pin) with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
-| prescaler | vdd vss clk out | TSPC divide-by-2 |
+| prescaler | vdd vdd_osc vss clk out | TSPC divide-by-2 on vdd_osc behind a receiver with an lvt NMOS; its output crosses to vdd through a cross-coupled level shifter, with no static current, and a buffer for the counter's clock |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
-| outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
+| outbuf | vdd vdd_osc vss in out | a fixed input inverter on vdd_osc (lvt NMOS), a receiver whose threshold a duty loop sets, a cross-coupled level shifter and a four-stage taper into 150 fF, non-inverting. The loop integrates the difference between the averages of out and its complement onto 1.8 pF, because the ring's tap on vdd_osc gives 34 to 59% duty over the corners |
 | lockdet | vdd vss up dn near | phase lock detector: the error pulse from the first of up and dn to one chain delay after the later, a poly resistor ramp that it must not carry past an lvt detector's trip, and a flip-flop with set whose inverse is near |
 | strake_ctrl | ref_clk rst_n fb addr wdata we rdata en fast hold band trim mode | start-up sequencer, three-step band search, trim table (rtl/trim_table.mem), lock detector with sticky loss of lock, register block; the fb-domain counter (strake_fb_counter) and synchroniser (strake_sync) are modules of their own |
 
@@ -336,7 +336,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | pump | PFD, pump and filter with a fixed-seed mismatch sample: single reference cycles from rest with fb 40 ps early, even and 40 ps late in one run, and the phase offset of zero net charge between the two offsets beside it (20 samples at ss_hot) | spe_ps |
 | spur | PFD, pump and filter at the corner's lock vctrl with leakage, the same three-offset run as bench pump without mismatch, vctrl's ripple at the offset of zero net charge and the oscillator gain from two short runs around the lock point | spur_dbc, spe_signed_ps |
 | pump_amps | AC loop gain of the pump's dummy buffer, replica amplifier and hold buffer with their loads | pm_min_deg |
-| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode | ratio, divides_ok |
+| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode, with the prescaler and the tap's stand-in on one source for the ring's supply (1.44 V) | ratio, divides_ok |
 | counter_states | counter started for two clocks from every unused state of every mode, the count sequence from one longer run a mode, and each start followed through the transitions these runs show | all_recover_ok |
 | bias_start_dc | bias released from its zero-current operating point | started |
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
@@ -344,7 +344,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
-| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
+| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read after its duty loop has settled | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
@@ -355,7 +355,7 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vreg, outbuf and counter over the
+the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vreg, outbuf, prescaler and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 
