@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, bits, corner_from_environment, period_guess
+from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, vtoi_seed, bits, corner_from_environment, period_guess
 from strake.jitter import hold_low, operating_seed
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
@@ -93,6 +93,7 @@ vhold hold 0 {hold}
 xvreg vdd 0 vdd fast hold ibase_n ibase_f vreg_out vreg
 rtypical vreg_out 0 {ohm}
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
+{seed}
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
@@ -290,7 +291,8 @@ def ring_load(corner, tag, band, vctrl, centre):
     data.unlink(missing_ok=True)
     body = LOAD.format(vctrl="{vdd}" if vctrl is None else f"{vctrl:.4f}", bands="\n".join(bits(band, BAND_BITS)),
                        steps=" ".join(f"{time:.6g} {value:.6g}" for time, value in steps), ohm=TYPICAL_OHM,
-                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START)
+                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START,
+                       seed=vtoi_seed(corner.vdd if vctrl is None else vctrl))
     where = "vdd" if vctrl is None else f"{vctrl:.2f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring load in band {band} at {where}"),
                    corner.folder, f"load_{tag}")

@@ -31,6 +31,13 @@ rreg vdd_reg 0 700
 esupply vdd_osc 0 vdd_reg 0 1"""
 
 
+def vtoi_seed(vctrl, instances=("xvtoi",)):
+    """A .nodeset of the V-to-I's degeneration node near where vctrl puts it. The node's short xhigh_po resistors
+    have a false root far from the circuit's range, where their fitted voltage coefficient turns their
+    resistance negative, and Newton settled there (17 kV at ff and 125 C) with no other start."""
+    return ".nodeset " + " ".join(f"v({instance}.deg)={max(vctrl - 0.45, 0.05):.3f}" for instance in instances)
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -112,6 +119,7 @@ vfast fast 0 0
 vhold hold 0 {hold}
 {control}
 {bands}
+{seed}
 
 * the simulator's own temperature, read back to check the header
 btemp temperature 0 v=temper
@@ -158,7 +166,8 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY,
+                             seed=vtoi_seed(VMID_GUESS_V if vctrl is None else vctrl), control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
@@ -209,6 +218,7 @@ ven en 0 {{vdd}}
 vfast fast 0 0
 vhold hold 0 {hold}
 {sources}
+{seed}
 
 * the simulator's own temperature, read back to check the header
 btemp temperature 0 v=temper
@@ -257,6 +267,7 @@ GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
 
 RAMP_S = 0.2e-9
 START_S = 3e-9                      # for the ring to start from its operating point
+VMID_GUESS_V = 0.87                 # vmid near its middle, for a seed only
 # Settling after a band step that only grounds plates, or one that frees a plate. The quick pair reads up to 0.2%
 # low and serves where a row's margin is several percent.
 BAND_SETTLE_S = {True: 2.5e-9, False: 3.5e-9}
@@ -346,7 +357,8 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, seed=vtoi_seed(levels[0].vctrl),
+                          sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)

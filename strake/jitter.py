@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, HOLD_AT_START, REF_HZ, START_KICK, bits
+from strake.bench import BAND_BITS, HOLD_AT_START, REF_HZ, START_KICK, bits, vtoi_seed
 from strake.measure import MeasureError
 
 BAND = (10e3, 25e6)
@@ -687,7 +687,7 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def ring_body(band, control, tags, shared_bias=False, supply_step=None, transient=True):
+def ring_body(band, control, tags, shared_bias=False, supply_step=None, transient=True, vctrl=None):
     """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias and
     regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
     regulator's output on its way to the rings, which then see a stiff supply. A transient deck holds hold
@@ -703,6 +703,8 @@ def ring_body(band, control, tags, shared_bias=False, supply_step=None, transien
     for tag in tags:
         source = tags[0] if shared_bias else tag
         text += OSCILLATOR.format(tag=tag, control=control, bias=source, supply=source)
+    if vctrl is not None:
+        text += vtoi_seed(vctrl, [f"xvtoi{tag}" for tag in tags]) + "\n"
     return text
 
 
@@ -725,7 +727,7 @@ def sensitivities(corner, band, vctrl, stages):
     control = (f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {starts[4]:.4e} {vctrl:.5f} {starts[4] + 0.1e-9:.4e} "
                f"{vctrl + PERTURB_VCTRL:.5f})")
     step = f"pwl(0 0 {starts[3]:.4e} 0 {starts[3] + 0.1e-9:.4e} {PERTURB_SUPPLY:g})"
-    body = ring_body(band, "vctrl", [""], supply_step=step) + f"""
+    body = ring_body(band, "vctrl", [""], supply_step=step, vctrl=vctrl) + f"""
 {control}
 ipull vbp 0 pwl(0 0 {starts[1]:.4e} 0 {starts[1] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 ipush vdd vbn pwl(0 0 {starts[2]:.4e} 0 {starts[2] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
@@ -795,7 +797,7 @@ def impulse_sensitivity(corner, band, vctrl, stages, frequency):
     tags = ["", *(f"k{number}" for number in range(len(stages)))]
     step = period / KICK_STEPS_PER_CYCLE
     names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk{number}.{stages[0]})" for number in range(len(stages))]
-    body = ring_body(band, "vctrl", tags, shared_bias=True, supply_step="0") + f"""
+    body = ring_body(band, "vctrl", tags, shared_bias=True, supply_step="0", vctrl=vctrl) + f"""
 vctrl vctrl 0 {vctrl:.5f}
 * The reference copy gets kick sources of zero amplitude, so that every copy holds the same sources.
 * All copies share one bias and one stiff copy of the regulator's voltage, so whatever a kick sends back into
@@ -868,7 +870,7 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    high = ring_body(band, "vctrl", [""], transient=False) + f"""
+    high = ring_body(band, "vctrl", [""], transient=False, vctrl=vctrl) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}

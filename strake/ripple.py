@@ -3,7 +3,7 @@
 import numpy as np
 
 from strake import jitter, measure, spice, supply
-from strake.bench import REF_HZ, bits
+from strake.bench import REF_HZ, bits, vtoi_seed
 from strake.measure import MeasureError
 
 NODES = ("vbp", "vbn", "vdd_osc")
@@ -12,6 +12,10 @@ SUPPLY_STEP = 0.02
 SOURCE_OHMS = 200
 MODE = {16: 0, 18: 1, 20: 2}
 CYCLES_EACH_SIDE = 4  # fb periods read before and after the supply step
+# The output buffer's duty loop starts from mid-range (.ic) and settles within about 190 ns, so the first reading
+# waits this long. Read at once, its settling showed as a delay of -10.6 ns per volt of vdd at ss_cold.
+BUFFER_SETTLE_S = 400e-9
+BUFFER_CONTROL_SEED_V = 0.73
 
 # SUPPLY NETWORK
 # Everything between vdd and the ring's three inputs is a DC circuit, so .ac gives its transfer. The ring, its
@@ -60,6 +64,7 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cw_fb fb 0 15f
 cload clk_out 0 150f
+.ic v(xoutbuf.vc)={control_seed}
 .tran 5p {stop:.6e} 0 10p
 .control
 set num_threads=1
@@ -93,7 +98,7 @@ def network(corner, vctrl, figures, name="supply_network"):
         raise MeasureError(f"a ring drawing {figures['load_a']:g} A with a conductance of {figures['load_s']:g} S is no load")
     data = corner.folder / f"{name}.txt"
     high = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
-                          conductance=figures["load_s"])
+                          conductance=figures["load_s"]) + vtoi_seed(vctrl) + "\n"
     seed = jitter.operating_seed(corner, high, f"{name}_seed", f"* supply network at {vctrl:.3f} V, hold high for the seeds",
                                  figures)
     body = jitter.hold_low(high) + NETWORK_CONTROL.format(seed=seed, operating=jitter.operating_echo("network"),
@@ -129,10 +134,10 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     if divide not in MODE:
         raise MeasureError(f"divide {divide} has no counter mode")
     period, fb_period = 1 / (divide * REF_HZ), 1 / REF_HZ
-    step_at = (CYCLES_EACH_SIDE + 1) * fb_period
+    step_at = BUFFER_SETTLE_S + (CYCLES_EACH_SIDE + 1) * fb_period
     stop = step_at + (CYCLES_EACH_SIDE + 1) * fb_period
     data = corner.folder / f"{name}.txt"
-    body = DIRECT.format(step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
+    body = DIRECT.format(control_seed=BUFFER_CONTROL_SEED_V, step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
                          modes="\n".join(bits(MODE[divide], ("mode1", "mode0"))), high=period / 2 - 50e-12,
                          period=period, ohms=SOURCE_OHMS, stop=stop, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* output buffer and counter on a vdd step, N = {divide}"),
@@ -140,7 +145,7 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     wave = measure.read_wrdata(data, ["osc", "clk_out", "fb"])
     time = wave["time"]
     taps = measure.crossings(time, wave["osc"], vdd_osc / 2, "rise")
-    before, after = (fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
+    before, after = (BUFFER_SETTLE_S + fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
     level = corner.vdd / 2
     output = edge_shift(time, wave["clk_out"], level, taps, before, after)
     detector = edge_shift(time, wave["fb"], level, taps, before, after)

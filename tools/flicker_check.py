@@ -152,7 +152,7 @@ def operating_point(corner, band, vctrl, stages, snapshots, figures, nets):
     probes = [net for net in nets if net != "0"]
     echoes = "\n".join(f"let probe{number} = v({net})\necho \"probe{number} = $&probe{number}\""
                        for number, net in enumerate(probes))
-    circuit = jitter.ring_body(band, "vctrl", [""], transient=False) + f"""
+    circuit = jitter.ring_body(band, "vctrl", [""], transient=False, vctrl=vctrl) + f"""
 vctrl vctrl 0 dc {vctrl:.5f}
 {_holds(stages, snapshots)}
 """
@@ -215,7 +215,7 @@ write {raw} noise1.all
 
 def injected_run(corner, band, vctrl, stages, text, key, step, name):
     """Frequency of each of the four copies in the held window and in the stepped window, by tag."""
-    body = jitter.ring_body(band, "vctrl", list(TAGS))
+    body = jitter.ring_body(band, "vctrl", list(TAGS), vctrl=vctrl)
     sources = []
     for tag in TAGS:
         nodes, model, _ = terminals(text, body, key, tag)
@@ -275,7 +275,7 @@ def check(corner, rank_band=RANK_BAND):
     ranked = flicker_ranking(noise, frequency, band=rank_band)
     print(f"f0_ghz = {figures['f0_hz'] / 1e9:.4f}", flush=True)
 
-    body = jitter.ring_body(band, "vctrl", [""], transient=False)
+    body = jitter.ring_body(band, "vctrl", [""], transient=False, vctrl=vctrl)
     devices = [(key, *terminals(text, body, key)) for key, _ in ranked]
     voltages = operating_point(corner, band, vctrl, stages, kicks["snapshots"], figures,
                                sorted({net for _, nodes, _, _ in devices for net in nodes}))

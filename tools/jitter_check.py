@@ -58,7 +58,7 @@ def noisy_run(corner, band, vctrl, stages, frequency, sigmas, seed, cycles, kick
         sources.append(f"inoise{number} 0 into{number} trrandom(2 {hold:.5e} 0 {sigma:.5e} 0)")
         sources.append(f"vinto{number} into{number} xringn.{stage} 0")
     probes = [f"v(xring.{stages[0]})", f"v(xringn.{stages[0]})"] + [f"i(vinto{number})" for number in range(len(stages))]
-    body = jitter.ring_body(band, "vctrl", ["", "n"]) + f"""
+    body = jitter.ring_body(band, "vctrl", ["", "n"], vctrl=vctrl) + f"""
 .option seed={seed}
 vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(sources)}

@@ -238,6 +238,22 @@ extracted layout.
   - length 1, 0.75 or 0.5: 0.015, 0.013 and 0.011, but the loop margin fell to 33 and 19 degrees at ss_cold
   - sixteen devices of length 1 with vdd_osc 41 mV lower: 0.015 and 12.8 ps at ss_hot, with 43 degrees at
     ss_cold; sixteen of length 1.2 kept the rejection and 48 degrees, and is the design.
+- In the stepped oscillator decks vdd_osc drifted by 40 mV across the levels (1.426 to 1.464 V at tt), because
+  after each step in the ring's current the regulator returns to its level with its slow loop, in
+  microseconds. The levels were read at the wrong supply, and at ss_hot one failed its settling check. The
+  decks now run the ring from a stiff copy of the regulator's output; the regulator's own load response is
+  bench vreg's.
+- After the trim table was refilled, bandwidth_high read 2.56 MHz at ff_cold and bandwidth_low 1.49 MHz at
+  ff_hot, both at N = 20 in band 6, which the search picks at both. On vdd_osc the hot ring's gain falls with
+  vctrl (0.75 to 0.36 GHz/V from 0.5 to 1.2 V in band 6 at ff and 125 C, against 0.71 to 0.70 when cold), so
+  the two corners' gains at their lock points were 1.72 times apart, past the 1.67 that the bandwidth window
+  allows for any one trim. vdd_osc 4% higher raised the hot gain by 12% and the cold by 7% (scratch, band 6 at
+  0.85 to 1.05 V); 2.5% higher (vref trimmed to about 0.73 V) brought both rows inside at the five corners
+  after a refill, at the cost of the supply ripple at ss_hot (16.3 to 19.4 ps) with less headroom at 1.71 V.
+- The supply-ripple row remains missed at ss_hot and ss_cold. Each attempt above that lowered the series
+  device's output conductance without losing loop margin is in the design; what is left is the headroom of
+  a series device at 1.71 V, which a higher vdd_osc for the ring's gain and a lower one for the rejection pull
+  apart.
 
 ## Divider
 
@@ -393,11 +409,14 @@ Figures without a bench name come from scratch decks that are not kept, as in th
   value from a short run of the stand-in left the loop locked at the end, but the band curve, measured with the
   control at its rail, then sat about 600 ppm from the run, and the cycles before the step drifted to 104 ps,
   past the 100 ps that the model comparison needs. With the control frozen at 0.73 V the same happened. Neither
-  was kept. The bench needs its band curve and its run to hold the duty loop in one settled state, or a finer
-  step.
+  was kept. Fixed by taking the tap through a fixed inverter of its own on vdd_osc (1 um PMOS, 2 um lvt NMOS,
+  the prescaler's receiver sizes), so the ring's load no longer depends on the control. The receiver then
+  sees that inverter's output; the loop keeps its sign, because the receiver's output duty follows its
+  threshold the same way whichever edge comes first. With a standard 0.42 um NMOS in that inverter the
+  buffer did not switch at ss_cold, where the tap's high level is low.
 
-With the kept buffer, bench outbuf reads 49.40 to 50.82% duty, at most 92.8 ps rise and 93.0 ps fall at
-1.05 GHz at the five corners and at sf, 1.71 V and -40 C and fs, 1.71 V and 125 C, with the ring's supply at
+With the buffer as first kept (receiver on the tap), bench outbuf read 49.40 to 50.82% duty, at most 92.8 ps
+rise and 93.0 ps fall at 1.05 GHz at the five corners and at sf, 1.71 V and -40 C and fs, 1.71 V and 125 C, with the ring's supply at
 1.38, 1.44 and 1.50 V (`signoff sim` on the schematic; the 1.38 and 1.50 V decks are scratch copies). Its run
 grew from 0.9 to 26.2 s of CPU a corner at tt, since the loop must settle before the reading.
 
