@@ -15,8 +15,11 @@ from strake.measure import MeasureError, SlowRing
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
 BAND_BITS = ("band2", "band1", "band0")
-# A 0.4 pC pulse into the ring's first stage starts it from its operating point (see the oscillator deck).
-START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
+# 200 uA into the ring's first stage holds the ring off its balanced point for the operating point, and a
+# 0.4 pC pulse follows once it is released (see the oscillator deck). With the ring balanced, every stage, the
+# output buffer's duty loop and both cross-coupled shifters sat at their switching points together, and at ff
+# and -40 C with vctrl at 0.5 V no stepping method found the operating point.
+START_KICK = "pwl(0 200u 10p 0 20p 0 30p 2m 230p 2m 240p 0)"
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
@@ -136,8 +139,7 @@ xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
-* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
-* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 ikick 0 xring.n1 {kick}
 .tran 5p {stop}n 0 {max_step}p
@@ -237,8 +239,7 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
-* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 ikick 0 xring.n1 {kick}
 .tran 5p {stop:.6g} 0 {max_step}p
