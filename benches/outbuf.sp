@@ -1,5 +1,5 @@
 * output buffer edges, duty and power into 150 fF
-.param freq=1.0G
+.param freq=1.05G
 .param vosc=1.44
 
 * SUPPLIES
@@ -22,8 +22,11 @@ Xtapn in clk_source vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 Cin_load in vss 20f
 
 * DEVICE UNDER TEST
-* The duty loop's integrator starts near the middle of its range, which shortens the run to 150 ns. From a
-* rail it takes up to 600 ns.
+* The duty loop's integrator starts near the middle of its range. From there it settled within 350 ns at
+* every corner and crossing of the sign-off (fs, 1.71 V and 125 C is the slowest, where vc climbs to 1.28 V),
+* and from a rail it takes up to 600 ns. The edges are read in the period after 410 ns, and a vc that still
+* moved by 5 mV over the 50 ns before it fails the run as unsettled: at 160 ns, fs, 1.71 V and 125 C read a
+* duty of 56.2% where the settled loop gives about 52%.
 Xbuf vdd_buf vdd_buf_osc vss in out outbuf
 Cload out vss 150f
 .ic v(xbuf.vc)=0.75
@@ -31,13 +34,14 @@ Cload out vss 150f
 .option method=trap
 
 .control
-set freqs = ( 1.0G 1.05G )
-set tags = ( "" _1g05 )
+* the rows are read at 1.05 GHz, 5% above the 1.0 GHz output, as one run
+set freqs = ( 1.05G )
+set tags = ( _1g05 )
 set k = 1
 foreach tag $tags
   alterparam freq = $freqs[$k]
   reset
-  tran 1p 160n 0 5p
+  tran 1p 420n 0 5p
   let vsupply = v(vdd)[0]
   let period = 1/$freqs[$k]
   let lo = 0.1*vsupply
@@ -45,7 +49,11 @@ foreach tag $tags
   let half = 0.5*vsupply
 
 * one full period after the duty loop has settled, edges found from the midpoint crossings
-  let start = 150n
+  let start = 410n
+  meas tran vc_before find v(xbuf.vc) at=360n
+  meas tran vc_after find v(xbuf.vc) at=410n
+  let vc_drift_mv = abs(vc_after - vc_before)*1e3
+  echo "vc_drift_mv$tag = $&vc_drift_mv"
   let c1 = -1
   let c2 = -1
   let c3 = -1
@@ -73,7 +81,7 @@ foreach tag $tags
     meas tran osc_current avg i(vbuf_osc) from=$&c1 to=$&c3
     meas tran osc_level avg v(vdd_osc) from=$&c1 to=$&c3
   end
-  if valid & osc_level gt 0
+  if valid & osc_level gt 0 & vc_drift_mv lt 5
     let power_osc_mw = -osc_current*osc_level*1e3
     let power_mw = -supply_current*vsupply*1e3 + power_osc_mw
     let swing_pct = 100*(out_high - out_low)/vsupply
@@ -81,7 +89,7 @@ foreach tag $tags
     let fall_ps = (f2 - f1)*1e12
     let duty_pct = 100*(c2 - c1)/(c3 - c1)
   else
-    echo "outbuf: an output crossing or the supply's level is missing at $freqs[$k]Hz"
+    echo "outbuf: an output crossing or the supply's level is missing, or the duty loop had not settled, at $freqs[$k]Hz"
     let rise_ps = 1e6
     let fall_ps = 1e6
     let duty_pct = -1

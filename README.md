@@ -344,7 +344,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
-| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read after its duty loop has settled | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
+| outbuf | output buffer into 150 fF at 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read in the period after 410 ns; a duty loop whose vc still moved by 5 mV over the 50 ns before fails the run | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated

@@ -420,6 +420,15 @@ rise and 93.0 ps fall at 1.05 GHz at the five corners and at sf, 1.71 V and -40 
 1.38, 1.44 and 1.50 V (`signoff sim` on the schematic; the 1.38 and 1.50 V decks are scratch copies). Its run
 grew from 0.9 to 26.2 s of CPU a corner at tt, since the loop must settle before the reading.
 
+- Bench outbuf read before its loop had settled at fs, 1.71 V and 125 C (signoff/crossings.toml in CI: 56.23%
+  duty at 1.05 GHz at 160 ns, against the 55% limit). Behind the fixed input inverter the receiver's control
+  settles there near 1.28 V, and from its 0.75 V start it was still climbing at 160 ns and settled near 350 ns
+  (a scratch copy of the deck run to 700 ns read 1.2727, 1.2819 and 1.2836 V at 300, 400 and 500 ns). Fixed in
+  the bench: one 420 ns run at 1.05 GHz, the frequency of the rows, read in the period after 410 ns, and a run
+  whose control still moved by 5 mV over the 50 ns before fails as unsettled. `signoff sim` then read 50.38%
+  (tt), 50.89% (ss_hot), 50.26% (ff_cold), 49.86% (ss_cold), 50.81% (ff_hot), 49.75% (sf, 1.71 V, -40 C) and
+  51.42% (fs, 1.71 V, 125 C), with the control's drift at most 1.64 mV (fs) and 25 to 28 s of CPU a run.
+
 ## PFD
 
 - True and complement outputs crossed 14 ps apart because the pass gate sat after the large driver. The pass
