@@ -632,17 +632,24 @@ def operating_seed(corner, high, name, title, figures=None):
     voltage coefficient turns the resistance negative, so the deck is solved by each of SEED_OPTIONS in turn."""
     if not re.search(r"^vhold hold 0 dc \{vdd\}$", high, re.M):
         raise MeasureError(f"{name}: the seed deck does not hold hold high")
-    start, check = "", ""
+    start, check = "", "op\n"
     if figures is not None:
         start = ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES) + "\n"
-        check = operating_echo("seed") + "\n"
+        # the listing comes from the checked point itself: a second op in the same deck started from the first
+        # one's solution and at ss and 125 C settled on the false root, its degeneration node at 8.3 kV
+        check = operating_echo("seed").removesuffix("destroy") + "".join(f"unlet op_{node}_seed\n" for node in OPERATING_NODES)
     misses = []
     for option in SEED_OPTIONS:
         try:
-            log = _run(corner, high + f"\n{option}\n{start}.control\nset num_threads=1\n{check}op\necho {LISTING_MARK}\nprint all\n.endc\n",
+            log = _run(corner, high + f"\n{option}\n{start}.control\nset num_threads=1\n{check}echo {LISTING_MARK}\nprint all\n.endc\n",
                        name, title)
             if figures is not None:
                 check_operating(log, figures, ["seed"], f"the seed deck {name}")
+            beyond = {node: value for node, value in node_voltages(log).items()
+                      if abs(value) > 2 * corner.vdd and node != "temperature"}
+            if beyond:
+                node, value = next(iter(beyond.items()))
+                raise MeasureError(f"{len(beyond)} nodes beyond twice the supply, {node} at {value:.4g} V, a false point")
             break
         except MeasureError as error:
             misses.append(f"{option or 'gmin stepping'}: {error}")

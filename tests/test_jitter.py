@@ -479,6 +479,22 @@ def test_seed_deck_seeds_every_free_node(tmp_path, monkeypatch):
         jitter.operating_seed(corner, jitter.hold_low(SEED_BODY), "seed", "* seeds")
 
 
+def test_seed_deck_with_a_node_far_beyond_the_supply_tries_the_next_way(tmp_path, monkeypatch):
+    # the point that a second op settled on at ss and 125 C, with the V-to-I's degeneration node at 8.3 kV
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text("")
+    from strake.bench import Corner
+    corner = Corner("ss_hot", 1.71, 125.0, header, netlist, tmp_path)
+    false = SEED_LOG.replace("out = 0.2", "xvtoi.deg = 8346.7")
+    logs = [false, SEED_LOG]
+    monkeypatch.setattr(jitter.spice, "run_deck", lambda deck_text, folder, name: logs.pop(0))
+    assert jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds") == ".nodeset v(vdd_osc)=1.4308 v(xvreg.fb)=0.7154 v(out)=0.2"
+    logs = [false, false]
+    with pytest.raises(MeasureError, match="xvtoi.deg at 8347 V"):
+        jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds")
+
+
 def test_hold_low_turns_the_one_hold_source_low():
     assert "vhold hold 0 dc 0\n" in jitter.hold_low(SEED_BODY)
     with pytest.raises(MeasureError):
