@@ -12,10 +12,13 @@ SUPPLY_STEP = 0.02
 SOURCE_OHMS = 200
 MODE = {16: 0, 18: 1, 20: 2}
 CYCLES_EACH_SIDE = 4  # fb periods read before and after the supply step
-# The output buffer's duty loop starts from mid-range (.ic) and settles within about 190 ns, so the first reading
-# waits this long. Read at once, its settling showed as a delay of -10.6 ns per volt of vdd at ss_cold.
-BUFFER_SETTLE_S = 400e-9
-BUFFER_CONTROL_SEED_V = 0.73
+# The output buffer's duty control is held at mid-range by a source, so the deck needs no settling of its loop,
+# only the counter's first cycles. With the loop free it had to settle for 400 ns from mid-range, which cost
+# 117 s of CPU at ff_hot against 50 s now, and its response to the step cut the buffer's delay change by up to
+# 15% (ss_cold: -387 against -457 ps/V held; tt -214 against -229, ff_hot -129 against -135), so the held
+# reading is kept as the larger.
+START_SETTLE_S = 20e-9
+BUFFER_CONTROL_V = 0.73
 
 # SUPPLY NETWORK
 # Everything between vdd and the ring's three inputs is a DC circuit, so .ac gives its transfer. The ring, its
@@ -64,7 +67,7 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cw_fb fb 0 15f
 cload clk_out 0 150f
-.ic v(xoutbuf.vc)={control_seed}
+vcontrol xoutbuf.vc 0 {control}
 .tran 5p {stop:.6e} 0 10p
 .control
 set num_threads=1
@@ -134,10 +137,10 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     if divide not in MODE:
         raise MeasureError(f"divide {divide} has no counter mode")
     period, fb_period = 1 / (divide * REF_HZ), 1 / REF_HZ
-    step_at = BUFFER_SETTLE_S + (CYCLES_EACH_SIDE + 1) * fb_period
+    step_at = START_SETTLE_S + (CYCLES_EACH_SIDE + 1) * fb_period
     stop = step_at + (CYCLES_EACH_SIDE + 1) * fb_period
     data = corner.folder / f"{name}.txt"
-    body = DIRECT.format(control_seed=BUFFER_CONTROL_SEED_V, step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
+    body = DIRECT.format(control=BUFFER_CONTROL_V, step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
                          modes="\n".join(bits(MODE[divide], ("mode1", "mode0"))), high=period / 2 - 50e-12,
                          period=period, ohms=SOURCE_OHMS, stop=stop, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* output buffer and counter on a vdd step, N = {divide}"),
@@ -145,7 +148,7 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     wave = measure.read_wrdata(data, ["osc", "clk_out", "fb"])
     time = wave["time"]
     taps = measure.crossings(time, wave["osc"], vdd_osc / 2, "rise")
-    before, after = (BUFFER_SETTLE_S + fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
+    before, after = (START_SETTLE_S + fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
     level = corner.vdd / 2
     output = edge_shift(time, wave["clk_out"], level, taps, before, after)
     detector = edge_shift(time, wave["fb"], level, taps, before, after)
