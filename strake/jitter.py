@@ -638,6 +638,9 @@ def operating_seed(corner, high, name, title, figures=None):
         # the listing comes from the checked point itself: a second op in the same deck started from the first
         # one's solution and at ss and 125 C settled on the false root, its degeneration node at 8.3 kV
         check = operating_echo("seed").removesuffix("destroy") + "".join(f"unlet op_{node}_seed\n" for node in OPERATING_NODES)
+    # a node that a source holds is set by the deck, never a root of Newton's: the frequency sensor's output holds
+    # Hz as volts
+    held = source_nodes(high)
     misses = []
     for option in SEED_OPTIONS:
         try:
@@ -646,7 +649,7 @@ def operating_seed(corner, high, name, title, figures=None):
             if figures is not None:
                 check_operating(log, figures, ["seed"], f"the seed deck {name}")
             beyond = {node: value for node, value in node_voltages(log).items()
-                      if abs(value) > 2 * corner.vdd and node != "temperature"}
+                      if abs(value) > 2 * corner.vdd and node != "temperature" and node not in held}
             if beyond:
                 node, value = next(iter(beyond.items()))
                 raise MeasureError(f"{len(beyond)} nodes beyond twice the supply, {node} at {value:.4g} V, a false point")
@@ -655,7 +658,6 @@ def operating_seed(corner, high, name, title, figures=None):
             misses.append(f"{option or 'gmin stepping'}: {error}")
     else:
         raise MeasureError(f"{name}: no way of solving the seed deck found the true point ({'; '.join(misses)})")
-    held = source_nodes(high)
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in node_voltages(log).items()
                                   if node not in held and node != "temperature")
 

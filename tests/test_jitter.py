@@ -495,6 +495,23 @@ def test_seed_deck_with_a_node_far_beyond_the_supply_tries_the_next_way(tmp_path
         jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds")
 
 
+def test_seed_deck_node_that_a_source_holds_may_lie_beyond_the_supply(tmp_path, monkeypatch):
+    # the frequency sensor's output holds Hz as volts: 3.288 GHz read 3.288e9 V in the held-ring seed deck at tt
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("")
+    netlist.write_text("")
+    from strake.bench import Corner
+    corner = Corner("tt", 1.8, 27.0, header, netlist, tmp_path)
+    sensed = SEED_LOG.replace("fsense = 1.5", "fsense = 3.288e+09")
+    logs = [sensed]
+    monkeypatch.setattr(jitter.spice, "run_deck", lambda deck_text, folder, name: logs.pop(0))
+    assert jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds") == ".nodeset v(vdd_osc)=1.4308 v(xvreg.fb)=0.7154 v(out)=0.2"
+    # the load's node is Newton's own, not a source's, so the same value there is a false point
+    logs = [SEED_LOG.replace("out = 0.2", "out = 3.288e+09")] * 2
+    with pytest.raises(MeasureError, match="out at 3.288e"):
+        jitter.operating_seed(corner, SEED_BODY, "seed", "* seeds")
+
+
 def test_hold_low_turns_the_one_hold_source_low():
     assert "vhold hold 0 dc 0\n" in jitter.hold_low(SEED_BODY)
     with pytest.raises(MeasureError):
