@@ -2,7 +2,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings release-corners crossings crossings-doc
+.PHONY: sim check test signoff layout ring-picture deps plot clean phase-noise jitter-check ring-drift datasheet tuning flow loop-n16-ff-cold loop-crossings release-corners crossings crossings-doc \
+  supply-tones
 
 # TRANSISTOR LOOP AT TYPICAL
 sim: deps layout
@@ -81,6 +82,16 @@ release-corners: deps layout
 	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P 2 -I {} sh -c \
 	  'signoff sim $(RELEASE_RUNS)/strake.toml release_corner --corner {} --out $(RELEASE_RUNS)/{} > $(RELEASE_RUNS)/{}.log 2>&1; \
 	   echo "release_corner {}: exit $$?, log $(RELEASE_RUNS)/{}.log"'
+
+# SUPPLY RIPPLE AT THREE TONES, OUTSIDE CI
+# The model's figure against the whole transistor loop with a sine on vdd, at tt and N = 16. The model's run
+# writes the plan (band, trim, lock vctrl and the model at each tone), and each tone then runs as a bench of its
+# own through signoff sim, two at a time, under build/supply_tones. TONES are in MHz, and worst stands for the
+# model's worst from 0.5 MHz up. `tools/supply_tones.py collect` compares whatever runs the folder holds.
+TONES ?= 0.7 worst 5
+
+supply-tones: deps layout
+	$(PYTHON) tools/supply_tones.py run --tones $(TONES)
 
 # FREE-RUNNING RING DRIFT, OUTSIDE CI
 ring-drift: deps layout

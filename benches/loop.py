@@ -27,6 +27,7 @@ SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0",
                 "refsource")
 RING_START = "xpll.xring.n1"
 RING_KICK = 0.3
+STEADY_SUPPLY = "{vdd}"
 
 # The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
 # a settling run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
@@ -66,7 +67,7 @@ EDGE_STEP_LIMIT = 30e-12
 # memory, so the seeds leave out every node that a source of this deck holds (SOURCE_NODES).
 LOOP = """
 .option method=trap klu
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 {supply}
 ven en 0 {{vdd}}
 vfast fast 0 0
 vhold hold 0 0
@@ -289,10 +290,9 @@ def ripple_rows(corner, params, points, loops):
     from strake import jitter, ripple
 
     stages = jitter.ring_stages(Path(corner.netlist).read_text())
-    at_vmid = [params.bands[band].frequency(params.vmid) for band in range(len(params.bands))]
     sensed, worst, direct = {}, [], None
     for divide in DIVIDES:
-        band = measure.search_band(at_vmid, divide * REF_HZ)
+        band = searched_band(params, divide)
         if (divide, band) not in points:
             raise MeasureError(f"N = {divide}: the searched band {band} has no lock point")
         vctrl = points[(divide, band)]
@@ -311,6 +311,12 @@ def ripple_rows(corner, params, points, loops):
         worst.append(result.worst_s_pp)
     print(f"supply_ripple_ps = {max(worst) * 1e12:.3f}", flush=True)
     return sensed
+
+
+def searched_band(params, divide):
+    """Band that the controller's search ends on at divide, from the model's band frequencies at vmid."""
+    at_vmid = [params.bands[band].frequency(params.vmid) for band in range(len(params.bands))]
+    return measure.search_band(at_vmid, divide * REF_HZ)
 
 
 def jitter_rows(corner, points, loops, lock_pulse_s, sensed=None):
@@ -416,10 +422,12 @@ def split(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, 
 
 # WHOLE TRANSISTOR LOOP
 
-def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET):
+def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET, supply=STEADY_SUPPLY):
+    """The whole loop's deck. supply is the value of the vdd source, steady at the corner's vdd unless given."""
     codes = [*bits(trim, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
              *bits(MODE[divide], ("mode1", "mode0"))]
-    body = LOOP.format(codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS, analysis=analysis)
+    body = LOOP.format(supply=supply, codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
+                       analysis=analysis)
 
     # The run's own copy of the top netlist has a 0 V meter in each block's supply, the only change.
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -466,12 +474,13 @@ def reference_points(schedule, vdd):
     return points
 
 
-def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE, trim=TRIM_RESET):
+def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE, trim=TRIM_RESET, template=TRANSIENT,
+              supply=STEADY_SUPPLY, **fields):
     """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
-    until fb's first edge and then rising at schedule's times after it. Returns (wave, the time of ref's
-    first corner)."""
+    until fb's first edge and then rising at schedule's times after it. template may add to TRANSIENT's control
+    lines, with its own fields. Returns (wave, the time of ref's first corner)."""
     wave, start, _ = closed_loop(corner, band, vctrl, reference_points(schedule, corner.vdd), length, seeds, name,
-                                 divide, trim, TRANSIENT, end=length + RUN_END_MARGIN)
+                                 divide, trim, template, supply=supply, end=length + RUN_END_MARGIN, **fields)
     if wave["time"][-1] < start + length:
         raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.3f} ns, before {(start + length) * 1e9:.3f} ns")
     return wave, start
@@ -516,9 +525,10 @@ def nodeset_lines(seeds, forced):
     return "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
 
 
-def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim, template, **fields):
-    """Run the loop deck with ref's corners at points after fb's first edge and the control lines of template.
-    Returns (wave, the time of ref's first corner, the log)."""
+def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim, template, supply=STEADY_SUPPLY,
+                **fields):
+    """Run the loop deck with ref's corners at points after fb's first edge, the control lines of template and
+    supply on vdd. Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
     forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
               **pfd_reset(corner.vdd, "xpll.")}
@@ -530,8 +540,8 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
                                level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
                                **fields)
-    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim),
-                         corner.folder, name)
+    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
+                                   supply), corner.folder, name)
     start = spice.values(log).get("ref_start_s")
     if start is None:
         raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")

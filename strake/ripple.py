@@ -145,12 +145,13 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     return output / SUPPLY_STEP, detector / SUPPLY_STEP
 
 
-def ripple(loop, divide, frequency, transfers, figures, output_s_per_v, detector_s_per_v):
+def ripple(loop, divide, frequency, transfers, figures, output_s_per_v, detector_s_per_v, **sweep):
     """The model's peak-to-peak output error from a 10 mV peak-to-peak sine on vdd (strake.supply.ripple_jitter), with
-    the oscillator's frequency moved by each of its inputs through the measured coefficients."""
+    the oscillator's frequency moved by each of its inputs through the measured coefficients. sweep may set
+    ripple_jitter's band and points."""
     sensitivity = {"vbp": figures["df_dvbp_hz_per_v"], "vbn": figures["df_dvbn_hz_per_v"],
                    "vdd_osc": figures["df_dvdd_osc_hz_per_v"]}
     vco = supply.oscillator_transfer(sensitivity, {node: transfers[node] for node in NODES})
     flat = np.ones(frequency.size)
     return supply.ripple_jitter(loop, frequency, vco, divide * REF_HZ, output_s_per_v=output_s_per_v * flat,
-                                detector_s_per_v=detector_s_per_v * flat)
+                                detector_s_per_v=detector_s_per_v * flat, **sweep)

@@ -337,6 +337,17 @@ def test_loop_deck_holds_by_source_only_the_nodes_that_take_no_nodeset(tmp_path)
     assert held == set(loop.SOURCE_NODES)
 
 
+def test_loop_deck_supply_is_steady_unless_given(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("tt", 1.8, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    supplies = [line for line in loop.loop_deck(corner, 3, loop.HELD_LOW, "* analysis").splitlines()
+                if line.startswith("vsupply")]
+    assert supplies == ["vsupply vdd 0 {vdd}"]
+    text = loop.loop_deck(corner, 3, loop.HELD_LOW, "* analysis", supply="sin({vdd} 0.005 2e+06)")
+    assert [line for line in text.splitlines() if line.startswith("vsupply")] == ["vsupply vdd 0 sin({vdd} 0.005 2e+06)"]
+
+
 def test_nodesets_leave_out_forced_held_and_pfd_nodes():
     seeds = {"vdd": 1.8, "trim3": 1.8, "refsource": 0.0, "band0": 0.0, "fb": 1.2, "xpll.vmid": 0.85,
              "xpll.vctrl": 0.8, "xpll.xpfd.ref_q": 0.0, "xpll.xring.n1": 0.9}
