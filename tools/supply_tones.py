@@ -38,9 +38,18 @@ PLAN = "plan.json"
 RESULT = "tone.json"
 JOBS = 2
 
-# The whole loop's deck and control lines of bench loop, with clk_out and the regulated supply kept as well.
-TONE_RUN = (".save v(clk_out) v(xpll.vdd_osc)\n" + loop.TRANSIENT.removesuffix(".endc\n")
-            + "wrdata {output} v(clk_out) v(xpll.vdd_osc)\n.endc\n")
+# The whole loop's deck and control lines of bench loop, with clk_out and the regulated supply kept as well. ref
+# is a pulse from fb's first edge on, in place of bench loop's list of edges, because compose takes about a
+# thousand values at most and a list of 291 reference cycles needs 2328.
+REFERENCE_PULSE = """compose pulse values 0 {pulse_vdd:.4f} 0 {pulse_edge:.4e} {pulse_edge:.4e} {pulse_high:.7e} {pulse_period:.7e}
+let pulse[2] = ref_start
+alter @vrefsource[pulse] = pulse
+let run_end = ref_start + {end:.7e}
+stop when time > $&run_end
+resume
+"""
+TONE_RUN = (".save v(clk_out) v(xpll.vdd_osc)\n" + loop.TRANSIENT_START + REFERENCE_PULSE
+            + loop.TRANSIENT_END.removesuffix(".endc\n") + "wrdata {output} v(clk_out) v(xpll.vdd_osc)\n.endc\n")
 
 
 # TONES AND RUN LENGTH
@@ -218,8 +227,9 @@ def loop_run(corner, plan, tone_hz, quiet=False):
     began = spice.simulator_seconds()
     seeds = loop.seed(corner, band, divide, trim)
     output = corner.folder / "tone_outputs.txt"
-    wave, start = loop.transient(corner, band, vctrl, [cycle * period for cycle in range(cycles)], length, seeds, "tone",
-                                 divide, trim, template=TONE_RUN, supply=source, output=output)
+    wave, start = loop.transient(corner, band, vctrl, [0.0], length, seeds, "tone", divide, trim, template=TONE_RUN,
+                                 supply=source, output=output, pulse_vdd=corner.vdd, pulse_edge=loop.EDGE,
+                                 pulse_high=period / 2 - loop.EDGE, pulse_period=period)
     run_cpu = spice.simulator_seconds() - began
     print(f"transistor_run_cpu_s = {run_cpu:.1f}", flush=True)
     outputs = measure.read_wrdata(output, ["clk_out", "vdd_osc"])
