@@ -477,8 +477,8 @@ def reference_points(schedule, vdd):
 def transient(corner, band, vctrl, schedule, length, seeds, name, divide=DIVIDE, trim=TRIM_RESET, template=TRANSIENT,
               supply=STEADY_SUPPLY, **fields):
     """A closed-loop run from the preset vctrl, every other node seeded and the ring kicked, with ref held low
-    until fb's first edge and then rising at schedule's times after it. template may add to TRANSIENT's control
-    lines, with its own fields. Returns (wave, the time of ref's first corner)."""
+    until fb's first edge and then rising at schedule's times after it. Another template, with fields of its
+    own, may take TRANSIENT's place. Returns (wave, the time of ref's first corner)."""
     wave, start, _ = closed_loop(corner, band, vctrl, reference_points(schedule, corner.vdd), length, seeds, name,
                                  divide, trim, template, supply=supply, end=length + RUN_END_MARGIN, **fields)
     if wave["time"][-1] < start + length:

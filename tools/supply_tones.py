@@ -48,8 +48,10 @@ let run_end = ref_start + {end:.7e}
 stop when time > $&run_end
 resume
 """
-TONE_RUN = (".save v(clk_out) v(xpll.vdd_osc)\n" + loop.TRANSIENT_START + REFERENCE_PULSE
-            + loop.TRANSIENT_END.removesuffix(".endc\n") + "wrdata {output} v(clk_out) v(xpll.vdd_osc)\n.endc\n")
+OUTPUTS = "v(clk_out) v(xpll.vdd_osc) v(xpll.vbp) v(xpll.vbn)"
+TONE_RUN = (f".save {OUTPUTS}\n" + loop.TRANSIENT_START + REFERENCE_PULSE + loop.TRANSIENT_END.removesuffix(".endc\n")
+            + f"wrdata {{output}} {OUTPUTS}\n.endc\n")
+NODES = ("vctrl", "vdd_osc", "vbp", "vbn")  # the ring's inputs, averaged over each reference cycle
 
 
 # TONES AND RUN LENGTH
@@ -112,11 +114,14 @@ def bench_minutes(tone_hz, settle_s=SETTLE_S):
 
 def model_at_tone(linear, divide, frequency, transfers, figures, direct, tone_hz):
     """The model's peak-to-peak output error and its three terms at exactly tone_hz, through the same path as the
-    supply-ripple row. Returns {name: seconds}."""
+    supply-ripple row, and the network's gain from vdd to each of the ring's supply and gate lines there. Returns
+    {name: seconds or V/V}."""
     result = ripple.ripple(linear, divide, frequency, transfers, figures, *direct, band=(tone_hz, tone_hz * (1 + SPAN)),
                            points=2)
+    gains = {f"{node}_gain": float(abs(supply._log_interpolation(np.log(frequency), np.asarray(transfers[node]),
+                                                                  np.log([tone_hz]))[0])) for node in ripple.NODES}
     return {"model_s_pp": float(result.error_s_pp[0]), "oscillator_s_pp": result.oscillator_s_pp,
-            "output_s_pp": result.output_s_pp, "detector_s_pp": result.detector_s_pp}
+            "output_s_pp": result.output_s_pp, "detector_s_pp": result.detector_s_pp, **gains}
 
 
 def fit_model(corner, words):
@@ -187,6 +192,20 @@ def output_edges(wave, output, vdd, start):
             rising_edges(time, wave["osc"], 0.5 * float(np.mean(output["vdd_osc"])), start))
 
 
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between consecutive edges, with the intervals' middles."""
+    time, value = measure._waveform(time, value)
+    edges = measure._array("edges", edges, 2)
+    measure._increasing("edges", edges)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"edges from {edges[0]:g} to {edges[-1]:g} s run past the waveform's {time[0]:g} to {time[-1]:g} s")
+    points = np.unique(np.concatenate([time, edges]))
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(points) * 0.5 * (np.interp(points[1:], time, value)
+                                                                          + np.interp(points[:-1], time, value)))])
+    at = np.interp(edges, points, integral)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at) / np.diff(edges)
+
+
 def locked_window(ref_edges, fb_edges, start):
     """Lock verdicts over the first and the last loop.LOCK_CYCLES reference cycles from start on, with the fb - ref
     offsets there. Returns (locked, {name: figure})."""
@@ -232,7 +251,7 @@ def loop_run(corner, plan, tone_hz, quiet=False):
                                  pulse_high=period / 2 - loop.EDGE, pulse_period=period)
     run_cpu = spice.simulator_seconds() - began
     print(f"transistor_run_cpu_s = {run_cpu:.1f}", flush=True)
-    outputs = measure.read_wrdata(output, ["clk_out", "vdd_osc"])
+    outputs = measure.read_wrdata(output, ["clk_out", "vdd_osc", "vbp", "vbn"])
     if not np.array_equal(outputs["time"], wave["time"]):
         raise MeasureError(f"{output} and the run's waveform hold different time points")
 
@@ -245,6 +264,8 @@ def loop_run(corner, plan, tone_hz, quiet=False):
     if not locked:
         raise MeasureError(f"the loop was not locked over the fitted span from {fit_from * 1e9:.1f} ns, see {corner.folder}")
     clock, tap = output_edges(wave, outputs, corner.vdd, start)
+    lines = {"vctrl": wave["vctrl"], **{node: outputs[node] for node in NODES[1:]}}
+    cycles = {node: cycle_means(wave["time"], values, ref[ref >= start]) for node, values in lines.items()}
     if not quiet:
         single = supply.tone_error_pp(clock, 1 / (divide * REF_HZ), tone_hz, fit_from)
         print(f"transistor_single_run_ps = {single * 1e12:.3f}", flush=True)
@@ -252,7 +273,8 @@ def loop_run(corner, plan, tone_hz, quiet=False):
             "divide": divide, "vctrl_v": vctrl, "ref_start_s": start, "fit_from_s": fit_from, "run_s": length,
             "lock": lock, "vctrl_end_v": float(wave["vctrl"][-1]), "c1_end_v": float(wave["c1"][-1]),
             "run_cpu_s": run_cpu, "netlist": spice.netlist_words(corner.netlist),
-            "clk_out_edges_s": clock.tolist(), "osc_edges_s": tap.tolist()}
+            "clk_out_edges_s": clock.tolist(), "osc_edges_s": tap.tolist(), "cycle_s": cycles["vctrl"][0].tolist(),
+            **{f"{node}_cycles_v": cycles[node][1].tolist() for node in NODES}}
 
 
 # FIT AGAINST THE QUIET RUN
@@ -287,21 +309,47 @@ def differential_error(edges_s, quiet_edges_s, period_s, tone_hz, start_s):
     return supply.tone_error_pp(grid + (edges - paired), period, tone_hz)
 
 
+def line_tone(times_s, values, quiet_times_s, quiet_values, tone_hz, start_s):
+    """Peak-to-peak swing at tone_hz of a line's cycle means from start_s on, less the quiet run's at the nearest
+    cycle, fitted with an offset and a drift."""
+    times, values = measure._waveform(times_s, values)
+    quiet_times, quiet_values = measure._waveform(quiet_times_s, quiet_values)
+    inside = times >= start_s
+    times, values = times[inside], values[inside]
+    if times.size < 8:
+        raise MeasureError(f"{times.size} cycles from {start_s:g} s on, at least 8 needed")
+    if times[-1] - times[0] < 1 / tone_hz:
+        raise MeasureError(f"cycles from {times[0]:g} to {times[-1]:g} s span less than a period of {tone_hz:g} Hz")
+    nearest = np.clip(np.searchsorted(quiet_times, times), 1, quiet_times.size - 1)
+    nearest -= np.abs(quiet_times[nearest - 1] - times) <= np.abs(quiet_times[nearest] - times)
+    step = float(np.median(np.diff(times)))
+    if np.any(np.abs(quiet_times[nearest] - times) > step / 4):
+        raise MeasureError("the quiet run has no cycle near every cycle of the run")
+    angle = 2 * np.pi * tone_hz * times
+    basis = np.column_stack((np.ones(times.size), (times - times.mean()) / np.ptp(times), np.sin(angle), np.cos(angle)))
+    coefficients = np.linalg.lstsq(basis, values - quiet_values[nearest], rcond=None)[0]
+    return float(2 * math.hypot(coefficients[2], coefficients[3]))
+
+
 def edge_list(record, key):
     return measure._array(key, record.get(key), 2)
 
 
 def tone_result(record, quiet, period_s):
     """Figures of a tone's run against the quiet run: the error at the tone on clk_out and on the ring tap with
-    the quiet run's edges taken off, the single run's own fit, and what the quiet run alone holds at the tone."""
+    the quiet run's edges taken off, the single run's own fit, what the quiet run alone holds at the tone, and the
+    peak-to-peak swing at the tone of each of the ring's inputs."""
     tone, start = record["tone_hz"], record["fit_from_s"]
+    times, quiet_times = edge_list(record, "cycle_s"), edge_list(quiet, "cycle_s")
+    lines = {f"{node}_v_pp": line_tone(times, edge_list(record, f"{node}_cycles_v"), quiet_times,
+                                       edge_list(quiet, f"{node}_cycles_v"), tone, start) for node in NODES}
     clock, quiet_clock = edge_list(record, "clk_out_edges_s"), edge_list(quiet, "clk_out_edges_s")
     window = quiet_clock[(quiet_clock >= start) & (quiet_clock <= clock[-1])]
     return {"transistor_s_pp": differential_error(clock, quiet_clock, period_s, tone, start),
             "osc_s_pp": differential_error(edge_list(record, "osc_edges_s"), edge_list(quiet, "osc_edges_s"), period_s,
                                            tone, start),
             "single_run_s_pp": supply.tone_error_pp(clock, period_s, tone, start),
-            "quiet_s_pp": supply.tone_error_pp(window, period_s, tone)}
+            "quiet_s_pp": supply.tone_error_pp(window, period_s, tone), **lines}
 
 
 # RESULTS
@@ -379,7 +427,9 @@ def result_rows(plan, records, quiet):
             belongs(plan, record, tone["tone_hz"], False)
             figures = tone_result(record, quiet, period)
             ratio, within = compare(tone["model_s_pp"], figures["transistor_s_pp"])
-            row.update(figures, ratio=ratio, within=within, cpu_s=record["cpu_s"])
+            row.update(figures, ratio=ratio, within=within, cpu_s=record["cpu_s"],
+                       **{f"model_{node}_v_pp": tone[f"{node}_gain"] * plan["amplitude_v_pp"] for node in ripple.NODES
+                          if f"{node}_gain" in tone})
         except MeasureError as error:
             row["error"] = str(error)
         rows.append(row)
@@ -399,6 +449,23 @@ def table(rows):
                                                                       "quiet_s_pp"))
         lines.append(f"{head} | {figures} | {row['ratio']:.3f} | {'yes' if row['within'] else 'miss'} | "
                      f"{row['cpu_s'] / 60:.1f} min |")
+    return "\n".join(lines)
+
+
+def line_table(rows, sensitivities):
+    """Each line's swing at the tone, transistor loop against the model's network, and the frequency swing that
+    it gives the ring through the held ring's coefficients."""
+    gains = {"vctrl": sensitivities["kvco_hz_per_v"], "vdd_osc": sensitivities["df_dvdd_osc_hz_per_v"],
+             "vbp": sensitivities["df_dvbp_hz_per_v"], "vbn": sensitivities["df_dvbn_hz_per_v"]}
+    lines = ["| tone | line | transistor | model's network | ring frequency, transistor |", "|---|---|---|---|---|"]
+    for row in rows:
+        if "error" in row:
+            continue
+        for node in NODES:
+            model = row.get(f"model_{node}_v_pp")
+            model = "" if model is None else f"{model * 1e6:.2f} uV"
+            lines.append(f"| {row['tone_hz'] / 1e6:.2f} MHz | {node} | {row[f'{node}_v_pp'] * 1e6:.2f} uV | {model} | "
+                         f"{abs(gains[node]) * row[f'{node}_v_pp'] / 1e3:.1f} kHz |")
     return "\n".join(lines)
 
 
@@ -483,6 +550,7 @@ def collect(folder):
     if not isinstance(quiet, MeasureError):
         print(f"quiet run: {quiet['run_s'] * 1e6:.3f} us, {quiet['cpu_s'] / 60:.1f} CPU-minutes")
     print(table(rows))
+    print(line_table(rows, plan["sensitivities"]))
     unread = [row for row in rows if "error" in row]
     misses = [row for row in rows if not row.get("within", True)]
     for row in misses:
