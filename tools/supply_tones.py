@@ -52,6 +52,8 @@ OUTPUTS = "v(clk_out) v(xpll.vdd_osc) v(xpll.vbp) v(xpll.vbn)"
 TONE_RUN = (f".save {OUTPUTS}\n" + loop.TRANSIENT_START + REFERENCE_PULSE + loop.TRANSIENT_END.removesuffix(".endc\n")
             + f"wrdata {{output}} {OUTPUTS}\n.endc\n")
 NODES = ("vctrl", "vdd_osc", "vbp", "vbn")  # the ring's inputs, averaged over each reference cycle
+SENSITIVITIES = {"vctrl": "kvco_hz_per_v", "vdd_osc": "df_dvdd_osc_hz_per_v", "vbp": "df_dvbp_hz_per_v",
+                 "vbn": "df_dvbn_hz_per_v"}
 
 
 # TONES AND RUN LENGTH
@@ -382,6 +384,10 @@ def read_plan(path):
         if not isinstance(row, dict) or not all(isinstance(row.get(key), (int, float)) and math.isfinite(row[key])
                                                 and row[key] > 0 for key in ("tone_hz", "model_s_pp")):
             raise MeasureError(f"{path} holds a tone without a positive tone_hz and model_s_pp: {row!r}")
+    figures = plan.get("sensitivities")
+    if not isinstance(figures, dict) or not all(isinstance(figures.get(key), (int, float)) and math.isfinite(figures[key])
+                                                for key in SENSITIVITIES.values()):
+        raise MeasureError(f"{path} holds no sensitivities of the ring to {', '.join(SENSITIVITIES)}")
     return plan
 
 
@@ -455,8 +461,7 @@ def table(rows):
 def line_table(rows, sensitivities):
     """Each line's swing at the tone, transistor loop against the model's network, and the frequency swing that
     it gives the ring through the held ring's coefficients."""
-    gains = {"vctrl": sensitivities["kvco_hz_per_v"], "vdd_osc": sensitivities["df_dvdd_osc_hz_per_v"],
-             "vbp": sensitivities["df_dvbp_hz_per_v"], "vbn": sensitivities["df_dvbn_hz_per_v"]}
+    gains = {node: sensitivities[key] for node, key in SENSITIVITIES.items()}
     lines = ["| tone | line | transistor | model's network | ring frequency, transistor |", "|---|---|---|---|---|"]
     for row in rows:
         if "error" in row:
