@@ -896,3 +896,20 @@ row or stopped there.
   times, more than the 1.45 that the small oscillator deck gave at four jobs, so the large decks may lose more to
   sharing the machine. Fewer jobs could save more CPU time than the cuts above, at some cost in wall time. Only a
   whole CI run can show it, so JOBS was left at four.
+
+## Supply-ripple tones
+
+The transient check of the supply_ripple row (`make supply-tones`, tt, N = 16, band 4, trim 6, ring extracted and
+the rest schematic) runs the whole transistor loop with a 10 mV peak-to-peak sine on vdd.
+
+- The first run at 5 MHz fitted the tone on clk_out's edges of that run alone and read 8.87 ps against the model's
+  4.43 ps. The loop was still pulling in: it starts from the model's lock vctrl (0.8659 V), while the transistor
+  loop settles near 0.881 V, so the fb - ref offset fell from 1.24 ns at 0.2 us to 33 ps at 2.1 us and moved
+  80 ps over the fitted span. The fit's offset and drift leave the curvature of that tail in the tone. Each tone
+  is now fitted on its edges less those of a quiet run (vdd steady) from the same start, edge by edge, and at
+  5 MHz the figure became 5.69 ps. The single-run fit is still printed beside it.
+- The runs at 0.7 MHz stopped with "compose: too many args" and then "RHS ... invalid". ngspice's compose takes
+  about a thousand values (999 passed and 1023 failed in a probe), and bench loop's list of reference edges for
+  291 cycles held 2328. ngspice went on without ref for the whole 5.8 us, so the error only surfaced at the end,
+  after 25 CPU-minutes a run. The tone runs now alter ref into a pulse source at fb's first edge, with the same
+  100 ps edges and half-period high time.
