@@ -16,10 +16,10 @@ xlockdet vdd vss up dn near lockdet
 xvreg vdd vss en fast hold ibase_n ibase_f vdd_osc vreg
 xvtoi vss vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc vss vbp vbn band2 band1 band0 osc ring
-xoutbuf vdd vss osc clk_out outbuf
+xoutbuf vdd vdd_osc vss osc clk_out outbuf
 
 * DIVIDER
-xprescaler vdd_osc vss osc div2 prescaler
+xprescaler vdd vdd_osc vss osc div2 prescaler
 xcounter vdd vss div2 mode1 mode0 fb counter
 
 * WIRE LOADS

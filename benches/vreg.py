@@ -3,8 +3,8 @@ import sys
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, bits, corner_from_environment, period_guess
-from strake.jitter import HOLD_RELEASE
+from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, vtoi_seed, bits, corner_from_environment, period_guess
+from strake.jitter import hold_low, operating_seed
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
 
@@ -44,9 +44,9 @@ rtypical vdd_osc 0 {ohm}
 cw_vdd_osc vdd_osc 0 50f
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
-
+"""
+REGULATOR_CONTROL = """{seed}
 .control
-{release}
 op
 let vdd_osc_v = v(vdd_osc)
 let temp_c = v(temperature)
@@ -93,11 +93,12 @@ vhold hold 0 {hold}
 xvreg vdd 0 vdd fast hold ibase_n ibase_f vreg_out vreg
 rtypical vreg_out 0 {ohm}
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
+{seed}
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
-xprescaler vdd_osc 0 osc div2 prescaler
-xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
@@ -133,9 +134,9 @@ gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 lbreak fb sense 1e9
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
-
+"""
+LOOP_CONTROL = """{seed}
 .control
-{release}
 {sweeps}
 
 alter vsupply dc = {dropout_vdd:g}
@@ -261,9 +262,11 @@ def regulator(corner):
     for path in (rejection, impedance):
         path.unlink(missing_ok=True)
     temperatures = {temperature_tag(temp): temp for temp in TEMPERATURES if temp != corner.temp}
-    body = REGULATOR.format(release=HOLD_RELEASE, ohm=TYPICAL_OHM, rejection=rejection, impedance=impedance,
-                            temperatures="".join(AT_TEMPERATURE.format(tag=tag, temp=temp)
-                                                 for tag, temp in temperatures.items()))
+    high = REGULATOR.format(ohm=TYPICAL_OHM)
+    seed = operating_seed(corner, high, "regulator_seed", "* regulator with its typical load, hold high for the seeds")
+    body = hold_low(high) + REGULATOR_CONTROL.format(seed=seed, rejection=rejection, impedance=impedance,
+                                                     temperatures="".join(AT_TEMPERATURE.format(tag=tag, temp=temp)
+                                                                          for tag, temp in temperatures.items()))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator with its typical load"),
                          corner.folder, "regulator")
     names = ["vdd_osc_v", "temp_c"] + [name for tag in temperatures for name in (f"vdd_osc_{tag}_v", f"temp_{tag}_c")]
@@ -288,7 +291,8 @@ def ring_load(corner, tag, band, vctrl, centre):
     data.unlink(missing_ok=True)
     body = LOAD.format(vctrl="{vdd}" if vctrl is None else f"{vctrl:.4f}", bands="\n".join(bits(band, BAND_BITS)),
                        steps=" ".join(f"{time:.6g} {value:.6g}" for time, value in steps), ohm=TYPICAL_OHM,
-                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START)
+                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START,
+                       seed=vtoi_seed(corner.vdd if vctrl is None else vctrl))
     where = "vdd" if vctrl is None else f"{vctrl:.2f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring load in band {band} at {where}"),
                    corner.folder, f"load_{tag}")
@@ -327,8 +331,10 @@ def loop(corner, loads, centre):
     dropouts = [DROPOUT.format(alter="" if tag == tags[-1] else altered(*sources[tag]), tag=tag)
                 for tag in reversed(tags)]
     offset, conductance = sources[tags[0]]
-    body = subckt + LOOP.format(release=HOLD_RELEASE, ports=" ".join(ports), offset=offset, conductance=conductance,
-                                sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD, dropouts="".join(dropouts))
+    high = subckt + LOOP.format(ports=" ".join(ports), offset=offset, conductance=conductance)
+    seed = operating_seed(corner, high, "loop_seed", "* regulator loop, hold high for the seeds")
+    body = hold_low(high) + LOOP_CONTROL.format(seed=seed, sweeps="\n".join(sweeps), dropout_vdd=DROPOUT_VDD,
+                                                dropouts="".join(dropouts))
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title="* regulator loop opened at xa_p"),
                          corner.folder, "loop")
     found = figures(log, [f"{kind}_{tag}_v" for tag in tags for kind in ("level", "dropout", "gs", "st")], "the loop deck")

@@ -15,13 +15,30 @@ from strake.measure import MeasureError, SlowRing
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
 BAND_BITS = ("band2", "band1", "band0")
-# A 0.4 pC pulse into the ring's first stage starts it from its operating point (see the oscillator deck).
-START_KICK = "pulse(0 2m 10p 10p 10p 200p 1)"
+# 200 uA into the ring's first stage holds the ring off its balanced point for the operating point, and a
+# 0.4 pC pulse follows once it is released (see the oscillator deck). With the ring balanced, every stage, the
+# output buffer's duty loop and both cross-coupled shifters sat at their switching points together, and at ff
+# and -40 C with vctrl at 0.5 V no stepping method found the operating point.
+START_KICK = "pwl(0 200u 10p 0 20p 0 30p 2m 230p 2m 240p 0)"
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
 # turns its resistance negative.
 HOLD_AT_START = "pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+# The ring runs from a stiff copy of the regulator's output, which a resistor loads with about the ring's
+# current. After a level's step in vctrl or band the regulator takes microseconds, its slow loop's time, to
+# return to its level, far longer than a level lasts, and vdd_osc drifted by 40 mV across the levels at tt.
+# The regulator's own load response is bench vreg's.
+STIFF_SUPPLY = """xvreg vdd 0 en fast hold ibase_n ibase_f vdd_reg vreg
+rreg vdd_reg 0 700
+esupply vdd_osc 0 vdd_reg 0 1"""
+
+
+def vtoi_seed(vctrl, instances=("xvtoi",)):
+    """A .nodeset of the V-to-I's degeneration node near where vctrl puts it. The node's short xhigh_po resistors
+    have a false root far from the circuit's range, where their fitted voltage coefficient turns their
+    resistance negative, and Newton settled there (17 kV at ff and 125 C) with no other start."""
+    return ".nodeset " + " ".join(f"v({instance}.deg)={max(vctrl - 0.45, 0.05):.3f}" for instance in instances)
 
 
 @dataclass(frozen=True)
@@ -105,24 +122,24 @@ vfast fast 0 0
 vhold hold 0 {hold}
 {control}
 {bands}
+{seed}
 
 * the simulator's own temperature, read back to check the header
 btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+{supply}
 xvtoi 0 vdd_osc {control_node} ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES
-xprescaler vdd_osc 0 osc div2 prescaler
-xoutbuf vdd 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
-* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
-* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 ikick 0 xring.n1 {kick}
 .tran 5p {stop}n 0 {max_step}p
@@ -151,7 +168,8 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
+    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY,
+                             seed=vtoi_seed(VMID_GUESS_V if vctrl is None else vctrl), control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* oscillator band {band} at {where}"),
@@ -202,26 +220,26 @@ ven en 0 {{vdd}}
 vfast fast 0 0
 vhold hold 0 {hold}
 {sources}
+{seed}
 
 * the simulator's own temperature, read back to check the header
 btemp temperature 0 v=temper
 rtemp temperature 0 1meg
 
 xbias vdd 0 en fast ilsb_p ibase_n vcasp vcasn vmid bias
-xvreg vdd 0 en fast hold ibase_n ibase_f vdd_osc vreg
+{supply}
 xvtoi 0 vdd_osc vctrl ibase_f vbp vbn vtoi
 xring vdd_osc 0 vbp vbn band2 band1 band0 osc ring
 
 * NEXT STAGES AND WIRE LOADS
 * The drawn ring's extracted view carries its own vbp and vbn wiring.
-xoutbuf vdd 0 osc clk_out outbuf
-xprescaler vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-* A 0.4 pC kick starts the ring from its operating point. Forcing a stage node in the operating point instead
-* let Newton settle the V-to-I on a false solution with no current, and the ring then took 15 ns to start. A
+* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
 * kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 ikick 0 xring.n1 {kick}
 .tran 5p {stop:.6g} 0 {max_step}p
@@ -250,11 +268,14 @@ GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
 
 RAMP_S = 0.2e-9
 START_S = 3e-9                      # for the ring to start from its operating point
+VMID_GUESS_V = 0.87                 # vmid near its middle, for a seed only
 # Settling after a band step that only grounds plates, or one that frees a plate. The quick pair reads up to 0.2%
 # low and serves where a row's margin is several percent.
 BAND_SETTLE_S = {True: 2.5e-9, False: 3.5e-9}
 QUICK_SETTLE_S = {True: 1.5e-9, False: 2.5e-9}
-VCTRL_SETTLE_S = 4.5e-9             # after a step of 0.15 to 0.2 V
+# After a step of 0.15 to 0.2 V. The V-to-I's collector diode and its copy hold about 9 pF of gate, which settles
+# with about 1.5 ns at ss_hot's lowest current, and 4.5 ns left band 0 at 0.5 V 1% off.
+VCTRL_SETTLE_S = 6e-9
 # Near its clamp the V-to-I's cascode node charges slowly, so an upward step to 1.15 or 1.3 V read 0.6 to 1.1%
 # low after 3.5 ns (tt, against a deck of its own at that level).
 TOP_VOLTS = 1.1
@@ -337,7 +358,8 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
+    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, seed=vtoi_seed(levels[0].vctrl),
+                          sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)
     wave = _oscillator_wave(corner, data, name)

@@ -1,12 +1,13 @@
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, HOLD_AT_START, REF_HZ, START_KICK, bits
+from strake.bench import BAND_BITS, HOLD_AT_START, REF_HZ, START_KICK, bits, vtoi_seed
 from strake.measure import MeasureError
 
 BAND = (10e3, 25e6)
@@ -42,8 +43,8 @@ MODE = {16: 0, 18: 1, 20: 2}
 
 # OPERATING POINT
 # With the ring held or replaced by its load, Newton can settle on a false point: at tt with one stage held
-# near vdd_osc it found the series device off and vdd_osc at -0.13 V. Each such deck seeds the three nodes
-# from the running ring and checks every point it analyses against them.
+# near vdd_osc it found the series device off and vdd_osc at -0.13 V. Each such deck seeds every node from a
+# deck of its own with hold high and checks every point it analyses against the running ring.
 OPERATING_NODES = ("vbp", "vbn", "vdd_osc")
 OPERATING_TOLERANCE = 0.03   # share of the running ring's value
 
@@ -558,8 +559,8 @@ cw_ibase{tag} ibase_n{tag} 0 30f
 OSCILLATOR = """
 xvtoi{tag} 0 vdd_osc{supply} {control} ibase_f{bias} vbp{tag} vbn{tag} vtoi
 xring{tag} vdd_osc{supply} 0 vbp{tag} vbn{tag} band2 band1 band0 osc{tag} ring
-xprescaler{tag} vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
-xoutbuf{tag} vdd 0 osc{tag} clk_out{tag} outbuf
+xprescaler{tag} vdd vdd_osc{supply} 0 osc{tag} div2{tag} prescaler
+xoutbuf{tag} vdd vdd_osc{supply} 0 osc{tag} clk_out{tag} outbuf
 cw_osc{tag} osc{tag} 0 12f
 cw_div2{tag} div2{tag} 0 6f
 cload{tag} clk_out{tag} 0 150f
@@ -580,14 +581,91 @@ vstep{tag} vdd_osc{tag} held{tag} {step}
 """
 
 
-def operating_seed(figures):
-    """A .nodeset line that starts Newton at the running ring's vbp, vbn and vdd_osc."""
-    return ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES)
+def source_nodes(body):
+    """Nodes that a voltage source, controlled source or behavioural voltage source of body holds."""
+    held = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0].lower() in "vehb" and not (words[0][0].lower() == "b" and "i=" in line.replace(" ", "")):
+            held.update(node for node in words[1:3] if node != "0")
+    return held
 
 
-# A deck analysed with hold low first solves its operating point with hold high, where Newton finds the
-# regulator running, and then from there with hold low.
-HOLD_RELEASE = "op\nalter vhold dc=0"
+LISTING_MARK = "node voltages follow"
+
+
+def node_voltages(log):
+    """Node voltages from the "print all" of an operating point that follows LISTING_MARK in log: every
+    "name = value" line whose name is no branch current or device-internal node."""
+    if LISTING_MARK not in log:
+        raise MeasureError("the operating point printed no node voltage listing")
+    voltages = {}
+    for line in log.split(LISTING_MARK, 1)[1].splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*) = (\S+)\s*$", line)
+        if not match or "#" in match.group(1):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"the operating point holds {match.group(1)} = {match.group(2)}")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise MeasureError("the operating point printed no node voltage")
+    return voltages
+
+
+# Ways of solving a seed deck's operating point, tried in turn until one passes the check against the running
+# ring. Source stepping, a continuation from zero supplies much like a start, found the true point at tt and
+# at ff and -40 C where gmin stepping ended on false ones.
+SEED_OPTIONS = (".option gminsteps=0", "")
+
+
+def operating_seed(corner, high, name, title, figures=None):
+    """A .nodeset line of every node at the operating point of body text high, which holds hold high and is
+    solved in a deck of its own. Newton finds the regulator running there, and from these seeds it converges
+    directly with hold low, as in lock. With hold low alone, or after an alter of hold, it fell back on gmin
+    stepping and settled on false points (vdd_osc near 0 V, or vbp at 0.2 V at ff and -40 C). figures, the
+    running ring's, seed the deck's own vbp, vbn and vdd_osc, and its point is checked against them. Gmin
+    stepping also settled on points with the V-to-I's degeneration resistor at 20 V across, where its fitted
+    voltage coefficient turns the resistance negative, so the deck is solved by each of SEED_OPTIONS in turn."""
+    if not re.search(r"^vhold hold 0 dc \{vdd\}$", high, re.M):
+        raise MeasureError(f"{name}: the seed deck does not hold hold high")
+    start, check = "", "op\n"
+    if figures is not None:
+        start = ".nodeset " + " ".join(f"v({node})={figures[node + '_v']:.5f}" for node in OPERATING_NODES) + "\n"
+        # the listing comes from the checked point itself: a second op in the same deck started from the first
+        # one's solution and at ss and 125 C settled on the false root, its degeneration node at 8.3 kV
+        check = operating_echo("seed").removesuffix("destroy") + "".join(f"unlet op_{node}_seed\n" for node in OPERATING_NODES)
+    misses = []
+    for option in SEED_OPTIONS:
+        try:
+            log = _run(corner, high + f"\n{option}\n{start}.control\nset num_threads=1\n{check}echo {LISTING_MARK}\nprint all\n.endc\n",
+                       name, title)
+            if figures is not None:
+                check_operating(log, figures, ["seed"], f"the seed deck {name}")
+            beyond = {node: value for node, value in node_voltages(log).items()
+                      if abs(value) > 2 * corner.vdd and node != "temperature"}
+            if beyond:
+                node, value = next(iter(beyond.items()))
+                raise MeasureError(f"{len(beyond)} nodes beyond twice the supply, {node} at {value:.4g} V, a false point")
+            break
+        except MeasureError as error:
+            misses.append(f"{option or 'gmin stepping'}: {error}")
+    else:
+        raise MeasureError(f"{name}: no way of solving the seed deck found the true point ({'; '.join(misses)})")
+    held = source_nodes(high)
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in node_voltages(log).items()
+                                  if node not in held and node != "temperature")
+
+
+def hold_low(high):
+    """Body text high with hold driven low."""
+    low, count = re.subn(r"^vhold hold 0 dc \{vdd\}$", "vhold hold 0 dc 0", high, flags=re.M)
+    if count != 1:
+        raise MeasureError("the deck holds no single hold source at {vdd}")
+    return low
 
 
 def operating_echo(tag):
@@ -595,7 +673,7 @@ def operating_echo(tag):
     lines = ["op"]
     for node in OPERATING_NODES:
         lines += [f"let op_{node}_{tag} = v({node})", f'echo "op_{node}_{tag} = $&op_{node}_{tag}"']
-    return "\n".join(lines)
+    return "\n".join(lines + ["destroy"])
 
 
 def check_operating(log, figures, tags, what):
@@ -616,12 +694,12 @@ def _run(corner, body, name, title):
     return spice.run_deck(deck, corner.folder, name)
 
 
-def ring_body(band, control, tags, shared_bias=False, supply_step=None, transient=True):
+def ring_body(band, control, tags, shared_bias=False, supply_step=None, transient=True, vctrl=None):
     """Supply, band code and one ring with its V-to-I and loads for each tag, each with its own bias and
     regulator or all on the first tag's. supply_step, a source's value such as a pwl, adds that voltage to the
     regulator's output on its way to the rings, which then see a stiff supply. A transient deck holds hold
-    high for its operating point and releases it at 1 ns (see strake.bench); a .noise deck keeps it low, as
-    in lock: its control solves the operating point with hold high first (HOLD_RELEASE) and releases it."""
+    high for its operating point and releases it at 1 ns (see strake.bench); otherwise hold is high, for the
+    seed deck of operating_seed, and hold_low turns it low, as in lock."""
     text = SUPPLY.format(bands="\n".join(bits(band, BAND_BITS)), hold=HOLD_AT_START if transient else "dc {vdd}")
     for tag in tags[:1] if shared_bias else tags:
         text += BIAS.format(tag=tag)
@@ -632,6 +710,8 @@ def ring_body(band, control, tags, shared_bias=False, supply_step=None, transien
     for tag in tags:
         source = tags[0] if shared_bias else tag
         text += OSCILLATOR.format(tag=tag, control=control, bias=source, supply=source)
+    if vctrl is not None:
+        text += vtoi_seed(vctrl, [f"xvtoi{tag}" for tag in tags]) + "\n"
     return text
 
 
@@ -654,7 +734,7 @@ def sensitivities(corner, band, vctrl, stages):
     control = (f"vctrl vctrl 0 pwl(0 {vctrl:.5f} {starts[4]:.4e} {vctrl:.5f} {starts[4] + 0.1e-9:.4e} "
                f"{vctrl + PERTURB_VCTRL:.5f})")
     step = f"pwl(0 0 {starts[3]:.4e} 0 {starts[3] + 0.1e-9:.4e} {PERTURB_SUPPLY:g})"
-    body = ring_body(band, "vctrl", [""], supply_step=step) + f"""
+    body = ring_body(band, "vctrl", [""], supply_step=step, vctrl=vctrl) + f"""
 {control}
 ipull vbp 0 pwl(0 0 {starts[1]:.4e} 0 {starts[1] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
 ipush vdd vbn pwl(0 0 {starts[2]:.4e} 0 {starts[2] + 0.1e-9:.4e} {PERTURB_CURRENT:g})
@@ -724,7 +804,7 @@ def impulse_sensitivity(corner, band, vctrl, stages, frequency):
     tags = ["", *(f"k{number}" for number in range(len(stages)))]
     step = period / KICK_STEPS_PER_CYCLE
     names = [f"v(xring.{stage})" for stage in stages] + [f"v(xringk{number}.{stages[0]})" for number in range(len(stages))]
-    body = ring_body(band, "vctrl", tags, shared_bias=True, supply_step="0") + f"""
+    body = ring_body(band, "vctrl", tags, shared_bias=True, supply_step="0", vctrl=vctrl) + f"""
 vctrl vctrl 0 {vctrl:.5f}
 * The reference copy gets kick sources of zero amplitude, so that every copy holds the same sources.
 * All copies share one bias and one stiff copy of the regulator's voltage, so whatever a kick sends back into
@@ -777,8 +857,8 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     """.noise of the ring held at each snapshot, as the current into each stage node, and of the gate lines.
 
     figures: what sensitivities() gave, whose df/dvbp, df/dvbn and df/dvdd_osc let one more analysis read the
-    V-to-I, regulator and bias noise directly as frequency noise, and whose vbp, vbn and vdd_osc seed and check
-    the operating point at each snapshot."""
+    V-to-I, regulator and bias noise directly as frequency noise, and whose vbp, vbn and vdd_osc check the
+    operating point at each snapshot."""
     gate_lines = (figures["df_dvbp_hz_per_v"], figures["df_dvbn_hz_per_v"], figures["df_dvdd_osc_hz_per_v"])
     count = snapshots.shape[1]
     holds = "\n".join(f"vhold{number} xring.{stage} 0 {snapshots[number, 0]:.5f}\nhsense{number} sense{number} 0 vhold{number} 1"
@@ -797,19 +877,20 @@ def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     commands.append(f"noise v(fsense) vctrl {SPECTRUM_FREQUENCIES} 1")
     plots.append(f"noise{2 * len(plots) + 1}.all")
     raw = corner.folder / "ring_noise.raw"
-    body = ring_body(band, "vctrl", [""], transient=False) + f"""
+    high = ring_body(band, "vctrl", [""], transient=False, vctrl=vctrl) + f"""
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
-{operating_seed(figures)}
 * STAGES HELD AT A POINT OF THE CYCLE
 {holds}
 * FREQUENCY SENSOR
 * Reads the gate lines' and the supply's noise as frequency noise with the measured sensitivities, in Hz per V.
 bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn) + {gate_lines[2]:.6e} * v(vdd_osc)
+"""
+    seed = operating_seed(corner, high, "ring_noise_seed", f"* ring held, band {band}, hold high for the seeds", figures)
+    body = hold_low(high) + f"""{seed}
 .control
 set num_threads=1
 set filetype=ascii
 option sparse
-{HOLD_RELEASE}
 {chr(10).join(commands)}
 write {raw} {' '.join(plots)}
 .endc
@@ -819,6 +900,8 @@ write {raw} {' '.join(plots)}
     found = read_raw(raw)
     if len(found) != len(plots):
         raise MeasureError(f"{raw}: {len(found)} noise plots, {len(plots)} expected")
+    if any("frequency" not in plot for plot in found):
+        raise MeasureError(f"{raw}: a plot written as a noise spectrum holds no frequency")
     return found[:-1], found[-1]
 
 
@@ -938,7 +1021,7 @@ xvregd vdd 0 en fast holdd ibased ibase_fd vdd_osc vreg
 * the ring's tap, an inverter on vdd_osc, turns the clock source into the ring's own swing
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xprescaler vdd_osc 0 osc div2 prescaler
+xprescaler vdd vdd_osc 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f

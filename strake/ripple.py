@@ -3,7 +3,7 @@
 import numpy as np
 
 from strake import jitter, measure, spice, supply
-from strake.bench import REF_HZ, bits
+from strake.bench import REF_HZ, bits, vtoi_seed
 from strake.measure import MeasureError
 
 NODES = ("vbp", "vbn", "vdd_osc")
@@ -12,6 +12,13 @@ SUPPLY_STEP = 0.02
 SOURCE_OHMS = 200
 MODE = {16: 0, 18: 1, 20: 2}
 CYCLES_EACH_SIDE = 4  # fb periods read before and after the supply step
+# The output buffer's duty control is held at mid-range by a source, so the deck needs no settling of its loop,
+# only the counter's first cycles. With the loop free it had to settle for 400 ns from mid-range, which cost
+# 117 s of CPU at ff_hot against 50 s now, and its response to the step cut the buffer's delay change by up to
+# 15% (ss_cold: -387 against -457 ps/V held; tt -214 against -229, ff_hot -129 against -135), so the held
+# reading is kept as the larger.
+START_SETTLE_S = 20e-9
+BUFFER_CONTROL_V = 0.73
 
 # SUPPLY NETWORK
 # Everything between vdd and the ring's three inputs is a DC circuit, so .ac gives its transfer. The ring, its
@@ -31,10 +38,10 @@ gring vdd_osc 0 vdd_osc 0 {conductance:.6e}
 cw_ibase ibase_n 0 30f
 cw_ibase_f ibase_f 0 30f
 cw_vdd_osc vdd_osc 0 50f
-{seed}
+"""
+NETWORK_CONTROL = """{seed}
 .control
 set num_threads=1
-{release}
 {operating}
 ac {sweep}
 wrdata {data} v(vdd_osc) v(vbp) v(vbn)
@@ -53,13 +60,14 @@ vclock clocksource 0 pulse(0 {{vdd}} 0.2n 50p 50p {high:.6e} {period:.6e})
 rclock clocksource clocked {ohms}
 xtapp osc clocked vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtapn osc clocked 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoutbuf vdd 0 osc clk_out outbuf
-xprescaler vdd_osc 0 osc div2 prescaler
+xoutbuf vdd vdd_osc 0 osc clk_out outbuf
+xprescaler vdd vdd_osc 0 osc div2 prescaler
 xcounter vdd 0 div2 mode1 mode0 fb counter
 cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cw_fb fb 0 15f
 cload clk_out 0 150f
+vcontrol xoutbuf.vc 0 {control}
 .tran 5p {stop:.6e} 0 10p
 .control
 set num_threads=1
@@ -92,10 +100,12 @@ def network(corner, vctrl, figures, name="supply_network"):
     if figures["load_a"] <= 0 or figures["load_s"] < 0:
         raise MeasureError(f"a ring drawing {figures['load_a']:g} A with a conductance of {figures['load_s']:g} S is no load")
     data = corner.folder / f"{name}.txt"
-    body = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
-                          conductance=figures["load_s"], sweep=SWEEP, data=data,
-                          seed=jitter.operating_seed(figures), release=jitter.HOLD_RELEASE,
-                          operating=jitter.operating_echo("network"))
+    high = NETWORK.format(vctrl=vctrl, current=figures["load_a"] - figures["load_s"] * figures["vdd_osc_v"],
+                          conductance=figures["load_s"]) + vtoi_seed(vctrl) + "\n"
+    seed = jitter.operating_seed(corner, high, f"{name}_seed", f"* supply network at {vctrl:.3f} V, hold high for the seeds",
+                                 figures)
+    body = jitter.hold_low(high) + NETWORK_CONTROL.format(seed=seed, operating=jitter.operating_echo("network"),
+                                                          sweep=SWEEP, data=data)
     log = spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* supply network at {vctrl:.3f} V"),
                          corner.folder, name)
     jitter.check_operating(log, figures, ["network"], "the supply network deck")
@@ -127,10 +137,10 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     if divide not in MODE:
         raise MeasureError(f"divide {divide} has no counter mode")
     period, fb_period = 1 / (divide * REF_HZ), 1 / REF_HZ
-    step_at = (CYCLES_EACH_SIDE + 1) * fb_period
+    step_at = START_SETTLE_S + (CYCLES_EACH_SIDE + 1) * fb_period
     stop = step_at + (CYCLES_EACH_SIDE + 1) * fb_period
     data = corner.folder / f"{name}.txt"
-    body = DIRECT.format(step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
+    body = DIRECT.format(control=BUFFER_CONTROL_V, step_at=step_at, step_end=step_at + 0.1e-9, step=SUPPLY_STEP, vdd_osc=vdd_osc,
                          modes="\n".join(bits(MODE[divide], ("mode1", "mode0"))), high=period / 2 - 50e-12,
                          period=period, ohms=SOURCE_OHMS, stop=stop, data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* output buffer and counter on a vdd step, N = {divide}"),
@@ -138,7 +148,7 @@ def direct_paths(corner, divide, vdd_osc, name="supply_direct"):
     wave = measure.read_wrdata(data, ["osc", "clk_out", "fb"])
     time = wave["time"]
     taps = measure.crossings(time, wave["osc"], vdd_osc / 2, "rise")
-    before, after = (fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
+    before, after = (START_SETTLE_S + fb_period, step_at - 0.5 * period), (step_at + fb_period, stop)
     level = corner.vdd / 2
     output = edge_shift(time, wave["clk_out"], level, taps, before, after)
     detector = edge_shift(time, wave["fb"], level, taps, before, after)

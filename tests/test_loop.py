@@ -14,7 +14,7 @@ from strake.measure import MeasureError  # noqa: E402
 PERIOD = 20e-9
 STEP_AT = 300e-9
 BEFORE = 12
-BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vreg": 1.25, "outbuf": 0.35, "counter": 0.1,
+BLOCK_MA = {"bias": 0.05, "pfd": 0.1, "cpump": 0.14, "vreg": 1.15, "outbuf": 0.35, "prescaler": 0.1, "counter": 0.1,
             "lockdet": 0.01}  # 2 mA in all
 
 
@@ -61,7 +61,7 @@ def test_settled_loop(capsys, tmp_path):
     assert result["spe_ps"] == pytest.approx(10, abs=1)
     assert result["spe_signed_ps"] == pytest.approx(10, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert result["power_vreg_mw"] == pytest.approx(2.25, abs=1e-3)
+    assert result["power_vreg_mw"] == pytest.approx(2.07, abs=1e-3)
     assert result["power_bias_mw"] == pytest.approx(0.09, abs=1e-3)
     assert result["power_blocks_mw"] == pytest.approx(3.6, abs=1e-3)
     assert result["settling_ns"] == pytest.approx(767, rel=0.03)
@@ -280,7 +280,7 @@ def test_ten_cycles_of_a_working_loop(capsys):
     assert printed["transistor_ring_cycles_min"] == printed["transistor_ring_cycles_max"] == 20
     assert printed["transistor_c1_lag_mv"] > 0 > printed["transistor_c1_lead_mv"]
     assert printed["power_mw"] == pytest.approx(7.2, rel=1e-3)
-    assert printed["power_vreg_mw"] == pytest.approx(4.5, abs=1e-3)
+    assert printed["power_vreg_mw"] == pytest.approx(4.14, abs=1e-3)
     assert printed["power_blocks_mw"] == pytest.approx(7.2, abs=1e-3)
 
 
@@ -372,6 +372,38 @@ def test_options_of_bench_loop(monkeypatch):
                   ["loop", "--wait-cycles", "10"], ["model", "--wait-cycles", "24"], ["loop", "--pre-step-cycles", "24"], []):
         with pytest.raises(SystemExit):
             loop.main(["loop.py", *wrong])
+
+
+def test_options_of_bench_jitter(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "corner_from_environment", lambda: "corner")
+    monkeypatch.setattr(loop, "bench_jitter", lambda *args: calls.append(args))
+    monkeypatch.setattr(loop, "bench_model", lambda *args: calls.append(("model", *args)))
+    loop.main(["loop.py", "jitter"])
+    loop.main(["loop.py", "model"])
+    assert calls == [("corner",), ("model", "corner")]
+    for wrong in (["jitter", "--whole"], ["jitter", "--divide", "16"], ["jitter", "--trim", "table"]):
+        with pytest.raises(SystemExit):
+            loop.main(["loop.py", *wrong])
+
+
+class Bandwidth:
+    def __init__(self, hz):
+        self.hz = hz
+
+    def bandwidth_hz(self):
+        return self.hz
+
+
+def test_jitter_lock_is_the_narrowest_loop_and_each_divide_keeps_its_narrowest_band():
+    loops = {(16, 4): Bandwidth(1.9e6), (18, 2): Bandwidth(2.9e6), (18, 3): Bandwidth(2.1e6), (20, 1): Bandwidth(3.6e6),
+             (20, 2): Bandwidth(1.5e6)}
+    for items in (list(loops.items()), list(loops.items())[::-1]):
+        divide, band, narrowest = loop.jitter_lock(dict(items))
+        assert (divide, band) == (20, 2)
+        assert {key: value.hz for key, value in narrowest.items()} == {16: 1.9e6, 18: 2.1e6, 20: 1.5e6}
+    with pytest.raises(MeasureError, match="no lock point"):
+        loop.jitter_lock({})
 
 
 # STEP ON LOCK

@@ -67,9 +67,19 @@ def test_metered_copy_differs_from_the_top_netlist_only_in_the_supplies():
     for cell in settling.SUPPLIED_CELLS:
         fed = [index for index, line in enumerate(restored) if line.split()[:2] == [f"x{cell}", f"vdd_{cell}"]]
         assert len(fed) == 1
-        restored[fed[0]] = restored[fed[0]].replace(f" vdd_{cell} ", " vdd ", 1)
+        restored[fed[0]] = " ".join("vdd" if word == f"vdd_{cell}" else word for word in restored[fed[0]].split())
     assert restored == PLL.splitlines()
     assert not any(f"vdd_{cell}" in line for line in restored for cell in settling.SUPPLIED_CELLS)
+
+
+def test_metered_copy_puts_the_oscillator_supply_pin_on_the_blocks_meter():
+    metered = settling.metered_subckt(PLL).splitlines()
+    # the pin on the regulated supply is left alone
+    assert "xprescaler vdd_prescaler vdd_osc vss osc div2 prescaler" in metered
+    assert "xoutbuf vdd_outbuf vdd_osc vss osc clk_out outbuf" in metered
+    # a pin tied to vdd shares the block's meter
+    tied = settling.metered_subckt(PLL.replace("xprescaler vdd vdd_osc vss", "xprescaler vdd vdd vss"))
+    assert "xprescaler vdd_prescaler vdd_prescaler vss osc div2 prescaler" in tied.splitlines()
 
 
 def test_metered_copy_refuses_current_that_no_meter_carries():
@@ -78,7 +88,11 @@ def test_metered_copy_refuses_current_that_no_meter_carries():
     with pytest.raises(MeasureError, match="counter"):
         settling.metered_subckt(PLL.replace("xcounter vdd vss div2 mode1 mode0 fb counter\n", ""))
     with pytest.raises(MeasureError, match="first"):
-        settling.metered_subckt(PLL.replace("xoutbuf vdd vss osc clk_out outbuf", "xoutbuf vss vdd osc clk_out outbuf"))
+        settling.metered_subckt(PLL.replace("xoutbuf vdd vdd_osc vss osc clk_out outbuf", "xoutbuf vss vdd_osc vdd osc clk_out outbuf"))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xcounter vdd vss div2", "xcounter vdd vdd div2"))
+    with pytest.raises(MeasureError, match="first"):
+        settling.metered_subckt(PLL.replace("xprescaler vdd vdd_osc vss osc", "xprescaler vdd vdd_osc vdd osc"))
     with pytest.raises(MeasureError, match="not one of the metered"):
         settling.metered_subckt(PLL.replace("xlpf vctrl vss hold lpf", "xlpf vctrl vss hold lpf\nxspare vdd vss spare"))
     with pytest.raises(MeasureError, match="continues"):

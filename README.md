@@ -8,20 +8,24 @@ temperature end still locks at the other. The charge pump is a cascoded current-
 steering into a dummy node held at vctrl, and a replica branch that matches up to down at the present vctrl. A
 4-bit trim of the pump current holds bandwidth and damping as the oscillator's gain moves with band, N and
 corner. A small controller clocked by the reference starts the bias, searches the band, loads the trim from a
-table and watches lock. The ring is drawn, and every figure that involves it comes from its extracted layout.
+table and watches lock. The ring, its V-to-I and the prescaler run from vdd_osc, about 1.43 V from a shunt
+regulator of their own whose reference is flat over temperature and independent of vdd, so that a ripple on
+vdd reaches the output only through the regulator's rejection. The ring is drawn, and every figure that
+involves it comes from its extracted layout.
 
 ```
  ref ──►┌─────┐ up/dn ┌────────┐ vctrl ┌─────┐  ┌──────┐ vbp,vbn ┌────────────────┐  ┌────────┐
         │ pfd ├──────►│ cpump  ├───┬──►│ lpf │  │ vtoi ├────────►│ ring, 3 stages ├─►│ outbuf ├─► clk_out
  fb ───►└─────┘       │replica │   └───┴─────┴─►│      │         │ 3-bit MIM bank │  └────────┘   150 fF
   ▲                   │ dummy  │◄─ trim[3:0]    └──▲───┘         └───────┬────────┘
-  │                   └──▲─────┘◄─ hold          ibase_n                 │ band[2:0]
+  │                   └──▲─────┘◄─ hold          ibase_f                 │ band[2:0]
   │  ┌─────────┐  ┌──────┴──┐                          ┌─────────────┐  │
   └──┤ counter │◄─┤  bias   │◄─ en, fast               │ prescaler/2 │◄─┘
      │ 8/9/10  │◄─┼─────────┼──────────────────────────┤    TSPC     │
      └─────────┘  └─────────┘                          └─────────────┘
         mode[1:0]
 
+ vdd ──► vreg ──► vdd_osc (vtoi, ring, prescaler)    ibase_n ──► vreg ──► ibase_f ──► vtoi
  up, dn ──► lockdet ──► near
  ref, fb ──► strake_ctrl (RTL) ──► en, fast, hold, band[2:0], trim[3:0], mode[1:0], registers
 ```
@@ -143,11 +147,12 @@ loads. The controller is synthesisable SystemVerilog in rtl/.
 | pfd | vdd vss ref fb up upb dn dnb | tristate PFD of static resettable flip-flops, matched complementary outputs |
 | cpump | vdd vss up upb dn dnb trim3 trim2 trim1 trim0 hold vmid ilsb_p vcasp vcasn vctrl | cascoded steering pump, Icp = I_LSB·(8 + trim), dummy-node buffer, replica amplifier, vmid buffer for hold that drives the whole filter |
 | lpf | vctrl vss hold | 11 kΩ high-resistance poly in series with 60 pF of MIM, 2.4 pF across, an lvt NMOS switch across the resistor while hold is asserted, so that C1 is parked at vmid with vctrl |
-| vtoi | vdd vss vctrl ibase_n vbp vbn | 22 long lvt base units (about 380 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a clamp near 1.35 V, starving-gate mirrors of 1:2.5 (PMOS) and 1:1.25 (NMOS) into the ring |
-| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
-| prescaler | vdd vss clk out | TSPC divide-by-2 |
+| vtoi | vss vdd_osc vctrl ibase_n vbp vbn | 16 long lvt base units on the regulator's filtered base line (about 280 µA at tt), a degenerated source-follower V-to-I on xhigh_po, a wide collector diode on vdd_osc whose level clamps the current above vctrl = 1.2 V, starving-gate mirrors into the ring of 1:2.5 (PMOS) and 1:1.25 (NMOS), every mirror on vdd_osc |
+| vreg | vdd vss en fast hold ibase_n ibase_f vdd_osc | shunt regulator for the oscillator at twice a 0.71 V reference (vdd_osc near 1.43 V): an lvt diode at the bias core's current density, flat over temperature, a fast PMOS-input amplifier driving an NMOS shunt, a slow loop that sets sixteen lvt series devices so the shunt keeps its share, a compensated 1:1 divider, about 190 pF on vdd_osc; 10 kHz filters on the reference and on the V-to-I's base line (ibase_f), bypassed and the divider pinned while hold is asserted |
+| ring | vdd vss vbp vbn band2 band1 band0 out | three current-starved lvt stages on vdd_osc (its vdd pin) with a 1-2-4 MIM bank each, a keeper on every bank capacitor's bottom plate, tap inverter; drawn by layout/ring.py |
+| prescaler | vdd vdd_osc vss clk out | TSPC divide-by-2 on vdd_osc behind a receiver with an lvt NMOS; its output crosses to vdd through a cross-coupled level shifter, with no static current, and a buffer for the counter's clock |
 | counter | vdd vss clk mode1 mode0 out | TSPC synchronous binary counter of 8, 9 or 10 (mode 00, 01, 10, and 11 as 10). The terminal count is decoded one state early from the mode bits into its own flip-flop, which drives out and on the next edge clears the count and itself, so the count is exact from the first output pulse. Every unused state falls into the count within 10 clocks |
-| outbuf | vdd vss in out | four-stage tapered buffer into 150 fF, non-inverting |
+| outbuf | vdd vdd_osc vss in out | a fixed input inverter on vdd_osc (lvt NMOS), a receiver whose threshold a duty loop sets, a cross-coupled level shifter and a four-stage taper into 150 fF, non-inverting. The loop integrates the difference between the averages of out and its complement onto 1.8 pF, because the ring's tap on vdd_osc gives 34 to 59% duty over the corners |
 | lockdet | vdd vss up dn near | phase lock detector: the error pulse from the first of up and dn to one chain delay after the later, a poly resistor ramp that it must not carry past an lvt detector's trip, and a flip-flop with set whose inverse is near |
 | strake_ctrl | ref_clk rst_n fb addr wdata we rdata en fast hold band trim mode | start-up sequencer, three-step band search, trim table (rtl/trim_table.mem), lock detector with sticky loss of lock, register block; the fb-domain counter (strake_fb_counter) and synchroniser (strake_sync) are modules of their own |
 
@@ -273,8 +278,10 @@ bench.
 `make sim` says how long it will take when it starts, and ends with its plot whenever the simulation ran. Rows
 of that run which are missed are printed as signoff reports them. `make phase-noise` reruns bench model at tt
 and draws doc/phase_noise_tt.png, and `make jitter-check` runs the second jitter estimate outside CI. `make
-tuning` sweeps every band over the control range at tt and the run's slowest and fastest corners on the
-extracted ring and draws doc/tuning_curves.png, outside CI.
+flicker-check` sets the estimate's largest flicker sources against currents added in the running ring at tt,
+and `make jitter-corners` runs the estimate at ss_hot and ff_cold, both outside CI (Random jitter, sections
+"Flicker check" and "At ss_hot and ff_cold"). `make tuning` sweeps every band over the control range at tt
+and the run's slowest and fastest corners on the extracted ring and draws doc/tuning_curves.png, outside CI.
 `make loop-n16-ff-cold` runs the whole transistor loop at N = 16 and ff_cold with the table's trim, outside CI,
 through a copy of signoff/strake.toml under build/loop_n16 that holds a bench of its own (Transistor loop
 runs, section "N = 16 at ff_cold").
@@ -329,7 +336,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | pump | PFD, pump and filter with a fixed-seed mismatch sample: single reference cycles from rest with fb 40 ps early, even and 40 ps late in one run, and the phase offset of zero net charge between the two offsets beside it (20 samples at ss_hot) | spe_ps |
 | spur | PFD, pump and filter at the corner's lock vctrl with leakage, the same three-offset run as bench pump without mismatch, vctrl's ripple at the offset of zero net charge and the oscillator gain from two short runs around the lock point | spur_dbc, spe_signed_ps |
 | pump_amps | AC loop gain of the pump's dummy buffer, replica amplifier and hold buffer with their loads | pm_min_deg |
-| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode | ratio, divides_ok |
+| divider_speed | prescaler and counter at 1.1 times the ring's clamped maximum at the corner, each mode, with the prescaler and the tap's stand-in on one source for the ring's supply (1.44 V) | ratio, divides_ok |
 | counter_states | counter started for two clocks from every unused state of every mode, the count sequence from one longer run a mode, and each start followed through the transitions these runs show | all_recover_ok |
 | bias_start_dc | bias released from its zero-current operating point | started |
 | bias_startup_fast, bias_startup_slow | bias on a 10 ns and a 20 µs supply ramp | started, ibase_settle_ns |
@@ -337,7 +344,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
-| outbuf | output buffer into 150 fF at 1.0 and 1.05 GHz | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
+| outbuf | output buffer into 150 fF at 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read in the period after 410 ns; a duty loop whose vc still moved by 5 mV over the 50 ns before fails the run | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
 design review's cases and the architecture's block requirements. The lock criterion of bench loop is stated
@@ -348,16 +355,18 @@ ahead of the step and over the last 10 cycles of the run, on the whole transisto
 
 Power by block comes from the same transistor runs. The bench writes its own copy of analog/pll.spice in the
 run folder, in which each block's vdd pin is fed from vdd through a 0 V source, and includes it in place of
-the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vtoi, ring, outbuf, prescaler and counter over the
+the original. It prints power_CELL_mw for bias, pfd, cpump, lockdet, vreg, outbuf, prescaler and counter over the
 window of power_mw (the filter has no supply pin), and power_blocks_mw, their sum, which must equal power_mw
 or the bench fails.
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
-must make its row fail:
+must make its row fail. The two regulator faults are judged by a run of bench model at tt alone, since the
+supply-ripple row is still missed at ss_hot and ss_cold:
 
 | fault | patch | row that must fail |
 |---|---|---|
-| base-current filter's bypass switch gated by en, not fast | ibase_filter_switch_on_en.patch | random_jitter |
+| regulator's reference divider on vdd, a fixed fraction of vdd as vmid would be | vref_from_vdd_fraction.patch | supply_ripple, at tt |
+| regulator's base-current filter bypass gated by en, not hold | vreg_base_filter_switch_on_en.patch | supply_ripple, at tt |
 | start-up device pulling on the wrong core node | startup_pull_on_core_b.patch | bias_start_dc |
 | fb counter cleared from the fb domain | fb_count_clear_on_fb.patch | logic_bench |
 | pump's dummy switch on the wrong phase | dummy_switch_phase.patch | pump_systematic_offset |

@@ -202,30 +202,58 @@ extracted layout.
 
 ## Oscillator regulator
 
-- vdd_osc settles long after the bias wait. It is within 0.5% of its final value 10.4, 33.5, 30.1, 14.5 and
-  0.67 us after a 10 ns supply ramp at tt, ss_hot, ff_cold, ss_cold and ff_hot, and 31.7, 23.9, 28.4, 51.7 and
-  0 us after a 20 us ramp (benches vreg_startup_fast and vreg_startup_slow, schematic, the ring as a resistor),
-  against 1.28 us. Two slow tails follow the start. At tt on the fast ramp the divider's midpoint fb sits
-  11 mV above half of vdd_osc at 1 us and returns with about 38 us, and vref sits 19.5 mV above vref_t after
-  fast falls and returns with about 17 us, the reference filter's time constant. Both errors are charge that
-  the amplifier's input pair (xa_p and xb_p, w=480 l=0.5 each) couples into these megohm nodes while its tail
-  moves during the start. With the two gates driven from fb and vref through ideal buffers in a scratch copy
-  of the fast-ramp deck at tt, the errors fell to 0.5 and 4 mV and vdd_osc was within 0.4% of final 1 us
-  after the ramp. On the fast ramp vdd_osc also comes up only about 130 ns after fast falls at tt, while
-  the series gate is still slewing, so the tail moves after the reference filter has lost its bypass.
-  Not fixed yet: the regulator is unchanged, and vreg_settle_fast_ramp and vreg_settle_slow_ramp miss at
-  every corner but ff_hot. A divider of far lower resistance, and a reference that stays bypassed until
-  vdd_osc is up, are the candidates.
-- A final value read 3 us after the fast ramp would be 1.4462 V at tt against 1.4304 V after 150 us, 1.1% high,
-  and would hide the tail. The start-up decks run for 150 us and print the drift of their last 10 us, at most
-  0.27 mV (ss_cold).
-- On vdd_osc the prescaler no longer divides by two at the ring's clamped maximum at ff_cold. In bench vreg's
-  load deck (ring extracted, the rest schematic) band 0 with vctrl at vdd runs at 1.99 GHz on 1.43 V, and
-  div2 spans 3 to 15 ring periods in place of 2. At tt (1.47 GHz) and ff_hot (1.72 GHz) it divides by two.
-  Bench divider_speed still feeds the prescaler from vdd (1.89 V at ff_cold), so divider_at_speed does not
-  see it. Not fixed. The load's mean current then varies by 0.69% from one period pair to the next
-  (most_spread_pct), so the conductance read at that point is uncertain (3.16 and 3.56 mS from windows of
-  different lengths), although the regulator's margin moved by only 0.25 degrees between them.
+- vdd_osc first settled long after the bias wait: 10 to 52 us after the supply ramps (benches vreg_startup_fast
+  and vreg_startup_slow, schematic, the ring as a resistor) against 1.28 us. The amplifier's input pair coupled
+  charge into the megohm divider and the reference filter while its tail moved during the start. Fixed by
+  bypassing both filters and pinning the divider's midpoint through a pair of low resistors while hold is
+  asserted (from reset until the loop closes), a tail mirror of its own, and a slow-loop boost while fast is
+  high. vdd_osc is now within 0.5% of final 330 to 770 ns after the fast ramp at the five corners, and hold's
+  release 1.5 us after the ramp moves it by less than that.
+- The boost switch first sat on the boost's source. As fast fell, its edge reached ibase_n through the boost's
+  gate capacitance and moved the bias current by 4% for microseconds. Fixed by moving the switch to the drain
+  and hanging the tail mirrors on the regulator's own base-current diode.
+- Newton settled on false operating points with vdd_osc near 0 V: at ff and 125 C in the oscillator deck, and
+  at tt in the held-ring noise deck, where the V-to-I then read 12.7 ps of random jitter instead of about 4 ps.
+  In each, a precharge node sat at tens of volts, where a short xhigh_po resistor's fitted voltage coefficient
+  turns its resistance negative. Fixed by making the precharge resistors high_po, which has no such
+  coefficient, by solving every deck's operating point with hold high (filters bypassed) before releasing it,
+  and by seeding vbp, vbn and vdd_osc from the running ring in the held and loaded decks and checking each
+  point against it.
+- A plain ngspice run and a run under signoff can give different operating points, because signoff's start-up
+  file sets ngbehavior=hsa. Scratch decks must use the same start-up file.
+- With the V-to-I collecting its current on vdd, the supply ripple at tt came to 13.0 ps at N = 16 (bench
+  model, schematic). A ripple on vdd reached vbn through the vdd-side mirror: capacitive current from its
+  diode's gate node to ground and the cascode's imperfect tracking. Cascoding the copy from a local diode,
+  a shorter clamp cascode and a capacitor on the cascode gate each took off 10 to 50% at 3.5 MHz (scratch
+  .ac). Fixed by moving the collector diode, its copy and the PMOS line's diode onto vdd_osc, with no cascode,
+  so that vdd reaches the ring only through the regulator: 5.6 to 6.3 ps at tt.
+- At ss_hot the supply ripple then came to 41 ps at N = 20 (bench model, schematic). At 1.71 V the series
+  device had only 38 mV beyond its saturation voltage, so its output conductance was 8% of its
+  transconductance, and above the slow loop's reach that conductance times the regulator's output
+  impedance passed vdd on: 26 dB of rejection at 2.2 MHz. Attempts, each in a scratch .ac of the supply
+  network at ss_hot, N = 16 (vdd_osc per volt of vdd at 2.2 MHz, 0.051 before):
+  - twice the shunt current, for a lower output impedance: 0.057, worse, since the series device carries more
+  - twelve or sixteen series devices of length 2: 0.041 and 0.037
+  - vdd_osc 41 mV or 80 mV lower: 0.029 and 0.019, but the second leaves the ss_hot ring at 1.055 GHz
+  - length 1, 0.75 or 0.5: 0.015, 0.013 and 0.011, but the loop margin fell to 33 and 19 degrees at ss_cold
+  - sixteen devices of length 1 with vdd_osc 41 mV lower: 0.015 and 12.8 ps at ss_hot, with 43 degrees at
+    ss_cold; sixteen of length 1.2 kept the rejection and 48 degrees, and is the design.
+- In the stepped oscillator decks vdd_osc drifted by 40 mV across the levels (1.426 to 1.464 V at tt), because
+  after each step in the ring's current the regulator returns to its level with its slow loop, in
+  microseconds. The levels were read at the wrong supply, and at ss_hot one failed its settling check. The
+  decks now run the ring from a stiff copy of the regulator's output; the regulator's own load response is
+  bench vreg's.
+- After the trim table was refilled, bandwidth_high read 2.56 MHz at ff_cold and bandwidth_low 1.49 MHz at
+  ff_hot, both at N = 20 in band 6, which the search picks at both. On vdd_osc the hot ring's gain falls with
+  vctrl (0.75 to 0.36 GHz/V from 0.5 to 1.2 V in band 6 at ff and 125 C, against 0.71 to 0.70 when cold), so
+  the two corners' gains at their lock points were 1.72 times apart, past the 1.67 that the bandwidth window
+  allows for any one trim. vdd_osc 4% higher raised the hot gain by 12% and the cold by 7% (scratch, band 6 at
+  0.85 to 1.05 V); 2.5% higher (vref trimmed to about 0.73 V) brought both rows inside at the five corners
+  after a refill, at the cost of the supply ripple at ss_hot (16.3 to 19.4 ps) with less headroom at 1.71 V.
+- The supply-ripple row remains missed at ss_hot and ss_cold. Each attempt above that lowered the series
+  device's output conductance without losing loop margin is in the design; what is left is the headroom of
+  a series device at 1.71 V, which a higher vdd_osc for the ring's gain and a lower one for the rejection pull
+  apart.
 
 ## Divider
 
@@ -296,6 +324,110 @@ of its own.
 The tests of the deck's recovery walk passed a transition table to `compose ... values` as bare numbers, and
 ngspice reads "12 -1" as one value, 11. The table came out one entry short, so the test of a missing
 transition failed for the length check, not for the missing transition. Each value is now in parentheses.
+
+## Prescaler on the oscillator's supply
+
+The ring, its tap and osc move to vdd_osc, which the regulator will hold anywhere from 1.38 to 1.50 V while vdd
+stays at 1.71 to 1.89 V. Figures without a bench name come from scratch decks that are not kept: the blocks as
+schematics, the drawn ring extracted where it is named, and the ring and V-to-I on vdd_osc with the bias on vdd.
+
+- A vdd gate driven from a vdd_osc high level leaves its PMOS partly on. An inverter of 4/2 um and one of
+  1/0.42 um on 1.89 V with 1.38 V on their gates drew 62.7 uA together at ff_hot (31.3 uA at 1.50 V, 1.9 uA at
+  tt, 8.5 uA at ss_hot), and the present output buffer's first stage alone draws 14.2 uA at ff_hot with the tap
+  stopped high. The prescaler's output therefore crosses to vdd through a cross-coupled shifter, and its
+  shifter and buffer draw 0.27 to 0.53 uA at ff_hot with the clock stopped, which is leakage.
+- The old prescaler core on 1.38 V still divides by 16 at ss_hot, ss_cold and tt at 1.1 times the ring's
+  clamped maximum from a sharp-edged clock, so the core was not resized. A shifter buffered from the node whose
+  slow rising edge follows the core's slow edge gave the counter a clock of 36.5% duty at tt. The buffer now
+  takes the other node, whose skew partly cancels the core's (50 to 56%).
+- The tap's standard PMOS has little overdrive at 1.4 V when cold. At the ring's clamped maximum on 1.38 V the
+  tap swings only to 0.79 to 0.90 V at the cold corners, and near 1.05 GHz its duty cycle is 34 to 36% at sf,
+  1.71 V and -40 C and 54 to 59% at ss_hot, ff_hot and fs, 1.71 V and 125 C.
+- A prescaler clocked straight from the stand-in with the tap's edges, at 1.1 times the ring's clamped maximum
+  on 1.38 V, stopped at tt, ss_cold and ff_cold: the stand-in's output reached only 0.68 to 0.94 V with the
+  9.5 fF of clocked gates on it. A receiver inverter with a 1 um lvt NMOS mended tt and ff_cold. A second
+  receiver stage behind a weak first PMOS then failed from sharp edges at ss_cold and ff_cold on 1.38 V,
+  because its output took 250 ps to rise and the core's clock lost its low phase, so the receiver is one
+  inverter. With 21 fF on osc the 1 um receiver missed counts at ss_cold on 1.38 V at 1.1 times the regulated
+  ring's own maximum (1.08 GHz, the stand-in swinging to 0.87 V). A 2 um lvt NMOS (about 4 fF on osc) counts
+  there and at every other corner and supply end.
+- Open: with the tap's edges and 1.1 times the clamped maximum of the ring on vdd, which bench divider_speed
+  takes as its target until the regulator is in, the stand-in swings only to 0.68 V at ss_cold (1.40 GHz) and
+  0.73 V at ff_cold (2.26 GHz) on 1.38 V, and the prescaler stops. The drawn ring on 1.38 V reaches 0.98 and
+  1.61 GHz there and is divided correctly at that speed, so the target must follow the regulated ring. Bench
+  divider_speed keeps its sharp-edged clock through an inverter of the tap's size, and passes at 1.38, 1.44 and
+  1.50 V.
+- Bands at the slow corners: on 1.38 V, with the V-to-I on vdd_osc too, band 0 at vctrl = 1.2 V runs at
+  0.966 GHz at ss_hot and 0.977 GHz at ss_cold, and its clamped maximum is 0.973 and 0.984 GHz, below
+  1.05 GHz. This belongs to the regulated ring's own characterisation and was not mended here.
+
+With the kept prescaler, bench divider_speed divides by 16, 18 and 20 at the five corners and at ff, 1.89 V
+and 125 C with high passives, with the ring's supply at 1.38, 1.44 and 1.50 V (`signoff sim` on the schematic
+with the ring extracted; the 1.38 and 1.50 V decks are scratch copies). The drawn ring on vdd_osc at its
+clamped maximum, 0.97 to 1.77 GHz, with a 9 fF buffer input beside the prescaler on osc, is divided by 16 and
+20 without a miss at the same corners on 1.38 and 1.50 V. Bench loop at tt meets its rows with this prescaler (phase error 6.7 ps, agreement 1.06% on settling
+and 18.16% on overshoot, against 9.03% and 2.66% before).
+
+## Output buffer on the oscillator's supply
+
+Figures without a bench name come from scratch decks that are not kept, as in the section above.
+
+- Near 1.05 GHz with the drawn ring on vdd_osc and light loads, the tap's duty cycle is 34 to 36% at sf, 1.71 V
+  and -40 C on 1.38 V (42 to 43% on 1.50 V), 39 to 45% at ss_cold and 54 to 59% at ss_hot, ff_hot and fs,
+  1.71 V and 125 C, and when cold it swings only to 1.03 V. The old buffer, driven as the tap drives it (the
+  stand-in now in bench outbuf, on 1.44 V), gave 28.4% at tt and 38.6% at fs, 1.71 V and 125 C, and did not
+  switch at sf, 1.71 V and -40 C. Its first stage on vdd also drew 14.2 uA at ff_hot with the tap stopped high.
+  A buffer on vdd alone cannot follow both the tap's level and its duty, so the buffer gained a vdd_osc pin, a
+  receiver there, a cross-coupled shifter and a duty loop.
+- Duty loop, attempt 1: the input AC-coupled into a receiver on vdd, its DC level set by an integrator of the
+  output's duty. With the tap's edges on 1.38 V it gave 47.5% at sf, 1.71 V and -40 C, but its control cycled by
+  75 mV with a 50 ns period there. A slower integrator settled (49.4%). It was not kept, because with the ring
+  stopped its receiver rests at its threshold with the whole taper's gain inside the loop.
+- Attempt 2: a stage after the shifter starved from the integrator's output on both sides. At 1.71 V and -40 C
+  no single control voltage turns on both a standard PMOS (threshold near 1 V) and NMOS (0.75 V), so at sf,
+  1.71 V and -40 C and at ss_cold on 1.38 and 1.50 V the stage swallowed edges and the loop never settled
+  (22 to 30% after 200 ns, and no output at sf on 1.50 V). Not kept.
+- Attempt 3 (kept): the integrator sets the receiver's threshold through a pull-up and a pull-down in series with
+  devices gated by it. It moves a threshold and never makes an edge, so a stopped ring leaves the output still.
+  The first sizing reached at most 44.8% at fs, 1.71 V and 125 C. A second one settled the hot corners with the
+  control near 0.35 V, where the integrator's output stage is in triode, and took over 200 ns, so the pull-up's
+  gated device became a wide lvt PMOS. With the prescaler's wider receiver also on osc, the stand-in then swung
+  only to 0.79 V at ss_cold on 1.38 V, and the receiver stopped switching with the control at its top. A weaker
+  fixed pull-up (0.5 um), a 3 um lvt input and a 5 um gated device on the pull-down, and a 3.5 and 12 um pair on
+  the pull-up for the hot corners cover 50% at every corner and supply end (open loop at 1.05 GHz, wherever the
+  receiver switches: at least 51.9% with the control at 0.3 V and at most 35.9% at 1.71 V). The loop then rang
+  at ss_cold on 1.38 V by 5% for 200 ns at 1.0 GHz, with a 40 ns period, until the integrator got 1.8 pF in
+  place of 0.5 pF and twice the tail current. From mid-range the control now settles within 190 ns at every
+  corner and supply end, between 0.54 and 0.93 V, and from a rail within about 600 ns. With the ring stopped
+  low the buffer draws 7.1 uA at tt from vdd, the tail of the loop's amplifier, and nothing with it stopped high.
+- Open: bench loop at tt fails with this buffer (`signoff sim signoff/strake.toml loop --corner tt`: locked 0,
+  lock_spread_ps 127, phase error 81.2 ps, against 36.5 ps before). The top netlist ties vdd_osc to vdd, where
+  the duty loop settles in about 1.5 us from the operating point's rail, and as it moves it shifts the ring's
+  simulated frequency. At the loop's 40 ps step the drawn ring reads 1.00121, 1.00143, 1.00074 and 1.00041 GHz
+  with the control held at 0, 0.4, 0.6 and 1.2 V (140 ppm apart at a 5 ps step), so a control that crosses 0.5 V
+  late in the run shows as a 0.09% frequency step and about 60 ps of phase. Starting the control at its settled
+  value from a short run of the stand-in left the loop locked at the end, but the band curve, measured with the
+  control at its rail, then sat about 600 ppm from the run, and the cycles before the step drifted to 104 ps,
+  past the 100 ps that the model comparison needs. With the control frozen at 0.73 V the same happened. Neither
+  was kept. Fixed by taking the tap through a fixed inverter of its own on vdd_osc (1 um PMOS, 2 um lvt NMOS,
+  the prescaler's receiver sizes), so the ring's load no longer depends on the control. The receiver then
+  sees that inverter's output; the loop keeps its sign, because the receiver's output duty follows its
+  threshold the same way whichever edge comes first. With a standard 0.42 um NMOS in that inverter the
+  buffer did not switch at ss_cold, where the tap's high level is low.
+
+With the buffer as first kept (receiver on the tap), bench outbuf read 49.40 to 50.82% duty, at most 92.8 ps
+rise and 93.0 ps fall at 1.05 GHz at the five corners and at sf, 1.71 V and -40 C and fs, 1.71 V and 125 C, with the ring's supply at
+1.38, 1.44 and 1.50 V (`signoff sim` on the schematic; the 1.38 and 1.50 V decks are scratch copies). Its run
+grew from 0.9 to 26.2 s of CPU a corner at tt, since the loop must settle before the reading.
+
+- Bench outbuf read before its loop had settled at fs, 1.71 V and 125 C (signoff/crossings.toml in CI: 56.23%
+  duty at 1.05 GHz at 160 ns, against the 55% limit). Behind the fixed input inverter the receiver's control
+  settles there near 1.28 V, and from its 0.75 V start it was still climbing at 160 ns and settled near 350 ns
+  (a scratch copy of the deck run to 700 ns read 1.2727, 1.2819 and 1.2836 V at 300, 400 and 500 ns). Fixed in
+  the bench: one 420 ns run at 1.05 GHz, the frequency of the rows, read in the period after 410 ns, and a run
+  whose control still moved by 5 mV over the 50 ns before fails as unsettled. `signoff sim` then read 50.38%
+  (tt), 50.89% (ss_hot), 50.26% (ff_cold), 49.86% (ss_cold), 50.81% (ff_hot), 49.75% (sf, 1.71 V, -40 C) and
+  51.42% (fs, 1.71 V, 125 C), with the control's drift at most 1.64 mV (fs) and 25 to 28 s of CPU a run.
 
 ## PFD
 
@@ -691,6 +823,18 @@ at the end of the 64-cycle bias wait).
 - trrandom held for one time step put a breakpoint on every step, and 320 cycles of two rings ran for over
   5 minutes with 1.4 GB of saved vectors. Values are now held for 1/17 of a cycle and only the probed vectors
   are saved.
+- Bench model stopped at tt in the held-ring noise deck on commit 623198b, twice over. First, the deck's write
+  found no plot noise1. ngspice names a new plot after the plots it already holds, and the operating point that
+  the deck now solves with hold high comes first, so every noise plot moved up by one name. The deck drops that
+  plot, and every op plot after it, once read, and checks that each plot it reads has frequencies. Second, the check on the operating point then found a false point at three of the eight
+  snapshots and at the sensor's point: vbp 0.741 V against 0.627 V in the running ring, with the V-to-I's degeneration node at 2.4 kV, where its
+  short xhigh_po turns negative. Each op and .noise starts Newton afresh, and gmin stepping from a seed of vbp,
+  vbn and vdd_osc alone ended there. In the check deck of the second method (schematic ring, band 3) it ended on
+  two more false points, vbp at 0.22 V, and the regulator's base line 70 mV low. A 1 TOhm shunt on every node
+  cured tt but not the check deck, and source stepping alone (gminsteps=0) left one false point. The deck now
+  seeds every node from a deck of its own with hold high, which Newton solves on the running ring's side, and
+  checks every point against the running ring, and every snapshot then lands on the true point. Bench model
+  at tt then gives 5.0 to 5.5 ps, and the second method's deck runs through as well.
 
 ## Crossings
 
