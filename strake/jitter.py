@@ -855,6 +855,13 @@ def universal_sensitivity(kicks):
     return own_phase, kicks["shifts"] / kicks["charge"]
 
 
+# Newton's iterations at each held point before ngspice falls back on gmin stepping. With the default 100 every
+# point at tt, N = 18, band 3 needed gmin stepping, which at one point of the cycle settled with the V-to-I's
+# degeneration node at 7 kV, on its resistors' false root; with 2000 each point converged directly from the one
+# before, on the true point.
+HELD_NEWTON_ITERATIONS = 2000
+
+
 def frozen_noise(corner, band, vctrl, stages, snapshots, figures):
     """.noise of the ring held at each snapshot, as the current into each stage node, and of the gate lines.
 
@@ -889,6 +896,7 @@ bsensor fsense 0 v = {gate_lines[0]:.6e} * v(vbp) + {gate_lines[1]:.6e} * v(vbn)
 """
     seed = operating_seed(corner, high, "ring_noise_seed", f"* ring held, band {band}, hold high for the seeds", figures)
     body = hold_low(high) + f"""{seed}
+.option itl1={HELD_NEWTON_ITERATIONS}
 .control
 set num_threads=1
 set filetype=ascii
