@@ -26,7 +26,11 @@ HELD_LOW = "vrefsource refsource 0 0"
 SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", *BAND_BITS, "mode1", "mode0",
                 "refsource")
 RING_START = "xpll.xring.n1"
-RING_KICK = 0.3
+# The ring's first stage is pulled down by this current for the operating point, and released over 10 ps. Forced
+# 0.3 V below its 25 C seed by .ic in its place, at ff_cold no gmin or source step found the point with the
+# output buffer's duty loop and both cross-coupled shifters on vdd_osc, and the transient op that followed
+# crept for over an hour of CPU; drawn out of the node, the same deck converged by gmin stepping in 34 s.
+RING_KICK = "pwl(0 200u 10p 0)"
 STEADY_SUPPLY = "{vdd}"
 
 # The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
@@ -90,6 +94,7 @@ cfb fb 0 5f  ; the controller's clock pin and its wire
 # while fb is below the level. Both probes only read fb.
 TRANSIENT_START = """
 {nodesets}
+ikick {ring_start} 0 {ring_kick}
 barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 : 0
 carm armed 0 1p
 bfbrise fbrise 0 v = min(v(armed), 1) * v(fb)
@@ -554,16 +559,15 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
     """Run the loop deck with ref's corners at points after fb's first edge, the control lines of template and
     supply on vdd. Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
-    forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, RING_START: seeds[RING_START] - RING_KICK,
-              **pfd_reset(corner.vdd, "xpll.")}
-    nodesets = nodeset_lines(seeds, forced)
+    forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, **pfd_reset(corner.vdd, "xpll.")}
+    nodesets = nodeset_lines(seeds, {**forced, RING_START: None})  # the kick alone places the first stage
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
     analysis = template.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
                                level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
-                               **fields)
+                               ring_start=RING_START, ring_kick=RING_KICK, **fields)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
                                    supply), corner.folder, name)
     start = spice.values(log).get("ref_start_s")
