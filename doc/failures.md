@@ -553,6 +553,14 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   held after 10 cycles, the step came at cycle 11, and the loop was locked ahead of the step and at the end,
   with model errors of 3.87% in settling and 3.68% in overshoot (`make loop-crossings` on commit ee055c3,
   ring extracted, the rest schematic). Crossings, section "Bench loop at two crossings", has the figures.
+- With the output buffer's duty loop and the cross-coupled shifters of the prescaler and output buffer on
+  vdd_osc, bench loop's ten transistor cycles at ff_cold stopped again: every gmin and source step failed on
+  the operating point with the first stage forced 0.3 V below its 25 C seed ("singular matrix: check node
+  xpll.vmid"), and the transient op that followed ran for over an hour of wall time and 15 CPU-minutes before
+  it was stopped. In a scratch copy of the deck, a 200 uA source drawn out of the first stage for the
+  operating point, with no .ic or .nodeset on that node, converged by true gmin stepping in 34 CPU-s; the same
+  source pushed into the node did not. The whole-loop decks now start the ring that way and release the
+  source over 10 ps.
 
 ## Controller
 
@@ -835,6 +843,16 @@ at the end of the 64-cycle bias wait).
   seeds every node from a deck of its own with hold high, which Newton solves on the running ring's side, and
   checks every point against the running ring, and every snapshot then lands on the true point. Bench model
   at tt then gives 5.0 to 5.5 ps, and the second method's deck runs through as well.
+- After the trim table was refilled with the regulated ring, the least bandwidth at tt moved to N = 18 in band
+  3, and bench model stopped twice in the seed and held-ring decks there (signoff sim at tt, ring extracted).
+  First, the seed check read the frequency sensor's output, 3.3 GHz held as volts by its behavioural source,
+  as a node beyond twice the supply; the check now leaves out every node that a source of the deck holds.
+  Second, the held point at one snapshot of eight (s3) settled with vbp at 0.776 V against 0.675 V in the
+  running ring, and the V-to-I's degeneration node at 7.0 kV. Every held point there needed gmin stepping,
+  since Newton's default 100 iterations did not converge; continuation in four steps from the point before,
+  hold high first, and a start at s3 alone all ended on the same false root, and source stepping fell back on
+  transient op at two points. With 2000 iterations every point converged directly on the true one, and the
+  deck ran in 9.2 CPU-s against 12.2 (scratch copy of the deck under signoff's start-up file).
 
 ## Crossings
 
