@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from strake import characterise, measure, settling, spice
-from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment
+from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, ring_start
 from strake.measure import MeasureError
 from strake.model import DIVIDES, BandCurve, Controls, Loop, ModelError, Params, read_trim_table
 
@@ -24,14 +24,24 @@ EDGE = 100e-12
 REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
 SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", *BAND_BITS, "mode1", "mode0",
-                "refsource")
+                "refsource", "ringstart", "ringgate")
+# Every node has this resistance to ground. The dynamic nodes of the TSPC prescaler and counter float when their
+# clocks stand still, so the matrix was singular at the operating point ("check node xpll.xcounter.tcn"), and at
+# ss_cold and ff_cold gmin and source stepping failed and ngspice fell back on a transient op, which drops the
+# .ic lines: vctrl started at 0 V. With 100 GOhm dynamic gmin stepping converged in one pass on the 25 C seeds at
+# ss_hot and ss_cold and on the run decks at ss_cold and ff_cold (scratch copies); 1 TOhm still left the ss_cold
+# seed singular, and 10 GOhm moved vdd_osc by 0.7 mV on the regulator's high-resistance nodes, where 100 GOhm
+# moved it by 0.07 mV. 0.9 V across it draws 9 pA, against the pump's 28 uA.
+SHUNT_OHMS = 1e11
 RING_START = "xpll.xring.n1"
-# The ring's first stage is pulled down by this current for the operating point, and released over 10 ps. Forced
-# 0.3 V below its 25 C seed by .ic in its place, at ff_cold no gmin or source step found the point with the
-# output buffer's duty loop and both cross-coupled shifters on vdd_osc, and the transient op that followed
-# crept for over an hour of CPU; drawn out of the node, the same deck converged by gmin stepping in 34 s.
-RING_KICK = "pwl(0 200u 10p 0)"
+# A switch holds the ring's first stage at 0 V through 10 Ohm for the seed's and the run's operating point and
+# opens over 10 ps, so that the ring is static while ngspice solves its point. Forced 0.3 V below a balanced
+# 25 C seed by .ic in its place, at ff_cold no gmin or source step found the point with the output buffer's
+# duty loop and both cross-coupled shifters on vdd_osc, and the transient op that followed crept for over an
+# hour on the running ring. Through 1 kOhm the stage's own drive held it at 0.70 V at ff, still balanced.
+RING_HOLD = ring_start(RING_START)
 STEADY_SUPPLY = "{vdd}"
+TRANSIENT_OP = "Transient op started"  # ngspice's note when every stepping method has failed
 
 # The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
 # a settling run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
@@ -70,7 +80,7 @@ EDGE_STEP_LIMIT = 30e-12
 # can lack the entry that a .nodeset needs on a node that only sources touch, and the run then stops out of
 # memory, so the seeds leave out every node that a source of this deck holds (SOURCE_NODES).
 LOOP = """
-.option method=trap klu
+.option method=trap klu rshunt={rshunt:g}
 vsupply vdd 0 {supply}
 ven en 0 {{vdd}}
 vfast fast 0 0
@@ -91,11 +101,12 @@ cfb fb 0 5f  ; the controller's clock pin and its wire
 # The control block holds ref low until fb's first edge has begun, then puts ref's edges at their times after
 # that moment and resumes, so one run both finds fb's first edge and starts ref on it. At ff_cold and ss_cold
 # the operating point leaves fb near 1.15 V, so fbrise follows fb only once fb has been low: armed charges
-# while fb is below the level. Both probes only read fb.
+# while fb is below the level, towards 1.5 V at most, so that a transient op has a point to settle on. Both
+# probes only read fb.
 TRANSIENT_START = """
 {nodesets}
-ikick {ring_start} 0 {ring_kick}
-barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 : 0
+{ring_hold}
+barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 * max(1.5 - v(armed), 0) : 0
 carm armed 0 1p
 bfbrise fbrise 0 v = min(v(armed), 1) * v(fb)
 .ic {forced} v(armed)=0
@@ -171,9 +182,11 @@ SUPPLY_VECTORS = [f"i_{cell}" for cell in settling.SUPPLIED_CELLS]  # each block
 # Newton fails on the whole loop's operating point at ff_cold when the ring's first stage is forced to 0 V,
 # from every gmin and source step, and the transient op that follows hangs on the oscillating ring. The
 # circuit converges at 25 C with ref held low, so that operating point seeds the one at the corner's
-# temperature, and the ring is started by forcing its first stage only 0.3 V below its seed.
+# temperature. Both hold the ring's first stage low (RING_HOLD), so that every stage, the duty loop and the
+# shifters after the ring have one definite state in the seed.
 SEED = """
 .temp 25
+{ring_hold}
 .control
 set width=400
 op
@@ -455,7 +468,7 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET,
     """The whole loop's deck. supply is the value of the vdd source, steady at the corner's vdd unless given."""
     codes = [*bits(trim, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
              *bits(MODE[divide], ("mode1", "mode0"))]
-    body = LOOP.format(supply=supply, codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
+    body = LOOP.format(rshunt=SHUNT_OHMS, supply=supply, codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
                        analysis=analysis)
 
     # The run's own copy of the top netlist has a 0 V meter in each block's supply, the only change.
@@ -469,7 +482,8 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET,
 def seed(corner, band, divide=DIVIDE, trim=TRIM_RESET):
     """Node voltages of the loop's operating point at 25 C with ref held low."""
     data = corner.folder / "seed.txt"
-    spice.run_deck(loop_deck(corner, band, HELD_LOW, SEED.format(data=data), divide, trim), corner.folder, "seed")
+    spice.run_deck(loop_deck(corner, band, HELD_LOW, SEED.format(data=data, ring_hold=RING_HOLD),
+                             divide, trim), corner.folder, "seed")
     voltages = {name: value for name, value in spice.values(data.read_text()).items() if "#" not in name and name != "ref"}
     if RING_START not in voltages:
         raise MeasureError(f"{data} holds no voltage of {RING_START}")
@@ -560,16 +574,19 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
     supply on vdd. Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
     forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, **pfd_reset(corner.vdd, "xpll.")}
-    nodesets = nodeset_lines(seeds, {**forced, RING_START: None})  # the kick alone places the first stage
+    nodesets = nodeset_lines(seeds, forced)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
     analysis = template.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
                                stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
                                level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
-                               ring_start=RING_START, ring_kick=RING_KICK, **fields)
+                               ring_hold=RING_HOLD, **fields)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
                                    supply), corner.folder, name)
+    if TRANSIENT_OP in log:
+        raise MeasureError(f"{name}: ngspice found the operating point only by a transient op, which drops the .ic "
+                           f"lines, see {corner.folder / (name + '.log')}")
     start = spice.values(log).get("ref_start_s")
     if start is None:
         raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")
@@ -684,7 +701,11 @@ def check_cycles(wave, corner, start, pump, filter_values, divide=DIVIDE):
 
     # COUNT
     paired = fb[(fb >= edge_times[0] - period / 2) & (fb <= edge_times[-1] + period / 2)]
-    osc = measure.crossings(t, wave["osc"], level, "rise")
+    # the tap swings on vdd_osc, about 1.47 V, so it is read at the middle of its own swing over the checked
+    # cycles: at vdd / 2, 0.945 V at ff_cold, it missed or added edges and counted 19 and 21 where fb had 20
+    window = (t >= paired[0]) & (t <= paired[-1])
+    swing = wave["osc"][window]
+    osc = measure.crossings(t, wave["osc"], 0.5 * (float(np.max(swing)) + float(np.min(swing))), "rise")
     counts = measure.edges_between(osc, paired)
     print(f"transistor_fb_periods = {len(counts)}")
     print(f"transistor_ring_cycles_min = {min(counts)}")

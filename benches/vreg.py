@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from strake import measure, spice
-from strake.bench import BAND_BITS, HOLD_AT_START, START_KICK, START_S, vtoi_seed, bits, corner_from_environment, period_guess
+from strake.bench import BAND_BITS, HOLD_AT_START, START_HOLD, START_S, vtoi_seed, bits, corner_from_environment, period_guess
 from strake.jitter import hold_low, operating_seed
 from strake.measure import MeasureError
 from strake.spice import cpu_seconds
@@ -103,8 +103,8 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-* the kick that starts the ring in the oscillator deck
-ikick 0 xring.n1 {kick}
+* the switch that starts the ring in the oscillator deck
+{start}
 .tran 5p {stop:.6g} 0 10p
 .control
 run
@@ -291,7 +291,7 @@ def ring_load(corner, tag, band, vctrl, centre):
     data.unlink(missing_ok=True)
     body = LOAD.format(vctrl="{vdd}" if vctrl is None else f"{vctrl:.4f}", bands="\n".join(bits(band, BAND_BITS)),
                        steps=" ".join(f"{time:.6g} {value:.6g}" for time, value in steps), ohm=TYPICAL_OHM,
-                       stop=high[1], data=data, kick=START_KICK, hold=HOLD_AT_START,
+                       stop=high[1], data=data, start=START_HOLD, hold=HOLD_AT_START,
                        seed=vtoi_seed(corner.vdd if vctrl is None else vctrl))
     where = "vdd" if vctrl is None else f"{vctrl:.2f} V"
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring load in band {band} at {where}"),

@@ -16,10 +16,23 @@ ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
 BAND_BITS = ("band2", "band1", "band0")
 # 200 uA into the ring's first stage holds the ring off its balanced point for the operating point, and a
-# 0.4 pC pulse follows once it is released (see the oscillator deck). With the ring balanced, every stage, the
-# output buffer's duty loop and both cross-coupled shifters sat at their switching points together, and at ff
-# and -40 C with vctrl at 0.5 V no stepping method found the operating point.
+# 0.4 pC pulse follows once it is released. The held-ring noise and kick decks of strake.jitter start so.
 START_KICK = "pwl(0 200u 10p 0 20p 0 30p 2m 230p 2m 240p 0)"
+
+
+def ring_start(node):
+    """Lines of a switch that holds the ring's first stage, node, at 0 V through 10 Ohm for the operating point and
+    opens over 10 ps, which starts the ring. With the ring balanced, every stage, the output buffer's duty loop
+    and both cross-coupled shifters sat at their switching points together, and at ff and -40 C with vctrl at
+    0.5 V no stepping method found the operating point. START_KICK's 200 uA then held the stage off balance, but
+    at tt and 125 C (bench retention, band 3 at 0.85 V) every stepping still failed, and the transient op that
+    followed left a run of 47 ns unfinished after 17 CPU-minutes; held by the switch the same deck converged by
+    dynamic gmin stepping and ran in 8.4 CPU-s. Through 1 kOhm the stage's own drive kept it at 0.70 V at ff."""
+    return (f"vringstart ringstart 0 0\nsringstart {node} ringstart ringgate 0 ringstart\n"
+            "vringgate ringgate 0 pwl(0 1 10p 0)\n.model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12")
+
+
+START_HOLD = ring_start("xring.n1")
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
@@ -139,9 +152,9 @@ xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
-* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
-* kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
-ikick 0 xring.n1 {kick}
+* The first stage held at 0 V for the operating point and released (ring_start). A kick of 20 fC from the
+* balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+{start}
 .tran 5p {stop}n 0 {max_step}p
 .control
 run
@@ -168,7 +181,7 @@ def tap_level(wave):
 def _free_running(corner, band, vctrl, name, stop_ns, max_step_ps=10):
     data = corner.folder / f"{name}.txt"
     control, node = ("* vctrl held at vmid", "vmid") if vctrl is None else (f"vctrl vctrl 0 {vctrl:.4f}", "vctrl")
-    body = OSCILLATOR.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY,
+    body = OSCILLATOR.format(start=START_HOLD, hold=HOLD_AT_START, supply=STIFF_SUPPLY,
                              seed=vtoi_seed(VMID_GUESS_V if vctrl is None else vctrl), control=control, control_node=node, bands="\n".join(bits(band, BAND_BITS)),
                              stop=f"{stop_ns:.1f}", max_step=f"{max_step_ps:g}", data=data)
     where = "vmid" if vctrl is None else f"{vctrl:.3f} V"
@@ -239,9 +252,9 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-* 200 uA holds the first stage off balance for the operating point and a 0.4 pC kick follows its release. A
-* kick of 20 fC from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
-ikick 0 xring.n1 {kick}
+* The first stage held at 0 V for the operating point and released (ring_start). A kick of 20 fC from the
+* balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+{start}
 .tran 5p {stop:.6g} 0 {max_step}p
 .control
 run
@@ -358,7 +371,7 @@ def stepped(corner, levels, name, max_step_ps=20, pace=1.0):
         time = end
     sources = [f"vctrl vctrl 0 pwl({_pwl(control)})"] + [f"v{bit} {bit} 0 pwl({_pwl(points)})" for bit, points in codes.items()]
     data = corner.folder / f"{name}.txt"
-    body = STEPPED.format(kick=START_KICK, hold=HOLD_AT_START, supply=STIFF_SUPPLY, seed=vtoi_seed(levels[0].vctrl),
+    body = STEPPED.format(start=START_HOLD, hold=HOLD_AT_START, supply=STIFF_SUPPLY, seed=vtoi_seed(levels[0].vctrl),
                           sources="\n".join(sources), stop=time, max_step=f"{max_step_ps:g}", data=data)
     spice.run_deck(spice.deck(corner.header, corner.netlist, body, title=f"* ring stepped through {len(levels)} levels"),
                    corner.folder, name)

@@ -284,6 +284,27 @@ def test_ten_cycles_of_a_working_loop(capsys):
     assert printed["power_blocks_mw"] == pytest.approx(7.2, abs=1e-3)
 
 
+def test_ten_cycles_count_a_tap_that_swings_below_half_of_vdd(capsys):
+    # the tap on vdd_osc: a swing of 0.85 V never reaches vdd / 2 = 0.9 V, and every fb period still holds 20
+    wave, start = cycles_wave()
+    wave["osc"] = wave["osc"] * 0.85 / wave["osc"].max()
+    count_ok, _, printed = check(capsys, wave, start)
+    assert count_ok
+    assert printed["transistor_ring_cycles_min"] == printed["transistor_ring_cycles_max"] == 20
+
+
+def test_ten_cycles_catch_a_missing_ring_cycle(capsys):
+    wave, start = cycles_wave()
+    time, osc = wave["time"], wave["osc"].copy()
+    rises = np.nonzero((osc[:-1] < 0.9) & (osc[1:] >= 0.9))[0]
+    middle = rises[len(rises) // 2]
+    osc[middle - 20:middle + 100] = 0.0  # one ring cycle of the fifth fb period swallowed
+    wave["osc"] = osc
+    count_ok, _, printed = check(capsys, wave, start)
+    assert not count_ok
+    assert printed["transistor_ring_cycles_min"] == 19
+
+
 def test_ten_cycles_catch_a_swapped_pump(capsys):
     count_ok, sign_ok, printed = check(capsys, *cycles_wave(pump_sign=-1))
     assert count_ok and not sign_ok
@@ -331,10 +352,22 @@ def test_loop_deck_holds_by_source_only_the_nodes_that_take_no_nodeset(tmp_path)
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     corner = Corner("tt", 1.8, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
-    text = loop.loop_deck(corner, 3, loop.HELD_LOW, "* analysis")
+    text = loop.loop_deck(corner, 3, loop.HELD_LOW, loop.RING_HOLD)  # the ring's start holds two nodes by source
     assert ".option method=trap klu" in text
     held = {line.split()[1] for line in text.splitlines() if re.match(r"v\w+ \S+ 0 ", line)}
     assert held == set(loop.SOURCE_NODES)
+
+
+def test_closed_loop_fails_when_the_operating_point_came_from_a_transient_op(tmp_path, monkeypatch):
+    # a transient op drops the .ic lines: at ss_cold vctrl then started at 0 V in place of its lock level
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("ss_cold", 1.71, -40, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    seeds = {"xpll.xring.n1": 0.01, "xpll.vdd_osc": 1.47}
+    log = "Warning: source stepping failed\nNote: Transient op started\nref_start_s = 2.0e-08\n"
+    monkeypatch.setattr(loop.spice, "run_deck", lambda deck_text, folder, name: log)
+    with pytest.raises(MeasureError, match="transient op"):
+        loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, seeds, "cycles", 20, 8, loop.TRANSIENT, end=1.01e-7)
 
 
 def test_loop_deck_supply_is_steady_unless_given(tmp_path):

@@ -554,13 +554,36 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   with model errors of 3.87% in settling and 3.68% in overshoot (`make loop-crossings` on commit ee055c3,
   ring extracted, the rest schematic). Crossings, section "Bench loop at two crossings", has the figures.
 - With the output buffer's duty loop and the cross-coupled shifters of the prescaler and output buffer on
-  vdd_osc, bench loop's ten transistor cycles at ff_cold stopped again: every gmin and source step failed on
-  the operating point with the first stage forced 0.3 V below its 25 C seed ("singular matrix: check node
-  xpll.vmid"), and the transient op that followed ran for over an hour of wall time and 15 CPU-minutes before
-  it was stopped. In a scratch copy of the deck, a 200 uA source drawn out of the first stage for the
-  operating point, with no .ic or .nodeset on that node, converged by true gmin stepping in 34 CPU-s; the same
-  source pushed into the node did not. The whole-loop decks now start the ring that way and release the
-  source over 10 ps.
+  vdd_osc, and the TSPC prescaler and counter, bench loop's ten transistor cycles at ff_cold stopped again
+  (signoff sim, ring extracted): every gmin and source step failed on the operating point with the first stage
+  forced 0.3 V below its 25 C seed ("singular matrix: check node xpll.vmid"), and the transient op that
+  followed ran for over an hour of wall time and 15 CPU-minutes on the running ring before it was stopped. The
+  25 C seed itself failed the same way at ss_hot and ss_cold. Attempts, each in a scratch copy of a deck under
+  signoff's start-up file or in the bench at the corner named:
+  - a 200 uA source drawn out of the first stage in place of the .ic: the ff_cold run deck converged by true
+    gmin stepping in 34 CPU-s, but the bench's own deck, the same lines in another order, did not, and the same
+    source pushed into the node did not either;
+  - the same source in the 25 C seed as well: the seed converged at ss_hot, with the ring still near balance
+    (0.739 and 0.745 V on its first two stages);
+  - a switch holding the first stage at 0 V through 1 kOhm: at ff the stage's own drive held it at 0.70 V, still
+    balanced; through 10 Ohm the ring stood still (15 mV, 1.47 V, 0 V on its stages), the seeds converged,
+    and at ss_cold and ff_cold the run then fell back on a transient op that finished, but a transient op drops
+    the .ic lines: vctrl started at 0 V, the ring ran at a fifth of its lock frequency, and fb had one edge;
+  - Newton's 2000 iterations (the ff_cold and ss_cold run decks, the ss_hot seed), a temperature continuation
+    of the ff_cold seed from 25 C to -40 C in one or three steps, and that seed with hold high at -40 C: each
+    still ended in a transient op.
+  The cause was the TSPC latches: with their clocks standing still their dynamic nodes float, and the matrix
+  was singular at the point ("check node xpll.xcounter.tcn"). With 100 GOhm from every node to ground
+  (rshunt) dynamic gmin stepping converged in one pass on the 25 C seeds at ss_hot and ss_cold and on the run
+  decks at ss_cold and ff_cold, with vctrl at its .ic level. 1 TOhm cured the ss_cold run deck but left the
+  ss_cold seed singular through every method; 10 GOhm and 1 GOhm moved vdd_osc by 0.7 and 6.6 mV on the
+  regulator's high-resistance nodes, and 100 GOhm by 0.07 mV. The
+  whole-loop decks now hold the first stage through the 10 Ohm switch for the point, release it over 10 ps,
+  and carry the shunt, and a run whose point came from a transient op fails.
+- The same run at ff_cold then counted 19 and 21 ring cycles in fb periods that held 20. The count read the
+  ring's tap at half of vdd (0.945 V), and the tap now swings on vdd_osc (1.47 V). It is read at the middle of
+  its own swing over the checked cycles; a test swings the tap below half of vdd, and another swallows one
+  ring cycle.
 
 ## Controller
 
