@@ -275,7 +275,8 @@ and the test or run that covers it. The last column says whether that test or ru
      - A reference independent of vdd and flat over temperature, vdd_osc within +-2% at each corner.
      - vreg_temperature_drift, vreg_dropout and vreg_series_headroom (bench vreg) at five corners, the
        dropout with the ring at its largest current at 1.71 V; temperature_retention (bench retention) on the
-       regulated ring at five corners
+       regulated ring at tt, ss_hot and ff_cold, whose searches at one temperature end and runs at the other
+       hold ss_cold's and ff_hot's cases
      - yes
    * - R-32
      - serious
