@@ -174,7 +174,7 @@ extracted layout.
 - With the output buffer and prescaler on vdd_osc, 200 uA into the first stage for the operating point
   (START_KICK) cured ff_cold in bench ring, but bench retention at tt stopped in its stepped deck at 125 C
   (band 3, vctrl 0.85 V): every stepping failed, the transient op that followed finished, and the 47 ns run
-  after it was unfinished after 17 CPU-minutes (signoff sim, commit 0769605 with the fixes after it). In
+  after it was unfinished after 17 CPU-minutes (signoff sim, commit 1579b34). In
   copies of that deck under signoff's start-up file: the shunt at 100 GOhm in place of 1 TOhm still ended in
   a transient op; the same 200 uA drawn out of the stage converged by true gmin stepping and ran in 8.9 s;
   a switch holding the stage at 0 V through 10 Ohm, opened over 10 ps, converged by dynamic gmin stepping and
