@@ -20,19 +20,23 @@ BAND_BITS = ("band2", "band1", "band0")
 START_KICK = "pwl(0 200u 10p 0 20p 0 30p 2m 230p 2m 240p 0)"
 
 
-def ring_start(node):
-    """Lines of a switch that holds the ring's first stage, node, at 0 V through 10 Ohm for the operating point and
-    opens over 10 ps, which starts the ring. With the ring balanced, every stage, the output buffer's duty loop
-    and both cross-coupled shifters sat at their switching points together, and at ff and -40 C with vctrl at
-    0.5 V no stepping method found the operating point. START_KICK's 200 uA then held the stage off balance, but
-    at tt and 125 C (bench retention, band 3 at 0.85 V) every stepping still failed, and the transient op that
-    followed left a run of 47 ns unfinished after 17 CPU-minutes; held by the switch the same deck converged by
-    dynamic gmin stepping and ran in 8.4 CPU-s. Through 1 kOhm the stage's own drive kept it at 0.70 V at ff."""
-    return (f"vringstart ringstart 0 0\nsringstart {node} ringstart ringgate 0 ringstart\n"
-            "vringgate ringgate 0 pwl(0 1 10p 0)\n.model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12")
+def ring_start(prefix, supply):
+    """Lines that hold the ring's three stage nodes (prefix n1, n2, n3) at half its supply node through 10 Ohm
+    switches for the operating point, open them over 10 ps, and then push 0.4 pC into the first stage, which
+    starts the ring. With the ring free and balanced, every stage, the output buffer's duty loop and both
+    cross-coupled shifters sat at their switching points together: at ff and -40 C with vctrl at 0.5 V no
+    stepping method found the point, and at tt and 125 C (bench retention, band 3 at 0.85 V) with 200 uA into
+    the first stage every stepping failed and the run after the transient op was unfinished after 17
+    CPU-minutes. Held at mid-swing the point converges by dynamic gmin stepping, and the band capacitors' plates,
+    which follow their stage through 370 kOhm keepers, start near their running level: with the first stage
+    held at 0 V in their place band 0 at ff_hot ran 1.47 times fast for tens of ns while they settled."""
+    return "\n".join([f"bringmid ringmid 0 v = 0.5 * v({supply})", "vringgate ringgate 0 pwl(0 1 10p 0)",
+                      ".model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+                      *(f"sring{stage} {prefix}n{stage} ringmid ringgate 0 ringstart" for stage in (1, 2, 3)),
+                      f"iringkick 0 {prefix}n1 pwl(0 0 20p 0 30p 2m 230p 2m 240p 0)"])
 
 
-START_HOLD = ring_start("xring.n1")
+START_HOLD = ring_start("xring.", "vdd_osc")
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
@@ -152,8 +156,8 @@ xoutbuf vdd vdd_osc 0 osc clk_out outbuf
 cwire osc 0 12f
 cload clk_out 0 150f
 
-* The first stage held at 0 V for the operating point and released (ring_start). A kick of 20 fC from the
-* balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+* The stages held at mid-swing for the operating point, released, and kicked (ring_start). A kick of 20 fC
+* from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 {start}
 .tran 5p {stop}n 0 {max_step}p
 .control
@@ -252,8 +256,8 @@ cw_osc osc 0 12f
 cw_div2 div2 0 6f
 cload clk_out 0 150f
 
-* The first stage held at 0 V for the operating point and released (ring_start). A kick of 20 fC from the
-* balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
+* The stages held at mid-swing for the operating point, released, and kicked (ring_start). A kick of 20 fC
+* from the balanced operating point left band 0 in a mode near 1.85 GHz of half swing at tt.
 {start}
 .tran 5p {stop:.6g} 0 {max_step}p
 .control

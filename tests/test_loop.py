@@ -354,7 +354,7 @@ def test_loop_deck_holds_by_source_only_the_nodes_that_take_no_nodeset(tmp_path)
     corner = Corner("tt", 1.8, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
     text = loop.loop_deck(corner, 3, loop.HELD_LOW, loop.RING_HOLD)  # the ring's start holds two nodes by source
     assert ".option method=trap klu" in text
-    held = {line.split()[1] for line in text.splitlines() if re.match(r"v\w+ \S+ 0 ", line)}
+    held = {line.split()[1] for line in text.splitlines() if re.match(r"[vb]\w+ \S+ 0 ", line)}
     assert held == set(loop.SOURCE_NODES)
 
 

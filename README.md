@@ -288,7 +288,8 @@ runs, section "N = 16 at ff_cold").
 `make release-corners` runs bench release at tt, ff_cold, ss_cold and ff_hot in the same way, under
 build/release (Transistor loop runs, section "Release from hold").
 `make crossings` runs every block's short bench at the crossings beyond the five corners, also outside CI, and writes
-the table of doc/crossings.md.
+the table of doc/crossings.md. `make supply-tones` runs the whole transistor loop at tt and N = 16 with a 10 mV sine on vdd at three
+tones and a quiet run, two at a time, and compares each tone with the model (doc/supply_ripple.md).
 
 ### CI time
 
@@ -328,7 +329,7 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 |---|---|---|
 | loop | band search at vmid as the controller does it and the chosen band's tuning curve at N = 20, trim 8. At tt the whole transistor PLL locks from a preset vctrl, takes a 2 ns reference phase step at the first reference cycle after its lock criterion holds (within 40 cycles) and runs 1.3 µs after it, and the model runs from the same state on the same step. At the other corners the specification's split serves: the same preset and step on a settling run of the transistor bias, PFD, pump and filter with a behavioural ring and dividers fitted to that curve, and ten cycles of the whole transistor PLL started in lock, with two aligned reference edges, four 2 ns early (fb lags) and five 2 ns late (fb leads) | locked, spe_ps (ahead of the step), power_mw and power_CELL_mw of each block on the supply (in the whole transistor runs), settling and overshoot of both, settling_error_pct, overshoot_error_pct, transistor_count_ok, transistor_sign_ok |
 | release | band search and curve as in bench loop at N = 20 with the table's trim, then a settling run from reset at ss_hot: bias, PFD, pump and filter as transistors with the ring and dividers an XSPICE oscillator fitted to the band's curve, the bias started with fast for 32 cycles, hold released after the 64-cycle wait and the 264-cycle search, and 200 cycles after it. The model runs from the run's C1, vctrl, ring phase and PFD state at release | c1_release_err_mv, transistor_settling_ns, model_settling_ns, settling_error_pct |
-| model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, rj_ps |
+| model | tuning curves of every band on one stepped deck, pump currents per trim code, PFD reset delay and filter at the corner, the fitted loop at N = 16, 18 and 20 with the searched band and table trim, the transfer from vdd to the ring's frequency through the regulator and the V-to-I (.ac, the ring as its measured load) with the output buffer's and counter's own delay on vdd (a 20 mV step), the RTL in Icarus against the model from reset, and at tt the jitter estimate | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, supply_ripple_ps, rj_ps |
 | logic | cocotb cases of the controller in Icarus, closing its loop around the model of each corner, and the reset test | failures, reset_unknowns |
 | flow | the controller through the OpenROAD flow on sky130hd, then one timing session for each of its slow and fast corners on the routed layout, and one at tt for size and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw, flow_cpu_s |
 | ring | bias, V-to-I and the extracted ring with the prescaler and output buffer as load, every band on one stepped deck at 0.5 V and one at 1.2 V (in both configurations) | low_ghz, high_ghz, overlap_pct |
@@ -344,6 +345,8 @@ by the RTL and the model, and tools/fill_trim_table.py fills it from bench model
 | cpump_dc, cpump_pulse, cpump_hold | pump currents over the control range, net charge of equal up and down pulses, vctrl and C1 parked at vmid by hold from 0 V | up_var_pct, pulse_offset_abs_ps, vctrl_err_mv, vc1_err_mv |
 | pfd_transfer | up and down widths with no offset and with fb 20 ps late, in one transient, with the pump and the lock detector as load | diff_ps_p20, up_skew_ps_0, dn_skew_ps_0 |
 | lockdet | the PFD with its pump and the lock detector, ref and fb at 50 MHz through 200 Ω: aligned cycles, fb 0.3 and 0.7 ns early and late, a search for each window edge that halves a bracket between 0.30 and 0.70 ns on a 10 ps grid one cycle a probe, and two cycles without fb, near read 0.5 ns before each ref edge | in_window_ok, out_of_window_ok, true_lock_ok, window_lead_ps, window_lag_ps, current_lock_ua, current_error_ua |
+| vreg | the regulator with the ring's measured mean current and conductance as load: loop gain opened at its amplifier's input with the ring at its least (band 7, 0.5 V) and most (band 0, V-to-I clamp) current, vdd_osc at −40 °C, the corner's temperature and 125 °C with the typical load, the fall of vdd_osc from least to most current at 1.71 V, the series device's gate headroom there, and its rejection of vdd and output impedance from .ac | pm_min_deg, temp_dev_pct, dropout_pct, gs_headroom_ok, psrr_db_*, zout_ohm_1m |
+| vreg_startup_fast, vreg_startup_slow | bias and regulator on a 10 ns and a 20 µs supply ramp, the V-to-I at vmid and the ring as a resistor, hold released 1.5 µs after the supply is up, past the 1.28 µs bias wait, and 2.5 µs more | started, vdd_osc_settle_ns |
 | outbuf | output buffer into 150 fF at 1.05 GHz, driven by an inverter of the tap's size on the ring's supply (1.44 V) with edges like the tap's, read in the period after 410 ns; a duty loop whose vc still moved by 5 mV over the 50 ns before fails the run | rise_ps_1g05, fall_ps_1g05, duty_pct_1g05 |
 
 Besides the specification's rows, signoff/strake.toml holds the project's own rows on these benches: the
@@ -395,6 +398,11 @@ supply-ripple row is still missed at ss_hot and ss_cold:
   7.8 ps apart (up against upb at sf, 1.71 V and −40 °C), past the project's own 5 ps rows. Three attempts
   did not mend it (doc/failures.md, section Crossings). The output buffer's duty cycle and the divider bench,
   which missed or stopped at crossings, were mended, and signoff/crossings.toml keeps those cases as rows.
+- The supply-ripple row (at most 10 ps peak to peak from a 10 mV sine on vdd) is met at tt, ff_cold and
+  ff_hot and missed at ss_hot and ss_cold, by about twice (signoff/pending). At 1.71 V the regulator's series
+  device has little headroom, and its output conductance passes vdd on above the slow loop's reach; the
+  attempts are in doc/failures.md, section Oscillator regulator. `make supply-tones` checks the model's figure
+  against the whole transistor loop at tt (doc/supply_ripple.md).
 - Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are
   silent in transient. A second method outside CI agrees within a few percent on the ring's white noise.
 
@@ -408,3 +416,5 @@ supply-ripple row is still missed at ss_hot and ss_cold:
 - doc/failures.md: each design failure met, with its cause and fix, and every attempt at a missed row.
 - doc/loop_runs.md: transistor loop runs made outside CI, and supply power by block at tt.
 - doc/crossings.md: the short benches at the crossings of process, supply, temperature and passives, outside CI.
+- doc/supply_ripple.md: the model's supply-ripple figure against the whole transistor loop with a sine on vdd
+  at three tones, outside CI.
