@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from strake import characterise, measure, settling, spice
-from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, ring_start
+from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, ring_start_low
 from strake.measure import MeasureError
 from strake.model import DIVIDES, BandCurve, Controls, Loop, ModelError, Params, read_trim_table
 
@@ -24,7 +24,7 @@ EDGE = 100e-12
 REF_SOURCE_OHMS = 200
 HELD_LOW = "vrefsource refsource 0 0"
 SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0", *BAND_BITS, "mode1", "mode0",
-                "refsource", "ringmid", "ringgate")
+                "refsource", "ringstart", "ringgate")
 # Every node has this resistance to ground. The dynamic nodes of the TSPC prescaler and counter float when their
 # clocks stand still, so the matrix was singular at the operating point ("check node xpll.xcounter.tcn"), and at
 # ss_cold and ff_cold gmin and source stepping failed and ngspice fell back on a transient op, which drops the
@@ -34,11 +34,11 @@ SOURCE_NODES = ("vdd", "en", "fast", "hold", "trim3", "trim2", "trim1", "trim0",
 # moved it by 0.07 mV. 0.9 V across it draws 9 pA, against the pump's 28 uA.
 SHUNT_OHMS = 1e11
 RING_START = "xpll.xring.n1"
-# Switches hold the ring's stages at mid-swing for the seed's and the run's operating point (ring_start), so that
-# the ring is static while ngspice solves its point. Forced 0.3 V below a balanced 25 C seed by .ic in its place,
+# A switch holds the ring's first stage at 0 V for the seed's and the run's operating point (ring_start_low), so
+# that the ring is static while ngspice solves its point. Forced 0.3 V below a balanced 25 C seed by .ic in its place,
 # at ff_cold no gmin or source step found the point with the output buffer's duty loop and both cross-coupled
 # shifters on vdd_osc, and the transient op that followed crept for over an hour on the running ring.
-RING_HOLD = ring_start("xpll.xring.", "xpll.vdd_osc")
+RING_HOLD = ring_start_low("xpll.xring.")
 STEADY_SUPPLY = "{vdd}"
 TRANSIENT_OP = "Transient op started"  # ngspice's note when every stepping method has failed
 

@@ -37,6 +37,17 @@ def ring_start(prefix, supply):
 
 
 START_HOLD = ring_start("xring.", "vdd_osc")
+
+
+def ring_start_low(prefix):
+    """Lines that hold the ring's first stage (prefix n1) at 0 V through a 10 Ohm switch for the operating point
+    and open it over 10 ps, for the whole-loop decks. There the stages held at mid-swing left the point at ss_cold
+    to a transient op, which drops the decks' .ic lines, while with the first stage held low it converged at all
+    four corners of the split. The band capacitors' plates then start away from their running level and settle
+    over the first tens of ns, inside the loop's own start."""
+    return "\n".join(["vringstart ringstart 0 0", "vringgate ringgate 0 pwl(0 1 10p 0)",
+                      ".model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+                      f"sringstart {prefix}n1 ringstart ringgate 0 ringstart"])
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
