@@ -186,7 +186,7 @@ extracted layout.
   second cycle. Every oscillator deck of strake/bench.py and bench vreg's load deck now start the ring that
   way. In the whole-loop decks the same start left the run's point at ss_cold to a transient op (signoff sim,
   commit c476e7a), so they keep the first stage held at 0 V, with which the split converged at all four of
-  its corners; there the plates settle inside the first two reference cycles. The held-ring and kick decks
+  its corners; there the plates settle over the first tens of ns, inside the loop's own start. The held-ring and kick decks
   of the jitter estimate keep the 200 uA start, which they were run with.
 
 ## Drawn ring
