@@ -38,7 +38,7 @@ RING_START = "xpll.xring.n1"
 # that the ring is static while ngspice solves its point. Forced 0.3 V below a balanced 25 C seed by .ic in its place,
 # at ff_cold no gmin or source step found the point with the output buffer's duty loop and both cross-coupled
 # shifters on vdd_osc, and the transient op that followed crept for over an hour on the running ring.
-RING_HOLD = ring_start_low("xpll.xring.")
+RING_HOLD = ring_start_low("xpll.xring.", "xpll.osc")
 STEADY_SUPPLY = "{vdd}"
 TRANSIENT_OP = "Transient op started"  # ngspice's note when every stepping method has failed
 

@@ -20,34 +20,39 @@ BAND_BITS = ("band2", "band1", "band0")
 START_KICK = "pwl(0 200u 10p 0 20p 0 30p 2m 230p 2m 240p 0)"
 
 
-def ring_start(prefix, supply):
-    """Lines that hold the ring's three stage nodes (prefix n1, n2, n3) at half its supply node through 10 Ohm
-    switches for the operating point, open them over 10 ps, and then push 0.4 pC into the first stage, which
-    starts the ring. With the ring free and balanced, every stage, the output buffer's duty loop and both
-    cross-coupled shifters sat at their switching points together: at ff and -40 C with vctrl at 0.5 V no
-    stepping method found the point, and at tt and 125 C (bench retention, band 3 at 0.85 V) with 200 uA into
-    the first stage every stepping failed and the run after the transient op was unfinished after 17
-    CPU-minutes. Held at mid-swing the point converges by dynamic gmin stepping, and the band capacitors' plates,
-    which follow their stage through 370 kOhm keepers, start near their running level: with the first stage
-    held at 0 V in their place band 0 at ff_hot ran 1.47 times fast for tens of ns while they settled."""
+def ring_start(prefix, supply, tap):
+    """Lines that hold the ring's three stage nodes (prefix n1, n2, n3) at half its supply node and its tap at 0 V
+    through 10 Ohm switches for the operating point, open them over 10 ps, and then push 0.4 pC into the first
+    stage, which starts the ring. With the ring free and balanced, every stage, the output buffer's duty loop
+    and both cross-coupled shifters sat at their switching points together: at ff and -40 C with vctrl at 0.5 V
+    no stepping method found the point, and at tt and 125 C (bench retention, band 3 at 0.85 V) with 200 uA
+    into the first stage every stepping failed and the run after the transient op was unfinished after 17
+    CPU-minutes. With the stages at mid-swing the band capacitors' plates, which follow their stage through
+    370 kOhm keepers, start near their running level: with the first stage held at 0 V in their place band 0 at
+    ff_hot ran 1.47 times fast for tens of ns while they settled. The tap held low gives the prescaler's and
+    output buffer's receivers a definite input: with the stages at mid-swing alone, bench spur's band search
+    at tt never finished and bench vreg's load deck at tt failed after a transient op."""
     return "\n".join([f"bringmid ringmid 0 v = 0.5 * v({supply})", "vringgate ringgate 0 pwl(0 1 10p 0)",
-                      ".model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+                      ".model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12", "vtaplow taplow 0 0",
                       *(f"sring{stage} {prefix}n{stage} ringmid ringgate 0 ringstart" for stage in (1, 2, 3)),
+                      f"staplow {tap} taplow ringgate 0 ringstart",
                       f"iringkick 0 {prefix}n1 pwl(0 0 20p 0 30p 2m 230p 2m 240p 0)"])
 
 
-START_HOLD = ring_start("xring.", "vdd_osc")
+START_HOLD = ring_start("xring.", "vdd_osc", "osc")
 
 
-def ring_start_low(prefix):
-    """Lines that hold the ring's first stage (prefix n1) at 0 V through a 10 Ohm switch for the operating point
-    and open it over 10 ps, for the whole-loop decks. There the stages held at mid-swing left the point at ss_cold
-    to a transient op, which drops the decks' .ic lines, while with the first stage held low it converged at all
-    four corners of the split. The band capacitors' plates then start away from their running level and settle
-    over the first tens of ns, inside the loop's own start."""
+def ring_start_low(prefix, tap):
+    """Lines that hold the ring's first stage (prefix n1) and its tap at 0 V through 10 Ohm switches for the
+    operating point and open them over 10 ps, for the whole-loop decks. There the stages held at mid-swing left
+    the point at ss_cold to a transient op, which drops the decks' .ic lines, and so did the first stage alone
+    held low once the band's curve had moved by the oscillator decks' start; with the tap held low as well that
+    point converged by dynamic gmin stepping. The band capacitors' plates start away from their running level and
+    settle over the first tens of ns, inside the loop's own start."""
     return "\n".join(["vringstart ringstart 0 0", "vringgate ringgate 0 pwl(0 1 10p 0)",
                       ".model ringstart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-                      f"sringstart {prefix}n1 ringstart ringgate 0 ringstart"])
+                      f"sringstart {prefix}n1 ringstart ringgate 0 ringstart",
+                      f"staplow {tap} ringstart ringgate 0 ringstart"])
 # hold is high for the operating point, as it is from reset, so the regulator's filters are bypassed and its
 # divider is pinned, and it falls at 1 ns. With hold low from the start, Newton found a false point at ff and
 # 125 C: vdd_osc near 0 V and a precharge node at 40 V, where the poly resistor's fitted voltage coefficient
