@@ -183,11 +183,16 @@ extracted layout.
   kOhm keepers, started at 0 V and 1.47 V, and took tens of ns to settle, with the period moving from 460 to
   690 ps. Switches holding all three stages at half of vdd_osc, opened over 10 ps and followed by the old
   0.4 pC kick, converged by dynamic gmin stepping in both decks and ran band 0 at ff_hot at 671 ps from the
-  second cycle. Every oscillator deck of strake/bench.py and bench vreg's load deck now start the ring that
-  way. In the whole-loop decks the same start left the run's point at ss_cold to a transient op (signoff sim,
-  commit c476e7a), so they keep the first stage held at 0 V, with which the split converged at all four of
-  its corners; there the plates settle over the first tens of ns, inside the loop's own start. The held-ring and kick decks
-  of the jitter estimate keep the 200 uA start, which they were run with.
+  second cycle. In the same batch (signoff sim, commit c476e7a) bench spur's band search at tt did not finish
+  in its 5 minutes and bench vreg's load deck at tt failed after a transient op, with the tap between the
+  rails at the receivers of the prescaler and output buffer; and in the whole-loop decks the same start left
+  the run's point at ss_cold to a transient op, as did the first stage held at 0 V once the band's curve had
+  moved (commit d64a890). With the tap held at 0 V by a switch of its own as well, those decks (spur and vreg
+  at tt, retention at tt and 125 C, band search at ff_hot, and the ss_cold run deck with its first stage at
+  0 V) converged by dynamic gmin stepping, in scratch copies. Every oscillator deck of strake/bench.py and
+  bench vreg's load deck now hold the stages at mid-swing and the tap low, and the whole-loop decks the first
+  stage and the tap low, where the plates settle over the first tens of ns, inside the loop's own start. The
+  held-ring and kick decks of the jitter estimate keep the 200 uA start, which they were run with.
 
 ## Drawn ring
 
@@ -595,8 +600,9 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   decks at ss_cold and ff_cold, with vctrl at its .ic level. 1 TOhm cured the ss_cold run deck but left the
   ss_cold seed singular through every method; 10 GOhm and 1 GOhm moved vdd_osc by 0.7 and 6.6 mV on the
   regulator's high-resistance nodes, and 100 GOhm by 0.07 mV. The
-  whole-loop decks now hold the first stage at 0 V through the 10 Ohm switch for the point, release it over
-  10 ps, and carry the shunt, and a run whose point came from a transient op fails.
+  whole-loop decks now hold the first stage and the ring's tap at 0 V through 10 Ohm switches for the point
+  (see Oscillator), release them over 10 ps, and carry the shunt, and a run whose point came from a transient
+  op fails.
 - The same run at ff_cold then counted 19 and 21 ring cycles in fb periods that held 20. The count read the
   ring's tap at half of vdd (0.945 V), and the tap now swings on vdd_osc (1.47 V). It is read at the middle of
   its own swing over the checked cycles; a test swings the tap below half of vdd, and another swallows one
