@@ -284,8 +284,10 @@ and the test or run that covers it. The last column says whether that test or ru
      - The model uses the transfer from vdd to frequency against frequency, checked by transient tones.
      - supply_ripple uses the .ac transfer from vdd to vdd_osc, vbp and vbn with the ring as its measured
        load, the ring's sensitivity to each, and the output buffer's and counter's own delay on vdd; make
-       supply-tones runs the whole transistor loop at tt with the sine at three tones (doc/supply_ripple.md)
-     - yes
+       supply-tones runs the whole transistor loop at tt with the sine at three tones (doc/supply_ripple.md):
+       the model was within 30% at 0.7 and 1.2 MHz and 1.55 times the transistor loop at 5 MHz
+       (signoff/pending)
+     - partly
    * - R-33
      - serious
      - CI took 175 to 192 CPU-minutes where it was built and 408 on a slower machine of the same kind, where
