@@ -40,7 +40,7 @@ RING_START = "xpll.xring.n1"
 # shifters on vdd_osc, and the transient op that followed crept for over an hour on the running ring.
 RING_HOLD = ring_start_low("xpll.xring.", "xpll.osc")
 STEADY_SUPPLY = "{vdd}"
-TRANSIENT_OP = "Transient op started"  # ngspice's note when every stepping method has failed
+START_TOLERANCE_V = 2e-3  # vctrl and C1 at the run's first point against their presets
 
 # The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
 # a settling run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
@@ -108,7 +108,7 @@ TRANSIENT_START = """
 barm 0 armed i = v(fb) < {level:.4f} ? 1e-3 * max(1.5 - v(armed), 0) : 0
 carm armed 0 1p
 bfbrise fbrise 0 v = min(v(armed), 1) * v(fb)
-.ic {forced} v(armed)=0
+{forced}
 .save v(ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.xlpf.nz) v(xpll.osc) v(xpll.up) v(xpll.dn) v(fbrise)
 .save {meters}
 .tran 10p {stop:.6g} 0 {max_step}p
@@ -567,6 +567,17 @@ def nodeset_lines(seeds, forced):
     return "\n".join(".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
 
 
+def held_lines(forced):
+    """Sources and switches that hold each node of forced at its voltage for the operating point and let go with
+    the ring's start switch (RING_HOLD's ringgate and model), in place of .ic lines, which a transient op drops:
+    when every stepping method failed at ss_cold, vctrl started at 0 V. Held by switches, the point is the same
+    whichever way ngspice finds it."""
+    lines = []
+    for index, (node, volts) in enumerate(forced.items()):
+        lines += [f"vheld{index} held{index} 0 {volts:.4f}", f"sheld{index} {node} held{index} ringgate 0 ringstart"]
+    return "\n".join(lines)
+
+
 def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim, template, supply=STEADY_SUPPLY,
                 **fields):
     """Run the loop deck with ref's corners at points after fb's first edge, the control lines of template and
@@ -576,22 +587,23 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
     nodesets = nodeset_lines(seeds, forced)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
-    analysis = template.format(nodesets=nodesets, forced=" ".join(f"v({node})={value:.4f}" for node, value in forced.items()),
+    analysis = template.format(nodesets=nodesets, forced=held_lines({**forced, "armed": 0.0}),
                                stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
                                level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
                                supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
                                ring_hold=RING_HOLD, **fields)
     log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
                                    supply), corner.folder, name)
-    if TRANSIENT_OP in log:
-        raise MeasureError(f"{name}: ngspice found the operating point only by a transient op, which drops the .ic "
-                           f"lines, see {corner.folder / (name + '.log')}")
     start = spice.values(log).get("ref_start_s")
     if start is None:
         raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")
     if not 0 < start < FIRST_FB_LATEST:
         raise MeasureError(f"{name}: fb's first edge began at {start * 1e9:.3f} ns, not within {FIRST_FB_LATEST * 1e9:.1f} ns")
     wave = measure.read_wrdata(data, TRANSIENT_VECTORS)
+    for vector, node in (("vctrl", "xpll.vctrl"), ("c1", "xpll.xlpf.nz")):
+        if abs(wave[vector][0] - forced[node]) > START_TOLERANCE_V:
+            raise MeasureError(f"{name}: {vector} started at {wave[vector][0]:.4f} V, not at its preset "
+                               f"{forced[node]:.4f} V, see {corner.folder / (name + '.log')}")
     blocks = measure.read_wrdata(supplies, SUPPLY_VECTORS)
     if not np.array_equal(blocks["time"], wave["time"]):
         raise MeasureError(f"{supplies} and {data} hold different time points")

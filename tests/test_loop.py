@@ -358,16 +358,44 @@ def test_loop_deck_holds_by_source_only_the_nodes_that_take_no_nodeset(tmp_path)
     assert held == set(loop.SOURCE_NODES)
 
 
-def test_closed_loop_fails_when_the_operating_point_came_from_a_transient_op(tmp_path, monkeypatch):
-    # a transient op drops the .ic lines: at ss_cold vctrl then started at 0 V in place of its lock level
+def closed_loop_with_start(tmp_path, monkeypatch, vctrl_start, c1_start, decks=None):
+    """closed_loop on a faked run whose vctrl and C1 start at the values given, preset 0.9 V. The decks it ran are
+    added to decks."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     corner = Corner("ss_cold", 1.71, -40, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
     seeds = {"xpll.xring.n1": 0.01, "xpll.vdd_osc": 1.47}
-    log = "Warning: source stepping failed\nNote: Transient op started\nref_start_s = 2.0e-08\n"
-    monkeypatch.setattr(loop.spice, "run_deck", lambda deck_text, folder, name: log)
-    with pytest.raises(MeasureError, match="transient op"):
-        loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, seeds, "cycles", 20, 8, loop.TRANSIENT, end=1.01e-7)
+    starts = {"vctrl": vctrl_start, "c1": c1_start}
+    rows = [" ".join(f"{time:.3e} {starts.get(vector, 0.0):.6f}" for vector in loop.TRANSIENT_VECTORS)
+            for time in (0.0, 1e-9)]
+    decks = [] if decks is None else decks
+
+    def run(deck_text, folder, name):
+        decks.append(deck_text)
+        (Path(folder) / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "ref_start_s = 2.0e-08\n"
+
+    monkeypatch.setattr(loop.spice, "run_deck", run)
+    loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, seeds, "cycles", 20, 8, loop.TRANSIENT, end=1.01e-7)
+
+
+def test_closed_loop_fails_when_vctrl_or_c1_did_not_start_at_its_preset(tmp_path, monkeypatch):
+    # a transient op dropped the .ic lines: at ss_cold vctrl then started at 0 V in place of its lock level
+    with pytest.raises(MeasureError, match="vctrl started at 0.0000 V"):
+        closed_loop_with_start(tmp_path, monkeypatch, 0.0, 0.9)
+    with pytest.raises(MeasureError, match="c1 started at 0.8900 V"):
+        closed_loop_with_start(tmp_path, monkeypatch, 0.9, 0.89)
+
+
+def test_closed_loop_holds_its_presets_by_switches_not_ic(tmp_path, monkeypatch):
+    # the run gets past the start check and stops at the supplies file, which the fake run does not write
+    decks = []
+    with pytest.raises(MeasureError, match="supplies"):
+        closed_loop_with_start(tmp_path, monkeypatch, 0.9005, 0.8995, decks)
+    assert not any(line.startswith(".ic") for line in decks[0].splitlines())
+    assert "vheld0 held0 0 0.9000\nsheld0 xpll.vctrl held0 ringgate 0 ringstart" in decks[0]
+    assert "sheld1 xpll.xlpf.nz held1 ringgate 0 ringstart" in decks[0]
+    assert re.search(r"sheld\d+ armed held\d+ ringgate", decks[0])
 
 
 def test_loop_deck_supply_is_steady_unless_given(tmp_path):
