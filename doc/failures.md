@@ -601,8 +601,12 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   ss_cold seed singular through every method; 10 GOhm and 1 GOhm moved vdd_osc by 0.7 and 6.6 mV on the
   regulator's high-resistance nodes, and 100 GOhm by 0.07 mV. The
   whole-loop decks now hold the first stage and the ring's tap at 0 V through 10 Ohm switches for the point
-  (see Oscillator), release them over 10 ps, and carry the shunt, and a run whose point came from a transient
-  op fails.
+  (see Oscillator), release them over 10 ps, and carry the shunt. Even so the ss_cold run deck went on
+  falling back on a transient op whenever its seeds moved (commits d64a890 and f7e80ef, after the oscillator
+  decks' start had moved the band's curve by a few MHz), so the run's presets (vctrl, C1, the PFD's latches and
+  the arming node) are now held by switches that open with the ring's, in place of .ic lines: the point is the
+  same whichever way ngspice finds it, and a run whose vctrl or C1 does not start within 2 mV of its preset
+  fails.
 - The same run at ff_cold then counted 19 and 21 ring cycles in fb periods that held 20. The count read the
   ring's tap at half of vdd (0.945 V), and the tap now swings on vdd_osc (1.47 V). It is read at the middle of
   its own swing over the checked cycles; a test swings the tap below half of vdd, and another swallows one
