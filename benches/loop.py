@@ -1,11 +1,13 @@
 import argparse
+import math
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from strake import characterise, measure, settling, spice
+from strake import characterise, jitter, measure, settling, spice
 from strake.bench import BAND_BITS, REF_HZ, ROOT, BandsAtVmid, bits, corner_from_environment, ring_start_low
 from strake.measure import MeasureError
 from strake.model import DIVIDES, BandCurve, Controls, Loop, ModelError, Params, read_trim_table
@@ -41,6 +43,7 @@ RING_START = "xpll.xring.n1"
 RING_HOLD = ring_start_low("xpll.xring.", "xpll.osc")
 STEADY_SUPPLY = "{vdd}"
 START_TOLERANCE_V = 2e-3  # vctrl and C1 at the run's first point against their presets
+TRANSIENT_OP = "Transient op started"  # ngspice's note when every stepping method has failed
 
 # The whole transistor loop runs at these corners only. It took about 32 minutes of CPU a corner, so elsewhere
 # a settling run with a behavioural ring and dividers and ten transistor cycles started in lock serve in its place.
@@ -113,6 +116,7 @@ bfbrise fbrise 0 v = min(v(armed), 1) * v(fb)
 .save {meters}
 .tran 10p {stop:.6g} 0 {max_step}p
 .control
+{optran}
 stop when v(fbrise) > {level:.4f}
 run
 delete all
@@ -178,20 +182,33 @@ STEP_ON_LOCK = TRANSIENT_START + "{gate}" + TRANSIENT_END
 TRANSIENT_VECTORS = ["ref", "fb", "vctrl", "isupply", "c1", "osc", "up", "dn"]
 SUPPLY_VECTORS = [f"i_{cell}" for cell in settling.SUPPLIED_CELLS]  # each block's supply current, into its vdd pin
 
-# Newton fails on the whole loop's operating point at ff_cold when the ring's first stage is forced to 0 V,
-# from every gmin and source step, and the transient op that follows hangs on the oscillating ring. The
-# circuit converges at 25 C with ref held low, so that operating point seeds the one at the corner's
-# temperature. Both hold the ring's first stage low (RING_HOLD), so that every stage, the duty loop and the
-# shifters after the ring have one definite state in the seed.
+# Newton fails on the whole loop's operating point at the cold corners from every gmin and source step, and a
+# transient op in its place left the ring dead at ss_cold. The circuit converges at 25 C with ref held low, so the
+# seed deck solves it there with the run's own holds (RING_HOLD, and vctrl, C1 and the PFD's latches at their
+# presets) and follows that point to the corner's temperature by a DC sweep of temperature, in which each point
+# starts from the one before. The run's operating point then starts from its own solution.
 SEED = """
-.temp 25
 {ring_hold}
+{held}
 .control
 set width=400
-op
-print all > {data}
+set filetype=ascii
+{optran}
+dc temp 25 {temp:g} {step:g}
+write {raw} all
 .endc
 """
+SEED_STEP_C = 5  # degrees a point of the seed's temperature sweep
+# The seed's shunt from every node to ground, tried in turn. With the run's 100 GOhm every point of the sweep
+# needed gmin stepping, and at ff_cold one fell back on a transient op that had not finished after 5 CPU-minutes;
+# with 1 GOhm that sweep ran through in 74 CPU-s (scratch copy), but at ss_cold the run's own point then fell back
+# on a transient op that left the ring dead, where seeds from 100 GOhm had served. The shunt moves vdd_osc by
+# about 6.6 mV at 1 GOhm, which the run's own point, started from these seeds, takes back.
+SEED_SHUNTS_OHMS = (1e9, 1e11)
+# ngspice's last resort for an operating point, a transient op, is cut to 10 ns (the default runs 10 us and at
+# ff_cold crept for minutes): a run whose point came from it is not used, and the next seed is tried.
+OPTRAN = "optran 1 1 1 1n 10n 0"
+SEED_VDD_OSC_V = (1.3, 1.6)  # a seed whose vdd_osc lies outside is a false point
 
 SETTLING = """
 {subckt}
@@ -427,7 +444,7 @@ def whole_loop(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIV
                lead=WAIT_CYCLES):
     print("run: transistor loop, every block as transistors")
     print(f"pre_step_limit_cycles = {lead}", flush=True)
-    seeds = seed(corner, band, divide, trim)
+    seeds = Seeds(corner, band, vctrl, divide, trim)
     began = spice.simulator_seconds()
     wave, start, cycles = step_on_lock(corner, band, vctrl, lead, seeds, "loop", divide, trim)
     print(f"transistor_run_cpu_s = {spice.simulator_seconds() - began:.1f}")
@@ -463,11 +480,13 @@ def split(corner, band, curve, vmid, vctrl, pump, filter_values, divide=DIVIDE, 
 
 # WHOLE TRANSISTOR LOOP
 
-def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET, supply=STEADY_SUPPLY):
-    """The whole loop's deck. supply is the value of the vdd source, steady at the corner's vdd unless given."""
+def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET, supply=STEADY_SUPPLY,
+              shunt=SHUNT_OHMS):
+    """The whole loop's deck. supply is the value of the vdd source, steady at the corner's vdd unless given, and
+    shunt the resistance from every node to ground."""
     codes = [*bits(trim, ("trim3", "trim2", "trim1", "trim0")), *bits(band, BAND_BITS),
              *bits(MODE[divide], ("mode1", "mode0"))]
-    body = LOOP.format(rshunt=SHUNT_OHMS, supply=supply, codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
+    body = LOOP.format(rshunt=shunt, supply=supply, codes="\n".join(codes), reference=reference, ohms=REF_SOURCE_OHMS,
                        analysis=analysis)
 
     # The run's own copy of the top netlist has a 0 V meter in each block's supply, the only change.
@@ -478,15 +497,57 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET,
                       title=f"* closed loop, band {band}, trim {trim}, N = {divide}")
 
 
-def seed(corner, band, divide=DIVIDE, trim=TRIM_RESET):
-    """Node voltages of the loop's operating point at 25 C with ref held low."""
-    data = corner.folder / "seed.txt"
-    spice.run_deck(loop_deck(corner, band, HELD_LOW, SEED.format(data=data, ring_hold=RING_HOLD),
-                             divide, trim), corner.folder, "seed")
-    voltages = {name: value for name, value in spice.values(data.read_text()).items() if "#" not in name and name != "ref"}
+def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SEED_SHUNTS_OHMS[0], name="seed"):
+    """Node voltages of the loop's operating point at the corner's temperature with ref held low, the ring held
+    and vctrl, C1 and the PFD's latches at their presets, followed from 25 C by a DC sweep of temperature."""
+    raw = corner.folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    span = corner.temp - 25
+    steps = max(1, math.ceil(abs(span) / SEED_STEP_C))
+    body = SEED.format(ring_hold=RING_HOLD, held=held_lines(presets(corner, vctrl)), temp=corner.temp,
+                       step=span / steps if span else 1, raw=raw, optran=OPTRAN)
+    spice.run_deck(loop_deck(corner, band, HELD_LOW, body, divide, trim, shunt=shunt), corner.folder, name)
+    plots = jitter.read_raw(raw)
+    if len(plots) != 1:
+        raise MeasureError(f"{raw} holds {len(plots)} plots, one expected")
+    sweep = plots[0]
+    temperature = sweep.get("temp-sweep", sweep.get("temp"))
+    if temperature is None or abs(temperature[-1] - corner.temp) > 1e-6:
+        raise MeasureError(f"{raw}: the seed's sweep did not end at {corner.temp:g} C")
+    voltages = {}
+    for name, values in sweep.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or "(" in node or node in ("ref", "temp-sweep", "temp") or re.fullmatch(r"held\d+", node):
+            continue
+        voltages[node] = float(values[-1])
     if RING_START not in voltages:
-        raise MeasureError(f"{data} holds no voltage of {RING_START}")
+        raise MeasureError(f"{raw} holds no voltage of {RING_START}")
+    supply = voltages.get("xpll.vdd_osc")
+    if supply is None or not SEED_VDD_OSC_V[0] <= supply <= SEED_VDD_OSC_V[1]:
+        raise MeasureError(f"{raw}: vdd_osc is {supply} V at {corner.temp:g} C, a false point")
     return voltages
+
+
+class Seeds:
+    """The seeds of one run, made on demand with each shunt of SEED_SHUNTS_OHMS in turn."""
+
+    def __init__(self, corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET):
+        self.corner, self.band, self.vctrl, self.divide, self.trim = corner, band, vctrl, divide, trim
+
+    def attempts(self, name):
+        """(label, seeds or the MeasureError that the seed deck raised) for each shunt."""
+        for index, shunt in enumerate(SEED_SHUNTS_OHMS):
+            label = f"seeds with a {shunt:g} Ohm shunt"
+            try:
+                yield label, seed(self.corner, self.band, self.vctrl, self.divide, self.trim, shunt,
+                                  f"{name}_seed{index}")
+            except MeasureError as error:
+                yield label, error
+
+
+def presets(corner, vctrl):
+    """Nodes that a run holds for its operating point: vctrl and C1 at vctrl, and the PFD's latches reset."""
+    return {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, **pfd_reset(corner.vdd, "xpll.")}
 
 
 def pfd_reset(vdd, prefix):
@@ -583,17 +644,29 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
     """Run the loop deck with ref's corners at points after fb's first edge, the control lines of template and
     supply on vdd. Returns (wave, the time of ref's first corner, the log)."""
     data, supplies = corner.folder / f"{name}.txt", corner.folder / f"{name}_supplies.txt"
-    forced = {"xpll.vctrl": vctrl, "xpll.xlpf.nz": vctrl, **pfd_reset(corner.vdd, "xpll.")}
-    nodesets = nodeset_lines(seeds, forced)
+    forced = presets(corner, vctrl)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
-    analysis = template.format(nodesets=nodesets, forced=held_lines({**forced, "armed": 0.0}),
-                               stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
-                               level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
-                               supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
-                               ring_hold=RING_HOLD, **fields)
-    log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
-                                   supply), corner.folder, name)
+    attempts = seeds.attempts(name) if isinstance(seeds, Seeds) else [("the seeds given", seeds)]
+    misses = []
+    for label, found in attempts:
+        if isinstance(found, MeasureError):
+            misses.append(f"{label}: {found}")
+            continue
+        analysis = template.format(nodesets=nodeset_lines(found, forced), forced=held_lines({**forced, "armed": 0.0}),
+                                   stop=FIRST_FB_LATEST + longest + RUN_END_MARGIN, max_step=LOOP_MAX_STEP_PS,
+                                   level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
+                                   supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
+                                   ring_hold=RING_HOLD, optran=OPTRAN, **fields)
+        log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
+                                       supply), corner.folder, name)
+        if TRANSIENT_OP not in log:
+            break
+        misses.append(f"{label}: the run's point came from a transient op")
+    else:
+        raise MeasureError(f"{name}: no operating point ({'; '.join(misses)}), see {corner.folder / (name + '.log')}")
+    for miss in misses:
+        print(f"{name}: {miss}, next tried", flush=True)
     start = spice.values(log).get("ref_start_s")
     if start is None:
         raise MeasureError(f"{name} printed no start of ref, see {corner.folder / (name + '.log')}")
@@ -689,7 +762,7 @@ def ten_cycles(corner, band, vctrl, pump, filter_values, divide=DIVIDE, trim=TRI
     """The whole loop for ten reference cycles from lock, with fb made to lag and then lead. Returns (every fb
     period holds divide ring cycles, the loop started in lock and C1 and the phase error moved the right way)."""
     period = 1 / REF_HZ
-    seeds = seed(corner, band, divide, trim)
+    seeds = Seeds(corner, band, vctrl, divide, trim)
     schedule = [cycle * period + shift for cycle, shift in enumerate(CHECK_SHIFTS)]
     wave, start = transient(corner, band, vctrl, schedule, (len(CHECK_SHIFTS) - 0.5) * period, seeds, "cycles",
                             divide, trim)

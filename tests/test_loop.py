@@ -398,6 +398,32 @@ def test_closed_loop_holds_its_presets_by_switches_not_ic(tmp_path, monkeypatch)
     assert re.search(r"sheld\d+ armed held\d+ ringgate", decks[0])
 
 
+def test_closed_loop_tries_the_next_seeds_after_a_transient_op(tmp_path, monkeypatch):
+    # at ss_cold the run's point from one shunt's seeds came from a transient op, which left the ring dead
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("ss_cold", 1.71, -40, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    shunts = []
+    monkeypatch.setattr(loop, "seed", lambda corner, band, vctrl, divide, trim, shunt, name: shunts.append(shunt)
+                        or {"xpll.xring.n1": 0.0, "xpll.vdd_osc": 1.47})
+    rows = [" ".join(f"{time:.3e} 0.9" for _ in loop.TRANSIENT_VECTORS) for time in (0.0, 1e-9)]
+    logs = ["Note: Transient op started\nref_start_s = 2.0e-08\n", "ref_start_s = 2.0e-08\n"]
+
+    def run(deck_text, folder, name):
+        (Path(folder) / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return logs.pop(0)
+
+    monkeypatch.setattr(loop.spice, "run_deck", run)
+    with pytest.raises(MeasureError, match="supplies"):  # past the start, at the file the fake run leaves out
+        loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
+                         loop.TRANSIENT, end=1.01e-7)
+    assert shunts == list(loop.SEED_SHUNTS_OHMS) and not logs
+    logs[:] = ["Note: Transient op started\n"] * 2
+    with pytest.raises(MeasureError, match="no operating point"):
+        loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
+                         loop.TRANSIENT, end=1.01e-7)
+
+
 def test_loop_deck_supply_is_steady_unless_given(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")

@@ -246,7 +246,7 @@ def loop_run(corner, plan, tone_hz, quiet=False):
     print(f"run_us = {length * 1e6:.3f}", flush=True)
 
     began = spice.simulator_seconds()
-    seeds = loop.seed(corner, band, divide, trim)
+    seeds = loop.Seeds(corner, band, vctrl, divide, trim)
     output = corner.folder / "tone_outputs.txt"
     wave, start = loop.transient(corner, band, vctrl, [0.0], length, seeds, "tone", divide, trim, template=TONE_RUN,
                                  supply=source, output=output, pulse_vdd=corner.vdd, pulse_edge=loop.EDGE,
