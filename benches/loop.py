@@ -199,14 +199,16 @@ write {raw} all
 .endc
 """
 SEED_STEP_C = 5  # degrees a point of the seed's temperature sweep
-# The seed's shunt from every node to ground, tried in turn. With the run's 100 GOhm every point of the sweep
-# needed gmin stepping, and at ff_cold one fell back on a transient op that had not finished after 5 CPU-minutes;
-# with 1 GOhm that sweep ran through in 74 CPU-s (scratch copy), but at ss_cold the run's own point then fell back
-# on a transient op that left the ring dead, where seeds from 100 GOhm had served. The shunt moves vdd_osc by
-# about 6.6 mV at 1 GOhm, which the run's own point, started from these seeds, takes back.
-SEED_SHUNTS_OHMS = (1e9, 1e11)
-# ngspice's last resort for an operating point, a transient op, is cut to 10 ns (the default runs 10 us and at
-# ff_cold crept for minutes): a run whose point came from it is not used, and the next seed is tried.
+# The shunt from every node to ground of the seed and of the run, the same in both, tried in turn. With the
+# seeds solved at 1 GOhm and the run at 100 GOhm, the run's point at ss_cold came from a transient op that left
+# the ring dead; with the same shunt in both the run starts from its own solution. At 100 GOhm one point of the
+# ff_cold seed's sweep fell back on a transient op that had not finished after 5 CPU-minutes, while 10 GOhm ran
+# through; at ss_cold 100 GOhm served. 10 GOhm moves vdd_osc by about 0.7 mV, a shift of the ring's frequency
+# near 0.06%, which the loop takes back within its first cycles.
+SHUNTS_OHMS = (1e10, 1e11)
+# ngspice's last resort for an operating point, a transient op, is cut to 1 us in the seed's sweep (the default
+# runs 10 us) and to 10 ns in the run: a run whose point came from it is not used, and the next shunt is tried.
+SEED_OPTRAN = "optran 1 1 1 20n 1u 0"
 OPTRAN = "optran 1 1 1 1n 10n 0"
 SEED_VDD_OSC_V = (1.3, 1.6)  # a seed whose vdd_osc lies outside is a false point
 
@@ -497,7 +499,7 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET,
                       title=f"* closed loop, band {band}, trim {trim}, N = {divide}")
 
 
-def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SEED_SHUNTS_OHMS[0], name="seed"):
+def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[0], name="seed"):
     """Node voltages of the loop's operating point at the corner's temperature with ref held low, the ring held
     and vctrl, C1 and the PFD's latches at their presets, followed from 25 C by a DC sweep of temperature."""
     raw = corner.folder / f"{name}.raw"
@@ -505,7 +507,7 @@ def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SEED_SHUNTS_
     span = corner.temp - 25
     steps = max(1, math.ceil(abs(span) / SEED_STEP_C))
     body = SEED.format(ring_hold=RING_HOLD, held=held_lines(presets(corner, vctrl)), temp=corner.temp,
-                       step=span / steps if span else 1, raw=raw, optran=OPTRAN)
+                       step=span / steps if span else 1, raw=raw, optran=SEED_OPTRAN)
     spice.run_deck(loop_deck(corner, band, HELD_LOW, body, divide, trim, shunt=shunt), corner.folder, name)
     plots = jitter.read_raw(raw)
     if len(plots) != 1:
@@ -529,20 +531,20 @@ def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SEED_SHUNTS_
 
 
 class Seeds:
-    """The seeds of one run, made on demand with each shunt of SEED_SHUNTS_OHMS in turn."""
+    """The seeds of one run, made on demand with each shunt of SHUNTS_OHMS in turn."""
 
     def __init__(self, corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET):
         self.corner, self.band, self.vctrl, self.divide, self.trim = corner, band, vctrl, divide, trim
 
     def attempts(self, name):
-        """(label, seeds or the MeasureError that the seed deck raised) for each shunt."""
-        for index, shunt in enumerate(SEED_SHUNTS_OHMS):
-            label = f"seeds with a {shunt:g} Ohm shunt"
+        """(label, shunt, seeds or the MeasureError that the seed deck raised) for each shunt."""
+        for index, shunt in enumerate(SHUNTS_OHMS):
+            label = f"a {shunt:g} Ohm shunt"
             try:
-                yield label, seed(self.corner, self.band, self.vctrl, self.divide, self.trim, shunt,
-                                  f"{name}_seed{index}")
+                yield label, shunt, seed(self.corner, self.band, self.vctrl, self.divide, self.trim, shunt,
+                                         f"{name}_seed{index}")
             except MeasureError as error:
-                yield label, error
+                yield label, shunt, error
 
 
 def presets(corner, vctrl):
@@ -647,9 +649,9 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
     forced = presets(corner, vctrl)
     relative = " ".join(f"{time:.7e} {volts:g}" for time, volts in points)
     kinds = " ".join("1 0" for _ in points)
-    attempts = seeds.attempts(name) if isinstance(seeds, Seeds) else [("the seeds given", seeds)]
+    attempts = seeds.attempts(name) if isinstance(seeds, Seeds) else [("the seeds given", SHUNT_OHMS, seeds)]
     misses = []
-    for label, found in attempts:
+    for label, shunt, found in attempts:
         if isinstance(found, MeasureError):
             misses.append(f"{label}: {found}")
             continue
@@ -659,7 +661,7 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
                                    supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
                                    ring_hold=RING_HOLD, optran=OPTRAN, **fields)
         log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
-                                       supply), corner.folder, name)
+                                       supply, shunt), corner.folder, name)
         if TRANSIENT_OP not in log:
             break
         misses.append(f"{label}: the run's point came from a transient op")

@@ -417,7 +417,7 @@ def test_closed_loop_tries_the_next_seeds_after_a_transient_op(tmp_path, monkeyp
     with pytest.raises(MeasureError, match="supplies"):  # past the start, at the file the fake run leaves out
         loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
                          loop.TRANSIENT, end=1.01e-7)
-    assert shunts == list(loop.SEED_SHUNTS_OHMS) and not logs
+    assert shunts == list(loop.SHUNTS_OHMS) and not logs
     logs[:] = ["Note: Transient op started\n"] * 2
     with pytest.raises(MeasureError, match="no operating point"):
         loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
