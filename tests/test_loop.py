@@ -424,6 +424,44 @@ def test_closed_loop_tries_the_next_seeds_after_a_transient_op(tmp_path, monkeyp
                          loop.TRANSIENT, end=1.01e-7)
 
 
+def seed_from_raw(tmp_path, monkeypatch, temps, supplies):
+    """loop.seed at ss_cold on a faked sweep whose points hold temps and vdd_osc at supplies."""
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = Corner("ss_cold", 1.71, -40, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    names = ["temp-sweep", "v(xpll.xring.n1)", "v(xpll.vdd_osc)", "v(held0)", "i(vsupply)"]
+    values = []
+    for point, (temp, supply) in enumerate(zip(temps, supplies)):
+        values += [f" {point}\t{temp}"] + [f"\t{value}" for value in (0.01, supply, 0.9, -0.004)]
+    raw = ("Title: seed\nDate: today\nPlotname: DC transfer characteristic\nFlags: real\n"
+           f"No. Variables: {len(names)}\nNo. Points: {len(temps)}\nVariables:\n"
+           + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Values:\n"
+           + "\n".join(values) + "\n")
+    decks = []
+
+    def run(deck_text, folder, name):
+        decks.append(deck_text)
+        (Path(folder) / f"{name}.raw").write_text(raw)
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run_deck", run)
+    return loop.seed(corner, 3, 0.9, 20, 8, 1e10, "cycles_seed0"), decks
+
+
+def test_seed_reads_the_last_point_of_its_temperature_sweep(tmp_path, monkeypatch):
+    seeds, decks = seed_from_raw(tmp_path, monkeypatch, [25, -40], [1.48, 1.47])
+    assert seeds == {"xpll.xring.n1": 0.01, "xpll.vdd_osc": 1.47}  # held and branch vectors left out
+    assert "dc temp 25 -40 -5" in decks[0] and "rshunt=1e+10" in decks[0]
+    assert "sheld0 xpll.vctrl held0 ringgate 0 ringstart" in decks[0]
+
+
+def test_seed_on_a_false_point_or_short_of_the_corner_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="vdd_osc is 1.704 V at -40 C, a false point"):
+        seed_from_raw(tmp_path, monkeypatch, [25, -40], [1.48, 1.704])
+    with pytest.raises(MeasureError, match="did not end at -40 C"):
+        seed_from_raw(tmp_path, monkeypatch, [25, -35], [1.48, 1.47])
+
+
 def test_loop_deck_supply_is_steady_unless_given(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
