@@ -193,22 +193,21 @@ SEED = """
 .control
 set width=400
 set filetype=ascii
-{optran}
 dc temp 25 {temp:g} {step:g}
 write {raw} all
 .endc
 """
 SEED_STEP_C = 5  # degrees a point of the seed's temperature sweep
-# The shunt from every node to ground of the seed and of the run, the same in both, tried in turn. With the
-# seeds solved at 1 GOhm and the run at 100 GOhm, the run's point at ss_cold came from a transient op that left
-# the ring dead; with the same shunt in both the run starts from its own solution. At 100 GOhm one point of the
-# ff_cold seed's sweep fell back on a transient op that had not finished after 5 CPU-minutes, while 10 GOhm ran
-# through; at ss_cold 100 GOhm served. 10 GOhm moves vdd_osc by about 0.7 mV, a shift of the ring's frequency
-# near 0.06%, which the loop takes back within its first cycles.
-SHUNTS_OHMS = (1e10, 1e11)
-# ngspice's last resort for an operating point, a transient op, is cut to 1 us in the seed's sweep (the default
-# runs 10 us) and to 10 ns in the run: a run whose point came from it is not used, and the next shunt is tried.
-SEED_OPTRAN = "optran 1 1 1 20n 1u 0"
+# The shunts from every node to ground of the seed and of the run, (seed, run), tried in turn until a run starts
+# from a point that Newton found. Seeds solved at 1 GOhm ran through at every corner, and from them the run at
+# 100 GOhm converged at ss_hot, ff_cold and ff_hot; at ss_cold its point came from a transient op that left the
+# ring dead, and there seeds at 100 GOhm, the run's own shunt, served. At ff_cold one point of a 100 GOhm sweep fell
+# back on a transient op that had not finished after 5 CPU-minutes, so that pair comes second. A 1 GOhm shunt
+# moves vdd_osc by about 5 mV, which the run's own point, started from these seeds, takes back.
+SHUNTS_OHMS = ((1e9, 1e11), (1e11, 1e11))
+# ngspice's last resort for an operating point, a transient op, is cut to 10 ns in the run: a run whose point came
+# from it is not used, and the next pair is tried. The seed keeps ngspice's own (10 us): cut to 10 ns, the ss_cold
+# sweep at 100 GOhm ended on a false point, and cut to 1 us it crept for over 10 CPU-minutes.
 OPTRAN = "optran 1 1 1 1n 10n 0"
 SEED_VDD_OSC_V = (1.3, 1.6)  # a seed whose vdd_osc lies outside is a false point
 
@@ -499,7 +498,7 @@ def loop_deck(corner, band, reference, analysis, divide=DIVIDE, trim=TRIM_RESET,
                       title=f"* closed loop, band {band}, trim {trim}, N = {divide}")
 
 
-def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[0], name="seed"):
+def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[0][0], name="seed"):
     """Node voltages of the loop's operating point at the corner's temperature with ref held low, the ring held
     and vctrl, C1 and the PFD's latches at their presets, followed from 25 C by a DC sweep of temperature."""
     raw = corner.folder / f"{name}.raw"
@@ -507,7 +506,7 @@ def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[
     span = corner.temp - 25
     steps = max(1, math.ceil(abs(span) / SEED_STEP_C))
     body = SEED.format(ring_hold=RING_HOLD, held=held_lines(presets(corner, vctrl)), temp=corner.temp,
-                       step=span / steps if span else 1, raw=raw, optran=SEED_OPTRAN)
+                       step=span / steps if span else 1, raw=raw)
     spice.run_deck(loop_deck(corner, band, HELD_LOW, body, divide, trim, shunt=shunt), corner.folder, name)
     plots = jitter.read_raw(raw)
     if len(plots) != 1:
@@ -531,20 +530,20 @@ def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[
 
 
 class Seeds:
-    """The seeds of one run, made on demand with each shunt of SHUNTS_OHMS in turn."""
+    """The seeds of one run, made on demand with each pair of SHUNTS_OHMS in turn."""
 
     def __init__(self, corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET):
         self.corner, self.band, self.vctrl, self.divide, self.trim = corner, band, vctrl, divide, trim
 
     def attempts(self, name):
-        """(label, shunt, seeds or the MeasureError that the seed deck raised) for each shunt."""
-        for index, shunt in enumerate(SHUNTS_OHMS):
-            label = f"a {shunt:g} Ohm shunt"
+        """(label, the run's shunt, seeds or the MeasureError that the seed deck raised) for each pair of shunts."""
+        for index, (seed_shunt, run_shunt) in enumerate(SHUNTS_OHMS):
+            label = f"seeds at {seed_shunt:g} Ohm and the run at {run_shunt:g} Ohm"
             try:
-                yield label, shunt, seed(self.corner, self.band, self.vctrl, self.divide, self.trim, shunt,
-                                         f"{name}_seed{index}")
+                yield label, run_shunt, seed(self.corner, self.band, self.vctrl, self.divide, self.trim, seed_shunt,
+                                             f"{name}_seed{index}")
             except MeasureError as error:
-                yield label, shunt, error
+                yield label, run_shunt, error
 
 
 def presets(corner, vctrl):
@@ -660,8 +659,12 @@ def closed_loop(corner, band, vctrl, points, longest, seeds, name, divide, trim,
                                    level=START_LEVEL * corner.vdd, relative=relative, kinds=kinds, data=data,
                                    supplies=supplies, meters=" ".join(map(settling.meter_name, settling.SUPPLIED_CELLS)),
                                    ring_hold=RING_HOLD, optran=OPTRAN, **fields)
-        log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide, trim,
-                                       supply, shunt), corner.folder, name)
+        try:
+            log = spice.run_deck(loop_deck(corner, band, "vrefsource refsource 0 pwl(0 0 1 0)", analysis, divide,
+                                           trim, supply, shunt), corner.folder, name)
+        except MeasureError as error:  # such as a time step too small just after the start
+            misses.append(f"{label}: {error}")
+            continue
         if TRANSIENT_OP not in log:
             break
         misses.append(f"{label}: the run's point came from a transient op")

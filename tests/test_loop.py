@@ -417,7 +417,7 @@ def test_closed_loop_tries_the_next_seeds_after_a_transient_op(tmp_path, monkeyp
     with pytest.raises(MeasureError, match="supplies"):  # past the start, at the file the fake run leaves out
         loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
                          loop.TRANSIENT, end=1.01e-7)
-    assert shunts == list(loop.SHUNTS_OHMS) and not logs
+    assert shunts == [pair[0] for pair in loop.SHUNTS_OHMS] and not logs
     logs[:] = ["Note: Transient op started\n"] * 2
     with pytest.raises(MeasureError, match="no operating point"):
         loop.closed_loop(corner, 3, 0.9, [(0.0, 0.0)], 1e-7, loop.Seeds(corner, 3, 0.9, 20, 8), "cycles", 20, 8,
@@ -445,13 +445,13 @@ def seed_from_raw(tmp_path, monkeypatch, temps, supplies):
         return ""
 
     monkeypatch.setattr(loop.spice, "run_deck", run)
-    return loop.seed(corner, 3, 0.9, 20, 8, 1e10, "cycles_seed0"), decks
+    return loop.seed(corner, 3, 0.9, 20, 8, 1e9, "cycles_seed0"), decks
 
 
 def test_seed_reads_the_last_point_of_its_temperature_sweep(tmp_path, monkeypatch):
     seeds, decks = seed_from_raw(tmp_path, monkeypatch, [25, -40], [1.48, 1.47])
     assert seeds == {"xpll.xring.n1": 0.01, "xpll.vdd_osc": 1.47}  # held and branch vectors left out
-    assert "dc temp 25 -40 -5" in decks[0] and "rshunt=1e+10" in decks[0]
+    assert "dc temp 25 -40 -5" in decks[0] and "rshunt=1e+09" in decks[0]
     assert "sheld0 xpll.vctrl held0 ringgate 0 ringstart" in decks[0]
 
 
