@@ -209,7 +209,6 @@ SHUNTS_OHMS = ((1e9, 1e11), (1e11, 1e11))
 # from it is not used, and the next pair is tried. The seed keeps ngspice's own (10 us): cut to 10 ns, the ss_cold
 # sweep at 100 GOhm ended on a false point, and cut to 1 us it crept for over 10 CPU-minutes.
 OPTRAN = "optran 1 1 1 1n 10n 0"
-SEED_VDD_OSC_V = (1.3, 1.6)  # a seed whose vdd_osc lies outside is a false point
 
 SETTLING = """
 {subckt}
@@ -523,9 +522,6 @@ def seed(corner, band, vctrl, divide=DIVIDE, trim=TRIM_RESET, shunt=SHUNTS_OHMS[
         voltages[node] = float(values[-1])
     if RING_START not in voltages:
         raise MeasureError(f"{raw} holds no voltage of {RING_START}")
-    supply = voltages.get("xpll.vdd_osc")
-    if supply is None or not SEED_VDD_OSC_V[0] <= supply <= SEED_VDD_OSC_V[1]:
-        raise MeasureError(f"{raw}: vdd_osc is {supply} V at {corner.temp:g} C, a false point")
     return voltages
 
 

@@ -455,9 +455,9 @@ def test_seed_reads_the_last_point_of_its_temperature_sweep(tmp_path, monkeypatc
     assert "sheld0 xpll.vctrl held0 ringgate 0 ringstart" in decks[0]
 
 
-def test_seed_on_a_false_point_or_short_of_the_corner_fails(tmp_path, monkeypatch):
-    with pytest.raises(MeasureError, match="vdd_osc is 1.704 V at -40 C, a false point"):
-        seed_from_raw(tmp_path, monkeypatch, [25, -40], [1.48, 1.704])
+def test_seed_short_of_the_corner_or_unreadable_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="NaN"):
+        seed_from_raw(tmp_path, monkeypatch, [25, -40], [1.48, "nan"])
     with pytest.raises(MeasureError, match="did not end at -40 C"):
         seed_from_raw(tmp_path, monkeypatch, [25, -35], [1.48, 1.47])
 

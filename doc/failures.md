@@ -604,9 +604,21 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   (see Oscillator), release them over 10 ps, and carry the shunt. Even so the ss_cold run deck went on
   falling back on a transient op whenever its seeds moved (commits d64a890 and f7e80ef, after the oscillator
   decks' start had moved the band's curve by a few MHz), so the run's presets (vctrl, C1, the PFD's latches and
-  the arming node) are now held by switches that open with the ring's, in place of .ic lines: the point is the
-  same whichever way ngspice finds it, and a run whose vctrl or C1 does not start within 2 mV of its preset
-  fails.
+  the arming node) are now held by switches that open with the ring's, in place of .ic lines, and a run whose
+  vctrl or C1 does not start within 2 mV of its preset fails. At ss_cold the transient op then kept vctrl at its
+  preset but left the ring dead (commit db37ef8). Further attempts, each bench loop at the corners named:
+  - the seed at the corner's temperature, followed from 25 C by a DC sweep of temperature with the run's own
+    holds, 100 GOhm in both (a working copy between commits db37ef8 and 9b3bb5d): ss_cold converged directly, but at ff_cold one point of
+    the sweep fell back on a transient op that had not finished after 5 CPU-minutes;
+  - the same sweep at 1 GOhm, the run at 100 GOhm: ss_hot, ff_cold and ff_hot passed, and at ss_cold the run's
+    point again came from a transient op;
+  - 10 GOhm in both: ff_hot stopped on "timestep too small" at ref's first edge, and ss_cold's sweep fell to a
+    false point; the seed's transient op cut to 1 us crept for over 10 CPU-minutes at ss_cold.
+  The run now tries the pairs in turn, seeds at 1 GOhm with the run at 100 GOhm, then both at 100 GOhm, with
+  the run's own transient op cut to 10 ns, and a pair whose seed deck fails, whose run stops, or whose run
+  starts from a transient op gives way to the next. The seed need not be the true point: at ss_cold the
+  100 GOhm sweep ends with vdd_osc at 1.65 V, and the run's Newton still converges from it directly. Newton's trouble here is not
+  understood past the floating TSPC nodes; the ladder is a way round it, not a cure.
 - The same run at ff_cold then counted 19 and 21 ring cycles in fb periods that held 20. The count read the
   ring's tap at half of vdd (0.945 V), and the tap now swings on vdd_osc (1.47 V). It is read at the middle of
   its own swing over the checked cycles; a test swings the tap below half of vdd, and another swallows one
