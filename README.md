@@ -308,7 +308,17 @@ the other. At the end .ci/run prints each run's wall and CPU time, time-out and 
 three flagged, and the run's total CPU time. doc/failures.md, section "CI time", has the times before and
 after the benches were cut, and this overrun.
 
-Since that run the settling runs leave the lock detector out, bench lockdet's deck has lost its read pulse, and
+The regulator work since has added benches vreg, vreg_startup_fast and vreg_startup_slow at five corners, the
+supply-ripple decks to bench model at every corner, a second run of bench model at tt for the second regulator
+fault, and the output buffer's longer deck at seven corners. Measured one bench at one corner at a time on this
+machine with up to eight other simulations beside it (signoff sim, CPU time by bash's `time`, Design failures,
+section Closed loop for the whole loop's start): bench model took 3.6 to 5.2 CPU-minutes a corner and 5.2 to 6.4
+at tt, bench loop 3.0 to 4.9 at ss_hot, ff_cold and ff_hot, 8.8 at ss_cold, where its first pair of shunts
+fails and the second serves, and 12.3 at tt, and every oscillator bench 0.5 to 0.9. No whole CI run of these
+commits was timed here before the one recorded in doc/failures.md, section
+"CI time".
+
+Before that, the settling runs came to leave the lock detector out, bench lockdet's deck has lost its read pulse, and
 KLU solves the whole-loop decks and bench lockdet. Each cut was measured bench by bench on this machine with
 other work on it (Design failures, section "CI time"): bench release at ss_hot went from 541 to 231 and 253
 CPU-seconds (two runs), bench loop at tt from 451 to 382, at ff_cold from 219 to 137, and bench lockdet at

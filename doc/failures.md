@@ -619,6 +619,12 @@ decks drove the detector from ideal up and dn sources, 50 ps edges and a 250 ps 
   starts from a transient op gives way to the next. The seed need not be the true point: at ss_cold the
   100 GOhm sweep ends with vdd_osc at 1.65 V, and the run's Newton still converges from it directly. Newton's trouble here is not
   understood past the floating TSPC nodes; the ladder is a way round it, not a cure.
+- With these starts the whole transistor loop at tt (commit 80f2f10) locked and stepped at cycle 12, but sat
+  74.5 ps from zero phase ahead of the step (spe_ps, 4.63 ps in the README's last CI run) with its offsets
+  still spreading by 47 ps, and agreement_overshoot read 20.09% against 20 (settling 18.1%). The stages held at
+  mid-swing in place of the first stage at 0 V (as in the oscillator decks) gave 77.2 ps, 14.2% and 36.8%, and
+  at ff_cold neither pair of shunts gave a run, so that start was not kept. The cause of the offset has not been
+  found; the row stands in signoff/pending.
 - The same run at ff_cold then counted 19 and 21 ring cycles in fb periods that held 20. The count read the
   ring's tap at half of vdd (0.945 V), and the tap now swings on vdd_osc (1.47 V). It is read at the middle of
   its own swing over the checked cycles; a test swings the tap below half of vdd, and another swallows one
