@@ -479,13 +479,18 @@ def test_seed_deck_seeds_every_free_node(tmp_path, monkeypatch):
         jitter.operating_seed(corner, jitter.hold_low(SEED_BODY), "seed", "* seeds")
 
 
-def test_seed_deck_with_a_node_far_beyond_the_supply_tries_the_next_way(tmp_path, monkeypatch):
-    # the point that a second op settled on at ss and 125 C, with the V-to-I's degeneration node at 8.3 kV
+def empty_corner(tmp_path, name, vdd, temp):
+    """A corner whose header and netlist are empty files, for decks that a test never simulates."""
+    from strake.bench import Corner
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("")
     netlist.write_text("")
-    from strake.bench import Corner
-    corner = Corner("ss_hot", 1.71, 125.0, header, netlist, tmp_path)
+    return Corner(name, vdd, temp, header, netlist, tmp_path)
+
+
+def test_seed_deck_with_a_node_far_beyond_the_supply_tries_the_next_way(tmp_path, monkeypatch):
+    # the point that a second op settled on at ss and 125 C, with the V-to-I's degeneration node at 8.3 kV
+    corner = empty_corner(tmp_path, "ss_hot", 1.71, 125.0)
     false = SEED_LOG.replace("out = 0.2", "xvtoi.deg = 8346.7")
     logs = [false, SEED_LOG]
     monkeypatch.setattr(jitter.spice, "run_deck", lambda deck_text, folder, name: logs.pop(0))
@@ -497,11 +502,7 @@ def test_seed_deck_with_a_node_far_beyond_the_supply_tries_the_next_way(tmp_path
 
 def test_seed_deck_node_that_a_source_holds_may_lie_beyond_the_supply(tmp_path, monkeypatch):
     # the frequency sensor's output holds Hz as volts: 3.288 GHz read 3.288e9 V in the held-ring seed deck at tt
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("")
-    netlist.write_text("")
-    from strake.bench import Corner
-    corner = Corner("tt", 1.8, 27.0, header, netlist, tmp_path)
+    corner = empty_corner(tmp_path, "tt", 1.8, 27.0)
     sensed = SEED_LOG.replace("fsense = 1.5", "fsense = 3.288e+09")
     logs = [sensed]
     monkeypatch.setattr(jitter.spice, "run_deck", lambda deck_text, folder, name: logs.pop(0))
