@@ -9,7 +9,8 @@ whose parameters are fitted to the circuits at each corner.
 
 The charge pump is a cascoded current-mirror pump with current steering into a dummy node held at vctrl, and a
 replica branch that matches up to down at the present vctrl. The oscillator is a three-stage current-starved
-ring with a 3-bit MIM bank on each stage, so it has eight overlapping bands. After reset the controller starts
+ring with a 3-bit MIM bank on each stage, so it has eight overlapping bands. The ring, its V-to-I and the
+prescaler run from vdd_osc, about 1.43 V from a shunt regulator of their own. After reset the controller starts
 the bias, searches the band with the loop held, loads a 4-bit pump trim for the band and N from a table, and
 then watches lock.
 
@@ -18,13 +19,14 @@ then watches lock.
         │ pfd ├──────►│ cpump  ├───┬──►│ lpf │  │ vtoi ├────────►│ ring, 3 stages ├─►│ outbuf ├─► clk_out
  fb ───►└─────┘       │replica │   └───┴─────┴─►│      │         │ 3-bit MIM bank │  └────────┘   150 fF
   ▲                   │ dummy  │◄─ trim[3:0]    └──▲───┘         └───────┬────────┘
-  │                   └──▲─────┘◄─ hold          ibase_n                 │ band[2:0]
+  │                   └──▲─────┘◄─ hold          ibase_f                 │ band[2:0]
   │  ┌─────────┐  ┌──────┴──┐                          ┌─────────────┐  │
   └──┤ counter │◄─┤  bias   │◄─ en, fast               │ prescaler/2 │◄─┘
      │ 8/9/10  │◄─┼─────────┼──────────────────────────┤    TSPC     │
      └─────────┘  └─────────┘                          └─────────────┘
         mode[1:0]
 
+ vdd ──► vreg ──► vdd_osc (vtoi, ring, prescaler)    ibase_n ──► vreg ──► ibase_f ──► vtoi
  ref, fb ──► strake_ctrl (RTL) ──► en, fast, hold, band[2:0], trim[3:0], mode[1:0], registers
 ```
 
@@ -153,11 +155,11 @@ sign-off run are:
 
 | corner | N = 16 | N = 18 | N = 20 | worst |
 |---|---|---|---|---|
-| tt | 9.19 | 10.67 | 10.93 | 10.93 |
-| ss_hot | 9.63 | 9.87 | 11.21 | 11.21 |
-| ff_cold | 9.37 | 10.21 | 9.63 | 10.21 |
-| ss_cold | 9.29 | 10.65 | 10.81 | 10.81 |
-| ff_hot | 9.61 | 10.43 | 9.93 | 10.43 |
+| tt | 8.21 | 9.61 | 10.65 | 10.65 |
+| ss_hot | 10.07 | 11.51 | 11.53 | 11.53 |
+| ff_cold | 9.41 | 9.43 | 9.59 | 9.59 |
+| ss_cold | 9.21 | 10.45 | 11.73 | 11.73 |
+| ff_hot | 9.49 | 10.05 | 10.43 | 10.43 |
 
 ## Results
 
@@ -169,43 +171,44 @@ edge-by-edge loop model of strake/model.py, fitted at that corner to those netli
 estimate from simulated sensitivities and device noise, never read off a transient. A row that no bench
 measured is written "no figure", and a missed row is written in bold with "missed".
 
-Figures from `make check` in .ci/run on a clean clone of commit f5d5421 (23 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
+Figures from .ci/run on a clean clone with an empty HOME of commit 0465b0b (24 December 2026), the whole sign-off of that commit, with the ring extracted. A dot marks a corner at which the row is not judged.
 
 Rows of the specification:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| band_low | ≤ 0.75 GHz | 0.5382 | 0.4282 | 0.687 | 0.3987 | 0.7138 | ring extracted, the rest schematic | ring |
-| band_high | ≥ 1.05 GHz | 1.5213 | 1.188 | 1.94 | 1.2418 | 1.7978 | ring extracted, the rest schematic | ring |
-| band_overlap | ≥ 10 % | 67.78 | 60.24 | 73.88 | 61.02 | 73.47 | ring extracted, the rest schematic | ring |
-| bandwidth_low | ≥ 1.5 MHz | 1.9138 | 1.8368 | 1.9401 | 1.9211 | 1.804 | model fitted to the ring extracted, the rest schematic | model |
-| bandwidth_high | ≤ 2.5 MHz | 2.0199 | 1.8764 | 2.0614 | 2.024 | 1.8402 | model fitted to the ring extracted, the rest schematic | model |
-| phase_margin | ≥ 55 deg | 63.11 | 62.95 | 62.37 | 62.72 | 62.77 | model fitted to the ring extracted, the rest schematic | model |
-| lock_time | ≤ 20 us | 10.93 | 11.21 | 10.21 | 10.81 | 10.43 | model fitted to the ring extracted, the rest schematic | model |
-| phase_error_loop | ≤ 100 ps | · | 0.27 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
-| phase_error_pump | ≤ 100 ps | · | 57.25 | · | · | · | schematic | pump |
-| random_jitter | ≤ 12 ps | 5.898 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| random_jitter_stretch | ≤ 9 ps | 5.898 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
-| reference_spur | ≤ -35 dBc | -106.21 | -94.51 | -96.46 | -91.87 | -85.95 | ring extracted, the rest schematic | spur |
-| power | ≤ 14 mW | 7.27 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
+| band_low | ≤ 0.75 GHz | 0.444 | 0.3589 | 0.583 | 0.2944 | 0.6531 | ring extracted, the rest schematic | ring |
+| band_high | ≥ 1.05 GHz | 1.4562 | 1.1405 | 1.8955 | 1.2083 | 1.6859 | ring extracted, the rest schematic | ring |
+| band_overlap | ≥ 10 % | 76.92 | 71.95 | 80.67 | 75.34 | 77.65 | ring extracted, the rest schematic | ring |
+| bandwidth_low | ≥ 1.5 MHz | 1.9015 | 1.6486 | 2.2019 | 1.9942 | 1.5103 | model fitted to the ring extracted, the rest schematic | model |
+| bandwidth_high | ≤ 2.5 MHz | 2.0511 | 1.8006 | 2.3621 | 2.3315 | 1.7146 | model fitted to the ring extracted, the rest schematic | model |
+| phase_margin | ≥ 55 deg | 63.04 | 63.24 | 62.22 | 61.53 | 62.29 | model fitted to the ring extracted, the rest schematic | model |
+| lock_time | ≤ 20 us | 10.65 | 11.53 | 9.59 | 11.73 | 10.43 | model fitted to the ring extracted, the rest schematic | model |
+| phase_error_loop | ≤ 100 ps | · | 1.24 | · | · | · | settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| phase_error_pump | ≤ 100 ps | · | 56.85 | · | · | · | schematic | pump |
+| random_jitter | ≤ 12 ps | 5.303 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| random_jitter_stretch | ≤ 9 ps | 5.303 | · | · | · | · | model fitted to the ring extracted, the rest schematic | model |
+| reference_spur | ≤ -35 dBc | -114.63 | -85.38 | -92.78 | -93.04 | -85.38 | ring extracted, the rest schematic | spur |
+| power | ≤ 14 mW | 9.283 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_typical | ≥ 1 | 1 | · | · | · | · | transistor loop, ring extracted, the rest schematic | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | 1 | 1 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic, with ten cycles of the transistor loop | loop |
-| agreement_settling | ≤ 20 % | 9.03 | 5.03 | 0.1 | 0.74 | 0.15 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
-| agreement_overshoot | ≤ 20 % | 2.66 | 0.63 | 1.16 | 3.36 | 0.88 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_settling | ≤ 20 % | 18.1 | 5.36 | 0.55 | 5.6 | 0.2 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
+| agreement_overshoot | ≤ 20 % | **20.09** missed | 0.66 | 2.23 | 5.16 | 2.01 | tt: transistor loop, ring extracted, the rest schematic; other corners: settling run, ring and dividers behavioural and fitted to the ring extracted, the rest schematic | loop |
 | logic_bench | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
 | logic_reset | ≤ 0 | 0 | · | · | · | · | RTL against the model | logic |
 | flow_violations | ≤ 0 | 0 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
-| flow_setup_slack | ≥ 0 ns | 4.077 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
-| flow_hold_slack | ≥ 0 ns | 0.14 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_setup_slack | ≥ 0 ns | 3.958 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
+| flow_hold_slack | ≥ 0 ns | 0.146 | · | · | · | · | controller placed and routed by the OpenROAD flow | flow |
 
 Rows of the project's own configuration:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|---|
+| supply_ripple | ≤ 10 ps | 9.197 | **23.194** missed | 6.144 | **21.643** missed | 9.58 | model fitted to the ring extracted, the rest schematic | model |
 | divider_at_speed | ≥ 1 | 1 | 1 | 1 | 1 | 1 | ring extracted, the rest schematic | divider_speed |
 | counter_recovery | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | counter_states |
 | bias_start_fast_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_startup_fast |
-| bias_settle_fast_ramp | ≤ 1280 ns | 380.461 | 550.232 | 265.9 | 438.524 | 372.347 | schematic | bias_startup_fast |
+| bias_settle_fast_ramp | ≤ 1280 ns | 279.052 | 422.249 | 181.3 | 331.866 | 256.99 | schematic | bias_startup_fast |
 | bias_start_slow_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_startup_slow |
 | bias_settle_slow_ramp | ≤ 1280 ns | 0 | 0 | 0 | 0 | 0 | schematic | bias_startup_slow |
 | vctrl_hold_settling | ≤ 10 mV | 1.5741 | 1.3613 | 1.4012 | 2.3191 | 0.579 | schematic | cpump_hold |
@@ -219,34 +222,47 @@ Rows of the project's own configuration:
 | pfd_small_offset | 15 to 25 ps | 20.79 | 20.51 | 21.08 | 20.14 | 21.21 | schematic | pfd_transfer |
 | pfd_up_skew | ≤ 5 ps | 1.2 | 3.42 | 2.51 | 2.05 | 4.35 | schematic | pfd_transfer |
 | pfd_down_skew | ≤ 5 ps | 2.25 | 2.41 | 4.12 | 3.47 | 1.84 | schematic | pfd_transfer |
-| outbuf_rise | ≤ 150 ps | 74.03 | 89.26 | 61.41 | 91.77 | 68.54 | schematic | outbuf |
-| outbuf_fall | ≤ 150 ps | 66.95 | 91.86 | 52.5 | 70.74 | 67.24 | schematic | outbuf |
-| outbuf_duty | 45 to 55 % | 50.3927 | 52.1546 | 49.7018 | 48.6423 | 51.6034 | schematic | outbuf |
+| outbuf_rise | ≤ 150 ps | 74.8 | 90.4 | 62.2 | 92.7 | 69.5 | schematic | outbuf |
+| outbuf_fall | ≤ 150 ps | 67.6 | 92.9 | 53 | 71.6 | 67.8 | schematic | outbuf |
+| outbuf_duty | 45 to 55 % | 50.378 | 50.8925 | 50.2625 | 49.8582 | 50.8085 | schematic | outbuf |
 | temperature_retention | ≥ 1 | 1 | 1 | 1 | · | · | ring extracted, the rest schematic | retention |
 | bias_start_dc | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | bias_start_dc |
 | pump_amplifier_margin | ≥ 45 deg | 76.43 | 76.92 | 75.2 | 77.69 | 74.38 | schematic | pump_amps |
-| pump_lock_offset | -15 to 15 ps | 4.83 | 5.55 | 4.92 | 4.67 | -3.21 | ring extracted, the rest schematic | spur |
-| release_settling_error | ≤ 20 % | · | 3.05 | · | · | · | ring extracted, the rest schematic | release |
+| pump_lock_offset | -15 to 15 ps | 5.2 | 0.73 | 4.49 | 5.22 | -4.23 | ring extracted, the rest schematic | spur |
+| release_settling_error | ≤ 20 % | · | 1.66 | · | · | · | ring extracted, the rest schematic | release |
 | lockdet_in_window | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
 | lockdet_out_of_window | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
 | lockdet_true_lock | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | lockdet |
 | lockdet_window_lead | 360 to 480 ps | 420 | 400 | 400 | 400 | 420 | schematic | lockdet |
-| lockdet_window_lag | 360 to 480 ps | 440 | 420 | 400 | 390 | 440 | schematic | lockdet |
+| lockdet_window_lag | 360 to 480 ps | 440 | 420 | 410 | 400 | 440 | schematic | lockdet |
+| vreg_phase_margin | ≥ 45 deg | 57.54 | 60.43 | 46.38 | 49.77 | 69.17 | ring extracted, the rest schematic | vreg |
+| vreg_temperature_drift | ≤ 2 % | 0.276 | 0.877 | 0.873 | 0.877 | 0.873 | ring extracted, the rest schematic | vreg |
+| vreg_dropout | ≤ 0.5 % | 0.016 | 0.024 | 0.012 | 0.011 | 0.069 | ring extracted, the rest schematic | vreg |
+| vreg_series_headroom | ≥ 1 | 1 | 1 | 1 | 1 | 1 | ring extracted, the rest schematic | vreg |
+| vreg_start_fast_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | vreg_startup_fast |
+| vreg_settle_fast_ramp | ≤ 1280 ns | 570.993 | 680.044 | 458.943 | 655.013 | 491.831 | schematic | vreg_startup_fast |
+| vreg_start_slow_ramp | ≥ 1 | 1 | 1 | 1 | 1 | 1 | schematic | vreg_startup_slow |
+| vreg_settle_slow_ramp | ≤ 1280 ns | 0 | 0 | 0 | 0 | 0 | schematic | vreg_startup_slow |
 
 Rows of signoff/ring.toml, the drawn block alone:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| ring_band_overlap | ≥ 10 % | 67.78 | 60.24 | 73.88 | 61.02 | 73.47 | ring extracted | ring |
+| ring_band_overlap | ≥ 10 % | 76.92 | 71.95 | 80.67 | 75.34 | 77.65 | ring extracted | ring |
 
 Rows of signoff/crossings.toml, at crossings beyond the five corners:
 
 | row | limit | sf_low_cold | fs_low_hot | ff_hot_rc_high | source | bench |
 |---|---|---|---|---|---|---|
-| outbuf_duty | 45 to 55 % | 48.4161 | 52.4182 | · | schematic | outbuf |
-| outbuf_rise | ≤ 150 ps | 90.73 | 77.92 | · | schematic | outbuf |
-| outbuf_fall | ≤ 150 ps | 63.58 | 85.16 | · | schematic | outbuf |
+| outbuf_duty | 45 to 55 % | 49.748 | 51.4175 | · | schematic | outbuf |
+| outbuf_rise | ≤ 150 ps | 91.8 | 79 | · | schematic | outbuf |
+| outbuf_fall | ≤ 150 ps | 64.3 | 86.4 | · | schematic | outbuf |
 | divider_at_speed | ≥ 1 | · | · | 1 | ring extracted, the rest schematic | divider_speed |
+
+Rows not met in this run, as signoff reports them:
+
+- agreement_overshoot: missed on the schematic, 20.09 % (at most 20) at tt; 5 values from 0.66 to 20.09, 1 outside (pending: missed at tt by the whole transistor loop: 20.09% against 20 (bench loop through signoff sim, ring extracted, the rest schematic, commit 80f2f10); met at the other four corners (0.3 to 4.0%). With the ring started from switches and the presets held by switches, the transistor loop at tt sits 74.5 ps from zero phase ahead of the step (spe_ps), where the README's last CI run read 4.6 ps, and its step comes at cycle 12 with the offsets still spreading by 47 ps; the cause is not yet found (Design failures, section Closed loop)).
+- supply_ripple: missed on the schematic, 23.194 ps (at most 10) at ss_hot; 5 values from 6.144 to 23.194, 2 outside (pending: missed at ss_hot (23.4 ps, N = 20, band 0) and ss_cold (21.7 ps, N = 18, band 0) against 10 ps (bench model through signoff sim, model fitted to the ring extracted and the rest schematic, commit f6a5b76); met at tt (9.20, commit d308645), ff_cold (6.14) and ff_hot (9.56). The series device's headroom at 1.71 V sets it; attempts in the failures note, section Oscillator regulator, best 12.8 ps at ss_hot with sixteen series devices of length 1 and vdd_osc 41 mV lower, which left the regulator 43 degrees of margin at ss_cold, under its 45).
 
 ## Power and area
 
@@ -257,24 +273,22 @@ power_mw), with the transistor loop in lock and the output buffer driving 150 fF
 |---|---|
 | bias | 0.1 |
 | pfd | 0.026 |
-| cpump | 0.161 |
-| vtoi | 3.045 |
-| ring | 2.875 |
-| outbuf | 0.88 |
-| prescaler | 0.1 |
+| cpump | 0.162 |
+| vreg, with the ring, V-to-I and prescaler on vdd_osc | 7.913 |
+| outbuf | 0.918 |
 | counter | 0.058 |
 | lockdet | 0.024 |
-| whole macro (power_mw) | 7.27 |
+| whole macro (power_mw) | 9.283 |
 
-The blocks add up to 7.269 mW.
+The blocks add up to 9.201 mW.
 
 | block | figure | value | source |
 |---|---|---|---|
 | ring | bounding box | 67.60 × 86.47 µm (5845 µm²) | build/layout/ring.gds, read with KLayout's Python module |
 | ring | area | 5845 µm² | signoff's figure (ring.area_um2) of the same run |
-| strake_ctrl, routed | area | 6670.1 µm² | bench flow |
-| strake_ctrl, routed | cells | 842 | bench flow |
-| strake_ctrl, routed | power | 0.789 mW | bench flow |
+| strake_ctrl, routed | area | 6701.4 µm² | bench flow |
+| strake_ctrl, routed | cells | 837 | bench flow |
+| strake_ctrl, routed | power | 1 mW | bench flow |
 
 ## Tuning curves
 
@@ -291,7 +305,7 @@ run, because the top of band 0 is what a slow ring must still reach. Run: `make 
 
 ![Lock transient at tt, transistor loop and model](lock_typical.png)
 
-Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, `make check` in .ci/run on a clean clone of commit f5d5421 (23 December 2026). It shows the
+Drawn by tools/plot_lock.py from bench loop's run folder at tt in the sign-off run, .ci/run on a clean clone with an empty HOME of commit 0465b0b (24 December 2026). It shows the
 transistor loop (ring extracted, the rest schematic, N = 20) and the fitted model on the same 2 ns phase step.
 
 ## Phase noise
@@ -344,8 +358,8 @@ parameter file, which tools/export_model_params.py wrote from a run of bench mod
 sign-off run above.
 
 ```
-trim 7, lock at 0.807 V, bandwidth 1.91 MHz, phase margin 63.3 deg
-fb - ref: -1000 ps first, 9.1 ps after 99 edges
+trim 5, lock at 0.910 V, bandwidth 1.95 MHz, phase margin 63.3 deg
+fb - ref: -1000 ps first, 8.9 ps after 99 edges
 ```
 
 ## Known limitations
@@ -361,4 +375,4 @@ fb - ref: -1000 ps first, 9.1 ps after 99 edges
   the project's own 5 ps rows (doc/crossings.md).
 
 This datasheet is generated by tools/datasheet.py (`make datasheet`) from doc/datasheet.template.md, the
-sources named above and the sign-off run of commit f5d5421.
+sources named above and the sign-off run of commit 0465b0b.

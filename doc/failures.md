@@ -1143,3 +1143,15 @@ the rest schematic) runs the whole transistor loop with a 10 mV peak-to-peak sin
   291 cycles held 2328. ngspice went on without ref for the whole 5.8 us, so the error only surfaced at the end,
   after 25 CPU-minutes a run. The tone runs now alter ref into a pulse source at fb's first edge, with the same
   100 ps edges and half-period high time.
+- With the regulator, the output buffer and prescaler on vdd_osc and the whole loop's new start: .ci/run on a
+  clean clone of commit 0465b0b with an empty HOME and shared/ beside it, nothing else running, took 43.8
+  minutes of wall time and 131.6 CPU-minutes, over the 100 of the budget, and exited 1. signoff/ring.toml and
+  signoff/crossings.toml passed (53 and 38 s of wall time); signoff/strake.toml took 2489 s and 7603 CPU-s, its
+  spec rows open only on the two pending rows, and failed on the fault vref_from_vdd_fraction, whose patch no
+  longer applied to the regulator after vref was trimmed to 0.73 V. The patch was rewritten against it (commit
+  after 5d495ef) and its bench model run at tt was repeated outside CI; CI was not run again. The largest runs,
+  in CPU-minutes: bench loop 15.6 at tt, 11.5 at ss_cold (its first pair of shunts fails and the second
+  serves), 5.1 to 6.1 at the other corners; bench model 6.1 at tt and 4.1 to 4.7 elsewhere; bench release 6.2 at
+  ss_hot; the two regulator faults, each a run of bench model at tt. The smallest time-out margin was 3.3 (bench
+  model at tt). Cutting the run back under 100 CPU-minutes is left open: the whole loop's start ladder at
+  ss_cold, the second regulator fault and the tt whole loop's longer run are the largest places to look.
