@@ -1149,7 +1149,8 @@ the rest schematic) runs the whole transistor loop with a 10 mV peak-to-peak sin
   signoff/crossings.toml passed (53 and 38 s of wall time); signoff/strake.toml took 2489 s and 7603 CPU-s, its
   spec rows open only on the two pending rows, and failed on the fault vref_from_vdd_fraction, whose patch no
   longer applied to the regulator after vref was trimmed to 0.73 V. The patch was rewritten against it (commit
-  after 5d495ef) and its bench model run at tt was repeated outside CI; CI was not run again. The largest runs,
+  after 5d495ef) and its run of bench model at tt repeated outside CI on a patched copy: "row supply_ripple,
+  missed" at 24.0 ps against 9.2 unpatched. CI was not run again. The largest runs,
   in CPU-minutes: bench loop 15.6 at tt, 11.5 at ss_cold (its first pair of shunts fails and the second
   serves), 5.1 to 6.1 at the other corners; bench model 6.1 at tt and 4.1 to 4.7 elsewhere; bench release 6.2 at
   ss_hot; the two regulator faults, each a run of bench model at tt. The smallest time-out margin was 3.3 (bench
